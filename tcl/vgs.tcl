@@ -1,0 +1,165 @@
+# Pair VGS and headroom of the folded-cascode branch at out = inn = inp = Vref, at the 11 sign-off
+# corners (design review R1). One ngspice run a corner, one thread each, started as signoff's runs
+# are (ngbehavior=hsa, ng_nomodcheck, num_threads=1 from a .spiceinit in the run folder).
+#
+# The pair (sky130_fd_pr__nfet_01v8_lvt, W, L, nf of XM1) is read from the netlist that xschem writes.
+# The other devices of the branch are not drawn yet: their kit names and planned sizes are the table
+# `plan` below, the first hand sizing of docs/design.md, until the sizer (issue 4) sets them.
+# Each corner loads the kit's process section; the resistor and capacitor pairing of a corner does
+# not move a MOS figure, and no resistor is in this bench.
+#
+# Usage: tclsh tcl/vgs.tcl [--vref 0.78] [--out build/vgs] [--netlist build/netlist/readout_pair.spice]
+#        [--jobs N]
+# Writes OUT/headroom.csv and prints a Markdown table. Exit 1 when a run fails or a line is unread.
+
+set opt(vref) 0.78
+set opt(out) build/vgs
+set opt(netlist) build/netlist/readout_pair.spice
+set opt(limits) signoff/readout.limits.toml
+set opt(jobs) 4
+foreach {k v} $argv {
+    if {![regexp {^--(\w+)$} $k -> name] || ![info exists opt($name)] || $v eq ""} {
+        puts stderr "vgs.tcl: bad argument '$k $v'"; exit 2
+    }
+    set opt($name) $v
+}
+set margin 0.05 ;# V: VDS - VDSAT of every device, architecture section 8
+set vdd 1.2
+set ipair 20e-6 ;# A per pair device: half of the 40 uA folding current
+
+# Planned devices of the branch: name, kit device, W um, L um, current A (diode-connected for VDSAT).
+set plan {
+    tail   nfet_01v8_lvt 16 1.0 20e-6
+    fold   pfet_01v8_lvt 80 1.0 40e-6
+    pcasc  pfet_01v8_lvt 40 0.5 20e-6
+    ncasc  nfet_01v8_lvt  8 0.5 20e-6
+    mirror nfet_01v8_lvt  8 1.0 20e-6
+}
+
+proc fail {msg} { puts stderr "vgs.tcl: $msg"; exit 1 }
+
+# Corners from the locked specification: every [[corner]] block with name, process, vdd, temp.
+proc read_corners {file} {
+    if {[catch {open $file} f]} { fail "cannot read $file" }
+    set text [read $f]; close $f
+    set corners {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        regexp {^(.*?)(?:\n\[|$)} $rest -> body
+        foreach key {name process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $body -> val]} {
+                fail "$file: a \[\[corner\]\] block has no $key"
+            }
+            set c($key) $val
+        }
+        lappend corners [list $c(name) $c(process) $c(vdd) $c(temp)]
+    }
+    if {[llength $corners] == 0} { fail "$file: no \[\[corner\]\] block" }
+    return $corners
+}
+
+proc read_pair {file} {
+    if {[catch {open $file} f]} { fail "cannot read $file (run `make netlist` first)" }
+    set text [read $f]; close $f
+    if {![regexp -line {^XM1 \S+ \S+ \S+ \S+ sky130_fd_pr__(\S+) L=(\S+) W=(\S+) nf=(\d+)} $text -> dev l w nf]} {
+        fail "$file: no XM1 line with model, L, W and nf"
+    }
+    return [list $dev $w $l $nf]
+}
+
+proc deck {corner pair plan vref vdd ipair} {
+    lassign $corner name process cvdd temp
+    lassign $pair pdev pw pl pnf
+    set lib [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
+    set d "* pair VGS and branch VDSAT at corner $name (written by tcl/vgs.tcl)\n"
+    append d ".lib $lib $process\n.temp $temp\n"
+    append d "Vdd vdd 0 $cvdd\nVg g 0 $vref\nVd d 0 [expr {$cvdd - 0.2}]\n"
+    append d "* pair device, body on vss, source fed by an ideal 20 uA sink: VGS with body effect\n"
+    append d "X1 d g s 0 sky130_fd_pr__$pdev L=$pl W=$pw nf=$pnf\nIt s 0 $ipair\n"
+    append d "* the same device with its source on vss: VGS without body effect\n"
+    append d "X0 g0 g0 0 0 sky130_fd_pr__$pdev L=$pl W=$pw nf=$pnf\nI0 0 g0 $ipair\n"
+    set lets {}
+    foreach {n dev w l i} $plan {
+        if {[string match nfet* $dev]} {
+            append d "X$n n$n n$n 0 0 sky130_fd_pr__$dev L=$l W=$w nf=1\nI$n 0 n$n $i\n"
+        } else {
+            append d "X$n n$n n$n vdd vdd sky130_fd_pr__$dev L=$l W=$w nf=1\nI$n n$n 0 $i\n"
+        }
+        append lets "let $n = @m.x$n.msky130_fd_pr__$dev\[vdsat\]\n"
+    }
+    append d ".control\nop\nlet vgs = v(g) - v(s)\nlet vs = v(s)\nlet vgs0 = v(g0)\n"
+    append d "let pair = @m.x1.msky130_fd_pr__$pdev\[vdsat\]\n$lets"
+    append d "echo \"RESULT \$&vgs \$&vgs0 \$&vs \$&pair"
+    foreach {n dev w l i} $plan { append d " \$&$n" }
+    append d "\"\n.endc\n.end\n"
+    return $d
+}
+
+set corners [read_corners $opt(limits)]
+set pair [read_pair $opt(netlist)]
+file mkdir $opt(out)
+
+# Run the corners, at most opt(jobs) ngspice processes at once, one thread each.
+set pending $corners
+set running {}
+array set result {}
+proc start_one {} {
+    global pending running opt pair plan vdd ipair
+    set corner [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    set name [lindex $corner 0]
+    set dir [file join $opt(out) $name]
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    set f [open [file join $dir run.spice] w]
+    puts -nonewline $f [deck $corner $pair $plan $opt(vref) $vdd $ipair]
+    close $f
+    set ch [open "|sh -c {cd $dir && exec ngspice -b run.spice > run.out 2>&1}" r]
+    dict set running $ch $name
+}
+while {[llength $pending] || [dict size $running]} {
+    while {[llength $pending] && [dict size $running] < $opt(jobs)} { start_one }
+    set ch [lindex [dict keys $running] 0]
+    set name [dict get $running $ch]
+    read $ch
+    if {[catch {close $ch} err]} { fail "ngspice failed at $name: $err (see $opt(out)/$name/run.out)" }
+    dict unset running $ch
+    set f [open [file join $opt(out) $name run.out]]; set text [read $f]; close $f
+    if {![regexp -line {^RESULT (.*)$} $text -> vals] || [llength $vals] != 4 + [llength $plan] / 5} {
+        fail "$name: no RESULT line in $opt(out)/$name/run.out"
+    }
+    foreach v $vals { if {![string is double -strict $v]} { fail "$name: non-number '$v' in RESULT" } }
+    set result($name) $vals
+}
+
+# Headroom of each branch at out = inn = inp = Vref, each device held at VDSAT + margin.
+set cols {corner vgs_v vgs_vsb0_v vs_v vdsat_pair_v}
+foreach {n dev w l i} $plan { lappend cols vdsat_${n}_v }
+lappend cols slack_tail_v slack_pair_v slack_out_top_v slack_out_bottom_v
+set csv [open [file join $opt(out) headroom.csv] w]
+puts $csv "# generated by tcl/vgs.tcl --vref $opt(vref); pair [lindex $pair 0] W=[lindex $pair 1] L=[lindex $pair 2] nf=[lindex $pair 3]"
+puts $csv [join $cols ,]
+puts "| corner | VGS pair (V) | VGS at VSB 0 (V) | tail node (V) | tail slack (mV) | pair slack (mV) | out top slack (mV) | out bottom slack (mV) |"
+puts "|---|---|---|---|---|---|---|---|"
+set worst {}
+foreach corner $corners {
+    set name [lindex $corner 0]
+    lassign $result($name) vgs vgs0 vs vpair vtail vfold vpc vnc vmir
+    set s_tail [expr {$vs - $vtail - $margin}]
+    set s_pair [expr {($vdd - $vfold - $margin) - $vs - $vpair - $margin}]
+    set s_top [expr {$vdd - $opt(vref) - ($vfold + $margin) - ($vpc + $margin)}]
+    set s_bot [expr {$opt(vref) - ($vmir + $margin) - ($vnc + $margin)}]
+    puts $csv [join [list $name {*}$result($name) $s_tail $s_pair $s_top $s_bot] ,]
+    puts [format "| %s | %.3f | %.3f | %.3f | %.0f | %.0f | %.0f | %.0f |" $name $vgs $vgs0 $vs \
+        [expr {$s_tail*1e3}] [expr {$s_pair*1e3}] [expr {$s_top*1e3}] [expr {$s_bot*1e3}]]
+    foreach {what s} [list tail $s_tail pair $s_pair out_top $s_top out_bottom $s_bot] {
+        if {$worst eq "" || $s < [lindex $worst 0]} { set worst [list $s $what $name] }
+    }
+}
+close $csv
+lassign $worst s what name
+puts [format "least slack: %.0f mV (%s at %s), Vref %s V" [expr {$s*1e3}] $what $name $opt(vref)]
+if {$s < 0} { puts "headroom does not fit: $what at $name"; exit 1 }
