@@ -1,0 +1,17 @@
+* Second simulation of the pair VGS at tt, 27 C, for tests/vgs.test: the pair device with its source
+* held at the tail-node voltage that tcl/vgs.tcl reported (@VS@ V), its gate swept; VGS is read where
+* the drain current is 20 uA. The test fills @LIB@, @VS@, @W@, @L@ and @NF@.
+.lib @LIB@ tt
+.temp 27
+X1 d g s 0 sky130_fd_pr__nfet_01v8_lvt L=@L@ W=@W@ nf=@NF@
+Vd d 0 1.0
+Vs s 0 @VS@
+Vg g 0 0.7
+.control
+dc Vg 0.5 1.1 0.0005
+let id = -i(Vd)
+meas dc vg20 find v(g) when id=20u
+let vgs = vg20 - @VS@
+echo "VGS_DC $&vgs"
+.endc
+.end

@@ -1,0 +1,97 @@
+# Tests of tcl/vgs.tcl: the pair VGS and branch headroom run of design review R1.
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source tcl/vgs.tcl
+set work [file join $root build test-vgs]
+file delete -force $work
+file mkdir $work
+
+# Runs tcl/vgs.tcl with the given arguments; returns {exit-code output}.
+proc vgs_run {args} {
+    set rc [catch {exec tclsh tcl/vgs.tcl {*}$args 2>@1} out]
+    return [list [expr {$rc ? 1 : 0}] $out]
+}
+proc csv_row {file corner} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set head [split [lindex $lines 1] ,]
+    foreach line $lines {
+        set cells [split $line ,]
+        if {[lindex $cells 0] eq $corner} {
+            foreach h $head c $cells { dict set row $h $c }
+            return $row
+        }
+    }
+    error "no row $corner in $file"
+}
+
+test least-order-1 {least picks the smaller slack when it comes first} -body {
+    least {{0.010 tail fs_m40} {0.020 out_top fs_85}}
+} -result {0.010 tail fs_m40}
+test least-order-2 {least picks the smaller slack when it comes last} -body {
+    least {{0.020 out_top fs_85} {0.010 tail fs_m40}}
+} -result {0.010 tail fs_m40}
+test least-negative {a negative slack is less than a positive one in either order} -body {
+    list [least {{-0.001 a x} {0.001 b y}}] [least {{0.001 b y} {-0.001 a x}}]
+} -result {{-0.001 a x} {-0.001 a x}}
+test least-empty {an empty slack list is refused} -body {
+    least {}
+} -returnCodes error -match glob -result {*no slack*}
+test least-garbled {a slack that is no number is refused} -body {
+    least {{abc tail tt_27}}
+} -returnCodes error -match glob -result {*no number*}
+
+test run-design-vref {at Vref 0.78 V the sum fits at all 11 corners; least slack at the output top, fs_85} -body {
+    lassign [vgs_run --vref 0.78 --out $work/v078] rc out
+    list $rc [regexp {least slack: \d+ mV \(out_top at fs_85\)} $out] \
+        [llength [lrange [split [string trim [exec cat $work/v078/headroom.csv]] \n] 2 end]]
+} -result {0 1 11}
+test run-just-above {at Vref 0.79 V the output top has no room at fs_85: exit 1, part and corner named} -body {
+    lassign [vgs_run --vref 0.79 --out $work/v079] rc out
+    list $rc [regexp {headroom does not fit: out_top at fs_85} $out]
+} -result {1 1}
+test run-just-below {at Vref 0.75 V the tail has no room at fs_m40: exit 1, part and corner named} -body {
+    lassign [vgs_run --vref 0.75 --out $work/v075] rc out
+    list $rc [regexp {headroom does not fit: tail at fs_m40} $out]
+} -result {1 1}
+
+test second-sim {the reported VGS at tt_27 equals a .dc sweep with the source held at the reported tail node, within 1 mV} -body {
+    set row [csv_row $work/v078/headroom.csv tt_27]
+    lassign [read_pair build/netlist/readout_pair.spice] dev w l nf
+    set f [open tests/cases/vgs/pair_dc.spice]; set deck [read $f]; close $f
+    set lib [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
+    set deck [string map [list @LIB@ $lib @VS@ [dict get $row vs_v] @W@ $w @L@ $l @NF@ $nf] $deck]
+    file mkdir $work/dc
+    set f [open $work/dc/run.spice w]; puts $f $deck; close $f
+    set f [open $work/dc/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
+    set out [exec sh -c "cd $work/dc && ngspice -b run.spice 2>&1"]
+    if {![regexp {VGS_DC (\S+)} $out -> vgs_dc]} { error "no VGS_DC in the second run: $out" }
+    set err [expr {abs($vgs_dc - [dict get $row vgs_v])}]
+    expr {$err < 1e-3 ? "ok" : "VGS $vgs_dc against [dict get $row vgs_v]"}
+} -result ok
+
+test missing-netlist {a missing netlist fails} -body {
+    lassign [vgs_run --netlist $work/none.spice --out $work/x1] rc out
+    list $rc [regexp {cannot read} $out]
+} -result {1 1}
+test garbled-netlist {a netlist without the pair line fails} -body {
+    set f [open $work/garbled.spice w]; puts $f ".subckt readout_pair a b\nXM9 garbage\n.ends"; close $f
+    lassign [vgs_run --netlist $work/garbled.spice --out $work/x2] rc out
+    list $rc [regexp {no XM1 line} $out]
+} -result {1 1}
+test missing-limits {a missing corner file fails} -body {
+    lassign [vgs_run --limits $work/none.toml --out $work/x3] rc out
+    list $rc [regexp {cannot read} $out]
+} -result {1 1}
+test corner-without-temp {a corner block without temp fails} -body {
+    set f [open $work/bad.toml w]; puts $f "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.2\n"; close $f
+    lassign [vgs_run --limits $work/bad.toml --out $work/x4] rc out
+    list $rc [regexp {has no temp} $out]
+} -result {1 1}
+test bad-argument {an unknown option fails} -body {
+    lassign [vgs_run --bogus 1] rc out
+    list $rc [regexp {bad argument} $out]
+} -result {1 1}
+
+cleanupTests
