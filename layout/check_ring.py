@@ -6,16 +6,18 @@ Usage: check_ring.py GDS CELL
 The check flattens CELL and takes every gate region, poly 66/20 AND diff 65/20, as one MOS
 finger. It passes when all fingers lie in the holes of ONE closed ring of p+ substrate tap.
 
-The ring layer is tap 65/44 AND psdm 94/20, less nwell 64/20. The cell's devices are nfets in
-the p substrate, and their guard ring is the p+ tap that ties the substrate to vss. An n+ tap
-(tap under nsdm 93/44) or a tap inside an n-well is not that ring, so it does not count.
+The ring layer is tap 65/44 AND psdm 94/20, less nwell 64/20. The devices of readout_pair are
+sky130_fd_pr__nfet_01v8_lvt in the p substrate, and their guard ring is the p+ tap that ties
+the substrate to vss. An n+ tap (tap under nsdm 93/44) or a tap inside an n-well is not that
+ring, so it does not count.
 
 The ring is the merged p+ tap, with corners that only kiss kept apart: a ring that closes only
 at a corner point has no hole. Shapes that abut at a seam merge and close the ring. All fingers
 must lie in the holes of one merged tap polygon; a polygon with a cross bar has two holes and
 still counts as one ring. A finger may touch the ring's inner edge.
 
-The check does not look at the ring's width, its contacts (licon 66/44) or its net.
+The check does not look at the ring's width, its contacts (licon 66/44), its net, or whether
+the diff of a finger stays inside the ring (tests/ring.test, ring-4.x).
 
 Exit 0: 'guard ring: PASS'. Exit 1: 'guard ring: FAIL' and the reason.
 Exit 2: wrong arguments or an input that cannot be read; it also prints 'guard ring: FAIL'.
@@ -85,7 +87,7 @@ def main(argv):
             fail(f"the {n} gate regions lie in different rings; one ring holds at most {held[best]}")
         out = gates.not_inside(db.Region(ring).holes())
         c = next(iter(out.each())).bbox().center()
-        fail(f"{n - held[best]} of {n} gate regions lie outside the ring; "
+        fail(f"gate regions outside the ring: {n - held[best]} of {n}; "
              f"one is centred at ({c.x * um:.3f}, {c.y * um:.3f}) um")
     box = ring.bbox()
     print(f"guard ring: PASS: {n} gate regions (poly AND diff) inside one closed p+ tap ring, "
