@@ -56,6 +56,15 @@ test run-just-below {at Vref 0.75 V the tail has no room at fs_m40: exit 1, part
     list $rc [regexp {headroom does not fit: tail at fs_m40} $out]
 } -result {1 1}
 
+test run-swing-past {a 0.42 V downward swing leaves the output bottom 4 mV short at ss_85: exit 1, part and corner named} -body {
+    lassign [vgs_run --vref 0.78 --swing 0.42 --out $work/s042] rc out
+    list $rc [regexp {headroom does not fit: out_low_bottom at ss_85} $out]
+} -result {1 1}
+test bad-swing {a swing that is no number fails} -body {
+    lassign [vgs_run --swing abc] rc out
+    list $rc [regexp {take a voltage} $out]
+} -result {1 1}
+
 test second-sim {the reported VGS at tt_27 equals a .dc sweep with the source held at the reported tail node, within 1 mV} -body {
     set row [csv_row $work/v078/headroom.csv tt_27]
     lassign [read_pair build/netlist/readout_pair.spice] dev w l nf

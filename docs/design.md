@@ -31,9 +31,11 @@ Each device is held at VDS - VDSAT >= 50 mV (architecture section 8). At out = i
   the pfet cascode's gate bias.
 - output branch, top: VDD - Vref >= [VDSAT(fold) + 50 mV] + [VDSAT(pfet cascode) + 50 mV].
 - output branch, bottom: Vref >= [VDSAT(mirror) + 50 mV] + [VDSAT(nfet cascode) + 50 mV].
+- output branch, bottom, at the low end of the output range: the same with out = Vref - 0.3 V (the
+  planned full-scale swing; section 2). The VDSAT values are those read at out = Vref.
 
 ### Figures
-Run: `make vgs` (tcl/vgs.tcl --vref 0.78, one ngspice 45 run a corner, ngbehavior=hsa), on the
+Run: `make vgs` (tcl/vgs.tcl --vref 0.78 --swing 0.3, one ngspice 45 run a corner, ngbehavior=hsa), on the
 schematic of this commit. Pair VGS comes from the pair device with its gate at Vref = 0.78 V and an
 ideal 20 uA sink on its source: the body effect is in it. VGS at VSB = 0 is the same device with its
 source on vss. VDSAT is BSIM4's, read with `@m...[vdsat]` on each device diode-connected at its
@@ -57,19 +59,19 @@ Pair at its planned density (V):
 
 VDSAT of the planned devices and the slack of each part of the sum (slack is beyond the 50 mV margin):
 
-| corner | tail (V) | fold (V) | pfet cascode (V) | nfet cascode (V) | mirror (V) | tail slack (mV) | pair slack (mV) | out top slack (mV) | out bottom slack (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.096 | 0.137 | 0.102 | 0.097 | 0.125 | 68 | 678 | 81 | 458 |
-| tt_m40 | 0.075 | 0.113 | 0.077 | 0.076 | 0.098 | 53 | 754 | 131 | 506 |
-| tt_85 | 0.113 | 0.157 | 0.124 | 0.115 | 0.147 | 78 | 616 | 39 | 418 |
-| ss_m40 | 0.075 | 0.106 | 0.071 | 0.076 | 0.098 | 32 | 781 | 143 | 505 |
-| ss_85 | 0.113 | 0.150 | 0.116 | 0.116 | 0.148 | 57 | 644 | 54 | 416 |
-| ff_m40 | 0.075 | 0.120 | 0.083 | 0.076 | 0.098 | 74 | 726 | 116 | 506 |
-| ff_85 | 0.112 | 0.165 | 0.133 | 0.115 | 0.146 | 100 | 587 | 22 | 419 |
-| sf_m40 | 0.075 | 0.101 | 0.066 | 0.077 | 0.099 | 82 | 736 | 152 | 505 |
-| sf_85 | 0.113 | 0.144 | 0.110 | 0.116 | 0.147 | 108 | 599 | 66 | 417 |
-| fs_m40 | 0.075 | 0.128 | 0.090 | 0.075 | 0.098 | 24 | 769 | 102 | 507 |
-| fs_85 | 0.113 | 0.174 | 0.142 | 0.115 | 0.147 | 49 | 630 | 5 | 418 |
+| corner | tail (V) | fold (V) | pfet cascode (V) | nfet cascode (V) | mirror (V) | tail slack (mV) | pair slack (mV) | out top slack (mV) | out bottom slack (mV) | out bottom slack at Vref - 0.3 V (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 0.096 | 0.137 | 0.102 | 0.097 | 0.125 | 68 | 678 | 81 | 458 | 158 |
+| tt_m40 | 0.075 | 0.113 | 0.077 | 0.076 | 0.098 | 53 | 754 | 131 | 506 | 206 |
+| tt_85 | 0.113 | 0.157 | 0.124 | 0.115 | 0.147 | 78 | 616 | 39 | 418 | 118 |
+| ss_m40 | 0.075 | 0.106 | 0.071 | 0.076 | 0.098 | 32 | 781 | 143 | 505 | 205 |
+| ss_85 | 0.113 | 0.150 | 0.116 | 0.116 | 0.148 | 57 | 644 | 54 | 416 | 116 |
+| ff_m40 | 0.075 | 0.120 | 0.083 | 0.076 | 0.098 | 74 | 726 | 116 | 506 | 206 |
+| ff_85 | 0.112 | 0.165 | 0.133 | 0.115 | 0.146 | 100 | 587 | 22 | 419 | 119 |
+| sf_m40 | 0.075 | 0.101 | 0.066 | 0.077 | 0.099 | 82 | 736 | 152 | 505 | 205 |
+| sf_85 | 0.113 | 0.144 | 0.110 | 0.116 | 0.147 | 108 | 599 | 66 | 417 | 117 |
+| fs_m40 | 0.075 | 0.128 | 0.090 | 0.075 | 0.098 | 24 | 769 | 102 | 507 | 207 |
+| fs_85 | 0.113 | 0.174 | 0.142 | 0.115 | 0.147 | 49 | 630 | 5 | 418 | 118 |
 
 Least slack: 5 mV, the top of the output branch at fs_85. Next: 24 mV, the tail at fs_m40. The sum
 fits at all 11 corners with Vref = 0.78 V, but thinly; the sizer (step 2) must keep both margins.
@@ -83,8 +85,8 @@ fits at all 11 corners with Vref = 0.78 V, but thinly; the sizer (step 2) must k
   two meet at fs: 24 mV at fs_m40 (tail) and 5 mV at fs_85 (top). Vref is not moved lower, because
   the tail's slack also has to hold the pair's VGS mismatch and the body effect of a tail node that
   moves with the input.
-- Output swing: the output has room downward (bottom slack at least 416 mV, at ss_85) and none
-  upward (5 mV at fs_85). The integrator must therefore take its charge so that out falls from Vref:
+- Output swing: the output has room downward (bottom slack at least 416 mV at out = Vref, and
+  116 mV at out = Vref - 0.3 V, both at ss_85) and none upward (5 mV at fs_85). The integrator must therefore take its charge so that out falls from Vref:
   charge flows into inn, and out = Vref - Q/C. See section 2.
 - Body tie: the pair's body is on vss (p-substrate). Tying it to the source would need an isolated
   p-well (deep n-well) for each device, since the split tails give the two devices two source nodes.
@@ -99,7 +101,9 @@ fits at all 11 corners with Vref = 0.78 V, but thinly; the sizer (step 2) must k
   An operating-point bench alone cannot show this: a solved operating point may land on the wanted
   state, and supply_current has only a maximum, which the dead state also meets.
 - Output range of the integrator. The charge is taken into inn, so out moves down from Vref (section
-  1). The full-scale swing is written with the integrator's capacitor; the gain (60 dB) and every
+  1). The full-scale swing is planned at 0.3 V, out from Vref = 0.78 V down to 0.48 V; the sizer
+  picks the integrator's capacitor for it. On today's planned sizes the output bottom keeps 116 mV
+  of slack at 0.48 V (ss_85, section 1); the gain (60 dB) and every
   device's VDS - VDSAT >= 50 mV must hold at both ends of the output range (out = Vref and
   out = Vref - full scale) at all 11 corners, and the integrator's full-scale error gets a gating
   limit in the integ bench. A dc_gain row measured at out = Vref alone does not show a cascode that
