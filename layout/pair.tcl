@@ -66,14 +66,18 @@ proc size_um {value} {
     error "cannot read size '$value'"
 }
 
-# Returns {model w_per_finger l nf} of a transistor; errors if it is missing.
-proc mos_size {devices name} {
+# Returns {model params} of a device; errors if it is missing from the netlist.
+proc device {devices name} {
     if {![dict exists $devices $name]} {
         error "device $name is missing from the netlist"
     }
     set dev [dict get $devices $name]
-    set model [dict get $dev model]
-    set par [dict get $dev params]
+    return [list [dict get $dev model] [dict get $dev params]]
+}
+
+# Returns {model w_per_finger l nf} of a transistor; errors if it is missing.
+proc mos_size {devices name} {
+    lassign [device $devices $name] model par
     foreach key {w l nf} {
         if {![dict exists $par $key]} {error "device $name has no $key"}
     }
@@ -89,12 +93,7 @@ proc mos_size {devices name} {
 
 # Returns {model w l} of a poly resistor; w comes from the model's name.
 proc res_size {devices name} {
-    if {![dict exists $devices $name]} {
-        error "device $name is missing from the netlist"
-    }
-    set dev [dict get $devices $name]
-    set model [dict get $dev model]
-    set par [dict get $dev params]
+    lassign [device $devices $name] model par
     if {![regexp {^sky130_fd_pr__res_x?high_po_([0-9]+)p([0-9]+)$} $model -> wi wf]} {
         error "device $name is $model, not a sized poly resistor"
     }

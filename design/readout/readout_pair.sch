@@ -101,4 +101,4 @@ C {iopin.sym} -300 -100 0 0 {name=p34 lab=s2}
 C {iopin.sym} -300 -60 0 0 {name=p35 lab=vss}
 T {readout_pair: input pair of the read-out amplifier. M1, M2 nfet_01v8_lvt in common centroid,
 MD1, MD2 dummies (all terminals on vss), R1 + R2 res_xhigh_po between the split-tail nodes s1, s2.
-Sizes are the first hand sizing (docs/design.md); the sizer rewrites them.} -300 420 0 0 0.3 0.3 {}
+Sizes are the first hand sizing (docs/design.md section 1) until the sizer sets them.} -300 420 0 0 0.3 0.3 {}
