@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1
 L=0.5
 W=20
 nf=2
@@ -18,11 +18,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 2 1 {name=l2 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 30 2 1 {name=l4 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 0 2 1 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 1 {name=M2
 L=0.5
 W=20
 nf=2
@@ -36,11 +32,43 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 2 1 {name=l7 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 320 30 2 1 {name=l9 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 320 0 2 1 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MD1
+N 120 -30 120 -80 {lab=d1}
+C {lab_pin.sym} 120 -80 3 0 {name=l1 sig_type=std_logic lab=d1}
+N 380 -30 380 -80 {lab=d2}
+C {lab_pin.sym} 380 -80 3 0 {name=l2 sig_type=std_logic lab=d2}
+N 40 0 80 0 {lab=inp}
+C {lab_pin.sym} 40 0 0 0 {name=l3 sig_type=std_logic lab=inp}
+N 420 0 460 0 {lab=inn}
+C {lab_pin.sym} 460 0 0 1 {name=l4 sig_type=std_logic lab=inn}
+N 120 0 160 0 {lab=vss}
+C {lab_pin.sym} 160 0 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 340 0 380 0 {lab=vss}
+C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 190 100 1 0 {name=R1
+L=4
+model=res_xhigh_po_2p85
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 310 100 1 0 {name=R2
+L=4
+model=res_xhigh_po_2p85
+spiceprefix=X
+mult=1}
+N 120 30 120 100 {lab=s1}
+N 120 100 160 100 {lab=s1}
+N 120 100 120 140 {lab=s1}
+C {lab_pin.sym} 120 140 1 0 {name=l7 sig_type=std_logic lab=s1}
+N 220 100 280 100 {lab=sm}
+C {lab_pin.sym} 250 100 3 0 {name=lsm sig_type=std_logic lab=sm}
+N 340 100 380 100 {lab=s2}
+N 380 30 380 100 {lab=s2}
+N 380 100 380 140 {lab=s2}
+C {lab_pin.sym} 380 140 1 0 {name=l8 sig_type=std_logic lab=s2}
+N 190 80 190 60 {lab=vss}
+C {lab_pin.sym} 190 60 3 0 {name=l9 sig_type=std_logic lab=vss}
+N 310 80 310 60 {lab=vss}
+C {lab_pin.sym} 310 60 3 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 260 0 0 {name=MD1
 L=0.5
 W=10
 nf=1
@@ -54,11 +82,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 2 1 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 300 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 330 2 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 300 2 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MD2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 1 {name=MD2
 L=0.5
 W=10
 nf=1
@@ -72,33 +96,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 270 2 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 300 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 330 2 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 300 2 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 0 0 0 {name=R1
-L=4
-model=res_xhigh_po_2p85
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 600 -30 3 0 {name=l22 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 600 30 1 0 {name=l23 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 580 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 200 0 0 {name=R2
-L=4
-model=res_xhigh_po_2p85
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 600 170 3 0 {name=l26 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 600 230 1 0 {name=l27 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 580 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {ipin.sym} -300 -300 0 0 {name=p29 lab=inp}
-C {ipin.sym} -300 -260 0 0 {name=p30 lab=inn}
-C {iopin.sym} -300 -220 0 0 {name=p31 lab=d1}
-C {iopin.sym} -300 -180 0 0 {name=p32 lab=d2}
-C {iopin.sym} -300 -140 0 0 {name=p33 lab=s1}
-C {iopin.sym} -300 -100 0 0 {name=p34 lab=s2}
-C {iopin.sym} -300 -60 0 0 {name=p35 lab=vss}
+C {lab_pin.sym} 120 230 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 260 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 290 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 260 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 230 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 260 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 290 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 260 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {ipin.sym} -300 -300 0 0 {name=p19 lab=inp}
+C {ipin.sym} -300 -260 0 0 {name=p20 lab=inn}
+C {iopin.sym} -300 -220 0 0 {name=p21 lab=d1}
+C {iopin.sym} -300 -180 0 0 {name=p22 lab=d2}
+C {iopin.sym} -300 -140 0 0 {name=p23 lab=s1}
+C {iopin.sym} -300 -100 0 0 {name=p24 lab=s2}
+C {iopin.sym} -300 -60 0 0 {name=p25 lab=vss}
 T {readout_pair: input pair of the read-out amplifier. M1, M2 nfet_01v8_lvt in common centroid,
 MD1, MD2 dummies (all terminals on vss), R1 + R2 res_xhigh_po between the split-tail nodes s1, s2.
-Sizes are the first hand sizing (docs/design.md section 1) until the sizer sets them.} -300 420 0 0 0.3 0.3 {}
+Sizes are the first hand sizing (docs/design.md section 1) until the sizer sets them.} -300 380 0 0 0.3 0.3 {}
