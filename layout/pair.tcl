@@ -4,8 +4,9 @@
 #
 # Floorplan (x to the right, y up, origin at the centre of the transistor row):
 #   transistor row  D A B B A D   (A = XM1 unit, B = XM2 unit, D = dummy XMD1 / XMD2)
-#   resistors       right of the row: XR1 above XR2 (turned) or XR1 left of XR2 (upright),
-#                   whichever gives the smaller area
+#   resistors       right of the row: four equal segments XR1a XR2a XR2b XR1b (A B B A) at one
+#                   pitch, all in the same orientation, turned (stacked top to bottom) or upright
+#                   (left to right), whichever gives the smaller area
 #   p+ tap ring     around the row and the resistors, tied to vss
 # Metal2 tracks over the row, from top to bottom: s1 d1 d2 s2.
 # Metal2 gate bars: inp above the row (A units), inn below the row (B units).
@@ -68,10 +69,11 @@ proc size_um {value} {
 
 # Returns {model params} of a device; errors if it is missing from the netlist.
 proc device {devices name} {
-    if {![dict exists $devices $name]} {
+    set key [string toupper $name]
+    if {![dict exists $devices $key]} {
         error "device $name is missing from the netlist"
     }
-    set dev [dict get $devices $name]
+    set dev [dict get $devices $key]
     return [list [dict get $dev model] [dict get $dev params]]
 }
 
@@ -170,8 +172,19 @@ proc draw_pair {cell netlist} {
     lassign [mos_size $devices XM2] m2model m2w m2l m2nf
     lassign [mos_size $devices XMD1] d1model d1w d1l d1nf
     lassign [mos_size $devices XMD2] d2model d2w d2l d2nf
-    lassign [res_size $devices XR1] r1model r1w r1l
-    lassign [res_size $devices XR2] r2model r2w r2l
+    # Resistor segments in stack order; R1 = XR1a + XR1b, R2 = XR2a + XR2b.
+    set segs {XR1a XR2a XR2b XR1b}
+    set segsize {}
+    foreach n $segs {
+        lappend segsize [res_size $devices $n]
+    }
+    lassign [lindex $segsize 0] rmodel rw rl
+    foreach n $segs size $segsize {
+        if {$size ne [lindex $segsize 0]} {
+            error "$n is [lindex $size 0] L=[lindex $size 2], XR1a is $rmodel L=$rl;\
+                the A B B A stack needs four equal segments"
+        }
+    }
 
     # Each pair device is split into two equal units of nf/2 fingers.
     foreach {n nf} [list XM1 $m1nf XM2 $m2nf] {
@@ -192,11 +205,9 @@ proc draw_pair {cell netlist} {
         dict set gen $kind [dict create bbox $bb w $w l $l nf $nf pitch $pitch \
                                  pady [expr {$w / 2.0 + $g2pc}]]
     }
-    foreach {kind model w l} [list R1 $r1model $r1w $r1l R2 $r2model $r2w $r2l] {
-        set bb [gen_cell gen_$kind $model [list w $w l $l m 1 nx 1 guard 0]]
-        dict set gen $kind [dict create bbox $bb w $w l $l \
-                                 hlen [expr {[lindex $bb 3]}]]
-    }
+    # One generated cell serves all four segments.
+    set bb [gen_cell gen_R $rmodel [list w $rw l $rl m 1 nx 1 guard 0]]
+    set hl [lindex $bb 3]
 
     # Units along the row: kind and drain side (d on the left or right column).
     set slots {{D1 -} {A left} {B left} {B right} {A right} {D2 -}}
@@ -214,14 +225,18 @@ proc draw_pair {cell netlist} {
     set xs {}
     foreach c $centres {lappend xs [ongrid [expr {$c - $mid}]]}
 
-    # Resistors right of the row, kit spacing 0.48 um between bodies. Two orientations:
-    #   turned:  bodies along x, XR1 above XR2, s1 / s2 at the left ends, sm at the right ends;
-    #   upright: bodies along y, XR1 left of XR2, s1 / s2 at the top ends, sm at the bottom ends.
+    # Resistors right of the row, kit spacing 0.48 um between bodies, one pitch for all four.
+    # Stack positions k = 0..3 hold XR1a XR2a XR2b XR1b. Two orientations:
+    #   turned:  bodies along x, stacked from top (k = 0) to bottom, centred on y = 0;
+    #            s1, s2 and sm at the left ends, r1 and r2 at the right ends;
+    #   upright: bodies along y, side by side from left (k = 0) to right, centred on y = 0;
+    #            s1, s2 and sm at the top ends, r1 and r2 at the bottom ends.
     # The one that gives the smaller area inside the ring is drawn.
     set res_gap 0.60
     set res_space 0.48
     set ring_row 0.40
     set ring_res 0.60
+    set rpitch [ongrid [expr {$rw + $res_space}]]
     set bbd1 [dict get $gen D1 bbox]
     set bbd2 [dict get $gen D2 bbox]
     set row_left [expr {[lindex $xs 0] - ([lindex $bbd1 2] - [lindex $bbd1 0]) / 2.0}]
@@ -230,47 +245,47 @@ proc draw_pair {cell netlist} {
     foreach kind {A B D1 D2} {
         set row_top [expr {max($row_top, [lindex [dict get $gen $kind bbox] 3])}]
     }
-    set hl1 [dict get $gen R1 hlen]
-    set hl2 [dict get $gen R2 hlen]
-    set hlmax [expr {max($hl1, $hl2)}]
-    # Upright: n+ diffusion to the centre line of XR1 at least 1.04 um, as the resistor
+    # Upright: n+ diffusion to the centre line of XR1a at least 1.04 um, as the resistor
     # implant is at least 1.27 um wide and keeps 0.525 um from n+ diffusion (rpm.3, rpm.6, nsd.5a).
-    set up_off [expr {max($res_gap + $r1w / 2.0, 1.04)}]
+    set up_off [expr {max($res_gap + $rw / 2.0, 1.04)}]
     set area {}
     foreach mode {turned upright} {
         if {$mode eq "turned"} {
-            set rx [expr {$res_gap + 2.0 * $hlmax}]
-            set ry [expr {$r1w + $res_space + $r2w}]
+            set rx [expr {$res_gap + 2.0 * $hl}]
+            set ry [expr {3.0 * $rpitch + $rw}]
         } else {
-            set rx [expr {$up_off + $r1w / 2.0 + $res_space + $r2w}]
-            set ry [expr {2.0 * $hlmax}]
+            set rx [expr {$up_off + 3.0 * $rpitch + $rw / 2.0}]
+            set ry [expr {2.0 * $hl}]
         }
         set ax [expr {$row_right - $row_left + $ring_row + $rx + $ring_res}]
         set ay [expr {max(2.0 * ($row_top + $ring_row), $ry + 2.0 * $ring_res)}]
         lappend area [expr {$ax * $ay}] $mode
     }
     set mode [lindex [lsort -real -stride 2 -index 0 $area] 1]
-    if {$mode eq "turned"} {
-        set xr1 [expr {$row_right + $res_gap + $hlmax}]
-        set xr2 $xr1
-        set yr1 [expr {$res_space / 2.0 + $r1w / 2.0}]
-        set yr2 [expr {-$res_space / 2.0 - $r2w / 2.0}]
-        set orient 90
-        set res_top [expr {$yr1 + $r1w / 2.0}]
-        set res_bot [expr {$yr2 - $r2w / 2.0}]
-        set res_right [expr {$xr1 + $hlmax}]
-    } else {
-        set xr1 [expr {$row_right + $up_off}]
-        set xr2 [expr {$xr1 + $r1w / 2.0 + $res_space + $r2w / 2.0}]
-        set yr1 0.0
-        set yr2 0.0
-        set orient 0
-        set res_top $hlmax
-        set res_bot [expr {-$hlmax}]
-        set res_right [expr {$xr2 + $r2w / 2.0}]
+    # Segment centres (xr, yr) in stack order.
+    set xr {}
+    set yr {}
+    for {set k 0} {$k < 4} {incr k} {
+        if {$mode eq "turned"} {
+            lappend xr [ongrid [expr {$row_right + $res_gap + $hl}]]
+            lappend yr [ongrid [expr {(1.5 - $k) * $rpitch}]]
+        } else {
+            lappend xr [ongrid [expr {$row_right + $up_off + $k * $rpitch}]]
+            lappend yr 0.0
+        }
     }
-    foreach v {xr1 xr2 yr1 yr2} {set $v [ongrid [set $v]]}
-    puts "pair.tcl: resistors drawn $mode"
+    if {$mode eq "turned"} {
+        set orient 90
+        set res_top [expr {[lindex $yr 0] + $rw / 2.0}]
+        set res_bot [expr {[lindex $yr 3] - $rw / 2.0}]
+        set res_right [expr {[lindex $xr 0] + $hl}]
+    } else {
+        set orient 0
+        set res_top $hl
+        set res_bot [expr {-$hl}]
+        set res_right [expr {[lindex $xr 3] + $rw / 2.0}]
+    }
+    puts "pair.tcl: resistors drawn $mode, pitch $rpitch um"
 
     # Place the generated cells in a scratch cell, then flatten it into the top cell.
     cellname create gen_top
@@ -279,8 +294,9 @@ proc draw_pair {cell netlist} {
     foreach slot $slots x $xs {
         getcell gen_[lindex $slot 0] child 0 0 parent [um $x] 0um
     }
-    getcell gen_R1 $orient child 0 0 parent [um $xr1] [um $yr1]
-    getcell gen_R2 $orient child 0 0 parent [um $xr2] [um $yr2]
+    foreach x $xr y $yr {
+        getcell gen_R $orient child 0 0 parent [um $x] [um $y]
+    }
     flatten $cell
     load $cell
 
@@ -370,45 +386,52 @@ proc draw_pair {cell netlist} {
         lappend plates [list $px0 [expr {-$pady - 0.13}] $px1 [expr {$pady + 0.13}]]
     }
 
-    # Resistor terminals. Contact pad of each end: from hlen - 2.105 um to hlen - 0.06 um
-    # from the body centre along the body, centre at hlen - 1.0825 um.
-    set padoff 1.0825
+    # Resistor terminals. Contact pad of each end: from hl - 2.105 um to hl - 0.06 um from the
+    # body centre along the body. Via1 sits at dout (outer part of the pad) or din (inner part).
+    #   s1: track to the s end of XR1a (k = 0)    r1: r end of XR1a (k = 0) to r end of XR1b (k = 3)
+    #   s2: track to the s end of XR2b (k = 2)    r2: r end of XR2a (k = 1) to r end of XR2b (k = 2)
+    #   sm: s end of XR2a (k = 1) to s end of XR1b (k = 3)
+    # s1, s2, sm and r1 run on metal2; r2 is metal1 across the gap between its two pads.
+    set dout [expr {$hl - 0.30}]
+    set din [expr {$hl - 1.805}]
+    set pin [expr {$hl - 2.105}]
+    set pout [expr {$hl - 0.06}]
+    lassign $xr x0 x1 x2 x3
+    lassign $yr y0 y1 y2 y3
     if {$mode eq "turned"} {
-        # s1 to the left end of XR1, s2 to the left end of XR2: metal2 jog and via1 on the pad.
-        foreach net {s1 s2} hl [list $hl1 $hl2] xr [list $xr1 $xr2] yr [list $yr1 $yr2] {
-            lassign [dict get $xspan $net] lo hi
-            set y [dict get $ty $net]
-            set px [expr {$xr - $hl + $padoff}]
-            rect metal2 $hi [expr {$y - $trackh / 2}] [expr {$px + 0.13}] [expr {$y + $trackh / 2}]
-            rect metal2 [expr {$px - 0.13}] $y [expr {$px + 0.13}] $yr
-            via1 $px $yr
-        }
-        # sm: metal1 joins the right-end pads of XR1 and XR2 across the gap between them.
-        set p1l [expr {$xr1 + $hl1 - 2.105}]
-        set p1r [expr {$xr1 + $hl1 - 0.06}]
-        set p2l [expr {$xr2 + $hl2 - 2.105}]
-        set p2r [expr {$xr2 + $hl2 - 0.06}]
-        rect metal1 $p1l -0.13 $p1r $yr1
-        rect metal1 $p2l $yr2 $p2r 0.13
-        rect metal1 [expr {min($p1l, $p2l)}] -0.13 [expr {max($p1r, $p2r)}] 0.13
+        # s end on the left: s1 and s2 vias at the outer part, sm vias at the inner part.
+        set sx [expr {$x0 - $dout}]
+        set smx [expr {$x0 - $din}]
+        set svia [dict create s1 [list $sx $y0] s2 [list $sx $y2]]
+        set smvia [list $smx $y1 $smx $y3]
+        set r1via [list [expr {$x0 + $dout}] $y0 [expr {$x0 + $dout}] $y3]
+        set r2pad [list [expr {$x0 + $pin}] $y2 [expr {$x0 + $pout}] $y1]
     } else {
-        # s1 to the top end of XR1, s2 to the top end of XR2: metal2 track, jog up, via1 on the pad.
-        foreach net {s1 s2} hl [list $hl1 $hl2] xr [list $xr1 $xr2] {
-            lassign [dict get $xspan $net] lo hi
-            set y [dict get $ty $net]
-            set py [expr {$hl - $padoff}]
-            rect metal2 $hi [expr {$y - $trackh / 2}] [expr {$xr + 0.13}] [expr {$y + $trackh / 2}]
-            rect metal2 [expr {$xr - 0.13}] $y [expr {$xr + 0.13}] $py
-            via1 $xr $py
-        }
-        # sm: metal1 joins the bottom-end pads of XR1 and XR2 across the gap between them.
-        set yb [expr {-$hlmax + $padoff}]
-        foreach hl [list $hl1 $hl2] xr [list $xr1 $xr2] w [list $r1w $r2w] {
-            rect metal1 [expr {$xr - $w / 2.0 + 0.08}] [expr {$yb - 0.13}] \
-                        [expr {$xr + $w / 2.0 - 0.08}] [expr {-$hl + $padoff}]
-        }
-        rect metal1 $xr1 [expr {$yb - 0.13}] $xr2 [expr {$yb + 0.13}]
+        # s end on top: s1 and s2 vias at the inner part, sm vias at the outer part.
+        set svia [dict create s1 [list $x0 $din] s2 [list $x2 $din]]
+        set smvia [list $x1 $dout $x3 $dout]
+        set r1via [list $x0 [expr {-$dout}] $x3 [expr {-$dout}]]
+        set r2pad [list $x1 [expr {-$pout}] $x2 [expr {-$pin}]]
     }
+    # s1 and s2: metal2 from the end of the track along x, then along y to the via.
+    foreach net {s1 s2} {
+        lassign [dict get $xspan $net] lo hi
+        set y [dict get $ty $net]
+        lassign [dict get $svia $net] vx vy
+        rect metal2 $hi [expr {$y - $trackh / 2}] [expr {$vx + 0.13}] [expr {$y + $trackh / 2}]
+        rect metal2 [expr {$vx - 0.13}] $y [expr {$vx + 0.13}] $vy
+        via1 $vx $vy
+    }
+    # sm and r1: straight metal2 between two vias.
+    foreach vias [list $smvia $r1via] {
+        lassign $vias ax ay bx by
+        rect metal2 [expr {min($ax, $bx) - 0.13}] [expr {min($ay, $by) - 0.13}] \
+                    [expr {max($ax, $bx) + 0.13}] [expr {max($ay, $by) + 0.13}]
+        via1 $ax $ay
+        via1 $bx $by
+    }
+    # r2: metal1 over both pads and the gap between them.
+    rect metal1 {*}$r2pad
 
     # --- guard ring begin ---
     # Closed ring of p+ substrate tap (psd) with contacts, li, mcon and metal1, tied to vss.

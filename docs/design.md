@@ -10,7 +10,9 @@ folded current runs through pfet cascodes to the output node, and an nfet cascod
 returns the other side to the same output. In unity feedback out = inn = inp = Vref.
 
 The pair is sky130_fd_pr__nfet_01v8_lvt, W 20 um, L 0.5 um, nf 2 (two 10 um units for each device in
-the ABBA layout), 20 uA per device (1 uA/um), body on vss. The other devices
+the ABBA layout), 20 uA per device (1 uA/um), body on vss. R1 = R1a + R1b and R2 = R2a + R2b, each
+segment sky130_fd_pr__res_xhigh_po_2p85 with L 2 um, drawn interdigitated as R1a R2a R2b R1b beside the
+pair (layout/pair.tcl); their value is the sizer's to set (step 2). The other devices
 of the branch are not drawn yet; their planned sizes (first hand sizing, until the sizer of step 2 sets
 them) are:
 
