@@ -26,7 +26,7 @@ build/netlist/%.spice: design/readout/%.sch
 
 # The layout script draws from the netlist's sizes; the GDS is written by a fresh Magic session.
 layout: build/layout/readout_pair.gds
-build/layout/readout_pair.mag: layout/pair.tcl build/netlist/readout_pair.spice
+build/layout/readout_pair.mag: layout/pair.tcl tcl/netlist.tcl build/netlist/readout_pair.spice
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/pair.tcl </dev/null

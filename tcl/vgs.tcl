@@ -28,6 +28,8 @@ set plan {
     mirror nfet_01v8_lvt  8 1.0 20e-6
 }
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 proc fail {msg} { puts stderr "vgs.tcl: $msg"; exit 1 }
 
 # The least of a list of {slack part corner} triples; an empty list or a non-number is an error.
@@ -62,13 +64,11 @@ proc read_corners {file} {
     return $corners
 }
 
+# The pair device XM1 as {model-without-prefix total-W L nf}, through the shared netlist reader.
 proc read_pair {file} {
-    if {[catch {open $file} f]} { fail "cannot read $file (run `make netlist` first)" }
-    set text [read $f]; close $f
-    if {![regexp -line {^XM1 \S+ \S+ \S+ \S+ sky130_fd_pr__(\S+) L=(\S+) W=(\S+) nf=(\d+)} $text -> dev l w nf]} {
-        fail "$file: no XM1 line with model, L, W and nf"
-    }
-    return [list $dev $w $l $nf]
+    if {![file readable $file]} { fail "cannot read $file (run `make netlist` first)" }
+    if {[catch {lassign [mos_size [read_netlist $file] XM1] model wf l nf} err]} { fail "$file: $err" }
+    return [list [string range $model [string length sky130_fd_pr__] end] [expr {$wf * $nf}] $l $nf]
 }
 
 proc deck {corner pair plan vref vdd ipair} {

@@ -87,7 +87,7 @@ test missing-netlist {a missing netlist fails} -body {
 test garbled-netlist {a netlist without the pair line fails} -body {
     set f [open $work/garbled.spice w]; puts $f ".subckt readout_pair a b\nXM9 garbage\n.ends"; close $f
     lassign [vgs_run --netlist $work/garbled.spice --out $work/x2] rc out
-    list $rc [regexp {no XM1 line} $out]
+    list $rc [regexp {device XM1 is missing from the netlist} $out]
 } -result {1 1}
 test missing-limits {a missing corner file fails} -body {
     lassign [vgs_run --limits $work/none.toml --out $work/x3] rc out
