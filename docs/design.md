@@ -38,10 +38,10 @@ Each device is held at VDS - VDSAT >= 50 mV (architecture section 8). At out = i
 
 ### Figures
 Run: `make vgs` (tcl/vgs.tcl --vref 0.78 --swing 0.3, one ngspice 45 run a corner, ngbehavior=hsa), on the
-schematic of this commit. Pair VGS comes from the pair device with its gate at Vref = 0.78 V and an
+schematic of that commit. Pair VGS comes from the pair device with its gate at Vref = 0.78 V and an
 ideal 20 uA sink on its source: the body effect is in it. VGS at VSB = 0 is the same device with its
 source on vss. VDSAT is BSIM4's, read with `@m...[vdsat]` on each device diode-connected at its
-current. All at 1.2 V.
+current. All at 1.2 V. The tables below are that run at commit 802407c; the run at 949518a gives the same figures.
 
 Pair at its planned density (V):
 
