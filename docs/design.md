@@ -37,11 +37,11 @@ Each device is held at VDS - VDSAT >= 50 mV (architecture section 8). At out = i
   planned full-scale swing; section 2). The VDSAT values are those read at out = Vref.
 
 ### Figures
-Run: `make vgs` (tcl/vgs.tcl --vref 0.78 --swing 0.3, one ngspice 45 run a corner, ngbehavior=hsa), on the
-schematic of that commit. Pair VGS comes from the pair device with its gate at Vref = 0.78 V and an
+Run: `make vgs` (tcl/vgs.tcl --vref 0.78 --swing 0.3, one ngspice 45 run a corner, ngbehavior=hsa) at commit
+802407c, on that commit's schematic; the same run at 949518a gives the same figures. Pair VGS comes from the pair device with its gate at Vref = 0.78 V and an
 ideal 20 uA sink on its source: the body effect is in it. VGS at VSB = 0 is the same device with its
 source on vss. VDSAT is BSIM4's, read with `@m...[vdsat]` on each device diode-connected at its
-current. All at 1.2 V. The tables below are that run at commit 802407c; the run at 949518a gives the same figures.
+current. All at 1.2 V.
 
 Pair at its planned density (V):
 
