@@ -132,4 +132,4 @@ C {iopin.sym} -300 -60 0 0 {name=p30 lab=vss}
 T {readout_pair: input pair of the read-out amplifier. M1, M2 nfet_01v8_lvt in common centroid,
 MD1, MD2 dummies (all terminals on vss). Degeneration R1 = R1a + R1b and R2 = R2a + R2b,
 res_xhigh_po, between the split-tail nodes s1 and s2; the layout interdigitates the four segments.
-Sizes are the first hand sizing (docs/design.md section 1) until the sizer sets them.} -300 380 0 0 0.3 0.3 {}
+Sizes are the first hand sizing (doc/design.md section 2) until the sizer sets them.} -300 380 0 0 0.3 0.3 {}

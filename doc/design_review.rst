@@ -1,0 +1,263 @@
+Design review table of the column read-out
+==========================================
+
+1. Scope
+--------
+
+Every finding of a design review of this project has one row below. The rows come from the design
+review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
+boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
+the review of the first landing (P1 to P4). A finding found later gets its row here when it is
+found.
+
+A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
+or the reason for none, and the test or run that covers it. The state says what is answered today
+and what is still open, with the key of its row in ``signoff/pending``. Severity is high where the
+block or its sign-off would be wrong, medium where a figure or a budget would be misjudged, and low
+where only the project's records are affected.
+
+2. Findings
+-----------
+
+The table below holds every finding in the order of the reviews.
+
+.. list-table:: Findings, their fixes and their covering runs
+   :header-rows: 1
+   :widths: 4 28 6 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - In unity feedback (out = inn = inp = Vref) the folded cascode with R1 and R2 in the pair's
+       DC path does not fit 1.2 V. The nfet lvt VGS is about 0.66 V at ss and fs, -40 C, the pfet
+       lvt VSG 0.73 to 0.84 V at sf, -40 C, and the top stack needs about 0.55 V.
+     - high
+     - The headroom sum is taken first, at all 11 corners, and the run stops with the part and
+       corner named where a slack is negative. Split tails keep R1 + R2 between the two sources
+       out of the DC path. An nfet pair with Vref = 0.78 V is chosen from the sum. The pair body
+       stays on vss, since a body tied to source needs a deep n-well for each device, and the 22
+       to 41 mV of body effect is carried in the sum.
+     - ``make vgs``, least slack 5 mV (output top, fs_85). ``tests/vgs.test`` cases
+       run-just-above (Vref 0.79 V fails at the output top, fs_85) and run-just-below (Vref 0.75 V
+       fails at the tail, fs_m40).
+     - Partly answered. The headroom equation of the sizer is open (``equations:headroom``).
+   * - R2
+     - A plain folded cascode with pfets of L >= 0.35 um gives about 49 to 53 dB at 1.2 V, under
+       the 60 dB row. Gain estimates from operating-point tables run high (45 dB simulated
+       against 65 dB estimated is a known sky130 report).
+     - high
+     - Both output cascodes are gain-boosted (architecture version 3). The gain is budgeted from an
+       AC run, never from the tables.
+     - The loop bench at 11 corners, and the sizer's gain prediction against it.
+     - Open (``cells:readout``, ``readout:spec:dc_gain*``).
+   * - R3
+     - The tables held tt, ss and ff only. At 2 uA/um, L 0.5 um and 27 C the pfet lvt VSG is
+       0.586 V at tt, 0.720 V in the kit's sf section and 0.451 V at fs, against 0.673 V and
+       0.500 V at ss and ff, so the worst corner was never seen. The kit's sf section makes the
+       nfet fast (VGS 0.542 V against 0.577 V). Resistors move about 15 % with their own corner,
+       and ngspice ignores the resistor card's tc1.
+     - high
+     - Fifteen tables for each device (tt, ss, ff, sf, fs at 1.08, 1.2 and 1.32 V). Passives are
+       taken at each sign-off pairing. The bias is made flat against the resistance that ngspice
+       simulates.
+     - One table row for each process against a fresh single-device run, and the senses of the
+       sf and fs sections checked on the tables.
+     - Open (``tables:*``).
+   * - R4
+     - An ``alter`` of L keeps the model bin chosen at parse time, so gm is off by about 30 % and
+       gds by about 40 %. The native device is modelled only for L from 0.5 to 0.908 um and
+       needs negative VGS.
+     - high
+     - One instance for each (L, finger width), with only VGS, VDS, VSB and temperature swept.
+       The native grid starts at -0.4 V. The lookup refuses a point outside the grid.
+     - One table row against a fresh single-instance deck, and a lookup just outside the grid,
+       which must fail.
+     - Open (``tables:*``).
+   * - R5
+     - With no offset evaluator the sizer picked 0.35 um resistors and small pairs, giving a
+       3 sigma offset of about 48 to 61 mV against the 6 mV row.
+     - high
+     - A Pelgrom offset equation with the kit's mismatch coefficients for the pair, resistors,
+       folding sources and mirror. The sizer stops when a binding row has no evaluator.
+     - The predicted 3 sigma against the offset bench at tt_27, and a row with no evaluator,
+       which must stop the sizer.
+     - Open (``equations:offset``, ``prediction:offset``).
+   * - R6
+     - With the pair W halved, a noise budget dominated by the resistors moves from about 22.5 to
+       23.2 nV/rtHz and still passes the 25 nV/rtHz row, so the fault survives. A fault rebuilt
+       by the sizer would overwrite its own patch.
+     - medium
+     - The sizer predicts each fault's figure at every corner, and a predicted survivor is listed
+       with its figure. The design is never weakened to catch a fault. A fault's build runs
+       ``make netlist layout`` only.
+     - The fault table of the sizing report against signoff's fault results.
+     - Partly answered. The build of guard_ring_deleted is ``make layout``. The sizer's
+       predictions are open (``sizer:size``).
+   * - R7
+     - A full grid of 14 variables at 27 corner and temperature points, at 7.3 us a lookup and
+       about 19 ms a point, runs for days.
+     - medium
+     - A search in three counted stages (closed forms, group sweeps of about 50 points, the best
+       50 at every corner), about 2,000 evaluations.
+     - The evaluation count that the sizer prints.
+     - Open (``sizer:size``).
+   * - R8
+     - The integrator had no bench. An nfet reset switch with its channel at Vref (about 0.85 V)
+       is 8 to 11 GOhm, so reset never completes.
+     - high
+     - ``readout_int`` is a signed-off cell of its own with a reset-and-integrate bench. Its switch
+       is a pfet or a transmission gate sized by the sizer. No MIM lies in the layout of readout.
+     - The integ bench at 11 corners.
+     - Open (``cells:readout_int``).
+   * - R9
+     - The plan counted 6 benches at 11 corners and the offset at one corner. With the offset at
+       all 11 corners and the integrator it is about 500 runs.
+     - medium
+     - A counted budget of about 40 minutes on 2 cores against the specification's 60-minute
+       limit (the plan first said 120 minutes, corrected in its version 3).
+     - signoff's run count and CI's stage times, printed by ``.ci/run``, in the closing note of
+       each landing that adds runs.
+     - Answered for each landing. Today signoff runs no simulation, because no bench exists.
+   * - W1
+     - CI ran the tests and then signoff, which builds nothing. On a clean clone drc read "there
+       is no file build/layout/readout_pair.mag" and the verdict was SIGNOFF FAIL.
+     - high
+     - ``.ci/run`` builds (``make``) before it runs the tests and signoff.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - Answered.
+   * - W2
+     - The guard-ring check read a GDS that ``make layout`` did not write. The fault's copy kept
+       the old GDS with its ring, and the fault survived.
+     - high
+     - ``make layout`` writes the .mag and the GDS, and the check reads only that GDS.
+     - signoff's faults check on guard_ring_deleted ("the command exited with 2 and printed
+       'guard ring: FAIL'").
+     - Answered.
+   * - W3
+     - The kit's ss and ff sections load typical passives. A ``res_xhigh_po`` of w 1.41 um and
+       l 20 um at 27 C is 29.59 kOhm at ss and at tt, 34.03 kOhm at hh and 25.16 kOhm at ll.
+     - high
+     - The table deck swaps the passive files into the process section as signoff does.
+     - A test that holds the ss resistance to the hh one within 0.1 %.
+     - Open (``tables:passives``).
+   * - W4
+     - Without the kit's start-up file (an empty HOME) ngspice reads W per finger when nf > 1. An
+       ``nfet_01v8_lvt`` of W 10 um and nf 2 at 20 uA, tt, 27 C gives VGS 0.5719 V against
+       0.5768 V in hsa mode.
+     - medium
+     - Every run of the project writes a ``.spiceinit`` with ngbehavior=hsa, ng_nomodcheck and
+       num_threads=1 into its run folder, as signoff's runs do.
+     - ``tcl/vgs.tcl`` and the second simulation of ``tests/vgs.test`` (case second-sim).
+     - Answered for the runs that exist.
+   * - V1
+     - In .noise on the probe design with out at 0.78 V the input noise is 43.8 nV/rtHz at tt,
+       27 C and 50.3 nV/rtHz at sf, 85 C, against the 25 nV/rtHz row. The degenerated Gm (about
+       150 uS) is below the folding source's gm (0.43 mS).
+     - high
+     - Noise is the binding row of the sizing. Gm is raised by lighter degeneration, the output
+       branch current is cut to what slew needs, and current sources are lengthened where the
+       headroom allows. The sizer counts every device, the boosters and the bias cell.
+     - The noise bench at 11 corners, and the sizer's noise prediction against it.
+     - Open (``readout:spec:input_noise*``, ``prediction:noise``).
+   * - V2
+     - One ``res_xhigh_po_1p41`` of L 2.331 um (about 3.5 kOhm) at tt, 27 C gives 1.50 nV/rtHz in
+       .noise, all from its end pieces, against 7.62 nV/rtHz for an ideal 3.5 kOhm. ngspice gives
+       the resistor body no thermal noise, so every noise bench reads low.
+     - high
+     - The noise bench adds 4kT times the body resistance of the degeneration resistors at the
+       corner, from a replica of the same kit resistor, in quadrature. The sizer counts it.
+     - The bench's printed raw and corrected figures, and a test of the added term against a run
+       with ideal resistors of the same value.
+     - Open (``readout:spec:input_noise*``).
+   * - V3
+     - Booster P holds the output-side fold node at 0.97 V while the diode side sits 18.4 mV away
+       (tt, 27 C). With no mismatch the offset is +5.7 mV at tt, 27 C and +6.6 mV at ss, -40 C,
+       which fails the 6 mV row at zero sigma. A 40-sample Monte Carlo gives a mean of 7.1 mV and
+       a sigma of 8.7 mV.
+     - high
+     - The two fold nodes are held equal, and so are the mirror drains. Booster inputs are sized
+       for their mismatch. The offset equation carries the systematic term and each booster's
+       offset times its sensitivity.
+     - The offset Monte Carlo at 11 corners, and the offset prediction against it.
+     - Open (``readout:spec:offset*``, ``prediction:offset``).
+   * - V4
+     - The probe loaded the process sections, which hold typical passives. With ss devices and
+       high resistors, and the bias moved by 1/R, the UGF is 19.9 MHz at ss, 85 C. With ff
+       devices and low resistors the current is 133.6 uA and the folding source has 24 mV of
+       VDS - VDSAT.
+     - high
+     - Every probe, table and sizing uses the sign-off pairing with the bias moved by the
+       simulated resistance. GBW is held at 22 MHz or more at ss, 85 C with high resistors, and
+       the current under 135 uA at ff, 85 C with low resistors, bias cell counted.
+     - The sizer's report for each corner, and signoff's rows at ss_85 and ff_85.
+     - Open (``readout:spec:gbw*``, ``readout:spec:supply_current*``).
+   * - V5
+     - With out above Vref the output pfet cascode leaves saturation. At fs, 85 C and out =
+       0.83 V the gain is 59.9 dB with -15 mV of VDS - VDSAT, and at 0.88 V it is 51.8 dB.
+     - medium
+     - The output range is Vref - 0.3 V to Vref + 50 mV, and the range check covers both ends. The
+       column's read port sources current into the read bitline, so that a read moves out down.
+     - The loop_low and loop_high benches, and the read bench of column16.
+     - Open (``cells:readout``, ``column16:*``).
+   * - S1
+     - At power-up from 0 V the self-biased loops of the bias cell can rest with no current in any
+       branch. The supply current then reads close to 0 uA, which meets the supply_current row
+       (at most 150 uA), and a solved operating point may land on the wanted state and hide
+       the dead one.
+     - high
+     - A start-up circuit that lets go once the loops run, and a gating power-up bench. It ramps
+       vdd from 0 V slowly and fast with every node discharged and no nodeset or .ic, at all 11
+       corners, and passes only when the bias current and out reach their design values.
+     - The powerup benches on the bias cell and on readout.
+     - Open. The rule stands in section 6 of the design notes (``cells:readout``).
+   * - S2
+     - The gain and headroom were checked at out = Vref only, while the integrator's output swings.
+       On the planned sizes the output bottom keeps 116 mV of slack at out = Vref - 0.3 V (0.48 V,
+       ss_85) and the output top 5 mV at out = Vref (fs_85), so a cascode that leaves saturation
+       partway through the swing would not be seen. The sign of the charge was not stated.
+     - high
+     - The charge is taken into inn, so out falls from Vref. The gain of 60 dB and every device's
+       VDS - VDSAT >= 50 mV are held at both ends of the output range at all 11 corners. The
+       integ bench gets a gating limit on its full-scale error.
+     - ``make vgs`` sums the output bottom at Vref - 0.3 V, and ``tests/vgs.test`` case
+       run-swing-past (a 0.42 V swing fails at ss_85). Later the loop_low and loop_high benches
+       and the integ bench.
+     - Partly answered. The benches are open (``cells:readout``, ``cells:readout_int``).
+   * - P1
+     - The review table stood in ``docs/review.md`` with no severity and no fix column, and the
+       cases S1 and S2 were not in ``doc/design_review.rst``.
+     - low
+     - This table, in ``doc/``, with a row for every finding.
+     - ``tests/doc.test``, which reads this file with docutils and fails on any warning.
+     - Answered.
+   * - P2
+     - The source files opened with long summaries of usage and steps, most comments were
+       sentences, and ``layout/pair.tcl`` was one procedure of 346 lines, so the patch of
+       guard_ring_deleted cut a marked block out of its middle.
+     - low
+     - One ruled banner a file, usage in the README or a ``--help`` text, label comments.
+       ``layout/pair.tcl`` is split into one procedure for each floorplan part, and the guard ring
+       is its own procedure, which the regenerated patch removes with its call.
+     - ``signoff run signoff/readout.toml`` gives the same drc, lvs, pex, area and fault results
+       as before the split, and the written .mag is the same but for its timestamp.
+     - Answered.
+   * - P3
+     - Any failing tcltest case failed CI, so a case found failing could not stay in as a listed
+       miss.
+     - medium
+     - ``tests/all.tcl`` reads the misses rows of ``signoff/pending``. A listed failure is printed
+       with its reason and does not fail the run. An unlisted failure, a listed case that passes,
+       a row naming no test and a garbled row each fail it.
+     - ``tests/runner.test`` on the small suites in ``tests/cases/runner/``.
+     - Answered.
+   * - P4
+     - CI printed no time of its own, so the count of R9 had no figure for each landing.
+     - low
+     - ``.ci/run`` prints the elapsed seconds of each stage (install, test, build, signoff) and
+       the total.
+     - The CI log of each landing.
+     - Answered.

@@ -1,51 +1,107 @@
-# Design notes: the read-out amplifier
+# Read-out amplifier: design notes
 
-## 1. Pair polarity, Vref and the headroom sum (design review R1)
+## 1. Description
 
-### Circuit
-The amplifier is a folded cascode with an nfet input pair. Each pair device has its own tail current
-sink (split tails); R1 + R2 lie between the two sources, so at balance no DC current flows in them and
-their drop stays out of the stack. The pair's drains fold into pfet current sources at the top; the
-folded current runs through pfet cascodes to the output node, and an nfet cascoded mirror at the bottom
-returns the other side to the same output. In unity feedback out = inn = inp = Vref.
+The read-out of the compute-in-memory column is a folded-cascode OTA with an nfet input pair on
+sky130A at 1.2 V. Each pair device has its own tail current sink (split tails), and the degeneration
+R1 + R2 lies between the two sources. At balance no DC current flows in R1 + R2, so their drop stays
+out of the stack. The pair's drains fold into pfet current sources at the top. The folded current
+runs through pfet cascodes to the output node, and a cascoded nfet mirror at the bottom returns the
+other side to the same node. In unity feedback out = inn = inp = Vref = 0.78 V.
 
-The pair is sky130_fd_pr__nfet_01v8_lvt, W 20 um, L 0.5 um, nf 2 (two 10 um units for each device in
-the ABBA layout), 20 uA per device (1 uA/um), body on vss. R1 = R1a + R1b and R2 = R2a + R2b, each
-segment sky130_fd_pr__res_xhigh_po_2p85 with L 2 um, drawn interdigitated as R1a R2a R2b R1b beside the
-pair (layout/pair.tcl); their value is the sizer's to set (step 2). The other devices
-of the branch are not drawn yet; their planned sizes (first hand sizing, until the sizer of step 2 sets
-them) are:
+The first cell built and signed off is `readout_pair`, the input pair with its dummies, its
+degeneration resistors and its guard ring. The other devices of the amplifier, the bias cell and
+the integrator are not drawn yet, and their rules are given in section 6.
+
+## 2. readout_pair
+
+### 2.1 Ports
+
+The cell has the following ports, in the order of its schematic and its layout labels.
+
+| port | direction | function |
+|---|---|---|
+| inp | input | gate of XM1 |
+| inn | input | gate of XM2 |
+| d1 | inout | drain of XM1, to the folding node |
+| d2 | inout | drain of XM2, to the folding node |
+| s1 | inout | source of XM1, tail node of its sink |
+| s2 | inout | source of XM2, tail node of its sink |
+| vss | inout | body of the pair, dummies and guard ring |
+
+### 2.2 Devices
+
+The schematic `design/readout/readout_pair.sch` holds the devices below. Their sizes are the first
+sizing of the project and will be set by the sizer.
+
+| device | kit name | W (um) | L (um) | nf | connection |
+|---|---|---|---|---|---|
+| XM1, XM2 | sky130_fd_pr__nfet_01v8_lvt | 20 | 0.5 | 2 | pair, body on vss |
+| XMD1, XMD2 | sky130_fd_pr__nfet_01v8_lvt | 10 | 0.5 | 1 | dummies, every terminal on vss |
+| XR1a, XR1b | sky130_fd_pr__res_xhigh_po_2p85 | 2.85 | 2 | | R1 = XR1a + XR1b |
+| XR2a, XR2b | sky130_fd_pr__res_xhigh_po_2p85 | 2.85 | 2 | | R2 = XR2a + XR2b |
+
+Each pair device runs at 20 uA (1 uA/um). The value of R1 and R2 is left to the sizer.
+
+### 2.3 Layout
+
+The layout is drawn by `layout/pair.tcl` on the kit's device generators from the sizes in the
+netlist that xschem writes. The transistor row is placed as D A B B A D, where A and B are the two
+units of XM1 and XM2 and D the dummies, so the two devices share their centroid. The four resistor
+segments lie right of the row in the order XR1a XR2a XR2b XR1b, so R1 and R2 also share their
+centroid. A closed ring of p+ substrate tap around the row and the resistors is tied to vss.
+
+The sign-off figures of the cell are given below. They come from `signoff run
+signoff/readout.toml` (signoff 1.6c) at commit @LAYOUT_COMMIT@, after the layout script was split into one
+procedure for each floorplan part, and are the same as at a00dfe1 before the split.
+
+| check | result |
+|---|---|
+| area | 257.78 um2, Magic bounding box 16.810 x 14.860 um and the psdm implant past the ring |
+| drc | no violation (KLayout deck and Magic full rules) |
+| lvs | 8 devices and 7 ports match (netgen) |
+| pex | 27.23 fF of wiring capacitance |
+| guard_ring_deleted | caught by `make check-ring`, "guard ring: FAIL" |
+
+## 3. Headroom
+
+### 3.1 Sum
+
+Every device is held at VDS - VDSAT >= 50 mV. With out = inn = inp = Vref the branches must meet the
+following conditions:
+
+- Tail. The tail node sits at Vs = Vref - VGS(pair), with the body effect of VSB = Vs in VGS. The
+  tail slack is Vs - VDSAT(tail) - 50 mV.
+- Pair. The fold node sits at most at VDD - VDSAT(fold) - 50 mV, so the pair slack is
+  VDD - VDSAT(fold) - 50 mV - Vs - VDSAT(pair) - 50 mV. The fold node's real place is set later by
+  the pfet cascode's gate bias.
+- Output top. VDD - Vref >= [VDSAT(fold) + 50 mV] + [VDSAT(pfet cascode) + 50 mV].
+- Output bottom. Vref >= [VDSAT(mirror) + 50 mV] + [VDSAT(nfet cascode) + 50 mV].
+- Output bottom at the low end of the range. The same with out = Vref - 0.3 V, using the VDSAT
+  values read at out = Vref.
+
+The devices of the branch other than the pair are not drawn yet. The sum uses the planned sizes
+below, which stand until the sizer sets them.
 
 | device | kit name | W (um) | L (um) | current (uA) |
 |---|---|---|---|---|
-| tail sink (one per side) | nfet_01v8_lvt | 16 | 1.0 | 20 |
-| folding source (one per side) | pfet_01v8_lvt | 80 | 1.0 | 40 |
+| tail sink (one for each side) | nfet_01v8_lvt | 16 | 1.0 | 20 |
+| folding source (one for each side) | pfet_01v8_lvt | 80 | 1.0 | 40 |
 | pfet cascode | pfet_01v8_lvt | 40 | 0.5 | 20 |
 | nfet cascode | nfet_01v8_lvt | 8 | 0.5 | 20 |
 | nfet mirror | nfet_01v8_lvt | 8 | 1.0 | 20 |
 
-### The sum
-Each device is held at VDS - VDSAT >= 50 mV (architecture section 8). At out = inn = inp = Vref:
+### 3.2 Figures
 
-- tail: the tail node sits at Vs = Vref - VGS(pair, VSB = Vs). Tail slack = Vs - VDSAT(tail) - 50 mV.
-- pair: the fold node may sit at most at VDD - VDSAT(fold) - 50 mV. Pair slack =
-  VDD - VDSAT(fold) - 50 mV - Vs - VDSAT(pair) - 50 mV. The fold node's real place is set later by
-  the pfet cascode's gate bias.
-- output branch, top: VDD - Vref >= [VDSAT(fold) + 50 mV] + [VDSAT(pfet cascode) + 50 mV].
-- output branch, bottom: Vref >= [VDSAT(mirror) + 50 mV] + [VDSAT(nfet cascode) + 50 mV].
-- output branch, bottom, at the low end of the output range: the same with out = Vref - 0.3 V (the
-  planned full-scale swing; section 2). The VDSAT values are those read at out = Vref.
+The figures come from `make vgs` (`tcl/vgs.tcl --vref 0.78 --swing 0.3`, one ngspice 45 run for
+each corner, ngbehavior=hsa). The run was made at 802407c and gave the same figures at 949518a,
+a00dfe1 and @LAYOUT_COMMIT@. The pair VGS is that of XM1 with its gate at 0.78 V and an ideal 20 uA sink
+on its source, so the body effect is in it. The VGS at VSB = 0 is that of the same device with its
+source on vss. VDSAT is the BSIM4 output parameter of each device, diode-connected at its current.
 
-### Figures
-Run: `make vgs` (tcl/vgs.tcl --vref 0.78 --swing 0.3, one ngspice 45 run a corner, ngbehavior=hsa) at commit
-802407c, on that commit's schematic; the same run at 949518a gives the same figures. Pair VGS comes from the pair device with its gate at Vref = 0.78 V and an
-ideal 20 uA sink on its source: the body effect is in it. VGS at VSB = 0 is the same device with its
-source on vss. VDSAT is BSIM4's, read with `@m...[vdsat]` on each device diode-connected at its
-current. All at 1.2 V.
+The pair's bias at each sign-off corner is listed below.
 
-Pair at its planned density (V):
-
-| corner | VGS, body effect in (V) | VGS at VSB 0 (V) | body effect (mV) | tail node Vs (V) | VDSAT pair (V) |
+| corner | VGS (V) | VGS at VSB 0 (V) | body effect (mV) | tail node Vs (V) | VDSAT pair (V) |
 |---|---|---|---|---|---|
 | tt_27 | 0.567 | 0.535 | 32 | 0.213 | 0.072 |
 | tt_m40 | 0.602 | 0.576 | 27 | 0.178 | 0.055 |
@@ -59,7 +115,8 @@ Pair at its planned density (V):
 | fs_m40 | 0.631 | 0.609 | 22 | 0.149 | 0.055 |
 | fs_85 | 0.568 | 0.537 | 32 | 0.212 | 0.085 |
 
-VDSAT of the planned devices and the slack of each part of the sum (slack is beyond the 50 mV margin):
+The VDSAT of each planned device and the slack of each part of the sum are listed below. A slack is
+counted beyond the 50 mV margin.
 
 | corner | tail (V) | fold (V) | pfet cascode (V) | nfet cascode (V) | mirror (V) | tail slack (mV) | pair slack (mV) | out top slack (mV) | out bottom slack (mV) | out bottom slack at Vref - 0.3 V (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -75,38 +132,44 @@ VDSAT of the planned devices and the slack of each part of the sum (slack is bey
 | fs_m40 | 0.075 | 0.128 | 0.090 | 0.075 | 0.098 | 24 | 769 | 102 | 507 | 207 |
 | fs_85 | 0.113 | 0.174 | 0.142 | 0.115 | 0.147 | 49 | 630 | 5 | 418 | 118 |
 
-Least slack: 5 mV, the top of the output branch at fs_85. Next: 24 mV, the tail at fs_m40. The sum
-fits at all 11 corners with Vref = 0.78 V, but thinly; the sizer (step 2) must keep both margins.
+The sum fits at all 11 corners with Vref = 0.78 V, but thinly. The least slack is 5 mV, at the
+output top at fs_85, and the next is 24 mV, at the tail at fs_m40. The sizer must keep both margins.
 
-### Why this polarity and this Vref
-- nfet pair. A pfet_01v8_lvt pair puts Vref low: Vref <= VDD - VSG - VDSAT(tail) - 50 mV. The design
-  review (finding R1) gives the pfet's VSG as 0.73 to 0.84 V at sf -40 C, so Vref would be about 0.3 V
-  or less, and the output's bottom stack (nfet cascode and mirror, each with 50 mV margin) has no room
-  at out = Vref. That figure is the review's; this project has not simulated the pfet pair.
-- Vref = 0.78 V. The tail's slack grows with Vref and the output top's shrinks by the same amount. The
-  two meet at fs: 24 mV at fs_m40 (tail) and 5 mV at fs_85 (top). Vref is not moved lower, because
-  the tail's slack also has to hold the pair's VGS mismatch and the body effect of a tail node that
-  moves with the input.
-- Output swing: the output has room downward (bottom slack at least 416 mV at out = Vref, and
-  116 mV at out = Vref - 0.3 V, both at ss_85) and none upward (5 mV at fs_85). The integrator must therefore take its charge so that out falls from Vref:
-  charge flows into inn, and out = Vref - Q/C. See section 2.
-- Body tie: the pair's body is on vss (p-substrate). Tying it to the source would need an isolated
-  p-well (deep n-well) for each device, since the split tails give the two devices two source nodes.
-  The body effect costs 22 to 41 mV of VGS (table above); it stays in the sum.
+## 4. Pair polarity, Vref and body tie
 
-## 2. Rules for parts not built yet (second review of the plan)
+The input pair is an nfet pair. A pfet_01v8_lvt pair would put Vref at or below VDD - VSG -
+VDSAT(tail) - 50 mV. With the pfet VSG of 0.73 to 0.84 V at sf, -40 C given by the design review
+of the plan (finding R1), Vref would be about 0.3 V or less, and the output's bottom stack (nfet
+cascode and mirror, each with 50 mV of margin) would have no room at out = Vref. That VSG is the
+review's figure, and the pfet pair has not been simulated in this project.
 
-- Start-up of the bias cell. The self-biased PTAT and VGS/R loops also have a state at near-zero
-  current. The bias cell gets a start-up circuit that lets go once the loop runs, and a gating
-  transient bench: vdd ramped from 0 V (a slow and a fast ramp), all nodes discharged, no nodeset and
-  no .ic, at all 11 corners. It passes only when the bias current and out reach their design values.
-  An operating-point bench alone cannot show this: a solved operating point may land on the wanted
-  state, and supply_current has only a maximum, which the dead state also meets.
-- Output range of the integrator. The charge is taken into inn, so out moves down from Vref (section
-  1). The full-scale swing is planned at 0.3 V, out from Vref = 0.78 V down to 0.48 V; the sizer
-  picks the integrator's capacitor for it. On today's planned sizes the output bottom keeps 116 mV
-  of slack at 0.48 V (ss_85, section 1); the gain (60 dB) and every
-  device's VDS - VDSAT >= 50 mV must hold at both ends of the output range (out = Vref and
-  out = Vref - full scale) at all 11 corners, and the integrator's full-scale error gets a gating
-  limit in the integ bench. A dc_gain row measured at out = Vref alone does not show a cascode that
-  leaves saturation partway through the swing.
+Vref is 0.78 V. The tail's slack grows with Vref and the output top's shrinks by the same amount,
+and the two meet at the fs corners (24 mV at fs_m40 for the tail, 5 mV at fs_85 for the top). Vref
+is not moved lower, because the tail's slack must also hold the pair's VGS mismatch and the body
+effect of a tail node that moves with the input.
+
+The pair's body is tied to vss (the p substrate). A body tied to the source would need an isolated
+p-well in a deep n-well for each device, because the split tails give the two devices two source
+nodes. The body effect costs 22 to 41 mV of VGS (section 3.2) and is carried in the sum.
+
+## 5. Output range and charge polarity
+
+The integrator takes its charge into inn, so out falls from Vref (out = Vref - Q/C). The output has
+room downward and none upward. At out = Vref the bottom slack is at least 416 mV and the top slack
+only 5 mV (both from section 3.2). The full-scale swing is planned at 0.3 V, from 0.78 V down to
+0.48 V, and the output bottom keeps 116 mV of slack at 0.48 V (ss_85). The sizer picks the
+integrator's capacitor for this swing.
+
+## 6. Rules for parts not built yet
+
+The bias cell's self-biased PTAT and VGS/R loops also have a state at near-zero current. The bias
+cell will get a start-up circuit that lets go once the loops run, and a gating transient bench.
+The bench ramps vdd from 0 V, once slowly and once fast, with every node discharged and no nodeset
+or .ic, at all 11 corners. It passes only when the bias current and out reach their design values.
+An operating-point bench alone cannot show this, because a solved operating point may land on the
+wanted state, and supply_current has only a maximum, which the dead state also meets.
+
+The gain of 60 dB and every device's VDS - VDSAT >= 50 mV must hold at both ends of the output range
+(out = Vref and out = Vref - full scale) at all 11 corners. A dc_gain row measured at out = Vref
+alone does not show a cascode that leaves saturation partway through the swing. The integrator's
+full-scale error will get a gating limit in its integ bench.
