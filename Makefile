@@ -1,22 +1,24 @@
-# dummycolumn-sizer: build of the column read-out. `make` runs the main job (netlist and layout of the
-# signed-off cells); `make test` runs the project's tests; `make signoff` runs the sign-off command.
-# Everything generated goes to build/.
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
+# ------------------------------------------------------------------------------
+# Makefile    netlists, layouts, checks and tests of the read-out
+# ------------------------------------------------------------------------------
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
 PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-# xschem wants ~/.xschem; under an empty HOME it is made here first.
-XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+# xschem exits without a netlist when HOME has no .xschem, so the folder is made first.
+XSCHEM     := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS    := readout_pair
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CELLS      := readout_pair
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist layout signoff test clean vgs check-ring
 all: netlist layout
+
+# ---------------------------------------------------------------- netlists
 
 netlist: $(NETLISTS)
 build/netlist/%.spice: design/readout/%.sch
@@ -24,7 +26,9 @@ build/netlist/%.spice: design/readout/%.sch
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist $@"; exit 1; }
 
-# The layout script draws from the netlist's sizes; the GDS is written by a fresh Magic session.
+# ---------------------------------------------------------------- layouts
+
+# drawn from the netlist's sizes, GDS from a fresh Magic session
 layout: build/layout/readout_pair.gds
 build/layout/readout_pair.mag: layout/pair.tcl tcl/netlist.tcl build/netlist/readout_pair.spice
 	@mkdir -p build/layout
@@ -36,11 +40,13 @@ build/layout/readout_pair.gds: build/layout/readout_pair.mag layout/write_gds.tc
 	cd build/layout && CELL=readout_pair $(MAGIC) ../../layout/write_gds.tcl </dev/null
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-# Own layout check: the pair's devices lie inside one closed ring of tap.
+# ---------------------------------------------------------------- checks and runs
+
+# guard ring around the pair
 check-ring: build/layout/readout_pair.gds
 	$(PYTHON_EXE) layout/check_ring.py build/layout/readout_pair.gds readout_pair
 
-# Pair VGS with body effect at the planned current density, at the 11 sign-off corners.
+# pair VGS and headroom at the sign-off corners
 vgs:
 	tclsh tcl/vgs.tcl --out build/vgs
 

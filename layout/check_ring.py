@@ -1,33 +1,34 @@
 #!/usr/bin/env python3
-"""Guard-ring check of one cell of a GDS file (sky130A layers).
-
-Usage: check_ring.py GDS CELL
-
-The check flattens CELL and takes every gate region, poly 66/20 AND diff 65/20, as one MOS
-finger. It passes when all fingers lie in the holes of ONE closed ring of p+ substrate tap.
-
-The ring layer is tap 65/44 AND psdm 94/20, less nwell 64/20. The devices of readout_pair are
-sky130_fd_pr__nfet_01v8_lvt in the p substrate, and their guard ring is the p+ tap that ties
-the substrate to vss. An n+ tap (tap under nsdm 93/44) or a tap inside an n-well is not that
-ring, so it does not count.
-
-The ring is the merged p+ tap, with corners that only kiss kept apart: a ring that closes only
-at a corner point has no hole. Shapes that abut at a seam merge and close the ring. All fingers
-must lie in the holes of one merged tap polygon; a polygon with a cross bar has two holes and
-still counts as one ring. A finger may touch the ring's inner edge.
-
-The check does not look at the ring's width, its contacts (licon 66/44), its net, or whether
-the diff of a finger stays inside the ring (tests/ring.test, ring-4.x).
-
-Exit 0: 'guard ring: PASS'. Exit 1: 'guard ring: FAIL' and the reason.
-Exit 2: wrong arguments or an input that cannot be read; it also prints 'guard ring: FAIL'.
-"""
+# ------------------------------------------------------------------------------
+# check_ring.py    guard ring of taps around the pair
+# ------------------------------------------------------------------------------
 import sys
 
 import klayout.db as db
 
-POLY, DIFF, TAP, PSDM, NWELL = (66, 20), (65, 20), (65, 44), (94, 20), (64, 20)
-GDS_HEADER = b"\x00\x06\x00\x02"  # first record of a GDSII stream: length 6, type HEADER
+HELP = """usage: check_ring.py GDS CELL
+
+Flattens CELL of the GDS file and takes every gate region (poly 66/20 AND
+diff 65/20) as one MOS finger. Passes when all fingers lie in the holes of one
+closed ring of p+ substrate tap: tap 65/44 AND psdm 94/20, less nwell 64/20.
+An n+ tap or a tap inside an n-well is no substrate guard ring.
+
+The ring is the merged p+ tap with corners that only kiss kept apart, so a ring
+that closes at a corner point has no hole. Shapes that abut at a seam merge.
+A tap polygon with a cross bar (two holes) still counts as one ring, and a
+finger may touch the ring's inner edge. Not checked: the ring's width, its
+contacts (licon 66/44), its net, and whether a finger's diff stays inside.
+
+Exit 0 prints 'guard ring: PASS'. Exit 1 prints 'guard ring: FAIL' and the
+reason. Exit 2, for wrong arguments or an input that cannot be read, prints
+'guard ring: FAIL' too."""
+
+POLY   = (66, 20)
+DIFF   = (65, 20)
+TAP    = (65, 44)
+PSDM   = (94, 20)
+NWELL  = (64, 20)
+GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, length 6
 
 
 def fail(reason, code=1):
@@ -36,7 +37,7 @@ def fail(reason, code=1):
 
 
 def region(layout, cell, layer):
-    """All shapes of one layer of the cell, flattened, with GDS properties dropped."""
+    """One layer of the cell, flattened, without GDS properties."""
     index = layout.find_layer(*layer)
     shapes = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
     shapes.remove_properties()
@@ -44,6 +45,9 @@ def region(layout, cell, layer):
 
 
 def main(argv):
+    if argv[1:] in (["--help"], ["-h"]):
+        print(HELP)
+        return 0
     if len(argv) != 3:
         fail("usage: check_ring.py GDS CELL", 2)
     path, name = argv[1], argv[2]

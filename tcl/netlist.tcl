@@ -1,7 +1,10 @@
-# netlist.tcl: reads device sizes from a SPICE netlist that xschem writes. Shared by the layout
-# scripts (layout/pair.tcl, in Magic) and the sizer's runs (tcl/vgs.tcl, in tclsh).
+# ------------------------------------------------------------------------------
+# netlist.tcl    device sizes from an xschem SPICE netlist
+# ------------------------------------------------------------------------------
 
-# Returns a dict: device name -> {model M nodes {..} params {key value ..}}.
+# ---------------------------------------------------------------- netlist reader
+
+# device name -> dict of model, nodes and params
 proc read_netlist {path} {
     if {![file readable $path]} {
         error "netlist $path not found"
@@ -9,7 +12,7 @@ proc read_netlist {path} {
     set fh [open $path r]
     set text [read $fh]
     close $fh
-    # Join continuation lines.
+    # continuation lines
     set lines {}
     foreach line [split $text "\n"] {
         if {[string match "+*" $line] && [llength $lines] > 0} {
@@ -22,7 +25,7 @@ proc read_netlist {path} {
     foreach line $lines {
         set line [string trim $line]
         if {![regexp -nocase {^x} $line]} continue
-        # Drop quoted expressions; sizes are plain numbers.
+        # Quoted expressions (ad, as, pd, ps) are dropped: every size read here is a plain number.
         regsub -all {'[^']*'} $line {0} line
         set words [regexp -all -inline {\S+} $line]
         set name [string toupper [lindex $words 0]]
@@ -43,7 +46,9 @@ proc read_netlist {path} {
     return $devices
 }
 
-# Converts a SPICE size in the kit's netlist units (um) to um.
+# ---------------------------------------------------------------- device sizes
+
+# kit netlist size to um
 proc size_um {value} {
     set value [string tolower $value]
     if {[regexp {^([-+0-9.e]+)u$} $value -> num]} {return [expr {double($num)}]}
@@ -52,7 +57,7 @@ proc size_um {value} {
     error "cannot read size '$value'"
 }
 
-# Returns {model params} of a device; errors if it is missing from the netlist.
+# {model params} of one device
 proc device {devices name} {
     set key [string toupper $name]
     if {![dict exists $devices $key]} {
@@ -62,7 +67,7 @@ proc device {devices name} {
     return [list [dict get $dev model] [dict get $dev params]]
 }
 
-# Returns {model w_per_finger l nf} of a transistor; errors if it is missing.
+# {model w_per_finger l nf} of one nfet
 proc mos_size {devices name} {
     lassign [device $devices $name] model par
     foreach key {w l nf} {
@@ -78,7 +83,7 @@ proc mos_size {devices name} {
     return [list $model [expr {$w / $nf}] $l $nf]
 }
 
-# Returns {model w l} of a poly resistor; w comes from the model's name.
+# {model w l} of one poly resistor, w from its model name
 proc res_size {devices name} {
     lassign [device $devices $name] model par
     if {![regexp {^sky130_fd_pr__res_x?high_po_([0-9]+)p([0-9]+)$} $model -> wi wf]} {

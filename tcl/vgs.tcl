@@ -1,25 +1,30 @@
-# Pair VGS and headroom of the folded-cascode branch at out = inn = inp = Vref, at the 11 sign-off
-# corners (design review R1). One ngspice run a corner, one thread each, started as signoff's runs
-# are (ngbehavior=hsa, ng_nomodcheck, num_threads=1 from a .spiceinit in the run folder).
-#
-# The pair (sky130_fd_pr__nfet_01v8_lvt, W, L, nf of XM1) is read from the netlist that xschem writes.
-# The other devices of the branch are not drawn yet: their kit names and planned sizes are the table
-# `plan` below, the first hand sizing of docs/design.md, until the sizer (issue 4) sets them.
-# Each corner loads the kit's process section; the resistor and capacitor pairing of a corner does
-# not move a MOS figure, and no resistor is in this bench.
-#
-# The output falls from Vref as the integrator takes its charge (docs/design.md section 1): the output
-# branch's bottom is also summed at out = Vref - swing, with the VDSAT read at out = Vref.
-#
-# Usage: tclsh tcl/vgs.tcl [--vref 0.78] [--swing 0.3] [--out build/vgs]
-#        [--netlist build/netlist/readout_pair.spice] [--limits signoff/readout.limits.toml] [--jobs N]
-# Writes OUT/headroom.csv and prints a Markdown table. Exit 1 when a run fails or a line is unread.
+# ------------------------------------------------------------------------------
+# vgs.tcl    pair VGS and branch headroom at the sign-off corners
+# ------------------------------------------------------------------------------
 
-set margin 0.05 ;# V: VDS - VDSAT of every device, architecture section 8
-set vdd 1.2
-set ipair 20e-6 ;# A per pair device: half of the 40 uA folding current
+set help {Usage: tclsh tcl/vgs.tcl [--vref 0.78] [--swing 0.3] [--out build/vgs]
+                          [--netlist build/netlist/readout_pair.spice]
+                          [--limits signoff/readout.limits.toml] [--jobs 4] [--help]
 
-# Planned devices of the branch: name, kit device, W um, L um, current A (diode-connected for VDSAT).
+Pair VGS with body effect, and the headroom of every branch of the folded
+cascode at out = inn = inp = Vref, at each [[corner]] of the limits file.
+The pair (W, L, nf of XM1) is read from the netlist; the other devices of the
+branch are the planned sizes of the table in this script. The output bottom is
+also summed at out = Vref - swing. One ngspice run a corner, one thread each,
+with ngbehavior=hsa, ng_nomodcheck and num_threads=1 from a .spiceinit in its
+run folder.
+
+Writes OUT/headroom.csv and prints a Markdown table and the least slack.
+Exit 0 when every slack is positive; 1 when a slack is negative (the part and
+corner are named), a run fails or a result line is unread; 2 on bad arguments.}
+
+# ---------------------------------------------------------------- planned branch
+
+set margin 0.05     ;# V, VDS - VDSAT of every device
+set vdd    1.2
+set ipair  20e-6    ;# A per pair device, half of the 40 uA folding current
+
+# planned devices: name, kit device, W (um), L (um), current (A)
 set plan {
     tail   nfet_01v8_lvt 16 1.0 20e-6
     fold   pfet_01v8_lvt 80 1.0 40e-6
@@ -30,9 +35,11 @@ set plan {
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
+# ---------------------------------------------------------------- procedures
+
 proc fail {msg} { puts stderr "vgs.tcl: $msg"; exit 1 }
 
-# The least of a list of {slack part corner} triples; an empty list or a non-number is an error.
+# least of {slack part corner} triples
 proc least {slacks} {
     if {[llength $slacks] == 0} { error "least: no slack given" }
     set worst {}
@@ -43,7 +50,7 @@ proc least {slacks} {
     return $worst
 }
 
-# Corners from the locked specification: every [[corner]] block with name, process, vdd, temp.
+# [[corner]] blocks of the limits file
 proc read_corners {file} {
     if {[catch {open $file} f]} { fail "cannot read $file" }
     set text [read $f]; close $f
@@ -64,13 +71,14 @@ proc read_corners {file} {
     return $corners
 }
 
-# The pair device XM1 as {model-without-prefix total-W L nf}, through the shared netlist reader.
+# XM1 as {model total-W L nf}
 proc read_pair {file} {
     if {![file readable $file]} { fail "cannot read $file (run `make netlist` first)" }
     if {[catch {lassign [mos_size [read_netlist $file] XM1] model wf l nf} err]} { fail "$file: $err" }
     return [list [string range $model [string length sky130_fd_pr__] end] [expr {$wf * $nf}] $l $nf]
 }
 
+# op deck of one corner
 proc deck {corner pair plan vref vdd ipair} {
     lassign $corner name process cvdd temp
     lassign $pair pdev pw pl pnf
@@ -99,8 +107,11 @@ proc deck {corner pair plan vref vdd ipair} {
     return $d
 }
 
-# The run itself, only when this file is the script (tests source it for its procedures).
+# ---------------------------------------------------------------- command line
+
+# tests/vgs.test sources this file for its procedures, so the run starts only when it is the script.
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} { return }
+if {$argv in {--help -h}} { puts $help; exit 0 }
 set opt(vref) 0.78
 set opt(swing) 0.3
 set opt(out) build/vgs
@@ -121,7 +132,9 @@ set corners [read_corners $opt(limits)]
 set pair [read_pair $opt(netlist)]
 file mkdir $opt(out)
 
-# Run the corners, at most opt(jobs) ngspice processes at once, one thread each.
+# ---------------------------------------------------------------- corner runs
+
+# at most opt(jobs) ngspice runs at once
 set pending $corners
 set running {}
 array set result {}
@@ -156,7 +169,8 @@ while {[llength $pending] || [dict size $running]} {
     set result($name) $vals
 }
 
-# Headroom of each branch at out = inn = inp = Vref, each device held at VDSAT + margin.
+# ---------------------------------------------------------------- headroom sum
+
 set cols {corner vgs_v vgs_vsb0_v vs_v vdsat_pair_v}
 foreach {n dev w l i} $plan { lappend cols vdsat_${n}_v }
 lappend cols slack_tail_v slack_pair_v slack_out_top_v slack_out_bottom_v slack_out_low_bottom_v

@@ -1,9 +1,6 @@
-# Tests of the guard-ring check layout/check_ring.py.
-# tests/cases/ring/make_cases.py writes small GDS cases into build/tests/ring/ (never committed);
-# this file also writes the garbled files there. Each test runs the check and compares its exit
-# code and its 'guard ring:' line. Exit 0 is PASS, 1 is a FAIL of the check, 2 is an input that
-# the check cannot read (it prints FAIL too).
-# Run: tclsh tests/all.tcl ring.test
+# ------------------------------------------------------------------------------
+# ring.test    guard-ring check on small cases and the real cell
+# ------------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -14,7 +11,9 @@ set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python
 file delete -force $cases
 file mkdir $cases
 
-# Runs the check with ARGS; returns the exit code and the 'guard ring:' line (or all the output).
+# ---------------------------------------------------------------- helpers
+
+# exit code and 'guard ring:' line of one check run
 proc ring {args} {
     set rc 0
     if {[catch {exec $::python $::check {*}$args 2>@1} out opts]} {
@@ -33,7 +32,7 @@ proc write_bytes {path bytes} {
     close $f
 }
 
-# 4096 bytes from Tcl's rand() with a fixed seed, so every run writes the same file.
+# fixed-seed random bytes
 proc random_bytes {n} {
     expr {srand(130)}
     set b {}
@@ -41,11 +40,13 @@ proc random_bytes {n} {
     return [binary format c* $b]
 }
 
+# ---------------------------------------------------------------- cases
+
 test ring-0.1 {make_cases.py writes the 17 GDS cases into build/tests/ring} -body {
     exec $python [file join $root tests cases ring make_cases.py] $cases
 } -result "make_cases.py: wrote 17 cases to $cases"
 
-# --- rings that pass
+# rings that pass
 test ring-1.1 {closed ring (one polygon with a hole, 12 x 8 um) around two gates: PASS} -body {
     ring [case closed] pair
 } -result {0 guard ring: PASS: 2 gate regions (poly AND diff) inside one closed p+ tap ring, outer size 12.000 x 8.000 um}
@@ -66,7 +67,7 @@ test ring-1.5 {inner ring around one gate, outer 20 x 12 um ring around both: PA
     ring [case nested] pair
 } -result {0 guard ring: PASS: 2 gate regions (poly AND diff) inside one closed p+ tap ring, outer size 20.000 x 12.000 um}
 
-# --- rings that fail
+# rings that fail
 test ring-2.1 {ring with a 0.3 um gap in its top side has no hole: FAIL} -body {
     ring [case gap_0p300] pair
 } -match glob -result {1 guard ring: FAIL: *no closed ring (no hole)*}
@@ -107,7 +108,7 @@ test ring-2.10 {closed ring of p+ tap inside an n-well is no substrate guard rin
     ring [case ptap_in_nwell] pair
 } -match glob -result {1 guard ring: FAIL: no p+ substrate tap:*}
 
-# --- inputs the check cannot read
+# inputs the check cannot read
 test ring-3.1 {file of 4096 random bytes: FAIL, not a GDSII stream} -body {
     write_bytes [case random] [random_bytes 4096]
     ring [case random] pair
@@ -147,7 +148,12 @@ test ring-3.8 {three arguments: FAIL with the usage line} -body {
     ring [case closed] pair extra
 } -result {2 guard ring: FAIL: usage: check_ring.py GDS CELL}
 
-# --- known limits: the check passes these two. In a Magic layout the first cannot occur: ndiff
+test ring-3.9 {--help prints the usage and the rule, exit 0} -body {
+    set out [exec $::python $::check --help]
+    list [string match "usage: check_ring.py GDS CELL*" $out] [regexp {Not checked: the ring's width} $out]
+} -result {1 1}
+
+# Known limits, which the check passes. In a Magic layout the first cannot occur: ndiff
 # painted over psd replaces it and cuts the ring (tried with Magic 8.3.629, sky130A.magicrc).
 # The second is caught by Magic DRC rule diff/tap.1 (width of *psd >= 0.150 um, sky130A.tech).
 test ring-4.1 {known limit: diff that runs across a closed ring (overlapping the tap) still PASSes} -body {
@@ -158,7 +164,7 @@ test ring-4.2 {known limit: a ring 0.005 um wide (below the 0.150 um tap width) 
     ring [case limit_thin_ring] pair
 } -match glob -result {0 guard ring: PASS: 2 gate regions *}
 
-# --- the real cell
+# ---------------------------------------------------------------- real cell
 test ring-8.1 {readout_pair in build/layout/readout_pair.gds: PASS (make layout must run first)} -body {
     set gds [file join $root build layout readout_pair.gds]
     if {![file exists $gds]} {

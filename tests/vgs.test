@@ -1,4 +1,6 @@
-# Tests of tcl/vgs.tcl: the pair VGS and branch headroom run of design review R1.
+# ------------------------------------------------------------------------------
+# vgs.test    pair VGS and headroom run
+# ------------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,11 +10,14 @@ set work [file join $root build test-vgs]
 file delete -force $work
 file mkdir $work
 
-# Runs tcl/vgs.tcl with the given arguments; returns {exit-code output}.
+# ---------------------------------------------------------------- helpers
+
+# {exit-code output} of one run
 proc vgs_run {args} {
     set rc [catch {exec tclsh tcl/vgs.tcl {*}$args 2>@1} out]
     return [list [expr {$rc ? 1 : 0}] $out]
 }
+# one corner's row of headroom.csv as a dict
 proc csv_row {file corner} {
     set f [open $file]; set lines [split [read $f] \n]; close $f
     set head [split [lindex $lines 1] ,]
@@ -25,6 +30,8 @@ proc csv_row {file corner} {
     }
     error "no row $corner in $file"
 }
+
+# ---------------------------------------------------------------- least slack
 
 test least-order-1 {least picks the smaller slack when it comes first} -body {
     least {{0.010 tail fs_m40} {0.020 out_top fs_85}}
@@ -41,6 +48,8 @@ test least-empty {an empty slack list is refused} -body {
 test least-garbled {a slack that is no number is refused} -body {
     least {{abc tail tt_27}}
 } -returnCodes error -match glob -result {*no number*}
+
+# ---------------------------------------------------------------- runs at and past the limits
 
 test run-design-vref {at Vref 0.78 V the sum fits at all 11 corners; least slack at the output top, fs_85} -body {
     lassign [vgs_run --vref 0.78 --out $work/v078] rc out
@@ -65,6 +74,8 @@ test bad-swing {a swing that is no number fails} -body {
     list $rc [regexp {take a voltage} $out]
 } -result {1 1}
 
+# ---------------------------------------------------------------- second simulation
+
 test second-sim {the reported VGS at tt_27 equals a .dc sweep with the source held at the reported tail node, within 1 mV} -body {
     set row [csv_row $work/v078/headroom.csv tt_27]
     lassign [read_pair build/netlist/readout_pair.spice] dev w l nf
@@ -79,6 +90,8 @@ test second-sim {the reported VGS at tt_27 equals a .dc sweep with the source he
     set err [expr {abs($vgs_dc - [dict get $row vgs_v])}]
     expr {$err < 1e-3 ? "ok" : "VGS $vgs_dc against [dict get $row vgs_v]"}
 } -result ok
+
+# ---------------------------------------------------------------- missing and garbled inputs
 
 test missing-netlist {a missing netlist fails} -body {
     lassign [vgs_run --netlist $work/none.spice --out $work/x1] rc out
@@ -102,5 +115,9 @@ test bad-argument {an unknown option fails} -body {
     lassign [vgs_run --bogus 1] rc out
     list $rc [regexp {bad argument} $out]
 } -result {1 1}
+test help {--help prints the usage, exit 0} -body {
+    lassign [vgs_run --help] rc out
+    list $rc [string match "Usage: tclsh tcl/vgs.tcl*" $out]
+} -result {0 1}
 
 cleanupTests

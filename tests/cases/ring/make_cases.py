@@ -1,26 +1,26 @@
 #!/usr/bin/env python3
-"""Writes the small GDS cases of tests/ring.test into the folder given on the command line.
-
-Usage: make_cases.py FOLDER
-
-Each case is one file CASE.gds with one top cell 'pair' (the hierarchy case adds a child cell).
-Layers are the sky130A GDS layers that layout/check_ring.py reads: diff 65/20, poly 66/20,
-tap 65/44, psdm 94/20, nsdm 93/44, nwell 64/20. The database unit is 0.005 um, the sky130
-manufacturing grid, so the 0.005 um gap of case gap_0p005 is one database unit. Case gap_0p001
-uses 0.001 um, the unit of the GDS that Magic writes, and a gap of that one unit.
-
-The base ring is 12 x 8 um outside, 0.5 um wide. A device is a 3 x 4 um diff crossed by a
-0.5 um poly, which gives one 0.5 x 4 um gate region.
-"""
+# ------------------------------------------------------------------------------
+# make_cases.py    small GDS cases of the guard-ring check
+# ------------------------------------------------------------------------------
 import os
 import sys
 
 import klayout.db as db
 
+# The cases use the 0.005 um manufacturing grid as database unit, so that gap_0p005 is one unit.
+# Case gap_0p001 uses 0.001 um, the unit of the GDS that Magic writes.
 DBU = 0.005
-L = {"diff": (65, 20), "poly": (66, 20), "tap": (65, 44),
-     "psdm": (94, 20), "nsdm": (93, 44), "nwell": (64, 20)}
+L = {
+    "diff":  (65, 20),
+    "poly":  (66, 20),
+    "tap":   (65, 44),
+    "psdm":  (94, 20),
+    "nsdm":  (93, 44),
+    "nwell": (64, 20),
+}
 IMPLANT_GROW = 0.125  # um, implant over the tap on each side
+
+# case geometry (um): ring 12 x 8 outside and 0.5 wide, device diff 3 x 4 under 0.5 poly
 
 
 def dbox(x0, y0, x1, y1):
@@ -155,7 +155,7 @@ CASES = {name[5:]: f for name, f in sorted(globals().items()) if name.startswith
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) != 2 or argv[1] in ("--help", "-h"):
         print("usage: make_cases.py FOLDER", file=sys.stderr)
         return 2
     os.makedirs(argv[1], exist_ok=True)

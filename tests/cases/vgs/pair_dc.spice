@@ -1,6 +1,8 @@
-* Second simulation of the pair VGS at tt, 27 C, for tests/vgs.test: the pair device with its source
-* held at the tail-node voltage that tcl/vgs.tcl reported (@VS@ V), its gate swept; VGS is read where
-* the drain current is 20 uA. The test fills @LIB@, @VS@, @W@, @L@ and @NF@.
+* pair VGS at tt 27 C by a .dc sweep, source held at the reported tail node
+* ------------------------------------------------------------------------------
+* pair_dc.spice    second simulation of the pair VGS
+* ------------------------------------------------------------------------------
+* tests/vgs.test fills @LIB@, @VS@, @W@, @L@ and @NF@; VGS is read where the drain current is 20 uA.
 .lib @LIB@ tt
 .temp 27
 X1 d g s 0 sky130_fd_pr__nfet_01v8_lvt L=@L@ W=@W@ nf=@NF@
