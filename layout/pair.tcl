@@ -1,30 +1,32 @@
-# pair.tcl: draws the cell readout_pair in Magic from the kit's device generators.
-# Runs with cwd build/layout. Reads device sizes from ../netlist/readout_pair.spice.
-# Writes readout_pair.mag (flat: the generated device cells are flattened into it).
-#
-# Floorplan (x to the right, y up, origin at the centre of the transistor row):
-#   transistor row  D A B B A D   (A = XM1 unit, B = XM2 unit, D = dummy XMD1 / XMD2)
-#   resistors       right of the row: four equal segments XR1a XR2a XR2b XR1b (A B B A) at one
-#                   pitch, all in the same orientation, turned (stacked top to bottom) or upright
-#                   (left to right), whichever gives the smaller area
-#   p+ tap ring     around the row and the resistors, tied to vss
-# Metal2 tracks over the row, from top to bottom: s1 d1 d2 s2.
-# Metal2 gate bars: inp above the row (A units), inn below the row (B units).
+# ------------------------------------------------------------------------------
+# pair.tcl    readout_pair layout from the kit's generators
+# ------------------------------------------------------------------------------
 
-set cell readout_pair
+# paths relative to build/layout
+set cell         readout_pair
 set netlist_path ../netlist/readout_pair.spice
 
-# Netlist reading (read_netlist, mos_size, res_size) is shared with the sizer's runs.
+# shared netlist reader
 source [file join [file dirname [file normalize [info script]]] .. tcl netlist.tcl]
 
-# ---------------------------------------------------------------- drawing helpers
+# ------------------------------------------------------ floorplan spacings (um)
 
-# Snaps a length in um to the 5 nm grid.
+set spacing [dict create]
+dict set spacing unit_gap  0.35   ;# diffusion edges of adjacent units
+dict set spacing res_gap   0.60   ;# row to resistors
+dict set spacing res_space 0.48   ;# kit spacing of resistor bodies
+dict set spacing ring_row  0.40   ;# inner tap edge to row
+dict set spacing ring_res  0.60   ;# inner tap edge to resistors
+dict set spacing trackh    0.36   ;# metal2 track and bar height
+
+# -------------------------------------------------------------- drawing helpers
+
+# snap to the 5 nm grid
 proc ongrid {v} {
     return [expr {round($v / 0.005) * 0.005}]
 }
 
-# Snaps a length in um to the 5 nm grid and writes it with the um suffix.
+# snapped length with um suffix
 proc um {v} {
     return [format "%.3fum" [ongrid $v]]
 }
@@ -39,13 +41,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via1 of 0.26 um x 0.26 um centred at (x, y), with the kit's metal1 and metal2 extensions.
+# via1 of 0.26 um square
 proc via1 {x y} {
     setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     sky130::via1_draw
 }
 
-# Widens the x span kept for a net in dict spans to include x.
+# widen a net's x span
 proc extend_span {spans net x} {
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] lo hi
@@ -56,7 +58,7 @@ proc extend_span {spans net x} {
     return $spans
 }
 
-# Bounding box of the loaded top cell in um.
+# top cell bbox in um
 proc cell_bbox {} {
     select top cell
     set b [sky130::getbox]
@@ -64,7 +66,7 @@ proc cell_bbox {} {
     return $b
 }
 
-# Draws one device with its kit generator into a new cell; returns the cell's bbox in um.
+# one kit device in a new cell
 proc gen_cell {cellname device parameters} {
     cellname create $cellname
     load $cellname
@@ -74,19 +76,16 @@ proc gen_cell {cellname device parameters} {
     return [cell_bbox]
 }
 
-# ---------------------------------------------------------------- main
+# ---------------------------------------------------------------- netlist sizes
 
-proc draw_pair {cell netlist} {
-    set rules $sky130::ruleset
-    set ctw [expr {[dict get $rules contact_size] + 2 * [dict get $rules diff_surround]}]
-    set g2pc [dict get $rules gate_to_polycont]
-
+proc read_sizes {netlist} {
     set devices [read_netlist $netlist]
-    lassign [mos_size $devices XM1] m1model m1w m1l m1nf
-    lassign [mos_size $devices XM2] m2model m2w m2l m2nf
-    lassign [mos_size $devices XMD1] d1model d1w d1l d1nf
-    lassign [mos_size $devices XMD2] d2model d2w d2l d2nf
-    # Resistor segments in stack order; R1 = XR1a + XR1b, R2 = XR2a + XR2b.
+    set mos [dict create]
+    foreach n {XM1 XM2 XMD1 XMD2} {
+        dict set mos $n [mos_size $devices $n]
+    }
+
+    # four equal segments, stack order
     set segs {XR1a XR2a XR2b XR1b}
     set segsize {}
     foreach n $segs {
@@ -100,33 +99,49 @@ proc draw_pair {cell netlist} {
         }
     }
 
-    # Each pair device is split into two equal units of nf/2 fingers.
-    foreach {n nf} [list XM1 $m1nf XM2 $m2nf] {
+    # even nf for two units
+    foreach n {XM1 XM2} {
+        set nf [lindex [dict get $mos $n] 3]
         if {$nf % 2 != 0} {error "$n has nf=$nf; the ABBA split needs an even nf"}
     }
 
-    # Generated cells: one per unit kind.
+    return [dict create mos $mos resistor [lindex $segsize 0]]
+}
+
+# --------------------------------------------------------------- transistor row
+
+proc draw_row {floorplan} {
+    set rules $sky130::ruleset
+    set ctw  [expr {[dict get $rules contact_size] + 2 * [dict get $rules diff_surround]}]
+    set g2pc [dict get $rules gate_to_polycont]
+
+    lassign [dict get $floorplan mos XM1]  m1model m1w m1l m1nf
+    lassign [dict get $floorplan mos XM2]  m2model m2w m2l m2nf
+    lassign [dict get $floorplan mos XMD1] d1model d1w d1l d1nf
+    lassign [dict get $floorplan mos XMD2] d2model d2w d2l d2nf
+
+    # one generated cell per unit kind
     set gen [dict create]
-    foreach {kind model w l nf} [list A $m1model $m1w $m1l [expr {$m1nf / 2}] \
-                                      B $m2model $m2w $m2l [expr {$m2nf / 2}] \
+    foreach {kind model w l nf} [list A  $m1model $m1w $m1l [expr {$m1nf / 2}] \
+                                      B  $m2model $m2w $m2l [expr {$m2nf / 2}] \
                                       D1 $d1model $d1w $d1l $d1nf \
                                       D2 $d2model $d2w $d2l $d2nf] {
         set bb [gen_cell gen_$kind $model [list w $w l $l nf $nf m 1 guard 0 \
                      topc 1 botc 1 viasrc 100 viadrn 100 viagate 100]]
         set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
-        # Gate pitch from the drawn width: nf * pitch + contact column width.
+
+        # The drawn width is nf gate pitches plus one contact column, so the pitch is
+        # taken from it.
         set pitch [expr {($bw - $ctw) / $nf}]
         dict set gen $kind [dict create bbox $bb w $w l $l nf $nf pitch $pitch \
                                  pady [expr {$w / 2.0 + $g2pc}]]
     }
-    # One generated cell serves all four segments.
-    set bb [gen_cell gen_R $rmodel [list w $rw l $rl m 1 nx 1 guard 0]]
-    set hl [lindex $bb 3]
 
-    # Units along the row: kind and drain side (d on the left or right column).
+    # unit kind and drain side
     set slots {{D1 -} {A left} {B left} {B right} {A right} {D2 -}}
-    set unit_gap 0.35
-    # Row x positions: diffusion edges unit_gap apart, centred on the middle gap.
+
+    # unit centres, middle gap at x = 0
+    set unit_gap [dict get $floorplan unit_gap]
     set x 0.0
     set centres {}
     foreach slot $slots {
@@ -139,29 +154,57 @@ proc draw_pair {cell netlist} {
     set xs {}
     foreach c $centres {lappend xs [ongrid [expr {$c - $mid}]]}
 
-    # Resistors right of the row, kit spacing 0.48 um between bodies, one pitch for all four.
-    # Stack positions k = 0..3 hold XR1a XR2a XR2b XR1b. Two orientations:
-    #   turned:  bodies along x, stacked from top (k = 0) to bottom, centred on y = 0;
-    #            s1, s2 and sm at the left ends, r1 and r2 at the right ends;
-    #   upright: bodies along y, side by side from left (k = 0) to right, centred on y = 0;
-    #            s1, s2 and sm at the top ends, r1 and r2 at the bottom ends.
-    # The one that gives the smaller area inside the ring is drawn.
-    set res_gap 0.60
-    set res_space 0.48
-    set ring_row 0.40
-    set ring_res 0.60
-    set rpitch [ongrid [expr {$rw + $res_space}]]
+    # row extents
     set bbd1 [dict get $gen D1 bbox]
     set bbd2 [dict get $gen D2 bbox]
-    set row_left [expr {[lindex $xs 0] - ([lindex $bbd1 2] - [lindex $bbd1 0]) / 2.0}]
+    set row_left  [expr {[lindex $xs 0] - ([lindex $bbd1 2] - [lindex $bbd1 0]) / 2.0}]
     set row_right [expr {[lindex $xs 5] + ([lindex $bbd2 2] - [lindex $bbd2 0]) / 2.0}]
     set row_top 0.0
     foreach kind {A B D1 D2} {
         set row_top [expr {max($row_top, [lindex [dict get $gen $kind bbox] 3])}]
     }
-    # Upright: n+ diffusion to the centre line of XR1a at least 1.04 um, as the resistor
-    # implant is at least 1.27 um wide and keeps 0.525 um from n+ diffusion (rpm.3, rpm.6, nsd.5a).
+
+    # column x positions per unit
+    set colnets {}
+    foreach slot $slots x $xs {
+        set nf    [dict get $gen [lindex $slot 0] nf]
+        set pitch [dict get $gen [lindex $slot 0] pitch]
+        set cols {}
+        for {set j 0} {$j <= $nf} {incr j} {
+            lappend cols [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        }
+        lappend colnets $cols
+    }
+
+    foreach key {gen slots xs colnets row_left row_right row_top} {
+        dict set floorplan $key [set $key]
+    }
+    return $floorplan
+}
+
+# -------------------------------------------------------------------- resistors
+
+proc draw_resistors {floorplan} {
+    lassign [dict get $floorplan resistor] rmodel rw rl
+    set res_gap   [dict get $floorplan res_gap]
+    set res_space [dict get $floorplan res_space]
+    set ring_row  [dict get $floorplan ring_row]
+    set ring_res  [dict get $floorplan ring_res]
+    set row_left  [dict get $floorplan row_left]
+    set row_right [dict get $floorplan row_right]
+    set row_top   [dict get $floorplan row_top]
+
+    # one generated cell, four segments
+    set bb [gen_cell gen_R $rmodel [list w $rw l $rl m 1 nx 1 guard 0]]
+    set hl [lindex $bb 3]
+    set rpitch [ongrid [expr {$rw + $res_space}]]
+
+    # Upright, the centre line of XR1a is kept at least 1.04 um from the n+ diffusion, because
+    # the resistor implant is at least 1.27 um wide and keeps 0.525 um from n+ diffusion
+    # (rpm.3, rpm.6, nsd.5a).
     set up_off [expr {max($res_gap + $rw / 2.0, 1.04)}]
+
+    # orientation of smaller ring area
     set area {}
     foreach mode {turned upright} {
         if {$mode eq "turned"} {
@@ -176,7 +219,8 @@ proc draw_pair {cell netlist} {
         lappend area [expr {$ax * $ay}] $mode
     }
     set mode [lindex [lsort -real -stride 2 -index 0 $area] 1]
-    # Segment centres (xr, yr) in stack order.
+
+    # segment centres, stack order
     set xr {}
     set yr {}
     for {set k 0} {$k < 4} {incr k} {
@@ -188,146 +232,174 @@ proc draw_pair {cell netlist} {
             lappend yr 0.0
         }
     }
+
+    # stack extents
     if {$mode eq "turned"} {
-        set orient 90
-        set res_top [expr {[lindex $yr 0] + $rw / 2.0}]
-        set res_bot [expr {[lindex $yr 3] - $rw / 2.0}]
+        set orient    90
+        set res_top   [expr {[lindex $yr 0] + $rw / 2.0}]
+        set res_bot   [expr {[lindex $yr 3] - $rw / 2.0}]
         set res_right [expr {[lindex $xr 0] + $hl}]
     } else {
-        set orient 0
-        set res_top $hl
-        set res_bot [expr {-$hl}]
+        set orient    0
+        set res_top   $hl
+        set res_bot   [expr {-$hl}]
         set res_right [expr {[lindex $xr 3] + $rw / 2.0}]
     }
     puts "pair.tcl: resistors drawn $mode, pitch $rpitch um"
 
-    # Place the generated cells in a scratch cell, then flatten it into the top cell.
+    foreach key {hl mode orient xr yr res_top res_bot res_right} {
+        dict set floorplan $key [set $key]
+    }
+    return $floorplan
+}
+
+# -------------------------------------------------------------------- placement
+
+proc place_cells {floorplan cell} {
+    # The generated cells are placed in the scratch cell gen_top and flattened into the
+    # top cell, so the saved cell holds paint only and no instances.
     cellname create gen_top
     load gen_top
     box values 0 0 0 0
-    foreach slot $slots x $xs {
+    foreach slot [dict get $floorplan slots] x [dict get $floorplan xs] {
         getcell gen_[lindex $slot 0] child 0 0 parent [um $x] 0um
     }
-    foreach x $xr y $yr {
+    set orient [dict get $floorplan orient]
+    foreach x [dict get $floorplan xr] y [dict get $floorplan yr] {
         getcell gen_R $orient child 0 0 parent [um $x] [um $y]
     }
     flatten $cell
     load $cell
+}
 
-    # Column x positions of each unit.
-    set colnets {}
-    foreach slot $slots x $xs {
-        lassign $slot kind side
-        set u [dict get $gen $kind]
-        set nf [dict get $u nf]
-        set pitch [dict get $u pitch]
-        set cols {}
-        for {set j 0} {$j <= $nf} {incr j} {
-            lappend cols [expr {$x + ($j - $nf / 2.0) * $pitch}]
-        }
-        lappend colnets $cols
-    }
+# ---------------------------------------------------------------------- routing
 
-    # Metal2 tracks over the pair units.
-    set wa [dict get $gen A w]
-    set wb [dict get $gen B w]
-    set wmin [expr {min($wa, $wb)}]
-    # Pitch: at most 0.8 um; the outer tracks keep 0.14 um from the gate bars at w/2 + 0.275 um.
+proc route_row {floorplan} {
+    set gen     [dict get $floorplan gen]
+    set slots   [dict get $floorplan slots]
+    set colnets [dict get $floorplan colnets]
+    set trackh  [dict get $floorplan trackh]
+
+    # The track pitch is at most 0.8 um and shrinks with the unit width, so that the outer
+    # tracks keep 0.14 um from the gate bars centred at w/2 + 0.275 um off the row axis.
+    set wmin [expr {min([dict get $gen A w], [dict get $gen B w])}]
     set tpitch [expr {min(0.8, ($wmin / 2.0 - 0.225) / 1.5)}]
     if {$tpitch < 0.5} {
         error "unit width $wmin um leaves no room for four metal2 tracks"
     }
-    set ty [dict create s1 [expr {1.5 * $tpitch}] d1 [expr {0.5 * $tpitch}] \
-                        d2 [expr {-0.5 * $tpitch}] s2 [expr {-1.5 * $tpitch}]]
-    set trackh 0.36
 
-    # Vias from each pair column to its track; metal1 bar and vias on each gate contact row.
+    # track centres, top to bottom
+    set ty [dict create s1 [expr {1.5 * $tpitch}]  d1 [expr {0.5 * $tpitch}] \
+                        d2 [expr {-0.5 * $tpitch}] s2 [expr {-1.5 * $tpitch}]]
+
+    # column vias and gate contact rows
     set netof {A {d1 s1} B {d2 s2}}
     set xspan [dict create]
-    foreach slot [lrange $slots 1 4] x [lrange $xs 1 4] cols [lrange $colnets 1 4] {
+    foreach slot [lrange $slots 1 4] cols [lrange $colnets 1 4] {
         lassign $slot kind side
         lassign [dict get $netof $kind] dnet snet
-        set nf [dict get $gen $kind nf]
+        set nf    [dict get $gen $kind nf]
+        set pitch [dict get $gen $kind pitch]
+        set pady  [dict get $gen $kind pady]
+
+        # drains on even columns from the drain side
         for {set j 0} {$j <= $nf} {incr j} {
-            # Drain on even columns counted from the drain side.
             set k [expr {$side eq "left" ? $j : $nf - $j}]
             set net [expr {$k % 2 == 0 ? $dnet : $snet}]
             set cx [lindex $cols $j]
             via1 $cx [dict get $ty $net]
             set xspan [extend_span $xspan $net $cx]
         }
-        # Gate contact rows: metal1 bar across the fingers' contacts, top and bottom.
-        set pady [dict get $gen $kind pady]
-        set g0 [expr {[lindex $cols 0] + [dict get $gen $kind pitch] / 2.0}]
-        set g1 [expr {[lindex $cols end] - [dict get $gen $kind pitch] / 2.0}]
+
+        # metal1 bars, top and bottom rows
+        set g0 [expr {[lindex $cols 0] + $pitch / 2.0}]
+        set g1 [expr {[lindex $cols end] - $pitch / 2.0}]
         foreach sy {1 -1} {
             rect metal1 [expr {$g0 - 0.18}] [expr {$sy * $pady - 0.13}] \
                         [expr {$g1 + 0.18}] [expr {$sy * $pady + 0.13}]
         }
-        # Vias to the gate bar: inp on top for A, inn at the bottom for B.
-        set sy [expr {$kind eq "A" ? 1 : -1}]
+
+        # gate vias, inp top and inn bottom
+        set sy   [expr {$kind eq "A" ? 1 : -1}]
         set gnet [expr {$kind eq "A" ? "inp" : "inn"}]
         for {set j 0} {$j < $nf} {incr j} {
-            set gx [expr {$g0 + $j * [dict get $gen $kind pitch]}]
+            set gx [expr {$g0 + $j * $pitch}]
             via1 $gx [expr {$sy * $pady}]
             set xspan [extend_span $xspan $gnet $gx]
         }
         dict set gen $kind gy_$gnet [expr {$sy * $pady}]
     }
 
-    # Metal2 drain and source tracks over the row.
+    # metal2 drain and source tracks
     foreach net {s1 d1 d2 s2} {
         lassign [dict get $xspan $net] lo hi
         set y [dict get $ty $net]
         rect metal2 [expr {$lo - 0.13}] [expr {$y - $trackh / 2}] [expr {$hi + 0.13}] [expr {$y + $trackh / 2}]
     }
-    # Metal2 gate bars.
+
+    # metal2 gate bars
     foreach net {inp inn} kind {A B} {
         lassign [dict get $xspan $net] lo hi
         set y [dict get $gen $kind gy_$net]
         rect metal2 [expr {$lo - 0.13}] [expr {$y - $trackh / 2}] [expr {$hi + 0.13}] [expr {$y + $trackh / 2}]
     }
 
-    # Dummies: one metal1 plate over columns and gate contacts ties gate, source and drain.
+    foreach key {gen ty xspan} {
+        dict set floorplan $key [set $key]
+    }
+    return $floorplan
+}
+
+proc tie_dummies {floorplan} {
+    # one metal1 plate per dummy
     set plates {}
     foreach idx {0 5} kind {D1 D2} {
-        set x [lindex $xs $idx]
-        set cols [lindex $colnets $idx]
-        set pady [dict get $gen $kind pady]
+        set cols [lindex [dict get $floorplan colnets] $idx]
+        set pady [dict get $floorplan gen $kind pady]
         set px0 [expr {[lindex $cols 0] - 0.115}]
         set px1 [expr {[lindex $cols end] + 0.115}]
         rect metal1 $px0 [expr {-$pady - 0.13}] $px1 [expr {$pady + 0.13}]
         lappend plates [list $px0 [expr {-$pady - 0.13}] $px1 [expr {$pady + 0.13}]]
     }
 
-    # Resistor terminals. Contact pad of each end: from hl - 2.105 um to hl - 0.06 um from the
-    # body centre along the body. Via1 sits at dout (outer part of the pad) or din (inner part).
-    #   s1: track to the s end of XR1a (k = 0)    r1: r end of XR1a (k = 0) to r end of XR1b (k = 3)
-    #   s2: track to the s end of XR2b (k = 2)    r2: r end of XR2a (k = 1) to r end of XR2b (k = 2)
-    #   sm: s end of XR2a (k = 1) to s end of XR1b (k = 3)
-    # s1, s2, sm and r1 run on metal2; r2 is metal1 across the gap between its two pads.
+    dict set floorplan plates $plates
+    return $floorplan
+}
+
+proc route_resistors {floorplan} {
+    set hl     [dict get $floorplan hl]
+    set mode   [dict get $floorplan mode]
+    set xspan  [dict get $floorplan xspan]
+    set ty     [dict get $floorplan ty]
+    set trackh [dict get $floorplan trackh]
+    lassign [dict get $floorplan xr] x0 x1 x2 x3
+    lassign [dict get $floorplan yr] y0 y1 y2 y3
+
+    # The contact pads of the kit's resistor cell run from hl - 2.105 um to hl - 0.06 um
+    # from the body centre. Via1 sits at dout on a pad's outer part or at din on its inner part.
     set dout [expr {$hl - 0.30}]
-    set din [expr {$hl - 1.805}]
-    set pin [expr {$hl - 2.105}]
+    set din  [expr {$hl - 1.805}]
+    set pin  [expr {$hl - 2.105}]
     set pout [expr {$hl - 0.06}]
-    lassign $xr x0 x1 x2 x3
-    lassign $yr y0 y1 y2 y3
+
+    # terminal vias and r2 pads
     if {$mode eq "turned"} {
-        # s end on the left: s1 and s2 vias at the outer part, sm vias at the inner part.
-        set sx [expr {$x0 - $dout}]
-        set smx [expr {$x0 - $din}]
-        set svia [dict create s1 [list $sx $y0] s2 [list $sx $y2]]
+        # s end left, sm inner
+        set sx    [expr {$x0 - $dout}]
+        set smx   [expr {$x0 - $din}]
+        set svia  [dict create s1 [list $sx $y0] s2 [list $sx $y2]]
         set smvia [list $smx $y1 $smx $y3]
         set r1via [list [expr {$x0 + $dout}] $y0 [expr {$x0 + $dout}] $y3]
         set r2pad [list [expr {$x0 + $pin}] $y2 [expr {$x0 + $pout}] $y1]
     } else {
-        # s end on top: s1 and s2 vias at the inner part, sm vias at the outer part.
-        set svia [dict create s1 [list $x0 $din] s2 [list $x2 $din]]
+        # s end top, sm outer
+        set svia  [dict create s1 [list $x0 $din] s2 [list $x2 $din]]
         set smvia [list $x1 $dout $x3 $dout]
         set r1via [list $x0 [expr {-$dout}] $x3 [expr {-$dout}]]
         set r2pad [list $x1 [expr {-$pout}] $x2 [expr {-$pin}]]
     }
-    # s1 and s2: metal2 from the end of the track along x, then along y to the via.
+
+    # s1 and s2 from track ends
     foreach net {s1 s2} {
         lassign [dict get $xspan $net] lo hi
         set y [dict get $ty $net]
@@ -336,7 +408,8 @@ proc draw_pair {cell netlist} {
         rect metal2 [expr {$vx - 0.13}] $y [expr {$vx + 0.13}] $vy
         via1 $vx $vy
     }
-    # sm and r1: straight metal2 between two vias.
+
+    # sm and r1 on metal2
     foreach vias [list $smvia $r1via] {
         lassign $vias ax ay bx by
         rect metal2 [expr {min($ax, $bx) - 0.13}] [expr {min($ay, $by) - 0.13}] \
@@ -344,48 +417,70 @@ proc draw_pair {cell netlist} {
         via1 $ax $ay
         via1 $bx $by
     }
-    # r2: metal1 over both pads and the gap between them.
-    rect metal1 {*}$r2pad
 
-    # --- guard ring begin ---
-    # Closed ring of p+ substrate tap (psd) with contacts, li, mcon and metal1, tied to vss.
-    # Inner tap edge: 0.40 um from the row, 0.60 um from the resistors.
+    # r2 metal1 across pads
+    rect metal1 {*}$r2pad
+}
+
+# ------------------------------------------------------------------- guard ring
+
+proc draw_guard_ring {floorplan} {
+    set ring_row  [dict get $floorplan ring_row]
+    set ring_res  [dict get $floorplan ring_res]
+    set row_left  [dict get $floorplan row_left]
+    set row_top   [dict get $floorplan row_top]
+    set res_right [dict get $floorplan res_right]
+    set res_top   [dict get $floorplan res_top]
+    set res_bot   [dict get $floorplan res_bot]
+
+    # inner tap edges
     set gx0 [expr {$row_left - $ring_row}]
     set gx1 [expr {$res_right + $ring_res}]
     set gy1 [expr {max($row_top + $ring_row, $res_top + $ring_res)}]
     set gy0 [expr {min(-$row_top - $ring_row, $res_bot - $ring_res)}]
-    set tw 0.41
-    set h [expr {$tw / 2.0}]
-    # Ring centre lines.
+
+    # ring centre lines
+    set tw  0.41
+    set h   [expr {$tw / 2.0}]
     set cx0 [expr {$gx0 - $h}]
     set cx1 [expr {$gx1 + $h}]
     set cy0 [expr {$gy0 - $h}]
     set cy1 [expr {$gy1 + $h}]
+
+    # psd, li, metal1, contacts per side
     foreach {ax0 ay0 ax1 ay1 dir} [list $cx0 $cy0 $cx1 $cy0 h  $cx0 $cy1 $cx1 $cy1 h \
                                         $cx0 $cy0 $cx0 $cy1 v  $cx1 $cy0 $cx1 $cy1 v] {
         if {$dir eq "h"} {
-            rect psd [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
-            rect li [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
+            rect psd    [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
+            rect li     [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
             rect metal1 [expr {$ax0 - 0.145}] [expr {$ay0 - 0.145}] [expr {$ax1 + 0.145}] [expr {$ay1 + 0.145}]
-            rect psc [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]
-            rect mcon [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]
+            rect psc    [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]
+            rect mcon   [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]
         } else {
-            rect psd [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
-            rect li [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
+            rect psd    [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
+            rect li     [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
             rect metal1 [expr {$ax0 - 0.145}] [expr {$ay0 - 0.145}] [expr {$ax1 + 0.145}] [expr {$ay1 + 0.145}]
-            rect psc [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]
-            rect mcon [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]
+            rect psc    [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]
+            rect mcon   [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]
         }
     }
-    # Metal1 straps from each dummy plate to the top and bottom of the ring.
-    foreach plate $plates {
+
+    # metal1 straps, dummy plates to ring
+    foreach plate [dict get $floorplan plates] {
         lassign $plate px0 py0 px1 py1
         rect metal1 $px0 $py1 $px1 $cy1
         rect metal1 $px0 $cy0 $px1 $py0
     }
-    # --- guard ring end ---
+}
 
-    # Port labels on metal, in the schematic's port order.
+# ----------------------------------------------------------------------- labels
+
+proc draw_labels {floorplan} {
+    set gen   [dict get $floorplan gen]
+    set ty    [dict get $floorplan ty]
+    set xspan [dict get $floorplan xspan]
+
+    # label points on metal
     set lab [dict create]
     foreach net {s1 d1 d2 s2} {
         lassign [dict get $xspan $net] lo hi
@@ -395,8 +490,11 @@ proc draw_pair {cell netlist} {
         lassign [dict get $xspan $net] lo hi
         dict set lab $net [list metal2 [expr {($lo + $hi) / 2.0}] [dict get $gen $kind gy_$net]]
     }
-    lassign [lindex $plates 0] px0 py0 px1 py1
+    # The vss label sits on the left dummy's plate, so it stays when the ring is left out.
+    lassign [lindex [dict get $floorplan plates] 0] px0 py0 px1 py1
     dict set lab vss [list metal1 [expr {($px0 + $px1) / 2.0}] 0.0]
+
+    # ports in schematic order
     set index 1
     foreach net {inp inn d1 d2 s1 s2 vss} {
         lassign [dict get $lab $net] layer x y
@@ -415,11 +513,23 @@ proc draw_pair {cell netlist} {
         }
         incr index
     }
+}
 
-    select top cell
-    set bb [sky130::getbox]
-    select clear
-    puts "readout_pair bbox (um): $bb"
+# ------------------------------------------------------------------------- main
+
+proc draw_pair {cell netlist} {
+    # floorplan parts in paint order
+    set floorplan [dict merge $::spacing [read_sizes $netlist]]
+    set floorplan [draw_row $floorplan]
+    set floorplan [draw_resistors $floorplan]
+    place_cells $floorplan $cell
+    set floorplan [route_row $floorplan]
+    set floorplan [tie_dummies $floorplan]
+    route_resistors $floorplan
+    draw_guard_ring $floorplan
+    draw_labels $floorplan
+
+    puts "readout_pair bbox (um): [cell_bbox]"
     save $cell
 }
 

@@ -1,6 +1,8 @@
-# write_gds.tcl: loads CELL.mag from the cwd in a fresh Magic session and writes CELL.gds.
-# The cell name comes from the environment variable CELL.
+# ------------------------------------------------------------------------------
+# write_gds.tcl    GDS of one Magic cell
+# ------------------------------------------------------------------------------
 
+# cell from the environment
 if {![info exists env(CELL)] || $env(CELL) eq ""} {
     puts stderr "write_gds.tcl: environment variable CELL is not set"
     exit 1
@@ -10,6 +12,8 @@ if {![file readable $cell.mag]} {
     puts stderr "write_gds.tcl: $cell.mag not found in [pwd]"
     exit 1
 }
+
+# load, expand, write
 if {[catch {
     drc off
     load $cell
@@ -20,6 +24,8 @@ if {[catch {
     puts stderr "write_gds.tcl: $err"
     exit 1
 }
+
+# output present
 if {![file exists $cell.gds]} {
     puts stderr "write_gds.tcl: Magic wrote no $cell.gds"
     exit 1
