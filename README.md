@@ -13,7 +13,33 @@ guard ring.
 
 Other targets: `make netlist`, `make layout`, `make vgs` (pair VGS and branch headroom at the 11
 sign-off corners), `make check-ring` (the guard-ring check on the drawn pair), `make signoff`,
-`make clean`.
+`make clean`. The scripts behind them print their options with `--help`:
+
+    tclsh tcl/vgs.tcl --help
+    $PYTHON_EXE layout/check_ring.py --help
+    tclsh tests/all.tcl --help
+
+## Tests and listed misses
+
+`make test` builds, then runs `tclsh tests/all.tcl`, which runs each `tests/*.test` file in a tclsh
+of its own and ends with the line `N passed, N failed`. Its options are
+`tclsh tests/all.tcl [--pending FILE] [--dir DIR] [PATTERN ...]`, so `tclsh tests/all.tcl ring.test`
+runs one file.
+
+A test case that fails stays in the suite. Where it cannot be mended yet, it is listed in
+`signoff/pending` as a row `misses:FILE:TEST` followed by its reason with the figure it reached,
+for example `misses:vgs.test:run-design-vref  least slack -3 mV, output top at fs_85`. A listed
+failure is printed with its reason and does not fail the run, and the line before the closing line
+counts the listed misses. An unlisted failure, a skipped test, a listed test that
+passes ("remove the row"), a row that names no test and a garbled row each count in `N failed`
+and fail the run.
+
+## CI
+
+`.ci/run` installs what it uses (tcllib, make and python3-docutils from Debian), builds with `make`,
+runs `make test`, runs `signoff run signoff/readout.toml` and prints `signoff/pending`. It prints
+the elapsed seconds of each stage (install, build, test, signoff) and the total, and fails when the
+tests or signoff fail. It passes with an empty HOME.
 
 ## Tools the project needs
 
@@ -32,7 +58,8 @@ Every ngspice run of the project starts as signoff's do: `set ngbehavior=hsa`, `
     layout/           Magic Tcl that draws each cell from its netlist; the guard-ring check
     tcl/              the sizer's Tcl (today: the pair VGS and headroom run)
     signoff/          readout.toml, and copies of the locked readout.limits.toml and pending list
-    tests/            tcltest suites; tests/cases/ (own inputs), tests/fixtures/, tests/faults/
-    docs/             design notes and the review table
+    tests/            tcltest suites and their runner all.tcl; tests/cases/ (own inputs),
+                      tests/faults/ (planted faults as patches)
+    doc/              design notes (design.md) and the review table (design_review.rst)
 
 The open items, each with its reason, are in `signoff/pending`; CI prints that list.
