@@ -52,12 +52,12 @@ segments lie right of the row in the order XR1a XR2a XR2b XR1b, so R1 and R2 als
 centroid. A closed ring of p+ substrate tap around the row and the resistors is tied to vss.
 
 The sign-off figures of the cell are given below. They come from `signoff run
-signoff/readout.toml` (signoff 1.6c) at commit @LAYOUT_COMMIT@, after the layout script was split into one
+signoff/readout.toml` (signoff 1.6c) at commit 6018869, after the layout script was split into one
 procedure for each floorplan part, and are the same as at a00dfe1 before the split.
 
 | check | result |
 |---|---|
-| area | 257.78 um2, Magic bounding box 16.810 x 14.860 um and the psdm implant past the ring |
+| area | 257.78 um2 (Magic bounding box 16.810 x 14.860 um, with the psdm implant 0.125 um past the ring) |
 | drc | no violation (KLayout deck and Magic full rules) |
 | lvs | 8 devices and 7 ports match (netgen) |
 | pex | 27.23 fF of wiring capacitance |
@@ -95,7 +95,7 @@ below, which stand until the sizer sets them.
 
 The figures come from `make vgs` (`tcl/vgs.tcl --vref 0.78 --swing 0.3`, one ngspice 45 run for
 each corner, ngbehavior=hsa). The run was made at 802407c and gave the same figures at 949518a,
-a00dfe1 and @LAYOUT_COMMIT@. The pair VGS is that of XM1 with its gate at 0.78 V and an ideal 20 uA sink
+a00dfe1 and 6018869. The pair VGS is that of XM1 with its gate at 0.78 V and an ideal 20 uA sink
 on its source, so the body effect is in it. The VGS at VSB = 0 is that of the same device with its
 source on vss. VDSAT is the BSIM4 output parameter of each device, diode-connected at its current.
 
