@@ -7,7 +7,7 @@ Design review table of the column read-out
 Every finding of a design review of this project has one row below. The rows come from the design
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
-the review of the first landing (P1 to P4). A finding found later gets its row here when it is
+the review of the first landing and its repair (P1 to P5). A finding found later gets its row here when it is
 found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
@@ -261,3 +261,13 @@ The table below holds every finding in the order of the reviews.
        the total.
      - The CI log of each landing.
      - Answered.
+   * - P5
+     - In ``layout/pair.tcl`` the upright resistor orientation keeps the centre line of XR1a at
+       least 1.04 um from the n+ diffusion, while half of the 1.27 um resistor implant plus its
+       0.525 um spacing gives 1.16 um. Today's sizes draw the resistors turned (their centre
+       2.025 um from the row), so sign-off has never run on the upright branch.
+     - medium
+     - None yet. The floor is to be settled from the kit's rules, and the upright branch drawn
+       and signed off on a test netlist whose resistors make it the smaller orientation.
+     - None yet.
+     - Open.

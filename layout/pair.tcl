@@ -199,9 +199,9 @@ proc draw_resistors {floorplan} {
     set hl [lindex $bb 3]
     set rpitch [ongrid [expr {$rw + $res_space}]]
 
-    # Upright, the centre line of XR1a is kept at least 1.04 um from the n+ diffusion, because
-    # the resistor implant is at least 1.27 um wide and keeps 0.525 um from n+ diffusion
-    # (rpm.3, rpm.6, nsd.5a).
+    # Upright, the centre line of XR1a is kept at least 1.04 um from the n+ diffusion for the
+    # resistor implant's width and spacing (rpm.3, rpm.6, nsd.5a). Half of the 1.27 um implant
+    # plus 0.525 um gives 1.16 um, so the floor is unsettled; today's sizes draw turned.
     set up_off [expr {max($res_gap + $rw / 2.0, 1.04)}]
 
     # orientation of smaller ring area
