@@ -14,7 +14,8 @@ A row gives the case that fails, concrete to a corner, a node or a figure, its s
 or the reason for none, and the test or run that covers it. The state says what is answered today
 and what is still open, with the key of its row in ``signoff/pending``. Severity is high where the
 block or its sign-off would be wrong, medium where a figure or a budget would be misjudged, and low
-where only the project's records are affected.
+where only the project's records are affected. A figure in a failing case is the one reported by
+the review that found it, unless the row names a run of this project.
 
 2. Findings
 -----------
@@ -41,7 +42,7 @@ The table below holds every finding in the order of the reviews.
        out of the DC path. An nfet pair with Vref = 0.78 V is chosen from the sum. The pair body
        stays on vss, since a body tied to source needs a deep n-well for each device, and the 22
        to 41 mV of body effect is carried in the sum.
-     - ``make vgs``, least slack 5 mV (output top, fs_85). ``tests/vgs.test`` cases
+     - ``make vgs`` at 6018869, least slack 5 mV (output top, fs_85). ``tests/vgs.test`` cases
        run-just-above (Vref 0.79 V fails at the output top, fs_85) and run-just-below (Vref 0.75 V
        fails at the tail, fs_m40).
      - Partly answered. The headroom equation of the sizer is open (``equations:headroom``).
@@ -216,8 +217,8 @@ The table below holds every finding in the order of the reviews.
      - Open. The rule stands in section 6 of the design notes (``cells:readout``).
    * - S2
      - The gain and headroom were checked at out = Vref only, while the integrator's output swings.
-       On the planned sizes the output bottom keeps 116 mV of slack at out = Vref - 0.3 V (0.48 V,
-       ss_85) and the output top 5 mV at out = Vref (fs_85), so a cascode that leaves saturation
+       On the planned sizes (``make vgs`` at 6018869) the output bottom keeps 116 mV of slack at
+       out = Vref - 0.3 V (0.48 V, ss_85) and the output top 5 mV at out = Vref (fs_85), so a cascode that leaves saturation
        partway through the swing would not be seen. The sign of the charge was not stated.
      - high
      - The charge is taken into inn, so out falls from Vref. The gain of 60 dB and every device's
@@ -264,8 +265,8 @@ The table below holds every finding in the order of the reviews.
    * - P5
      - In ``layout/pair.tcl`` the upright resistor orientation keeps the centre line of XR1a at
        least 1.04 um from the n+ diffusion, while half of the 1.27 um resistor implant plus its
-       0.525 um spacing gives 1.16 um. Today's sizes draw the resistors turned (their centre
-       2.025 um from the row), so sign-off has never run on the upright branch.
+       0.525 um spacing gives 1.16 um. Today's sizes draw the resistors turned (``make layout``
+       at 278f0cf prints "resistors drawn turned"), so sign-off has never run on the upright branch.
      - medium
      - None yet. The floor is to be settled from the kit's rules, and the upright branch drawn
        and signed off on a test netlist whose resistors make it the smaller orientation.

@@ -450,19 +450,18 @@ proc draw_guard_ring {floorplan} {
     # psd, li, metal1, contacts per side
     foreach {ax0 ay0 ax1 ay1 dir} [list $cx0 $cy0 $cx1 $cy0 h  $cx0 $cy1 $cx1 $cy1 h \
                                         $cx0 $cy0 $cx0 $cy1 v  $cx1 $cy0 $cx1 $cy1 v] {
+        rect psd    [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
+        rect li     [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
+        rect metal1 [expr {$ax0 - 0.145}] [expr {$ay0 - 0.145}] [expr {$ax1 + 0.145}] [expr {$ay1 + 0.145}]
+
+        # contacts held 0.30 um back from the side's ends
         if {$dir eq "h"} {
-            rect psd    [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
-            rect li     [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
-            rect metal1 [expr {$ax0 - 0.145}] [expr {$ay0 - 0.145}] [expr {$ax1 + 0.145}] [expr {$ay1 + 0.145}]
-            rect psc    [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]
-            rect mcon   [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]
+            set contact [list [expr {$ax0 + 0.30}] [expr {$ay0 - 0.085}] [expr {$ax1 - 0.30}] [expr {$ay1 + 0.085}]]
         } else {
-            rect psd    [expr {$ax0 - $h}] [expr {$ay0 - $h}] [expr {$ax1 + $h}] [expr {$ay1 + $h}]
-            rect li     [expr {$ax0 - 0.085}] [expr {$ay0 - 0.085}] [expr {$ax1 + 0.085}] [expr {$ay1 + 0.085}]
-            rect metal1 [expr {$ax0 - 0.145}] [expr {$ay0 - 0.145}] [expr {$ax1 + 0.145}] [expr {$ay1 + 0.145}]
-            rect psc    [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]
-            rect mcon   [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]
+            set contact [list [expr {$ax0 - 0.085}] [expr {$ay0 + 0.30}] [expr {$ax1 + 0.085}] [expr {$ay1 - 0.30}]]
         }
+        rect psc  {*}$contact
+        rect mcon {*}$contact
     }
 
     # metal1 straps, dummy plates to ring
