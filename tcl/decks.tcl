@@ -1,0 +1,371 @@
+# ------------------------------------------------------------------------------
+# decks.tcl    ngspice control decks of the device and passive tables
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval decks {
+
+    # ---------------------------------------------------------------- devices
+
+    # Every instance has one finger of this drawn width (um); the reader scales by nf and m.
+    variable finger 10
+
+    # The native's last bin ends at lmax 9.0799999e-7, so 0.908 um finds no model and 0.9 um
+    # is its longest length.
+    # device         prefix  sign  lengths (um)                              VGS from (V)
+    variable devices {
+        nfet_01v8_lvt  n      1    {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}  0
+        pfet_01v8_lvt  p     -1    {0.35 0.5 0.75 1 1.5 2 3 4}                 0
+        nfet_03v3_nvt  h      1    {0.5 0.6 0.7 0.8 0.9}                       -0.4
+    }
+
+    # ---------------------------------------------------------------- corners and axes
+
+    variable processes {tt ss ff sf fs}
+    variable supplies  {1.08 1.2 1.32}
+    variable temps     {-40 27 85}
+
+    # passive pairing of the sign-off corners
+    variable pairing   {tt typical ss high ff low sf typical fs typical}
+
+    # 20 mV divides all three supplies and the native's -0.4 V start, so every sweep ends on VDD.
+    variable vgs_step   0.02
+    variable vsb_grid   {0 0.1 0.2 0.3 0.4}
+
+    # small-signal sub-grid: .noise and .ac points
+    variable noise_step 0.04
+    variable noise_vsb  {0 0.2 0.4}
+    variable noise_freq {1e3 1e6}
+    variable ac_freq    1e6
+
+    # ---------------------------------------------------------------- passives
+
+    variable res_widths  {0p35 0p69 1p41 2p85 5p73}
+    variable res_lengths {5 10 20}
+    variable res_volts   0.1
+    variable cap_sizes   {{10 10} {20 20} {10 40}}
+
+    variable boltzmann 1.380649e-23
+}
+
+# ---------------------------------------------------------------- names
+
+proc decks::kit_lib {} {
+    foreach var {PDK_ROOT PDK} {
+        if {![info exists ::env($var)]} { error "$var is not set" }
+    }
+    set lib [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} { error "no model library $lib" }
+    return $lib
+}
+
+proc decks::vdd_label {vdd} {
+    return [string map {. v} [format %g $vdd]]
+}
+
+proc decks::corners {} {
+    variable processes
+    variable supplies
+    set names {}
+    foreach process $processes {
+        foreach vdd $supplies { lappend names ${process}_[vdd_label $vdd] }
+    }
+    return $names
+}
+
+# {process vdd} of a corner name such as ss_1v08
+proc decks::parse_corner {name} {
+    variable supplies
+    if {$name ni [corners]} {
+        error "unknown corner '$name' (known: [join [corners] {, }])"
+    }
+    lassign [split $name _] process label
+    foreach vdd $supplies {
+        if {[vdd_label $vdd] eq $label} { return [list $process $vdd] }
+    }
+}
+
+proc decks::device_names {} {
+    variable devices
+    set names {}
+    foreach {name prefix sign lengths start} $devices { lappend names $name }
+    return $names
+}
+
+# dict of one device: prefix sign lengths start
+proc decks::device {name} {
+    variable devices
+    foreach {dev prefix sign lengths start} $devices {
+        if {$dev eq $name} {
+            return [dict create prefix $prefix sign $sign lengths $lengths start $start]
+        }
+    }
+    error "unknown device '$name' (known: [join [device_names] {, }])"
+}
+
+# ---------------------------------------------------------------- axes
+
+proc decks::volts {value} {
+    set text [format %.3f $value]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text in {-0 ""}} { set text 0 }
+    return $text
+}
+
+proc decks::steps {from to step} {
+    set count [expr {round(($to - $from) / $step)}]
+    set values {}
+    for {set k 0} {$k <= $count} {incr k} { lappend values [volts [expr {$from + $k * $step}]] }
+    return $values
+}
+
+# 50 mV steps to 0.3 V, wider steps above, and VDD itself
+proc decks::vds_grid {vdd} {
+    set grid [steps 0.05 0.3 0.05]
+    foreach vds {0.4 0.5 0.6 0.8 1.0} {
+        if {$vds < $vdd - 1e-9} { lappend grid [volts $vds] }
+    }
+    lappend grid [volts $vdd]
+    return $grid
+}
+
+proc decks::noise_vds {vdd} {
+    return [list 0.2 0.5 [volts $vdd]]
+}
+
+proc decks::sweep_start {} {
+    variable devices
+    set start 0
+    foreach {dev prefix sign lengths from} $devices { set start [expr {min($start, $from)}] }
+    return $start
+}
+
+proc decks::vgs_grid {vdd} {
+    variable vgs_step
+    return [steps [sweep_start] $vdd $vgs_step]
+}
+
+proc decks::noise_vgs {vdd} {
+    variable noise_step
+    return [steps [sweep_start] $vdd $noise_step]
+}
+
+# ---------------------------------------------------------------- model section
+
+# The kit's process section with its passive files swapped, as signoff's corners load it.
+proc decks::section {process {res typical} {cap typical}} {
+    variable processes
+    if {$process ni $processes} { error "unknown process '$process' (known: [join $processes {, }])" }
+    foreach {what value} [list res $res cap $cap] {
+        if {$value ni {typical high low}} { error "unknown $what corner '$value'" }
+    }
+    if {($res eq "typical") != ($cap eq "typical")} { error "res and cap are both typical or neither" }
+    set lib [kit_lib]
+    set f [open $lib]
+    set text [read $f]
+    close $f
+    if {![regexp "\n\\.lib $process\n(.*?)\n\\.endl $process" $text -> body]} {
+        error "$lib has no section $process"
+    }
+    set dir [file dirname $lib]
+    set swaps 0
+    set out {}
+    foreach line [split $body \n] {
+        if {[regexp {^\.param } $line]} {
+            lappend out $line
+        } elseif {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            if {$res ne "typical"} {
+                set before $path
+                set path [string map [list \
+                    parameters_res_nom parameters_res_$res \
+                    parameters_cap_nom parameters_cap_$cap \
+                    res_typical__cap_typical res_${res}__cap_$cap] $path]
+                if {$path ne $before} { incr swaps }
+            }
+            lappend out ".include [file join $dir $path]"
+        }
+    }
+    if {$res ne "typical" && $swaps != 4} {
+        error "$lib section $process: $swaps of 4 passive files swapped"
+    }
+    return [join $out \n]
+}
+
+proc decks::pairing {process} {
+    variable pairing
+    if {![dict exists $pairing $process]} { error "unknown process '$process'" }
+    return [dict get $pairing $process]
+}
+
+# ---------------------------------------------------------------- device deck
+
+# instance, its model's name in @ references, and its wiring
+proc decks::instances {} {
+    variable devices
+    set list {}
+    foreach {dev prefix sign lengths start} $devices {
+        set k 0
+        foreach l $lengths {
+            incr k
+            lappend list [dict create device $dev name x$prefix$k l $l sign $sign start $start \
+                model m.x$prefix$k.msky130_fd_pr__$dev]
+        }
+    }
+    return $list
+}
+
+# The sign-off supply's run also measures the passives and reads the drain junctions.
+proc decks::signoff_supply {vdd} {
+    return [expr {abs($vdd - 1.2) < 1e-9}]
+}
+
+proc decks::device_deck {process vdd} {
+    variable finger
+    variable temps
+    variable vsb_grid
+    variable noise_vsb
+    variable noise_freq
+    variable ac_freq
+    variable boltzmann
+    variable vgs_step
+    set passive [pairing $process]
+    set corner ${process}_[vdd_label $vdd]
+    set w [expr {$finger * 1e-6}]
+
+    set d "* device tables at $corner: process $process, VDD $vdd V, res and cap $passive (tcl/decks.tcl)\n"
+    append d [section $process $passive $passive] \n
+    append d "\n* bias in magnitudes: the pfet's gate, drain and bulk through unity VCVS\n"
+    append d "vgs  g  0 dc 0 ac 1\nvds  d  0 dc 0 ac 0\nvsb  sb 0 dc 0\n"
+    append d "enb  nb 0 sb 0 -1\nepg  pg 0 g  0 -1\nepd  pd 0 d  0 -1\n"
+    append d "\n* one instance per length, gate and drain currents sensed by their own sources; the H chain sums the noise\n"
+    set last 0
+    set saves {}
+    foreach inst [instances] {
+        dict with inst {
+            if {$sign > 0} {
+                set gate g; set drain d; set bulk nb
+            } else {
+                set gate pg; set drain pd; set bulk sb
+            }
+            append d "$name s$name g$name 0 $bulk sky130_fd_pr__$device l=$l w=$finger nf=1\n"
+            append d "vg$name $gate g$name 0\n"
+            append d "v$name $drain s$name 0\n"
+            append d "h$name z$name $last v$name 1\n"
+            set last z$name
+            foreach p {id gm gds vth vdsat} { lappend saves "@$model\[$p\]" }
+        }
+    }
+
+    append d "\n.control\nset filetype=binary\nset appendwrite\nsave all [join $saves]\n"
+
+    # ---------------- dc sweeps
+    append d "\n* dc sweeps\nforeach t [join $temps]\n  option temp=\$t\n"
+    append d "  foreach vb [join $vsb_grid]\n    alter vsb dc=\$vb\n"
+    append d "    foreach vd [join [vds_grid $vdd]]\n      alter vds dc=\$vd\n      destroy all\n"
+    append d "      dc vgs [sweep_start] [volts $vdd] $vgs_step\n"
+    append d "      write dc.raw\n"
+    append d "    end\n  end\nend\n"
+
+    # ---------------- noise points
+    append d "\n* small-signal points: each instance's own noise at 1 kHz and 1 MHz, then its gate and\n"
+    append d "* drain capacitance from the imaginary currents with the gate, then the drain, driven\n"
+    append d "foreach t [join $temps]\n  option temp=\$t\n"
+    append d "  foreach vb [join $noise_vsb]\n    alter vsb dc=\$vb\n"
+    append d "    foreach vd [join [noise_vds $vdd]]\n      alter vds dc=\$vd\n"
+    append d "      foreach vg [join [noise_vgs $vdd]]\n        alter vgs dc=\$vg\n        destroy all\n"
+    append d "        noise v($last) vgs lin 2 [lindex $noise_freq 0] [lindex $noise_freq 1] 1\n"
+    append d "        setplot noise1\n"
+    append d "        write noise.raw\n"
+    append d "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n"
+    append d "        alter vgs acmag=0\n        alter vds acmag=1\n"
+    append d "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n"
+    append d "        alter vgs acmag=1\n        alter vds acmag=0\n"
+    append d "      end\n    end\n  end\nend\n"
+    # The kit's resistor body is a behavioural element that would be evaluated at every point
+    # of the device sweeps, so the passives are a second circuit, sourced at the end.
+    if {[signoff_supply $vdd]} { append d "source passives.sp\n" }
+    append d "echo \"tables deck done\"\n.endc\n.end\n"
+    return $d
+}
+
+# ---------------------------------------------------------------- passive and junction deck
+
+proc decks::passive_deck {process} {
+    set passive [pairing $process]
+    set d "* passives and junctions at $process, res and cap $passive (tcl/decks.tcl)\n"
+    append d [section $process $passive $passive] \n
+    append d [passive_circuit]
+    append d "\n.control\n[passive_control]echo \"passives done\"\n.endc\n.end\n"
+    return $d
+}
+
+proc decks::passive_circuit {} {
+    variable finger
+    variable res_widths
+    variable res_lengths
+    variable res_volts
+    variable cap_sizes
+    set d "\n* passives: res_xhigh_po of each kit width at three lengths, MIM at three sizes\n"
+    append d "vres rt 0 dc $res_volts ac 1\nvcap ct 0 dc 0 ac 1\n"
+    foreach width $res_widths {
+        foreach l $res_lengths {
+            append d "xr${width}_$l rt sr${width}_$l 0 sky130_fd_pr__res_xhigh_po_$width l=$l\n"
+            append d "vr${width}_$l sr${width}_$l 0 0\n"
+        }
+        set l [lindex $res_lengths end]
+        append d "hr$width zr$width 0 vr${width}_$l 1\n"
+    }
+    set k 0
+    foreach size $cap_sizes {
+        incr k
+        lassign $size w l
+        append d "xc$k ct sc$k sky130_fd_pr__cap_mim_m3_1 w=$w l=$l\nvc$k sc$k 0 0\n"
+    }
+    append d "\n* the 1.8 V table instances again, for showmod\n"
+    foreach inst [instances] {
+        if {[dict get $inst device] eq "nfet_03v3_nvt"} { continue }
+        dict with inst {
+            append d "$name 0 0 0 0 sky130_fd_pr__$device l=$l w=$finger nf=1\n"
+        }
+    }
+    return $d
+}
+
+# Result lines 'resistor|capacitor|resnoise ...' and a showmod block after each 'junction' line.
+proc decks::passive_control {} {
+    variable res_widths
+    variable res_lengths
+    variable res_volts
+    variable cap_sizes
+    variable temps
+    set d "\n* passives at each temperature\nforeach t [join $temps]\n  option temp=\$t\n"
+    append d "  destroy all\n  op\n"
+    foreach width $res_widths {
+        foreach l $res_lengths {
+            append d "  let r = $res_volts / abs(i(vr${width}_$l))\n"
+            append d "  echo \"resistor $width $l \$t \$&r\"\n"
+        }
+    }
+    append d "  destroy all\n  ac lin 1 1e6 1e6\n"
+    set k 0
+    foreach size $cap_sizes {
+        incr k
+        append d "  let c = abs(imag(i(vc$k))) / (2 * pi * 1e6)\n"
+        append d "  echo \"capacitor [join $size { }] \$t \$&c\"\n"
+    }
+    foreach width $res_widths {
+        append d "  destroy all\n  noise v(zr$width) vres lin 2 1e3 1e6\n  setplot noise1\n"
+        append d "  let s = onoise_spectrum\[1\]\n"
+        append d "  echo \"resnoise $width [lindex $res_lengths end] \$t \$&s\"\n"
+    }
+    append d "end\n"
+
+    append d "\n* drain junctions of the 1.8 V devices\n"
+    foreach inst [instances] {
+        if {[dict get $inst device] eq "nfet_03v3_nvt"} { continue }
+        append d "echo \"junction [dict get $inst name]\"\n"
+        append d "showmod [dict get $inst model] : cjd mjd pbd cjswd mjswd pbswd cjswgd mjswgd pbswgd\
+            tcj tcjsw tcjswg tpb tpbsw tpbswg\n"
+    }
+    return $d
+}
