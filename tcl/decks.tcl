@@ -214,6 +214,19 @@ proc decks::instances {} {
     return $list
 }
 
+# loops over the small-signal sub-grid around BODY
+proc decks::small_signal_loop {vdd body} {
+    variable temps
+    variable noise_vsb
+    set d "foreach t [join $temps]\n  option temp=\$t\n"
+    append d "  foreach vb [join $noise_vsb]\n    alter vsb dc=\$vb\n"
+    append d "    foreach vd [join [noise_vds $vdd]]\n      alter vds dc=\$vd\n"
+    append d "      foreach vg [join [noise_vgs $vdd]]\n        alter vgs dc=\$vg\n        destroy all\n"
+    append d $body
+    append d "      end\n    end\n  end\nend\n"
+    return $d
+}
+
 # The sign-off supply's run also measures the passives and reads the drain junctions.
 proc decks::signoff_supply {vdd} {
     return [expr {abs($vdd - 1.2) < 1e-9}]
@@ -240,6 +253,8 @@ proc decks::device_deck {process vdd} {
     append d "\n* one instance per length, gate and drain currents sensed by their own sources; the H chain sums the noise\n"
     set last 0
     set saves {}
+    set gm_saves {}
+    set sense_saves {}
     foreach inst [instances] {
         dict with inst {
             if {$sign > 0} {
@@ -253,34 +268,36 @@ proc decks::device_deck {process vdd} {
             append d "h$name z$name $last v$name 1\n"
             set last z$name
             foreach p {id gm gds vth vdsat} { lappend saves "@$model\[$p\]" }
+            lappend gm_saves "@$model\[gm\]"
+            lappend sense_saves "i(vg$name)" "i(v$name)"
         }
     }
 
-    append d "\n.control\nset filetype=binary\nset appendwrite\nsave all [join $saves]\n"
+    # Each part saves only what it writes: the raw files are read back whole.
+    append d "\n.control\nset filetype=binary\nset appendwrite\n"
 
     # ---------------- dc sweeps
-    append d "\n* dc sweeps\nforeach t [join $temps]\n  option temp=\$t\n"
+    append d "\n* dc sweeps\nsave v(d) v(sb) [join $saves]\n"
+    append d "foreach t [join $temps]\n  option temp=\$t\n"
     append d "  foreach vb [join $vsb_grid]\n    alter vsb dc=\$vb\n"
     append d "    foreach vd [join [vds_grid $vdd]]\n      alter vds dc=\$vd\n      destroy all\n"
     append d "      dc vgs [sweep_start] [volts $vdd] $vgs_step\n"
     append d "      write dc.raw\n"
     append d "    end\n  end\nend\n"
 
-    # ---------------- noise points
-    append d "\n* small-signal points: each instance's own noise at 1 kHz and 1 MHz, then its gate and\n"
-    append d "* drain capacitance from the imaginary currents with the gate, then the drain, driven\n"
-    append d "foreach t [join $temps]\n  option temp=\$t\n"
-    append d "  foreach vb [join $noise_vsb]\n    alter vsb dc=\$vb\n"
-    append d "    foreach vd [join [noise_vds $vdd]]\n      alter vds dc=\$vd\n"
-    append d "      foreach vg [join [noise_vgs $vdd]]\n        alter vgs dc=\$vg\n        destroy all\n"
-    append d "        noise v($last) vgs lin 2 [lindex $noise_freq 0] [lindex $noise_freq 1] 1\n"
-    append d "        setplot noise1\n"
-    append d "        write noise.raw\n"
-    append d "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n"
-    append d "        alter vgs acmag=0\n        alter vds acmag=1\n"
-    append d "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n"
-    append d "        alter vgs acmag=1\n        alter vds acmag=0\n"
-    append d "      end\n    end\n  end\nend\n"
+    # ---------------- small-signal points
+    # ngspice keeps each device's own noise only when every vector is saved.
+    append d "\n* noise points: each instance's own noise at 1 kHz and 1 MHz\n"
+    append d "delete all\nsave all [join $gm_saves]\n"
+    append d [small_signal_loop $vdd \
+        "        noise v($last) vgs lin 2 [lindex $noise_freq 0] [lindex $noise_freq 1] 1\n        setplot noise1\n        write noise.raw\n"]
+    append d "\n* ac points: imaginary gate current with the gate driven, then drain current with the drain driven\n"
+    append d "delete all\nsave [join $sense_saves]\n"
+    append d [small_signal_loop $vdd [string cat \
+        "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n" \
+        "        alter vgs acmag=0\n        alter vds acmag=1\n" \
+        "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n" \
+        "        alter vgs acmag=1\n        alter vds acmag=0\n"]]
     # The kit's resistor body is a behavioural element that would be evaluated at every point
     # of the device sweeps, so the passives are a second circuit, sourced at the end.
     if {[signoff_supply $vdd]} { append d "source passives.sp\n" }
@@ -338,7 +355,7 @@ proc decks::passive_control {} {
     variable res_volts
     variable cap_sizes
     variable temps
-    set d "\n* passives at each temperature\nforeach t [join $temps]\n  option temp=\$t\n"
+    set d "\n* passives at each temperature\ndelete all\nsave all\nforeach t [join $temps]\n  option temp=\$t\n"
     append d "  destroy all\n  op\n"
     foreach width $res_widths {
         foreach l $res_lengths {
