@@ -15,7 +15,13 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS      := readout_pair
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout signoff test clean vgs check-ring
+# ngspice runs of the tables: one thread each, one a core
+JOBS       ?= $(shell nproc)
+TABLES     := build/tables
+CORNERS    := $(shell echo 'source tcl/decks.tcl; puts [decks::corners]' | tclsh)
+TABLE_SRC  := tcl/decks.tcl tcl/tables.tcl tcl/sizer.tcl
+
+.PHONY: all netlist layout tables table-files bench-tables signoff test clean vgs check-ring
 all: netlist layout
 
 # ---------------------------------------------------------------- netlists
@@ -40,6 +46,25 @@ build/layout/readout_pair.gds: build/layout/readout_pair.mag layout/write_gds.tc
 	cd build/layout && CELL=readout_pair $(MAGIC) ../../layout/write_gds.tcl </dev/null
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# ---------------------------------------------------------------- device tables
+
+# 15 corners in parallel, then the set and the skews' senses
+tables:
+	$(MAKE) --no-print-directory -j$(JOBS) table-files
+	$(MAKE) --no-print-directory $(TABLES)/checked
+table-files: $(CORNERS:%=$(TABLES)/stamps/%)
+$(TABLES)/stamps/%: $(TABLE_SRC)
+	@mkdir -p $(@D)
+	tclsh tcl/sizer.tcl tables --corner $* --out $(TABLES)
+	@touch $@
+$(TABLES)/checked: $(CORNERS:%=$(TABLES)/stamps/%) tcl/lookup.tcl
+	tclsh tcl/sizer.tcl check-tables --out $(TABLES)
+	@touch $@
+
+# wall time of a fresh set against the floor of 15 model loads
+bench-tables:
+	tclsh tcl/bench.tcl tables --jobs $(JOBS)
+
 # ---------------------------------------------------------------- checks and runs
 
 # guard ring around the pair
@@ -53,7 +78,7 @@ vgs:
 signoff: all
 	signoff run signoff/readout.toml
 
-test: all
+test: all tables
 	tclsh tests/all.tcl
 
 clean:

@@ -1,0 +1,686 @@
+# ------------------------------------------------------------------------------
+# lookup.tcl    device table reader and interpolation
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+package require csv
+package require math::interpolate
+
+# tables.tcl sources this file from tables::skew_vgs, so it is read here only when absent.
+if {![info exists ::tables::columns]} {
+    source [file join [file dirname [file normalize [info script]]] tables.tcl]
+}
+
+namespace eval lookup {
+
+    # ---------------------------------------------------------------- table format
+
+    # The column list is tables::columns. The axes lead in this order, the dc columns
+    # follow and the small-signal columns end the row.
+    variable axis_names {l temp vsb vds vgs}
+
+    #   small-signal column  on the sub-grid
+    variable small_names {
+        ft                   filled
+        cgg/w                filled
+        cdd/w                filled
+        gamma                empty-where-nan
+        flicker_1k/w         empty-where-nan
+        flicker_1M/w         empty-where-nan
+    }
+
+    # derived by lookup::layout
+    variable columns  {}
+    variable lead     0
+    variable required {}
+    variable fault    {}
+
+    # The pattern admits no NaN or Inf, which string is double would take.
+    variable number {^-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?$}
+
+    # A run of 20 digits or an exponent of three digits can overflow a double.
+    variable large {[0-9]{20}|[eE]\+?[0-9]{3}}
+
+    # ---------------------------------------------------------------- loaded tables
+
+    variable count 0
+    variable rows
+    variable tables
+}
+
+# lookup::open and lookup::file shadow the core commands inside the namespace, so
+# every procedure here calls ::open and ::file by their full names.
+
+# ---------------------------------------------------------------- helpers
+
+proc lookup::header_names {} {
+    variable columns
+    set names {}
+    foreach {name kind} $columns { lappend names $name }
+    return $names
+}
+
+# column kinds (axis, dc or small), counts and fault pattern from tables::columns
+proc lookup::layout {} {
+    variable axis_names
+    variable small_names
+    variable columns
+    variable lead
+    variable required
+    variable fault
+
+    set columns {}
+    set kinds {}
+    foreach name $tables::columns {
+        set bare [lindex [split $name \[] 0]
+        if {$bare in $axis_names} {
+            set kind axis
+        } elseif {[dict exists $small_names $bare]} {
+            set kind small
+        } else {
+            set kind dc
+        }
+        lappend columns $name $kind
+        lappend kinds $kind
+    }
+    set count [llength $kinds]
+    set axes  [llength [lsearch -all $kinds axis]]
+    set dc    [llength [lsearch -all $kinds dc]]
+    set small [llength [lsearch -all $kinds small]]
+    set bares [lmap name $tables::columns { lindex [split $name \[] 0 }]
+    if {[lrange $bares 0 $axes-1] ne $axis_names || $small != [dict size $small_names]
+        || $kinds ne [concat [lrepeat $axes axis] [lrepeat $dc dc] [lrepeat $small small]]} {
+        error "tables::columns does not hold the axes ([join $axis_names {, }]), the dc columns\
+            and the small-signal columns ([join [dict keys $small_names] {, }]) in that order"
+    }
+    set lead [expr {$axes + $dc}]
+    set required {}
+    dict for {bare state} $small_names {
+        if {$state eq "filled"} { lappend required [lsearch -exact $bares $bare] }
+    }
+
+    # Any match in the newline-led row text is a faulty row: a stray character, a
+    # malformed number, an empty axis or dc cell, or a wrong cell count.
+    set fault [join [list \
+        {[^-+.0-9eE,\n]} \
+        {[^,\neE][-+]}  {[,\n]\+}  {[-+][^0-9]}  {[^0-9][eE]}  {[eE][^-+0-9]} \
+        {[eE][-+]?[0-9]*[eE.]}  {\.[0-9]*\.}  {[^0-9]\.}  {\.[^0-9]} \
+        [format {\n(?:[^,\n]+,){0,%d}[,\n]} [expr {$lead - 1}]] \
+        [format {\n(?:[^,\n]*,){%d}} $count] \
+        [format {\n(?:[^,\n]*,){0,%d}[^,\n]*\n} [expr {$count - 2}]]] |]
+}
+lookup::layout
+
+# kind of a column index
+proc lookup::kind {column} {
+    variable columns
+    return [lindex $columns [expr {2 * $column + 1}]]
+}
+
+# equal within 1e-9 relative, or within FLOOR absolute
+proc lookup::near {a b {floor 0}} {
+    set gap [expr {abs($a - $b)}]
+    return [expr {$gap <= 1e-9 * max(abs($a), abs($b)) || $gap <= $floor}]
+}
+
+proc lookup::is_number {text} {
+    variable number
+    return [regexp $number $text]
+}
+
+# reason why one row is faulty, or "" for a sound row
+proc lookup::row_fault {line} {
+    variable lead
+    set names [header_names]
+    set cells [split $line ,]
+    if {[llength $cells] != [llength $names]} {
+        return "row has [llength $cells] cells, [llength $names] expected"
+    }
+    set k 0
+    foreach cell $cells name $names {
+        if {$k < $lead && $cell eq ""} { return "empty cell in column $name" }
+        if {$cell ne "" && ![is_number $cell]} { return "non-number '$cell' in column $name" }
+        if {$cell ne "" && abs(double($cell)) == Inf} { return "non-finite '$cell' in column $name" }
+        incr k
+    }
+    return ""
+}
+
+proc lookup::newlines {text} {
+    return [expr {[string length $text] - [string length [string map {\n {}} $text]]}]
+}
+
+# ---------------------------------------------------------------- grid
+
+# axes from the leading rows, or "" when they form no grid
+proc lookup::grid_axes {lines} {
+    variable axis_names
+    set count [llength $lines]
+    set first [split [lindex $lines 0] ,]
+    set stride 1
+    set axes [dict create]
+    foreach axis [lreverse $axis_names] {
+        set depth [lsearch -exact $axis_names $axis]
+        set values {}
+        set lead [lrange $first 0 [expr {$depth - 1}]]
+        for {set k 0} {$k < $count} {incr k $stride} {
+            set cells [split [lindex $lines $k] ,]
+            if {[lrange $cells 0 [expr {$depth - 1}]] ne $lead} { break }
+            lappend values [lindex $cells $depth]
+        }
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            if {$high <= $low} { return "" }
+        }
+        if {[llength $values] < 2} { return "" }
+        dict set axes $axis $values
+        set stride [expr {$stride * [llength $values]}]
+    }
+    if {$stride != $count} { return "" }
+    return [dict create l [dict get $axes l] temp [dict get $axes temp] \
+                vsb [dict get $axes vsb] vds [dict get $axes vds] vgs [dict get $axes vgs]]
+}
+
+# first row off the grid by text, or -1
+proc lookup::grid_break {lines axes} {
+    set k 0
+    dict with axes {}
+    foreach lv $l {
+        foreach tv $temp {
+            foreach bv $vsb {
+                foreach dv $vds {
+                    set head $lv,$tv,$bv,$dv,
+                    foreach gv $vgs {
+                        if {![string equal -length [string length $head$gv,] $head$gv, [lindex $lines $k]]} {
+                            return $k
+                        }
+                        incr k
+                    }
+                }
+            }
+        }
+    }
+    return -1
+}
+
+# axes from every row, first break named
+proc lookup::grid_walk {path lines} {
+    variable axis_names
+    set keys {}
+    foreach line $lines { lappend keys [lrange [split $line ,] 0 [llength $axis_names]-1] }
+
+    # A full grid holds every axis value equally often, so a value seen less than
+    # half as often as the commonest one is a stray and no axis value.
+    set axes [dict create]
+    set sizes {}
+    set k 0
+    foreach axis $axis_names {
+        set seen [dict create]
+        foreach key $keys { dict incr seen [lindex $key $k] }
+        set most [tcl::mathfunc::max {*}[dict values $seen]]
+        set values {}
+        dict for {value times} $seen {
+            if {2 * $times >= $most} { lappend values $value }
+        }
+        set values [lsort -real -unique $values]
+        if {[llength $values] < 2} {
+            error "$path:4: axis $axis has the single value [lindex $values 0], at least 2 are needed"
+        }
+        dict set axes $axis $values
+        lappend sizes [llength $values]
+        incr k
+    }
+    set total [expr [join $sizes *]]
+
+    # first row off the grid
+    set k 0
+    foreach key $keys {
+        if {$k >= $total} {
+            error "$path:[expr {$k + 4}]: row beyond the full grid of $total rows"
+        }
+        set expect [grid_point $axes $k]
+        foreach have $key want $expect axis $axis_names {
+            if {![near $have $want]} {
+                error "$path:[expr {$k + 4}]: row breaks the grid at $axis $have,\
+                    where the grid expects ([join $axis_names {, }]) = ([join $expect {, }])"
+            }
+        }
+        incr k
+    }
+    if {$k < $total} {
+        error "$path:[expr {$k + 3}]: the rows end after $k of the $total grid rows,\
+            next expected ([join $axis_names {, }]) = ([join [grid_point $axes $k] {, }])"
+    }
+    return $axes
+}
+
+# axis values of row K of a full grid
+proc lookup::grid_point {axes k} {
+    set point {}
+    foreach axis {vgs vds vsb temp l} {
+        set values [dict get $axes $axis]
+        set point [linsert $point 0 [lindex $values [expr {$k % [llength $values]}]]]
+        set k [expr {$k / [llength $values]}]
+    }
+    return $point
+}
+
+# indices of the axis values that lie on a list of grid values
+proc lookup::on_list {values grid} {
+    set indices {}
+    set k 0
+    foreach value $values {
+        foreach point $grid {
+            if {[near $value $point 1e-12]} { lappend indices $k; break }
+        }
+        incr k
+    }
+    return $indices
+}
+
+# ---------------------------------------------------------------- small-signal sub-grid
+
+# The sub-grid follows decks' rule. VDD is taken as the last VDS value, because every
+# VDS axis ends on VDD.
+proc lookup::small_grid {axes} {
+    set vdd [lindex [dict get $axes vds] end]
+    return [dict create \
+        vsb [on_list [dict get $axes vsb] $decks::noise_vsb] \
+        vds [on_list [dict get $axes vds] [decks::noise_vds $vdd]] \
+        vgs [on_list [dict get $axes vgs] [decks::noise_vgs $vdd]]]
+}
+
+# Refuses an empty ft, cgg/w or cdd/w on the sub-grid and small-signal cells filled
+# off it. Off the sub-grid every row must end in its empty small-signal cells, which
+# one count over the row text shows.
+proc lookup::small_check {path lines body axes small} {
+    variable lead
+    variable required
+    set tail [string repeat , [expr {[llength [header_names]] - $lead}]]
+    set sizes {}
+    foreach axis {l temp vsb vds vgs} { lappend sizes [llength [dict get $axes $axis]] }
+    lassign $sizes nl nt nb nd ng
+
+    # filled and empty rows on the sub-grid
+    set inside 0
+    set blank 0
+    for {set il 0} {$il < $nl} {incr il} {
+        for {set it 0} {$it < $nt} {incr it} {
+            foreach ib [dict get $small vsb] {
+                foreach id [dict get $small vds] {
+                    foreach ig [dict get $small vgs] {
+                        set k [expr {(((($il * $nt + $it) * $nb + $ib) * $nd + $id) * $ng) + $ig}]
+                        set line [lindex $lines $k]
+                        set cells [split $line ,]
+                        foreach column $required {
+                            if {[lindex $cells $column] eq ""} {
+                                error "$path:[expr {$k + 4}]: empty cell in column\
+                                    [lindex [header_names] $column] on the small-signal sub-grid\
+                                    (vsb [lindex [dict get $axes vsb] $ib], vds [lindex [dict get $axes vds] $id],\
+                                    vgs [lindex [dict get $axes vgs] $ig])"
+                            }
+                        }
+                        incr inside
+                        if {[string match *$tail $line]} { incr blank }
+                    }
+                }
+            }
+        }
+    }
+    set empty [expr {([string length $body] - [string length [string map [list $tail\n {}] $body]])
+                     / ([string length $tail] + 1)}]
+    if {$empty - $blank == [llength $lines] - $inside} { return }
+
+    # first filled row off the sub-grid
+    foreach axis {vsb vds vgs} {
+        set on($axis) [lrepeat [llength [dict get $axes $axis]] 0]
+        foreach k [dict get $small $axis] { lset on($axis) $k 1 }
+    }
+    set k 0
+    foreach line $lines {
+        set ig [expr {$k % $ng}]
+        set id [expr {($k / $ng) % $nd}]
+        set ib [expr {($k / ($ng * $nd)) % $nb}]
+        if {!([lindex $on(vsb) $ib] && [lindex $on(vds) $id] && [lindex $on(vgs) $ig])
+            && ![string match *$tail $line]} {
+            error "$path:[expr {$k + 4}]: small-signal cells filled off the small-signal sub-grid\
+                (vsb [lindex [dict get $axes vsb] $ib], vds [lindex [dict get $axes vds] $id],\
+                vgs [lindex [dict get $axes vgs] $ig])"
+        }
+        incr k
+    }
+}
+
+# ---------------------------------------------------------------- loading
+
+# table file to handle
+proc lookup::load {path} {
+    variable count
+    variable rows
+    variable tables
+    variable fault
+    variable large
+
+    if {![::file isfile $path] || ![::file readable $path]} {
+        error "$path:1: no readable table file"
+    }
+    set channel [::open $path r]
+    fconfigure $channel -encoding iso8859-1
+    set text [read $channel]
+    close $channel
+
+    # three lines ahead of the rows
+    set start 0
+    set head {}
+    for {set n 0} {$n < 3} {incr n} {
+        set end [string first \n $text $start]
+        if {$end < 0} { set end [string length $text] }
+        lappend head [string range $text $start [expr {$end - 1}]]
+        set start [expr {$end + 1}]
+    }
+    lassign $head generator title header
+    if {![string match "# generated by ?*" $generator]} {
+        error "$path:1: first line is not the generator line '# generated by ...'"
+    }
+    if {[string index $title 0] ne "#"} { error "$path:2: second line is not a comment line" }
+    set names [csv::split $header]
+    foreach name [header_names] {
+        if {$name ni $names} { error "$path:3: header lacks column $name" }
+    }
+    if {$names ne [header_names]} {
+        error "$path:3: header is not the table's column list [join [header_names] ,]"
+    }
+
+    # rows split on commas; csv::split would add about 1.2 s a file
+    set body \n[string trimright [string range $text $start end] \n]\n
+    unset text
+    if {$body eq "\n\n"} { error "$path:4: no rows after the header" }
+    set lines [split [string range $body 1 end-1] \n]
+
+    # Every row that either pattern marks is read cell by cell. A row marked for a
+    # long number alone can be sound.
+    set from 0
+    while {[regexp -indices -start $from $fault|$large $body where]} {
+        set k [expr {[newlines [string range $body 0 [lindex $where 0]]] - 1}]
+        set line [lindex $lines $k]
+        set reason [row_fault $line]
+        if {$reason ne ""} { error "$path:[expr {$k + 4}]: $reason" }
+        if {![regexp $large $line]} { error "$path:[expr {$k + 4}]: malformed row" }
+        set from [string first \n $body [expr {[lindex $where 0] + 1}]]
+    }
+
+    # grid, quick reading first
+    set axes [grid_axes $lines]
+    if {$axes eq "" || [grid_break $lines $axes] >= 0} {
+        set axes [grid_walk $path $lines]
+    }
+    set small [small_grid $axes]
+    small_check $path $lines $body $axes $small
+
+    set handle table[incr count]
+    set rows($handle) $lines
+    set sizes {}
+    foreach axis {l temp vsb vds vgs} { lappend sizes [llength [dict get $axes $axis]] }
+    set tables($handle) [dict create path $path title $title axes $axes small $small sizes $sizes \
+                             corner [::file rootname [::file tail $path]]]
+    return $handle
+}
+
+# DIR/DEVICE/CORNER.csv to handle
+proc lookup::open {dir device corner} {
+    variable tables
+    variable rows
+    decks::device $device
+    decks::parse_corner $corner
+    set handle [load [::file join $dir $device $corner.csv]]
+    set title [dict get $tables($handle) title]
+    if {![regexp "\\msky130_fd_pr__$device at $corner\\M" $title]} {
+        set path [dict get $tables($handle) path]
+        unset tables($handle) rows($handle)
+        error "$path:2: second line does not name sky130_fd_pr__$device at $corner"
+    }
+    return $handle
+}
+
+# ---------------------------------------------------------------- table facts
+
+proc lookup::info_of {handle} {
+    variable tables
+    if {![info exists tables($handle)]} { error "unknown table handle '$handle'" }
+    return $tables($handle)
+}
+
+# {path corner} of a handle
+proc lookup::file {handle} {
+    set info [info_of $handle]
+    return [list [dict get $info path] [dict get $info corner]]
+}
+
+proc lookup::axes {handle} {
+    return [dict get [info_of $handle] axes]
+}
+
+# axis values of the small-signal sub-grid: vsb vds vgs
+proc lookup::small_axes {handle} {
+    set info [info_of $handle]
+    set result [dict create]
+    foreach axis {vsb vds vgs} {
+        set values [dict get $info axes $axis]
+        dict set result $axis [lmap k [dict get $info small $axis] { lindex $values $k }]
+    }
+    return $result
+}
+
+# column index of a name with or without its unit
+proc lookup::column {name} {
+    variable columns
+    set k 0
+    set known {}
+    foreach {header kind} $columns {
+        set bare [lindex [split $header \[] 0]
+        if {$kind ne "axis"} {
+            if {$name eq $header || $name eq $bare} { return $k }
+            lappend known $bare
+        }
+        incr k
+    }
+    error "unknown column '$name' (known: [join $known {, }])"
+}
+
+# ---------------------------------------------------------------- interpolation
+
+proc lookup::check_number {what value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "$what '$value' is no number"
+    }
+}
+
+# position of a value in an ascending list, with the neighbours tried for rounding
+proc lookup::position {values value floor} {
+    set k [lsearch -bisect -real $values $value]
+    foreach j [list $k [expr {$k + 1}]] {
+        if {$j >= 0 && $j < [llength $values] && [near $value [lindex $values $j] $floor]} {
+            return [list $j on]
+        }
+    }
+    return [list $k off]
+}
+
+# index of a value that must lie on an axis (l or temp)
+proc lookup::on_axis {info axis value} {
+    check_number $axis $value
+    set values [dict get $info axes $axis]
+    lassign [position $values $value 0] k where
+    if {$where ne "on"} {
+        error "[dict get $info path]: $axis $value is not on the grid ([join $values {, }])"
+    }
+    return $k
+}
+
+# {index value ...} of the one or two grid points around a voltage; on the
+# small-signal sub-grid when SMALL is set
+proc lookup::around {info axis value small} {
+    check_number $axis $value
+    set values [dict get $info axes $axis]
+    if {$small} {
+        set points [dict get $info small $axis]
+        set grid "small-signal sub-grid"
+        if {[llength $points] == 0} {
+            error "[dict get $info path]: no small-signal sub-grid on the $axis axis"
+        }
+        set values [lmap k $points { lindex $values $k }]
+    } else {
+        set points [lsearch -all $values *]
+        set grid grid
+    }
+    lassign [position $values $value 1e-12] k where
+    if {$where eq "on"} { return [list [lindex $points $k] [lindex $values $k]] }
+    if {$k < 0 || $k >= [llength $values] - 1} {
+        error "[dict get $info path]: $axis $value V is outside the $grid\
+            [lindex $values 0] .. [lindex $values end] V"
+    }
+    set j [expr {$k + 1}]
+    return [list [lindex $points $k] [lindex $values $k] [lindex $points $j] [lindex $values $j]]
+}
+
+# one cell by grid indices
+proc lookup::cell {handle info column il it ib id ig} {
+    variable rows
+    lassign [dict get $info sizes] nl nt nb nd ng
+    set k [expr {(((($il * $nt + $it) * $nb + $ib) * $nd + $id) * $ng) + $ig}]
+    set value [lindex [split [lindex $rows($handle) $k] ,] $column]
+    if {$value eq ""} {
+        set point [grid_point [dict get $info axes] $k]
+        error "[dict get $info path]:[expr {$k + 4}]: ngspice gave no\
+            [lindex [header_names] $column] figure at\
+            (l, temp, vsb, vds, vgs) = ([join $point {, }]), so none is interpolated there"
+    }
+    return $value
+}
+
+# y at x from one or two {x y} points
+proc lookup::blend {points x} {
+    if {[llength $points] == 2} { return [lindex $points 1] }
+    return [math::interpolate::interp-linear $points $x]
+}
+
+# bilinear in vsb and vds at one VGS index of the grid
+proc lookup::plane {handle info column il it near_vsb near_vds vsb vds ig} {
+    set by_vsb {}
+    foreach {ib xb} $near_vsb {
+        set by_vds {}
+        foreach {id xd} $near_vds {
+            lappend by_vds $xd [cell $handle $info $column $il $it $ib $id $ig]
+        }
+        lappend by_vsb $xb [blend $by_vds $vds]
+    }
+    return [blend $by_vsb $vsb]
+}
+
+# column values along the VGS axis at one point of the other axes
+proc lookup::curve {handle info column l temp vsb vds} {
+    set il [on_axis $info l $l]
+    set it [on_axis $info temp $temp]
+    set near_vsb [around $info vsb $vsb 0]
+    set near_vds [around $info vds $vds 0]
+    set values {}
+    for {set ig 0} {$ig < [lindex [dict get $info sizes] 4]} {incr ig} {
+        lappend values [expr {double([plane $handle $info $column $il $it $near_vsb $near_vds $vsb $vds $ig])}]
+    }
+    return $values
+}
+
+# trilinear in vsb, vds and vgs
+proc lookup::value {handle column l temp vsb vds vgs} {
+    set info [info_of $handle]
+    set col [column $column]
+    set small [expr {[kind $col] eq "small"}]
+    set il [on_axis $info l $l]
+    set it [on_axis $info temp $temp]
+    set near_vsb [around $info vsb $vsb $small]
+    set near_vds [around $info vds $vds $small]
+    set near_vgs [around $info vgs $vgs $small]
+
+    set by_vgs {}
+    foreach {ig xg} $near_vgs {
+        lappend by_vgs $xg [plane $handle $info $col $il $it $near_vsb $near_vds $vsb $vds $ig]
+    }
+    return [expr {double([blend $by_vgs $vgs])}]
+}
+
+# a device's own figure
+proc lookup::scaled {handle column nf m l temp vsb vds vgs} {
+    foreach {name count} [list NF $nf M $m] {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$name must be a positive integer, not '$count'"
+        }
+    }
+    set value [value $handle $column $l $temp $vsb $vds $vgs]
+    if {[string match {*/w\[*} [lindex [header_names] [column $column]]]} {
+        set value [expr {$value * $decks::finger * 1e-6 * $nf * $m}]
+    }
+    return $value
+}
+
+# VGS of a target, log-interpolated
+proc lookup::vgs_at {handle column target l temp vsb vds} {
+    set info [info_of $handle]
+    set col [column $column]
+    set name [lindex [header_names] $col]
+    if {[kind $col] eq "small"} {
+        error "vgs_at takes a dc column, not the small-signal column $name"
+    }
+    check_number target $target
+    set curve [curve $handle $info $col $l $temp $vsb $vds]
+    set vgs [dict get $info axes vgs]
+
+    set low  [tcl::mathfunc::min {*}$curve]
+    set high [tcl::mathfunc::max {*}$curve]
+    set where "at l $l, temp $temp, vsb $vsb, vds $vds"
+    if {$target < $low || $target > $high} {
+        error "[dict get $info path]: target $target is outside the $name range $low .. $high $where"
+    }
+    foreach c0 [lrange $curve 0 end-1] c1 [lrange $curve 1 end] \
+            g0 [lrange $vgs 0 end-1] g1 [lrange $vgs 1 end] {
+        if {$target < min($c0, $c1) || $target > max($c0, $c1)} { continue }
+        if {$c1 <= $c0} {
+            error "[dict get $info path]: $name does not rise with vgs from $g0 to $g1 V $where"
+        }
+        if {$c0 <= 0} {
+            error "[dict get $info path]: $name is not positive at vgs $g0 V $where"
+        }
+        return [math::interpolate::interp-linear [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] \
+                    [expr {log($target)}]]
+    }
+}
+
+# ---------------------------------------------------------------- worst corner
+
+# sense and handle list
+proc lookup::check_pick {handles sense} {
+    if {$sense ni {max min}} { error "sense must be max or min, not '$sense'" }
+    if {[llength $handles] == 0} { error "no table handles to compare" }
+}
+
+# {handle value} of the greatest (max) or least (min) value; ties keep the first
+proc lookup::pick {handles sense values} {
+    set best {}
+    foreach handle $handles value $values {
+        if {$best eq "" || ($sense eq "max" && $value > [lindex $best 1])
+                        || ($sense eq "min" && $value < [lindex $best 1])} {
+            set best [list $handle $value]
+        }
+    }
+    return $best
+}
+
+proc lookup::worst {handles column sense l temp vsb vds vgs} {
+    check_pick $handles $sense
+    set values [lmap handle $handles { value $handle $column $l $temp $vsb $vds $vgs }]
+    return [pick $handles $sense $values]
+}
+
+# the corner that needs the most (max) or least (min) VGS for an id/w target
+proc lookup::vgs_worst {handles target sense l temp vsb vds} {
+    check_pick $handles $sense
+    set values [lmap handle $handles { vgs_at $handle id/w $target $l $temp $vsb $vds }]
+    return [pick $handles $sense $values]
+}

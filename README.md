@@ -11,17 +11,22 @@ guard ring.
     make         # the main job on its embedded default: netlists (xschem) and layouts (Magic) in build/
     make test    # the project's tests; the last line is 'N passed, N failed'
 
-Other targets: `make netlist`, `make layout`, `make vgs` (pair VGS and branch headroom at the 11
-sign-off corners), `make check-ring` (the guard-ring check on the drawn pair), `make signoff`,
-`make clean`. The scripts behind them print their options with `--help`:
+Other targets: `make netlist`, `make layout`, `make tables` (the device, passive and junction
+tables of the 15 corners in build/tables/, in parallel, then their check), `make bench-tables`
+(the table build time against the floor of 15 model loads), `make vgs` (pair VGS and branch
+headroom at the 11 sign-off corners), `make check-ring` (the guard-ring check on the drawn pair),
+`make signoff`, `make clean`. `JOBS=N` sets the number of parallel table runs (default: the core
+count). The scripts behind them print their options with `--help`:
 
+    tclsh tcl/sizer.tcl --help
+    tclsh tcl/bench.tcl --help
     tclsh tcl/vgs.tcl --help
     $PYTHON_EXE layout/check_ring.py --help
     tclsh tests/all.tcl --help
 
 ## Tests and listed misses
 
-`make test` builds, then runs `tclsh tests/all.tcl`, which runs each `tests/*.test` file in a tclsh
+`make test` builds the netlists, layouts and tables, then runs `tclsh tests/all.tcl`, which runs each `tests/*.test` file in a tclsh
 of its own and ends with the line `N passed, N failed`. Its options are
 `tclsh tests/all.tcl [--pending FILE] [--dir DIR] [PATTERN ...]`, so `tclsh tests/all.tcl ring.test`
 runs one file.
@@ -37,8 +42,8 @@ and fail the run.
 ## CI
 
 `.ci/run` installs what it uses (tcllib, make and python3-docutils from Debian), builds with `make`,
-runs `make test`, runs `signoff run signoff/readout.toml` and prints `signoff/pending`. It prints
-the elapsed seconds of each stage (install, build, test, signoff) and the total, and fails when the
+builds the tables with `make tables`, runs `make test`, runs `signoff run signoff/readout.toml` and prints `signoff/pending`. It prints
+the elapsed seconds of each stage (install, build, tables, test, signoff) and the total, and fails when the
 tests or signoff fail. It passes with an empty HOME.
 
 ## Tools the project needs
@@ -56,10 +61,12 @@ Every ngspice run of the project starts as signoff's do: `set ngbehavior=hsa`, `
 
     design/readout/   xschem schematics (the one source of truth for sizes)
     layout/           Magic Tcl that draws each cell from its netlist; the guard-ring check
-    tcl/              the sizer's Tcl (today: the pair VGS and headroom run)
+    tcl/              the sizer's Tcl: sizer.tcl (command line), decks.tcl, tables.tcl and
+                      lookup.tcl (device tables), bench.tcl, vgs.tcl (pair VGS and headroom)
     signoff/          readout.toml, and copies of the locked readout.limits.toml and pending list
     tests/            tcltest suites and their runner all.tcl; tests/cases/ (own inputs),
                       tests/faults/ (planted faults as patches)
-    doc/              design notes (design.md) and the review table (design_review.rst)
+    doc/              design notes (design.md), the tables (tables.md) and the review table
+                      (design_review.rst)
 
 The open items, each with its reason, are in `signoff/pending`; CI prints that list.
