@@ -7,8 +7,8 @@ Design review table of the column read-out
 Every finding of a design review of this project has one row below. The rows come from the design
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
-the review of the first landing and its repair (P1 to P5). A finding found later gets its row here when it is
-found.
+the review of the first landing and its repair (P1 to P5), and the checks of the device tables
+(T1 to T4). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -62,22 +62,28 @@ The table below holds every finding in the order of the reviews.
        nfet fast (VGS 0.542 V against 0.577 V). Resistors move about 15 % with their own corner,
        and ngspice ignores the resistor card's tc1.
      - high
-     - Fifteen tables for each device (tt, ss, ff, sf, fs at 1.08, 1.2 and 1.32 V). Passives are
-       taken at each sign-off pairing. The bias is made flat against the resistance that ngspice
-       simulates.
-     - One table row for each process against a fresh single-device run, and the senses of the
-       sf and fs sections checked on the tables.
-     - Open (``tables:*``).
+     - Fifteen tables for each device (tt, ss, ff, sf, fs at 1.08, 1.2 and 1.32 V), each from
+       its own section. Passives at each sign-off pairing, with the passive files swapped in as
+       signoff loads them (ss with res and cap high, ff with low). The simulated resistance,
+       flat within 0.03 % from -40 to 85 C, is recorded in doc/tables.md section 6. The bias is
+       to be made flat against it.
+     - ``make tables`` and ``check-tables``: the senses of sf and fs at every supply.
+       ``tests/tables.test`` cases skews-swapped (sf and fs exchanged must fail), passive-ss-hh,
+       passive-ff-ll, passive-tt (each within 0.1 % of the kit's own section) and passive-tc1.
+     - Answered for the tables. The flat bias is open (``equations:bias``).
    * - R4
      - An ``alter`` of L keeps the model bin chosen at parse time, so gm is off by about 30 % and
        gds by about 40 %. The native device is modelled only for L from 0.5 to 0.908 um and
        needs negative VGS.
      - high
-     - One instance for each (L, finger width), with only VGS, VDS, VSB and temperature swept.
-       The native grid starts at -0.4 V. The lookup refuses a point outside the grid.
-     - One table row against a fresh single-instance deck, and a lookup just outside the grid,
-       which must fail.
-     - Open (``tables:*``).
+     - One instance for each (L, finger width) in one circuit, with only VGS, VDS, VSB and
+       temperature swept. The native grid starts at -0.4 V and ends at 0.9 um, since at 0.908 um
+       ngspice finds no bin (its lmax is 9.0799999e-7 m). The lookup refuses a point outside
+       the grid.
+     - ``tests/tables.test`` bin cases (one row of each device against a fresh single-instance
+       deck, gm/id and gm/gds within 2 %) and bin-wrong-length (a wrong length must differ).
+       ``tests/lookup.test`` cases of a point just outside each axis.
+     - Answered.
    * - R5
      - With no offset evaluator the sizer picked 0.35 um resistors and small pairs, giving a
        3 sigma offset of about 48 to 61 mV against the 6 mV row.
@@ -172,7 +178,8 @@ The table below holds every finding in the order of the reviews.
      - The noise bench adds 4kT times the body resistance of the degeneration resistors at the
        corner, from a replica of the same kit resistor, in quadrature. The sizer counts it.
      - The bench's printed raw and corrected figures, and a test of the added term against a run
-       with ideal resistors of the same value.
+       with ideal resistors of the same value. The resistor tables give the gap for each kit
+       width (doc/tables.md section 6; ``tests/tables.test`` case passive-noise).
      - Open (``readout:spec:input_noise*``).
    * - V3
      - Booster P holds the output-side fold node at 0.97 V while the diode side sits 18.4 mV away
@@ -272,3 +279,43 @@ The table below holds every finding in the order of the reviews.
        and signed off on a test netlist whose resistors make it the smaller orientation.
      - None yet.
      - Open.
+   * - T1
+     - The table writer first took the magnitude of vth and vdsat for every device, so the
+       native's threshold of -0.183 V read +0.183 V at tt_1v2, 27 C, L 0.5 um, VSB 0 and VDS
+       0.5 V, while the device carries 12 uA/um at VGS 0. A sizer reading vth would have set the
+       native's VGS more than 0.3 V wrong.
+     - medium
+     - BSIM4 gives vth and vdsat in each device's own senses, and the writer keeps them as
+       given (the pfet's read as magnitudes, the native's threshold negative).
+     - ``tests/tables.test`` case vth-native, the table's vth against the threshold extrapolated
+       from a fresh linear-region sweep of the native (-0.113 V, 70 mV from BSIM4's output).
+     - Answered.
+   * - T2
+     - In weak inversion the model's channel noise is below the shot-noise limit. The
+       nfet_01v8_lvt's gamma is 0.23 at tt_1v2, 27 C, L 0.5 um, VSB 0, VDS 0.5 V and VGS 0, where
+       2qI over 4kT gm gives about 0.7 at its gm/id of 28.6 (``make tables`` at 08baea5). A noise
+       budget built on the table would read low for weakly inverted current sources (V1).
+     - medium
+     - The table records the model, and doc/tables.md section 9 says so. The noise equation is
+       to take the larger of the table's gamma and n/2 for such devices, and the noise bench
+       judges.
+     - None yet.
+     - Open (``equations:noise``).
+   * - T3
+     - ngspice gives NaN for the native's channel noise at L 0.5 um, VDS 0.2 V and VGS from about
+       0.84 V at tt_1v2, and leaves it out of the device's total, which then reads low.
+     - low
+     - The writer leaves such a gamma cell empty, and the reader refuses an interpolation that
+       touches an empty cell.
+     - ``tests/lookup.test`` case of an empty gamma cell.
+     - Answered.
+   * - T4
+     - The table decks first read the model's own cgg and cdd, which leave out the overlap,
+       fringe and gate-edge junction terms. At tt_1v2, L 0.5 um, VDS 0.5 V, VSB 0.2 V and VGS
+       0.6 V the nfet's cgg read 2.32e-9 F/m against 2.83e-9 F/m from .ac (-18 %), cdd
+       4.6e-12 against 3.7e-10 F/m, and the native's cgg 45 % low, so ft read high.
+     - medium
+     - cgg and cdd are measured by .ac on the small-signal sub-grid, and ft is taken from the
+       total cgg.
+     - ``tests/tables.test`` cases cgg-ac, cdd-ac and ft-crossing.
+     - Answered.
