@@ -1,0 +1,300 @@
+# Device, passive and junction tables
+
+## 1. Description
+
+The tables are the sizer's ground truth. They hold what ngspice 45 gives for the three devices of
+the read-out (sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt and
+sky130_fd_pr__nfet_03v3_nvt) at every process section that sign-off runs and at the three
+supplies of the specification, so that the sizer can find the corner that binds. The passive
+tables hold the degeneration resistor (res_xhigh_po) and the integrating capacitor
+(cap_mim_m3_1) at the sign-off pairings, and the junction tables the drain junction terms that
+the HD2 equation needs.
+
+`make tables` writes them into build/tables/. It runs `tclsh tcl/sizer.tcl tables --corner C` for
+the 15 corners in parallel (`make -j`, one ngspice thread a run, one run a core), prints
+`tables: corner n of 15 (C) written in t s` for each, and then runs
+`tclsh tcl/sizer.tcl check-tables`, which finds every file and checks the senses of the skew
+sections (section 5). tcl/decks.tcl writes the decks, tcl/tables.tcl runs them and writes the
+files, and tcl/lookup.tcl reads and interpolates them.
+
+## 2. Corners and files
+
+A corner is a process section and a supply. Its name is PROCESS_VDD, such as ss_1v08 or tt_1v2.
+Each corner is one ngspice run, which writes the files below. The run at 1.2 V, the sign-off
+supply, also writes the passive and junction files of its process.
+
+| file | content | count |
+|---|---|---|
+| build/tables/DEVICE/PROCESS_VDD.csv | one device at one corner | 45 |
+| build/tables/res_xhigh_po/PROCESS.csv | resistance, sheet, end and noise per kit width | 5 |
+| build/tables/cap_mim_m3_1/PROCESS.csv | area, perimeter and corner capacitance | 5 |
+| build/tables/junctions/PROCESS.csv | drain junction terms per 1.8 V device and length | 5 |
+
+The first line of every file names its generator and the command that wrote it. The process
+sections are loaded as signoff loads its corners: the section of sky130.lib.spice with its files
+included by absolute path, and, for ss and ff, the passive files swapped for the high and low
+ones (parameters_res_high and parameters_cap_high for res_nom and cap_nom, and
+res_high__cap_high for res_typical__cap_typical; low for ff). The kit's own ss and ff sections
+hold typical passives, since only its hh, ll, hl and lh sections move them. The sf and fs
+sections keep typical passives, as sign-off runs them.
+
+Every run starts with a .spiceinit in its run folder, which SPICE_USERINIT_DIR points at, holding
+signoff's start-up lines: `set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`,
+`set norefvalue` and `set numdgt=10`. W and nf therefore read the same in the tables and in
+sign-off, whatever HOME holds.
+
+## 3. Device tables
+
+### 3.1 Grid
+
+The rows of a device table form the full product of the axes below, ordered by length, then
+temperature, VSB, VDS and VGS. The pfet's values are magnitudes (VSG, VSD, VBS, |ID|, |vth| and
+|vdsat|), and the native's vth is negative.
+
+| axis | values |
+|---|---|
+| L (nfet_01v8_lvt) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
+| L (pfet_01v8_lvt) | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
+| L (nfet_03v3_nvt) | 0.5, 0.6, 0.7, 0.8, 0.9 um |
+| temperature | -40, 27, 85 C |
+| VSB | 0, 0.1, 0.2, 0.3, 0.4 V |
+| VDS | 0.05 to 0.3 V in 50 mV steps, 0.4, 0.5, 0.6, 0.8 and 1.0 V where below VDD, and VDD |
+| VGS | 0 to VDD in 20 mV steps (the native from -0.4 V) |
+
+The 20 mV step divides all three supplies and the native's start, so every sweep ends on VDD.
+The native's last model bin ends at an lmax of 9.0799999e-7 m, so at 0.908 um ngspice finds no
+model, and 0.9 um is the longest native length.
+
+Every instance has one finger of 10 um drawn width (nf 1). A device of nf fingers and multiplier
+m carries id/w times 10 um times nf times m, and the per-width capacitances and flicker noise
+scale the same way (`lookup::scaled`).
+
+### 3.2 Columns
+
+The columns and their units are named in the header. The dc columns are filled at every point
+of the grid. The small-signal columns are filled on a coarser sub-grid (VSB 0, 0.2 and 0.4 V,
+VDS 0.2 V, 0.5 V and VDD, VGS in 40 mV steps) and empty elsewhere.
+
+| column | unit | kind | meaning |
+|---|---|---|---|
+| id/w | A/m | dc | drain current per metre of drawn width |
+| gm/id | 1/V | dc | transconductance efficiency |
+| gm/gds | 1 | dc | intrinsic gain |
+| vth | V | dc | BSIM4's threshold output (section 9) |
+| vdsat | V | dc | BSIM4's saturation voltage output |
+| ft | Hz | small-signal | gm / (2 pi cgg), with the total cgg below |
+| cgg/w | F/m | small-signal | total gate capacitance by .ac at 1 MHz with the gate driven |
+| cdd/w | F/m | small-signal | total drain capacitance by .ac at 1 MHz with the drain driven |
+| gamma | 1 | small-signal | thermal drain noise at 1 MHz over 4kT gm |
+| flicker_1k/w | A2/Hz/m | small-signal | flicker part of the drain current noise at 1 kHz, per metre |
+| flicker_1M/w | A2/Hz/m | small-signal | the same at 1 MHz |
+
+cgg includes the overlap and fringe terms. cdd includes the gate-drain overlap and the gate-edge
+sidewall junction, which the model keeps even with AD and PD zero. The table instances have AD,
+AS, PD and PS zero, so the area and perimeter junction terms are left out of cdd. They are taken
+from the junction tables (section 8) with each device's own AD and PD.
+
+## 4. How the device tables are simulated
+
+ngspice's `alter` of L keeps the model bin that was chosen when the deck was parsed (design
+review R4). Each deck therefore holds one instance for each length of each device, all in one
+circuit, and sweeps only VGS, VDS, VSB and temperature. The gate, drain and bulk of all
+instances are driven by shared ideal sources, the pfet's through unity VCVS that turn the
+magnitudes into its own senses. Each instance's gate and drain currents pass through sources of
+their own.
+
+The dc columns come from `.dc` sweeps of VGS, one for each temperature, VSB and VDS. At each
+point of the small-signal sub-grid one `.noise` run gives each instance's own noise (ngspice
+reports the contribution of every device when the summary count is given), and two `.ac` runs
+give the imaginary gate current with the gate driven and the imaginary drain current with the
+drain driven. The results are written as binary raw files and converted by tcl/tables.tcl.
+
+ngspice gives NaN for the channel noise of some points and then leaves it out of the total. At
+tt_1v2 this happens to the native at L 0.5 um, VDS 0.2 V and VGS from about 0.84 V upwards. Such
+a gamma cell is left empty, so that it is never read low.
+
+## 5. The sf and fs sections
+
+A table holds what its library section gives. In this kit the section named sf makes the nfet
+faster and the pfet slower than tt, and fs the reverse, which is the opposite of the usual
+reading of the names (design review R3). `check-tables` computes VGS at 2 uA/um, L 0.5 um, 27 C,
+VSB 0 and VDS half the supply at every supply, and fails unless the nfet needs less VGS at sf
+than at tt and more at fs, and the pfet the reverse. A set whose sf and fs files are exchanged
+fails this check (tests/tables.test case skews-swapped).
+
+The table below gives VGS (the pfet's VSG) at L 0.5 um, 27 C, VSB 0 and VDS 0.6 V, read by
+`lookup::vgs_at` from `make tables` at 08baea5. The design review's figures for the pfet (0.586,
+0.673, 0.500, 0.720 and 0.451 V) and the nfet (0.577 V at tt, 0.542 V at sf) were taken at a bias
+that it does not state, and lie within 10 mV of these.
+
+| device | id/w | tt_1v2 | ss_1v2 | ff_1v2 | sf_1v2 | fs_1v2 |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 2 uA/um | 0.571 | 0.596 | 0.546 | 0.536 | 0.606 |
+| pfet_01v8_lvt | 2 uA/um | 0.591 | 0.680 | 0.503 | 0.730 | 0.452 |
+| nfet_01v8_lvt | 10 uA/um | 0.692 | | | 0.657 | 0.726 |
+| pfet_01v8_lvt | 10 uA/um | 0.835 | | | 0.961 | 0.716 |
+| nfet_03v3_nvt | 10 uA/um | -0.030 | | | -0.095 | 0.034 |
+
+The pfet's VSG spans 0.45 to 0.73 V at 2 uA/um over the five sections, and its sf section, not
+ss, is the slow corner that binds the top of the stack.
+
+## 6. res_xhigh_po
+
+Each kit width (0.35, 0.69, 1.41, 2.85 and 5.73 um) is simulated at lengths of 5, 10 and 20 um
+with 0.1 V across it and its substrate at 0 V. The sheet resistance (per square of drawn width)
+and the end resistance (both ends together) are the slope and the intercept through the 10 and
+20 um points. The end resistance is negative for the narrow widths, because the body's effective
+length is 0.0592 um shorter than drawn and that term outweighs the heads there.
+
+The table below gives the figures at 27 C from `make tables` at 08baea5. R20 is the resistance of a 20 um length.
+
+| width (um) | R20 tt (kOhm) | R20 ss, res high (kOhm) | R20 ff, res low (kOhm) | sheet tt (Ohm/sq) | end tt (Ohm) | en tt (nV/rtHz) | sqrt(4kTR) tt (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| 0.35 | 147.31 | 169.40 | 125.22 | 2582 | -214 | 1.93 | 49.4 |
+| 0.69 | 63.09 | 72.55 | 53.63 | 2177 | -3 | 1.75 | 32.3 |
+| 1.41 | 29.59 | 34.03 | 25.16 | 2083 | 48 | 1.50 | 22.1 |
+| 2.85 | 14.36 | 16.52 | 12.21 | 2040 | 47 | 1.22 | 15.4 |
+| 5.73 | 7.08 | 8.14 | 6.02 | 2020 | 32 | 0.94 | 10.8 |
+
+ngspice ignores the body's tc1 and tc2. The body is a behavioural resistor whose value holds the
+voltage terms of the card, and ngspice does not apply the coefficients of its model card to it.
+Only the heads follow their own coefficients. The simulated resistance of the 1.41 um width at
+20 um and tt is 29587 Ohm at -40 C, 29591 Ohm at 27 C and 29581 Ohm at 85 C, so it is flat within
+0.03 %, where the card's tc1 of -2.47e-3/K and tc2 of 2.7e-6/K^2 would move it by about -26 %
+from -40 to 85 C. A bias current set by this resistor is therefore flat in ngspice only when it is flat
+against the simulated resistance, which differs from the card's.
+
+The .noise figure of each width is given beside sqrt(4kTR) of the same resistance (columns
+en_20um and en_4kTR_20um). ngspice gives the behavioural body no thermal noise (design review
+V2), so only the heads are noisy. At tt and 27 C the 1.41 um width at 20 um reads 1.50 nV/rtHz
+against 22.1 nV/rtHz, which is 6.8 % of the voltage density and 0.46 % of the power. A noise bench
+must add the body's 4kTR itself.
+
+## 7. cap_mim_m3_1
+
+Three sizes (10 x 10, 20 x 20 and 10 x 40 um) are simulated by `.ac` at 1 MHz. The capacitance is
+solved as C = area x W x L + perimeter x 2 (W + L) + corner. The card's capacitance is
+ca (W + dw)(L + dw), so the area term equals ca, the perimeter term ca dw / 2, and the corner
+term ca dw^2. The capacitance does not move with temperature.
+
+The table below gives the terms at 27 C from `make tables` at 08baea5. The sf and fs sections give the tt figures.
+
+| process | pairing | area (fF/um2) | perimeter (fF/um) | 10 x 10 um (fF) |
+|---|---|---|---|---|
+| tt | typical | 2.000 | 0.1500 | 206.0 |
+| ss | cap high | 2.230 | 0.2732 | 234.1 |
+| ff | cap low | 1.780 | 0.0490 | 180.0 |
+
+## 8. Drain junctions
+
+The drain junction terms of both 1.8 V devices are read by `showmod` from each table length's own
+model bin, at each process section: cjd, mjd and pbd (area), cjswd, mjswd and pbswd (sidewall),
+cjswgd, mjswgd and pbswgd (gate-edge sidewall), and their temperature coefficients tcj, tcjsw,
+tcjswg, tpb, tpbsw and tpbswg, in BSIM4's names and SI units. The values are the model card's, at
+its nominal temperature.
+
+The table below gives the terms of the L 0.5 um bin at each section from `make tables` at 08baea5 (cjd in fF/um2, cjswd and cjswgd in fF/um).
+
+| process | device | cjd | mjd | pbd (V) | cjswd | cjswgd | mjswgd | pbswgd (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | nfet_01v8_lvt | 1.210 | 0.422 | 0.748 | 0.0323 | 0.1795 | 0.800 | 0.796 |
+| tt | pfet_01v8_lvt | 0.771 | 0.336 | 0.659 | 0.0919 | 0.2401 | 0.927 | 1.434 |
+| ss | nfet_01v8_lvt | 1.389 | 0.422 | 0.748 | 0.0371 | 0.2061 | 0.800 | 0.796 |
+| ss | pfet_01v8_lvt | 0.819 | 0.336 | 0.659 | 0.0977 | 0.2551 | 0.927 | 1.434 |
+| ff | nfet_01v8_lvt | 1.013 | 0.422 | 0.748 | 0.0270 | 0.1503 | 0.800 | 0.796 |
+| ff | pfet_01v8_lvt | 0.717 | 0.336 | 0.659 | 0.0855 | 0.2232 | 0.927 | 1.434 |
+| sf | nfet_01v8_lvt | 0.932 | 0.422 | 0.748 | 0.0249 | 0.1383 | 0.800 | 0.796 |
+| sf | pfet_01v8_lvt | 0.841 | 0.336 | 0.659 | 0.1003 | 0.2619 | 0.927 | 1.434 |
+| fs | nfet_01v8_lvt | 1.470 | 0.422 | 0.748 | 0.0392 | 0.2181 | 0.800 | 0.796 |
+| fs | pfet_01v8_lvt | 0.695 | 0.336 | 0.659 | 0.0829 | 0.2164 | 0.927 | 1.434 |
+
+## 9. Model behaviour to know
+
+The vth and vdsat columns are BSIM4's outputs, which it gives in each device's own senses, so the
+pfet's read as magnitudes and the native's threshold is negative. At tt_1v2, 27 C, L 0.5 um,
+VSB 0 and VDS 0.5 V the native's vth is -0.183 V, and the device carries 12 uA/um at VGS 0. The
+threshold extrapolated from the native's own linear-region curve (VDS 50 mV, at its greatest gm)
+is -0.113 V, so BSIM4's output and the extrapolation differ by 70 mV for this device, against
+about 5 mV for the nfet_01v8_lvt. The native's VGS is best taken from id/w (`lookup::vgs_at`).
+
+In weak inversion the model's channel noise is lower than the shot-noise limit. At tt_1v2, 27 C,
+L 0.5 um, VSB 0, VDS 0.5 V and VGS 0 the nfet_01v8_lvt's gamma is 0.23, where 2qI over 4kT gm
+gives n/2, about 0.7 at its gm/id of 28.6. The table records what the model gives, and a noise
+budget of weakly inverted current sources must not take the table's gamma as a bound.
+
+## 10. Reading the tables
+
+tcl/lookup.tcl reads a file and refuses it, with the file and line named, for a missing column,
+a non-number (NaN, Inf and numbers past the range of a double included), a short row, a short or
+disordered grid, a small-signal cell filled off the sub-grid, an empty ft, cgg/w or cdd/w cell on
+it, and a second line that names another device or corner than the file's name. It refuses an
+unknown device or corner. `lookup::value` interpolates
+in VSB, VDS and VGS at a length and temperature of the grid, and refuses any point outside an
+axis. Nothing is extrapolated. The small-signal columns are interpolated on their sub-grid only.
+
+## 11. Checks
+
+tests/tables.test proves the tables with decks of its own. Each check writes a fresh deck with a
+single instance of one device at one length, loads the kit as the table decks do, and compares
+one table row with it at tt_1v2 and 27 C. The bias points are L 0.5 um, VSB 0.2 V and VDS 0.5 V,
+at VGS 0.6 V (nfet_01v8_lvt), 0.52 V (pfet_01v8_lvt) and -0.08 V (nfet_03v3_nvt). The table below
+gives the figures of `tclsh tests/all.tcl tables.test` on the tables of `make tables` at 08baea5.
+
+| check | table | fresh run or hand figure | error | bound |
+|---|---|---|---|---|
+| gm/id, nfet_01v8_lvt | 17.9486 | 17.9486 | +0.0001 % | 2 % |
+| gm/gds, nfet_01v8_lvt | 66.8739 | 66.8739 | -0.0001 % | 2 % |
+| gm/id, pfet_01v8_lvt | 13.6402 | 13.6402 | +0.0002 % | 2 % |
+| gm/gds, pfet_01v8_lvt | 19.7961 | 19.7961 | -0.0000 % | 2 % |
+| gm/id, nfet_03v3_nvt | 14.1667 | 14.1667 | -0.0001 % | 2 % |
+| gm/gds, nfet_03v3_nvt | 7.96485 | 7.96485 | +0.0000 % | 2 % |
+| gm/id and gm/gds against an L 0.35 um instance | 17.95, 66.87 | 19.22, 57.82 | -6.6 %, +15.7 % | must exceed 2 % |
+| id/w, nfet_01v8_lvt (A/m) | 1.82719 | 1.82719 | -0.0001 % | 1 % |
+| cgg/w, nfet_01v8_lvt, by .ac (F/m) | 2.83215e-9 | 2.83215e-9 | +0.0000 % | 5 % |
+| cgg/w, nfet_03v3_nvt, by .ac (F/m) | 1.21095e-9 | 1.21095e-9 | +0.0002 % | 5 % |
+| cdd/w, nfet_01v8_lvt, by .ac (F/m) | 3.72085e-10 | 3.72085e-10 | +0.0001 % | 10 % |
+| ft against the .ac crossing of the current gain (Hz) | 1.843e9 | 1.966e9 | -6.3 % | 15 % |
+| gamma against .noise at 100 MHz | 1.63685 | 1.63701 | -0.01 % | 5 % |
+| flicker_1k/w against .noise at 1 kHz (A2/Hz/m) | 8.67429e-17 | 8.67429e-17 | +0.0000 % | 5 % |
+| vth, nfet_01v8_lvt, against the linear extrapolation (V) | 0.5514 | 0.5568 | -5.4 mV | 60 mV |
+| vth, nfet_03v3_nvt, against the linear extrapolation (V) | -0.1831 | -0.1144 | -68.7 mV | 100 mV |
+| vdsat against 2 / (gm/id) at VGS - vth of 0.31 V (V) | 0.2479 | 0.3535 | -29.9 % | 35 % |
+| res_xhigh_po_1p41, L 20 um, ss against the kit's hh section (Ohm) | 34025.8 | 34025.8 | 0 | 0.1 % |
+| the same, ff against ll (Ohm) | 25155.4 | 25155.4 | 0 | 0.1 % |
+| the same, tt against tt (Ohm) | 29590.6 | 29590.6 | 0 | 0.1 % |
+| en_4kTR against .noise of an ideal resistor (V/rtHz) | 2.21471e-8 | 2.21471e-8 | 0 | 1 % |
+| capbd of a 10 um2 drain at 0.6 V from the junction terms (F) | 1.05823e-14 | 1.05626e-14 | +0.19 % | 1 % |
+
+The largest error of the bin check (one row of each device against a single-instance deck) is
+0.0002 %, for the pfet's gm/id. The ft column is the quasi-static gm / (2 pi cgg), which lies 6 %
+below the frequency where the current gain of the .ac run falls to 1. The vth of both the nfet and
+the pfet rises with VSB, and vdsat rises with VGS. The sheet resistance at ss equals the card's
+rs w / weff (2395.1 Ohm/sq) and the MIM terms at ss equal the card's ca and ca dw / 2 by hand.
+A set with an sf and an fs file exchanged is refused, by the reader where the files keep their
+titles and by the sense check where the titles are changed to match (cases skews-swapped,
+skews-swapped-retitled and skews-swapped-retitled-pfet).
+
+tests/lookup.test checks the reader on small generated tables (tests/cases/lookup/, written by
+make_cases.tcl beside them) whose values are linear in VSB, VDS and VGS, so that interpolation
+can be compared with a hand figure. It covers a point just outside each axis, every refusal
+named in section 10, `lookup::scaled`, `lookup::vgs_at` on an exponential current, and the picks
+of the worst corner (`lookup::worst` and `lookup::vgs_worst`) with unequal values in both orders.
+
+## 12. Build time
+
+`make bench-tables` builds a fresh set into build/bench/tables with `make -jN table-files` and then
+runs 15 decks that only load each corner's models as the table decks do and solve one operating
+point, N at a time. It prints both wall times and their ratio. The table below gives its two runs
+at ea3dadf (the table code of 08baea5), one with all cores of the machine and one held to two
+cores with `taskset -c 0,1 make bench-tables JOBS=2`.
+
+| cores and jobs | 60 files | floor of 15 model loads | ratio |
+|---|---|---|---|
+| 8 cores, 8 jobs | 27.0 s | 0.6 s | 47 |
+| 2 cores, 2 jobs | 94.2 s | 1.3 s | 73 |
+
+The build fits the budget of 3 minutes on 2 cores. The goal of twice the floor is not met. Loading
+the section's files directly, as signoff does, takes about 0.1 s a run, where a `.lib` call of
+sky130.lib.spice takes about 4 s, so the floor is small and the time is that of the simulations.
+Of a corner's run at 1.08 V, the dc sweeps took about 3 s, the noise points about 4 s and the .ac
+points about 1 s (7.8 s of ngspice in all), and tcl/tables.tcl 2.2 s to convert the results.
