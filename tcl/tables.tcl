@@ -80,17 +80,21 @@ proc tables::read_raw {path} {
     set sections {}
     set pos 0
     set names {}
+    set listed ""
     while {[set mark [string first "Binary:\n" $text $pos]] >= 0} {
         set head [string range $text $pos $mark]
         if {![regexp {No\. Variables: (\d+)} $head -> count] || ![regexp {No\. Points: (\d+)} $head -> points]} {
             error "$path: section at byte $pos has no variable or point count"
         }
-        if {$names eq "" || [llength $names] != $count} {
+        # the variable list is parsed again only where its text differs from the last one
+        set variables [string range $head [string first "Variables:\n" $head] end]
+        if {$variables ne $listed} {
             set names {}
-            foreach {- index name type} [regexp -all -inline -line {^\t(\d+)\t(\S+)\t(\S+)} $head] {
+            foreach {- index name type} [regexp -all -inline -line {^\t(\d+)\t(\S+)\t(\S+)} $variables] {
                 lappend names $name
             }
             if {[llength $names] != $count} { error "$path: section at byte $pos names [llength $names] of $count variables" }
+            set listed $variables
         }
         set start [expr {$mark + 8}]
         set size [expr {$count * $points * ([string match "*Flags: complex*" $head] ? 2 : 1)}]
@@ -186,6 +190,7 @@ proc tables::small_signal_cells {noise_path ac_path vdd} {
             set cgg [expr {abs([lindex $gate_run [expr {2 * $gate + 1}]]) / $omega}]
             set cdd [expr {abs([lindex $drain_run [expr {2 * $drain + 1}]]) / $omega}]
             set small [format %.6g,%.6g,%.6g [expr {$g / (2 * acos(-1) * $cgg)}] [expr {$cgg / $w}] [expr {$cdd / $w}]]
+            check_finite $small "$ac_path: $name at $t C, VSB $vb V, VDS $vd V, VGS $vg V"
             # ngspice gives NaN for some channel noise points and leaves them out of the total,
             # so such a cell stays empty rather than read low.
             set gamma ""
@@ -202,6 +207,13 @@ proc tables::small_signal_cells {noise_path ac_path vdd} {
         }
     }
     return $cells
+}
+
+# %g writes NaN and Inf as nan and inf, which no table may hold
+proc tables::check_finite {text where} {
+    if {[regexp -nocase -line {^.*(nan|inf).*$} $text line]} {
+        error "$where: ngspice gave no finite figure in '$line'"
+    }
 }
 
 # CSV rows of every instance from the dc sweeps and the small-signal cells
@@ -234,8 +246,12 @@ proc tables::device_rows {path vdd small} {
         lassign $point t vb vd
         if {$count != [llength $vgs_grid]} { error "$path: a dc sweep has $count points, [llength $vgs_grid] expected" }
         set stride [llength $names]
-        if {abs([lindex $values $node_d] - $vd) > 1e-9 || abs([lindex $values $node_sb] - $vb) > 1e-9} {
-            error "$path: dc sweep at $t C, VSB $vb V, VDS $vd V found at VDS [lindex $values $node_d] V"
+        set first [lindex $values $sweep]
+        set last [lindex $values [expr {($count - 1) * $stride + $sweep}]]
+        if {abs([lindex $values $node_d] - $vd) > 1e-9 || abs([lindex $values $node_sb] - $vb) > 1e-9
+            || abs($first - [lindex $vgs_grid 0]) > 1e-9 || abs($last - [lindex $vgs_grid end]) > 1e-9} {
+            error "$path: dc sweep at $t C, VSB $vb V, VDS $vd V found at VDS [lindex $values $node_d] V,\
+                VSB [lindex $values $node_sb] V, VGS $first to $last V"
         }
         set noisy [expr {$vb in $decks::noise_vsb && $vd in [decks::noise_vds $vdd]}]
         foreach {inst at} $where {
@@ -264,6 +280,7 @@ proc tables::device_rows {path vdd small} {
                     append text ",,,,,,\n"
                 }
             }
+            check_finite $text "$path: $name at $t C, VSB $vb V, VDS $vd V"
             dict lappend rows $name [list $t $vb $vd $text]
         }
     }

@@ -817,6 +817,62 @@ test junction-sense {cjd of the nfet is larger at ss than at ff} -body {
     expr {$ss > $ff}
 } -result 1
 
+# ---------------------------------------------------------------- raw files and finite figures
+
+# a binary raw file of real sections, each {names points values}
+proc write_raw {path sections {cut 0}} {
+    set f [open $path wb]
+    foreach section $sections {
+        lassign $section names points values
+        set head "Title: * case\nDate: none\nPlotname: DC transfer characteristic\nFlags: real\n"
+        append head "No. Variables: [llength $names]\nNo. Points: $points\nVariables:\n"
+        set k 0
+        foreach name $names { append head "\t$k\t$name\tvoltage\n"; incr k }
+        append head "Binary:\n"
+        puts -nonewline $f [encoding convertto iso8859-1 $head]
+        puts -nonewline $f [binary format q* $values]
+    }
+    close $f
+    if {$cut} {
+        set f [open $path rb]; set bytes [read $f]; close $f
+        set f [open $path wb]; puts -nonewline $f [string range $bytes 0 end-$cut]; close $f
+    }
+}
+
+test raw-sound {a raw file of two sections reads back its names, points and values} -body {
+    write_raw $work/sound.raw {{{v-sweep v(d)} 2 {0.0 0.5 0.1 0.5}} {{v-sweep v(d)} 2 {0.0 0.6 0.1 0.6}}}
+    set sections [tables::read_raw $work/sound.raw]
+    list [llength $sections] [lindex $sections 1 0] [lindex $sections 1 2]
+} -result {2 {v-sweep v(d)} {0.0 0.6 0.1 0.6}}
+test raw-names-change {a section whose variable list differs from the one before is read by its own names} -body {
+    write_raw $work/names.raw {{{v-sweep v(d)} 1 {0.0 0.5}} {{v-sweep v(g)} 1 {0.0 0.7}}}
+    lindex [tables::read_raw $work/names.raw] 1 0
+} -result {v-sweep v(g)}
+test raw-cut {a raw file cut short inside its data is refused} -body {
+    write_raw $work/cut.raw {{{v-sweep v(d)} 2 {0.0 0.5 0.1 0.5}}} 8
+    tables::read_raw $work/cut.raw
+} -returnCodes error -match glob -result {*cut.raw: section at byte 0 is cut short}
+test raw-empty {a raw file with no section is refused} -body {
+    set f [open $work/empty.raw w]; puts $f "Title: * case"; close $f
+    tables::read_raw $work/empty.raw
+} -returnCodes error -match glob -result {*empty.raw: no section}
+test raw-missing {a missing raw file is refused} -body {
+    tables::read_raw $work/nosuch.raw
+} -returnCodes error -match glob -result {no raw file *nosuch.raw}
+test raw-sweeps {a dc raw file with fewer sweeps than the grid is refused, naming both counts} -body {
+    write_raw $work/short.raw {{{v-sweep v(d) v(sb)} 1 {0.0 0.05 0.0}}}
+    tables::device_rows $work/short.raw 1.2 {}
+} -returnCodes error -match glob -result {*short.raw: 1 dc sweeps, 180 expected}
+test finite-nan {a dc block with a NaN figure is refused, naming the line} -body {
+    tables::check_finite "0.5e-6,27,0,0.5,0.6,1.8,17.9,66.8,0.55,0.08\n0.5e-6,27,0,0.5,0.62,nan,17.9,66.8,0.55,0.08\n" xn5
+} -returnCodes error -result {xn5: ngspice gave no finite figure in '0.5e-6,27,0,0.5,0.62,nan,17.9,66.8,0.55,0.08'}
+test finite-inf {an ft of -inf is refused} -body {
+    tables::check_finite "-inf,2.8e-09,3.7e-10" xn5
+} -returnCodes error -match glob -result {*no finite figure*}
+test finite-sound {a block of finite figures passes} -body {
+    tables::check_finite "0.5e-6,27,0,0.5,0.6,1.8,17.9,66.8,0.55,0.08\n" xn5
+} -result {}
+
 # ---------------------------------------------------------------- refusals of the table writer
 
 test log-garbled {a resistor line with a field missing is refused} -body {
