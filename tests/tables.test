@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tcl/tables.tcl
+source tcl/lookup.tcl
 set work  [file join $root build test-tables]
 set cases [file join $root tests cases tables]
 file delete -force $work
@@ -336,6 +337,21 @@ foreach device [decks::device_names] {
 lassign [bias_of nfet_01v8_lvt] l vsb vds vgs
 plan bin-wrong-length nfet_01v8_lvt $wrong_l $vsb $vds $vgs none $op_control
 
+# off the grid in VSB, VDS and VGS, inside the small-signal sub-grid's range
+set between {0.15 0.45 0.61}
+foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+    lassign $between vsb vds vgs
+    plan interpolation-$device $device 0.5 $vsb $vds $vgs gate {
+        op
+        let id  = -i(vd)
+        let gm  = @DUT[gm]
+        print id gm
+        ac lin 1 1e6 1e6
+        let cgg = abs(imag(i(vg))) / (2 * pi * 1e6)
+        print cgg
+    }
+}
+
 # drain current at the bias and 5 mV either side of it
 foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
     lassign [bias_of $device] l vsb vds vgs
@@ -546,6 +562,22 @@ test bin-wrong-length "the nfet_01v8_lvt L 0.5 um row against a fresh L $wrong_l
     verdict bin-wrong-length $checks
     expr {[llength [failing $checks]] ? "differs" : [lmap check $checks { lindex $check 1 }]}
 } -result differs
+
+# ---------------------------------------------------------------- interpolation
+
+foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+    lassign $between vsb vds vgs
+    test interpolation-$device "lookup::value of the $device table at L 0.5 um, VSB $vsb V, VDS $vds V, VGS $vgs V\
+            (off the grid on all three) gives id/w, gm/id and cgg/w within 2 % of a fresh run at that bias" -body {
+        set table [lookup::open [file join $root build tables] $device $corner]
+        set fresh [figures interpolation-$device]
+        set id [figure $fresh id]
+        verdict interpolation-$device [list \
+            [near id/w  [lookup::value $table id/w  0.5e-6 $temp $vsb $vds $vgs] [expr {abs($id) / $width}] 0.02] \
+            [near gm/id [lookup::value $table gm/id 0.5e-6 $temp $vsb $vds $vgs] [expr {[figure $fresh gm] / abs($id)}] 0.02] \
+            [near cgg/w [lookup::value $table cgg/w 0.5e-6 $temp $vsb $vds $vgs] [expr {[figure $fresh cgg] / $width}] 0.02]]
+    } -result ok
+}
 
 # ---------------------------------------------------------------- current and gm at the terminals
 

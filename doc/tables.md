@@ -259,6 +259,10 @@ gives the figures of `tclsh tests/all.tcl tables.test` on the tables of `make ta
 | vth, nfet_01v8_lvt, against the linear extrapolation (V) | 0.5514 | 0.5568 | -5.4 mV | 60 mV |
 | vth, nfet_03v3_nvt, against the linear extrapolation (V) | -0.1831 | -0.1144 | -68.7 mV | 100 mV |
 | vdsat against 2 / (gm/id) at VGS - vth of 0.31 V (V) | 0.2479 | 0.3535 | -29.9 % | 35 % |
+| `lookup::value` at VSB 0.15 V, VDS 0.45 V, VGS 0.61 V, nfet id/w (A/m) | 2.49829 | 2.45536 | +1.75 % | 2 % |
+| the same, nfet gm/id | 16.6325 | 16.638 | -0.03 % | 2 % |
+| the same, nfet cgg/w (F/m) | 2.89437e-9 | 2.88395e-9 | +0.36 % | 2 % |
+| the same, pfet id/w (A/m) | 1.67916 | 1.6687 | +0.63 % | 2 % |
 | res_xhigh_po_1p41, L 20 um, ss against the kit's hh section (Ohm) | 34025.8 | 34025.8 | 0 | 0.1 % |
 | the same, ff against ll (Ohm) | 25155.4 | 25155.4 | 0 | 0.1 % |
 | the same, tt against tt (Ohm) | 29590.6 | 29590.6 | 0 | 0.1 % |
@@ -266,7 +270,9 @@ gives the figures of `tclsh tests/all.tcl tables.test` on the tables of `make ta
 | capbd of a 10 um2 drain at 0.6 V from the junction terms (F) | 1.05823e-14 | 1.05626e-14 | +0.19 % | 1 % |
 
 The largest error of the bin check (one row of each device against a single-instance deck) is
-0.0002 %, for the pfet's gm/id. The ft column is the quasi-static gm / (2 pi cgg), which lies 6 %
+0.0002 %, for the pfet's gm/id. `lookup::value` interpolates linearly, so the current, which
+grows faster than linearly with VGS and falls with VSB, reads 1.75 % high for the nfet at a point
+between the grid values of all three axes. The ft column is the quasi-static gm / (2 pi cgg), which lies 6 %
 below the frequency where the current gain of the .ac run falls to 1. The vth of both the nfet and
 the pfet rises with VSB, and vdsat rises with VGS. The sheet resistance at ss equals the card's
 rs w / weff (2395.1 Ohm/sq) and the MIM terms at ss equal the card's ca and ca dw / 2 by hand.
