@@ -650,6 +650,7 @@ proc lookup::vgs_at {handle column target l temp vsb vds} {
         return [math::interpolate::interp-linear [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] \
                     [expr {log($target)}]]
     }
+    error "[dict get $info path]: no vgs step brackets $name $target $where"
 }
 
 # ---------------------------------------------------------------- worst corner

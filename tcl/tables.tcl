@@ -33,14 +33,18 @@ proc tables::write_file {path text} {
     close $f
 }
 
-# Runs DECK in folder DIR, one thread, with the kit's start-up settings; returns the log.
-proc tables::ngspice {dir deck {more {}}} {
+proc tables::write_spiceinit {dir} {
     variable spiceinit
-    file mkdir $dir
-    dict for {name text} $more { write_file [file join $dir $name] $text }
     set lines {}
     foreach line [split [string trim $spiceinit] \n] { lappend lines [string trim $line] }
     write_file [file join $dir .spiceinit] "[join $lines \n]\n"
+}
+
+# Runs DECK in folder DIR, one thread, with the kit's start-up settings; returns the log.
+proc tables::ngspice {dir deck {more {}}} {
+    file mkdir $dir
+    dict for {name text} $more { write_file [file join $dir $name] $text }
+    write_spiceinit $dir
     write_file [file join $dir deck.sp] $deck
     set env_before [array get ::env SPICE_USERINIT_DIR]
     set ::env(SPICE_USERINIT_DIR) [file normalize $dir]

@@ -11,8 +11,9 @@ cascode at out = inn = inp = Vref, at each [[corner]] of the limits file.
 The pair (W, L, nf of XM1) is read from the netlist; the other devices of the
 branch are the planned sizes of the table in this script. The output bottom is
 also summed at out = Vref - swing. One ngspice run a corner, one thread each,
-with ngbehavior=hsa, ng_nomodcheck and num_threads=1 from a .spiceinit in its
-run folder.
+with signoff's start-up lines (ngbehavior=hsa, ng_nomodcheck, num_threads=1,
+norefvalue, numdgt=10) from a .spiceinit in its run folder, and the kit section
+loaded as signoff loads the corner.
 
 Writes OUT/headroom.csv and prints a Markdown table and the least slack.
 Exit 0 when every slack is positive; 1 when a slack is negative (the part and
@@ -34,6 +35,7 @@ set plan {
 }
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 # ---------------------------------------------------------------- procedures
 
@@ -82,9 +84,9 @@ proc read_pair {file} {
 proc deck {corner pair plan vref vdd ipair} {
     lassign $corner name process cvdd temp
     lassign $pair pdev pw pl pnf
-    set lib [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
     set d "* pair VGS and branch VDSAT at corner $name (written by tcl/vgs.tcl)\n"
-    append d ".lib $lib $process\n.temp $temp\n"
+    set passive [decks::pairing $process]
+    append d "[decks::section $process $passive $passive]\n.temp $temp\n"
     append d "Vdd vdd 0 $cvdd\nVg g 0 $vref\nVd d 0 [expr {$cvdd - 0.2}]\n"
     append d "* pair device, body on vss, source fed by an ideal 20 uA sink: VGS with body effect\n"
     append d "X1 d g s 0 sky130_fd_pr__$pdev L=$pl W=$pw nf=$pnf\nIt s 0 $ipair\n"
@@ -145,13 +147,11 @@ proc start_one {} {
     set name [lindex $corner 0]
     set dir [file join $opt(out) $name]
     file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
+    tables::write_spiceinit $dir
     set f [open [file join $dir run.spice] w]
     puts -nonewline $f [deck $corner $pair $plan $opt(vref) $vdd $ipair]
     close $f
-    set ch [open "|sh -c {cd $dir && exec ngspice -b run.spice > run.out 2>&1}" r]
+    set ch [open "|sh -c {cd $dir && SPICE_USERINIT_DIR=. exec ngspice -b run.spice > run.out 2>&1}" r]
     dict set running $ch $name
 }
 while {[llength $pending] || [dict size $running]} {

@@ -55,7 +55,8 @@ tests or signoff fail. It passes with an empty HOME.
   with tcllib, and the sky130A kit under `$PDK_ROOT`.
 
 Every ngspice run of the project starts as signoff's do: `set ngbehavior=hsa`, `set ng_nomodcheck`,
-`set num_threads=1`, from a `.spiceinit` in the run folder.
+`set num_threads=1`, `set norefvalue` and `set numdgt=10`, from a `.spiceinit` in the run folder
+(`tables::write_spiceinit`), and loads the kit section as signoff loads the corner (`decks::section`).
 
 ## Layout of the repository
 
