@@ -238,7 +238,8 @@ tests/tables.test proves the tables with decks of its own. Each check writes a f
 single instance of one device at one length, loads the kit as the table decks do, and compares
 one table row with it at tt_1v2 and 27 C. The bias points are L 0.5 um, VSB 0.2 V and VDS 0.5 V,
 at VGS 0.6 V (nfet_01v8_lvt), 0.52 V (pfet_01v8_lvt) and -0.08 V (nfet_03v3_nvt). The table below
-gives the figures of `tclsh tests/all.tcl tables.test` on the tables of `make tables` at 08baea5.
+gives the figures of `tclsh tests/all.tcl tables.test` at 6e5058f, whose tables hold the same rows as those of
+`make tables` at 08baea5.
 
 | check | table | fresh run or hand figure | error | bound |
 |---|---|---|---|---|
