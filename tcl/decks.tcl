@@ -30,11 +30,11 @@ namespace eval decks {
 
     # 20 mV divides all three supplies and the native's -0.4 V start, so every sweep ends on VDD.
     variable vgs_step   0.02
-    variable vsb_grid   {0 0.1 0.2 0.3 0.4}
+    variable vsb_grid   {0 0.1 0.2 0.3 0.4 0.5 0.6}
 
     # small-signal sub-grid: .noise and .ac points
     variable noise_step 0.04
-    variable noise_vsb  {0 0.2 0.4}
+    variable noise_vsb  {0 0.2 0.4 0.6}
     variable noise_freq {1e3 1e6}
     variable ac_freq    1e6
 
@@ -130,7 +130,7 @@ proc decks::vds_grid {vdd} {
 }
 
 proc decks::noise_vds {vdd} {
-    return [list 0.2 0.5 [volts $vdd]]
+    return [list 0.1 0.2 0.5 [volts $vdd]]
 }
 
 proc decks::sweep_start {} {

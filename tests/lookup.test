@@ -71,7 +71,7 @@ test axes {the axes of the tt table are the generated ones} -body {
 } -result {l {0.15e-6 0.5e-6} temp {-40 27 85} vsb {0 0.1 0.2} vds {0.1 0.2 0.5 1.2} vgs {0.3 0.32 0.34 0.36 0.38 0.4 0.42}}
 test small-axes {the small-signal sub-grid follows decks' rule on the tt axes} -body {
     lookup::small_axes $tt
-} -result {vsb {0 0.2} vds {0.2 0.5 1.2} vgs {0.32 0.36 0.4}}
+} -result {vsb {0 0.2} vds {0.1 0.2 0.5 1.2} vgs {0.32 0.36 0.4}}
 test file-name {a handle names its file and corner} -body {
     list [lookup::file $tt] [corner_of $ss]
 } -result {{tests/cases/lookup/nfet_01v8_lvt/tt_1v2.csv tt_1v2} ss_1v2}
@@ -115,9 +115,10 @@ test value-noise-outside {gamma at vgs 0.31 V, inside the dc grid but below the 
 test value-small-outside {ft at vgs 0.41 V, inside the dc grid but above the small-signal sub-grid, is refused} -body {
     lookup::value $tt ft 0.15e-6 27 0 0.2 0.41
 } -returnCodes error -match glob -result {*: vgs 0.41 V is outside the small-signal sub-grid 0.32 .. 0.4 V}
-test value-small-vds {cdd/w at vds 0.15 V, inside the dc grid but below the small-signal sub-grid, is refused} -body {
-    lookup::value $tt cdd/w 0.15e-6 27 0 0.15 0.32
-} -returnCodes error -match glob -result {*: vds 0.15 V is outside the small-signal sub-grid 0.2 .. 1.2 V}
+test value-small-vds {cdd/w at vds 0.15 V lies between the sub-grid's 0.1 and 0.2 V and is their mean} -body {
+    same [lookup::value $tt cdd/w 0.15e-6 27 0 0.15 0.32] \
+        [expr {([lookup::value $tt cdd/w 0.15e-6 27 0 0.1 0.32] + [lookup::value $tt cdd/w 0.15e-6 27 0 0.2 0.32]) / 2}]
+} -result 1
 test value-unknown-column {an unknown column is refused} -body {
     lookup::value $tt gm/vt 0.15e-6 27 0 0.2 0.3
 } -returnCodes error -match glob -result {unknown column 'gm/vt'*}

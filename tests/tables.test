@@ -891,10 +891,10 @@ test raw-empty {a raw file with no section is refused} -body {
 test raw-missing {a missing raw file is refused} -body {
     tables::read_raw $work/nosuch.raw
 } -returnCodes error -match glob -result {no raw file *nosuch.raw}
-test raw-sweeps {a dc raw file with fewer sweeps than the grid is refused, naming both counts} -body {
+test raw-sweeps {a dc raw file with fewer sweeps than the grid (3 temperatures, 7 VSB, 12 VDS) is refused, naming both counts} -body {
     write_raw $work/short.raw {{{v-sweep v(d) v(sb)} 1 {0.0 0.05 0.0}}}
     tables::device_rows $work/short.raw 1.2 {}
-} -returnCodes error -match glob -result {*short.raw: 1 dc sweeps, 180 expected}
+} -returnCodes error -match glob -result "*short.raw: 1 dc sweeps, [llength [tables::dc_points 1.2]] expected"
 test finite-nan {a dc block with a NaN figure is refused, naming the line} -body {
     tables::check_finite "0.5e-6,27,0,0.5,0.6,1.8,17.9,66.8,0.55,0.08\n0.5e-6,27,0,0.5,0.62,nan,17.9,66.8,0.55,0.08\n" xn5
 } -returnCodes error -result {xn5: ngspice gave no finite figure in '0.5e-6,27,0,0.5,0.62,nan,17.9,66.8,0.55,0.08'}

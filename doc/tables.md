@@ -57,7 +57,7 @@ temperature, VSB, VDS and VGS. The pfet's values are magnitudes (VSG, VSD, VBS, 
 | L (pfet_01v8_lvt) | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
 | L (nfet_03v3_nvt) | 0.5, 0.6, 0.7, 0.8, 0.9 um |
 | temperature | -40, 27, 85 C |
-| VSB | 0, 0.1, 0.2, 0.3, 0.4 V |
+| VSB | 0 to 0.6 V in 0.1 V steps |
 | VDS | 0.05 to 0.3 V in 50 mV steps, 0.4, 0.5, 0.6, 0.8 and 1.0 V where below VDD, and VDD |
 | VGS | 0 to VDD in 20 mV steps (the native from -0.4 V) |
 
@@ -72,8 +72,13 @@ scale the same way (`lookup::scaled`).
 ### 3.2 Columns
 
 The columns and their units are named in the header. The dc columns are filled at every point
-of the grid. The small-signal columns are filled on a coarser sub-grid (VSB 0, 0.2 and 0.4 V,
-VDS 0.2 V, 0.5 V and VDD, VGS in 40 mV steps) and empty elsewhere.
+of the grid. The small-signal columns are filled on a coarser sub-grid (VSB 0, 0.2, 0.4 and 0.6 V,
+VDS 0.1, 0.2 and 0.5 V and VDD, VGS in 40 mV steps) and empty elsewhere.
+
+The VSB axis reaches 0.6 V because the nfet input pair of booster P has its gate on the fold node
+(about 0.98 V) and its source 0.40 to 0.48 V above vss, and the sub-grid's VDS starts at 0.1 V
+because the tails at -40 C and the boosters' diode-side cascodes sit below 0.2 V (doc/equations.md
+section 2). Both were added with the equation layer.
 
 | column | unit | kind | meaning |
 |---|---|---|---|
