@@ -1,0 +1,1085 @@
+# ------------------------------------------------------------------------------
+# equations.tcl    figures of the degenerated folded cascode from the tables
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+
+if {![info exists ::lookup::axis_names]} {
+    source [file join [file dirname [file normalize [info script]]] lookup.tcl]
+}
+
+namespace eval equations {
+
+    # ---------------------------------------------------------------- constants
+
+    variable boltzmann 1.380649e-23
+    variable charge    1.602176634e-19
+    variable pi        [expr {acos(-1)}]
+
+    # saturation margin of every device (V)
+    variable margin    0.05
+
+    # frequency of the noise figure (Hz)
+    variable noise_freq 1e6
+
+    # The kit's models carry tnom = 30 C, the reference of the junction temperature terms.
+    variable tnom      30
+
+    # ---------------------------------------------------------------- state
+
+    variable dir       build/tables
+    variable handles
+    variable passives
+    array set handles  {}
+    array set passives {}
+}
+
+# ---------------------------------------------------------------- tables
+
+# table folder of every later lookup; the cache is emptied
+proc equations::tables {path} {
+    variable dir
+    variable handles
+    variable passives
+    if {![file isdirectory $path]} { error "no table folder $path" }
+    set dir $path
+    array unset handles
+    array unset passives
+    return $path
+}
+
+proc equations::thermal {temp} {
+    variable boltzmann
+    return [expr {$boltzmann * ($temp + 273.15)}]
+}
+
+proc equations::ut {temp} {
+    variable charge
+    return [expr {[thermal $temp] / $charge}]
+}
+
+# corner dict: name process temp vdd
+proc equations::corner {name process temp vdd} {
+    foreach {what value} [list temp $temp vdd $vdd] {
+        if {![string is double -strict $value]} { error "corner $name: $what '$value' is no number" }
+    }
+    if {$process ni $decks::processes} {
+        error "corner $name: unknown process '$process' (known: [join $decks::processes {, }])"
+    }
+    return [dict create name $name process $process temp $temp vdd $vdd]
+}
+
+# the sign-off corners of a limits file, in its order
+proc equations::corners {path} {
+    if {![file readable $path]} { error "no limits file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set list {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set from [lindex $block 1]
+        set rest [string range $text $from+1 end]
+        regexp {^(.*?)(?:\n\[|$)} $rest -> body
+        set fields [dict create]
+        foreach key {name process vdd temp} {
+            if {![regexp "\n$key\\s*=\\s*\"?(\[^\"\n\]+)\"?" $body -> value]} {
+                error "$path: a corner has no $key"
+            }
+            dict set fields $key [string trim $value]
+        }
+        dict with fields {
+            lappend list [corner $name $process $temp $vdd]
+        }
+    }
+    if {[llength $list] == 0} { error "$path: no corner" }
+    return $list
+}
+
+# lookup handle of a device at a corner's process and supply
+proc equations::handle {device corner} {
+    variable dir
+    variable handles
+    set table [dict get $corner process]_[decks::vdd_label [dict get $corner vdd]]
+    set key $device,$table
+    if {![info exists handles($key)]} {
+        set handles($key) [lookup::open $dir $device $table]
+    }
+    return $handles($key)
+}
+
+# ---------------------------------------------------------------- passive tables
+
+# rows of a passive table: {header rows}; every field but the named text columns a number
+proc equations::read_passive {path columns {text {}}} {
+    if {![file readable $path]} { error "no table $path" }
+    set f [open $path]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    if {[llength $lines] < 4} { error "$path: [llength $lines] lines, a generator, title, header and rows expected" }
+    foreach k {0 1} {
+        if {![string match "# *" [lindex $lines $k]]} { error "$path:[expr {$k + 1}]: no comment line" }
+    }
+    set header [split [lindex $lines 2] ,]
+    foreach name $columns {
+        if {$name ni $header} { error "$path:3: no column $name" }
+    }
+    set rows {}
+    set number 3
+    foreach line [lrange $lines 3 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "$path:$number: [llength $fields] fields, [llength $header] expected"
+        }
+        set row [dict create]
+        foreach name $header value $fields {
+            if {$name ni $text && (![string is double -strict $value] || $value != $value
+                                   || abs($value) == Inf)} {
+                error "$path:$number: $name '$value' is no number"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc equations::passive {what corner columns {text {}}} {
+    variable dir
+    variable passives
+    set path [file join $dir $what [dict get $corner process].csv]
+    if {![info exists passives($path)]} { set passives($path) [read_passive $path $columns $text] }
+    return $passives($path)
+}
+
+# kit width name (5p73) to metres
+proc equations::res_width {name} {
+    if {![regexp {^([0-9]+)p([0-9]+)$} $name -> whole part]} { error "resistor width '$name' is no kit width name" }
+    return [expr {double("$whole.$part") * 1e-6}]
+}
+
+# one res_xhigh_po segment (ohm), piecewise linear in length between the table's lengths
+proc equations::segment {corner width length} {
+    set rows [passive res_xhigh_po $corner {w[m] temp[C] r_5um[ohm] r_10um[ohm] r_20um[ohm]}]
+    set w [res_width $width]
+    set temp [dict get $corner temp]
+    set row {}
+    foreach each $rows {
+        if {abs([dict get $each w\[m\]] - $w) < 1e-12 && abs([dict get $each temp\[C\]] - $temp) < 1e-9} {
+            set row $each
+        }
+    }
+    if {$row eq ""} { error "res_xhigh_po: no row for width $width at $temp C ([dict get $corner process])" }
+    if {![string is double -strict $length] || $length < 5 - 1e-9 || $length > 20 + 1e-9} {
+        error "res_xhigh_po_$width: length $length um is outside the table's 5 .. 20 um"
+    }
+    set points [list 5 [dict get $row r_5um\[ohm\]] 10 [dict get $row r_10um\[ohm\]] 20 [dict get $row r_20um\[ohm\]]]
+    return [math::interpolate::interp-linear $points $length]
+}
+
+# a resistor of series and parallel segments (ohm)
+proc equations::resistance {corner res} {
+    foreach key {width length series parallel} {
+        if {![dict exists $res $key]} { error "resistor has no $key" }
+    }
+    dict with res {}
+    foreach {name count} [list series $series parallel $parallel] {
+        if {![string is integer -strict $count] || $count < 1} { error "resistor $name '$count' is no count" }
+    }
+    return [expr {[segment $corner $width $length] * $series / double($parallel)}]
+}
+
+# ---------------------------------------------------------------- device points
+
+# A device: dict device l nf current. Voltages are magnitudes in the device's own sense.
+proc equations::check_device {name dev} {
+    foreach key {device l nf current} {
+        if {![dict exists $dev $key]} { error "$name has no $key" }
+    }
+    set nf [dict get $dev nf]
+    if {![string is integer -strict $nf] || $nf < 1} { error "$name: nf '$nf' is no count" }
+    set current [dict get $dev current]
+    if {![string is double -strict $current] || $current <= 0} { error "$name: current '$current' is not positive" }
+}
+
+proc equations::width {dev} {
+    return [expr {[dict get $dev nf] * $decks::finger * 1e-6}]
+}
+
+# dc point: vgs vdsat vth gm gds gmb of a device at its current
+proc equations::point {name dev corner vds vsb} {
+    check_device $name $dev
+    set h [handle [dict get $dev device] $corner]
+    set l [expr {[dict get $dev l] * 1e-6}]
+    set temp [dict get $corner temp]
+    set w [width $dev]
+    set current [dict get $dev current]
+    set density [expr {$current / $w}]
+    if {[catch {lookup::vgs_at $h id/w $density $l $temp $vsb $vds} vgs]} {
+        error "$name: $vgs"
+    }
+    set gm_id [lookup::value $h gm/id $l $temp $vsb $vds $vgs]
+    set gm_gds [lookup::value $h gm/gds $l $temp $vsb $vds $vgs]
+    set gm [expr {$gm_id * $current}]
+
+    # body transconductance by a difference along VSB inside the grid
+    set axis [dict get [lookup::axes $h] vsb]
+    set low [expr {max([lindex $axis 0], $vsb - 0.05)}]
+    set high [expr {min([lindex $axis end], $vsb + 0.05)}]
+    set rise [expr {[lookup::value $h id/w $l $temp $low $vds $vgs] - [lookup::value $h id/w $l $temp $high $vds $vgs]}]
+    set gmb [expr {$rise / ($high - $low) * $w}]
+
+    return [dict create name $name device [dict get $dev device] l [dict get $dev l] w $w nf [dict get $dev nf] \
+                current $current vds $vds vsb $vsb vgs $vgs gm $gm gds [expr {$gm / $gm_gds}] gmb $gmb \
+                vdsat [lookup::value $h vdsat $l $temp $vsb $vds $vgs] \
+                vth [lookup::value $h vth $l $temp $vsb $vds $vgs]]
+}
+
+# small-signal part of a point: cgg cdd (F) and drain current noise (A2/Hz) at the noise frequency
+proc equations::small {point corner} {
+    variable noise_freq
+    set h [handle [dict get $point device] $corner]
+    set args [list [expr {[dict get $point l] * 1e-6}] [dict get $corner temp] [dict get $point vsb] \
+                  [dict get $point vds] [dict get $point vgs]]
+    set w [dict get $point w]
+    set name [dict get $point name]
+    if {[catch {
+        set cgg [expr {[lookup::value $h cgg/w {*}$args] * $w}]
+        set cdd [expr {[lookup::value $h cdd/w {*}$args] * $w}]
+        set gamma [lookup::value $h gamma {*}$args]
+        set flicker [expr {[lookup::value $h flicker_1M/w {*}$args] * $w}]
+    } message]} {
+        error "$name: $message"
+    }
+    if {abs($noise_freq - 1e6) > 1} { error "the tables hold flicker noise at 1 MHz only" }
+    set kt [thermal [dict get $corner temp]]
+    set gm [dict get $point gm]
+    set thermal [expr {4 * $kt * $gamma * $gm}]
+
+    # Weak inversion: the model's gamma lies under the shot-noise limit n/2 (design review T2).
+    set n_half [expr {1 / (2 * [ut [dict get $corner temp]] * $gm / [dict get $point current])}]
+    set floor_gamma [expr {max($gamma, min($n_half, 2.0 / 3))}]
+    return [dict merge $point [dict create cgg $cgg cdd $cdd gamma $gamma floor_gamma $floor_gamma \
+                thermal $thermal floor [expr {4 * $kt * $floor_gamma * $gm}] flicker $flicker \
+                noise [expr {$thermal + $flicker}] noise_floor [expr {4 * $kt * $floor_gamma * $gm + $flicker}]]]
+}
+
+# ---------------------------------------------------------------- stage
+
+# A stage is the folded cascode of the main amplifier or of a booster, drawn for an nfet input.
+# A p-input booster is the same stage seen from vdd: its voltages are distances from vdd and
+# its groups name the opposite devices.
+#   vdd vin vfold vmirror out          rails, input, fold node, mirror drain, output (V)
+#   pair tail fold pcas ncas mirror    groups: device l nf; ncas may be absent
+#   ipair ibranch                      pair current per side, output branch current (A)
+#   res                                each of R1 and R2: width length series parallel, or absent
+#   body                               rail or source, the pair's body tie
+proc equations::group {stage name current} {
+    if {![dict exists $stage $name]} { error "stage has no $name group" }
+    return [dict merge [dict get $stage $name] [dict create current $current]]
+}
+
+proc equations::require {stage keys} {
+    foreach key $keys {
+        if {![dict exists $stage $key]} { error "stage has no $key" }
+        set value [dict get $stage $key]
+        if {$key ni {pair tail fold pcas ncas mirror res body boost_p boost_n}
+            && ![string is double -strict $value]} {
+            error "stage $key '$value' is no number"
+        }
+    }
+}
+
+# degeneration R1 + R2 (ohm), zero without resistors
+proc equations::degeneration {stage corner} {
+    if {![dict exists $stage res]} { return 0.0 }
+    return [expr {2 * [resistance $corner [dict get $stage res]]}]
+}
+
+# dc points of every device at one output voltage; an error names the stage's label
+proc equations::stage_points {stage corner out} {
+    if {[catch {stage_solve $stage $corner $out} result options]} {
+        if {[dict exists $stage label]} { set result "[dict get $stage label] $result" }
+        return -options $options $result
+    }
+    return $result
+}
+
+proc equations::stage_solve {stage corner out} {
+    require $stage {vdd vin vfold vmirror ipair ibranch pair tail fold pcas mirror}
+    dict with stage {}
+    set body [expr {[dict exists $stage body] ? [dict get $stage body] : "rail"}]
+    if {$body ni {rail source}} { error "pair body '$body' is neither rail nor source" }
+    set ifold [expr {$ipair + $ibranch}]
+    set pair_dev [group $stage pair $ipair]
+
+    # tail node with the pair's body effect
+    set top [lindex [dict get [lookup::axes [handle [dict get $pair_dev device] $corner]] vsb] end]
+    set vs [expr {min($vin - 0.5, $top)}]
+    for {set k 0} {$k < 40} {incr k} {
+        if {$vs <= 0} { error "pair: the tail node falls to $vs V" }
+        set vsb [expr {$body eq "rail" ? $vs : 0.0}]
+        set p [point pair $pair_dev $corner [expr {$vfold - $vs}] $vsb]
+        set next [expr {$vin - [dict get $p vgs]}]
+        if {abs($next - $vs) < 1e-6} { break }
+        set vs $next
+    }
+    if {abs($next - $vs) >= 1e-6} { error "pair: the tail node did not settle" }
+    set vs $next
+    set vsb [expr {$body eq "rail" ? $vs : 0.0}]
+    set points [dict create]
+    foreach side {1 2} { dict set points pair$side [point pair$side $pair_dev $corner [expr {$vfold - $vs}] $vsb] }
+    foreach side {1 2} { dict set points tail$side [point tail$side [group $stage tail $ipair] $corner $vs 0] }
+    foreach side {1 2} { dict set points fold$side [point fold$side [group $stage fold $ifold] $corner [expr {$vdd - $vfold}] 0] }
+
+    # mirror diode node: through the nfet cascode, or the mirror's own drain
+    set mirror_dev [group $stage mirror $ibranch]
+    if {[dict exists $stage ncas]} {
+        set m1 [point mirror1 $mirror_dev $corner $vmirror 0]
+        set d1 [dict get $m1 vgs]
+        dict set points mirror1 $m1
+        dict set points mirror2 [point mirror2 $mirror_dev $corner $vmirror 0]
+        set ncas_dev [group $stage ncas $ibranch]
+        dict set points ncas1 [point ncas1 $ncas_dev $corner [expr {$d1 - $vmirror}] $vmirror]
+        dict set points ncas2 [point ncas2 $ncas_dev $corner [expr {$out - $vmirror}] $vmirror]
+    } else {
+        set d1 0.3
+        for {set k 0} {$k < 40} {incr k} {
+            set m1 [point mirror1 $mirror_dev $corner $d1 0]
+            set next [dict get $m1 vgs]
+            if {abs($next - $d1) < 1e-6} { break }
+            set d1 $next
+        }
+        dict set points mirror1 [point mirror1 $mirror_dev $corner $next 0]
+        set d1 $next
+        dict set points mirror2 [point mirror2 $mirror_dev $corner $out 0]
+    }
+    set pcas_dev [group $stage pcas $ibranch]
+    set pvsb [expr {$vdd - $vfold}]
+    dict set points pcas1 [point pcas1 $pcas_dev $corner [expr {$vfold - $d1}] $pvsb]
+    dict set points pcas2 [point pcas2 $pcas_dev $corner [expr {$vfold - $out}] $pvsb]
+
+    # gate voltages that the bias cell must give, in the stage's frame
+    set gates [dict create \
+        tail [dict get $points tail1 vgs] \
+        fold [expr {$vdd - [dict get $points fold1 vgs]}] \
+        pcas [expr {$vfold - [dict get $points pcas1 vgs]}]]
+    if {[dict exists $stage ncas]} {
+        dict set gates ncas [expr {$vmirror + [dict get $points ncas1 vgs]}]
+    }
+    return [dict create points $points vs $vs d1 $d1 out $out vdd $vdd gates $gates]
+}
+
+# ---------------------------------------------------------------- headroom
+
+# VDS - VDSAT - margin of every device (V) at the stage's output voltages
+proc equations::headroom {stage corner outs} {
+    variable margin
+    set slack [dict create]
+    foreach out $outs {
+        set op [stage_points $stage $corner $out]
+        dict for {name p} [dict get $op points] {
+            set s [expr {[dict get $p vds] - [dict get $p vdsat] - $margin}]
+            if {![dict exists $slack $name] || $s < [lindex [dict get $slack $name] 0]} {
+                dict set slack $name [list $s $out [dict get $p vds] [dict get $p vdsat]]
+            }
+        }
+    }
+    return $slack
+}
+
+# {device slack out} of the least slack; ties keep the first
+proc equations::least {slack} {
+    set best {}
+    dict for {name entry} $slack {
+        set s [lindex $entry 0]
+        if {$best eq "" || $s < [lindex $best 1]} { set best [list $name $s [lindex $entry 1]] }
+    }
+    if {$best eq ""} { error "no device slack to compare" }
+    return $best
+}
+
+# stops with the device named where a slack is negative
+proc equations::check_headroom {slack corner {where ""}} {
+    variable margin
+    dict for {name entry} $slack {
+        lassign $entry s out vds vdsat
+        if {$s < 0} {
+            error [format "headroom: %s%s at %s, out %.3f V: VDS - VDSAT %.1f mV, under the %.0f mV margin" \
+                       $where $name [dict get $corner name] $out [expr {($vds - $vdsat) * 1e3}] [expr {$margin * 1e3}]]
+        }
+    }
+    return [least $slack]
+}
+
+# ---------------------------------------------------------------- transconductance and gain
+
+# Gm of the mirror-folded output (S) with the pair's body effect
+proc equations::gm {op stage corner} {
+    set p [dict get $op points pair1]
+    set r [degeneration $stage $corner]
+    set eta [pair_eta $p $stage]
+    return [expr {2.0 / ($r * (1 + $eta) + 2.0 / [dict get $p gm])}]
+}
+
+proc equations::pair_eta {p stage} {
+    if {[dict exists $stage body] && [dict get $stage body] eq "source"} { return 0.0 }
+    return [expr {[dict get $p gmb] / [dict get $p gm]}]
+}
+
+# the survey's transconductance 1 / (R1 + R2) of the same stage (S)
+proc equations::gm_survey {stage corner} {
+    set r [degeneration $stage $corner]
+    if {$r <= 0} { error "the survey's Gm needs a degeneration resistor" }
+    return [expr {1.0 / $r}]
+}
+
+proc equations::ro {p} { return [expr {1.0 / [dict get $p gds]}] }
+
+proc equations::parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
+
+# impedance at the fold node without the cascode (ohm): folding source beside the pair's drain
+proc equations::fold_impedance {op stage corner side} {
+    set p [dict get $op points pair$side]
+    set t [dict get $op points tail$side]
+    set r [degeneration $stage $corner]
+    set gmp [expr {[dict get $p gm] + [dict get $p gmb]}]
+    set source [parallel [ro $t] [expr {$r + 1.0 / $gmp + 1e-3}]]
+    set drain [expr {[ro $p] + (1 + $gmp * [ro $p]) * $source}]
+    return [parallel [ro [dict get $op points fold$side]] $drain]
+}
+
+# booster gain (V/V) of a boost entry: {gain A} or {stage S}
+proc equations::boost_gain {stage corner which} {
+    if {![dict exists $stage $which]} { return 0.0 }
+    set boost [dict get $stage $which]
+    if {[dict exists $boost gain]} { return [dict get $boost gain] }
+    if {[dict exists $boost stage]} {
+        set inner [dict get $boost stage]
+        set op [stage_points $inner $corner [dict get $inner out]]
+        return [dc_gain $op $inner $corner]
+    }
+    error "$which is neither {gain A} nor {stage S}"
+}
+
+# output resistance of the up and down paths (ohm)
+proc equations::output_resistance {op stage corner} {
+    set pc [dict get $op points pcas2]
+    set zs [fold_impedance $op $stage $corner 2]
+    set ap [boost_gain $stage $corner boost_p]
+    set up [expr {[ro $pc] + $zs * (1 + ([dict get $pc gm] * (1 + $ap) + [dict get $pc gmb]) * [ro $pc])}]
+    set m [dict get $op points mirror2]
+    if {[dict exists $op points ncas2]} {
+        set nc [dict get $op points ncas2]
+        set an [boost_gain $stage $corner boost_n]
+        set down [expr {[ro $nc] + [ro $m] * (1 + ([dict get $nc gm] * (1 + $an) + [dict get $nc gmb]) * [ro $nc])}]
+    } else {
+        set down [ro $m]
+    }
+    return [list $up $down]
+}
+
+# DC gain (V/V): Gm times the output resistance
+proc equations::dc_gain {op stage corner} {
+    lassign [output_resistance $op $stage $corner] up down
+    return [expr {[gm $op $stage $corner] * [parallel $up $down]}]
+}
+
+proc equations::db {ratio} { return [expr {20 * log10($ratio)}] }
+
+# ---------------------------------------------------------------- junctions and capacitance
+
+# drain area (m2) and perimeter (m) of a device by the rule of the kit's xschem symbols
+proc equations::drain_geometry {w nf} {
+    set finger [expr {$w / $nf}]
+    set stripes [expr {($nf + 1) / 2}]
+    set ends 0.29e-6
+    return [list [expr {$stripes * $finger * $ends}] [expr {2 * $stripes * ($finger + $ends)}]]
+}
+
+# junction parameters of a device and length at a corner
+proc equations::junction {device l corner} {
+    set names {cjd mjd pbd cjswd mjswd pbswd cjswgd mjswgd pbswgd tcj tcjsw tcjswg tpb tpbsw tpbswg}
+    set rows [passive junctions $corner [concat device l\[m\] $names] {device model}]
+    foreach row $rows {
+        if {[dict get $row device] eq $device && abs([dict get $row l\[m\]] - $l * 1e-6) < 1e-12} {
+            return $row
+        }
+    }
+    error "junctions/[dict get $corner process].csv: no row for $device at l $l um"
+}
+
+# c0 (F) and dC/dV (F/V) of one drain junction at reverse bias VR; sense -1 for a drain whose
+# reverse bias falls as the node rises (pfet), +1 where it rises with the node (nfet)
+proc equations::junction_c {row area perimeter gate_edge vr temp} {
+    variable tnom
+    set dt [expr {$temp - $tnom}]
+    set c0 0.0
+    set c1 0.0
+    foreach {cj mj pb tc tp size} [list cjd mjd pbd tcj tpb $area \
+                                       cjswd mjswd pbswd tcjsw tpbsw $perimeter \
+                                       cjswgd mjswgd pbswgd tcjswg tpbswg $gate_edge] {
+        set cjt [expr {[dict get $row $cj] * (1 + [dict get $row $tc] * $dt)}]
+        set pbt [expr {[dict get $row $pb] - [dict get $row $tp] * $dt}]
+        set m [dict get $row $mj]
+        set base [expr {1 + $vr / $pbt}]
+        set c [expr {$cjt * $size * $base ** (-$m)}]
+        set c0 [expr {$c0 + $c}]
+        set c1 [expr {$c1 + $c * $m / ($pbt * $base)}]
+    }
+    # c1 here is -dC/dVR, the fall of the capacitance per volt of reverse bias
+    return [list $c0 $c1]
+}
+
+# c0 and c1 = dC/dVnode of the node's drains. A drain: dict device l w nf ad pd side, with side
+# n (reverse bias = node) or p (reverse bias = vdd - node); ad and pd in m2 and m.
+proc equations::node_junctions {drains node vdd corner} {
+    set c0 0.0
+    set c1 0.0
+    foreach drain $drains {
+        dict with drain {}
+        set row [junction $device $l $corner]
+        if {$side eq "n"} { set vr $node; set sense -1 } elseif {$side eq "p"} { set vr [expr {$vdd - $node}]; set sense 1 } else {
+            error "drain side '$side' is neither n nor p"
+        }
+        if {$vr < 0} { error "$device drain is forward biased ($vr V)" }
+        lassign [junction_c $row $ad $pd $w $vr [dict get $corner temp]] a b
+        set c0 [expr {$c0 + $a}]
+        set c1 [expr {$c1 + $sense * $b}]
+    }
+    return [list $c0 $c1]
+}
+
+# capacitance at the output node (F): load, cascode drains from the tables, their junctions
+proc equations::output_capacitance {op stage corner} {
+    set vdd [dict get $stage vdd]
+    set out [dict get $op out]
+    set total [dict get $stage cload]
+    set drains {}
+    foreach name {pcas2 ncas2} side {p n} {
+        if {![dict exists $op points $name]} { continue }
+        set p [small [dict get $op points $name] $corner]
+        set total [expr {$total + [dict get $p cdd]}]
+        lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
+        lappend drains [dict create device [dict get $p device] l [dict get $p l] w 0 nf [dict get $p nf] ad $ad pd $pd side $side]
+    }
+    lassign [node_junctions $drains $out $vdd $corner] c0 c1
+    return [expr {$total + $c0}]
+}
+
+# first-order unity-gain frequency (Hz): Gm over the output capacitance
+proc equations::gbw_first {op stage corner} {
+    variable pi
+    return [expr {[gm $op $stage $corner] / (2 * $pi * [output_capacitance $op $stage $corner])}]
+}
+
+# capacitance of a node (F): gates and drains from the tables, area and perimeter junctions
+#   parts: {point-name cgg|cdd ...}; drains: {point-name side ...} of the junctions on the node
+proc equations::node_capacitance {op corner node parts drains} {
+    set total 0.0
+    foreach {name kind} $parts {
+        set total [expr {$total + [dict get [small [dict get $op points $name] $corner] $kind]}]
+    }
+    set list {}
+    foreach {name side} $drains {
+        set p [dict get $op points $name]
+        lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
+        lappend list [dict create device [dict get $p device] l [dict get $p l] w 0 nf [dict get $p nf] ad $ad pd $pd side $side]
+    }
+    lassign [node_junctions $list $node [dict get $op vdd] $corner] c0
+    return [expr {$total + $c0}]
+}
+
+# poles of the signal path (Hz): both fold nodes and the mirror's gate node
+proc equations::poles {op stage corner} {
+    variable pi
+    set pts [dict get $op points]
+    set ap [boost_gain $stage $corner boost_p]
+    set vfold [dict get $stage vfold]
+    foreach side {1 2} gain [list 0 $ap] {
+        set c [node_capacitance $op $corner $vfold \
+                   [list fold$side cdd pair$side cdd pcas$side cgg] [list fold$side p pair$side n]]
+        set pc [dict get $pts pcas$side]
+        dict set poles fold$side [expr {([dict get $pc gm] * (1 + $gain) + [dict get $pc gmb]) / (2 * $pi * $c)}]
+    }
+    set parts [list mirror1 cgg mirror2 cgg pcas1 cdd]
+    set drains [list pcas1 p]
+    if {[dict exists $pts ncas1]} { lappend parts ncas1 cdd; lappend drains ncas1 n } else { lappend parts mirror1 cdd; lappend drains mirror1 n }
+    set c [node_capacitance $op $corner [dict get $op d1] $parts $drains]
+    dict set poles mirror [expr {[dict get $pts mirror1 gm] / (2 * $pi * $c)}]
+    return $poles
+}
+
+# parts of the open-loop gain: output resistance and capacitance, half of Gm, poles
+proc equations::loop_parts {op stage corner} {
+    lassign [output_resistance $op $stage $corner] up down
+    return [dict create r [parallel $up $down] c [output_capacitance $op $stage $corner] \
+                half [expr {[gm $op $stage $corner] / 2}] poles [poles $op $stage $corner]]
+}
+
+# open-loop gain at f (complex {re im}): each side's current through its fold node, the diode
+# side's also through the mirror, into the output resistance and capacitance
+proc equations::loop_gain {parts f} {
+    variable pi
+    dict with parts {}
+    set w [expr {2 * $pi * $f}]
+    lassign [cdiv {1 0} [list 1 [expr {$f / [dict get $poles fold2]}]]] a_re a_im
+    set diode [cdiv {1 0} [cmul [list 1 [expr {$f / [dict get $poles fold1]}]] [list 1 [expr {$f / [dict get $poles mirror]}]]]]
+    set sum [list [expr {$a_re + [lindex $diode 0]}] [expr {$a_im + [lindex $diode 1]}]]
+    set z [cdiv [list $r 0] [list 1 [expr {$w * $r * $c}]]]
+    return [cmul [list [expr {$half * [lindex $sum 0]}] [expr {$half * [lindex $sum 1]}]] $z]
+}
+
+proc equations::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc equations::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br ** 2 + $bi ** 2}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# unity-gain frequency of the loop in unity feedback (Hz) and its phase margin (deg)
+proc equations::loop {op stage corner} {
+    variable pi
+    set parts [loop_parts $op $stage $corner]
+    set first [expr {2 * [dict get $parts half] / (2 * $pi * [dict get $parts c])}]
+    set low [expr {$first / 100}]
+    set high [expr {$first * 10}]
+    foreach f [list $low $high] {
+        lassign [loop_gain $parts $f] re im
+        lappend mags [expr {hypot($re, $im)}]
+    }
+    if {[lindex $mags 0] < 1 || [lindex $mags 1] > 1} { error "loop gain does not cross 1 between $low and $high Hz" }
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {sqrt($low * $high)}]
+        lassign [loop_gain $parts $mid] re im
+        if {hypot($re, $im) > 1} { set low $mid } else { set high $mid }
+    }
+    set f [expr {sqrt($low * $high)}]
+    lassign [loop_gain $parts $f] re im
+    return [dict create ugf $f pm [expr {180 + atan2($im, $re) * 180 / $pi}] poles [dict get $parts poles]]
+}
+
+# unity-gain frequency of the loop in unity feedback (Hz)
+proc equations::gbw {op stage corner} {
+    return [dict get [loop $op $stage $corner] ugf]
+}
+
+# the survey's 1 / (2 pi (R1 + R2) C) for the same capacitance (Hz)
+proc equations::gbw_survey {op stage corner} {
+    variable pi
+    return [expr {[gm_survey $stage $corner] / (2 * $pi * [output_capacitance $op $stage $corner])}]
+}
+
+# ---------------------------------------------------------------- distortion
+
+# second harmonic over the fundamental at a node of resistance R (ohm) and capacitance
+# c0 + c1 v (F, F/V), driven by a current of amplitude I (A) at f (Hz): this project's
+# Volterra result, and the survey's expression for the same drive
+proc equations::hd2 {r c0 c1 current freq} {
+    variable pi
+    set w [expr {2 * $pi * $freq}]
+    set vth [expr {$current * $r}]
+    set a [expr {$w * $r * $c0}]
+    set own [expr {$w * abs($c1) * $r * $vth / (2 * sqrt(1 + $a ** 2) * sqrt(1 + 4 * $a ** 2))}]
+    set survey [expr {$vth * $pi * $r * abs($c1) * $freq * sqrt(1 + $a ** 2) / sqrt((1 + 4 * $a ** 2) ** 3)}]
+    return [dict create hd2 $own survey $survey fund [expr {$vth / sqrt(1 + $a ** 2)}] c0 $c0 c1 $c1 r $r]
+}
+
+# HD2 at the amplifier's output for an output amplitude (V) at f: R = ro_up || ro_down
+proc equations::hd2_output {op stage corner amplitude freq} {
+    variable pi
+    lassign [output_resistance $op $stage $corner] up down
+    set r [parallel $up $down]
+    set vdd [dict get $stage vdd]
+    set total [dict get $stage cload]
+    set drains {}
+    foreach name {pcas2 ncas2} side {p n} {
+        if {![dict exists $op points $name]} { continue }
+        set p [small [dict get $op points $name] $corner]
+        set total [expr {$total + [dict get $p cdd]}]
+        lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
+        lappend drains [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] nf [dict get $p nf] ad $ad pd $pd side $side]
+    }
+    # cdd holds the gate-edge junction's c0, so only its c1 is taken here
+    lassign [node_junctions $drains [dict get $op out] $vdd $corner] - c1
+    set bare [lmap d $drains { dict replace $d w 0 }]
+    lassign [node_junctions $bare [dict get $op out] $vdd $corner] c0
+    set c0 [expr {$c0 + $total}]
+    set a [expr {2 * $pi * $freq * $r * $c0}]
+    set current [expr {$amplitude * sqrt(1 + $a ** 2) / $r}]
+    return [hd2 $r $c0 $c1 $current $freq]
+}
+
+# ---------------------------------------------------------------- noise
+
+# impedance magnitude at a node of resistance r and capacitance c at the noise frequency
+proc equations::at_freq {r c} {
+    variable pi
+    variable noise_freq
+    set w [expr {2 * $pi * $noise_freq}]
+    return [expr {$r / sqrt(1 + ($w * $r * $c) ** 2)}]
+}
+
+# input-referred noise density terms at the noise frequency (V2/Hz); KIND model takes the
+# table's gamma, floor takes no gamma under the shot-noise limit
+proc equations::noise_terms {op stage corner {kind model}} {
+    if {$kind ni {model floor}} { error "noise kind '$kind' is neither model nor floor" }
+    set field [expr {$kind eq "model" ? "noise" : "noise_floor"}]
+    set kt [thermal [dict get $corner temp]]
+    set r [degeneration $stage $corner]
+    set big_gm [gm $op $stage $corner]
+    set terms [dict create]
+    set pts [dict create]
+    dict for {name p} [dict get $op points] { dict set pts $name [small $p $corner] }
+
+    set eta [pair_eta [dict get $pts pair1] $stage]
+    dict set terms resistor [expr {4 * $kt * $r * (1 + $eta) ** 2}]
+    foreach side {1 2} {
+        set p [dict get $pts pair$side]
+        dict set terms pair$side [expr {[dict get $p $field] / [dict get $p gm] ** 2}]
+        set t [dict get $pts tail$side]
+        dict set terms tail$side [expr {[dict get $t $field] * ($r * (1 + $eta) / 2) ** 2}]
+        set f [dict get $pts fold$side]
+        dict set terms fold$side [expr {[dict get $f $field] / $big_gm ** 2}]
+        set m [dict get $pts mirror$side]
+        dict set terms mirror$side [expr {[dict get $m $field] / $big_gm ** 2}]
+    }
+
+    # cascodes: the share of their noise that leaves through the node below them
+    set ap [boost_gain $stage $corner boost_p]
+    foreach side {1 2} {
+        set pc [dict get $pts pcas$side]
+        set f [dict get $pts fold$side]
+        set c [expr {[dict get $f cdd] + [dict get [dict get $pts pair$side] cdd] + [dict get $pc cgg]}]
+        set z [at_freq [fold_impedance $op $stage $corner $side] $c]
+        set gain [expr {$side == 2 ? $ap : 0}]
+        set share [expr {1.0 / (1 + [dict get $pc gm] * (1 + $gain) * $z)}]
+        dict set terms pcas$side [expr {[dict get $pc $field] * $share ** 2 / $big_gm ** 2}]
+        if {$side == 2} { set zfold $z }
+    }
+    if {[dict exists $pts ncas1]} {
+        set an [boost_gain $stage $corner boost_n]
+        foreach side {1 2} {
+            set nc [dict get $pts ncas$side]
+            set m [dict get $pts mirror$side]
+            set z [at_freq [ro $m] [expr {[dict get $m cdd] + [dict get $nc cgg]}]]
+            set gain [expr {$side == 2 ? $an : 0}]
+            set share [expr {1.0 / (1 + [dict get $nc gm] * (1 + $gain) * $z)}]
+            dict set terms ncas$side [expr {[dict get $nc $field] * $share ** 2 / $big_gm ** 2}]
+            if {$side == 2} { set zmirror $z }
+        }
+    }
+
+    # boosters: their input noise moves the node that they hold
+    foreach which {boost_p boost_n} z [list $zfold [expr {[info exists zmirror] ? $zmirror : 1}]] {
+        if {![dict exists $stage $which] || ![dict exists [dict get $stage $which] stage]} { continue }
+        set inner [dict get $stage $which stage]
+        set inner_op [stage_points $inner $corner [dict get $inner out]]
+        set en2 [noise_total [noise_terms $inner_op $inner $corner $kind]]
+        dict set terms $which [expr {$en2 / ($z * $big_gm) ** 2}]
+    }
+
+    # bias lines: common to both sides, so only their mismatch share reaches the output
+    if {[dict exists $stage bias_noise]} {
+        set line [dict get $stage bias_noise]
+        set sum 0.0
+        foreach group {tail fold} {
+            set p [dict get $pts ${group}1]
+            set sigma [current_mismatch $p]
+            set weight [expr {$group eq "tail" ? $r * (1 + $eta) / 2 : 1.0 / $big_gm}]
+            set sum [expr {$sum + ([dict get $p gm] * $line * $sigma * $weight) ** 2}]
+        }
+        dict set terms bias $sum
+    }
+    return $terms
+}
+
+proc equations::noise_total {terms} {
+    set sum 0.0
+    dict for {name value} $terms { set sum [expr {$sum + $value}] }
+    return $sum
+}
+
+# input noise density (V/rtHz) at the noise frequency
+proc equations::noise {op stage corner {kind model}} {
+    return [expr {sqrt([noise_total [noise_terms $op $stage $corner $kind]])}]
+}
+
+# ---------------------------------------------------------------- mismatch
+
+# the kit's threshold matching constant of a device (V um): sigma = A / sqrt(W L)
+proc equations::matching {device} {
+    variable matching
+    if {[info exists matching($device)]} { return $matching($device) }
+    set path [file join [file dirname [decks::kit_lib]] continuous models_global.spice]
+    if {![file readable $path]} { error "no kit file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp "\\n\\+\\s*sw_mm_vth0_sky130_fd_pr__$device\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value]} {
+        error "$path: no matching constant sw_mm_vth0_sky130_fd_pr__$device"
+    }
+    set matching($device) $value
+    return $value
+}
+
+# sigma of one device's threshold (V), with W and L in um as the kit's formula takes them
+proc equations::vth_sigma {p} {
+    return [expr {[matching [dict get $p device]] / sqrt([dict get $p w] * 1e6 * [dict get $p l])}]
+}
+
+# sigma of one device's current over its current
+proc equations::current_mismatch {p} {
+    return [expr {[dict get $p gm] / [dict get $p current] * [vth_sigma $p]}]
+}
+
+# input-referred offset sigma of each source (V) and the systematic offset (V)
+proc equations::offset_terms {op stage corner} {
+    set r [degeneration $stage $corner]
+    set big_gm [gm $op $stage $corner]
+    set pts [dict get $op points]
+    set eta [pair_eta [dict get $pts pair1] $stage]
+    set terms [dict create]
+
+    # two devices of a pair differ by sqrt(2) of one device's sigma
+    set two [expr {sqrt(2)}]
+    dict set terms pair [expr {$two * [vth_sigma [dict get $pts pair1]]}]
+    set t [dict get $pts tail1]
+    dict set terms tail [expr {$two * [dict get $t gm] * [vth_sigma $t] * $r * (1 + $eta) / 2}]
+    foreach group {fold mirror} {
+        set p [dict get $pts ${group}1]
+        dict set terms $group [expr {$two * [dict get $p gm] * [vth_sigma $p] / $big_gm}]
+    }
+
+    # No DC current flows in R1 + R2 at balance with split tails, so I dR adds nothing.
+    dict set terms resistor 0.0
+
+    # cascodes: a threshold step at the gate moves their source through the node below
+    set zf [fold_impedance $op $stage $corner 2]
+    set ap [boost_gain $stage $corner boost_p]
+    set pc [dict get $pts pcas2]
+    dict set terms pcas [expr {$two * [vth_sigma $pc] / ((1 + $ap) * $zf * $big_gm)}]
+    set m [dict get $pts mirror2]
+    if {[dict exists $pts ncas2]} {
+        set an [boost_gain $stage $corner boost_n]
+        set nc [dict get $pts ncas2]
+        dict set terms ncas [expr {$two * [vth_sigma $nc] / ((1 + $an) * [ro $m] * $big_gm)}]
+    }
+
+    # boosters: an input offset moves the held node by itself
+    set systematic 0.0
+    foreach which {boost_p boost_n} z [list $zf [ro $m]] {
+        if {![dict exists $stage $which] || ![dict exists [dict get $stage $which] stage]} { continue }
+        set inner [dict get $stage $which stage]
+        set inner_op [stage_points $inner $corner [dict get $inner out]]
+        lassign [offset $inner_op $inner $corner] inner_sigma inner_systematic
+        dict set terms $which [expr {$inner_sigma / ($z * $big_gm)}]
+        set systematic [expr {$systematic + $inner_systematic / ($z * $big_gm)}]
+    }
+
+    # A stage with an unboosted simple mirror sees its two mirror drains apart.
+    if {![dict exists $pts ncas2]} {
+        set m1 [dict get $pts mirror1]
+        set m2 [dict get $pts mirror2]
+        set step [expr {[dict get $m2 vds] - [dict get $m1 vds]}]
+        set systematic [expr {$systematic + $step * [dict get $m2 gds] / $big_gm}]
+    }
+    return [list $terms $systematic]
+}
+
+# {sigma systematic} of the input offset (V)
+proc equations::offset {op stage corner} {
+    lassign [offset_terms $op $stage $corner] terms systematic
+    set sum 0.0
+    dict for {name value} $terms { set sum [expr {$sum + $value ** 2}] }
+    return [list [expr {sqrt($sum)}] $systematic]
+}
+
+# mean plus and minus three sigma, the larger magnitude (V)
+proc equations::offset_3sigma {op stage corner} {
+    lassign [offset $op $stage $corner] sigma systematic
+    return [expr {abs($systematic) + 3 * $sigma}]
+}
+
+# ---------------------------------------------------------------- bias
+
+# Solves f(I) = 0 by bisection on a log scale between low and high (A).
+proc equations::solve {name low high script} {
+    set f_low [uplevel 1 [list apply [list I $script] $low]]
+    set f_high [uplevel 1 [list apply [list I $script] $high]]
+    if {$f_low * $f_high > 0} { error "$name: no solution between $low and $high A" }
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {sqrt($low * $high)}]
+        set f_mid [uplevel 1 [list apply [list I $script] $mid]]
+        if {$f_mid * $f_low > 0} { set low $mid; set f_low $f_mid } else { set high $mid; set f_high $f_mid }
+        if {$high / $low < 1 + 1e-7} { break }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# PTAT loop: VGS3 (diode, source on vss) = VGS4 + I R, M4's body on vss (A)
+#   cell: device l a3 a4 vd4 res
+proc equations::ptat {cell corner} {
+    foreach key {device l a3 a4 vd4 res} {
+        if {![dict exists $cell $key]} { error "PTAT cell has no $key" }
+    }
+    dict with cell {}
+    set r [resistance $corner $res]
+    set script {
+        upvar 1 device device l l a3 a3 a4 a4 vd4 vd4 r r corner corner
+        set vr [expr {$I * $r}]
+        set d3 [dict create device $device l $l nf $a3 current $I]
+        set d4 [dict create device $device l $l nf $a4 current $I]
+        set vgs3 0.3
+        for {set k 0} {$k < 20} {incr k} { set vgs3 [dict get [equations::point M3 $d3 $corner $vgs3 0] vgs] }
+        set vgs4 [dict get [equations::point M4 $d4 $corner [expr {$vd4 - $vr}] $vr] vgs]
+        expr {$vgs3 - $vgs4 - $vr}
+    }
+    # M4's source may rise to the grid's VSB end and must leave M4 0.1 V of VDS
+    set axis [dict get [lookup::axes [handle $device $corner]] vsb]
+    set high [expr {min([lindex $axis end], $vd4 - 0.1) / $r}]
+    set current [solve ptat [expr {$high * 1e-3}] $high $script]
+    set ut [ut [dict get $corner temp]]
+    return [dict create current $current r $r closed [expr {$ut * log(double($a4) / $a3) / $r}]]
+}
+
+# VGS over R6: I = VGS6(I) / R6 (A)
+#   cell: device l a6 vd6 res
+proc equations::vgs_r {cell corner} {
+    foreach key {device l a6 vd6 res} {
+        if {![dict exists $cell $key]} { error "VGS/R cell has no $key" }
+    }
+    dict with cell {}
+    set r [resistance $corner $res]
+    set script {
+        upvar 1 device device l l a6 a6 vd6 vd6 r r corner corner
+        set d6 [dict create device $device l $l nf $a6 current $I]
+        expr {[dict get [equations::point M6 $d6 $corner $vd6 0] vgs] - $I * $r}
+    }
+    set current [solve vgs_r [expr {0.05 / $r}] [expr {1.0 / $r}] $script]
+    return [dict create current $current r $r vgs [expr {$current * $r}]]
+}
+
+# the sum k_ptat I_ptat + k_vgs I_vgs at each temperature of a corner's process, and the
+# ratio k_ptat / k_vgs that makes it equal at the two ends of the range
+proc equations::bias_flat {ptat_cell vgs_cell corner temps} {
+    set ptat {}
+    set vgs {}
+    foreach temp $temps {
+        set c [dict replace $corner temp $temp]
+        lappend ptat [dict get [ptat $ptat_cell $c] current]
+        lappend vgs [dict get [vgs_r $vgs_cell $c] current]
+    }
+    set rise_ptat [expr {[lindex $ptat end] - [lindex $ptat 0]}]
+    set rise_vgs [expr {[lindex $vgs end] - [lindex $vgs 0]}]
+    if {$rise_ptat <= 0 || $rise_vgs >= 0} {
+        error "bias: the PTAT current must rise and the VGS/R current fall with temperature\
+            ([format %.3g $rise_ptat] and [format %.3g $rise_vgs] A)"
+    }
+    return [dict create ratio [expr {-$rise_vgs / $rise_ptat}] ptat $ptat vgs $vgs temps $temps]
+}
+
+# ---------------------------------------------------------------- whole amplifier
+
+# currents of a stage scaled by a factor
+proc equations::scaled_stage {stage factor} {
+    foreach key {ipair ibranch} {
+        dict set stage $key [expr {[dict get $stage $key] * $factor}]
+    }
+    return $stage
+}
+
+# The bias cell sets its currents on a res_xhigh_po, so every current moves with the
+# resistance of the corner against tt at 27 C (design review V4).
+proc equations::bias_scale {design corner} {
+    set res [dict get $design bias res]
+    set nominal [dict replace $corner process tt temp 27]
+    return [expr {[resistance $nominal $res] / [resistance $corner $res]}]
+}
+
+# main stage with its boosters placed at the corner: inputs on the held nodes, outputs on the
+# cascode gates that the main stage needs
+proc equations::placed {design corner} {
+    set scale [bias_scale $design $corner]
+    set vdd [dict get $corner vdd]
+    set main [scaled_stage [dict replace [dict get $design main] vdd $vdd] $scale]
+    set op [stage_points $main $corner [dict get $main vin]]
+    set gates [dict get $op gates]
+    foreach which {boost_p boost_n} {
+        if {![dict exists $design $which]} { continue }
+        set inner [scaled_stage [dict replace [dict get $design $which] vdd $vdd] $scale]
+        if {$which eq "boost_p"} {
+            dict set inner vin [dict get $main vfold]
+            dict set inner out [dict get $gates pcas]
+        } else {
+            dict set inner vin [expr {$vdd - [dict get $main vmirror]}]
+            dict set inner out [expr {$vdd - [dict get $gates ncas]}]
+        }
+        dict set inner label $which
+        dict set main $which [dict create stage $inner]
+    }
+    return [list $main $scale]
+}
+
+# every figure of the equation layer for one design at one corner
+proc equations::amplifier {design corner} {
+    lassign [placed $design $corner] main scale
+    set vref [dict get $main vin]
+    set low [expr {$vref - [dict get $design swing_low]}]
+    set high [expr {$vref + [dict get $design swing_high]}]
+
+    # headroom of the main stage over the output range and of each booster at its output
+    set slack [headroom $main $corner [list $low $vref $high]]
+    foreach which {boost_p boost_n} {
+        if {![dict exists $main $which]} { continue }
+        set inner [dict get $main $which stage]
+        dict for {name entry} [headroom $inner $corner [list [dict get $inner out]]] {
+            dict set slack $which.$name $entry
+        }
+    }
+    set op [stage_points $main $corner $vref]
+    set op_low [stage_points $main $corner $low]
+    set boosts {}
+    foreach which {boost_p boost_n} {
+        if {[dict exists $main $which]} { lappend boosts [boost_gain $main $corner $which] }
+    }
+    lassign [offset $op $main $corner] sigma systematic
+    set loop [loop $op $main $corner]
+    set current [expr {2 * ([dict get $main ipair] + [dict get $main ibranch])}]
+    foreach which {boost_p boost_n} {
+        if {![dict exists $main $which]} { continue }
+        set inner [dict get $main $which stage]
+        set current [expr {$current + 2 * ([dict get $inner ipair] + [dict get $inner ibranch])}]
+    }
+    set current [expr {$current + [dict get $design bias current] * $scale}]
+    return [dict create \
+        slack $slack least [least $slack] gm [gm $op $main $corner] \
+        gbw [dict get $loop ugf] pm [dict get $loop pm] gbw_first [gbw_first $op $main $corner] gbw_survey [gbw_survey $op $main $corner] \
+        gain_db [db [dc_gain $op $main $corner]] gain_low_db [db [dc_gain $op_low $main $corner]] \
+        boost_db [lmap a $boosts { db $a }] \
+        noise [noise $op $main $corner model] noise_floor [noise $op $main $corner floor] \
+        offset_sigma $sigma offset_systematic $systematic \
+        offset_3sigma [expr {abs($systematic) + 3 * $sigma}] \
+        current $current scale $scale r [degeneration $main $corner] gates [dict get $op gates]]
+}
+
+# {corner value} of the greatest (max) or least (min) figure over corners; ties keep the first
+proc equations::worst {results key sense} {
+    if {$sense ni {max min}} { error "sense must be max or min, not '$sense'" }
+    set best {}
+    dict for {name figures} $results {
+        if {![dict exists $figures $key]} { error "corner $name has no figure $key" }
+        set value [dict get $figures $key]
+        if {![string is double -strict $value]} { error "corner $name: $key '$value' is no number" }
+        if {$best eq "" || ($sense eq "max" && $value > [lindex $best 1])
+                        || ($sense eq "min" && $value < [lindex $best 1])} {
+            set best [list $name $value]
+        }
+    }
+    if {$best eq ""} { error "no corner to compare" }
+    return $best
+}

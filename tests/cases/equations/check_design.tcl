@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# check_design.tcl    test circuits' sizes for the equation checks
+# ------------------------------------------------------------------------------
+
+# OTA core of ota_core.sp: the main stage of design/readout/paper.tcl with ideal boosters,
+# R1 and R2 each two 5p73 segments in parallel
+set ota {
+    vdd 1.2  vin 0.78  vfold 0.98  vmirror 0.22  cload 1e-12
+    ipair 24e-6  ibranch 9.5e-6
+    pair   {device nfet_01v8_lvt l 1   nf 8}
+    tail   {device nfet_01v8_lvt l 2   nf 3}
+    fold   {device pfet_01v8_lvt l 2   nf 24}
+    pcas   {device pfet_01v8_lvt l 0.5 nf 10}
+    ncas   {device nfet_01v8_lvt l 0.5 nf 2}
+    mirror {device nfet_01v8_lvt l 2   nf 4}
+    res    {width 5p73 length 5 series 1 parallel 2}
+}
+
+# booster gains of the boosted runs (V/V)
+set boost 30
+
+# hd2.sp: node at 0.6 V, 1 MOhm, 10 fF, off drains of 50 and 100 um
+#                  value   unit
+set node {
+    vdd            1.2
+    vx             0.6
+    rx             1e6
+    cx             10e-15
+    nw             50
+    nl             1
+    nad            50
+    npd            102
+    pw             100
+    pl             1
+    pad            100
+    ppd            202
+    iamp           150e-9
+    freq           1e6
+    steps          200
+    settle         10
+    periods        10
+}
+
+# ptat.sp and vgsr.sp
+set ptat_cell {device nfet_01v8_lvt l 2 a3 4 a4 32 vd4 0.6 res {width 0p35 length 5 series 1 parallel 1}}
+set vgs_cell  {device nfet_01v8_lvt l 2 a6 1 vd6 0.6 res {width 0p35 length 10 series 3 parallel 1}}

@@ -1,0 +1,486 @@
+# ------------------------------------------------------------------------------
+# equations.test    equation layer against independent ngspice runs
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source tcl/equations.tcl
+equations::tables build/tables
+set cases tests/cases/equations
+set work  [file join $root build test-equations]
+file delete -force $work
+file mkdir $work
+source $cases/check_design.tcl
+
+set tt27 [equations::corner tt_27 tt 27 1.2]
+
+# ---------------------------------------------------------------- helpers
+
+proc within {value reference fraction} {
+    expr {abs($value - $reference) <= $fraction * abs($reference)}
+}
+proc db_apart {a b} {
+    expr {abs(20 * log10(abs($a) / abs($b)))}
+}
+proc read_text {path} {
+    set f [open $path]; set text [read $f]; close $f
+    return $text
+}
+proc write_text {path text} {
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# the kit section of a process at a temperature, with mismatch for a seed
+proc corner_text {process temp {seed ""}} {
+    set res [decks::pairing $process]
+    set text [decks::section $process $res $res]
+    if {$seed ne ""} {
+        set count [regsub -all {(?n)^\.param MC_MM_SWITCH=0$} $text {.param MC_MM_SWITCH=1} text]
+        if {$count != 1} { error "section $process: $count mismatch switches found, 1 expected" }
+        append text "\n.option seed=$seed"
+    }
+    return "$text\n.temp $temp\n"
+}
+
+proc param_lines {values} {
+    set text ""
+    dict for {name value} $values { append text [format ".param %-10s = %s\n" $name $value] }
+    return $text
+}
+
+# design.sp of the OTA core: sizes, the equation layer's gate voltages, booster gains
+proc ota_params {stage corner gain} {
+    set op [equations::stage_points $stage $corner [dict get $stage vin]]
+    set values [dict create vdd [dict get $stage vdd] vref [dict get $stage vin] cload [dict get $stage cload]]
+    foreach group {pair tail fold pcas ncas mirror} {
+        dict set values ${group}_l [dict get $stage $group l]
+        dict set values ${group}_nf [dict get $stage $group nf]
+    }
+    set res [dict get $stage res]
+    dict set values res_l [dict get $res length]
+    dict set values res_ideal [equations::segment $corner [dict get $res width] [dict get $res length]]
+    dict for {group volts} [dict get $op gates] { dict set values vb_$group $volts }
+    dict set values boost_p $gain
+    dict set values boost_n $gain
+    return [param_lines $values]
+}
+
+# ngspice runs of {name deck corner-text design-text}, a few at once, one thread each;
+# returns name -> figures, or name -> {error message}
+proc run_all {runs} {
+    set jobs [expr {min(8, max(1, [exec nproc]))}]
+    set pending $runs
+    set running [dict create]
+    set results [dict create]
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $jobs} {
+            lassign [lindex $pending 0] name deck corner design
+            set pending [lrange $pending 1 end]
+            set dir [file join $::work $name]
+            file mkdir $dir
+            foreach path [glob $::cases/*.sp] { file copy -force $path $dir }
+            write_text [file join $dir corner.sp] $corner
+            write_text [file join $dir design.sp] $design
+            tables::write_spiceinit $dir
+            set ch [open "|sh -c {cd '$dir' && SPICE_USERINIT_DIR=. exec ngspice -b $deck > run.log 2>&1}" r]
+            dict set running $ch $name
+        }
+        set ch [lindex [dict keys $running] 0]
+        set name [dict get $running $ch]
+        dict unset running $ch
+        read $ch
+        set failed [catch {close $ch} message]
+        set log [file join $::work $name run.log]
+        set text [expr {[file readable $log] ? [read_text $log] : ""}]
+        if {$failed} {
+            dict set results $name [list error "ngspice failed: $message ($log)"]
+        } elseif {[regexp -line {^\s*(Error|ERROR)\y.*$} $text line]} {
+            dict set results $name [list error "$log: $line"]
+        } elseif {![string match "*equations deck done*" $text]} {
+            dict set results $name [list error "$log: the deck did not run to its end"]
+        } else {
+            set figures [dict create]
+            foreach {- key value} [regexp -all -line -inline {^(\w+) = (\S+)\s*$} $text] {
+                if {[string is double -strict $value]} { dict set figures $key $value }
+            }
+            dict set results $name $figures
+        }
+    }
+    return $results
+}
+
+# one figure of a run; a missing run or figure is an error
+proc figure {run key} {
+    if {![dict exists $::results $run]} { error "no run $run" }
+    set figures [dict get $::results $run]
+    if {[dict exists $figures error]} { error "run $run: [dict get $figures error]" }
+    if {![dict exists $figures $key]} { error "run $run printed no $key ([file join $::work $run run.log])" }
+    return [dict get $figures $key]
+}
+
+# ---------------------------------------------------------------- design points
+
+set ota_boosted [dict merge $ota [dict create boost_p [list gain $boost] boost_n [list gain $boost]]]
+set op          [equations::stage_points $ota_boosted $tt27 0.78]
+
+set hd2_design [param_lines [dict merge $node {with_nfet 1 with_pfet 1}]]
+set hd2_nfet   [param_lines [dict merge $node {with_nfet 1 with_pfet 0}]]
+set hd2_pfet   [param_lines [dict merge $node {with_nfet 0 with_pfet 1}]]
+
+proc ptat_params {cell} {
+    dict with cell {}
+    param_lines [dict create a3 $a3 a4 $a4 bl $l rseg_n [dict get $res series] \
+                     rseg_l [dict get $res length] vd4 $vd4]
+}
+proc vgs_params {cell} {
+    dict with cell {}
+    param_lines [dict create a6 $a6 bl6 $l r6seg_n [dict get $res series] \
+                     r6seg_l [dict get $res length] vd6 $vd6]
+}
+
+# ---------------------------------------------------------------- ngspice runs
+
+set tt [corner_text tt 27]
+set runs [list \
+    [list op        ota_op.sp          $tt [ota_params $ota $tt27 $boost]] \
+    [list ac_plain  ota_ac.sp          $tt [ota_params $ota $tt27 0]] \
+    [list ac_boost  ota_ac.sp          $tt [ota_params $ota $tt27 $boost]] \
+    [list noise     ota_noise.sp       $tt [ota_params $ota $tt27 $boost]] \
+    [list ideal     ota_noise_ideal.sp $tt [ota_params $ota $tt27 $boost]] \
+    [list hd2_both  hd2.sp             $tt $hd2_design] \
+    [list hd2_nfet  hd2.sp             $tt $hd2_nfet] \
+    [list hd2_pfet  hd2.sp             $tt $hd2_pfet]]
+foreach temp {-40 27 85} {
+    lappend runs [list ptat_$temp ptat.sp [corner_text tt $temp] [ptat_params $ptat_cell]]
+    lappend runs [list vgsr_$temp vgsr.sp [corner_text tt $temp] [vgs_params $vgs_cell]]
+}
+for {set seed 1} {$seed <= 40} {incr seed} {
+    lappend runs [list mc_$seed ota_mc.sp [corner_text tt 27 $seed] [ota_params $ota $tt27 $boost]]
+}
+set results [run_all $runs]
+
+# ---------------------------------------------------------------- headroom
+
+# equation device names and the test circuit's
+set devices {pair1 m1 pair2 m2 tail1 mt1 tail2 mt2 fold1 mf1 fold2 mf2
+             pcas1 mp1 pcas2 mp2 ncas1 mn1 ncas2 mn2 mirror1 mm1 mirror2 mm2}
+
+test headroom-op {every device's VDS - VDSAT within 30 mV of the op run (tt_27, out at Vref)} -body {
+    set bad {}
+    foreach {name deck} $devices {
+        set p [dict get $op points $name]
+        set eq [expr {[dict get $p vds] - [dict get $p vdsat]}]
+        set sim [expr {[figure op ${deck}_vds] - [figure op ${deck}_vdsat]}]
+        if {abs($eq - $sim) > 0.030} { lappend bad [format "%s %.1f/%.1f mV" $name [expr {$eq * 1e3}] [expr {$sim * 1e3}]] }
+        if {![info exists worst] || abs($eq - $sim) > abs([lindex $worst 1])} { set worst [list $name [expr {$eq - $sim}]] }
+    }
+    puts [format "figure: headroom-op largest error %s %+.1f mV" [lindex $worst 0] [expr {[lindex $worst 1] * 1e3}]]
+    set bad
+} -result {}
+
+# fold node where the folding sources' slack is zero at out = Vref
+proc fold_edge {stage corner} {
+    set low 0.9
+    set high 1.1
+    for {set k 0} {$k < 30} {incr k} {
+        set mid [expr {($low + $high) / 2}]
+        set slack [equations::headroom [dict replace $stage vfold $mid] $corner [dict get $stage vin]]
+        if {[lindex [dict get $slack fold1] 0] > 0} { set low $mid } else { set high $mid }
+    }
+    return [expr {($low + $high) / 2}]
+}
+set edge [fold_edge $ota $tt27]
+
+test headroom-inside {a fold node 3 mV under its edge leaves the least slack positive} -body {
+    set stage [dict replace $ota vfold [expr {$edge - 0.003}]]
+    lassign [equations::check_headroom [equations::headroom $stage $tt27 0.78] $tt27] name slack
+    list $name [expr {$slack > 0 && $slack < 0.005}]
+} -result {fold1 1}
+
+test headroom-outside {a fold node 3 mV over its edge stops with the folding source named} -body {
+    set stage [dict replace $ota vfold [expr {$edge + 0.003}]]
+    equations::check_headroom [equations::headroom $stage $tt27 0.78] $tt27
+} -returnCodes error -match glob -result {headroom: fold1 at tt_27, out 0.780 V: VDS - VDSAT 4?.? mV, under the 50 mV margin}
+
+test least-both-orders {the least slack is found in either order} -body {
+    list [lindex [equations::least {a {0.010 0.78} b {0.020 0.78}}] 0] \
+         [lindex [equations::least {b {0.020 0.78} a {0.010 0.78}}] 0]
+} -result {a a}
+
+test worst-both-orders {the worst corner is found in either order, for both senses} -body {
+    list [lindex [equations::worst {x {gbw 21e6} y {gbw 25e6}} gbw min] 0] \
+         [lindex [equations::worst {y {gbw 25e6} x {gbw 21e6}} gbw min] 0] \
+         [lindex [equations::worst {x {noise 21e-9} y {noise 23e-9}} noise max] 0] \
+         [lindex [equations::worst {y {noise 23e-9} x {noise 21e-9}} noise max] 0]
+} -result {x x y y}
+
+test worst-garbled {a figure that is no number is refused} -body {
+    equations::worst {x {gbw 21e6} y {gbw abc}} gbw min
+} -returnCodes error -result {corner y: gbw 'abc' is no number}
+
+# ---------------------------------------------------------------- refusals
+
+test missing-table {a table folder without the device's table is refused} -body {
+    file mkdir [file join $work empty]
+    equations::tables [file join $work empty]
+    catch {equations::stage_points $ota $tt27 0.78} message
+    equations::tables build/tables
+    set message
+} -match glob -result {*/empty/nfet_01v8_lvt/tt_1v2.csv:1: no readable table file}
+
+test outside-grid {a pair length off the grid is refused} -body {
+    equations::stage_points [dict replace $ota pair {device nfet_01v8_lvt l 0.6 nf 4}] $tt27 0.78
+} -returnCodes error -match glob -result {pair: *l 6e-7 is not on the grid*}
+
+test outside-sub-grid {a cascode below the small-signal sub-grid gets no noise figure} -body {
+    set stage [dict replace $ota_boosted vfold 0.86]
+    equations::noise [equations::stage_points $stage $tt27 0.78] $stage $tt27
+} -returnCodes error -match glob -result {pcas2: *vds 0.0* V is outside the small-signal sub-grid 0.1 .. 1.2 V}
+
+test resistor-outside {a resistor segment shorter than the table's 5 um is refused} -body {
+    equations::resistance $tt27 {width 5p73 length 4.9 series 1 parallel 2}
+} -returnCodes error -result {res_xhigh_po_5p73: length 4.9 um is outside the table's 5 .. 20 um}
+
+# a table folder of links to the built tables with one junction file garbled
+proc garbled_tables {name line text} {
+    set dir [file join $::work $name]
+    file mkdir $dir/junctions
+    foreach sub [glob -directory build/tables -type d *] {
+        if {[file tail $sub] ni {junctions stamps run}} {
+            file link -symbolic [file join $dir [file tail $sub]] [file normalize $sub]
+        }
+    }
+    set lines [split [string trimright [read_text build/tables/junctions/tt.csv] \n] \n]
+    lset lines $line $text
+    write_text $dir/junctions/tt.csv "[join $lines \n]\n"
+    return $dir
+}
+
+test junction-garbled {a junction row with a non-number is refused with file and line} -body {
+    set row [split [lindex [split [read_text build/tables/junctions/tt.csv] \n] 4] ,]
+    lset row 3 0.0o121
+    equations::tables [garbled_tables garbled_number 4 [join $row ,]]
+    catch {equations::junction nfet_01v8_lvt 0.15 $tt27} message
+    equations::tables build/tables
+    set message
+} -match glob -result {*garbled_number/junctions/tt.csv:5: cjd '0.0o121' is no number}
+
+test junction-short {a junction row with a field missing is refused} -body {
+    set row [split [lindex [split [read_text build/tables/junctions/tt.csv] \n] 4] ,]
+    equations::tables [garbled_tables garbled_short 4 [join [lrange $row 0 end-1] ,]]
+    catch {equations::junction nfet_01v8_lvt 0.15 $tt27} message
+    equations::tables build/tables
+    set message
+} -match glob -result {*garbled_short/junctions/tt.csv:5: * fields, * expected}
+
+test junction-missing-length {a length with no junction row is refused} -body {
+    equations::junction nfet_01v8_lvt 0.6 $tt27
+} -returnCodes error -result {junctions/tt.csv: no row for nfet_01v8_lvt at l 0.6 um}
+
+# ---------------------------------------------------------------- gain and GBW
+
+test dc-gain-plain {DC gain of the unboosted core within 3 dB of the ac run} -body {
+    set eq [equations::db [equations::dc_gain [equations::stage_points $ota $tt27 0.78] $ota $tt27]]
+    set sim [figure ac_plain dc_gain_db]
+    set text [format %.1f/%.1f $eq $sim]
+    puts "figure: dc-gain-plain $text"
+    list [expr {abs($eq - $sim) <= 3}] $text
+} -match glob -result {1 *}
+
+test dc-gain-boosted {DC gain with boosters of gain 30 within 3 dB of the ac run} -body {
+    set eq [equations::db [equations::dc_gain $op $ota_boosted $tt27]]
+    set sim [figure ac_boost dc_gain_db]
+    set text [format %.1f/%.1f $eq $sim]
+    puts "figure: dc-gain-boosted $text"
+    list [expr {abs($eq - $sim) <= 3}] $text
+} -match glob -result {1 *}
+
+test dc-gain-boost-factor {the boosters raise the gain by at least 20 dB in both the equation and the run} -body {
+    set plain [equations::db [equations::dc_gain [equations::stage_points $ota $tt27 0.78] $ota $tt27]]
+    set boosted [equations::db [equations::dc_gain $op $ota_boosted $tt27]]
+    list [expr {$boosted - $plain >= 20}] [expr {[figure ac_boost dc_gain_db] - [figure ac_plain dc_gain_db] >= 20}]
+} -result {1 1}
+
+test gbw {unity-gain frequency within 10 % of the ac run} -body {
+    set eq [equations::gbw $op $ota_boosted $tt27]
+    set sim [figure ac_boost ugf_hz]
+    set text [format "%.2f/%.2f MHz, first order %.2f MHz, phase margin %.1f/%.1f deg" [expr {$eq / 1e6}] [expr {$sim / 1e6}] \
+                  [expr {[equations::gbw_first $op $ota_boosted $tt27] / 1e6}] \
+                  [dict get [equations::loop $op $ota_boosted $tt27] pm] [figure ac_boost pm_deg]]
+    puts "figure: gbw $text"
+    list [within $eq $sim 0.10] $text
+} -match glob -result {1 *}
+
+test gbw-survey {the survey's 1 / (2 pi (R1 + R2) C) lies more than 10 % off the ac run} -body {
+    set survey [equations::gbw_survey $op $ota_boosted $tt27]
+    set sim [figure ac_boost ugf_hz]
+    set text [format "%.2f/%.2f MHz" [expr {$survey / 1e6}] [expr {$sim / 1e6}]]
+    puts "figure: gbw-survey $text"
+    list [within $survey $sim 0.10] $text
+} -match glob -result {0 *}
+
+# ---------------------------------------------------------------- noise
+
+set terms [equations::noise_terms $op $ota_boosted $tt27]
+proc sim_transistors {} {
+    set sum 0.0
+    foreach {name deck} $::devices { set sum [expr {$sum + [figure noise ${deck}_onoise] ** 2}] }
+    return [expr {sqrt($sum) / [figure noise gain_1mhz]}]
+}
+proc eq_transistors {} {
+    set sum 0.0
+    dict for {name value} $::terms { if {$name ne "resistor"} { set sum [expr {$sum + $value}] } }
+    return [expr {sqrt($sum)}]
+}
+
+test noise-transistors {the transistor terms within 10 % of .noise with the kit's resistors} -body {
+    set eq [eq_transistors]
+    set sim [sim_transistors]
+    set text [format "%.2f/%.2f nV/rtHz" [expr {$eq * 1e9}] [expr {$sim * 1e9}]]
+    puts "figure: noise-transistors $text"
+    list [within $eq $sim 0.10] $text
+} -match glob -result {1 *}
+
+test noise-resistor {4kT R (1 + eta)^2 within 10 % of ideal resistors of the simulated value} -body {
+    set eq [expr {sqrt([dict get $terms resistor])}]
+    set sim [expr {[figure ideal res_onoise] / [figure ideal gain_1mhz]}]
+    set text [format "%.2f/%.2f nV/rtHz" [expr {$eq * 1e9}] [expr {$sim * 1e9}]]
+    puts "figure: noise-resistor $text"
+    list [within $eq $sim 0.10] $text
+} -match glob -result {1 *}
+
+test noise-total {the total within 10 % of the transistor terms and the ideal-resistor term} -body {
+    set eq [equations::noise $op $ota_boosted $tt27]
+    set res [expr {[figure ideal res_onoise] / [figure ideal gain_1mhz]}]
+    set sim [expr {sqrt([sim_transistors] ** 2 + $res ** 2)}]
+    set text [format "%.2f/%.2f nV/rtHz" [expr {$eq * 1e9}] [expr {$sim * 1e9}]]
+    puts "figure: noise-total $text"
+    list [within $eq $sim 0.10] $text
+} -match glob -result {1 *}
+
+test noise-kit-resistor-low {the kit's resistors give under a quarter of the resistor term in .noise} -body {
+    expr {[figure noise res_onoise] / [figure ideal res_onoise] < 0.25}
+} -result 1
+
+# ---------------------------------------------------------------- offset
+
+test offset-3sigma {3 sigma within 25 % of a 40-sample Monte Carlo (seeds 1 to 40)} -body {
+    set values {}
+    for {set seed 1} {$seed <= 40} {incr seed} { lappend values [figure mc_$seed vos] }
+    set mean [expr {[tcl::mathop::+ {*}$values] / 40.0}]
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + ($v - $mean) ** 2}] }
+    set sim [expr {3 * sqrt($sum / 39)}]
+    set eq [expr {3 * [lindex [equations::offset $op $ota_boosted $tt27] 0]}]
+    set text [format "%.2f/%.2f mV" [expr {$eq * 1e3}] [expr {$sim * 1e3}]]
+    puts "figure: offset-3sigma $text"
+    list [within $eq $sim 0.25] $text
+} -match glob -result {1 *}
+
+test offset-seeds-differ {two seeds give two offsets} -body {
+    expr {[figure mc_1 vos] != [figure mc_2 vos]}
+} -result 1
+
+# ---------------------------------------------------------------- distortion
+
+# c0 and c1 of hd2.sp's node from the tables: cdd of each off device, its drain junctions
+proc node_figures {with_nfet with_pfet {swap 0}} {
+    set vx [dict get $::node vx]
+    set vdd [dict get $::node vdd]
+    set c0 [dict get $::node cx]
+    set drains {}
+    foreach {use device side w l ad pd} [list \
+            $with_nfet nfet_01v8_lvt n [dict get $::node nw] [dict get $::node nl] [dict get $::node nad] [dict get $::node npd] \
+            $with_pfet pfet_01v8_lvt p [dict get $::node pw] [dict get $::node pl] [dict get $::node pad] [dict get $::node ppd]] {
+        if {!$use} { continue }
+        set vds [expr {$side eq "n" ? $vx : $vdd - $vx}]
+        set h [equations::handle $device $::tt27]
+        set c0 [expr {$c0 + [lookup::value $h cdd/w [expr {$l * 1e-6}] 27 0 $vds 0] * $w * 1e-6}]
+        if {$swap} { set side [expr {$side eq "n" ? "p" : "n"}] }
+        lappend drains [dict create device $device l $l w [expr {$w * 1e-6}] nf 1 \
+                            ad [expr {$ad * 1e-12}] pd [expr {$pd * 1e-6}] side $side]
+    }
+    lassign [equations::node_junctions $drains $vx $vdd $::tt27] - c1
+    set bare [lmap d $drains { dict replace $d w 0 }]
+    lassign [equations::node_junctions $bare $vx $vdd $::tt27] j0
+    return [list [expr {$c0 + $j0}] $c1]
+}
+proc hd2_of {with_nfet with_pfet {swap 0}} {
+    lassign [node_figures $with_nfet $with_pfet $swap] c0 c1
+    equations::hd2 [dict get $::node rx] $c0 $c1 [dict get $::node iamp] [dict get $::node freq]
+}
+
+foreach {name n p} {both 1 1 nfet 1 0 pfet 0 1} {
+    test hd2-$name "HD2 of the node with [string map {both {both drains} nfet {the nfet drain} pfet {the pfet drain}} $name] within 3 dB of the transient" -body {
+        set eq [dict get [hd2_of $n $p] hd2]
+        set sim [figure hd2_$name hd2]
+        set text [format "%.1f/%.1f dBc" [expr {20 * log10($eq)}] [expr {20 * log10($sim)}]]
+    puts "figure: hd2-$name $text"
+    list [expr {[db_apart $eq $sim] <= 3}] $text
+    } -match glob -result {1 *}
+}
+
+test hd2-sign {the nfet and pfet drains' c1 have opposite signs, and the sum's sign follows the larger, as the transient's phase shows} -body {
+    lassign [node_figures 1 0] - c1n
+    lassign [node_figures 0 1] - c1p
+    lassign [node_figures 1 1] - c1
+    set phase [figure hd2_both hd2_phase]
+    set near_pfet [expr {abs(sin(($phase - [figure hd2_pfet hd2_phase]) * acos(-1) / 360)) < 0.5}]
+    list [expr {$c1n < 0}] [expr {$c1p > 0}] [expr {$c1 > 0}] $near_pfet
+} -result {1 1 1 1}
+
+test hd2-sign-swapped {c1 of the two drains added with one sign lies more than 3 dB off the transient} -body {
+    lassign [node_figures 1 0] c0n c1n
+    lassign [node_figures 1 1] c0 c1
+    set wrong [equations::hd2 [dict get $node rx] $c0 [expr {$c1 - 2 * $c1n}] [dict get $node iamp] [dict get $node freq]]
+    expr {[db_apart [dict get $wrong hd2] [figure hd2_both hd2]] > 3}
+} -result 1
+
+# The node sits at vdd / 2, so both drains see the same reverse bias and a swap keeps |c1|;
+# the swap turns the sign of c1, which the transient's phase shows.
+test hd2-drains-swapped {the nfet drain taken as a pfet drain and the reverse turns the sign that the transient shows} -body {
+    lassign [node_figures 1 1 1] - wrong
+    set phase [figure hd2_both hd2_phase]
+    set near_pfet [expr {abs(sin(($phase - [figure hd2_pfet hd2_phase]) * acos(-1) / 360)) < 0.5}]
+    expr {($wrong > 0) == $near_pfet}
+} -result 0
+
+test hd2-survey {the survey's expression lies more than 3 dB off the transient at w R c0 near 1} -body {
+    set eq [dict get [hd2_of 1 1] survey]
+    expr {[db_apart $eq [figure hd2_both hd2]] > 3}
+} -result 1
+
+# ---------------------------------------------------------------- bias
+
+foreach temp {-40 27 85} {
+    test bias-ptat-$temp "PTAT loop current within 5 % of the op run at tt, $temp C" -body {
+        set eq [dict get [equations::ptat $ptat_cell [dict replace $tt27 temp $temp]] current]
+        set sim [figure ptat_$temp iptat]
+        set text [format "%.3f/%.3f uA" [expr {$eq * 1e6}] [expr {$sim * 1e6}]]
+    puts "figure: bias-ptat-$temp $text"
+    list [within $eq $sim 0.05] $text
+    } -match glob -result {1 *}
+    test bias-vgs-$temp "VGS/R loop current within 5 % of the op run at tt, $temp C" -body {
+        set eq [dict get [equations::vgs_r $vgs_cell [dict replace $tt27 temp $temp]] current]
+        set sim [figure vgsr_$temp ivgs]
+        set text [format "%.3f/%.3f uA" [expr {$eq * 1e6}] [expr {$sim * 1e6}]]
+    puts "figure: bias-vgs-$temp $text"
+    list [within $eq $sim 0.05] $text
+    } -match glob -result {1 *}
+}
+
+test bias-flat {the sum at the equation's ratio varies by under 2 % from -40 to 85 C in the op runs} -body {
+    set ratio [dict get [equations::bias_flat $ptat_cell $vgs_cell $tt27 {-40 27 85}] ratio]
+    set sums [lmap temp {-40 27 85} { expr {$ratio * [figure ptat_$temp iptat] + [figure vgsr_$temp ivgs]} }]
+    set spread [expr {([tcl::mathfunc::max {*}$sums] - [tcl::mathfunc::min {*}$sums]) / [lindex $sums 1]}]
+    set text [format "ratio %.3f, spread %.2f %%" $ratio [expr {$spread * 100}]]
+    puts "figure: bias-flat $text"
+    list [expr {$spread < 0.02}] $text
+} -match glob -result {1 *}
+
+test bias-missing-key {a PTAT cell without its areas is refused} -body {
+    equations::bias_flat $vgs_cell $vgs_cell $tt27 {-40 27 85}
+} -returnCodes error -match glob -result {PTAT cell has no a3}
+
+cleanupTests
