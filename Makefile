@@ -21,7 +21,7 @@ TABLES     := build/tables
 CORNERS    := $(shell echo 'source tcl/decks.tcl; puts [decks::corners]' | tclsh)
 TABLE_SRC  := tcl/decks.tcl tcl/tables.tcl tcl/sizer.tcl
 
-.PHONY: all netlist layout tables table-files bench-tables signoff test clean vgs check-ring
+.PHONY: all netlist layout tables table-files bench-tables signoff test clean vgs check-ring paper
 all: netlist layout
 
 # ---------------------------------------------------------------- netlists
@@ -74,6 +74,11 @@ check-ring: build/layout/readout_pair.gds
 # pair VGS and headroom at the sign-off corners
 vgs:
 	tclsh tcl/vgs.tcl --out build/vgs
+
+# equation-layer figures of the hand sizing at the sign-off corners
+paper: tables
+	tclsh tcl/sizer.tcl paper --design design/readout/paper.tcl > build/paper.md
+	cat build/paper.md
 
 signoff: all
 	signoff run signoff/readout.toml

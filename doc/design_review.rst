@@ -7,8 +7,8 @@ Design review table of the column read-out
 Every finding of a design review of this project has one row below. The rows come from the design
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
-the review of the first landing and its repair (P1 to P5), and the checks of the device tables
-(T1 to T4). A finding found later gets its row here when it is found.
+the review of the first landing and its repair (P1 to P5), the checks of the device tables
+(T1 to T4) and the checks of the equation layer (E1 to E7). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -44,17 +44,23 @@ The table below holds every finding in the order of the reviews.
        to 41 mV of body effect is carried in the sum.
      - ``make vgs`` at 6018869, least slack 5 mV (output top, fs_85). ``tests/vgs.test`` cases
        run-just-above (Vref 0.79 V fails at the output top, fs_85) and run-just-below (Vref 0.75 V
-       fails at the tail, fs_m40).
-     - Partly answered. The headroom equation of the sizer is open (``equations:headroom``).
+       fails at the tail, fs_m40). ``equations::headroom`` against the op run within 1.7 mV for
+       every device, and ``tests/equations.test`` cases headroom-inside and headroom-outside (a fold
+       node 3 mV past its edge stops with fold1 named). The hand sizing keeps at least 15.5 mV
+       past the margin at all 11 corners and both ends of the output range (doc/design.md
+       section 7).
+     - Answered for the equation layer. The sizer's stop is open (``sizer:size``).
    * - R2
      - A plain folded cascode with pfets of L >= 0.35 um gives about 49 to 53 dB at 1.2 V, under
        the 60 dB row. Gain estimates from operating-point tables run high (45 dB simulated
        against 65 dB estimated is a known sky130 report).
      - high
      - Both output cascodes are gain-boosted (architecture version 3). The gain is budgeted from an
-       AC run, never from the tables.
-     - The loop bench at 11 corners, and the sizer's gain prediction against it.
-     - Open (``cells:readout``, ``readout:spec:dc_gain*``).
+       AC run, never from the tables. The DC gain equation carries each cascode's gm ro and its
+       booster's gain, and is held to an AC run of a test circuit.
+     - ``tests/equations.test`` cases dc-gain-plain (50.0 dB against 47.4 dB) and dc-gain-boosted
+       (77.1 dB against 75.9 dB with boosters of gain 30). The loop bench at 11 corners is open.
+     - Partly answered. The loop bench is open (``cells:readout``, ``readout:spec:dc_gain*``).
    * - R3
      - The tables held tt, ss and ff only. At 2 uA/um, L 0.5 um and 27 C the pfet lvt VSG is
        0.586 V at tt, 0.720 V in the kit's sf section and 0.451 V at fs, against 0.673 V and
@@ -90,9 +96,10 @@ The table below holds every finding in the order of the reviews.
      - high
      - A Pelgrom offset equation with the kit's mismatch coefficients for the pair, resistors,
        folding sources and mirror. The sizer stops when a binding row has no evaluator.
-     - The predicted 3 sigma against the offset bench at tt_27, and a row with no evaluator,
-       which must stop the sizer.
-     - Open (``equations:offset``, ``prediction:offset``).
+     - ``tests/equations.test`` case offset-3sigma, 4.21 mV against 4.02 mV from a 40-sample
+       Monte Carlo with the kit's mismatch switch (tt_27). The offset bench and the sizer's stop on
+       a row with no evaluator are open.
+     - Partly answered (``prediction:offset``, ``sizer:size``).
    * - R6
      - With the pair W halved, a noise budget dominated by the resistors moves from about 22.5 to
        23.2 nV/rtHz and still passes the 25 nV/rtHz row, so the fault survives. A fault rebuilt
@@ -150,7 +157,8 @@ The table below holds every finding in the order of the reviews.
      - high
      - The table deck swaps the passive files into the process section as signoff does.
      - A test that holds the ss resistance to the hh one within 0.1 %.
-     - Open (``tables:passives``).
+       ``tests/tables.test`` case passive-ss-hh.
+     - Answered.
    * - W4
      - Without the kit's start-up file (an empty HOME) ngspice reads W per finger when nf > 1. An
        ``nfet_01v8_lvt`` of W 10 um and nf 2 at 20 uA, tt, 27 C gives VGS 0.5719 V against
@@ -168,8 +176,11 @@ The table below holds every finding in the order of the reviews.
      - Noise is the binding row of the sizing. Gm is raised by lighter degeneration, the output
        branch current is cut to what slew needs, and current sources are lengthened where the
        headroom allows. The sizer counts every device, the boosters and the bias cell.
-     - The noise bench at 11 corners, and the sizer's noise prediction against it.
-     - Open (``readout:spec:input_noise*``, ``prediction:noise``).
+     - ``tests/equations.test`` cases noise-transistors, noise-resistor and noise-total (18.39
+       against 18.46 nV/rtHz). The hand sizing predicts 20.5 nV/rtHz at worst (ss_85) with
+       every device, the boosters and the bias lines counted (doc/design.md section 7). The
+       noise bench at 11 corners is open.
+     - Partly answered (``readout:spec:input_noise*``, ``prediction:noise``).
    * - V2
      - One ``res_xhigh_po_1p41`` of L 2.331 um (about 3.5 kOhm) at tt, 27 C gives 1.50 nV/rtHz in
        .noise, all from its end pieces, against 7.62 nV/rtHz for an ideal 3.5 kOhm. ngspice gives
@@ -179,8 +190,10 @@ The table below holds every finding in the order of the reviews.
        corner, from a replica of the same kit resistor, in quadrature. The sizer counts it.
      - The bench's printed raw and corrected figures, and a test of the added term against a run
        with ideal resistors of the same value. The resistor tables give the gap for each kit
-       width (doc/tables.md section 6; ``tests/tables.test`` case passive-noise).
-     - Open (``readout:spec:input_noise*``).
+       width (doc/tables.md section 6; ``tests/tables.test`` case passive-noise). The equation's
+       term against ideal resistors: ``tests/equations.test`` case noise-resistor (6.33 against
+       6.36 nV/rtHz), and noise-kit-resistor-low (the kit's resistors give 17 % of it).
+     - Open for the bench (``readout:spec:input_noise*``). The equation counts the body term.
    * - V3
      - Booster P holds the output-side fold node at 0.97 V while the diode side sits 18.4 mV away
        (tt, 27 C). With no mismatch the offset is +5.7 mV at tt, 27 C and +6.6 mV at ss, -40 C,
@@ -190,8 +203,10 @@ The table below holds every finding in the order of the reviews.
      - The two fold nodes are held equal, and so are the mirror drains. Booster inputs are sized
        for their mismatch. The offset equation carries the systematic term and each booster's
        offset times its sensitivity.
-     - The offset Monte Carlo at 11 corners, and the offset prediction against it.
-     - Open (``readout:spec:offset*``, ``prediction:offset``).
+     - The offset Monte Carlo at 11 corners, and the offset prediction against it. On paper each
+       booster takes the diode side's node as its reference, the systematic offset is under
+       0.04 mV and the 3 sigma offset at most 4.25 mV (doc/design.md section 7).
+     - Partly answered (``readout:spec:offset*``, ``prediction:offset``).
    * - V4
      - The probe loaded the process sections, which hold typical passives. With ss devices and
        high resistors, and the bias moved by 1/R, the UGF is 19.9 MHz at ss, 85 C. With ff
@@ -201,16 +216,20 @@ The table below holds every finding in the order of the reviews.
      - Every probe, table and sizing uses the sign-off pairing with the bias moved by the
        simulated resistance. GBW is held at 22 MHz or more at ss, 85 C with high resistors, and
        the current under 135 uA at ff, 85 C with low resistors, bias cell counted.
-     - The sizer's report for each corner, and signoff's rows at ss_85 and ff_85.
-     - Open (``readout:spec:gbw*``, ``readout:spec:supply_current*``).
+     - The sizer's report for each corner, and signoff's rows at ss_85 and ff_85. On paper every
+       current moves with the resistor of the corner: GBW 32.2 MHz at ss_85 and 124.7 uA at
+       ff_85 with 15 uA assumed for the bias cell (doc/design.md section 7).
+     - Partly answered (``readout:spec:gbw*``, ``readout:spec:supply_current*``).
    * - V5
      - With out above Vref the output pfet cascode leaves saturation. At fs, 85 C and out =
        0.83 V the gain is 59.9 dB with -15 mV of VDS - VDSAT, and at 0.88 V it is 51.8 dB.
      - medium
      - The output range is Vref - 0.3 V to Vref + 50 mV, and the range check covers both ends. The
        column's read port sources current into the read bitline, so that a read moves out down.
-     - The loop_low and loop_high benches, and the read bench of column16.
-     - Open (``cells:readout``, ``column16:*``).
+     - The loop_low and loop_high benches, and the read bench of column16. On paper the output
+       pfet cascode keeps 15.5 mV past the margin at Vref + 50 mV (ff_85), and the gain at
+       Vref - 0.3 V is at least 89.2 dB (doc/design.md section 7).
+     - Partly answered (``cells:readout``, ``column16:*``).
    * - S1
      - At power-up from 0 V the self-biased loops of the bias cell can rest with no current in any
        branch. The supply current then reads close to 0 uA, which meets the supply_current row
@@ -296,11 +315,12 @@ The table below holds every finding in the order of the reviews.
        2qI over 4kT gm gives about 0.7 at its gm/id of 28.6 (``make tables`` at 08baea5). A noise
        budget built on the table would read low for weakly inverted current sources (V1).
      - medium
-     - The table records the model, and doc/tables.md section 9 says so. The noise equation is
-       to take the larger of the table's gamma and n/2 for such devices, and the noise bench
-       judges.
-     - None yet.
-     - Open (``equations:noise``).
+     - The table records the model, and doc/tables.md section 9 says so. The noise equation gives
+       two figures: ``model`` with the table's gamma, which .noise reproduces, and ``floor``
+       with the larger of the table's gamma and the smaller of n/2 and 2/3. The sizing holds
+       the floor figure to the limit, and the noise bench judges.
+     - ``tests/equations.test`` case noise-transistors (the model figure against .noise).
+     - Answered for the equation. The bench is open (``readout:spec:input_noise*``).
    * - T3
      - ngspice gives NaN for the native's channel noise at L 0.5 um, VDS 0.2 V and VGS from about
        0.84 V at tt_1v2, and leaves it out of the device's total, which then reads low.
@@ -319,3 +339,70 @@ The table below holds every finding in the order of the reviews.
        total cgg.
      - ``tests/tables.test`` cases cgg-ac, cdd-ac and ft-crossing.
      - Answered.
+   * - E1
+     - The first-order GBW, Gm over the output capacitance, reads 51.33 MHz on the test circuit of
+       the hand sizing's main stage (tt_27), where the AC run gives 38.40 MHz. The mirror's gate
+       node (two devices of 40 um by 2 um) puts a pole near 35 MHz, and half of the signal passes
+       through it.
+     - medium
+     - The loop equation takes the fold nodes' poles and the mirror's pole-zero doublet, and GBW
+       is the frequency where that loop gain is one.
+     - ``tests/equations.test`` case gbw (36.81 against 38.40 MHz).
+     - Answered.
+   * - E2
+     - The survey's unity-gain frequency 1 / (2 pi (R1 + R2) Cc) reads 84.50 MHz on the same
+       circuit, 2.2 times the AC run, because the mirror returns both sides' current (Gm = 2 /
+       (R (1 + eta) + 2/gm)) and R1 + R2 does not dominate 2/gm here.
+     - medium
+     - The survey's form is reported beside the project's and never used.
+     - ``tests/equations.test`` case gbw-survey (must lie more than 10 % off).
+     - Answered.
+   * - E3
+     - With the pair's body on vss, a noise voltage in R1 + R2 refers to the input as vR (1 + eta),
+       so the resistor's term is 4kT R (1 + eta)^2, 35 % more power than the survey's 4kT R at
+       eta = 0.16 (tt_27).
+     - medium
+     - The noise equation carries (1 + eta)^2.
+     - ``tests/equations.test`` case noise-resistor (6.33 against 6.36 nV/rtHz with ideal
+       resistors).
+     - Answered.
+   * - E4
+     - The weak-inversion closed form of the PTAT current, UT ln(A4/A3) / R, gives 1.467 uA at
+       tt, 27 C where the loop carries 1.830 uA (20 to 28 % low from -40 to 85 C). The loop
+       voltage is 14 to 16 mV above UT ln(A4/A3), and the closed form leaves out M4's drain and
+       body bias.
+     - medium
+     - The bias equation solves the loop with the tables' VGS of both devices at their current
+       and body bias, and reports the closed form only beside it.
+     - ``tests/equations.test`` cases bias-ptat at -40, 27 and 85 C (within 2.6 %) and bias-flat
+       (the sum at the equation's ratio varies by 0.79 % in the runs).
+     - Answered.
+   * - E5
+     - The tables ended at VSB 0.4 V and their small-signal sub-grid at VDS 0.2 V. Booster P's
+       nfet input pair, with its gate on the fold node at 0.98 V, has its source 0.40 to 0.48 V
+       above vss, and the tails at -40 C and the boosters' diode-side cascodes sit at 0.11 to
+       0.19 V, so the equations refused the hand sizing at most corners.
+     - medium
+     - VSB reaches 0.6 V and the sub-grid starts at VDS 0.1 V (doc/tables.md section 3). The table
+       build on 2 cores grows from 94.2 s to 168.7 s (``make bench-tables`` at 5900d73), under
+       the budget of 3 minutes.
+     - ``make tables`` and ``check-tables``; ``tclsh tcl/sizer.tcl paper`` at all 11 corners.
+     - Answered.
+   * - E6
+     - The survey's HD2 expression (its eqs. 7 and 8) gives -66.6 dBc for the node of hd2.sp, where
+       the transient gives -59.5 dBc. At w R c0 near 1 the survey's form falls four times faster
+       with frequency than the Volterra result derived here.
+     - low
+     - The project's expression is used (-58.1 dBc), and the survey's is reported beside it.
+     - ``tests/equations.test`` cases hd2-both, hd2-nfet, hd2-pfet and hd2-survey.
+     - Answered.
+   * - E7
+     - The loop equation has no pole of the boosters' own loops. On paper the phase margin is
+       64.8 deg at worst (fs_85), 4.8 deg above the row, and the test circuit's ideal boosters
+       give 61.4 deg against the equation's 65.2 deg.
+     - medium
+     - None yet. The loop bench on the drawn amplifier judges, and the sizer is to hold the
+       boosters' unity-gain frequency between 3 times the main one and the second pole
+       (architecture section 8).
+     - None yet.
+     - Open (``cells:readout``, ``readout:spec:phase_margin*``).

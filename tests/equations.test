@@ -448,6 +448,7 @@ test hd2-drains-swapped {the nfet drain taken as a pfet drain and the reverse tu
 
 test hd2-survey {the survey's expression lies more than 3 dB off the transient at w R c0 near 1} -body {
     set eq [dict get [hd2_of 1 1] survey]
+    puts [format "figure: hd2-survey %.1f/%.1f dBc" [expr {20 * log10($eq)}] [expr {20 * log10([figure hd2_both hd2])}]]
     expr {[db_apart $eq [figure hd2_both hd2]] > 3}
 } -result 1
 

@@ -14,7 +14,8 @@ guard ring.
 Other targets: `make netlist`, `make layout`, `make tables` (the device, passive and junction
 tables of the 15 corners in build/tables/, in parallel, then their check), `make bench-tables`
 (the table build time against the floor of 15 model loads), `make vgs` (pair VGS and branch
-headroom at the 11 sign-off corners), `make check-ring` (the guard-ring check on the drawn pair),
+headroom at the 11 sign-off corners), `make paper` (the equation layer's figures of the hand
+sizing `design/readout/paper.tcl` at the 11 sign-off corners, in build/paper.md), `make check-ring` (the guard-ring check on the drawn pair),
 `make signoff`, `make clean`. `JOBS=N` sets the number of parallel table runs (default: the core
 count). The scripts behind them print their options with `--help`:
 
@@ -63,11 +64,12 @@ Every ngspice run of the project starts as signoff's do: `set ngbehavior=hsa`, `
     design/readout/   xschem schematics (the one source of truth for sizes)
     layout/           Magic Tcl that draws each cell from its netlist; the guard-ring check
     tcl/              the sizer's Tcl: sizer.tcl (command line), decks.tcl, tables.tcl and
-                      lookup.tcl (device tables), bench.tcl, vgs.tcl (pair VGS and headroom)
+                      lookup.tcl (device tables), equations.tcl (the amplifier's figures from
+                      the tables), bench.tcl, vgs.tcl (pair VGS and headroom)
     signoff/          readout.toml, and copies of the locked readout.limits.toml and pending list
     tests/            tcltest suites and their runner all.tcl; tests/cases/ (own inputs),
                       tests/faults/ (planted faults as patches)
-    doc/              design notes (design.md), the tables (tables.md) and the review table
-                      (design_review.rst)
+    doc/              design notes (design.md), the tables (tables.md), the equation layer
+                      (equations.md) and the review table (design_review.rst)
 
 The open items, each with its reason, are in `signoff/pending`; CI prints that list.

@@ -173,3 +173,114 @@ The gain of 60 dB and every device's VDS - VDSAT >= 50 mV must hold at both ends
 (out = Vref and out = Vref - full scale) at all 11 corners. A dc_gain row measured at out = Vref
 alone does not show a cascode that leaves saturation partway through the swing. The integrator's
 full-scale error will get a gating limit in its integ bench.
+
+## 7. Hand sizing on paper
+
+### 7.1 Topology
+
+The amplifier keeps the nfet pair with split tails and R1 + R2 between the sources (sections 3
+and 4). Both output cascodes are gain-boosted, because a plain folded cascode reaches only 45 to
+50 dB at 1.2 V (design review R2, and the unboosted check of doc/equations.md section 10). The
+choices below follow from the equation layer (doc/equations.md) and are listed with their
+reasons.
+
+- Light degeneration. R1 + R2 is three 5p73 segments of 5 um in parallel on each side (1.2 kOhm at
+  tt), against 2/gm of the pair of about 4.2 kOhm. Gm is then 0.31 to 0.49 mS and set mostly by the
+  pair, so the folding sources and the mirror refer their noise through a large Gm. Noise is the
+  binding row (design review V1).
+- Booster P has an nfet input on the fold node and drives the output pfet cascode's gate. Booster N
+  has a pfet input, body tied to its source, on the mirror drain and drives the output nfet
+  cascode's gate. Each booster takes the diode side's node as its reference, so the two fold nodes
+  and the two mirror drains are held equal and the main stage has no systematic offset (design
+  review V3).
+- The boosters are folded cascodes without degeneration and with a simple mirror at their output,
+  so that booster P's output reaches down to the pfet cascode's gate (0.57 V at tt_27) and booster
+  N's up to the nfet cascode's gate (0.76 V at tt_27). Their gain is 38.8 to 43.1 dB.
+- The fold node is held at 0.98 V, which gives the folding sources 0.22 V and the output pfet
+  cascode 0.20 V at out = Vref and 0.15 V at out = Vref + 50 mV, its least slack (design review V5).
+  The mirror drain is held at 0.22 V.
+- Currents: 24 uA in each pair device, 9.5 uA in each output branch, 12 uA in each booster and
+  15 uA assumed for the bias cell until it is drawn. Every current moves with the bias cell's
+  resistor at the corner (design review V4).
+
+### 7.2 Sizes
+
+The sizes below are the hand sizing of `design/readout/paper.tcl`. Every transistor has fingers of
+10 um, so W is 10 um times nf.
+
+| group | device | L (um) | nf | current (uA) |
+|---|---|---|---|---|
+| pair (each side) | nfet_01v8_lvt | 1 | 8 | 24 |
+| tail (each side) | nfet_01v8_lvt | 2 | 3 | 24 |
+| folding source (each side) | pfet_01v8_lvt | 2 | 24 | 33.5 |
+| pfet cascode (each side) | pfet_01v8_lvt | 0.5 | 10 | 9.5 |
+| nfet cascode (each side) | nfet_01v8_lvt | 0.5 | 2 | 9.5 |
+| mirror (each side) | nfet_01v8_lvt | 2 | 4 | 9.5 |
+| R1, R2 | res_xhigh_po_5p73 | 5 | 3 in parallel | |
+| booster P: pair, tail, folding source, cascode, mirror | nfet, nfet, pfet, pfet, nfet | 0.5, 2, 2, 0.5, 2 | 1, 1, 8, 4, 1 | 3 a side, 3 a branch |
+| booster N: pair, tail, folding sink, cascode, mirror | pfet, pfet, nfet, nfet, pfet | 0.5, 2, 2, 0.5, 2 | 1, 1, 2, 1, 1 | 3 a side, 3 a branch |
+
+### 7.3 Figures at the sign-off corners
+
+The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) on the tables of
+`make tables` at the commit that adds this section. The corners use the sign-off pairing (ss with
+res and cap high, ff with low), and the bias scale is the current's move with the resistance. The
+noise is the floor figure of doc/equations.md section 5 with the resistor body's 4kT R counted.
+The loop's phase margin takes the fold and mirror poles but no booster dynamics.
+
+| corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1196 | 1.000 | 0.384 | 40.1 | 65.1 | 89.2 | 93.6 | 41.0 / 42.2 | 16.6 | 3.91 | 106.0 |
+| tt_m40 | 1195 | 1.000 | 0.422 | 44.5 | 65.4 | 90.7 | 94.8 | 40.6 / 42.1 | 13.8 | 4.11 | 106.0 |
+| tt_85 | 1194 | 1.000 | 0.352 | 36.5 | 65.0 | 87.0 | 91.8 | 40.7 / 42.4 | 19.3 | 3.93 | 106.0 |
+| ss_m40 | 1374 | 0.870 | 0.369 | 39.1 | 65.3 | 90.7 | 94.8 | 40.2 / 41.6 | 14.7 | 4.25 | 92.2 |
+| ss_85 | 1372 | 0.870 | 0.309 | 32.2 | 65.0 | 88.2 | 92.9 | 40.8 / 42.2 | 20.5 | 3.97 | 92.2 |
+| ff_m40 | 1017 | 1.176 | 0.490 | 51.6 | 65.4 | 90.3 | 94.3 | 40.9 / 42.4 | 12.8 | 3.95 | 124.7 |
+| ff_85 | 1016 | 1.177 | 0.409 | 42.3 | 65.0 | 84.9 | 90.0 | 40.1 / 42.2 | 17.9 | 3.89 | 124.7 |
+| sf_m40 | 1195 | 1.000 | 0.423 | 44.5 | 65.4 | 90.1 | 94.2 | 39.8 / 42.6 | 13.8 | 4.24 | 106.0 |
+| sf_85 | 1194 | 1.000 | 0.353 | 36.6 | 65.1 | 87.8 | 92.6 | 40.9 / 43.1 | 19.3 | 3.95 | 106.0 |
+| fs_m40 | 1195 | 1.000 | 0.420 | 44.4 | 65.3 | 90.5 | 94.5 | 40.8 / 40.7 | 13.7 | 3.97 | 106.0 |
+| fs_85 | 1194 | 1.000 | 0.351 | 36.5 | 64.8 | 84.2 | 89.2 | 38.8 / 40.5 | 19.2 | 3.92 | 106.0 |
+
+The least saturation slack (VDS - VDSAT - 50 mV) of each corner over the output range
+(Vref - 0.3 V to Vref + 50 mV for the main stage, the needed gate voltage for each booster) is
+listed below. A booster's output voltage is given in its own frame, so booster N's is counted
+from vdd.
+
+| corner | least slack (mV) | device | out (V) |
+|---|---|---|---|
+| tt_27 | 34.1 | pcas2 | 0.83 |
+| tt_m40 | 48.5 | pcas2 | 0.83 |
+| tt_85 | 21.7 | pcas2 | 0.83 |
+| ss_m40 | 51.8 | pcas2 | 0.83 |
+| ss_85 | 26.4 | pcas2 | 0.83 |
+| ff_m40 | 43.7 | pcas2 | 0.83 |
+| ff_85 | 15.5 | pcas2 | 0.83 |
+| sf_m40 | 18.3 | boost_n.pcas1 | 0.43 |
+| sf_85 | 25.7 | pcas2 | 0.83 |
+| fs_m40 | 43.9 | pcas2 | 0.83 |
+| fs_85 | 16.5 | pcas2 | 0.83 |
+
+
+The binding rows, judged at their worst corner against the specification's bounds, are listed
+below. The sizer will hold each of them with a margin of 10 % (architecture section 8).
+
+| row | bound | figure | worst corner | worst figure | met |
+|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | gain_db | fs_85 | 84.20 | yes |
+| dc_gain | at least 60 dB | gain_low_db | fs_85 | 89.17 | yes |
+| gbw | at least 20 MHz | gbw | ss_85 | 32.20 | yes |
+| phase_margin | at least 60 deg | pm | fs_85 | 64.83 | yes |
+| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 20.53 | yes |
+| supply_current | at most 150 uA | current | ff_85 | 124.71 | yes |
+| offset | at most 6 mV | offset_3sigma | ss_m40 | 4.25 | yes |
+
+On paper this sizing meets noise, offset, GBW, phase margin, gain and current together at all 11
+corners, with every device at least 15.5 mV past the 50 mV saturation rule (the output pfet
+cascode at out = Vref + 50 mV, ff_85). The DC gain stays above 60 dB at both ends of the output
+range. At its worst corner (ss_85) the noise of 20.5 nV/rtHz is made of the pair (8.5 nV/rtHz a
+device), the folding sources (8.0 each), the mirror (6.9 each), the resistor body (6.1), the tails
+(2.5 each), booster P (2.4) and smaller terms. The 3 sigma offset of 4.25 mV (ss_m40) is set by
+the pair (0.86 mV sigma) and the folding sources (0.84 mV sigma), since the pfet's matching
+constant is twice the nfet's. Slew, the booster loops' own poles, power-up and the bias cell are
+not covered by these figures.

@@ -296,17 +296,22 @@ of the worst corner (`lookup::worst` and `lookup::vgs_worst`) with unequal value
 
 `make bench-tables` builds a fresh set into build/bench/tables with `make -jN table-files` and then
 runs 15 decks that only load each corner's models as the table decks do and solve one operating
-point, N at a time. It prints both wall times and their ratio. The table below gives its two runs
-at ea3dadf (the table code of 08baea5), one with all cores of the machine and one held to two
-cores with `taskset -c 0,1 make bench-tables JOBS=2`.
+point, N at a time. It prints both wall times and their ratio. The table below gives its runs,
+each with all cores of the machine and held to two cores with `taskset -c 0,1 make bench-tables
+JOBS=2`. The first two are at ea3dadf (the table code of 08baea5, VSB to 0.4 V and the sub-grid
+from VDS 0.2 V), the last two at 5900d73 with the grid of section 3.
 
-| cores and jobs | 60 files | floor of 15 model loads | ratio |
-|---|---|---|---|
-| 8 cores, 8 jobs | 27.0 s | 0.6 s | 47 |
-| 2 cores, 2 jobs | 94.2 s | 1.3 s | 73 |
+| grid | cores and jobs | 60 files | floor of 15 model loads | ratio |
+|---|---|---|---|---|
+| ea3dadf | 8 cores, 8 jobs | 27.0 s | 0.6 s | 47 |
+| ea3dadf | 2 cores, 2 jobs | 94.2 s | 1.3 s | 73 |
+| 5900d73 | 8 cores, 8 jobs | 48.5 s | 0.6 s | 81 |
+| 5900d73 | 2 cores, 2 jobs | 168.7 s | 1.8 s | 94 |
 
-The build fits the budget of 3 minutes on 2 cores. The goal of twice the floor is not met. Loading
+The build fits the budget of 3 minutes on 2 cores, with 11 s to spare since the grid grew. The
+goal of twice the floor is not met. Loading
 the section's files directly, as signoff does, takes about 0.1 s a run, where a `.lib` call of
 sky130.lib.spice takes about 4 s, so the floor is small and the time is that of the simulations.
-Of a corner's run at 1.08 V, the dc sweeps took about 3 s, the noise points about 4 s and the .ac
-points about 1 s (7.8 s of ngspice in all), and tcl/tables.tcl 2.2 s to convert the results.
+Of a corner's run at 1.08 V on the first grid, the dc sweeps took about 3 s, the noise points about
+4 s and the .ac points about 1 s (7.8 s of ngspice in all), and tcl/tables.tcl 2.2 s to convert the
+results.
