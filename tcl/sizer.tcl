@@ -105,6 +105,9 @@ proc command_paper {arguments} {
         equations::tables [dict get $opt tables]
         source [dict get $opt design]
         set rows [spec_rows [dict get $opt limits]]
+        foreach row {dc_gain gbw phase_margin input_noise supply_current offset} {
+            if {![dict exists $rows $row]} { error "the limits file has no row $row" }
+        }
         set corners [equations::corners [dict get $opt limits]]
         set results [dict create]
         foreach corner $corners {
@@ -150,7 +153,6 @@ proc command_paper {arguments} {
         supply_current current        max 1e6  uA
         offset         offset_3sigma  max 1e3  mV
     } {
-        if {![dict exists $rows $row]} { puts stderr "paper: the limits file has no row $row"; exit 1 }
         lassign [dict get $rows $row] low high
         lassign [equations::worst $results $key $sense] corner value
         set value [expr {$value * $scale}]

@@ -139,6 +139,20 @@ proc vgs_params {cell} {
                      r6seg_l [dict get $res length] vd6 $vd6]
 }
 
+# booster P of the hand sizing, placed on the main stage at tt_27
+source design/readout/paper.tcl
+set booster [dict get [lindex [equations::placed $paper $tt27] 0] boost_p stage]
+proc booster_params {stage corner} {
+    set op [equations::stage_points $stage $corner [dict get $stage out]]
+    set values [dict create vdd [dict get $stage vdd] vin [dict get $stage vin] vout [dict get $stage out]]
+    foreach group {pair tail fold pcas mirror} {
+        dict set values ${group}_l [dict get $stage $group l]
+        dict set values ${group}_nf [dict get $stage $group nf]
+    }
+    foreach group {tail fold pcas} { dict set values vb_$group [dict get $op gates $group] }
+    return [param_lines $values]
+}
+
 # ---------------------------------------------------------------- ngspice runs
 
 set tt [corner_text tt 27]
@@ -146,6 +160,7 @@ set runs [list \
     [list op        ota_op.sp          $tt [ota_params $ota $tt27 $boost]] \
     [list ac_plain  ota_ac.sp          $tt [ota_params $ota $tt27 0]] \
     [list ac_boost  ota_ac.sp          $tt [ota_params $ota $tt27 $boost]] \
+    [list booster   booster.sp         $tt [booster_params $booster $tt27]] \
     [list noise     ota_noise.sp       $tt [ota_params $ota $tt27 $boost]] \
     [list ideal     ota_noise_ideal.sp $tt [ota_params $ota $tt27 $boost]] \
     [list hd2_both  hd2.sp             $tt $hd2_design] \
@@ -218,6 +233,32 @@ test worst-both-orders {the worst corner is found in either order, for both sens
 test worst-garbled {a figure that is no number is refused} -body {
     equations::worst {x {gbw 21e6} y {gbw abc}} gbw min
 } -returnCodes error -result {corner y: gbw 'abc' is no number}
+
+# ---------------------------------------------------------------- paper command
+
+# the hand sizing with one key replaced, in the work folder
+proc paper_variant {name path value} {
+    set design $::paper
+    dict set design {*}$path $value
+    set file [file join $::work $name.tcl]
+    write_text $file "set paper [list $design]\n"
+    return $file
+}
+
+test paper-headroom-stops {the paper command stops with the device and corner named where a slack is negative} -body {
+    set file [paper_variant fold_high {main vfold} 1.1]
+    list [catch {exec tclsh tcl/sizer.tcl paper --design $file 2>@1} message] $message
+} -match glob -result {1 {paper: headroom: fold1 at tt_27, out * V: VDS - VDSAT * mV, under the 50 mV margin*}}
+
+test paper-limits-missing-row {a limits file without the offset row is refused before any corner is run} -body {
+    set text [read_text signoff/readout.limits.toml]
+    set cut [string first {name = "offset"} $text]
+    set from [string last {[[spec]]} $text $cut]
+    set to [string first {[[spec]]} $text $cut]
+    set limits [file join $work no_offset.toml]
+    write_text $limits "[string range $text 0 $from-1][string range $text $to end]"
+    list [catch {exec tclsh tcl/sizer.tcl paper --limits $limits 2>@1} message] $message
+} -match glob -result {1 {paper: the limits file has no row offset*}}
 
 # ---------------------------------------------------------------- refusals
 
@@ -301,6 +342,28 @@ test dc-gain-boost-factor {the boosters raise the gain by at least 20 dB in both
     set boosted [equations::db [equations::dc_gain $op $ota_boosted $tt27]]
     list [expr {$boosted - $plain >= 20}] [expr {[figure ac_boost dc_gain_db] - [figure ac_plain dc_gain_db] >= 20}]
 } -result {1 1}
+
+test dc-gain-booster {DC gain of booster P of the hand sizing (simple mirror, no degeneration) within 3 dB of the ac run} -body {
+    set eq [equations::db [equations::dc_gain [equations::stage_points $booster $tt27 [dict get $booster out]] $booster $tt27]]
+    set sim [figure booster dc_gain_db]
+    set text [format %.1f/%.1f $eq $sim]
+    puts "figure: dc-gain-booster $text"
+    list [expr {abs($eq - $sim) <= 3}] $text
+} -match glob -result {1 *}
+
+test current {supply current 2 (ipair + ibranch) within 5 % of the op run} -body {
+    set eq [expr {2 * ([dict get $ota ipair] + [dict get $ota ibranch])}]
+    set sim [figure op idd]
+    set text [format "%.1f/%.1f uA" [expr {$eq * 1e6}] [expr {$sim * 1e6}]]
+    puts "figure: current $text"
+    list [within $eq $sim 0.05] $text
+} -match glob -result {1 *}
+
+test phase-margin {phase margin with the fold and mirror poles within 5 deg of the ac run} -body {
+    set eq [dict get [equations::loop $op $ota_boosted $tt27] pm]
+    set sim [figure ac_boost pm_deg]
+    list [expr {abs($eq - $sim) <= 5}] [format "%.1f/%.1f deg" $eq $sim]
+} -match glob -result {1 *}
 
 test gbw {unity-gain frequency within 10 % of the ac run} -body {
     set eq [equations::gbw $op $ota_boosted $tt27]

@@ -222,8 +222,8 @@ The sizes below are the hand sizing of `design/readout/paper.tcl`. Every transis
 
 ### 7.3 Figures at the sign-off corners
 
-The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) on the tables of
-`make tables` at the commit that adds this section. The corners use the sign-off pairing (ss with
+The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at 14bab60 on the
+tables of `make tables` at 5900d73. The corners use the sign-off pairing (ss with
 res and cap high, ff with low), and the bias scale is the current's move with the resistance. The
 noise is the floor figure of doc/equations.md section 5 with the resistor body's 4kT R counted.
 The loop's phase margin takes the fold and mirror poles but no booster dynamics.

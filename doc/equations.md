@@ -218,13 +218,14 @@ The test circuits are listed below.
 | ota_core.sp with res_kit.sp | the main stage of design/readout/paper.tcl with R1 and R2 each two 5p73 segments of 5 um in parallel, gate voltages from `equations::stage_points`, ideal boosters (E sources of gain 0 or 30), 1 pF, unity feedback at DC only | headroom (ota_op.sp), gain and GBW (ota_ac.sp), noise (ota_noise.sp), offset (ota_mc.sp, 40 seeds with the kit's mismatch switch on) |
 | ota_core.sp with res_ideal.sp | the same with ideal resistors of the simulated segment value | the resistor noise term (ota_noise_ideal.sp) |
 | hd2.sp | a node at 0.6 V with 1 MOhm, 10 fF and the drains of an off nfet (W 50 um) and an off pfet (W 100 um), driven by 150 nA at 1 MHz; transient with a DFT over 10 late periods, and the runs with one drain only | HD2 |
+| booster.sp | booster P of design/readout/paper.tcl, placed at tt_27 (input at 0.98 V), its output held at its working voltage through 1e9 H | booster gain |
 | ptat.sp | M3 (4 fingers) and M4 (32 fingers) of nfet_01v8_lvt, L 2 um, with a 5 um res_xhigh_po_0p35 and an ideal mirror | PTAT current |
 | vgsr.sp | M6 (1 finger, L 2 um) with three 10 um res_xhigh_po_0p35 segments and an ideal mirror | VGS/R current |
 
 ## 10. Check figures
 
-The table below gives each check of `tests/equations.test` at b220662 on the tables of `make
-tables` at 5900d73, all at tt and 27 C unless named. Each figure is the equation's against the
+The table below gives each check of `tests/equations.test` at the commit that adds the booster
+and current checks (the one after 14bab60) on the tables of `make tables` at 5900d73, all at tt and 27 C unless named. Each figure is the equation's against the
 ngspice run's.
 
 | check | equation | ngspice | limit |
@@ -235,7 +236,9 @@ ngspice run's.
 | GBW, with the fold and mirror poles | 36.81 MHz | 38.40 MHz | 10 % |
 | GBW, first order Gm / (2 pi Cout) | 51.33 MHz | 38.40 MHz | not a check |
 | GBW, the survey's 1 / (2 pi (R1 + R2) C) | 84.50 MHz | 38.40 MHz | must lie outside 10 % |
-| phase margin | 65.2 deg | 61.4 deg | not a check |
+| phase margin | 65.2 deg | 61.4 deg | 5 deg |
+| DC gain of booster P (simple mirror, no degeneration) | 41.0 dB | 40.2 dB | 3 dB |
+| supply current of the main stage | 67.0 uA | 67.1 uA | 5 % |
 | noise at 1 MHz, transistor terms (kit resistors) | 17.27 nV/rtHz | 17.33 nV/rtHz | 10 % |
 | noise at 1 MHz, resistor term (ideal resistors) | 6.33 nV/rtHz | 6.36 nV/rtHz | 10 % |
 | noise at 1 MHz, total | 18.39 nV/rtHz | 18.46 nV/rtHz | 10 % |
