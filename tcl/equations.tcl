@@ -549,10 +549,9 @@ proc equations::node_junctions {drains node vdd corner} {
     return [list $c0 $c1]
 }
 
-# capacitance at the output node (F): load, cascode drains from the tables, their junctions
-proc equations::output_capacitance {op stage corner} {
-    set vdd [dict get $stage vdd]
-    set out [dict get $op out]
+# {c0 c1} of the output node (F, F/V): load, the cascodes' cdd from the tables, and their drain
+# junctions; cdd holds the gate-edge junction's c0, so the gate edge adds only to c1
+proc equations::output_node {op stage corner} {
     set total [dict get $stage cload]
     set drains {}
     foreach name {pcas2 ncas2} side {p n} {
@@ -560,10 +559,19 @@ proc equations::output_capacitance {op stage corner} {
         set p [small [dict get $op points $name] $corner]
         set total [expr {$total + [dict get $p cdd]}]
         lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
-        lappend drains [dict create device [dict get $p device] l [dict get $p l] w 0 nf [dict get $p nf] ad $ad pd $pd side $side]
+        lappend drains [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] \
+                            nf [dict get $p nf] ad $ad pd $pd side $side]
     }
-    lassign [node_junctions $drains $out $vdd $corner] c0 c1
-    return [expr {$total + $c0}]
+    set out [dict get $op out]
+    set vdd [dict get $stage vdd]
+    lassign [node_junctions $drains $out $vdd $corner] - c1
+    lassign [node_junctions [lmap d $drains { dict replace $d w 0 }] $out $vdd $corner] c0
+    return [list [expr {$total + $c0}] $c1]
+}
+
+# capacitance at the output node (F)
+proc equations::output_capacitance {op stage corner} {
+    return [lindex [output_node $op $stage $corner] 0]
 }
 
 # first-order unity-gain frequency (Hz): Gm over the output capacitance
@@ -694,21 +702,7 @@ proc equations::hd2_output {op stage corner amplitude freq} {
     variable pi
     lassign [output_resistance $op $stage $corner] up down
     set r [parallel $up $down]
-    set vdd [dict get $stage vdd]
-    set total [dict get $stage cload]
-    set drains {}
-    foreach name {pcas2 ncas2} side {p n} {
-        if {![dict exists $op points $name]} { continue }
-        set p [small [dict get $op points $name] $corner]
-        set total [expr {$total + [dict get $p cdd]}]
-        lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
-        lappend drains [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] nf [dict get $p nf] ad $ad pd $pd side $side]
-    }
-    # cdd holds the gate-edge junction's c0, so only its c1 is taken here
-    lassign [node_junctions $drains [dict get $op out] $vdd $corner] - c1
-    set bare [lmap d $drains { dict replace $d w 0 }]
-    lassign [node_junctions $bare [dict get $op out] $vdd $corner] c0
-    set c0 [expr {$c0 + $total}]
+    lassign [output_node $op $stage $corner] c0 c1
     set a [expr {2 * $pi * $freq * $r * $c0}]
     set current [expr {$amplitude * sqrt(1 + $a ** 2) / $r}]
     return [hd2 $r $c0 $c1 $current $freq]

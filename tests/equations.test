@@ -139,8 +139,7 @@ proc vgs_params {cell} {
                      r6seg_l [dict get $res length] vd6 $vd6]
 }
 
-# booster P of the hand sizing, placed on the main stage at tt_27
-source design/readout/paper.tcl
+# booster P of the hand sizing (check_design.tcl reads it), placed on the main stage at tt_27
 set booster [dict get [lindex [equations::placed $paper $tt27] 0] boost_p stage]
 proc booster_params {stage corner} {
     set op [equations::stage_points $stage $corner [dict get $stage out]]

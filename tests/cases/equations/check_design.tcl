@@ -2,19 +2,11 @@
 # check_design.tcl    test circuits' sizes for the equation checks
 # ------------------------------------------------------------------------------
 
-# OTA core of ota_core.sp: the main stage of design/readout/paper.tcl with ideal boosters,
-# R1 and R2 each two 5p73 segments in parallel
-set ota {
-    vdd 1.2  vin 0.78  vfold 0.98  vmirror 0.22  cload 1e-12
-    ipair 24e-6  ibranch 9.5e-6
-    pair   {device nfet_01v8_lvt l 1   nf 8}
-    tail   {device nfet_01v8_lvt l 2   nf 3}
-    fold   {device pfet_01v8_lvt l 2   nf 24}
-    pcas   {device pfet_01v8_lvt l 0.5 nf 10}
-    ncas   {device nfet_01v8_lvt l 0.5 nf 2}
-    mirror {device nfet_01v8_lvt l 2   nf 4}
-    res    {width 5p73 length 5 series 1 parallel 2}
-}
+# OTA core of ota_core.sp: the main stage of design/readout/paper.tcl with R1 and R2 each two
+# 5p73 segments in parallel, no bias-line noise and no boosters but ideal ones
+source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] design readout paper.tcl]
+set ota [dict merge [dict get $paper main] {vdd 1.2 res {width 5p73 length 5 series 1 parallel 2}}]
+dict unset ota bias_noise
 
 # booster gains of the boosted runs (V/V)
 set boost 30

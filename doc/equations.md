@@ -224,8 +224,9 @@ The test circuits are listed below.
 
 ## 10. Check figures
 
-The table below gives each check of `tests/equations.test` at 3b1337e on the tables of `make tables` at 5900d73, all at tt and 27 C unless named. Each figure is the equation's against the
-ngspice run's.
+The table below gives each check of `tests/equations.test` at 3b1337e on the tables of
+`make tables` at 5900d73, all at tt and 27 C unless named. Each figure is the equation's against
+the ngspice run's.
 
 | check | equation | ngspice | limit |
 |---|---|---|---|
