@@ -315,11 +315,15 @@ The table below holds every finding in the order of the reviews.
        2qI over 4kT gm gives about 0.7 at its gm/id of 28.6 (``make tables`` at 08baea5). A noise
        budget built on the table would read low for weakly inverted current sources (V1).
      - medium
-     - The table records the model, and doc/tables.md section 9 says so. The noise equation gives
+     - The tables of ``make tables`` at 5900d73, read at the same length, VSB and VDS, give a
+       gamma of 1.35 to 1.40 from VGS 0.10 to 0.20 V (gm/ID 28.3 to 28.6), so the fall under
+       n/2 is confined to VGS near 0. The table records the model, and doc/tables.md section 9
+       says so. The noise equation gives
        two figures: ``model`` with the table's gamma, which .noise reproduces, and ``floor``
        with the larger of the table's gamma and the smaller of n/2 and 2/3. The sizing holds
        the floor figure to the limit, and the noise bench judges.
-     - ``tests/equations.test`` case noise-transistors (the model figure against .noise).
+     - ``tests/equations.test`` cases noise-transistors (the model figure against .noise) and
+       noise-floor-weak (12 pA in 10 um at VGS 0.02 V gets 2/3 in place of the table's 0.48).
      - Answered for the equation. The bench is open (``readout:spec:input_noise*``).
    * - T3
      - ngspice gives NaN for the native's channel noise at L 0.5 um, VDS 0.2 V and VGS from about

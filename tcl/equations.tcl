@@ -1058,6 +1058,7 @@ proc equations::amplifier {design corner} {
         noise [noise $op $main $corner model] noise_floor [noise $op $main $corner floor] \
         offset_sigma $sigma offset_systematic $systematic \
         offset_3sigma [expr {abs($systematic) + 3 * $sigma}] \
+        hd2 [dict get [hd2_output $op $main $corner 0.1 1e6] hd2] \
         current $current scale $scale r [degeneration $main $corner] gates [dict get $op gates]]
 }
 

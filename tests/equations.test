@@ -421,6 +421,15 @@ test noise-total {the total within 10 % of the transistor terms and the ideal-re
     list [within $eq $sim 0.10] $text
 } -match glob -result {1 *}
 
+# At VGS near 0 the table's gamma falls under n/2 (design review T2); 12 pA in 10 um sits there.
+test noise-floor-weak {a device at VGS near 0 gets n/2 as its floor gamma; a strongly inverted one keeps the table's} -body {
+    set weak [equations::small [equations::point weak {device nfet_01v8_lvt l 0.5 nf 1 current 1.2e-11} $tt27 0.5 0] $tt27]
+    set strong [equations::small [equations::point strong {device nfet_01v8_lvt l 0.5 nf 1 current 100e-6} $tt27 0.5 0] $tt27]
+    set n_half [expr {1 / (2 * [equations::ut 27] * [dict get $weak gm] / [dict get $weak current])}]
+    list [expr {[dict get $weak gamma] < $n_half}] [within [dict get $weak floor_gamma] [expr {min($n_half, 2.0 / 3)}] 1e-9] \
+         [within [dict get $strong floor_gamma] [dict get $strong gamma] 1e-9]
+} -result {1 1 1}
+
 test noise-kit-resistor-low {the kit's resistors give under a quarter of the resistor term in .noise} -body {
     expr {[figure noise res_onoise] / [figure ideal res_onoise] < 0.25}
 } -result 1
