@@ -222,25 +222,26 @@ The sizes below are the hand sizing of `design/readout/paper.tcl`. Every transis
 
 ### 7.3 Figures at the sign-off corners
 
-The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at 14bab60 on the
+The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at f89b1e8 on the
 tables of `make tables` at 5900d73. The corners use the sign-off pairing (ss with
 res and cap high, ff with low), and the bias scale is the current's move with the resistance. The
 noise is the floor figure of doc/equations.md section 5 with the resistor body's 4kT R counted.
-The loop's phase margin takes the fold and mirror poles but no booster dynamics.
+The loop's phase margin takes the fold and mirror poles but no booster dynamics. The HD2 is that
+of the output node in open loop for a 0.1 V output at 1 MHz (doc/equations.md section 6).
 
-| corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | current (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1196 | 1.000 | 0.384 | 40.1 | 65.1 | 89.2 | 93.6 | 41.0 / 42.2 | 16.6 | 3.91 | 106.0 |
-| tt_m40 | 1195 | 1.000 | 0.422 | 44.5 | 65.4 | 90.7 | 94.8 | 40.6 / 42.1 | 13.8 | 4.11 | 106.0 |
-| tt_85 | 1194 | 1.000 | 0.352 | 36.5 | 65.0 | 87.0 | 91.8 | 40.7 / 42.4 | 19.3 | 3.93 | 106.0 |
-| ss_m40 | 1374 | 0.870 | 0.369 | 39.1 | 65.3 | 90.7 | 94.8 | 40.2 / 41.6 | 14.7 | 4.25 | 92.2 |
-| ss_85 | 1372 | 0.870 | 0.309 | 32.2 | 65.0 | 88.2 | 92.9 | 40.8 / 42.2 | 20.5 | 3.97 | 92.2 |
-| ff_m40 | 1017 | 1.176 | 0.490 | 51.6 | 65.4 | 90.3 | 94.3 | 40.9 / 42.4 | 12.8 | 3.95 | 124.7 |
-| ff_85 | 1016 | 1.177 | 0.409 | 42.3 | 65.0 | 84.9 | 90.0 | 40.1 / 42.2 | 17.9 | 3.89 | 124.7 |
-| sf_m40 | 1195 | 1.000 | 0.423 | 44.5 | 65.4 | 90.1 | 94.2 | 39.8 / 42.6 | 13.8 | 4.24 | 106.0 |
-| sf_85 | 1194 | 1.000 | 0.353 | 36.6 | 65.1 | 87.8 | 92.6 | 40.9 / 43.1 | 19.3 | 3.95 | 106.0 |
-| fs_m40 | 1195 | 1.000 | 0.420 | 44.4 | 65.3 | 90.5 | 94.5 | 40.8 / 40.7 | 13.7 | 3.97 | 106.0 |
-| fs_85 | 1194 | 1.000 | 0.351 | 36.5 | 64.8 | 84.2 | 89.2 | 38.8 / 40.5 | 19.2 | 3.92 | 106.0 |
+| corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | HD2 at the output, 0.1 V at 1 MHz (dBc) | current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1196 | 1.000 | 0.384 | 40.1 | 65.1 | 89.2 | 93.6 | 41.0 / 42.2 | 16.6 | 3.91 | -70.5 | 106.0 |
+| tt_m40 | 1195 | 1.000 | 0.422 | 44.5 | 65.4 | 90.7 | 94.8 | 40.6 / 42.1 | 13.8 | 4.11 | -70.9 | 106.0 |
+| tt_85 | 1194 | 1.000 | 0.352 | 36.5 | 65.0 | 87.0 | 91.8 | 40.7 / 42.4 | 19.3 | 3.93 | -70.1 | 106.0 |
+| ss_m40 | 1374 | 0.870 | 0.369 | 39.1 | 65.3 | 90.7 | 94.8 | 40.2 / 41.6 | 14.7 | 4.25 | -70.5 | 92.2 |
+| ss_85 | 1372 | 0.870 | 0.309 | 32.2 | 65.0 | 88.2 | 92.9 | 40.8 / 42.2 | 20.5 | 3.97 | -69.7 | 92.2 |
+| ff_m40 | 1017 | 1.176 | 0.490 | 51.6 | 65.4 | 90.3 | 94.3 | 40.9 / 42.4 | 12.8 | 3.95 | -71.4 | 124.7 |
+| ff_85 | 1016 | 1.177 | 0.409 | 42.3 | 65.0 | 84.9 | 90.0 | 40.1 / 42.2 | 17.9 | 3.89 | -70.6 | 124.7 |
+| sf_m40 | 1195 | 1.000 | 0.423 | 44.5 | 65.4 | 90.1 | 94.2 | 39.8 / 42.6 | 13.8 | 4.24 | -69.8 | 106.0 |
+| sf_85 | 1194 | 1.000 | 0.353 | 36.6 | 65.1 | 87.8 | 92.6 | 40.9 / 43.1 | 19.3 | 3.95 | -69.0 | 106.0 |
+| fs_m40 | 1195 | 1.000 | 0.420 | 44.4 | 65.3 | 90.5 | 94.5 | 40.8 / 40.7 | 13.7 | 3.97 | -72.2 | 106.0 |
+| fs_85 | 1194 | 1.000 | 0.351 | 36.5 | 64.8 | 84.2 | 89.2 | 38.8 / 40.5 | 19.2 | 3.92 | -71.4 | 106.0 |
 
 The least saturation slack (VDS - VDSAT - 50 mV) of each corner over the output range
 (Vref - 0.3 V to Vref + 50 mV for the main stage, the needed gate voltage for each booster) is
