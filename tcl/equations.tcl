@@ -68,27 +68,33 @@ proc equations::corner {name process temp vdd} {
     return [dict create name $name process $process temp $temp vdd $vdd]
 }
 
-# the sign-off corners of a limits file, in its order
+# the sign-off corners of a limits file, in its order; a passive corner other than the
+# tables' pairing is refused
 proc equations::corners {path} {
     if {![file readable $path]} { error "no limits file $path" }
     set f [open $path]
     set text [read $f]
     close $f
     set list {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
-        set from [lindex $block 1]
-        set rest [string range $text $from+1 end]
-        regexp {^(.*?)(?:\n\[|$)} $rest -> body
+    foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
+        set body [lindex [split $block {[}] 0]
         set fields [dict create]
-        foreach key {name process vdd temp} {
-            if {![regexp "\n$key\\s*=\\s*\"?(\[^\"\n\]+)\"?" $body -> value]} {
+        foreach key {name process vdd temp res cap} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\]+?)\"?\\s*$" $body -> value]} {
+                dict set fields $key $value
+            } elseif {$key ni {res cap}} {
                 error "$path: a corner has no $key"
             }
-            dict set fields $key [string trim $value]
         }
-        dict with fields {
-            lappend list [corner $name $process $temp $vdd]
+        set corner [corner [dict get $fields name] [dict get $fields process] [dict get $fields temp] [dict get $fields vdd]]
+        set pairing [decks::pairing [dict get $fields process]]
+        foreach key {res cap} {
+            set value [expr {[dict exists $fields $key] ? [dict get $fields $key] : "typical"}]
+            if {$value ne $pairing} {
+                error "$path: corner [dict get $fields name] has $key $value, the tables hold $pairing"
+            }
         }
+        lappend list $corner
     }
     if {[llength $list] == 0} { error "$path: no corner" }
     return $list
@@ -108,7 +114,7 @@ proc equations::handle {device corner} {
 
 # ---------------------------------------------------------------- passive tables
 
-# rows of a passive table: {header rows}; every field but the named text columns a number
+# rows of a passive table as dicts; every field but the named text columns a number
 proc equations::read_passive {path columns {text {}}} {
     if {![file readable $path]} { error "no table $path" }
     set f [open $path]

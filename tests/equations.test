@@ -259,6 +259,33 @@ test paper-limits-missing-row {a limits file without the offset row is refused b
     list [catch {exec tclsh tcl/sizer.tcl paper --limits $limits 2>@1} message] $message
 } -match glob -result {1 {paper: the limits file has no row offset*}}
 
+# ---------------------------------------------------------------- corners
+
+test corners-limits {the limits file gives the 11 sign-off corners in its order} -body {
+    set names [lmap c [equations::corners signoff/readout.limits.toml] { dict get $c name }]
+    list [llength $names] [lindex $names 0] [lindex $names 4] [lindex $names end]
+} -result {11 tt_27 ss_85 fs_85}
+
+# the limits file with one text replaced, in the work folder
+proc limits_variant {name from to} {
+    set text [read_text signoff/readout.limits.toml]
+    set at [string first $from $text]
+    if {$at < 0} { error "no '$from' in the limits file" }
+    set path [file join $::work $name.toml]
+    write_text $path [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    return $path
+}
+
+test corners-pairing {a corner whose resistors differ from the tables' pairing is refused} -body {
+    equations::corners [limits_variant ss_low "process = \"ss\"\nvdd = 1.2\ntemp = -40\nres = \"high\"" \
+                            "process = \"ss\"\nvdd = 1.2\ntemp = -40\nres = \"low\""]
+} -returnCodes error -match glob -result {*ss_low.toml: corner ss_m40 has res low, the tables hold high}
+
+test corners-no-temp {a corner without its temperature is refused} -body {
+    equations::corners [limits_variant no_temp "name = \"tt_85\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85" \
+                            "name = \"tt_85\"\nprocess = \"tt\"\nvdd = 1.2"]
+} -returnCodes error -match glob -result {*no_temp.toml: a corner has no temp}
+
 # ---------------------------------------------------------------- refusals
 
 test missing-table {a table folder without the device's table is refused} -body {
