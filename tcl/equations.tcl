@@ -261,7 +261,8 @@ proc equations::small {point corner} {
     set gm [dict get $point gm]
     set thermal [expr {4 * $kt * $gamma * $gm}]
 
-    # Weak inversion: the model's gamma lies under the shot-noise limit n/2 (design review T2).
+    # Near VGS 0 the model's gamma lies under the shot-noise limit n/2 (design review T2), so the
+    # floor takes n/2, capped at 2/3 where the device leaves weak inversion.
     set n_half [expr {1 / (2 * [ut [dict get $corner temp]] * $gm / [dict get $point current])}]
     set floor_gamma [expr {max($gamma, min($n_half, 2.0 / 3))}]
     return [dict merge $point [dict create cgg $cgg cdd $cdd gamma $gamma floor_gamma $floor_gamma \
