@@ -16,7 +16,7 @@ vdd, so that its voltages are distances from vdd and its groups name the opposit
 
 Each equation below starts from the survey "Evolution of High-Speed Operational Amplifier
 Architectures" where it has a counterpart. The survey treats bipolar stages, and every
-expression is derived again for the MOS devices of this circuit. Section 9 gives the check of each
+expression is derived again for the MOS devices of this circuit. Sections 9 and 10 give the check of each
 equation against an independent ngspice run.
 
 The symbols used throughout are listed below.
@@ -69,7 +69,7 @@ The mirror returns the diode side's current to the output, so the output current
 The survey's form is the limit gm R >> 2 with eta = 0 of a stage that delivers one side's current,
 which is Gm = 1/R, half of this circuit's 2/R. The GBW in unity feedback is Gm / (2 pi Cout), where
 Cout is the load, the total drain capacitance of the two output cascodes from the tables, and the
-area and perimeter junction capacitance of their drains (section 6). Section 9 shows that ngspice
+area and perimeter junction capacitance of their drains (section 6). Section 10 shows that ngspice
 follows Gm = 2 / (R (1 + eta) + 2/gm) and not the survey's form.
 
 ## 4. DC gain
@@ -146,7 +146,7 @@ fundamental this gives
 
 At low frequency this equals the survey's eq. 7 with vin = I R. At high frequency (w R c0 >> 1) it
 falls to c1 |V1| / (4 c0), while the survey's expression falls to a quarter of that.
-`equations::hd2` returns both, and section 9 shows which ngspice follows.
+`equations::hd2` returns both, and section 10 shows which ngspice follows.
 
 c0 is the load and the total drain capacitance of the output devices, and c1 comes from their drain
 junctions. For each junction part (area AD, perimeter PD and the gate edge W) the table gives CJ,
