@@ -15,8 +15,8 @@ degeneration and without a mirror-side cascode. A booster with a pfet input is d
 vdd, so that its voltages are distances from vdd and its groups name the opposite devices.
 
 Each equation below starts from the survey "Evolution of High-Speed Operational Amplifier
-Architectures" where it has a counterpart. The survey treats bipolar stages, and every
-expression is derived again for the MOS devices of this circuit. Sections 9 and 10 give the check of each
+Architectures" where it has a counterpart. The survey treats bipolar stages, and every expression
+is derived again for the MOS devices of this circuit. Sections 9 and 10 give the check of each
 equation against an independent ngspice run.
 
 The symbols used throughout are listed below.
