@@ -776,21 +776,24 @@ proc equations::noise_terms {op stage corner {kind model}} {
     }
 
     # boosters: their input noise moves the node that they hold
-    foreach which {boost_p boost_n} z [list $zfold [expr {[info exists zmirror] ? $zmirror : 1}]] {
+    foreach which {boost_p boost_n} {
         if {![dict exists $stage $which] || ![dict exists [dict get $stage $which] stage]} { continue }
+        if {$which eq "boost_n" && ![info exists zmirror]} { error "booster N needs the nfet cascode it drives" }
+        set z [expr {$which eq "boost_p" ? $zfold : $zmirror}]
         set inner [dict get $stage $which stage]
         set inner_op [stage_points $inner $corner [dict get $inner out]]
         set en2 [noise_total [noise_terms $inner_op $inner $corner $kind]]
         dict set terms $which [expr {$en2 / ($z * $big_gm) ** 2}]
     }
 
-    # bias lines: common to both sides, so only their mismatch share reaches the output
+    # bias lines: common to both sides, so only the two devices' difference, sqrt(2) times one
+    # device's current mismatch, reaches the output
     if {[dict exists $stage bias_noise]} {
         set line [dict get $stage bias_noise]
         set sum 0.0
         foreach group {tail fold} {
             set p [dict get $pts ${group}1]
-            set sigma [current_mismatch $p]
+            set sigma [expr {sqrt(2) * [current_mismatch $p]}]
             set weight [expr {$group eq "tail" ? $r * (1 + $eta) / 2 : 1.0 / $big_gm}]
             set sum [expr {$sum + ([dict get $p gm] * $line * $sigma * $weight) ** 2}]
         }

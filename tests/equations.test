@@ -457,6 +457,12 @@ test noise-floor-weak {a device at VGS near 0 gets n/2 as its floor gamma; a str
          [within [dict get $strong floor_gamma] [dict get $strong gamma] 1e-9]
 } -result {1 1 1}
 
+test noise-booster-n-alone {a booster N on a stage without the nfet cascode it drives is refused} -body {
+    set stage [dict remove $ota ncas]
+    dict set stage boost_n [list stage $booster]
+    equations::noise [equations::stage_points $stage $tt27 0.78] $stage $tt27
+} -returnCodes error -result {booster N needs the nfet cascode it drives}
+
 test noise-kit-resistor-low {the kit's resistors give under a quarter of the resistor term in .noise} -body {
     expr {[figure noise res_onoise] / [figure ideal res_onoise] < 0.25}
 } -result 1

@@ -115,7 +115,8 @@ input noise from the same equations.
 
 The bias cell feeds the gates of both tails and both folding sources. Its noise on such a line is
 common to both sides, so the mirror subtracts it, and only the part that the two devices' mismatch
-leaves reaches the output: (gm vline sigma(dI/I))^2 times the line's referral weight. The line noise
+leaves reaches the output: (sqrt(2) gm vline sigma(dI/I))^2 times the square of the line's referral
+weight, with sigma(dI/I) of one device. The line noise
 is an input of the design (30 nV/rtHz is assumed until the bias cell is drawn).
 
 Each device's current noise is 4kT gamma gm plus its flicker noise at 1 MHz, both read from the
