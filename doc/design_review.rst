@@ -8,7 +8,7 @@ Every finding of a design review of this project has one row below. The rows com
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
 the review of the first landing and its repair (P1 to P5), the checks of the device tables
-(T1 to T4) and the checks of the equation layer (E1 to E7). A finding found later gets its row here when it is found.
+(T1 to T4) and the checks of the equation layer and the reading of its change (E1 to E9). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -410,3 +410,25 @@ The table below holds every finding in the order of the reviews.
        (architecture section 8).
      - None yet.
      - Open (``cells:readout``, ``readout:spec:phase_margin*``).
+   * - E8
+     - The reading of the change before landing found the bias-line noise share taken with one
+       device's current mismatch, where the output sees the difference of two devices, sqrt(2)
+       times as large, and a booster N on a stage without an nfet cascode referred through an
+       impedance of 1 ohm.
+     - low
+     - The share takes sqrt(2) sigma(dI/I), and booster N without the cascode it drives is
+       refused. The hand sizing's figures are unchanged at their printed precision (``tclsh
+       tcl/sizer.tcl paper`` at e0d686e against f89b1e8).
+     - ``tests/equations.test`` case noise-booster-n-alone.
+     - Answered.
+   * - E9
+     - A booster connected with the wrong sign still holds its node in an operating point, because
+       the solver finds the balance whether or not it is stable. Seen on the test circuit's ideal
+       boosters while the decks were written: the wrong sign showed only as a phase of 180 deg at
+       DC in the AC run.
+     - medium
+     - None yet. The loop bench on the drawn amplifier must judge the gain's phase at DC as well
+       as its size, and the powerup bench must show the wanted state.
+     - ``tests/equations.test`` case dc-gain-boost-factor holds that the boosters raise the gain
+       by at least 20 dB in the run. No case with a wrong sign is written yet.
+     - Open (``cells:readout``).
