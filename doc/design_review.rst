@@ -8,7 +8,8 @@ Every finding of a design review of this project has one row below. The rows com
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
 the review of the first landing and its repair (P1 to P5), the checks of the device tables
-(T1 to T4) and the checks of the equation layer and the reading of its change (E1 to E9). A finding found later gets its row here when it is found.
+(T1 to T4), and the checks of the equation layer and the reading of its change (E1 to E9). A
+finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
