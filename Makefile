@@ -18,7 +18,9 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 # ngspice runs of the tables: one thread each, one a core
 JOBS       ?= $(shell nproc)
 TABLES     := build/tables
-CORNERS    := $(shell echo 'source tcl/decks.tcl; puts [decks::corners]' | tclsh)
+# CORNER.PART of every run, the device runs first in decks' order (the longest first), so
+# that the short ones fill the end
+PARTS      := $(shell echo 'source tcl/decks.tcl; foreach p [concat [decks::device_names] passives] { foreach c [decks::corners] { if {$$p in [decks::parts $$c]} { puts $$c.$$p } } }' | tclsh)
 TABLE_SRC  := tcl/decks.tcl tcl/tables.tcl tcl/sizer.tcl
 
 .PHONY: all netlist layout tables table-files bench-tables signoff test clean vgs check-ring paper
@@ -48,16 +50,16 @@ build/layout/readout_pair.gds: build/layout/readout_pair.mag layout/write_gds.tc
 
 # ---------------------------------------------------------------- device tables
 
-# 15 corners in parallel, then the set and the skews' senses
+# 50 runs in parallel (a device or the passives at a corner), then the set and the skews' senses
 tables:
 	$(MAKE) --no-print-directory -j$(JOBS) table-files
 	$(MAKE) --no-print-directory $(TABLES)/checked
-table-files: $(CORNERS:%=$(TABLES)/stamps/%)
+table-files: $(PARTS:%=$(TABLES)/stamps/%)
 $(TABLES)/stamps/%: $(TABLE_SRC)
 	@mkdir -p $(@D)
-	tclsh tcl/sizer.tcl tables --corner $* --out $(TABLES)
+	tclsh tcl/sizer.tcl tables --corner $(basename $*) --part $(patsubst .%,%,$(suffix $*)) --out $(TABLES)
 	@touch $@
-$(TABLES)/checked: $(CORNERS:%=$(TABLES)/stamps/%) tcl/lookup.tcl
+$(TABLES)/checked: $(PARTS:%=$(TABLES)/stamps/%) tcl/lookup.tcl
 	tclsh tcl/sizer.tcl check-tables --out $(TABLES)
 	@touch $@
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.tcl    build time of the tables against the model-load floor
+# bench.tcl    table build time, model-load floor and table load
 # ------------------------------------------------------------------------------
 package require Tcl 8.6
 
@@ -9,9 +9,14 @@ source [file join $here tables.tcl]
 set help {Usage: tclsh tcl/bench.tcl tables [--jobs N] [--out build/bench]
 
 Builds a fresh set of the 45 device tables (with the passive and junction files)
-by `make -jN table-files` into OUT/tables, then runs 15 decks that only load the
-models of each corner as the table decks do and solve one operating point, N at
-a time. Prints both wall times, their ratio and the machine's core count.}
+by `make -jJ table-files` into OUT/tables twice: held to two cores of this
+process's affinity with J = 2, and on all of them with J = N (default: the core
+count). After each build it runs one deck a table run that only loads the models
+of its corner as the table decks do and solves one operating point, J at a time,
+on the same cores. Prints both wall times and their ratio for each, then opens
+the 15 device tables of the 1.2 V corners in one tclsh and reads every row of
+them in a second one, and prints the wall time and the peak resident memory of
+each.}
 
 # wall seconds of a script
 proc wall {script} {
@@ -20,22 +25,40 @@ proc wall {script} {
     return [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
-# Runs the load-only deck of every corner, at most JOBS at once.
-proc load_floor {out jobs} {
-    set pending [decks::corners]
+# the CPUs this process may run on, as a list
+proc allowed_cpus {} {
+    set f [open /proc/self/status]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^Cpus_allowed_list:\s*(\S+)$} $text -> list]} { error "no Cpus_allowed_list in /proc/self/status" }
+    set cpus {}
+    foreach range [split $list ,] {
+        lassign [split $range -] first last
+        if {$last eq ""} { set last $first }
+        for {set cpu $first} {$cpu <= $last} {incr cpu} { lappend cpus $cpu }
+    }
+    return $cpus
+}
+
+# Runs the load-only deck of every table run, at most JOBS at once on the CPUs of LIST.
+proc load_floor {out jobs list} {
+    set pending {}
+    foreach corner [decks::corners] {
+        foreach part [decks::parts $corner] { lappend pending [list $corner $part] }
+    }
     set running {}
     while {[llength $pending] || [llength $running]} {
         while {[llength $pending] && [llength $running] < $jobs} {
-            set corner [lindex $pending 0]
+            lassign [lindex $pending 0] corner part
             set pending [lrange $pending 1 end]
             lassign [decks::parse_corner $corner] process vdd
             set passive [decks::pairing $process]
             set deck "* model load only at $corner (tcl/bench.tcl)\n[decks::section $process $passive $passive]\n"
-            append deck "vg g 0 0.6\nxm1 g g 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.5 w=$decks::finger nf=1\n"
+            append deck "vg g 0 0.6\nxm1 g g 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.5 w=10 nf=1\n"
             append deck ".control\nop\necho \"tables deck done\"\n.endc\n.end\n"
-            set dir [file join $out floor $corner]
+            set dir [file join $out floor $corner $part]
             set script [list tables::ngspice $dir $deck]
-            lappend running [open "|[list tclsh << "source [list [file join $::here tables.tcl]]; $script"]" r]
+            lappend running [open "|[list taskset -c $list tclsh << "source [list [file join $::here tables.tcl]]; $script"]" r]
         }
         set channel [lindex $running 0]
         set running [lrange $running 1 end]
@@ -44,26 +67,67 @@ proc load_floor {out jobs} {
     }
 }
 
+# {seconds peak-MB} of a tclsh running SCRIPT after sourcing lookup.tcl
+proc measured {script} {
+    set program "source [list [file join $::here lookup.tcl]]\n"
+    append program "set start \[clock milliseconds\]\n$script\n"
+    append program "set seconds \[expr {(\[clock milliseconds\] - \$start) / 1000.0}\]\n"
+    append program "set f \[open /proc/self/status\]; regexp -line {^VmHWM:\\s*(\\d+)} \[read \$f\] -> kb; close \$f\n"
+    append program "puts \"\$seconds \[expr {\$kb / 1024.0}\]\"\n"
+    set result [exec tclsh << $program]
+    if {[llength $result] != 2} { error "the load measurement printed '$result'" }
+    return $result
+}
+
+# ---------------------------------------------------------------- command line
+
 if {[llength $argv] == 0 || [lindex $argv 0] in {--help -h}} { puts $help; exit [expr {[llength $argv] == 0 ? 2 : 0}] }
 if {[lindex $argv 0] ne "tables"} { puts stderr "bench.tcl: unknown bench '[lindex $argv 0]'"; exit 2 }
-set opt(jobs) [exec nproc]
+set cpus [allowed_cpus]
+set opt(jobs) [llength $cpus]
 set opt(out) build/bench
 foreach {key value} [lrange $argv 1 end] {
     if {![regexp {^--(jobs|out)$} $key -> name] || $value eq ""} { puts stderr "bench.tcl: bad option '$key'"; exit 2 }
     set opt($name) $value
 }
 if {![string is integer -strict $opt(jobs)] || $opt(jobs) < 1} { puts stderr "bench.tcl: --jobs takes a count"; exit 2 }
+if {[llength $cpus] < 2} { puts stderr "bench.tcl: this process may run on [llength $cpus] core, 2 are needed"; exit 1 }
 
-# ---------------------------------------------------------------- runs
+# ---------------------------------------------------------------- builds
 
-file delete -force $opt(out)
-file mkdir $opt(out)
+set configurations [list 2 [join [lrange $cpus 0 1] ,]]
+if {[llength $cpus] > 2} { lappend configurations $opt(jobs) [join $cpus ,] }
 set tables_dir [file join $opt(out) tables]
-set build [wall {
-    exec make --no-print-directory -j$opt(jobs) table-files TABLES=$tables_dir >@ stdout 2>@ stderr
-}]
-set files [llength [glob -nocomplain [file join $tables_dir * *.csv]]]
-set floor [wall { load_floor $opt(out) $opt(jobs) }]
+foreach {jobs list} $configurations {
+    file delete -force $opt(out)
+    file mkdir $opt(out)
+    set build [wall {
+        exec taskset -c $list make --no-print-directory -j$jobs table-files TABLES=$tables_dir >@ stdout 2>@ stderr
+    }]
+    set files [llength [glob -nocomplain [file join $tables_dir * *.csv]]]
+    set runs 0
+    foreach corner [decks::corners] { incr runs [llength [decks::parts $corner]] }
+    set floor [wall { load_floor $opt(out) $jobs $list }]
+    puts [format "bench-tables: %d jobs on %d cores: %d files in %.1f s; floor of %d model loads %.1f s; ratio %.1f" \
+        $jobs [llength [split $list ,]] $files $build $runs $floor [expr {$build / $floor}]]
+}
+if {[llength $cpus] == 2} { puts "bench-tables: this process runs on 2 cores, so the line above is the all-core figure too" }
 
-puts [format "bench-tables: %d files in %.1f s; floor of 15 model loads %.1f s; ratio %.1f; %d jobs on %d cores" \
-    $files $build $floor [expr {$build / $floor}] $opt(jobs) [exec nproc]]
+# ---------------------------------------------------------------- loading the 1.2 V tables
+
+set open {
+    set handles {}
+    foreach corner [decks::corners] {
+        if {![decks::signoff_supply [lindex [decks::parse_corner $corner] 1]]} { continue }
+        foreach device [decks::device_names] { lappend handles [lookup::open DIR $device $corner] }
+    }
+}
+set open [string map [list DIR [list $tables_dir]] $open]
+lassign [measured $open] seconds peak
+set count 0
+foreach corner [decks::corners] {
+    if {[decks::signoff_supply [lindex [decks::parse_corner $corner] 1]]} { incr count [llength [decks::device_names]] }
+}
+puts [format "bench-tables: the %d tables of the 1.2 V corners opened in one tclsh in %.2f s, peak %.0f MB" $count $seconds $peak]
+lassign [measured "$open\nforeach handle \$handles { lookup::check \$handle }"] seconds peak
+puts [format "bench-tables: every row of them read and checked in one tclsh in %.1f s, peak %.0f MB" $seconds $peak]

@@ -7,16 +7,15 @@ namespace eval decks {
 
     # ---------------------------------------------------------------- devices
 
-    # Every instance has one finger of this drawn width (um); the reader scales by nf and m.
-    variable finger 10
-
+    # Every instance is one finger (nf 1) of one width; the reader scales by nf and m. The
+    # widths sit one in each of the kit's width bins from about 1 um up (decks::check_widths).
     # The native's last bin ends at lmax 9.0799999e-7, so 0.908 um finds no model and 0.9 um
     # is its longest length.
-    # device         prefix  sign  lengths (um)                              VGS from (V)
+    # device         prefix  sign  lengths (um)                              widths (um)       VGS from (V)
     variable devices {
-        nfet_01v8_lvt  n      1    {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}  0
-        pfet_01v8_lvt  p     -1    {0.35 0.5 0.75 1 1.5 2 3 4}                 0
-        nfet_03v3_nvt  h      1    {0.5 0.6 0.7 0.8 0.9}                       -0.4
+        nfet_01v8_lvt  n      1    {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}  {1.5 4 6 10}      0
+        pfet_01v8_lvt  p     -1    {0.35 0.5 0.75 1 1.5 2 3 4}                 {1.5 4 6 10}      0
+        nfet_03v3_nvt  h      1    {0.5 0.6 0.7 0.8 0.9}                       {0.55 0.84 2 10}  -0.4
     }
 
     # ---------------------------------------------------------------- corners and axes
@@ -33,7 +32,9 @@ namespace eval decks {
     variable vsb_grid   {0 0.1 0.2 0.3 0.4 0.5 0.6}
 
     # small-signal sub-grid: .noise and .ac points
-    variable noise_step 0.04
+    # The small-signal points cost most of a run, so the 1.08 and 1.32 V corners, which no
+    # sign-off corner uses, take them every 80 mV of VGS instead of every 40 mV.
+    variable noise_step {0.04 0.08}
     variable noise_vsb  {0 0.2 0.4 0.6}
     variable noise_freq {1e3 1e6}
     variable ac_freq    1e6
@@ -88,19 +89,127 @@ proc decks::parse_corner {name} {
 proc decks::device_names {} {
     variable devices
     set names {}
-    foreach {name prefix sign lengths start} $devices { lappend names $name }
+    foreach {name prefix sign lengths widths start} $devices { lappend names $name }
     return $names
 }
 
-# dict of one device: prefix sign lengths start
+# dict of one device: prefix sign lengths widths start
 proc decks::device {name} {
     variable devices
-    foreach {dev prefix sign lengths start} $devices {
+    foreach {dev prefix sign lengths widths start} $devices {
         if {$dev eq $name} {
-            return [dict create prefix $prefix sign $sign lengths $lengths start $start]
+            return [dict create prefix $prefix sign $sign lengths $lengths widths $widths start $start]
         }
     }
     error "unknown device '$name' (known: [join [device_names] {, }])"
+}
+
+# ---------------------------------------------------------------- width bins
+
+# the kit's fet model file, as the tt section includes it
+proc decks::fet_models {} {
+    foreach line [split [section tt] \n] {
+        if {[regexp {^\.include\s+(\S*/models_fet\.spice)$} $line -> path]} { return $path }
+    }
+    error "the kit's tt section includes no models_fet.spice"
+}
+
+# Model bins of a device as {lmin lmax wmin wmax} in um: the subcircuit sky130_fd_pr__DEVICE
+# names its BSIM4 model, and each card MODEL.k of the file carries one bin.
+proc decks::bins {device {path ""}} {
+    variable bin_cache
+    if {$path eq ""} { set path [fet_models] }
+    if {[info exists bin_cache($path,$device)]} { return $bin_cache($path,$device) }
+    if {![file readable $path]} { error "no kit model file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp -indices "\n\\.subckt\\s+sky130_fd_pr__$device\\s" $text where]} {
+        error "$path: no subcircuit sky130_fd_pr__$device"
+    }
+    set body [string range $text [lindex $where 1] [string first "\n.ends" $text [lindex $where 1]]]
+    if {![regexp -line {^[Mm]\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $body -> model]} {
+        error "$path: subcircuit sky130_fd_pr__$device names no model"
+    }
+    set bins {}
+    set from 0
+    while {[regexp -indices -start $from "\n\\.model\\s+[string map {. \\.} $model]\\.\\d+\\s" $text where]} {
+        set from [lindex $where 1]
+        set end [string first "\n.model" $text $from]
+        set card [string range $text $from [expr {$end < 0 ? "end" : $end}]]
+        set bin {}
+        foreach key {lmin lmax wmin wmax} {
+            if {![regexp -nocase "\\m$key\\s*=\\s*(\[-+0-9.eE\]+)" $card -> value] || ![string is double -strict $value]} {
+                error "$path: a card of $model has no number for $key"
+            }
+            lappend bin [expr {$value * 1e6}]
+        }
+        lappend bins $bin
+    }
+    if {[llength $bins] == 0} { error "$path: no model card $model.k of sky130_fd_pr__$device" }
+    set bin_cache($path,$device) $bins
+    return $bins
+}
+
+# width bins {wmin wmax} (um) at length L (um), lmin <= L < lmax as ngspice picks them
+proc decks::width_bins {bins l} {
+    set list {}
+    foreach bin $bins {
+        lassign $bin lmin lmax wmin wmax
+        if {$l >= $lmin - 1e-9 && $l < $lmax - 1e-9} { lappend list [list $wmin $wmax] }
+    }
+    return [lsort -real -index 0 $list]
+}
+
+# Each width lies inside one width bin at every length, at least 1 nm from its edges, no two
+# widths share a bin, and every bin between the narrowest and the widest width holds one.
+# Returns the bins {wmin wmax} that hold the widths.
+proc decks::check_widths {device widths lengths bins} {
+    if {[llength $widths] == 0} { error "$device: no table width" }
+    foreach w $widths {
+        if {![string is double -strict $w] || $w <= 0} { error "$device: width '$w' is no positive number" }
+    }
+    foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
+        if {$high <= $low} { error "$device: widths [join $widths {, }] um do not rise" }
+    }
+    set held {}
+    foreach l $lengths {
+        set spans [width_bins $bins $l]
+        if {[llength $spans] == 0} { error "$device: no model bin at L $l um" }
+        set used {}
+        foreach w $widths {
+            set found {}
+            foreach span $spans {
+                lassign $span wmin wmax
+                foreach edge $span {
+                    if {abs($w - $edge) < 1e-3} {
+                        error "$device: width $w um lies on the bin edge [format %g $edge] um (L $l um)"
+                    }
+                }
+                if {$w > $wmin && $w < $wmax} { set found $span }
+            }
+            if {$found eq ""} { error "$device: width $w um lies in no model bin (L $l um)" }
+            if {$found in $used} {
+                error "$device: two widths share the bin [format %g [lindex $found 0]] to\
+                    [format %g [lindex $found 1]] um (L $l um)"
+            }
+            lappend used $found
+        }
+        foreach span $spans {
+            lassign $span wmin wmax
+            if {$span ni $used && $wmax > [lindex $widths 0] && $wmin < [lindex $widths end]} {
+                error "$device: the bin [format %g $wmin] to [format %g $wmax] um holds no table width (L $l um)"
+            }
+        }
+        if {$held eq ""} { set held $used }
+    }
+    return $held
+}
+
+# the width bins of a device's table widths, read from the kit
+proc decks::table_bins {device} {
+    set dev [device $device]
+    return [check_widths $device [dict get $dev widths] [dict get $dev lengths] [bins $device]]
 }
 
 # ---------------------------------------------------------------- axes
@@ -136,7 +245,7 @@ proc decks::noise_vds {vdd} {
 proc decks::sweep_start {} {
     variable devices
     set start 0
-    foreach {dev prefix sign lengths from} $devices { set start [expr {min($start, $from)}] }
+    foreach {dev prefix sign lengths widths from} $devices { set start [expr {min($start, $from)}] }
     return $start
 }
 
@@ -147,7 +256,10 @@ proc decks::vgs_grid {vdd} {
 
 proc decks::noise_vgs {vdd} {
     variable noise_step
-    return [steps [sweep_start] $vdd $noise_step]
+    lassign $noise_step signoff other
+    set step [expr {[signoff_supply $vdd] ? $signoff : $other}]
+    set start [sweep_start]
+    return [steps $start [expr {$start + floor(($vdd - $start) / $step + 1e-9) * $step}] $step]
 }
 
 # ---------------------------------------------------------------- model section
@@ -199,70 +311,89 @@ proc decks::pairing {process} {
 
 # ---------------------------------------------------------------- device deck
 
-# instance, its model's name in @ references, and its wiring
-proc decks::instances {} {
+# instance, its model's name in @ references, and its wiring; width outermost, as the rows
+proc decks::instances {{only ""}} {
     variable devices
     set list {}
-    foreach {dev prefix sign lengths start} $devices {
+    foreach {dev prefix sign lengths widths start} $devices {
+        if {$only ne "" && $dev ne $only} { continue }
         set k 0
-        foreach l $lengths {
-            incr k
-            lappend list [dict create device $dev name x$prefix$k l $l sign $sign start $start \
-                model m.x$prefix$k.msky130_fd_pr__$dev]
+        foreach w $widths {
+            foreach l $lengths {
+                incr k
+                lappend list [dict create device $dev name x$prefix$k l $l w $w sign $sign start $start \
+                    model m.x$prefix$k.msky130_fd_pr__$dev]
+            }
         }
     }
     return $list
 }
 
-# loops over the small-signal sub-grid around BODY
-proc decks::small_signal_loop {vdd body} {
+# grid values from a device's own VGS start
+proc decks::from_start {values start} {
+    set kept {}
+    foreach value $values {
+        if {$value >= $start - 1e-9} { lappend kept $value }
+    }
+    return $kept
+}
+
+# loops over the small-signal sub-grid from VGS START around BODY
+proc decks::small_signal_loop {vdd start body} {
     variable temps
     variable noise_vsb
     set d "foreach t [join $temps]\n  option temp=\$t\n"
     append d "  foreach vb [join $noise_vsb]\n    alter vsb dc=\$vb\n"
     append d "    foreach vd [join [noise_vds $vdd]]\n      alter vds dc=\$vd\n"
-    append d "      foreach vg [join [noise_vgs $vdd]]\n        alter vgs dc=\$vg\n        destroy all\n"
+    append d "      foreach vg [join [from_start [noise_vgs $vdd] $start]]\n        alter vgs dc=\$vg\n        destroy all\n"
     append d $body
     append d "      end\n    end\n  end\nend\n"
     return $d
 }
 
-# The sign-off supply's run also measures the passives and reads the drain junctions.
+# The sign-off supply's corners also measure the passives and read the drain junctions.
 proc decks::signoff_supply {vdd} {
     return [expr {abs($vdd - 1.2) < 1e-9}]
 }
 
-proc decks::device_deck {process vdd} {
-    variable finger
+# runs of a corner: one a device, and the passives at the sign-off supply
+proc decks::parts {corner} {
+    lassign [parse_corner $corner] process vdd
+    set parts [device_names]
+    if {[signoff_supply $vdd]} { lappend parts passives }
+    return $parts
+}
+
+# one device at one corner: an instance of every width and length in one circuit, swept in
+# VGS from the device's start, VDS, VSB and temperature
+proc decks::device_deck {process vdd device} {
     variable temps
     variable vsb_grid
-    variable noise_vsb
     variable noise_freq
     variable ac_freq
-    variable boltzmann
     variable vgs_step
     set passive [pairing $process]
     set corner ${process}_[vdd_label $vdd]
-    set w [expr {$finger * 1e-6}]
+    set start [dict get [device $device] start]
 
-    set d "* device tables at $corner: process $process, VDD $vdd V, res and cap $passive (tcl/decks.tcl)\n"
+    set d "* device table of sky130_fd_pr__$device at $corner: process $process, VDD $vdd V, res and cap $passive (tcl/decks.tcl)\n"
     append d [section $process $passive $passive] \n
     append d "\n* bias in magnitudes: the pfet's gate, drain and bulk through unity VCVS\n"
     append d "vgs  g  0 dc 0 ac 1\nvds  d  0 dc 0 ac 0\nvsb  sb 0 dc 0\n"
     append d "enb  nb 0 sb 0 -1\nepg  pg 0 g  0 -1\nepd  pd 0 d  0 -1\n"
-    append d "\n* one instance per length, gate and drain currents sensed by their own sources; the H chain sums the noise\n"
+    append d "\n* one instance per width and length, gate and drain currents sensed by their own sources; the H chain sums the noise\n"
     set last 0
     set saves {}
     set gm_saves {}
     set sense_saves {}
-    foreach inst [instances] {
+    foreach inst [instances $device] {
         dict with inst {
             if {$sign > 0} {
                 set gate g; set drain d; set bulk nb
             } else {
                 set gate pg; set drain pd; set bulk sb
             }
-            append d "$name s$name g$name 0 $bulk sky130_fd_pr__$device l=$l w=$finger nf=1\n"
+            append d "$name s$name g$name 0 $bulk sky130_fd_pr__$device l=$l w=$w nf=1\n"
             append d "vg$name $gate g$name 0\n"
             append d "v$name $drain s$name 0\n"
             append d "h$name z$name $last v$name 1\n"
@@ -281,7 +412,7 @@ proc decks::device_deck {process vdd} {
     append d "foreach t [join $temps]\n  option temp=\$t\n"
     append d "  foreach vb [join $vsb_grid]\n    alter vsb dc=\$vb\n"
     append d "    foreach vd [join [vds_grid $vdd]]\n      alter vds dc=\$vd\n      destroy all\n"
-    append d "      dc vgs [sweep_start] [volts $vdd] $vgs_step\n"
+    append d "      dc vgs [volts $start] [volts $vdd] $vgs_step\n"
     append d "      write dc.raw\n"
     append d "    end\n  end\nend\n"
 
@@ -289,35 +420,33 @@ proc decks::device_deck {process vdd} {
     # ngspice keeps each device's own noise only when every vector is saved.
     append d "\n* noise points: each instance's own noise at 1 kHz and 1 MHz\n"
     append d "delete all\nsave all [join $gm_saves]\n"
-    append d [small_signal_loop $vdd \
+    append d [small_signal_loop $vdd $start \
         "        noise v($last) vgs lin 2 [lindex $noise_freq 0] [lindex $noise_freq 1] 1\n        setplot noise1\n        write noise.raw\n"]
     append d "\n* ac points: imaginary gate current with the gate driven, then drain current with the drain driven\n"
     append d "delete all\nsave [join $sense_saves]\n"
-    append d [small_signal_loop $vdd [string cat \
+    append d [small_signal_loop $vdd $start [string cat \
         "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n" \
         "        alter vgs acmag=0\n        alter vds acmag=1\n" \
         "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n" \
         "        alter vgs acmag=1\n        alter vds acmag=0\n"]]
-    # The kit's resistor body is a behavioural element that would be evaluated at every point
-    # of the device sweeps, so the passives are a second circuit, sourced at the end.
-    if {[signoff_supply $vdd]} { append d "source passives.sp\n" }
     append d "echo \"tables deck done\"\n.endc\n.end\n"
     return $d
 }
 
 # ---------------------------------------------------------------- passive and junction deck
 
+# The passives are a run of their own, because the kit's resistor body is a behavioural
+# element that ngspice would evaluate at every point of the device sweeps.
 proc decks::passive_deck {process} {
     set passive [pairing $process]
     set d "* passives and junctions at $process, res and cap $passive (tcl/decks.tcl)\n"
     append d [section $process $passive $passive] \n
     append d [passive_circuit]
-    append d "\n.control\n[passive_control]echo \"passives done\"\n.endc\n.end\n"
+    append d "\n.control\n[passive_control]echo \"tables deck done\"\n.endc\n.end\n"
     return $d
 }
 
 proc decks::passive_circuit {} {
-    variable finger
     variable res_widths
     variable res_lengths
     variable res_volts
@@ -342,7 +471,7 @@ proc decks::passive_circuit {} {
     foreach inst [instances] {
         if {[dict get $inst device] eq "nfet_03v3_nvt"} { continue }
         dict with inst {
-            append d "$name 0 0 0 0 sky130_fd_pr__$device l=$l w=$finger nf=1\n"
+            append d "$name 0 0 0 0 sky130_fd_pr__$device l=$l w=$w nf=1\n"
         }
     }
     return $d

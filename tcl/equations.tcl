@@ -196,9 +196,10 @@ proc equations::resistance {corner res} {
 
 # ---------------------------------------------------------------- device points
 
-# A device: dict device l nf current. Voltages are magnitudes in the device's own sense.
+# A device: dict device l w nf current, with its length and finger width in um and nf
+# fingers. Voltages are magnitudes in the device's own sense.
 proc equations::check_device {name dev} {
-    foreach key {device l nf current} {
+    foreach key {device l w nf current} {
         if {![dict exists $dev $key]} { error "$name has no $key" }
     }
     set nf [dict get $dev nf]
@@ -207,46 +208,48 @@ proc equations::check_device {name dev} {
     if {![string is double -strict $current] || $current <= 0} { error "$name: current '$current' is not positive" }
 }
 
+# drawn width of all fingers (m)
 proc equations::width {dev} {
-    return [expr {[dict get $dev nf] * $decks::finger * 1e-6}]
+    return [expr {[dict get $dev nf] * [dict get $dev w] * 1e-6}]
 }
 
 # dc point: vgs vdsat vth gm gds gmb of a device at its current
 proc equations::point {name dev corner vds vsb} {
     check_device $name $dev
     set h [handle [dict get $dev device] $corner]
-    set l [expr {[dict get $dev l] * 1e-6}]
+    set l [dict get $dev l]
+    set w [dict get $dev w]
     set temp [dict get $corner temp]
-    set w [width $dev]
+    set width [width $dev]
     set current [dict get $dev current]
-    set density [expr {$current / $w}]
-    if {[catch {lookup::vgs_at $h id/w $density $l $temp $vsb $vds} vgs]} {
+    set density [expr {$current / $width}]
+    if {[catch {lookup::vgs_at $h id/w $density $l $w $temp $vsb $vds} vgs]} {
         error "$name: $vgs"
     }
-    set gm_id [lookup::value $h gm/id $l $temp $vsb $vds $vgs]
-    set gm_gds [lookup::value $h gm/gds $l $temp $vsb $vds $vgs]
+    set gm_id [lookup::value $h gm/id $l $w $temp $vsb $vds $vgs]
+    set gm_gds [lookup::value $h gm/gds $l $w $temp $vsb $vds $vgs]
     set gm [expr {$gm_id * $current}]
 
     # body transconductance by a difference along VSB inside the grid
-    set axis [dict get [lookup::axes $h] vsb]
+    set axis [dict get [lookup::axes $h $w] vsb]
     set low [expr {max([lindex $axis 0], $vsb - 0.05)}]
     set high [expr {min([lindex $axis end], $vsb + 0.05)}]
-    set rise [expr {[lookup::value $h id/w $l $temp $low $vds $vgs] - [lookup::value $h id/w $l $temp $high $vds $vgs]}]
-    set gmb [expr {$rise / ($high - $low) * $w}]
+    set rise [expr {[lookup::value $h id/w $l $w $temp $low $vds $vgs] - [lookup::value $h id/w $l $w $temp $high $vds $vgs]}]
+    set gmb [expr {$rise / ($high - $low) * $width}]
 
-    return [dict create name $name device [dict get $dev device] l [dict get $dev l] w $w nf [dict get $dev nf] \
+    return [dict create name $name device [dict get $dev device] l $l w $w nf [dict get $dev nf] width $width \
                 current $current vds $vds vsb $vsb vgs $vgs gm $gm gds [expr {$gm / $gm_gds}] gmb $gmb \
-                vdsat [lookup::value $h vdsat $l $temp $vsb $vds $vgs] \
-                vth [lookup::value $h vth $l $temp $vsb $vds $vgs]]
+                vdsat [lookup::value $h vdsat $l $w $temp $vsb $vds $vgs] \
+                vth [lookup::value $h vth $l $w $temp $vsb $vds $vgs]]
 }
 
 # small-signal part of a point: cgg cdd (F) and drain current noise (A2/Hz) at the noise frequency
 proc equations::small {point corner} {
     variable noise_freq
     set h [handle [dict get $point device] $corner]
-    set args [list [expr {[dict get $point l] * 1e-6}] [dict get $corner temp] [dict get $point vsb] \
+    set args [list [dict get $point l] [dict get $point w] [dict get $corner temp] [dict get $point vsb] \
                   [dict get $point vds] [dict get $point vgs]]
-    set w [dict get $point w]
+    set w [dict get $point width]
     set name [dict get $point name]
     if {[catch {
         set cgg [expr {[lookup::value $h cgg/w {*}$args] * $w}]
@@ -276,7 +279,7 @@ proc equations::small {point corner} {
 # A p-input booster is the same stage seen from vdd: its voltages are distances from vdd and
 # its groups name the opposite devices.
 #   vdd vin vfold vmirror out          rails, input, fold node, mirror drain, output (V)
-#   pair tail fold pcas ncas mirror    groups: device l nf; ncas may be absent
+#   pair tail fold pcas ncas mirror    groups: device l w nf; ncas may be absent
 #   ipair ibranch                      pair current per side, output branch current (A)
 #   res                                each of R1 and R2: width length series parallel, or absent
 #   body                               rail or source, the pair's body tie
@@ -320,7 +323,7 @@ proc equations::stage_solve {stage corner out} {
     set pair_dev [group $stage pair $ipair]
 
     # tail node with the pair's body effect
-    set top [lindex [dict get [lookup::axes [handle [dict get $pair_dev device] $corner]] vsb] end]
+    set top [lindex [dict get [lookup::axes [handle [dict get $pair_dev device] $corner] [dict get $pair_dev w]] vsb] end]
     set vs [expr {min($vin - 0.5, $top)}]
     for {set k 0} {$k < 40} {incr k} {
         if {$vs <= 0} { error "pair: the tail node falls to $vs V" }
@@ -495,24 +498,26 @@ proc equations::db {ratio} { return [expr {20 * log10($ratio)}] }
 
 # ---------------------------------------------------------------- junctions and capacitance
 
-# drain area (m2) and perimeter (m) of a device by the rule of the kit's xschem symbols
+# drain area (m2) and perimeter (m) of nf fingers of width w (um) by the rule of the kit's
+# xschem symbols
 proc equations::drain_geometry {w nf} {
-    set finger [expr {$w / $nf}]
+    set finger [expr {$w * 1e-6}]
     set stripes [expr {($nf + 1) / 2}]
     set ends 0.29e-6
     return [list [expr {$stripes * $finger * $ends}] [expr {2 * $stripes * ($finger + $ends)}]]
 }
 
-# junction parameters of a device and length at a corner
-proc equations::junction {device l corner} {
+# junction parameters of a device, length and finger width (um) at a corner
+proc equations::junction {device l w corner} {
     set names {cjd mjd pbd cjswd mjswd pbswd cjswgd mjswgd pbswgd tcj tcjsw tcjswg tpb tpbsw tpbswg}
-    set rows [passive junctions $corner [concat device l\[m\] $names] {device model}]
+    set rows [passive junctions $corner [concat device w\[m\] l\[m\] $names] {device model}]
     foreach row $rows {
-        if {[dict get $row device] eq $device && abs([dict get $row l\[m\]] - $l * 1e-6) < 1e-12} {
+        if {[dict get $row device] eq $device && abs([dict get $row l\[m\]] - $l * 1e-6) < 1e-12
+                && abs([dict get $row w\[m\]] - $w * 1e-6) < 1e-12} {
             return $row
         }
     }
-    error "junctions/[dict get $corner process].csv: no row for $device at l $l um"
+    error "junctions/[dict get $corner process].csv: no row for $device at l $l um, w $w um"
 }
 
 # c0 (F) and dC/dV (F/V) of one drain junction at reverse bias VR; sense -1 for a drain whose
@@ -537,19 +542,20 @@ proc equations::junction_c {row area perimeter gate_edge vr temp} {
     return [list $c0 $c1]
 }
 
-# c0 and c1 = dC/dVnode of the node's drains. A drain: dict device l w nf ad pd side, with side
-# n (reverse bias = node) or p (reverse bias = vdd - node); ad and pd in m2 and m.
+# c0 and c1 = dC/dVnode of the node's drains. A drain: dict device l w ad pd edge side, with
+# side n (reverse bias = node) or p (reverse bias = vdd - node); l and w in um, ad, pd and the
+# gate-edge length in m2, m and m.
 proc equations::node_junctions {drains node vdd corner} {
     set c0 0.0
     set c1 0.0
     foreach drain $drains {
         dict with drain {}
-        set row [junction $device $l $corner]
+        set row [junction $device $l $w $corner]
         if {$side eq "n"} { set vr $node; set sense -1 } elseif {$side eq "p"} { set vr [expr {$vdd - $node}]; set sense 1 } else {
             error "drain side '$side' is neither n nor p"
         }
         if {$vr < 0} { error "$device drain is forward biased ($vr V)" }
-        lassign [junction_c $row $ad $pd $w $vr [dict get $corner temp]] a b
+        lassign [junction_c $row $ad $pd $edge $vr [dict get $corner temp]] a b
         set c0 [expr {$c0 + $a}]
         set c1 [expr {$c1 + $sense * $b}]
     }
@@ -567,12 +573,12 @@ proc equations::output_node {op stage corner} {
         set total [expr {$total + [dict get $p cdd]}]
         lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
         lappend drains [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] \
-                            nf [dict get $p nf] ad $ad pd $pd side $side]
+                            ad $ad pd $pd edge [dict get $p width] side $side]
     }
     set out [dict get $op out]
     set vdd [dict get $stage vdd]
     lassign [node_junctions $drains $out $vdd $corner] - c1
-    lassign [node_junctions [lmap d $drains { dict replace $d w 0 }] $out $vdd $corner] c0
+    lassign [node_junctions [lmap d $drains { dict replace $d edge 0 }] $out $vdd $corner] c0
     return [list [expr {$total + $c0}] $c1]
 }
 
@@ -598,7 +604,8 @@ proc equations::node_capacitance {op corner node parts drains} {
     foreach {name side} $drains {
         set p [dict get $op points $name]
         lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
-        lappend list [dict create device [dict get $p device] l [dict get $p l] w 0 nf [dict get $p nf] ad $ad pd $pd side $side]
+        lappend list [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] \
+                          ad $ad pd $pd edge 0 side $side]
     }
     lassign [node_junctions $list $node [dict get $op vdd] $corner] c0
     return [expr {$total + $c0}]
@@ -833,7 +840,7 @@ proc equations::matching {device} {
 
 # sigma of one device's threshold (V), with W and L in um as the kit's formula takes them
 proc equations::vth_sigma {p} {
-    return [expr {[matching [dict get $p device]] / sqrt([dict get $p w] * 1e6 * [dict get $p l])}]
+    return [expr {[matching [dict get $p device]] / sqrt([dict get $p width] * 1e6 * [dict get $p l])}]
 }
 
 # sigma of one device's current over its current
@@ -926,25 +933,25 @@ proc equations::solve {name low high script} {
 }
 
 # PTAT loop: VGS3 (diode, source on vss) = VGS4 + I R, M4's body on vss (A)
-#   cell: device l a3 a4 vd4 res
+#   cell: device l w a3 a4 vd4 res, with a3 and a4 the fingers of M3 and M4
 proc equations::ptat {cell corner} {
-    foreach key {device l a3 a4 vd4 res} {
+    foreach key {device l w a3 a4 vd4 res} {
         if {![dict exists $cell $key]} { error "PTAT cell has no $key" }
     }
     dict with cell {}
     set r [resistance $corner $res]
     set script {
-        upvar 1 device device l l a3 a3 a4 a4 vd4 vd4 r r corner corner
+        upvar 1 device device l l w w a3 a3 a4 a4 vd4 vd4 r r corner corner
         set vr [expr {$I * $r}]
-        set d3 [dict create device $device l $l nf $a3 current $I]
-        set d4 [dict create device $device l $l nf $a4 current $I]
+        set d3 [dict create device $device l $l w $w nf $a3 current $I]
+        set d4 [dict create device $device l $l w $w nf $a4 current $I]
         set vgs3 0.3
         for {set k 0} {$k < 20} {incr k} { set vgs3 [dict get [equations::point M3 $d3 $corner $vgs3 0] vgs] }
         set vgs4 [dict get [equations::point M4 $d4 $corner [expr {$vd4 - $vr}] $vr] vgs]
         expr {$vgs3 - $vgs4 - $vr}
     }
     # M4's source may rise to the grid's VSB end and must leave M4 0.1 V of VDS
-    set axis [dict get [lookup::axes [handle $device $corner]] vsb]
+    set axis [dict get [lookup::axes [handle $device $corner] $w] vsb]
     set high [expr {min([lindex $axis end], $vd4 - 0.1) / $r}]
     set current [solve ptat [expr {$high * 1e-3}] $high $script]
     set ut [ut [dict get $corner temp]]
@@ -952,16 +959,16 @@ proc equations::ptat {cell corner} {
 }
 
 # VGS over R6: I = VGS6(I) / R6 (A)
-#   cell: device l a6 vd6 res
+#   cell: device l w a6 vd6 res
 proc equations::vgs_r {cell corner} {
-    foreach key {device l a6 vd6 res} {
+    foreach key {device l w a6 vd6 res} {
         if {![dict exists $cell $key]} { error "VGS/R cell has no $key" }
     }
     dict with cell {}
     set r [resistance $corner $res]
     set script {
-        upvar 1 device device l l a6 a6 vd6 vd6 r r corner corner
-        set d6 [dict create device $device l $l nf $a6 current $I]
+        upvar 1 device device l l w w a6 a6 vd6 vd6 r r corner corner
+        set d6 [dict create device $device l $l w $w nf $a6 current $I]
         expr {[dict get [equations::point M6 $d6 $corner $vd6 0] vgs] - $I * $r}
     }
     set current [solve vgs_r [expr {0.05 / $r}] [expr {1.0 / $r}] $script]

@@ -15,8 +15,10 @@ namespace eval lookup {
     # ---------------------------------------------------------------- table format
 
     # The column list is tables::columns. The axes lead in this order, the dc columns
-    # follow and the small-signal columns end the row.
-    variable axis_names {l temp vsb vds vgs}
+    # follow and the small-signal columns end the row. The rows of one width form a block
+    # of its own, a full grid of the other five axes.
+    variable axis_names  {w l temp vsb vds vgs}
+    variable block_axes  {l temp vsb vds vgs}
 
     #   small-signal column  on the sub-grid
     variable small_names {
@@ -27,6 +29,9 @@ namespace eval lookup {
         flicker_1k/w         empty-where-nan
         flicker_1M/w         empty-where-nan
     }
+
+    # Lengths and widths are in um at every interface; a figure under this is metres.
+    variable least_um 0.01
 
     # derived by lookup::layout
     variable columns  {}
@@ -43,8 +48,10 @@ namespace eval lookup {
     # ---------------------------------------------------------------- loaded tables
 
     variable count 0
-    variable rows
     variable tables
+    variable blocks
+    variable texts
+    variable slices
 }
 
 # lookup::open and lookup::file shadow the core commands inside the namespace, so
@@ -149,17 +156,34 @@ proc lookup::newlines {text} {
     return [expr {[string length $text] - [string length [string map {\n {}} $text]]}]
 }
 
-# ---------------------------------------------------------------- grid
+# A fault of row K of a width block; the block's reader turns K into the file's line.
+proc lookup::row_error {k message} {
+    return -code error -errorcode [list LOOKUP ROW $k] $message
+}
+
+# a length or width in um, refused by name when it is no number or reads as metres
+proc lookup::check_um {what value} {
+    variable least_um
+    check_number $what $value
+    if {$value <= 0} { error "$what $value um is not positive" }
+    if {$value < $least_um} {
+        error "$what $value is in metres: lengths and widths are given in um (such as 0.5, not 0.5e-6)"
+    }
+}
+
+# ---------------------------------------------------------------- grid of a width block
+
+# Cell 0 of every row is the block's width; the block's axes follow it.
 
 # axes from the leading rows, or "" when they form no grid
 proc lookup::grid_axes {lines} {
-    variable axis_names
+    variable block_axes
     set count [llength $lines]
     set first [split [lindex $lines 0] ,]
     set stride 1
     set axes [dict create]
-    foreach axis [lreverse $axis_names] {
-        set depth [lsearch -exact $axis_names $axis]
+    foreach axis [lreverse $block_axes] {
+        set depth [expr {[lsearch -exact $block_axes $axis] + 1}]
         set values {}
         set lead [lrange $first 0 [expr {$depth - 1}]]
         for {set k 0} {$k < $count} {incr k $stride} {
@@ -180,14 +204,14 @@ proc lookup::grid_axes {lines} {
 }
 
 # first row off the grid by text, or -1
-proc lookup::grid_break {lines axes} {
+proc lookup::grid_break {lines axes width} {
     set k 0
     dict with axes {}
     foreach lv $l {
         foreach tv $temp {
             foreach bv $vsb {
                 foreach dv $vds {
-                    set head $lv,$tv,$bv,$dv,
+                    set head $width,$lv,$tv,$bv,$dv,
                     foreach gv $vgs {
                         if {![string equal -length [string length $head$gv,] $head$gv, [lindex $lines $k]]} {
                             return $k
@@ -202,17 +226,25 @@ proc lookup::grid_break {lines axes} {
 }
 
 # axes from every row, first break named
-proc lookup::grid_walk {path lines} {
-    variable axis_names
+proc lookup::grid_walk {lines width} {
+    variable block_axes
     set keys {}
-    foreach line $lines { lappend keys [lrange [split $line ,] 0 [llength $axis_names]-1] }
+    set k 0
+    foreach line $lines {
+        set cells [split $line ,]
+        if {[lindex $cells 0] ne $width} {
+            row_error $k "row of width [lindex $cells 0] inside the block of width $width"
+        }
+        lappend keys [lrange $cells 1 [llength $block_axes]]
+        incr k
+    }
 
     # A full grid holds every axis value equally often, so a value seen less than
     # half as often as the commonest one is a stray and no axis value.
     set axes [dict create]
     set sizes {}
     set k 0
-    foreach axis $axis_names {
+    foreach axis $block_axes {
         set seen [dict create]
         foreach key $keys { dict incr seen [lindex $key $k] }
         set most [tcl::mathfunc::max {*}[dict values $seen]]
@@ -222,7 +254,7 @@ proc lookup::grid_walk {path lines} {
         }
         set values [lsort -real -unique $values]
         if {[llength $values] < 2} {
-            error "$path:4: axis $axis has the single value [lindex $values 0], at least 2 are needed"
+            row_error 0 "axis $axis has the single value [lindex $values 0], at least 2 are needed"
         }
         dict set axes $axis $values
         lappend sizes [llength $values]
@@ -234,20 +266,20 @@ proc lookup::grid_walk {path lines} {
     set k 0
     foreach key $keys {
         if {$k >= $total} {
-            error "$path:[expr {$k + 4}]: row beyond the full grid of $total rows"
+            row_error $k "row beyond the full grid of $total rows"
         }
         set expect [grid_point $axes $k]
-        foreach have $key want $expect axis $axis_names {
+        foreach have $key want $expect axis $block_axes {
             if {![near $have $want]} {
-                error "$path:[expr {$k + 4}]: row breaks the grid at $axis $have,\
-                    where the grid expects ([join $axis_names {, }]) = ([join $expect {, }])"
+                row_error $k "row breaks the grid at $axis $have,\
+                    where the grid expects ([join $block_axes {, }]) = ([join $expect {, }])"
             }
         }
         incr k
     }
     if {$k < $total} {
-        error "$path:[expr {$k + 3}]: the rows end after $k of the $total grid rows,\
-            next expected ([join $axis_names {, }]) = ([join [grid_point $axes $k] {, }])"
+        row_error [expr {$k - 1}] "the rows end after $k of the $total grid rows,\
+            next expected ([join $block_axes {, }]) = ([join [grid_point $axes $k] {, }])"
     }
     return $axes
 }
@@ -291,7 +323,7 @@ proc lookup::small_grid {axes} {
 # Refuses an empty ft, cgg/w or cdd/w on the sub-grid and small-signal cells filled
 # off it. Off the sub-grid every row must end in its empty small-signal cells, which
 # one count over the row text shows.
-proc lookup::small_check {path lines body axes small} {
+proc lookup::small_check {lines body axes small} {
     variable lead
     variable required
     set tail [string repeat , [expr {[llength [header_names]] - $lead}]]
@@ -312,7 +344,7 @@ proc lookup::small_check {path lines body axes small} {
                         set cells [split $line ,]
                         foreach column $required {
                             if {[lindex $cells $column] eq ""} {
-                                error "$path:[expr {$k + 4}]: empty cell in column\
+                                row_error $k "empty cell in column\
                                     [lindex [header_names] $column] on the small-signal sub-grid\
                                     (vsb [lindex [dict get $axes vsb] $ib], vds [lindex [dict get $axes vds] $id],\
                                     vgs [lindex [dict get $axes vgs] $ig])"
@@ -341,7 +373,7 @@ proc lookup::small_check {path lines body axes small} {
         set ib [expr {($k / ($ng * $nd)) % $nb}]
         if {!([lindex $on(vsb) $ib] && [lindex $on(vds) $id] && [lindex $on(vgs) $ig])
             && ![string match *$tail $line]} {
-            error "$path:[expr {$k + 4}]: small-signal cells filled off the small-signal sub-grid\
+            row_error $k "small-signal cells filled off the small-signal sub-grid\
                 (vsb [lindex [dict get $axes vsb] $ib], vds [lindex [dict get $axes vds] $id],\
                 vgs [lindex [dict get $axes vgs] $ig])"
         }
@@ -351,75 +383,126 @@ proc lookup::small_check {path lines body axes small} {
 
 # ---------------------------------------------------------------- loading
 
-# table file to handle
+# The second line states the widths ('widths 1.5, 4, 6, 10 um'); their list in um.
+proc lookup::title_widths {path title} {
+    if {![regexp {\mwidths ([^a-z]+?) um\M} $title -> text]} {
+        error "$path:2: second line states no width list ('widths W1, W2, ... um')"
+    }
+    set widths {}
+    foreach item [split $text ,] {
+        set item [string trim $item]
+        if {![is_number $item] || $item <= 0} { error "$path:2: width '$item' of the width list is no positive number" }
+        if {[llength $widths] && $item <= [lindex $widths end]} {
+            error "$path:2: the width list [string trim $text] does not rise"
+        }
+        lappend widths $item
+    }
+    return $widths
+}
+
+# line number of the character at OFFSET of a table file
+proc lookup::line_at {path offset} {
+    set channel [::open $path r]
+    fconfigure $channel -encoding iso8859-1 -translation lf
+    set text [read $channel $offset]
+    close $channel
+    return [expr {[newlines $text] + 1}]
+}
+
+# {offset cell} of the first row that starts at or after byte X and its first cell, or {}
+# past the last row
+proc lookup::row_after {channel x stop} {
+    if {$x > 0} {
+        seek $channel [expr {$x - 1}]
+        gets $channel
+    } else {
+        seek $channel 0
+    }
+    set offset [tell $channel]
+    if {$offset >= $stop || [gets $channel line] < 0} { return {} }
+    return [list $offset [lindex [split $line ,] 0]]
+}
+
+# Table file to handle. The header is read here, and the width blocks are found by
+# bisection on the byte offset, since the rows rise in width; each block's rows are read
+# when a lookup first asks for them (lookup::block).
 proc lookup::load {path} {
     variable count
-    variable rows
     variable tables
-    variable fault
-    variable large
 
     if {![::file isfile $path] || ![::file readable $path]} {
         error "$path:1: no readable table file"
     }
     set channel [::open $path r]
-    fconfigure $channel -encoding iso8859-1
-    set text [read $channel]
-    close $channel
-
-    # three lines ahead of the rows
-    set start 0
+    fconfigure $channel -encoding iso8859-1 -translation lf
     set head {}
     for {set n 0} {$n < 3} {incr n} {
-        set end [string first \n $text $start]
-        if {$end < 0} { set end [string length $text] }
-        lappend head [string range $text $start [expr {$end - 1}]]
-        set start [expr {$end + 1}]
+        if {[gets $channel line] < 0} { set line "" }
+        lappend head $line
     }
+    set start [tell $channel]
     lassign $head generator title header
-    if {![string match "# generated by ?*" $generator]} {
-        error "$path:1: first line is not the generator line '# generated by ...'"
-    }
-    if {[string index $title 0] ne "#"} { error "$path:2: second line is not a comment line" }
-    set names [csv::split $header]
-    foreach name [header_names] {
-        if {$name ni $names} { error "$path:3: header lacks column $name" }
-    }
-    if {$names ne [header_names]} {
-        error "$path:3: header is not the table's column list [join [header_names] ,]"
-    }
+    if {[catch {
+        if {![string match "# generated by ?*" $generator]} {
+            error "$path:1: first line is not the generator line '# generated by ...'"
+        }
+        if {[string index $title 0] ne "#"} { error "$path:2: second line is not a comment line" }
+        set names [csv::split $header]
+        foreach name [header_names] {
+            if {$name ni $names} { error "$path:3: header lacks column $name" }
+        }
+        if {$names ne [header_names]} {
+            error "$path:3: header is not the table's column list [join [header_names] ,]"
+        }
+        set widths [title_widths $path $title]
 
-    # rows split on commas; csv::split would add about 1.2 s a file
-    set body \n[string trimright [string range $text $start end] \n]\n
-    unset text
-    if {$body eq "\n\n"} { error "$path:4: no rows after the header" }
-    set lines [split [string range $body 1 end-1] \n]
+        # the end of the last row, trailing newlines left out
+        seek $channel 0 end
+        set stop [tell $channel]
+        seek $channel [expr {max($start, $stop - 64)}]
+        set tail [read $channel]
+        set stop [expr {$stop - ([string length $tail] - [string length [string trimright $tail \n]])}]
+        if {$start >= $stop} { error "$path:4: no rows after the header" }
 
-    # Every row that either pattern marks is read cell by cell. A row marked for a
-    # long number alone can be sound.
-    set from 0
-    while {[regexp -indices -start $from $fault|$large $body where]} {
-        set k [expr {[newlines [string range $body 0 [lindex $where 0]]] - 1}]
-        set line [lindex $lines $k]
-        set reason [row_fault $line]
-        if {$reason ne ""} { error "$path:[expr {$k + 4}]: $reason" }
-        if {![regexp $large $line]} { error "$path:[expr {$k + 4}]: malformed row" }
-        set from [string first \n $body [expr {[lindex $where 0] + 1}]]
+        # A block ends before the first row of a greater width.
+        set spans {}
+        set spelled {}
+        foreach width $widths {
+            set row [row_after $channel $start $stop]
+            if {$row eq ""} { error "$path:[line_at $path $start]: the rows end before the block of width $width um" }
+            set first [lindex $row 1]
+            if {![is_number $first] || ![near $first [expr {$width * 1e-6}]]} {
+                error "$path:[line_at $path $start]: the block of width $width um starts with w '$first'"
+            }
+            set low $start
+            set high $stop
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                set row [row_after $channel $middle $stop]
+                if {$row eq "" || ![is_number [lindex $row 1]] || [lindex $row 1] > $first && ![near [lindex $row 1] $first]} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set row [row_after $channel $high $stop]
+            set end [expr {$row eq "" ? $stop : [lindex $row 0] - 1}]
+            lappend spans [list $start $end]
+            lappend spelled $first
+            set start [expr {$end + 1}]
+        }
+        if {$start < $stop} {
+            error "$path:[line_at $path $start]: rows after the block of the last listed width\
+                ([lindex $widths end] um)"
+        }
+    } message options]} {
+        close $channel
+        return -options $options $message
     }
-
-    # grid, quick reading first
-    set axes [grid_axes $lines]
-    if {$axes eq "" || [grid_break $lines $axes] >= 0} {
-        set axes [grid_walk $path $lines]
-    }
-    set small [small_grid $axes]
-    small_check $path $lines $body $axes $small
+    close $channel
 
     set handle table[incr count]
-    set rows($handle) $lines
-    set sizes {}
-    foreach axis {l temp vsb vds vgs} { lappend sizes [llength [dict get $axes $axis]] }
-    set tables($handle) [dict create path $path title $title axes $axes small $small sizes $sizes \
+    set tables($handle) [dict create path $path title $title widths $widths spans $spans spelled $spelled \
                              corner [::file rootname [::file tail $path]]]
     return $handle
 }
@@ -427,17 +510,99 @@ proc lookup::load {path} {
 # DIR/DEVICE/CORNER.csv to handle
 proc lookup::open {dir device corner} {
     variable tables
-    variable rows
     decks::device $device
     decks::parse_corner $corner
     set handle [load [::file join $dir $device $corner.csv]]
     set title [dict get $tables($handle) title]
     if {![regexp "\\msky130_fd_pr__$device at $corner\\M" $title]} {
         set path [dict get $tables($handle) path]
-        unset tables($handle) rows($handle)
+        unset tables($handle)
         error "$path:2: second line does not name sky130_fd_pr__$device at $corner"
     }
     return $handle
+}
+
+# Reads and checks the rows of width block K once; returns its facts: axes (l in m as
+# written), small (sub-grid indices), sizes, and the offsets of its slices of one length
+# and temperature in the block's text. A slice is split into rows when first used, so
+# that a table takes little more memory than its text.
+proc lookup::block {handle k} {
+    variable blocks
+    variable texts
+    variable fault
+    variable large
+    if {[info exists blocks($handle,$k)]} { return $blocks($handle,$k) }
+    set info [info_of $handle]
+    set path [dict get $info path]
+    lassign [lindex [dict get $info spans] $k] start end
+    set width [lindex [dict get $info spelled] $k]
+
+    set channel [::open $path r]
+    fconfigure $channel -encoding iso8859-1 -translation lf
+    seek $channel $start
+    set text [read $channel [expr {$end - $start}]]
+    close $channel
+    set body \n$text\n
+    set lines [split $text \n]
+
+    if {[catch {
+        # Every row that either pattern marks is read cell by cell. A row marked for a
+        # long number alone can be sound.
+        set from 0
+        while {[regexp -indices -start $from $fault|$large $body where]} {
+            set row [expr {[newlines [string range $body 0 [lindex $where 0]]] - 1}]
+            set line [lindex $lines $row]
+            set reason [row_fault $line]
+            if {$reason ne ""} { row_error $row $reason }
+            if {![regexp $large $line]} { row_error $row "malformed row" }
+            set from [string first \n $body [expr {[lindex $where 0] + 1}]]
+        }
+
+        # grid, quick reading first
+        set axes [grid_axes $lines]
+        if {$axes eq "" || [grid_break $lines $axes $width] >= 0} {
+            set axes [grid_walk $lines $width]
+        }
+        set small [small_grid $axes]
+        small_check $lines $body $axes $small
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] ne {LOOKUP ROW}} { return -options $options $message }
+        error "$path:[expr {[line_at $path $start] + [lindex $code 2]}]: $message"
+    }
+
+    # every block of a table holds the same grid
+    foreach other [array names blocks $handle,*] {
+        set axes_other [dict get $blocks($other) axes]
+        if {$axes_other ne $axes} {
+            error "$path:[line_at $path $start]: the block of width [lindex [dict get $info widths] $k] um\
+                has other axes than the block of width\
+                [lindex [dict get $info widths] [lindex [split $other ,] 1]] um"
+        }
+    }
+    set sizes {}
+    foreach axis {l temp vsb vds vgs} { lappend sizes [llength [dict get $axes $axis]] }
+    lassign $sizes nl nt nb nd ng
+    set per [expr {$nb * $nd * $ng}]
+    set offsets {}
+    set offset 0
+    for {set slice 0} {$slice < $nl * $nt} {incr slice} {
+        lappend offsets $offset
+        set last [expr {($slice + 1) * $per - 1}]
+        incr offset [expr {[string length [join [lrange $lines [expr {$slice * $per}] $last] \n]] + 1}]
+    }
+    lappend offsets $offset
+    set texts($handle,$k) $text
+    set blocks($handle,$k) [dict create axes $axes small $small sizes $sizes start $start \
+                                per $per offsets $offsets]
+    return $blocks($handle,$k)
+}
+
+# reads every block of a table, so that every row is checked
+proc lookup::check {handle} {
+    set count [llength [dict get [info_of $handle] widths]]
+    for {set k 0} {$k < $count} {incr k} { block $handle $k }
+    return $count
 }
 
 # ---------------------------------------------------------------- table facts
@@ -454,13 +619,29 @@ proc lookup::file {handle} {
     return [list [dict get $info path] [dict get $info corner]]
 }
 
-proc lookup::axes {handle} {
-    return [dict get [info_of $handle] axes]
+# finger widths (um) of a table
+proc lookup::widths {handle} {
+    return [dict get [info_of $handle] widths]
+}
+
+# axes of a table, w and l in um: the widths and the grid of the block of width W, or of a
+# block already read (every block holds the same grid)
+proc lookup::axes {handle {w ""}} {
+    variable blocks
+    if {$w ne ""} {
+        set axes [dict get [slice_block $handle $w] axes]
+    } else {
+        set read [lsort -dictionary [array names blocks $handle,*]]
+        set k [expr {[llength $read] ? [lindex [split [lindex $read 0] ,] 1] : 0}]
+        set axes [dict get [block $handle $k] axes]
+    }
+    dict set axes l [lmap l [dict get $axes l] { format %.10g [expr {$l * 1e6}] }]
+    return [dict merge [dict create w [widths $handle]] $axes]
 }
 
 # axis values of the small-signal sub-grid: vsb vds vgs
 proc lookup::small_axes {handle} {
-    set info [info_of $handle]
+    set info [block $handle 0]
     set result [dict create]
     foreach axis {vsb vds vgs} {
         set values [dict get $info axes $axis]
@@ -504,15 +685,37 @@ proc lookup::position {values value floor} {
     return [list $k off]
 }
 
-# index of a value that must lie on an axis (l or temp)
-proc lookup::on_axis {info axis value} {
-    check_number $axis $value
-    set values [dict get $info axes $axis]
-    lassign [position $values $value 0] k where
+# facts of the block of width W (um), with the table's path and the block's index: a
+# width that the table does not hold is refused, never scaled from another width
+proc lookup::slice_block {handle w} {
+    set info [info_of $handle]
+    set path [dict get $info path]
+    check_um w $w
+    set widths [dict get $info widths]
+    lassign [position $widths $w 0] k where
     if {$where ne "on"} {
-        error "[dict get $info path]: $axis $value is not on the grid ([join $values {, }])"
+        error "$path: width $w um is not a table width (widths [join $widths {, }] um)"
     }
-    return $k
+    return [dict merge [block $handle $k] [dict create path $path width $k]]
+}
+
+# {facts il it} of the block of width W and the indices of l (um) and temp on its grid
+proc lookup::slice {handle l w temp} {
+    check_um l $l
+    set facts [slice_block $handle $w]
+    set path [dict get $facts path]
+    check_number temp $temp
+    set lengths [dict get $facts axes l]
+    lassign [position $lengths [expr {$l * 1e-6}] 0] il where
+    if {$where ne "on"} {
+        error "$path: l $l um is not on the grid ([join [lmap v $lengths { format %g [expr {$v * 1e6}] }] {, }] um)"
+    }
+    set temps [dict get $facts axes temp]
+    lassign [position $temps $temp 0] it where
+    if {$where ne "on"} {
+        error "$path: temp $temp is not on the grid ([join $temps {, }])"
+    }
+    return [list $facts $il $it]
 }
 
 # {index value ...} of the one or two grid points around a voltage; on the
@@ -543,14 +746,22 @@ proc lookup::around {info axis value small} {
 
 # one cell by grid indices
 proc lookup::cell {handle info column il it ib id ig} {
-    variable rows
+    variable texts
+    variable slices
     lassign [dict get $info sizes] nl nt nb nd ng
-    set k [expr {(((($il * $nt + $it) * $nb + $ib) * $nd + $id) * $ng) + $ig}]
-    set value [lindex [split [lindex $rows($handle) $k] ,] $column]
+    set width [dict get $info width]
+    set slice [expr {$il * $nt + $it}]
+    if {![info exists slices($handle,$width,$slice)]} {
+        lassign [lrange [dict get $info offsets] $slice $slice+1] from to
+        set slices($handle,$width,$slice) [split [string range $texts($handle,$width) $from [expr {$to - 2}]] \n]
+    }
+    set row [expr {($ib * $nd + $id) * $ng + $ig}]
+    set value [lindex [split [lindex $slices($handle,$width,$slice) $row] ,] $column]
+    set k [expr {$slice * [dict get $info per] + $row}]
     if {$value eq ""} {
         set point [grid_point [dict get $info axes] $k]
-        error "[dict get $info path]:[expr {$k + 4}]: ngspice gave no\
-            [lindex [header_names] $column] figure at\
+        error "[dict get $info path]:[expr {[line_at [dict get $info path] [dict get $info start]] + $k}]:\
+            ngspice gave no [lindex [header_names] $column] figure at\
             (l, temp, vsb, vds, vgs) = ([join $point {, }]), so none is interpolated there"
     }
     return $value
@@ -576,25 +787,22 @@ proc lookup::plane {handle info column il it near_vsb near_vds vsb vds ig} {
 }
 
 # column values along the VGS axis at one point of the other axes
-proc lookup::curve {handle info column l temp vsb vds} {
-    set il [on_axis $info l $l]
-    set it [on_axis $info temp $temp]
+proc lookup::curve {handle column l w temp vsb vds} {
+    lassign [slice $handle $l $w $temp] info il it
     set near_vsb [around $info vsb $vsb 0]
     set near_vds [around $info vds $vds 0]
     set values {}
     for {set ig 0} {$ig < [lindex [dict get $info sizes] 4]} {incr ig} {
         lappend values [expr {double([plane $handle $info $column $il $it $near_vsb $near_vds $vsb $vds $ig])}]
     }
-    return $values
+    return [list $info $values]
 }
 
-# trilinear in vsb, vds and vgs
-proc lookup::value {handle column l temp vsb vds vgs} {
-    set info [info_of $handle]
+# trilinear in vsb, vds and vgs; l and w in um
+proc lookup::value {handle column l w temp vsb vds vgs} {
     set col [column $column]
     set small [expr {[kind $col] eq "small"}]
-    set il [on_axis $info l $l]
-    set it [on_axis $info temp $temp]
+    lassign [slice $handle $l $w $temp] info il it
     set near_vsb [around $info vsb $vsb $small]
     set near_vds [around $info vds $vds $small]
     set near_vgs [around $info vgs $vgs $small]
@@ -606,51 +814,51 @@ proc lookup::value {handle column l temp vsb vds vgs} {
     return [expr {double([blend $by_vgs $vgs])}]
 }
 
-# a device's own figure
-proc lookup::scaled {handle column nf m l temp vsb vds vgs} {
+# a device's own figure: nf fingers of width w, m times
+proc lookup::scaled {handle column nf m l w temp vsb vds vgs} {
     foreach {name count} [list NF $nf M $m] {
         if {![string is integer -strict $count] || $count < 1} {
             error "$name must be a positive integer, not '$count'"
         }
     }
-    set value [value $handle $column $l $temp $vsb $vds $vgs]
+    set value [value $handle $column $l $w $temp $vsb $vds $vgs]
     if {[string match {*/w\[*} [lindex [header_names] [column $column]]]} {
-        set value [expr {$value * $decks::finger * 1e-6 * $nf * $m}]
+        set value [expr {$value * $w * 1e-6 * $nf * $m}]
     }
     return $value
 }
 
 # VGS of a target, log-interpolated
-proc lookup::vgs_at {handle column target l temp vsb vds} {
-    set info [info_of $handle]
+proc lookup::vgs_at {handle column target l w temp vsb vds} {
     set col [column $column]
     set name [lindex [header_names] $col]
     if {[kind $col] eq "small"} {
         error "vgs_at takes a dc column, not the small-signal column $name"
     }
     check_number target $target
-    set curve [curve $handle $info $col $l $temp $vsb $vds]
+    lassign [curve $handle $col $l $w $temp $vsb $vds] info curve
     set vgs [dict get $info axes vgs]
+    set path [dict get $info path]
 
     set low  [tcl::mathfunc::min {*}$curve]
     set high [tcl::mathfunc::max {*}$curve]
-    set where "at l $l, temp $temp, vsb $vsb, vds $vds"
+    set where "at l $l um, w $w um, temp $temp, vsb $vsb, vds $vds"
     if {$target < $low || $target > $high} {
-        error "[dict get $info path]: target $target is outside the $name range $low .. $high $where"
+        error "$path: target $target is outside the $name range $low .. $high $where"
     }
     foreach c0 [lrange $curve 0 end-1] c1 [lrange $curve 1 end] \
             g0 [lrange $vgs 0 end-1] g1 [lrange $vgs 1 end] {
         if {$target < min($c0, $c1) || $target > max($c0, $c1)} { continue }
         if {$c1 <= $c0} {
-            error "[dict get $info path]: $name does not rise with vgs from $g0 to $g1 V $where"
+            error "$path: $name does not rise with vgs from $g0 to $g1 V $where"
         }
         if {$c0 <= 0} {
-            error "[dict get $info path]: $name is not positive at vgs $g0 V $where"
+            error "$path: $name is not positive at vgs $g0 V $where"
         }
         return [math::interpolate::interp-linear [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] \
                     [expr {log($target)}]]
     }
-    error "[dict get $info path]: no vgs step brackets $name $target $where"
+    error "$path: no vgs step brackets $name $target $where"
 }
 
 # ---------------------------------------------------------------- worst corner
@@ -673,15 +881,15 @@ proc lookup::pick {handles sense values} {
     return $best
 }
 
-proc lookup::worst {handles column sense l temp vsb vds vgs} {
+proc lookup::worst {handles column sense l w temp vsb vds vgs} {
     check_pick $handles $sense
-    set values [lmap handle $handles { value $handle $column $l $temp $vsb $vds $vgs }]
+    set values [lmap handle $handles { value $handle $column $l $w $temp $vsb $vds $vgs }]
     return [pick $handles $sense $values]
 }
 
 # the corner that needs the most (max) or least (min) VGS for an id/w target
-proc lookup::vgs_worst {handles target sense l temp vsb vds} {
+proc lookup::vgs_worst {handles target sense l w temp vsb vds} {
     check_pick $handles $sense
-    set values [lmap handle $handles { vgs_at $handle id/w $target $l $temp $vsb $vds }]
+    set values [lmap handle $handles { vgs_at $handle id/w $target $l $w $temp $vsb $vds }]
     return [pick $handles $sense $values]
 }

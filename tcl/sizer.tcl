@@ -6,16 +6,19 @@ package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here tables.tcl]
 
-set help {Usage: tclsh tcl/sizer.tcl tables [--corner CORNER] [--out DIR]
+set help {Usage: tclsh tcl/sizer.tcl tables [--corner CORNER [--part PART]] [--out DIR]
        tclsh tcl/sizer.tcl check-tables [--out DIR]
        tclsh tcl/sizer.tcl paper [--design FILE] [--tables DIR] [--limits FILE]
        tclsh tcl/sizer.tcl --help
 
-tables         runs the table deck of one corner (PROCESS_VDD, such as ss_1v08), or of
-               all 15 one after another, and writes DIR/DEVICE/CORNER.csv; the runs at
-               1.2 V also write DIR/res_xhigh_po, DIR/cap_mim_m3_1 and DIR/junctions
-               PROCESS.csv. One ngspice thread a run. Default DIR: build/tables.
-check-tables   loads every table of DIR and checks the senses of the sf and fs sections.
+tables         runs the table decks of one corner (PROCESS_VDD, such as ss_1v08), or of
+               all 15 one after another: one run a device, which writes
+               DIR/DEVICE/CORNER.csv, and at 1.2 V the part passives, which writes
+               DIR/res_xhigh_po, DIR/cap_mim_m3_1 and DIR/junctions PROCESS.csv.
+               --part runs one of them (a device name or passives). One ngspice
+               thread a run. Default DIR: build/tables.
+check-tables   finds every table of DIR, checks that each device table holds its
+               device's widths, and checks the senses of the sf and fs sections.
 paper          the equation layer's figures of a hand sizing (default
                design/readout/paper.tcl) at the sign-off corners of the limits file
                (default signoff/readout.limits.toml), as markdown tables, with the
@@ -47,7 +50,7 @@ proc options {arguments allowed} {
 # ---------------------------------------------------------------- commands
 
 proc command_tables {arguments} {
-    set opt [options $arguments {corner out}]
+    set opt [options $arguments {corner part out}]
     set all [decks::corners]
     if {[dict exists $opt corner]} {
         set corner [dict get $opt corner]
@@ -56,15 +59,25 @@ proc command_tables {arguments} {
     } else {
         set list $all
     }
+    if {[dict exists $opt part]} {
+        if {![dict exists $opt corner]} { usage_error "--part needs --corner" }
+        set part [dict get $opt part]
+        if {$part ni [decks::parts $corner]} {
+            usage_error "unknown part '$part' of $corner (known: [join [decks::parts $corner] {, }])"
+        }
+    }
     foreach corner $list {
         set n [expr {[lsearch -exact $all $corner] + 1}]
-        set start [clock milliseconds]
-        if {[catch {tables::run_corner $corner [dict get $opt out]} message]} {
-            puts stderr "tables: corner $n of [llength $all] ($corner) failed: $message"
-            exit 1
+        set parts [expr {[dict exists $opt part] ? [list $part] : [decks::parts $corner]}]
+        foreach part $parts {
+            set start [clock milliseconds]
+            if {[catch {tables::run_part $corner $part [dict get $opt out]} message]} {
+                puts stderr "tables: corner $n of [llength $all] ($corner), $part failed: $message"
+                exit 1
+            }
+            puts [format "tables: corner %d of %d (%s), %s written in %.1f s" $n [llength $all] $corner $part \
+                [expr {([clock milliseconds] - $start) / 1000.0}]]
         }
-        puts [format "tables: corner %d of %d (%s) written in %.1f s" $n [llength $all] $corner \
-            [expr {([clock milliseconds] - $start) / 1000.0}]]
     }
 }
 

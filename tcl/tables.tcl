@@ -19,7 +19,7 @@ namespace eval tables {
 
     # grid, dc columns on every point, small-signal columns on the sub-grid only
     variable columns {
-        l[m] temp[C] vsb[V] vds[V] vgs[V]
+        w[m] l[m] temp[C] vsb[V] vds[V] vgs[V]
         id/w[A/m] gm/id[1/V] gm/gds[1] vth[V] vdsat[V]
         ft[Hz] cgg/w[F/m] cdd/w[F/m] gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]
     }
@@ -41,9 +41,8 @@ proc tables::write_spiceinit {dir} {
 }
 
 # Runs DECK in folder DIR, one thread, with the kit's start-up settings; returns the log.
-proc tables::ngspice {dir deck {more {}}} {
+proc tables::ngspice {dir deck} {
     file mkdir $dir
-    dict for {name text} $more { write_file [file join $dir $name] $text }
     write_spiceinit $dir
     write_file [file join $dir deck.sp] $deck
     set env_before [array get ::env SPICE_USERINIT_DIR]
@@ -64,15 +63,15 @@ proc tables::ngspice {dir deck {more {}}} {
         if {[regexp {^\s*(Error|ERROR)\y} $line]} { error "$log:$number: $line" }
     }
     if {![string match "*tables deck done*" $text]} { error "$log: the deck did not run to its end" }
-    if {[dict size $more] && ![string match "*passives done*" $text]} { error "$log: the passive deck did not run to its end" }
     return $text
 }
 
 # ---------------------------------------------------------------- raw files
 
 # Sections of an ngspice binary raw file, each as {names points values}; a complex
-# section holds a real and an imaginary part for each value.
-proc tables::read_raw {path} {
+# section holds a real and an imaginary part for each value. With WANTED, a section holds
+# only those vectors, in that order.
+proc tables::read_raw {path {wanted {}}} {
     if {![file readable $path]} { error "no raw file $path" }
     set f [open $path rb]
     set bytes [read $f]
@@ -99,12 +98,33 @@ proc tables::read_raw {path} {
             }
             if {[llength $names] != $count} { error "$path: section at byte $pos names [llength $names] of $count variables" }
             set listed $variables
+            set format ""
         }
         set start [expr {$mark + 8}]
-        set size [expr {$count * $points * ([string match "*Flags: complex*" $head] ? 2 : 1)}]
+        set width [expr {[string match "*Flags: complex*" $head] ? 2 : 1}]
+        set size [expr {$count * $points * $width}]
         if {$start + 8 * $size > [string length $bytes]} { error "$path: section at byte $pos is cut short" }
-        binary scan $bytes @${start}q$size values
-        lappend sections [list $names $points $values]
+        if {[llength $wanted] == 0} {
+            binary scan $bytes @${start}q$size values
+            lappend sections [list $names $points $values]
+        } else {
+            # the wanted values by their byte offsets in the section, one scan a section
+            if {$format eq "" || [list $points $width] ne $shape} {
+                set format ""
+                set picks [lmap name $wanted { index_of $names $name $path }]
+                set slots {}
+                for {set p 0} {$p < $points} {incr p} {
+                    foreach pick $picks {
+                        append format @[expr {8 * ($p * $count + $pick) * $width}]q$width
+                        lappend slots v([llength $slots])
+                    }
+                }
+                set shape [list $points $width]
+            }
+            binary scan [string range $bytes $start [expr {$start + 8 * $size - 1}]] $format {*}$slots
+            set values [concat {*}[lmap slot $slots { set $slot }]]
+            lappend sections [list $wanted $points $values]
+        }
         set pos [expr {$start + 8 * $size}]
     }
     if {[llength $sections] == 0} { error "$path: no section" }
@@ -133,24 +153,30 @@ proc tables::dc_points {vdd} {
     return $points
 }
 
-proc tables::noise_points {vdd} {
+proc tables::noise_points {vdd start} {
     set points {}
+    set vgs [decks::from_start [decks::noise_vgs $vdd] $start]
     foreach t $decks::temps {
         foreach vb $decks::noise_vsb {
             foreach vd [decks::noise_vds $vdd] {
-                foreach vg [decks::noise_vgs $vdd] { lappend points [list $t $vb $vd $vg] }
+                foreach vg $vgs { lappend points [list $t $vb $vd $vg] }
             }
         }
     }
     return $points
 }
 
-# small-signal cells of every instance, keyed by instance and grid point:
+# small-signal cells of every instance of a device, keyed by instance and grid point:
 # ft, cgg/w, cdd/w from the two .ac runs, gamma and flicker from the .noise run
-proc tables::small_signal_cells {noise_path ac_path vdd} {
-    set noise [read_raw $noise_path]
+proc tables::small_signal_cells {noise_path ac_path vdd device} {
+    set wanted {}
+    foreach inst [decks::instances $device] {
+        set model [dict get $inst model]
+        lappend wanted onoise.$model onoise.$model.id onoise.$model.1overf @$model\[gm\]
+    }
+    set noise [read_raw $noise_path $wanted]
     set ac [read_raw $ac_path]
-    set points [noise_points $vdd]
+    set points [noise_points $vdd [dict get [decks::device $device] start]]
     if {[llength $noise] != [llength $points]} {
         error "$noise_path: [llength $noise] noise runs, [llength $points] expected"
     }
@@ -158,15 +184,14 @@ proc tables::small_signal_cells {noise_path ac_path vdd} {
         error "$ac_path: [llength $ac] ac runs, [expr {2 * [llength $points]}] expected"
     }
     set cells [dict create]
-    set w [expr {$decks::finger * 1e-6}]
     set omega [expr {2 * acos(-1) * $decks::ac_freq}]
     lassign [lindex $noise 0] names
     lassign [lindex $ac 0] ac_names
     set where {}
-    foreach inst [decks::instances] {
+    foreach inst [decks::instances $device] {
         set model [dict get $inst model]
         set name [dict get $inst name]
-        lappend where $name \
+        lappend where $name [expr {[dict get $inst w] * 1e-6}] \
             [index_of $names onoise.$model $noise_path] \
             [index_of $names onoise.$model.id $noise_path] \
             [index_of $names onoise.$model.1overf $noise_path] \
@@ -184,7 +209,7 @@ proc tables::small_signal_cells {noise_path ac_path vdd} {
         lassign $point t vb vd vg
         set kt4 [expr {4 * $decks::boltzmann * ($t + 273.15)}]
         set stride [llength $names]
-        foreach {name total channel flicker gm gate drain} $where {
+        foreach {name w total channel flicker gm gate drain} $where {
             set total_1m   [lindex $values [expr {$stride + $total}]]
             set channel_1m [lindex $values [expr {$stride + $channel}]]
             set flicker_1k [lindex $values $flicker]
@@ -220,15 +245,14 @@ proc tables::check_finite {text where} {
     }
 }
 
-# CSV rows of every instance from the dc sweeps and the small-signal cells
-proc tables::device_rows {path vdd small} {
+# CSV rows of every instance of a device from the dc sweeps and the small-signal cells
+proc tables::device_rows {path vdd small device} {
     set sections [read_raw $path]
     set points [dc_points $vdd]
     if {[llength $sections] != [llength $points]} {
         error "$path: [llength $sections] dc sweeps, [llength $points] expected"
     }
-    set w [expr {$decks::finger * 1e-6}]
-    set vgs_grid [decks::vgs_grid $vdd]
+    set vgs_grid [decks::from_start [decks::vgs_grid $vdd] [dict get [decks::device $device] start]]
     set on_noise_vgs {}
     foreach vg $vgs_grid { lappend on_noise_vgs [expr {$vg in [decks::noise_vgs $vdd]}] }
 
@@ -236,8 +260,9 @@ proc tables::device_rows {path vdd small} {
     set sweep [index_of $names v-sweep $path]
     set node_d [index_of $names v(d) $path]
     set node_sb [index_of $names v(sb) $path]
+    # each instance's five vectors by index, id gm gds vth vdsat
     set where {}
-    foreach inst [decks::instances] {
+    foreach inst [decks::instances $device] {
         set model [dict get $inst model]
         set at {}
         foreach p {id gm gds vth vdsat} { lappend at [index_of $names @$model\[$p\] $path] }
@@ -260,15 +285,14 @@ proc tables::device_rows {path vdd small} {
         set noisy [expr {$vb in $decks::noise_vsb && $vd in [decks::noise_vds $vdd]}]
         foreach {inst at} $where {
             set name [dict get $inst name]
-            set start [dict get $inst start]
             # BSIM4 gives vth and vdsat in the device's own senses, so the native keeps its
             # negative threshold and the pfet's read as magnitudes.
             lassign $at iid igm igds ivth ivdsat
-            set head "[dict get $inst l]e-6,$t,$vb,$vd"
+            set w [expr {[dict get $inst w] * 1e-6}]
+            set head "[dict get $inst w]e-6,[dict get $inst l]e-6,$t,$vb,$vd"
             set text ""
             for {set p 0} {$p < $count} {incr p} {
                 set vg [lindex $vgs_grid $p]
-                if {$vg < $start - 1e-9} { continue }
                 set base [expr {$p * $stride}]
                 set id  [expr {abs([lindex $values [expr {$base + $iid}]])}]
                 set gm  [lindex $values [expr {$base + $igm}]]
@@ -293,55 +317,60 @@ proc tables::device_rows {path vdd small} {
 
 # ---------------------------------------------------------------- corner
 
-proc tables::command_line {corner out} {
-    return "tclsh tcl/sizer.tcl tables --corner $corner --out $out"
+proc tables::command_line {corner part out} {
+    return "tclsh tcl/sizer.tcl tables --corner $corner --part $part --out $out"
 }
 
-# Runs one corner and writes OUT/DEVICE/CORNER.csv for the three devices.
+# Runs every part of one corner, one after another.
 proc tables::run_corner {corner out} {
+    set written {}
+    foreach part [decks::parts $corner] { lappend written {*}[run_part $corner $part $out] }
+    return $written
+}
+
+# Runs one part of a corner in OUT/run/CORNER/PART: a device writes OUT/DEVICE/CORNER.csv,
+# the passives OUT/res_xhigh_po, OUT/cap_mim_m3_1 and OUT/junctions PROCESS.csv.
+proc tables::run_part {corner part out} {
     variable columns
     lassign [decks::parse_corner $corner] process vdd
-    set run [file join $out run $corner]
+    if {$part ni [decks::parts $corner]} {
+        error "unknown part '$part' of corner $corner (known: [join [decks::parts $corner] {, }])"
+    }
+    set run [file join $out run $corner $part]
     file delete -force $run
-    set more {}
-    if {[decks::signoff_supply $vdd]} { set more [dict create passives.sp [decks::passive_deck $process]] }
-    ngspice $run [decks::device_deck $process $vdd] $more
+    if {$part eq "passives"} {
+        set text [ngspice $run [decks::passive_deck $process]]
+        return [passive_files $text [file join $run ngspice.log] $corner $process $out]
+    }
 
-    set small [small_signal_cells [file join $run noise.raw] [file join $run ac.raw] $vdd]
-    set rows [device_rows [file join $run dc.raw] $vdd $small]
-    # the raw files hold about 100 MB a corner and are read once
+    set device $part
+    set spans [decks::table_bins $device]
+    ngspice $run [decks::device_deck $process $vdd $device]
+    set small [small_signal_cells [file join $run noise.raw] [file join $run ac.raw] $vdd $device]
+    set rows [device_rows [file join $run dc.raw] $vdd $small $device]
+    # the raw files hold up to 100 MB a run and are read once
     file delete [file join $run dc.raw] [file join $run noise.raw] [file join $run ac.raw]
 
-    set written {}
-    foreach device [decks::device_names] {
-        set dir [file join $out $device]
-        file mkdir $dir
-        set path [file join $dir $corner.csv]
-        set f [open $path.part w]
-        puts $f "# generated by tcl/tables.tcl: [command_line $corner $out]"
-        puts $f "# sky130_fd_pr__$device at $corner: process $process, VDD $vdd V,\
-            res and cap [decks::pairing $process], one finger of $decks::finger um;\
-            pfet values are magnitudes (VSG, VSD, VBS, |ID|, |VTH|, |VDSAT|)"
-        puts $f [join $columns ,]
-        foreach inst [decks::instances] {
-            if {[dict get $inst device] ne $device} { continue }
-            # temperature, VSB, VDS ascending: the sweeps' own order
-            foreach block [dict get $rows [dict get $inst name]] {
-                puts -nonewline $f [lindex $block 3]
-            }
+    set dir [file join $out $device]
+    file mkdir $dir
+    set path [file join $dir $corner.csv]
+    set f [open $path.part w]
+    puts $f "# generated by tcl/tables.tcl: [command_line $corner $part $out]"
+    set bins [lmap span $spans { format {%g to %g} {*}$span }]
+    puts $f "# sky130_fd_pr__$device at $corner: process $process, VDD $vdd V,\
+        res and cap [decks::pairing $process], one finger (nf 1) of each width, widths\
+        [join [dict get [decks::device $device] widths] {, }] um in the kit's width bins [join $bins {, }] um\
+        of [decks::fet_models]; pfet values are magnitudes (VSG, VSD, VBS, |ID|, |VTH|, |VDSAT|)"
+    puts $f [join $columns ,]
+    # width, length, then temperature, VSB, VDS ascending: the sweeps' own order
+    foreach inst [decks::instances $device] {
+        foreach block [dict get $rows [dict get $inst name]] {
+            puts -nonewline $f [lindex $block 3]
         }
-        close $f
-        file rename -force $path.part $path
-        lappend written $path
     }
-    if {[decks::signoff_supply $vdd]} {
-        set log [file join $run ngspice.log]
-        set f [open $log]
-        set text [read $f]
-        close $f
-        lappend written {*}[passive_files $text $log $corner $process $out]
-    }
-    return $written
+    close $f
+    file rename -force $path.part $path
+    return [list $path]
 }
 
 # ---------------------------------------------------------------- passives and junctions
@@ -374,7 +403,7 @@ proc tables::open_csv {out folder process corner what} {
     file mkdir $dir
     set path [file join $dir $process.csv]
     set f [open $path.part w]
-    puts $f "# generated by tcl/tables.tcl: [command_line $corner $out]"
+    puts $f "# generated by tcl/tables.tcl: [command_line $corner passives $out]"
     puts $f "# $what at $process, res and cap [decks::pairing $process]"
     return [list $f $path]
 }
@@ -461,8 +490,8 @@ proc tables::passive_files {text log corner process out} {
     # drain junctions: the showmod block after each 'junction NAME' line
     set params {cjd mjd pbd cjswd mjswd pbswd cjswgd mjswgd pbswgd tcj tcjsw tcjswg tpb tpbsw tpbswg}
     set handle [open_csv $out junctions $process $corner \
-        "drain junction parameters of the 1.8 V devices by showmod, per table length (BSIM4 names, SI units)"]
-    puts [lindex $handle 0] [join [list device l\[m\] model {*}$params] ,]
+        "drain junction parameters of the 1.8 V devices by showmod, per table width and length (BSIM4 names, SI units)"]
+    puts [lindex $handle 0] [join [list device w\[m\] l\[m\] model {*}$params] ,]
     foreach inst [decks::instances] {
         if {[dict get $inst device] eq "nfet_03v3_nvt"} { continue }
         set name [dict get $inst name]
@@ -472,7 +501,7 @@ proc tables::passive_files {text log corner process out} {
         set stop [string first "\njunction " $rest 1]
         set block [expr {$stop < 0 ? $rest : [string range $rest 0 $stop]}]
         if {![regexp -line {^\s+model\s+\S+:(\S+)$} $block -> model]} { error "$log: junction block of $name names no model" }
-        set cells [list [dict get $inst device] [dict get $inst l]e-6 $model]
+        set cells [list [dict get $inst device] [dict get $inst w]e-6 [dict get $inst l]e-6 $model]
         foreach p $params {
             if {![regexp -line "^\\s+$p\\s+(\\S+)\\s*\$" $block -> value] || ![finite $value]} {
                 error "$log: junction block of $name has no number for $p"
@@ -509,17 +538,22 @@ proc tables::solve3 {rows values} {
 # ---------------------------------------------------------------- the set of tables
 
 # The skew sections' senses: the kit's sf makes the nfet faster and the pfet slower than tt,
-# fs the reverse. VGS at 2 uA/um, L 0.5 um, 27 C, VSB 0, VDS half the supply.
-variable tables::sense_point {density 2.0 l 0.5e-6 temp 27 vsb 0}
+# fs the reverse. VGS at 2 uA/um, L 0.5 um, W 10 um, 27 C, VSB 0, VDS half the supply.
+variable tables::sense_point {density 2.0 l 0.5 w 10 temp 27 vsb 0}
+
+# the table reader, sourced when first needed
+proc tables::reader {} {
+    variable here
+    if {[namespace which -command ::lookup::open] eq ""} { uplevel #0 [list source [file join $here lookup.tcl]] }
+}
 
 proc tables::skew_vgs {dir device corner} {
     variable sense_point
-    variable here
-    if {[namespace which -command ::lookup::open] eq ""} { source [file join $here lookup.tcl] }
+    reader
     lassign [decks::parse_corner $corner] process vdd
     set table [lookup::open $dir $device $corner]
     dict with sense_point {
-        return [lookup::vgs_at $table id/w $density $l $temp $vsb [expr {$vdd / 2.0}]]
+        return [lookup::vgs_at $table id/w $density $l $w $temp $vsb [expr {$vdd / 2.0}]]
     }
 }
 
@@ -566,7 +600,20 @@ proc tables::check_set {dir} {
         }
     }
     if {[llength $missing]} { error "[llength $missing] table files missing: [join $missing {, }]" }
+
+    # every device table holds the widths of its device
+    reader
+    foreach device [decks::device_names] {
+        set widths [dict get [decks::device $device] widths]
+        foreach corner [decks::corners] {
+            set held [lookup::widths [lookup::open $dir $device $corner]]
+            if {$held ne $widths} {
+                error "[file join $dir $device $corner.csv] holds the widths [join $held {, }] um,\
+                    where decks gives [join $widths {, }] um"
+            }
+        }
+    }
     set lines [check_senses $dir]
-    return "[llength [decks::device_names]] devices x [llength [decks::corners]] corners and\
-        [llength $decks::processes] passive and junction sets present; skew senses hold:\n[join $lines \n]"
+    return "[llength [decks::device_names]] devices x [llength [decks::corners]] corners, each with its\
+        device's widths, and [llength $decks::processes] passive and junction sets present; skew senses hold:\n[join $lines \n]"
 }

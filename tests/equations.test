@@ -55,6 +55,7 @@ proc ota_params {stage corner gain} {
     set values [dict create vdd [dict get $stage vdd] vref [dict get $stage vin] cload [dict get $stage cload]]
     foreach group {pair tail fold pcas ncas mirror} {
         dict set values ${group}_l [dict get $stage $group l]
+        dict set values ${group}_w [dict get $stage $group w]
         dict set values ${group}_nf [dict get $stage $group nf]
     }
     set res [dict get $stage res]
@@ -130,12 +131,12 @@ set hd2_pfet   [param_lines [dict merge $node {with_nfet 0 with_pfet 1}]]
 
 proc ptat_params {cell} {
     dict with cell {}
-    param_lines [dict create a3 $a3 a4 $a4 bl $l rseg_n [dict get $res series] \
+    param_lines [dict create a3 $a3 a4 $a4 bl $l bw $w rseg_n [dict get $res series] \
                      rseg_l [dict get $res length] vd4 $vd4]
 }
 proc vgs_params {cell} {
     dict with cell {}
-    param_lines [dict create a6 $a6 bl6 $l r6seg_n [dict get $res series] \
+    param_lines [dict create a6 $a6 bl6 $l bw6 $w r6seg_n [dict get $res series] \
                      r6seg_l [dict get $res length] vd6 $vd6]
 }
 
@@ -146,6 +147,7 @@ proc booster_params {stage corner} {
     set values [dict create vdd [dict get $stage vdd] vin [dict get $stage vin] vout [dict get $stage out]]
     foreach group {pair tail fold pcas mirror} {
         dict set values ${group}_l [dict get $stage $group l]
+        dict set values ${group}_w [dict get $stage $group w]
         dict set values ${group}_nf [dict get $stage $group nf]
     }
     foreach group {tail fold pcas} { dict set values vb_$group [dict get $op gates $group] }
@@ -297,8 +299,8 @@ test missing-table {a table folder without the device's table is refused} -body 
 } -match glob -result {*/empty/nfet_01v8_lvt/tt_1v2.csv:1: no readable table file}
 
 test outside-grid {a pair length off the grid is refused} -body {
-    equations::stage_points [dict replace $ota pair {device nfet_01v8_lvt l 0.6 nf 4}] $tt27 0.78
-} -returnCodes error -match glob -result {pair: *l 6e-7 is not on the grid*}
+    equations::stage_points [dict replace $ota pair {device nfet_01v8_lvt l 0.6 w 10 nf 4}] $tt27 0.78
+} -returnCodes error -match glob -result {pair: *l 0.6 um is not on the grid*}
 
 test outside-sub-grid {a cascode below the small-signal sub-grid gets no noise figure} -body {
     set stage [dict replace $ota_boosted vfold 0.86]
@@ -326,9 +328,9 @@ proc garbled_tables {name line text} {
 
 test junction-garbled {a junction row with a non-number is refused with file and line} -body {
     set row [split [lindex [split [read_text build/tables/junctions/tt.csv] \n] 4] ,]
-    lset row 3 0.0o121
+    lset row 4 0.0o121
     equations::tables [garbled_tables garbled_number 4 [join $row ,]]
-    catch {equations::junction nfet_01v8_lvt 0.15 $tt27} message
+    catch {equations::junction nfet_01v8_lvt 0.15 10 $tt27} message
     equations::tables build/tables
     set message
 } -match glob -result {*garbled_number/junctions/tt.csv:5: cjd '0.0o121' is no number}
@@ -336,14 +338,14 @@ test junction-garbled {a junction row with a non-number is refused with file and
 test junction-short {a junction row with a field missing is refused} -body {
     set row [split [lindex [split [read_text build/tables/junctions/tt.csv] \n] 4] ,]
     equations::tables [garbled_tables garbled_short 4 [join [lrange $row 0 end-1] ,]]
-    catch {equations::junction nfet_01v8_lvt 0.15 $tt27} message
+    catch {equations::junction nfet_01v8_lvt 0.15 10 $tt27} message
     equations::tables build/tables
     set message
 } -match glob -result {*garbled_short/junctions/tt.csv:5: * fields, * expected}
 
 test junction-missing-length {a length with no junction row is refused} -body {
-    equations::junction nfet_01v8_lvt 0.6 $tt27
-} -returnCodes error -result {junctions/tt.csv: no row for nfet_01v8_lvt at l 0.6 um}
+    equations::junction nfet_01v8_lvt 0.6 10 $tt27
+} -returnCodes error -result {junctions/tt.csv: no row for nfet_01v8_lvt at l 0.6 um, w 10 um}
 
 # ---------------------------------------------------------------- gain and GBW
 
@@ -450,8 +452,8 @@ test noise-total {the total within 10 % of the transistor terms and the ideal-re
 
 # At VGS near 0 the table's gamma falls under n/2 (design review T2); 12 pA in 10 um sits there.
 test noise-floor-weak {a device at VGS near 0 gets n/2 as its floor gamma; a strongly inverted one keeps the table's} -body {
-    set weak [equations::small [equations::point weak {device nfet_01v8_lvt l 0.5 nf 1 current 1.2e-11} $tt27 0.5 0] $tt27]
-    set strong [equations::small [equations::point strong {device nfet_01v8_lvt l 0.5 nf 1 current 100e-6} $tt27 0.5 0] $tt27]
+    set weak [equations::small [equations::point weak {device nfet_01v8_lvt l 0.5 w 10 nf 1 current 1.2e-11} $tt27 0.5 0] $tt27]
+    set strong [equations::small [equations::point strong {device nfet_01v8_lvt l 0.5 w 10 nf 1 current 100e-6} $tt27 0.5 0] $tt27]
     set n_half [expr {1 / (2 * [equations::ut 27] * [dict get $weak gm] / [dict get $weak current])}]
     list [expr {[dict get $weak gamma] < $n_half}] [within [dict get $weak floor_gamma] [expr {min($n_half, 2.0 / 3)}] 1e-9] \
          [within [dict get $strong floor_gamma] [dict get $strong gamma] 1e-9]
@@ -500,13 +502,15 @@ proc node_figures {with_nfet with_pfet {swap 0}} {
         if {!$use} { continue }
         set vds [expr {$side eq "n" ? $vx : $vdd - $vx}]
         set h [equations::handle $device $::tt27]
-        set c0 [expr {$c0 + [lookup::value $h cdd/w [expr {$l * 1e-6}] 27 0 $vds 0] * $w * 1e-6}]
+        # The drains are single fingers of 50 and 100 um, in the kit's widest width bin, whose
+        # table width is 10 um: its row stands for them per um.
+        set c0 [expr {$c0 + [lookup::value $h cdd/w $l 10 27 0 $vds 0] * $w * 1e-6}]
         if {$swap} { set side [expr {$side eq "n" ? "p" : "n"}] }
-        lappend drains [dict create device $device l $l w [expr {$w * 1e-6}] nf 1 \
-                            ad [expr {$ad * 1e-12}] pd [expr {$pd * 1e-6}] side $side]
+        lappend drains [dict create device $device l $l w 10 ad [expr {$ad * 1e-12}] pd [expr {$pd * 1e-6}] \
+                            edge [expr {$w * 1e-6}] side $side]
     }
     lassign [equations::node_junctions $drains $vx $vdd $::tt27] - c1
-    set bare [lmap d $drains { dict replace $d w 0 }]
+    set bare [lmap d $drains { dict replace $d edge 0 }]
     lassign [equations::node_junctions $bare $vx $vdd $::tt27] j0
     return [list [expr {$c0 + $j0}] $c1]
 }

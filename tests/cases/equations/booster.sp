@@ -22,42 +22,42 @@ Vbf    vbf   0     {vb_fold}
 Vbp    vbp   0     {vb_pcas}
 
 * input pair on one tail node
-XM1    f1    inp   s     0     sky130_fd_pr__nfet_01v8_lvt  W={10*pair_nf} nf={pair_nf} L={pair_l}
+XM1    f1    inp   s     0     sky130_fd_pr__nfet_01v8_lvt  W={pair_w*pair_nf} nf={pair_nf} L={pair_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM2    f2    inn   s     0     sky130_fd_pr__nfet_01v8_lvt  W={10*pair_nf} nf={pair_nf} L={pair_l}
+XM2    f2    inn   s     0     sky130_fd_pr__nfet_01v8_lvt  W={pair_w*pair_nf} nf={pair_nf} L={pair_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * tails
-XMT1   s     vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*tail_nf} nf={tail_nf} L={tail_l}
+XMT1   s     vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={tail_w*tail_nf} nf={tail_nf} L={tail_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMT2   s     vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*tail_nf} nf={tail_nf} L={tail_l}
+XMT2   s     vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={tail_w*tail_nf} nf={tail_nf} L={tail_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * folding sources
-XMF1   f1    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*fold_nf} nf={fold_nf} L={fold_l}
+XMF1   f1    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={fold_w*fold_nf} nf={fold_nf} L={fold_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMF2   f2    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*fold_nf} nf={fold_nf} L={fold_l}
+XMF2   f2    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={fold_w*fold_nf} nf={fold_nf} L={fold_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * pfet cascodes
-XMP1   d1    vbp   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*pcas_nf} nf={pcas_nf} L={pcas_l}
+XMP1   d1    vbp   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W={pcas_w*pcas_nf} nf={pcas_nf} L={pcas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMP2   out   vbp   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*pcas_nf} nf={pcas_nf} L={pcas_l}
+XMP2   out   vbp   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W={pcas_w*pcas_nf} nf={pcas_nf} L={pcas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * simple mirror
-XMM1   d1    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*mirror_nf} nf={mirror_nf} L={mirror_l}
+XMM1   d1    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_nf} nf={mirror_nf} L={mirror_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMM2   out   d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*mirror_nf} nf={mirror_nf} L={mirror_l}
+XMM2   out   d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_nf} nf={mirror_nf} L={mirror_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 

@@ -34,5 +34,5 @@ set node {
 }
 
 # ptat.sp and vgsr.sp
-set ptat_cell {device nfet_01v8_lvt l 2 a3 4 a4 32 vd4 0.6 res {width 0p35 length 5 series 1 parallel 1}}
-set vgs_cell  {device nfet_01v8_lvt l 2 a6 1 vd6 0.6 res {width 0p35 length 10 series 3 parallel 1}}
+set ptat_cell {device nfet_01v8_lvt l 2 w 10 a3 4 a4 32 vd4 0.6 res {width 0p35 length 5 series 1 parallel 1}}
+set vgs_cell  {device nfet_01v8_lvt l 2 w 10 a6 1 vd6 0.6 res {width 0p35 length 10 series 3 parallel 1}}

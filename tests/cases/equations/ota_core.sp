@@ -18,54 +18,54 @@ Vbp    vbp   0     {vb_pcas}
 Vbn    vbn   0     {vb_ncas}
 
 * input pair
-XM1    f1    inp   s1    0     sky130_fd_pr__nfet_01v8_lvt  W={10*pair_nf} nf={pair_nf} L={pair_l}
+XM1    f1    inp   s1    0     sky130_fd_pr__nfet_01v8_lvt  W={pair_w*pair_nf} nf={pair_nf} L={pair_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM2    f2    inn   s2    0     sky130_fd_pr__nfet_01v8_lvt  W={10*pair_nf} nf={pair_nf} L={pair_l}
+XM2    f2    inn   s2    0     sky130_fd_pr__nfet_01v8_lvt  W={pair_w*pair_nf} nf={pair_nf} L={pair_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * split tails
-XMT1   s1    vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*tail_nf} nf={tail_nf} L={tail_l}
+XMT1   s1    vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={tail_w*tail_nf} nf={tail_nf} L={tail_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMT2   s2    vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*tail_nf} nf={tail_nf} L={tail_l}
+XMT2   s2    vbt   0     0     sky130_fd_pr__nfet_01v8_lvt  W={tail_w*tail_nf} nf={tail_nf} L={tail_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * folding sources
-XMF1   f1    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*fold_nf} nf={fold_nf} L={fold_l}
+XMF1   f1    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={fold_w*fold_nf} nf={fold_nf} L={fold_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMF2   f2    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*fold_nf} nf={fold_nf} L={fold_l}
+XMF2   f2    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={fold_w*fold_nf} nf={fold_nf} L={fold_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * pfet cascodes and their booster
-XMP1   d1    vbp   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*pcas_nf} nf={pcas_nf} L={pcas_l}
+XMP1   d1    vbp   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W={pcas_w*pcas_nf} nf={pcas_nf} L={pcas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMP2   out   gp2   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W={10*pcas_nf} nf={pcas_nf} L={pcas_l}
+XMP2   out   gp2   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W={pcas_w*pcas_nf} nf={pcas_nf} L={pcas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * The booster sets gp2 = vb_pcas + boost_p * (v(f1) - v(f2)), so f2 is held to f1.
 Ebp    gp2   vbp   f1    f2    {boost_p}
 
 * nfet cascodes and their booster
-XMN1   d1    vbn   m1    0     sky130_fd_pr__nfet_01v8_lvt  W={10*ncas_nf} nf={ncas_nf} L={ncas_l}
+XMN1   d1    vbn   m1    0     sky130_fd_pr__nfet_01v8_lvt  W={ncas_w*ncas_nf} nf={ncas_nf} L={ncas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMN2   out   gn2   m2    0     sky130_fd_pr__nfet_01v8_lvt  W={10*ncas_nf} nf={ncas_nf} L={ncas_l}
+XMN2   out   gn2   m2    0     sky130_fd_pr__nfet_01v8_lvt  W={ncas_w*ncas_nf} nf={ncas_nf} L={ncas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * The booster sets gn2 = vb_ncas - boost_n * (v(m2) - v(m1)), so m2 is held to m1.
 Ebn    gn2   vbn   m1    m2    {boost_n}
 
 * mirror
-XMM1   m1    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*mirror_nf} nf={mirror_nf} L={mirror_l}
+XMM1   m1    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_nf} nf={mirror_nf} L={mirror_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMM2   m2    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={10*mirror_nf} nf={mirror_nf} L={mirror_l}
+XMM2   m2    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_nf} nf={mirror_nf} L={mirror_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 

@@ -10,8 +10,8 @@
 * ---------------------------------------------------------------- loop
 
 * diode and source-degenerated device
-XM3  n1  n1  0   0  sky130_fd_pr__nfet_01v8_lvt  W={10 * a3} nf={a3} L={bl}
-XM4  n3  n1  n2  0  sky130_fd_pr__nfet_01v8_lvt  W={10 * a4} nf={a4} L={bl}
+XM3  n1  n1  0   0  sky130_fd_pr__nfet_01v8_lvt  W={bw * a3} nf={a3} L={bl}
+XM4  n3  n1  n2  0  sky130_fd_pr__nfet_01v8_lvt  W={bw * a4} nf={a4} L={bl}
 
 * drain hold and mirror
 Vd4  n3  0   {vd4}

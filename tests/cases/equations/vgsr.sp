@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------- loop
 
 * sensing device
-XM6  n7  n6  0   0  sky130_fd_pr__nfet_01v8_lvt  W={10 * a6} nf={a6} L={bl6}
+XM6  n7  n6  0   0  sky130_fd_pr__nfet_01v8_lvt  W={bw6 * a6} nf={a6} L={bl6}
 
 * drain hold and mirror
 Vd6  n7  0   {vd6}

@@ -12,12 +12,15 @@ guard ring.
     make test    # the project's tests; the last line is 'N passed, N failed'
 
 Other targets: `make netlist`, `make layout`, `make tables` (the device, passive and junction
-tables of the 15 corners in build/tables/, in parallel, then their check), `make bench-tables`
-(the table build time against the floor of 15 model loads), `make vgs` (pair VGS and branch
+tables of the 15 corners in build/tables/, as 50 ngspice runs in parallel, then their check),
+`make bench-tables` (the table build time on 2 cores and on all of them against the floor of
+the same runs' model loads, and the time and memory of loading the 1.2 V tables), `make vgs` (pair VGS and branch
 headroom at the 11 sign-off corners), `make paper` (the equation layer's figures of the hand
 sizing `design/readout/paper.tcl` at the 11 sign-off corners, in build/paper.md), `make check-ring` (the guard-ring check on the drawn pair),
 `make signoff`, `make clean`. `JOBS=N` sets the number of parallel table runs (default: the core
-count). The scripts behind them print their options with `--help`:
+count). Lengths and finger widths are given in um wherever the tool takes them (design files,
+`lookup`, `equations`); a length in metres is refused. The scripts behind them print their
+options with `--help`:
 
     tclsh tcl/sizer.tcl --help
     tclsh tcl/bench.tcl --help
@@ -64,8 +67,9 @@ Every ngspice run of the project starts as signoff's do: `set ngbehavior=hsa`, `
     design/readout/   xschem schematics (the one source of truth for sizes)
     layout/           Magic Tcl that draws each cell from its netlist; the guard-ring check
     tcl/              the sizer's Tcl: sizer.tcl (command line), decks.tcl, tables.tcl and
-                      lookup.tcl (device tables), equations.tcl (the amplifier's figures from
-                      the tables), bench.tcl, vgs.tcl (pair VGS and headroom)
+                      lookup.tcl (device tables of every finger width), bench.tcl (their
+                      build time and load), equations.tcl (the amplifier's figures from
+                      the tables), vgs.tcl (pair VGS and headroom)
     signoff/          readout.toml, and copies of the locked readout.limits.toml and pending list
     tests/            tcltest suites and their runner all.tcl; tests/cases/ (own inputs),
                       tests/faults/ (planted faults as patches)
