@@ -2,6 +2,7 @@
 # equations.tcl    figures of the degenerated folded cascode from the tables
 # ------------------------------------------------------------------------------
 package require Tcl 8.6
+package require math::interpolate
 
 if {![info exists ::lookup::axis_names]} {
     source [file join [file dirname [file normalize [info script]]] lookup.tcl]

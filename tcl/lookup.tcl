@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 package require Tcl 8.6
 package require csv
-package require math::interpolate
 
 # tables.tcl sources this file from tables::skew_vgs, so it is read here only when absent.
 if {![info exists ::tables::columns]} {
@@ -52,6 +51,7 @@ namespace eval lookup {
     variable blocks
     variable texts
     variable slices
+    variable found
 }
 
 # lookup::open and lookup::file shadow the core commands inside the namespace, so
@@ -699,8 +699,11 @@ proc lookup::slice_block {handle w} {
     return [dict merge [block $handle $k] [dict create path $path width $k]]
 }
 
-# {facts il it} of the block of width W and the indices of l (um) and temp on its grid
+# {facts il it} of the block of width W and the indices of l (um) and temp on its grid; kept
+# for the next lookup at the same width, length and temperature
 proc lookup::slice {handle l w temp} {
+    variable found
+    if {[info exists found($handle,$l,$w,$temp)]} { return $found($handle,$l,$w,$temp) }
     check_um l $l
     set facts [slice_block $handle $w]
     set path [dict get $facts path]
@@ -715,7 +718,7 @@ proc lookup::slice {handle l w temp} {
     if {$where ne "on"} {
         error "$path: temp $temp is not on the grid ([join $temps {, }])"
     }
-    return [list $facts $il $it]
+    return [set found($handle,$l,$w,$temp) [list $facts $il $it]]
 }
 
 # {index value ...} of the one or two grid points around a voltage; on the
@@ -744,56 +747,64 @@ proc lookup::around {info axis value small} {
     return [list [lindex $points $k] [lindex $values $k] [lindex $points $j] [lindex $values $j]]
 }
 
-# one cell by grid indices
-proc lookup::cell {handle info column il it ib id ig} {
+# {slice rows} of one length and temperature of a block, its rows split when first used
+proc lookup::rows_of {handle info il it} {
     variable texts
     variable slices
-    lassign [dict get $info sizes] nl nt nb nd ng
     set width [dict get $info width]
-    set slice [expr {$il * $nt + $it}]
+    set slice [expr {$il * [lindex [dict get $info sizes] 1] + $it}]
     if {![info exists slices($handle,$width,$slice)]} {
         lassign [lrange [dict get $info offsets] $slice $slice+1] from to
         set slices($handle,$width,$slice) [split [string range $texts($handle,$width) $from [expr {$to - 2}]] \n]
     }
-    set row [expr {($ib * $nd + $id) * $ng + $ig}]
-    set value [lindex [split [lindex $slices($handle,$width,$slice) $row] ,] $column]
-    set k [expr {$slice * [dict get $info per] + $row}]
-    if {$value eq ""} {
-        set point [grid_point [dict get $info axes] $k]
-        error "[dict get $info path]:[expr {[line_at [dict get $info path] [dict get $info start]] + $k}]:\
-            ngspice gave no [lindex [header_names] $column] figure at\
-            (l, temp, vsb, vds, vgs) = ([join $point {, }]), so none is interpolated there"
-    }
-    return $value
+    return [list $slice $slices($handle,$width,$slice)]
 }
 
-# y at x from one or two {x y} points
+# refusal of an empty cell: row R of slice SLICE of a block
+proc lookup::empty_cell {info slice row column} {
+    set k [expr {$slice * [dict get $info per] + $row}]
+    set path [dict get $info path]
+    error "$path:[expr {[line_at $path [dict get $info start]] + $k}]:\
+        ngspice gave no [lindex [header_names] $column] figure at\
+        (l, temp, vsb, vds, vgs) = ([join [grid_point [dict get $info axes] $k] {, }]), so none is interpolated there"
+}
+
+# y at x from one or two {x y} points, as math::interpolate::interp-linear gives it
 proc lookup::blend {points x} {
     if {[llength $points] == 2} { return [lindex $points 1] }
-    return [math::interpolate::interp-linear $points $x]
+    lassign $points x0 y0 x1 y1
+    if {$x0 + 0.0 > $x} { return $y0 }
+    if {$x1 + 0.0 < $x} { return $y1 }
+    if {$x < $x1} { return [expr {$y1 + ($y0 - $y1) * ($x - $x1) / double($x0 - $x1)}] }
+    return [expr {double($y1)}]
 }
 
-# bilinear in vsb and vds at one VGS index of the grid
-proc lookup::plane {handle info column il it near_vsb near_vds vsb vds ig} {
+# bilinear in vsb and vds at one VGS index of a slice's rows
+proc lookup::plane {info slice rows column near_vsb near_vds vsb vds ig} {
+    lassign [dict get $info sizes] - - - nd ng
     set by_vsb {}
     foreach {ib xb} $near_vsb {
         set by_vds {}
         foreach {id xd} $near_vds {
-            lappend by_vds $xd [cell $handle $info $column $il $it $ib $id $ig]
+            set row [expr {($ib * $nd + $id) * $ng + $ig}]
+            set value [lindex [split [lindex $rows $row] ,] $column]
+            if {$value eq ""} { empty_cell $info $slice $row $column }
+            lappend by_vds $xd $value
         }
         lappend by_vsb $xb [blend $by_vds $vds]
     }
     return [blend $by_vsb $vsb]
 }
 
-# column values along the VGS axis at one point of the other axes
+# {facts values} of a column along the VGS axis at one point of the other axes
 proc lookup::curve {handle column l w temp vsb vds} {
     lassign [slice $handle $l $w $temp] info il it
+    lassign [rows_of $handle $info $il $it] slice rows
     set near_vsb [around $info vsb $vsb 0]
     set near_vds [around $info vds $vds 0]
     set values {}
     for {set ig 0} {$ig < [lindex [dict get $info sizes] 4]} {incr ig} {
-        lappend values [expr {double([plane $handle $info $column $il $it $near_vsb $near_vds $vsb $vds $ig])}]
+        lappend values [expr {double([plane $info $slice $rows $column $near_vsb $near_vds $vsb $vds $ig])}]
     }
     return [list $info $values]
 }
@@ -803,13 +814,14 @@ proc lookup::value {handle column l w temp vsb vds vgs} {
     set col [column $column]
     set small [expr {[kind $col] eq "small"}]
     lassign [slice $handle $l $w $temp] info il it
+    lassign [rows_of $handle $info $il $it] slice rows
     set near_vsb [around $info vsb $vsb $small]
     set near_vds [around $info vds $vds $small]
     set near_vgs [around $info vgs $vgs $small]
 
     set by_vgs {}
     foreach {ig xg} $near_vgs {
-        lappend by_vgs $xg [plane $handle $info $col $il $it $near_vsb $near_vds $vsb $vds $ig]
+        lappend by_vgs $xg [plane $info $slice $rows $col $near_vsb $near_vds $vsb $vds $ig]
     }
     return [expr {double([blend $by_vgs $vgs])}]
 }
@@ -855,8 +867,7 @@ proc lookup::vgs_at {handle column target l w temp vsb vds} {
         if {$c0 <= 0} {
             error "$path: $name is not positive at vgs $g0 V $where"
         }
-        return [math::interpolate::interp-linear [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] \
-                    [expr {log($target)}]]
+        return [blend [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] [expr {log($target)}]]
     }
     error "$path: no vgs step brackets $name $target $where"
 }
