@@ -69,9 +69,8 @@ proc tables::ngspice {dir deck} {
 # ---------------------------------------------------------------- raw files
 
 # Sections of an ngspice binary raw file, each as {names points values}; a complex
-# section holds a real and an imaginary part for each value. With WANTED, a section holds
-# only those vectors, in that order.
-proc tables::read_raw {path {wanted {}}} {
+# section holds a real and an imaginary part for each value.
+proc tables::read_raw {path} {
     if {![file readable $path]} { error "no raw file $path" }
     set f [open $path rb]
     set bytes [read $f]
@@ -98,33 +97,12 @@ proc tables::read_raw {path {wanted {}}} {
             }
             if {[llength $names] != $count} { error "$path: section at byte $pos names [llength $names] of $count variables" }
             set listed $variables
-            set format ""
         }
         set start [expr {$mark + 8}]
-        set width [expr {[string match "*Flags: complex*" $head] ? 2 : 1}]
-        set size [expr {$count * $points * $width}]
+        set size [expr {$count * $points * ([string match "*Flags: complex*" $head] ? 2 : 1)}]
         if {$start + 8 * $size > [string length $bytes]} { error "$path: section at byte $pos is cut short" }
-        if {[llength $wanted] == 0} {
-            binary scan $bytes @${start}q$size values
-            lappend sections [list $names $points $values]
-        } else {
-            # the wanted values by their byte offsets in the section, one scan a section
-            if {$format eq "" || [list $points $width] ne $shape} {
-                set format ""
-                set picks [lmap name $wanted { index_of $names $name $path }]
-                set slots {}
-                for {set p 0} {$p < $points} {incr p} {
-                    foreach pick $picks {
-                        append format @[expr {8 * ($p * $count + $pick) * $width}]q$width
-                        lappend slots v([llength $slots])
-                    }
-                }
-                set shape [list $points $width]
-            }
-            binary scan [string range $bytes $start [expr {$start + 8 * $size - 1}]] $format {*}$slots
-            set values [concat {*}[lmap slot $slots { set $slot }]]
-            lappend sections [list $wanted $points $values]
-        }
+        binary scan $bytes @${start}q$size values
+        lappend sections [list $names $points $values]
         set pos [expr {$start + 8 * $size}]
     }
     if {[llength $sections] == 0} { error "$path: no section" }
@@ -169,12 +147,7 @@ proc tables::noise_points {vdd start} {
 # small-signal cells of every instance of a device, keyed by instance and grid point:
 # ft, cgg/w, cdd/w from the two .ac runs, gamma and flicker from the .noise run
 proc tables::small_signal_cells {noise_path ac_path vdd device} {
-    set wanted {}
-    foreach inst [decks::instances $device] {
-        set model [dict get $inst model]
-        lappend wanted onoise.$model onoise.$model.id onoise.$model.1overf @$model\[gm\]
-    }
-    set noise [read_raw $noise_path $wanted]
+    set noise [read_raw $noise_path]
     set ac [read_raw $ac_path]
     set points [noise_points $vdd [dict get [decks::device $device] start]]
     if {[llength $noise] != [llength $points]} {
