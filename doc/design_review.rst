@@ -8,7 +8,7 @@ Every finding of a design review of this project has one row below. The rows com
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
 the review of the first landing and its repair (P1 to P5), the checks of the device tables
-(T1 to T4), and the checks of the equation layer and the reading of its change (E1 to E9). A
+(T1 to T7), and the checks of the equation layer and the reading of its change (E1 to E9). A
 finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
@@ -344,6 +344,58 @@ The table below holds every finding in the order of the reviews.
        total cgg.
      - ``tests/tables.test`` cases cgg-ac, cdd-ac and ft-crossing.
      - Answered.
+   * - T5
+     - Every table instance was one finger of 10 um, in the kit's widest width bin (wmin 7 um for
+       both 1.8 V devices), and a narrower device was read from it scaled by its width. A 4 um
+       nfet_01v8_lvt finger carries 14 % less current per um than the 10 um row at tt, 27 C, L
+       0.5 um, VGS 0.55 V and VDS 0.6 V. At the bias points of ``tests/tables.test`` (tt_1v2,
+       27 C, L 0.5 um) a 1.5 um finger carries 25.2 % less per um (nfet_01v8_lvt), 76.7 % more
+       (pfet_01v8_lvt), and a 0.55 um native finger 20.4 % less than the 10 um row (run at
+       5d359f0), which is about 8 to 50 mV of VGS where the hand sizing's least slack is 15 mV.
+     - high
+     - The finger width is an axis of every device table. Each device holds one width in each of
+       the kit's width bins from about 1 um up (nfet_01v8_lvt and pfet_01v8_lvt 1.5, 4, 6 and
+       10 um, nfet_03v3_nvt 0.55, 0.84, 2 and 10 um). The writer reads the bins from the kit's
+       model file and refuses a width on a bin edge, two widths in one bin and a bin left out.
+       ``lookup`` and ``equations`` take the finger width beside the length, refuse a width the
+       table does not hold and scale only by nf and m. The 10 um rows equal those of the
+       one-width tables, so the hand sizing's figures are unchanged (doc/design.md section 7.3).
+     - ``tests/tables.test`` cases width-DEVICE-W (each width's row against a fresh run of that
+       width, id/w and gm/id within 2 % and cgg/w within 5 %), width-per-um-DEVICE (the narrowest
+       width's current per um over the widest's against the runs, and apart from 1), bins-* and
+       widths-* (the kit's bins and the writer's refusals) and one-width-rows.
+       ``tests/lookup.test`` cases width-* (a width not held, a garbled or missing width list).
+     - Answered. Eight fingers are not eight times one finger at every section (T7).
+   * - T6
+     - ``lookup`` took lengths in metres (0.5e-6) while the design files and the equation layer
+       took um, and ``equations::point`` converted each length before the call. A caller that
+       passed the design file's 0.5 to ``lookup`` was refused only because no grid length lies
+       at 0.5 m, and the refusal named no unit.
+     - medium
+     - Lengths and widths are in um at every interface: ``lookup``, ``equations``, the design
+       files and the reports, as the kit's subcircuits take them. The table files keep metres
+       (w[m], l[m]). A length or width under 0.01 um is refused by name as a figure in metres.
+     - ``tests/lookup.test`` cases length-in-metres, width-in-metres and length-smallest.
+     - Answered.
+   * - T7
+     - The kit adds to each section's threshold a term in the subcircuit's w, the drawn width of
+       all fingers, so nf fingers of one width have a threshold that one finger does not have.
+       Eight times the table's row of one finger against a fresh run of eight fingers at L 0.5 um
+       (run at 5d359f0) reads -8.27 % (nfet_01v8_lvt) and +6.51 % (pfet_01v8_lvt) for 1.5 um
+       fingers at fs_1v2, and exact at tt_1v2. For 0.84 um fingers of nfet_03v3_nvt, whose term
+       holds 0.0058/w V at every section, it reads -8.95 % at tt_1v2 and -35.5 % at fs_1v2. By
+       the kit's formula the shift is 4.2 mV (nfet_01v8_lvt) and 12.2 mV (pfet_01v8_lvt) for
+       eight 1.5 um fingers at fs, 6.0 mV at tt and 21.8 mV at fs for eight 0.84 um native
+       fingers, and at most 1.9 mV for the hand sizing's 10 um fingers.
+     - high
+     - None yet. The lookup could move VGS by the kit's term for the total width against one
+       finger, read from the subcircuit's delvto and the section's sw_vth0, or the sizer could
+       hold its pick against a fresh run of the device at each corner. Until then a device of
+       narrow fingers, the native's above all, is read wrong at the skew corners.
+     - ``tests/tables.test`` cases fingers-nfet_01v8_lvt-tt and fingers-pfet_01v8_lvt-tt (they
+       pass), and fingers-nfet_01v8_lvt-fs, fingers-pfet_01v8_lvt-fs, fingers-nfet_03v3_nvt-tt
+       and fingers-nfet_03v3_nvt-fs (listed misses in ``signoff/pending``).
+     - Open (``misses:tables.test:fingers-*``).
    * - E1
      - The first-order GBW, Gm over the output capacitance, reads 51.33 MHz on the test circuit of
        the hand sizing's main stage (tt_27), where the AC run gives 38.40 MHz. The mirror's gate

@@ -205,8 +205,8 @@ reasons.
 
 ### 7.2 Sizes
 
-The sizes below are the hand sizing of `design/readout/paper.tcl`. Every transistor has fingers of
-10 um, so W is 10 um times nf.
+The sizes below are the hand sizing of `design/readout/paper.tcl`, where every group names its
+length and finger width in um. Every transistor has fingers of 10 um, so W is 10 um times nf.
 
 | group | device | L (um) | nf | current (uA) |
 |---|---|---|---|---|
@@ -223,7 +223,10 @@ The sizes below are the hand sizing of `design/readout/paper.tcl`. Every transis
 ### 7.3 Figures at the sign-off corners
 
 The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at f89b1e8 on the
-tables of `make tables` at 5900d73. The corners use the sign-off pairing (ss with
+tables of `make tables` at 5900d73. Since the tables hold four finger widths, `make paper` at
+5d359f0 on the tables of `make tables` at 17d157b prints the same three tables, digit for
+digit, because the 10 um rows of those tables equal the rows of the one-width tables (doc/tables.md
+section 3.3, design review T5). The corners use the sign-off pairing (ss with
 res and cap high, ff with low), and the bias scale is the current's move with the resistance. The
 noise is the floor figure of doc/equations.md section 5 with the resistor body's 4kT R counted.
 The loop's phase margin takes the fold and mirror poles but no booster dynamics. The HD2 is that

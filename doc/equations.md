@@ -4,9 +4,11 @@
 
 `tcl/equations.tcl` computes the figures of the degenerated folded cascode from the device,
 resistor and junction tables (doc/tables.md). Each figure has one procedure, its inputs come from
-the lookup layer, and every quantity is in SI units except transistor lengths, which are given
-in um as the kit's subcircuits take them. A point outside a table's grid is refused with the
-table and axis named, and is never extrapolated.
+the lookup layer, and every quantity is in SI units except transistor lengths and finger widths,
+which are given in um as the kit's subcircuits take them. Each device group names its device, L,
+finger width w and finger count nf; its drawn width is nf times w, and the tables are read at its
+own finger width. A point outside a table's grid, or a width the table does not hold, is refused
+with the table and axis named, and is never extrapolated.
 
 The amplifier is described as a stage: an input pair with split tails and the degeneration
 R1 + R2 between their sources, folding sources, cascodes on the fold side and the mirror side,

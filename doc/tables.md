@@ -5,30 +5,34 @@
 The tables are the sizer's ground truth. They hold what ngspice 45 gives for the three devices of
 the read-out (sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt and
 sky130_fd_pr__nfet_03v3_nvt) at every process section that sign-off runs and at the three
-supplies of the specification, so that the sizer can find the corner that binds. The passive
+supplies of the specification, so that the sizer can find the corner that binds. Each device is
+tabulated at one finger width in each of the kit's width bins that the design may use, because
+the kit's model of a narrow finger differs from a wide one scaled down (section 3.3). The passive
 tables hold the degeneration resistor (res_xhigh_po) and the integrating capacitor
 (cap_mim_m3_1) at the sign-off pairings, and the junction tables the drain junction terms that
 the HD2 equation needs.
 
-`make tables` writes them into build/tables/. It runs `tclsh tcl/sizer.tcl tables --corner C` for
-the 15 corners in parallel (`make -j`, one ngspice thread a run, one run a core), prints
-`tables: corner n of 15 (C) written in t s` for each, and then runs
-`tclsh tcl/sizer.tcl check-tables`, which finds every file and checks the senses of the skew
-sections (section 5). tcl/decks.tcl writes the decks, tcl/tables.tcl runs them and writes the
-files, and tcl/lookup.tcl reads and interpolates them.
+`make tables` writes them into build/tables/. It runs `tclsh tcl/sizer.tcl tables --corner C
+--part P` for the 50 runs of the 15 corners in parallel (`make -j`, one ngspice thread a run, one
+run a core), prints `tables: corner n of 15 (C), P written in t s` for each, and then runs
+`tclsh tcl/sizer.tcl check-tables`, which finds every file, checks that each device table holds
+its device's widths, and checks the senses of the skew sections (section 5). tcl/decks.tcl writes
+the decks, tcl/tables.tcl runs them and writes the files, and tcl/lookup.tcl reads and
+interpolates them.
 
 ## 2. Corners and files
 
 A corner is a process section and a supply. Its name is PROCESS_VDD, such as ss_1v08 or tt_1v2.
-Each corner is one ngspice run, which writes the files below. The run at 1.2 V, the sign-off
-supply, also writes the passive and junction files of its process.
+Each device of a corner is one ngspice run (a part), which writes that device's file. At 1.2 V,
+the sign-off supply, a fourth part writes the passive and junction files of its process, so a
+set is 50 runs.
 
 | file | content | count |
 |---|---|---|
 | build/tables/DEVICE/PROCESS_VDD.csv | one device at one corner | 45 |
 | build/tables/res_xhigh_po/PROCESS.csv | resistance, sheet, end and noise per kit width | 5 |
 | build/tables/cap_mim_m3_1/PROCESS.csv | area, perimeter and corner capacitance | 5 |
-| build/tables/junctions/PROCESS.csv | drain junction terms per 1.8 V device and length | 5 |
+| build/tables/junctions/PROCESS.csv | drain junction terms per 1.8 V device, width and length | 5 |
 
 The first line of every file names its generator and the command that wrote it. The process
 sections are loaded as signoff loads its corners: the section of sky130.lib.spice with its files
@@ -47,12 +51,14 @@ sign-off, whatever HOME holds.
 
 ### 3.1 Grid
 
-The rows of a device table form the full product of the axes below, ordered by length, then
-temperature, VSB, VDS and VGS. The pfet's values are magnitudes (VSG, VSD, VBS, |ID|, |vth| and
-|vdsat|), and the native's vth is negative.
+The rows of a device table form the full product of the axes below, ordered by finger width, then
+length, temperature, VSB, VDS and VGS, so that the rows of one width form a block. The pfet's
+values are magnitudes (VSG, VSD, VBS, |ID|, |vth| and |vdsat|), and the native's vth is negative.
 
 | axis | values |
 |---|---|
+| finger width (nfet_01v8_lvt, pfet_01v8_lvt) | 1.5, 4, 6, 10 um (section 3.3) |
+| finger width (nfet_03v3_nvt) | 0.55, 0.84, 2, 10 um (section 3.3) |
 | L (nfet_01v8_lvt) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
 | L (pfet_01v8_lvt) | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
 | L (nfet_03v3_nvt) | 0.5, 0.6, 0.7, 0.8, 0.9 um |
@@ -65,15 +71,20 @@ The 20 mV step divides all three supplies and the native's start, so every sweep
 The native's last model bin ends at an lmax of 9.0799999e-7 m, so at 0.908 um ngspice finds no
 model, and 0.9 um is the longest native length.
 
-Every instance has one finger of 10 um drawn width (nf 1). A device of nf fingers and multiplier
-m carries id/w times 10 um times nf times m, and the per-width capacitances and flicker noise
-scale the same way (`lookup::scaled`).
+Every instance is one finger (nf 1) of its width. A device of nf fingers of width w and
+multiplier m carries id/w times w times nf times m, and the per-width capacitances and flicker
+noise scale the same way (`lookup::scaled`). A width that the table does not hold is refused,
+never scaled from another width. Section 3.4 gives where the scaling by nf is not exact.
 
 ### 3.2 Columns
 
-The columns and their units are named in the header. The dc columns are filled at every point
-of the grid. The small-signal columns are filled on a coarser sub-grid (VSB 0, 0.2, 0.4 and 0.6 V,
-VDS 0.1, 0.2 and 0.5 V and VDD, VGS in 40 mV steps) and empty elsewhere.
+The columns and their units are named in the header. The width and length columns are in metres
+(w[m], l[m]), as ngspice takes them. The dc columns are filled at every point of the grid. The
+small-signal columns are filled on a coarser sub-grid (VSB 0, 0.2, 0.4 and 0.6 V, VDS 0.1, 0.2
+and 0.5 V and VDD, VGS in 40 mV steps at 1.2 V and in 80 mV steps at 1.08 and 1.32 V) and empty
+elsewhere. The coarser VGS step at the two other supplies halves their small-signal runs, which
+take most of a run's time, so that a set builds in under 10 minutes on 2 cores (section 12). No
+sign-off corner uses those supplies, and the 1.2 V corners keep every point.
 
 The VSB axis reaches 0.6 V because the nfet input pair of booster P has its gate on the fold node
 (about 0.98 V) and its source 0.40 to 0.48 V above vss, and the sub-grid's VDS starts at 0.1 V
@@ -99,20 +110,105 @@ sidewall junction, which the model keeps even with AD and PD zero. The table ins
 AS, PD and PS zero, so the area and perimeter junction terms are left out of cdd. They are taken
 from the junction tables (section 8) with each device's own AD and PD.
 
+### 3.3 Widths and the kit's bins
+
+The kit bins each device's model in length and in finger width (ngspice picks the bin by W/nf).
+The table writer reads the bins from the model file that the sections include
+(continuous/models_fet.spice), where the subcircuit of each device names its BSIM4 model and
+every card of that model carries its lmin, lmax, wmin and wmax (`decks::bins`). It refuses a
+width list unless each width lies inside one bin at every table length, at least 1 nm from the
+bin's edges, no two widths share a bin, and every bin between the narrowest and the widest width
+holds one (`decks::check_widths`). The second line of every device table names its widths and
+their bins. The bins and the widths are listed below.
+
+| device | width bins of the kit (um) | table widths (um) |
+|---|---|---|
+| nfet_01v8_lvt | 0.42 to 1, 1 to 3, 3 to 5, 5 to 7, 7 to 1010 | 1.5, 4, 6, 10 |
+| pfet_01v8_lvt | 0.42 to 0.55, 0.55 to 1, 1 to 3, 3 to 5, 5 to 7, 7 to 1010 | 1.5, 4, 6, 10 |
+| nfet_03v3_nvt | 0.42 to 0.7, 0.7 to 1, 1 to 4, 4 to 101 | 0.55, 0.84, 2, 10 |
+
+The 1.8 V devices start in the bin from 1 to 3 um, since the bias cell and the boosters run at 1
+to 3 uA in fingers of a few um, and no group of the design is drawn in fingers under 1 um. The
+native keeps its two bins under 1 um, because the cascode bias device carries a few uA at a VGS
+near 0, where the native carries about 12 uA/um at L 0.5 um. The widest bin of the native
+begins at 4 um.
+
+A narrow finger is not a wide one scaled down. The table below gives the current per um and
+gm/id of each width at tt_1v2, 27 C, L 0.5 um, VSB 0.2 V and VDS 0.5 V, at VGS 0.6 V
+(nfet_01v8_lvt), VSG 0.52 V (pfet_01v8_lvt) and VGS -0.08 V (nfet_03v3_nvt), from
+`tclsh tests/all.tcl tables.test` at 5d359f0, where each row agrees with a fresh
+single-instance run of that width within 0.001 %.
+
+| device | width (um) | id/w (A/m) | against the widest width | gm/id (1/V) |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 1.5 | 1.366 | -25.2 % | 18.55 |
+| nfet_01v8_lvt | 4 | 1.578 | -13.7 % | 18.32 |
+| nfet_01v8_lvt | 6 | 1.746 | -4.5 % | 18.07 |
+| nfet_01v8_lvt | 10 | 1.827 | | 17.95 |
+| pfet_01v8_lvt | 1.5 | 0.9364 | +76.7 % | 11.24 |
+| pfet_01v8_lvt | 4 | 0.6591 | +24.4 % | 12.61 |
+| pfet_01v8_lvt | 6 | 0.5591 | +5.5 % | 13.39 |
+| pfet_01v8_lvt | 10 | 0.5299 | | 13.64 |
+| nfet_03v3_nvt | 0.55 | 3.146 | -20.4 % | 14.86 |
+| nfet_03v3_nvt | 0.84 | 3.361 | -15.0 % | 14.70 |
+| nfet_03v3_nvt | 2 | 3.709 | -6.2 % | 14.34 |
+| nfet_03v3_nvt | 10 | 3.953 | | 14.17 |
+
+The nfet's narrow fingers carry less current per um and the pfet's more, at the same bias, so a
+sizer that scaled the 10 um row would set a narrow nfet's VGS too low and a narrow pfet's VSG
+too high, by about 8 to 50 mV at these gm/id (the logarithm of the current ratio over gm/id,
+by hand). The junction terms of section 8 are the same in every
+width bin of each length at all five sections of this kit.
+
+### 3.4 Fingers
+
+The kit adds to each section's threshold a term in the subcircuit's w, which is the drawn width
+of all fingers together. For nfet_01v8_lvt it is sw_vth0 (0.020 x 8/l + 0.980) (0.017 x 7/w +
+0.983) (0.0007 x 56/(w l) + 0.9993), with l and w in um and sw_vth0 the section's shift (0 at tt,
+0.027 V at fs). The pfet's term has its own coefficients, and the native's adds 0.0058/w V at
+every section. A device of nf fingers therefore has a threshold that one finger of the same width
+does not have, and the table's one finger times nf is exact only where the term is zero. The
+table below gives eight fingers read as eight times the table's row against a fresh run of
+eight fingers at the bias points of section 3.3 (`tclsh tests/all.tcl tables.test` at
+5d359f0, cases fingers-DEVICE-PROCESS).
+
+| device | finger (um) | section | eight times the row | fresh run of eight fingers | error |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1.5 | tt_1v2 | 16.39 uA | 16.39 uA | 0.000 % |
+| nfet_01v8_lvt | 1.5 | fs_1v2 | 7.58 uA | 8.26 uA | -8.27 % |
+| pfet_01v8_lvt | 1.5 | tt_1v2 | 11.24 uA | 11.24 uA | 0.000 % |
+| pfet_01v8_lvt | 1.5 | fs_1v2 | 40.35 uA | 37.88 uA | +6.51 % |
+| nfet_03v3_nvt | 0.84 | tt_1v2 | 22.58 uA | 24.80 uA | -8.95 % |
+| nfet_03v3_nvt | 0.84 | fs_1v2 | 5.75 uA | 8.92 uA | -35.5 % |
+
+By the kit's formula, eight fingers of 1.5 um move the threshold at fs by 4.2 mV (nfet) and
+12.2 mV (pfet) against one finger, eight native fingers of 0.84 um by 6.0 mV at tt and 21.8 mV
+at fs, and the hand sizing's fingers of 10 um by at most 1.9 mV (its pfet cascode of 10 fingers,
+L 0.5 um, at fs). This is design review T7. It is open, and the failing cases are listed misses
+in signoff/pending.
+
 ## 4. How the device tables are simulated
 
 ngspice's `alter` of L keeps the model bin that was chosen when the deck was parsed (design
-review R4). Each deck therefore holds one instance for each length of each device, all in one
-circuit, and sweeps only VGS, VDS, VSB and temperature. The gate, drain and bulk of all
-instances are driven by shared ideal sources, the pfet's through unity VCVS that turn the
-magnitudes into its own senses. Each instance's gate and drain currents pass through sources of
-their own.
+review R4), and the same holds for W. Each deck therefore holds one instance for each width and
+length of one device, all in one circuit, and sweeps only VGS, VDS, VSB and temperature. The
+gate, drain and bulk of all instances are driven by shared ideal sources, the pfet's through
+unity VCVS that turn the magnitudes into its own senses. Each instance's gate and drain currents
+pass through sources of their own. The passives and junctions are a deck of their own at each
+1.2 V corner, since the kit's resistor body is a behavioural element that ngspice would
+evaluate at every point of the device sweeps.
 
-The dc columns come from `.dc` sweeps of VGS, one for each temperature, VSB and VDS. At each
-point of the small-signal sub-grid one `.noise` run gives each instance's own noise (ngspice
-reports the contribution of every device when the summary count is given), and two `.ac` runs
-give the imaginary gate current with the gate driven and the imaginary drain current with the
-drain driven. The results are written as binary raw files and converted by tcl/tables.tcl.
+The dc columns come from `.dc` sweeps of VGS from the device's own start, one for each
+temperature, VSB and VDS. At each point of the small-signal sub-grid one `.noise` run gives each
+instance's own noise (ngspice reports the contribution of every device when the summary count is
+given), and two `.ac` runs give the imaginary gate current with the gate driven and the imaginary
+drain current with the drain driven. The results are written as binary raw files and converted
+by tcl/tables.tcl.
+
+ngspice sets up and re-reads the temperature of every instance at each analysis, so the cost of a
+small-signal point grows with the number of instances in the circuit. The widths multiply the
+instances by four, which is why a corner is split into one run a device, each sweeping only its
+own VGS range.
 
 ngspice gives NaN for the channel noise of some points and then leaves it out of the total. At
 tt_1v2 this happens to the native at L 0.5 um, VDS 0.2 V and VGS from about 0.84 V upwards. Such
@@ -229,22 +325,36 @@ budget of weakly inverted current sources must not take the table's gamma as a b
 
 ## 10. Reading the tables
 
-tcl/lookup.tcl reads a file and refuses it, with the file and line named, for a missing column,
-a non-number (NaN, Inf and numbers past the range of a double included), a short row, a short or
-disordered grid, a small-signal cell filled off the sub-grid, an empty ft, cgg/w or cdd/w cell on
-it, and a second line that names another device or corner than the file's name. It refuses an
-unknown device or corner. `lookup::value` interpolates
-in VSB, VDS and VGS at a length and temperature of the grid, and refuses any point outside an
-axis. Nothing is extrapolated. The small-signal columns are interpolated on their sub-grid only.
+tcl/lookup.tcl opens a file by its header and its width blocks. `lookup::open` reads the first
+three lines and finds where each width's rows begin by bisection on the byte offset, since the
+rows rise in width. It refuses, with the file and line named, a missing or misplaced column, a
+second line that names another device or corner than the file's name or lists no widths, a width
+list that does not rise, a listed width without rows and rows of a width that is not listed.
+The rows of a width are read and checked when a lookup first asks for them, and `lookup::check`
+reads every width. A block is refused, with the file and line named, for a non-number (NaN, Inf
+and numbers past the range of a double included), a short row, a row of another width, a short
+or disordered grid, a small-signal cell filled off the sub-grid and an empty ft, cgg/w or cdd/w
+cell on it. Every block of a file must hold the same grid. A checked block is kept as its text,
+and its rows of one length and temperature are split when first used, so that a table takes
+little more memory than its text. The reader refuses an unknown device or corner.
+
+`lookup::value`, `lookup::scaled` and `lookup::vgs_at` take the length and the finger width in um,
+as the kit's subcircuits do. A width that the table does not hold is refused with the table, the
+width asked and the widths held named. A length or width under 0.01 um is refused as a figure in
+metres. Each interpolates in VSB, VDS and VGS at a width, length and temperature of the grid, and
+refuses any point outside an axis. Nothing is extrapolated. The small-signal columns are
+interpolated on their sub-grid only.
 
 ## 11. Checks
 
 tests/tables.test proves the tables with decks of its own. Each check writes a fresh deck with a
-single instance of one device at one length, loads the kit as the table decks do, and compares
-one table row with it at tt_1v2 and 27 C. The bias points are L 0.5 um, VSB 0.2 V and VDS 0.5 V,
-at VGS 0.6 V (nfet_01v8_lvt), 0.52 V (pfet_01v8_lvt) and -0.08 V (nfet_03v3_nvt). The table below
-gives the figures of `tclsh tests/all.tcl tables.test` at 6e5058f, whose tables hold the same rows as those of
-`make tables` at 08baea5.
+single instance of one device at one length and width, loads the kit as the table decks do, and
+compares one table row with it at tt_1v2 and 27 C. The bias points are L 0.5 um, VSB 0.2 V and
+VDS 0.5 V, at VGS 0.6 V (nfet_01v8_lvt), 0.52 V (pfet_01v8_lvt) and -0.08 V (nfet_03v3_nvt).
+The checks below take the 10 um width. The table gives the figures of `tclsh tests/all.tcl
+tables.test` at 6e5058f, whose tables hold the same rows as those of `make tables` at 08baea5.
+The same run at 5d359f0, on the tables of `make tables` at 17d157b, gives every figure of the
+table again.
 
 | check | table | fresh run or hand figure | error | bound |
 |---|---|---|---|---|
@@ -276,7 +386,18 @@ gives the figures of `tclsh tests/all.tcl tables.test` at 6e5058f, whose tables 
 | capbd of a 10 um2 drain at 0.6 V from the junction terms (F) | 1.05823e-14 | 1.05626e-14 | +0.19 % | 1 % |
 
 The largest error of the bin check (one row of each device against a single-instance deck) is
-0.0002 %, for the pfet's gm/id. `lookup::value` interpolates linearly, so the current, which
+0.0002 %, for the pfet's gm/id. Each width of each device is checked the same way (cases
+width-DEVICE-W): id/w and gm/id of its row against a fresh run of that width within 2 %, and
+cgg/w within 5 %, where the largest error at 5d359f0 is 0.0004 %. The cases width-per-um-DEVICE
+hold the ratio of the narrowest width's current per um to the widest's against the runs' ratio,
+and require that ratio to lie more than 5 % from 1, so that a table scaled from one width fails
+(section 3.3 gives the figures). The case one-width-rows holds 36 rows of the 10 um width, every
+device at tt_1v2 and fs_1v2, against the rows that the one-width tables of `make tables` at
+d282107 held (tests/cases/tables/one_width.csv, copied by copy_one_width.sh beside it), and
+finds every cell equal. The cases bins-* read the kit's width bins and those of two small model
+files, and the cases widths-* give `decks::check_widths` a width on a bin edge and 0.9 nm inside
+it, one under the kit's least, two in one bin, a bin left out, a falling list, a garbled width
+and an empty list. `lookup::value` interpolates linearly, so the current, which
 grows faster than linearly with VGS and falls with VSB, reads 1.75 % high for the nfet at a point
 between the grid values of all three axes. The ft column is the quasi-static gm / (2 pi cgg), which lies 6 %
 below the frequency where the current gain of the .ac run falls to 1. The vth of both the nfet and
@@ -288,30 +409,59 @@ skews-swapped-retitled and skews-swapped-retitled-pfet).
 
 tests/lookup.test checks the reader on small generated tables (tests/cases/lookup/, written by
 make_cases.tcl beside them) whose values are linear in VSB, VDS and VGS, so that interpolation
-can be compared with a hand figure. It covers a point just outside each axis, every refusal
-named in section 10, `lookup::scaled`, `lookup::vgs_at` on an exponential current, and the picks
-of the worst corner (`lookup::worst` and `lookup::vgs_worst`) with unequal values in both orders.
+can be compared with a hand figure. The sound tables hold two widths, 1.5 and 10 um, whose
+current per um differs by a factor of 0.75. The cases cover a point just outside each axis,
+every refusal named in section 10 (a width not held, a width 1 nm off one that is, a length or
+width in metres, a width list missing, falling or garbled, a listed width without rows, rows of
+a width not listed and a row of another width inside a block), `lookup::scaled` at both widths,
+`lookup::vgs_at` on an exponential current, and the picks of the worst corner (`lookup::worst`
+and `lookup::vgs_worst`) with unequal values in both orders.
 
-## 12. Build time
+## 12. Build time and load
 
-`make bench-tables` builds a fresh set into build/bench/tables with `make -jN table-files` and then
-runs 15 decks that only load each corner's models as the table decks do and solve one operating
-point, N at a time. It prints both wall times and their ratio. The table below gives its runs,
-each with all cores of the machine and held to two cores with `taskset -c 0,1 make bench-tables
-JOBS=2`. The first two are at ea3dadf (the table code of 08baea5, VSB to 0.4 V and the sub-grid
-from VDS 0.2 V), the last two at 5900d73 with the grid of section 3.
+`make bench-tables` builds a fresh set into build/bench/tables twice with `make -jJ table-files`,
+held to two cores of its affinity with J = 2, and on all its cores with J equal to their count.
+After each build it runs one load-only deck for each of the 50 table runs, which loads the
+corner's models as the table decks do and solves one operating point, J at a time on the same
+cores. It prints both wall times and their ratio. It then opens the 15 device tables of the
+1.2 V corners in one tclsh, and reads and checks every row of them in a second one, and prints
+the wall time and the peak resident memory of each. The table below gives its run at e8cdae4
+on a machine of 8 cores, beside the earlier runs of one width a device (15 runs a set, one a
+corner), which were held to two cores with `taskset -c 0,1 make bench-tables JOBS=2`.
 
-| grid | cores and jobs | 60 files | floor of 15 model loads | ratio |
+| tables | cores and jobs | 60 files | floor of model loads | ratio |
 |---|---|---|---|---|
-| ea3dadf | 8 cores, 8 jobs | 27.0 s | 0.6 s | 47 |
-| ea3dadf | 2 cores, 2 jobs | 94.2 s | 1.3 s | 73 |
-| 5900d73 | 8 cores, 8 jobs | 48.5 s | 0.6 s | 81 |
-| 5900d73 | 2 cores, 2 jobs | 168.7 s | 1.8 s | 94 |
+| ea3dadf, one width, VSB to 0.4 V | 8 cores, 8 jobs | 27.0 s | 0.6 s (15 loads) | 47 |
+| ea3dadf, one width, VSB to 0.4 V | 2 cores, 2 jobs | 94.2 s | 1.3 s (15 loads) | 73 |
+| 5900d73, one width | 8 cores, 8 jobs | 48.5 s | 0.6 s (15 loads) | 81 |
+| 5900d73, one width | 2 cores, 2 jobs | 168.7 s | 1.8 s (15 loads) | 94 |
+| e8cdae4, four widths | 8 cores, 8 jobs | 143.3 s | 2.1 s (50 loads) | 69 |
+| e8cdae4, four widths | 2 cores, 2 jobs | 497.5 s | 7.2 s (50 loads) | 69 |
 
-The build fits the budget of 3 minutes on 2 cores, with 11 s to spare since the grid grew. The
-goal of twice the floor is not met. Loading
-the section's files directly, as signoff does, takes about 0.1 s a run, where a `.lib` call of
-sky130.lib.spice takes about 4 s, so the floor is small and the time is that of the simulations.
-Of a corner's run at 1.08 V on the first grid, the dc sweeps took about 3 s, the noise points about
-4 s and the .ac points about 1 s (7.8 s of ngspice in all), and tcl/tables.tcl 2.2 s to convert the
-results.
+The set builds in under 10 minutes on 2 cores. An earlier run of the same table code (at
+17d157b) built it in 459.6 s on 2 cores and 140.5 s on 8, so a build moves by about 8 % from run
+to run. The widths multiply the instances of a run by four (from 24 to 96 a corner), and ngspice
+sets up every instance again at each analysis, so the small-signal points, which are about two
+thirds of a run's ngspice time, grew more than four times over. Two steps keep the set inside
+the budget: one run a device, so that each sweeps only its own VGS range and make spreads 50 runs
+over the cores, and the small-signal points of the 1.08 and 1.32 V corners every 80 mV of VGS
+(section 3.2), which halves those runs' small-signal part. The 1.2 V corners keep every width
+and every point. The goal of twice the floor is not met, since the floor is small and the time
+is that of the simulations. Of a 1.2 V run of the nfet_01v8_lvt (44 instances), the dc
+sweeps took 7.1 s, the noise points 6.7 s and the .ac points 6.9 s of ngspice analysis time, and
+tcl/tables.tcl about 7 s to convert the results (a run on one core at 17d157b's table code).
+
+The opening and the full reading of the 1.2 V tables are given below, from the same run.
+
+| load of the 15 tables of the 1.2 V corners in one tclsh | wall time | peak resident memory |
+|---|---|---|
+| opened (`lookup::open`), one width's rows read when first used | 0.02 s | 7 MB |
+| every row read and checked (`lookup::check` on each) | 20.8 s | 943 MB |
+| one width a table, read whole at open (5900d73, before the widths) | 5.5 s | 456 MB |
+
+A lookup reads a width's rows once, so a sizer that uses every width of every table pays the
+second line, and one that stays with the hand sizing's 10 um width reads one block a table. The
+tables then hold about their text, 663 MB for the 15 files, and the peak of the full reading
+moves from run to run with Tcl's allocator: 774 MB in the first bench run of 17d157b's reader, and
+947 and 815 MB in two more runs of `lookup::check` on each of these tables, with the readers of
+17d157b and e8cdae4.
