@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bins.spice    model file of two bins for tables.test
+* ------------------------------------------------------------------------------
 * hand-written case of tests/tables.test: a model file of one subcircuit and two bins
 .subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
 .param  l = 1 w = 1 nf = 1

@@ -1,4 +1,7 @@
-* hand-written case of tests/tables.test: a model file of one subcircuit and two bins, the second card without its wmax
+* ------------------------------------------------------------------------------
+* bins_garbled.spice    model file with a garbled card for tables.test
+* ------------------------------------------------------------------------------
+* case of tests/tables.test: bins.spice with the wmax of its second card left out
 .subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
 .param  l = 1 w = 1 nf = 1
 Msky130_fd_pr__nfet_01v8_lvt  d g s b casemodel l = {l} w = {w} nf = {nf}
