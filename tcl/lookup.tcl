@@ -624,24 +624,25 @@ proc lookup::widths {handle} {
     return [dict get [info_of $handle] widths]
 }
 
-# axes of a table, w and l in um: the widths and the grid of the block of width W, or of a
-# block already read (every block holds the same grid)
-proc lookup::axes {handle {w ""}} {
+# facts of the block of width W, or of a block already read (every block holds the same grid),
+# or of the first
+proc lookup::some_block {handle w} {
     variable blocks
-    if {$w ne ""} {
-        set axes [dict get [slice_block $handle $w] axes]
-    } else {
-        set read [lsort -dictionary [array names blocks $handle,*]]
-        set k [expr {[llength $read] ? [lindex [split [lindex $read 0] ,] 1] : 0}]
-        set axes [dict get [block $handle $k] axes]
-    }
+    if {$w ne ""} { return [slice_block $handle $w] }
+    set read [lsort -dictionary [array names blocks $handle,*]]
+    return [block $handle [expr {[llength $read] ? [lindex [split [lindex $read 0] ,] 1] : 0}]]
+}
+
+# axes of a table, w and l in um: the widths and the grid of a block (lookup::some_block)
+proc lookup::axes {handle {w ""}} {
+    set axes [dict get [some_block $handle $w] axes]
     dict set axes l [lmap l [dict get $axes l] { format %.10g [expr {$l * 1e6}] }]
     return [dict merge [dict create w [widths $handle]] $axes]
 }
 
-# axis values of the small-signal sub-grid: vsb vds vgs
-proc lookup::small_axes {handle} {
-    set info [block $handle 0]
+# axis values of the small-signal sub-grid of a block (lookup::some_block): vsb vds vgs
+proc lookup::small_axes {handle {w ""}} {
+    set info [some_block $handle $w]
     set result [dict create]
     foreach axis {vsb vds vgs} {
         set values [dict get $info axes $axis]

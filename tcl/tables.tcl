@@ -294,13 +294,6 @@ proc tables::command_line {corner part out} {
     return "tclsh tcl/sizer.tcl tables --corner $corner --part $part --out $out"
 }
 
-# Runs every part of one corner, one after another.
-proc tables::run_corner {corner out} {
-    set written {}
-    foreach part [decks::parts $corner] { lappend written {*}[run_part $corner $part $out] }
-    return $written
-}
-
 # Runs one part of a corner in OUT/run/CORNER/PART: a device writes OUT/DEVICE/CORNER.csv,
 # the passives OUT/res_xhigh_po, OUT/cap_mim_m3_1 and OUT/junctions PROCESS.csv.
 proc tables::run_part {corner part out} {
