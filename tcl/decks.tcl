@@ -379,9 +379,9 @@ proc decks::device_deck {process vdd device} {
     set d "* device table of sky130_fd_pr__$device at $corner: process $process, VDD $vdd V, res and cap $passive (tcl/decks.tcl)\n"
     append d [section $process $passive $passive] \n
     append d "\n* bias in magnitudes: the pfet's gate, drain and bulk through unity VCVS\n"
-    append d "vgs  g  0 dc 0 ac 1\nvds  d  0 dc 0 ac 0\nvsb  sb 0 dc 0\n"
-    append d "enb  nb 0 sb 0 -1\nepg  pg 0 g  0 -1\nepd  pd 0 d  0 -1\n"
-    append d "\n* one instance per width and length, gate and drain currents sensed by their own sources; the H chain sums the noise\n"
+    append d "vgs  g  0 dc 0 ac 1\nvds  d  0 dc 0 ac 0\nvsrc q  0 dc 0 ac 0 90\nvsb  sb 0 dc 0\n"
+    append d "enb  nb 0 sb 0 -1\nepg  pg 0 g  0 -1\nepd  pd 0 d  0 -1\nepq  pq 0 q  0 -1\n"
+    append d "\n* one instance per width and length, gate, drain and source currents sensed by their own sources; the H chain sums the noise\n"
     set last 0
     set saves {}
     set gm_saves {}
@@ -389,18 +389,19 @@ proc decks::device_deck {process vdd device} {
     foreach inst [instances $device] {
         dict with inst {
             if {$sign > 0} {
-                set gate g; set drain d; set bulk nb
+                set gate g; set drain d; set source q; set bulk nb
             } else {
-                set gate pg; set drain pd; set bulk sb
+                set gate pg; set drain pd; set source pq; set bulk sb
             }
-            append d "$name s$name g$name 0 $bulk sky130_fd_pr__$device l=$l w=$w nf=1\n"
+            append d "$name s$name g$name q$name $bulk sky130_fd_pr__$device l=$l w=$w nf=1\n"
             append d "vg$name $gate g$name 0\n"
             append d "v$name $drain s$name 0\n"
+            append d "vs$name $source q$name 0\n"
             append d "h$name z$name $last v$name 1\n"
             set last z$name
             foreach p {id gm gds vth vdsat} { lappend saves "@$model\[$p\]" }
             lappend gm_saves "@$model\[gm\]"
-            lappend sense_saves "i(vg$name)" "i(v$name)"
+            lappend sense_saves "i(vg$name)" "i(v$name)" "i(vs$name)"
         }
     }
 
@@ -422,13 +423,17 @@ proc decks::device_deck {process vdd device} {
     append d "delete all\nsave all [join $gm_saves]\n"
     append d [small_signal_loop $vdd $start \
         "        noise v($last) vgs lin 2 [lindex $noise_freq 0] [lindex $noise_freq 1] 1\n        setplot noise1\n        write noise.raw\n"]
-    append d "\n* ac points: imaginary gate current with the gate driven, then drain current with the drain driven\n"
+    # The drain and the source are driven in one run, the source a quarter period behind, at
+    # the frequency and at twice it: the change between the two frequencies parts each
+    # current into its drain and its source terms, and one run costs less than two. ngspice
+    # 45 gives one point for 'ac lin 2', so the run takes three and the reader uses the ends.
+    append d "\n* ac points: the gate driven, then the drain and the source together, each terminal's current sensed\n"
     append d "delete all\nsave [join $sense_saves]\n"
     append d [small_signal_loop $vdd $start [string cat \
         "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n" \
-        "        alter vgs acmag=0\n        alter vds acmag=1\n" \
-        "        ac lin 1 $ac_freq $ac_freq\n        write ac.raw\n" \
-        "        alter vgs acmag=1\n        alter vds acmag=0\n"]]
+        "        alter vgs acmag=0\n        alter vds acmag=1\n        alter vsrc acmag=1\n" \
+        "        ac lin 3 $ac_freq [format %g [expr {2 * $ac_freq}]]\n        write ac.raw\n" \
+        "        alter vds acmag=0\n        alter vsrc acmag=0\n        alter vgs acmag=1\n"]]
     append d "echo \"tables deck done\"\n.endc\n.end\n"
     return $d
 }

@@ -244,7 +244,8 @@ proc equations::point {name dev corner vds vsb} {
                 vth [lookup::value $h vth $l $w $temp $vsb $vds $vgs]]
 }
 
-# small-signal part of a point: cgg cdd (F) and drain current noise (A2/Hz) at the noise frequency
+# small-signal part of a point: its nine capacitances cgg cdd cdg csg cgd csd cgs cds css (F,
+# cxy = dQx/dVy with the bulk as reference) and drain current noise (A2/Hz) at the noise frequency
 proc equations::small {point corner} {
     variable noise_freq
     set h [handle [dict get $point device] $corner]
@@ -255,6 +256,10 @@ proc equations::small {point corner} {
     if {[catch {
         set cgg [expr {[lookup::value $h cgg/w {*}$args] * $w}]
         set cdd [expr {[lookup::value $h cdd/w {*}$args] * $w}]
+        set matrix [dict create cgg $cgg cdd $cdd]
+        foreach pair {dg sg gd sd gs ds ss} {
+            dict set matrix c$pair [expr {[lookup::value $h c$pair/w {*}$args] * $w}]
+        }
         set gamma [lookup::value $h gamma {*}$args]
         set flicker [expr {[lookup::value $h flicker_1M/w {*}$args] * $w}]
     } message]} {
@@ -269,7 +274,7 @@ proc equations::small {point corner} {
     # floor takes n/2, capped at 2/3 where the device leaves weak inversion.
     set n_half [expr {1 / (2 * [ut [dict get $corner temp]] * $gm / [dict get $point current])}]
     set floor_gamma [expr {max($gamma, min($n_half, 2.0 / 3))}]
-    return [dict merge $point [dict create cgg $cgg cdd $cdd gamma $gamma floor_gamma $floor_gamma \
+    return [dict merge $point $matrix [dict create gamma $gamma floor_gamma $floor_gamma \
                 thermal $thermal floor [expr {4 * $kt * $floor_gamma * $gm}] flicker $flicker \
                 noise [expr {$thermal + $flicker}] noise_floor [expr {4 * $kt * $floor_gamma * $gm + $flicker}]]]
 }
@@ -563,21 +568,24 @@ proc equations::node_junctions {drains node vdd corner} {
     return [list $c0 $c1]
 }
 
-# {c0 c1} of the output node (F, F/V): load, the cascodes' cdd from the tables, and their drain
-# junctions; cdd holds the gate-edge junction's c0, so the gate edge adds only to c1
+# {c0 c1} of the output node (F, F/V): load, the cdd of the devices on it from the tables, and
+# their drain junctions; cdd holds the gate-edge junction's c0, so the gate edge adds only to c1.
+# A stage described from vdd has its node at vdd - out.
 proc equations::output_node {op stage corner} {
     set total [dict get $stage cload]
     set drains {}
-    foreach name {pcas2 ncas2} side {p n} {
-        if {![dict exists $op points $name]} { continue }
+    set lower [expr {[dict exists $op points ncas2] ? "ncas2" : "mirror2"}]
+    foreach name [list pcas2 $lower] {
         set p [small [dict get $op points $name] $corner]
         set total [expr {$total + [dict get $p cdd]}]
         lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
+        set side [expr {[string match p* [dict get $p device]] ? "p" : "n"}]
         lappend drains [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] \
                             ad $ad pd $pd edge [dict get $p width] side $side]
     }
     set out [dict get $op out]
     set vdd [dict get $stage vdd]
+    if {[string match p* [dict get $op points pair1 device]]} { set out [expr {$vdd - $out}] }
     lassign [node_junctions $drains $out $vdd $corner] - c1
     lassign [node_junctions [lmap d $drains { dict replace $d edge 0 }] $out $vdd $corner] c0
     return [list [expr {$total + $c0}] $c1]
@@ -594,62 +602,195 @@ proc equations::gbw_first {op stage corner} {
     return [expr {[gm $op $stage $corner] / (2 * $pi * [output_capacitance $op $stage $corner])}]
 }
 
-# capacitance of a node (F): gates and drains from the tables, area and perimeter junctions
-#   parts: {point-name cgg|cdd ...}; drains: {point-name side ...} of the junctions on the node
-proc equations::node_capacitance {op corner node parts drains} {
-    set total 0.0
-    foreach {name kind} $parts {
-        set total [expr {$total + [dict get [small [dict get $op points $name] $corner] $kind]}]
-    }
-    set list {}
-    foreach {name side} $drains {
-        set p [dict get $op points $name]
-        lassign [drain_geometry [dict get $p w] [dict get $p nf]] ad pd
-        lappend list [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] \
-                          ad $ad pd $pd edge 0 side $side]
-    }
-    lassign [node_junctions $list $node [dict get $op vdd] $corner] c0
-    return [expr {$total + $c0}]
+# ---------------------------------------------------------------- small-signal network
+
+# The loop is solved on the stage's small-signal network, one frequency at a time. Each device
+# enters with gm, gmb, gds and its nine capacitances from the tables, the bulk as reference.
+# The drains' and the moving sources' area and perimeter junctions, R1 + R2, the load and the
+# boosters complete it. Rails and bias lines are AC ground.
+
+# source area (m2) and perimeter (m) of nf fingers of width w (um), the drain's rule
+proc equations::source_geometry {w nf} {
+    set finger [expr {$w * 1e-6}]
+    set stripes [expr {($nf + 2) / 2}]
+    set ends 0.29e-6
+    return [list [expr {$stripes * $finger * $ends}] [expr {2 * $stripes * ($finger + $ends)}]]
 }
 
-# poles of the signal path (Hz): both fold nodes and the mirror's gate node
-proc equations::poles {op stage corner} {
-    variable pi
+# A booster drives the cascode's gate to A(jw) times the diode side's node minus the held node.
+# A(jw) is the booster's own network, loaded by that gate's cgg, so that its mirror and fold
+# poles count as well as its dominant one. Its input devices load both nodes with the gate
+# capacitance that their common source does not follow. A {gain A} entry is ideal.
+proc equations::booster {stage corner which load} {
+    set boost [dict get $stage $which]
+    if {[dict exists $boost gain]} {
+        return [dict create a0 [dict get $boost gain] cin 0.0]
+    }
+    if {![dict exists $boost stage]} { error "$which is neither {gain A} nor {stage S}" }
+    set inner [dict replace [dict get $boost stage] cload $load]
+    set op [stage_points $inner $corner [dict get $inner out]]
+    set input [small [dict get $op points pair1] $corner]
+    set cout [lindex [output_node $op [dict replace $inner cload 0.0] $corner] 0]
+    return [dict create a0 [dc_gain $op $inner $corner] gm [gm $op $inner $corner] cout $cout \
+                cin [expr {[dict get $input cgg] + [dict get $input cgs]}] network [network $op $inner $corner 0]]
+}
+
+# The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the input
+# pair's gate as the last column, boosters as {name gate reference held response}. Without R1 + R2
+# the two tails share one node. CLOSED ties inn to the output for the loop in unity feedback
+# and grounds inp; otherwise inp is driven and inn is ground.
+proc equations::network {op stage corner {closed 0} {responses {}}} {
     set pts [dict get $op points]
-    set ap [boost_gain $stage $corner boost_p]
-    set vfold [dict get $stage vfold]
-    foreach side {1 2} gain [list 0 $ap] {
-        set c [node_capacitance $op $corner $vfold \
-                   [list fold$side cdd pair$side cdd pcas$side cgg] [list fold$side p pair$side n]]
-        set pc [dict get $pts pcas$side]
-        dict set poles fold$side [expr {([dict get $pc gm] * (1 + $gain) + [dict get $pc gmb]) / (2 * $pi * $c)}]
+    set cascoded [dict exists $pts ncas1]
+    set r [degeneration $stage $corner]
+    set tail2 [expr {$r > 0 ? "s2" : "s1"}]
+    set nodes [lsort -unique [list s1 $tail2]]
+    lappend nodes f1 f2 d1 out
+    if {$cascoded} { lappend nodes m1 m2 }
+    if {$closed} { lappend nodes inn }
+    set gates [dict create boost_p 0 boost_n 0]
+    foreach {which gate} {boost_p gp boost_n gn} {
+        if {[dict exists $stage $which]} {
+            if {$which eq "boost_n" && !$cascoded} { error "booster N needs the nfet cascode it drives" }
+            lappend nodes $gate
+            dict set gates $which $gate
+        }
     }
-    set parts [list mirror1 cgg mirror2 cgg pcas1 cdd]
-    set drains [list pcas1 p]
-    if {[dict exists $pts ncas1]} { lappend parts ncas1 cdd; lappend drains ncas1 n } else { lappend parts mirror1 cdd; lappend drains mirror1 n }
-    set c [node_capacitance $op $corner [dict get $op d1] $parts $drains]
-    dict set poles mirror [expr {[dict get $pts mirror1 gm] / (2 * $pi * $c)}]
-    return $poles
+
+    # terminals: drain gate source bulk; inp is driven, inn and the rails are ground
+    set body [expr {[dict exists $stage body] && [dict get $stage body] eq "source"}]
+    set terminals [dict create \
+        pair1  [list f1 [expr {$closed ? 0 : "inp"}] s1 [expr {$body ? "s1" : 0}]] \
+        pair2  [list f2 [expr {$closed ? "inn" : 0}] $tail2 [expr {$body ? $tail2 : 0}]] \
+        tail1  {s1 0 0 0}  tail2 [list $tail2 0 0 0] \
+        fold1  {f1 0 0 0}  fold2 {f2 0 0 0} \
+        pcas1  {d1 0 f1 0} pcas2 [list out [dict get $gates boost_p] f2 0]]
+    if {$cascoded} {
+        dict set terminals ncas1 {d1 0 m1 0}
+        dict set terminals ncas2 [list out [dict get $gates boost_n] m2 0]
+        dict set terminals mirror1 {m1 d1 0 0}
+        dict set terminals mirror2 {m2 d1 0 0}
+    } else {
+        dict set terminals mirror1 {d1 d1 0 0}
+        dict set terminals mirror2 {out d1 0 0}
+    }
+
+    # node voltages for the junctions; a stage described from vdd is turned back
+    set vdd [dict get $stage vdd]
+    set volts [dict create s1 [dict get $op vs] s2 [dict get $op vs] f1 [dict get $stage vfold] \
+                   f2 [dict get $stage vfold] d1 [dict get $op d1] out [dict get $op out] \
+                   m1 [dict get $stage vmirror] m2 [dict get $stage vmirror]]
+    if {[string match p* [dict get $pts pair1 device]]} {
+        set volts [dict map {node v} $volts { expr {$vdd - $v} }]
+    }
+
+    set g [dict create]
+    set c [dict create]
+    dict for {name terms} $terminals {
+        lassign $terms d gate s b
+        set p [small [dict get $pts $name] $corner]
+        set conductance [dict create dg [dict get $p gm] dd [dict get $p gds] \
+                             ds [expr {-([dict get $p gm] + [dict get $p gds] + [dict get $p gmb])}]]
+        foreach column {g d s} { dict set conductance s$column [expr {-[dict get $conductance d$column]}] }
+        set node [dict create g $gate d $d s $s]
+
+        # each row's bulk column takes minus the row's sum, so that moving all four draws nothing
+        foreach x {g d s} {
+            set sum_g 0.0
+            set sum_c 0.0
+            foreach y {g d s} {
+                set gxy [expr {[dict exists $conductance $x$y] ? [dict get $conductance $x$y] : 0.0}]
+                set cxy [dict get $p c$x$y]
+                stamp g [dict get $node $x] [dict get $node $y] $gxy
+                stamp c [dict get $node $x] [dict get $node $y] $cxy
+                set sum_g [expr {$sum_g + $gxy}]
+                set sum_c [expr {$sum_c + $cxy}]
+            }
+            stamp g [dict get $node $x] $b [expr {-$sum_g}]
+            stamp c [dict get $node $x] $b [expr {-$sum_c}]
+        }
+
+        # area and perimeter junctions of the drain and of a source off the rail
+        set side [expr {[string match p* [dict get $p device]] ? "p" : "n"}]
+        foreach {terminal geometry} [list $d drain_geometry $s source_geometry] {
+            if {$terminal eq "0"} { continue }
+            lassign [$geometry [dict get $p w] [dict get $p nf]] ad pd
+            set drain [dict create device [dict get $p device] l [dict get $p l] w [dict get $p w] \
+                           ad $ad pd $pd edge 0 side $side]
+            lassign [node_junctions [list $drain] [dict get $volts $terminal] $vdd $corner] c0
+            branch c $terminal 0 $c0
+        }
+    }
+
+    # degeneration, load and boosters
+    if {$r > 0} { branch g s1 s2 [expr {1.0 / $r}] }
+    branch c out 0 [dict get $stage cload]
+    set boosters {}
+    foreach {which held reference cascode} {boost_p f2 f1 pcas2 boost_n m2 m1 ncas2} {
+        set gate [dict get $gates $which]
+        if {$gate eq "0"} { continue }
+        if {[dict exists $responses $which]} {
+            set b [dict get $responses $which]
+        } else {
+            set b [booster $stage $corner $which [dict get [small [dict get $pts $cascode] $corner] cgg]]
+        }
+        branch c $reference 0 [dict get $b cin]
+        branch c $held 0 [dict get $b cin]
+        lappend boosters [list $which $gate $reference $held $b]
+    }
+
+    # dense rows of G and C, the driven column last
+    set dense {}
+    foreach matrix [list $g $c] {
+        set rows {}
+        foreach row $nodes {
+            lappend rows [lmap column [concat $nodes inp] {
+                expr {[dict exists $matrix $row,$column] ? [dict get $matrix $row,$column] : 0.0}
+            }]
+        }
+        lappend dense $rows
+    }
+    return [list $nodes {*}$dense $boosters]
 }
 
-# parts of the open-loop gain: output resistance and capacitance, half of Gm, poles
-proc equations::loop_parts {op stage corner} {
-    lassign [output_resistance $op $stage $corner] up down
-    return [dict create r [parallel $up $down] c [output_capacitance $op $stage $corner] \
-                half [expr {[gm $op $stage $corner] / 2}] poles [poles $op $stage $corner]]
+# add VALUE to entry (row, column) of matrix NAME in the caller; ground rows are dropped
+proc equations::stamp {name row column value} {
+    upvar $name matrix
+    if {$row eq "0"} { return }
+    if {[dict exists $matrix $row,$column]} { set value [expr {[dict get $matrix $row,$column] + $value}] }
+    dict set matrix $row,$column $value
 }
 
-# open-loop gain at f (complex {re im}): each side's current through its fold node, the diode
-# side's also through the mirror, into the output resistance and capacitance
-proc equations::loop_gain {parts f} {
-    variable pi
-    dict with parts {}
-    set w [expr {2 * $pi * $f}]
-    lassign [cdiv {1 0} [list 1 [expr {$f / [dict get $poles fold2]}]]] a_re a_im
-    set diode [cdiv {1 0} [cmul [list 1 [expr {$f / [dict get $poles fold1]}]] [list 1 [expr {$f / [dict get $poles mirror]}]]]]
-    set sum [list [expr {$a_re + [lindex $diode 0]}] [expr {$a_im + [lindex $diode 1]}]]
-    set z [cdiv [list $r 0] [list 1 [expr {$w * $r * $c}]]]
-    return [cmul [list [expr {$half * [lindex $sum 0]}] [expr {$half * [lindex $sum 1]}]] $z]
+# a two-terminal admittance between a and b
+proc equations::branch {name a b value} {
+    upvar $name matrix
+    stamp matrix $a $a $value
+    stamp matrix $b $b $value
+    stamp matrix $a $b [expr {-$value}]
+    stamp matrix $b $a [expr {-$value}]
+}
+
+# unity-gain frequency of a booster's own network (Hz)
+proc equations::booster_unity {response} {
+    set low 1e5
+    set high 1e11
+    for {set k 0} {$k < 40} {incr k} {
+        set mid [expr {sqrt($low * $high)}]
+        lassign [booster_gain $response $mid] re im
+        if {hypot($re, $im) > 1} { set low $mid } else { set high $mid }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# booster gain A(jw) at f (complex {re im}): its own network's, the one-pole A0 / (1 + jf A0 / fu)
+# of an entry with fu, or a constant A0
+proc equations::booster_gain {response f} {
+    if {[dict exists $response network]} {
+        return [dict get [network_solve [dict get $response network] $f] out]
+    }
+    set a0 [dict get $response a0]
+    if {![dict exists $response fu]} { return [list $a0 0.0] }
+    return [cdiv [list $a0 0.0] [list 1.0 [expr {$f * $a0 / [dict get $response fu]}]]]
 }
 
 proc equations::cmul {a b} {
@@ -664,26 +805,201 @@ proc equations::cdiv {a b} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
-# unity-gain frequency of the loop in unity feedback (Hz) and its phase margin (deg)
-proc equations::loop {op stage corner} {
+# complex rows of the network at f: each row re im pairs over the nodes, then the driven
+# column's negation as the right-hand side. A booster's gate row is a conductance of 1 kS
+# against A(jw) times its input, so that the gate follows A(jw) whatever else it carries.
+proc equations::network_rows {network f} {
     variable pi
-    set parts [loop_parts $op $stage $corner]
-    set first [expr {2 * [dict get $parts half] / (2 * $pi * [dict get $parts c])}]
+    lassign $network nodes g c boosters
+    set w [expr {2 * $pi * $f}]
+    set rows {}
+    foreach grow $g crow $c {
+        set row {}
+        foreach gv [lrange $grow 0 end-1] cv [lrange $crow 0 end-1] { lappend row $gv [expr {$w * $cv}] }
+        lappend row [expr {-[lindex $grow end]}] [expr {-$w * [lindex $crow end]}]
+        lappend rows $row
+    }
+    foreach entry $boosters {
+        lassign $entry - gate reference held response
+        lassign [booster_gain $response $f] ar ai
+        set k [lsearch -exact $nodes $gate]
+        set row [lindex $rows $k]
+        foreach {node sense} [list $gate 0 $reference -1 $held 1] {
+            set j [expr {2 * [lsearch -exact $nodes $node]}]
+            if {$sense == 0} {
+                lset row $j [expr {[lindex $row $j] + 1e3}]
+            } else {
+                lset row $j [expr {[lindex $row $j] + $sense * 1e3 * $ar}]
+                lset row [expr {$j + 1}] [expr {[lindex $row [expr {$j + 1}]] + $sense * 1e3 * $ai}]
+            }
+        }
+        lset rows $k $row
+    }
+    return $rows
+}
+
+# solution {re im ...} of N complex equations, each row N re im pairs and the right-hand side
+proc equations::gauss {rows n} {
+    for {set k 0} {$k < $n} {incr k} {
+        set best $k
+        set size -1
+        for {set r $k} {$r < $n} {incr r} {
+            set m [expr {hypot([lindex $rows $r [expr {2 * $k}]], [lindex $rows $r [expr {2 * $k + 1}]])}]
+            if {$m > $size} { set size $m; set best $r }
+        }
+        if {$size == 0} { error "the network is singular at unknown $k" }
+        set pivot [lindex $rows $best]
+        lset rows $best [lindex $rows $k]
+        lset rows $k $pivot
+        lassign [lrange $pivot [expr {2 * $k}] [expr {2 * $k + 1}]] pr pi_
+        set d [expr {$pr * $pr + $pi_ * $pi_}]
+        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
+            set row [lindex $rows $r]
+            lassign [lrange $row [expr {2 * $k}] [expr {2 * $k + 1}]] ar ai
+            if {$ar == 0 && $ai == 0} { continue }
+            set fr [expr {($ar * $pr + $ai * $pi_) / $d}]
+            set fi [expr {($ai * $pr - $ar * $pi_) / $d}]
+            for {set j [expr {2 * $k}]} {$j <= 2 * $n} {incr j 2} {
+                set br [lindex $pivot $j]
+                set bi [lindex $pivot [expr {$j + 1}]]
+                lset row $j [expr {[lindex $row $j] - $fr * $br + $fi * $bi}]
+                lset row [expr {$j + 1}] [expr {[lindex $row [expr {$j + 1}]] - $fr * $bi - $fi * $br}]
+            }
+            lset rows $r $row
+        }
+    }
+    set x [lrepeat [expr {2 * $n}] 0.0]
+    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+        set row [lindex $rows $r]
+        set sr [lindex $row [expr {2 * $n}]]
+        set si [lindex $row [expr {2 * $n + 1}]]
+        for {set j [expr {$r + 1}]} {$j < $n} {incr j} {
+            set ar [lindex $row [expr {2 * $j}]]
+            set ai [lindex $row [expr {2 * $j + 1}]]
+            set xr [lindex $x [expr {2 * $j}]]
+            set xi [lindex $x [expr {2 * $j + 1}]]
+            set sr [expr {$sr - $ar * $xr + $ai * $xi}]
+            set si [expr {$si - $ar * $xi - $ai * $xr}]
+        }
+        set pr [lindex $row [expr {2 * $r}]]
+        set pi_ [lindex $row [expr {2 * $r + 1}]]
+        set d [expr {$pr * $pr + $pi_ * $pi_}]
+        lset x [expr {2 * $r}] [expr {($sr * $pr + $si * $pi_) / $d}]
+        lset x [expr {2 * $r + 1}] [expr {($si * $pr - $sr * $pi_) / $d}]
+    }
+    return $x
+}
+
+# node voltages {re im} at f for 1 V on the input pair's gate
+proc equations::network_solve {network f} {
+    set nodes [lindex $network 0]
+    set x [gauss [network_rows $network $f] [llength $nodes]]
+    set volts [dict create]
+    foreach node $nodes {re im} $x { dict set volts $node [list $re $im] }
+    return $volts
+}
+
+# Loop gain in unity feedback at f (complex {re im}) by Middlebrook's double injection at the
+# inverting input, as the loop bench measures it: a source between out (x) and inn (y), first a
+# voltage of 1 V, then a current of 1 A into inn through a source of 0 V that carries ie from x
+# to y. With Tv = -v(x) / v(y) and Ti = -ie / (1 + ie), T = (Tv Ti - 1) / (Tv + Ti + 2), taken as
+#   T = -(1 + ie (1 + Tv)) / (2 + Tv + ie (1 + Tv))
+# which stays finite where inn draws nothing and ie = -1.
+proc equations::loop_gain {network f} {
+    set nodes [lindex $network 0]
+    set n [llength $nodes]
+    set x [lsearch -exact $nodes out]
+    set y [lsearch -exact $nodes inn]
+    set base [network_rows $network $f]
+
+    # the source's current, from x to y, is one more unknown
+    set solutions {}
+    foreach {volts amps} {1 0 0 1} {
+        set rows {}
+        set k -1
+        foreach row $base {
+            incr k
+            set sense [expr {$k == $x ? 1 : ($k == $y ? -1 : 0)}]
+            set rhs [lrange $row end-1 end]
+            if {$k == $y} { set rhs [list [expr {[lindex $rhs 0] + $amps}] [lindex $rhs 1]] }
+            lappend rows [concat [lrange $row 0 end-2] $sense 0.0 $rhs]
+        }
+        set constraint [lrepeat [expr {2 * $n + 2}] 0.0]
+        lset constraint [expr {2 * $y}] 1.0
+        lset constraint [expr {2 * $x}] -1.0
+        lappend rows [concat $constraint $volts 0.0]
+        lappend solutions [gauss $rows [expr {$n + 1}]]
+    }
+    lassign $solutions voltage current
+    set vx [lrange $voltage [expr {2 * $x}] [expr {2 * $x + 1}]]
+    set vy [lrange $voltage [expr {2 * $y}] [expr {2 * $y + 1}]]
+    set tv [cdiv [list [expr {-[lindex $vx 0]}] [expr {-[lindex $vx 1]}]] $vy]
+    set ie [lrange $current end-1 end]
+    lassign [cmul $ie [list [expr {1 + [lindex $tv 0]}] [lindex $tv 1]]] pr pi_
+    set num [list [expr {-1 - $pr}] [expr {-$pi_}]]
+    set den [list [expr {2 + [lindex $tv 0] + $pr}] [expr {[lindex $tv 1] + $pi_}]]
+    return [cdiv $num $den]
+}
+
+# unity-gain frequency of the loop in unity feedback (Hz), its phase margin (deg) and each
+# booster's unity-gain frequency, the pole of the node it holds and the doublet (Hz).
+# RESPONSES may set a booster's {a0 cin} or {a0 fu cin} in place of its own network.
+proc equations::loop {op stage corner {responses {}}} {
+    variable pi
+    set network [network $op $stage $corner 1 $responses]
+    set first [gbw_first $op $stage $corner]
     set low [expr {$first / 100}]
     set high [expr {$first * 10}]
     foreach f [list $low $high] {
-        lassign [loop_gain $parts $f] re im
+        lassign [loop_gain $network $f] re im
         lappend mags [expr {hypot($re, $im)}]
     }
     if {[lindex $mags 0] < 1 || [lindex $mags 1] > 1} { error "loop gain does not cross 1 between $low and $high Hz" }
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 40} {incr k} {
         set mid [expr {sqrt($low * $high)}]
-        lassign [loop_gain $parts $mid] re im
+        lassign [loop_gain $network $mid] re im
         if {hypot($re, $im) > 1} { set low $mid } else { set high $mid }
     }
-    set f [expr {sqrt($low * $high)}]
-    lassign [loop_gain $parts $f] re im
-    return [dict create ugf $f pm [expr {180 + atan2($im, $re) * 180 / $pi}] poles [dict get $parts poles]]
+    set ugf [expr {sqrt($low * $high)}]
+    lassign [loop_gain $network $ugf] re im
+    set result [dict create ugf $ugf pm [expr {180 + atan2($im, $re) * 180 / $pi}] boosters {}]
+
+    # boosters against the sizing rule: wu between 3 times the loop's and the held node's pole
+    lassign $network nodes - c boosters
+    foreach entry $boosters {
+        lassign $entry which - - held response
+        if {![dict exists $response network]} { continue }
+        set fu [booster_unity $response]
+        set cas [small [dict get $op points [dict get {boost_p pcas2 boost_n ncas2} $which]] $corner]
+        set k [lsearch -exact $nodes $held]
+        set node [expr {([dict get $cas gm] + [dict get $cas gmb]) / (2 * $pi * [lindex $c $k $k])}]
+        set a0 [dict get $response a0]
+        set eta [expr {[dict get $cas gmb] / [dict get $cas gm]}]
+        dict set result boosters $which [dict create fu $fu ratio [expr {$fu / $ugf}] node $node \
+                                             doublet [doublet $fu $a0 $eta] a0 $a0 flag [booster_rule $fu $ugf $node]]
+    }
+    return $result
+}
+
+# doublet of a boosted cascode (Hz): the booster's pole fu / A0 lifted by the local loop
+# through a cascode of gmb / gm = eta
+proc equations::doublet {fu a0 eta} {
+    foreach {name value} [list fu $fu a0 $a0 eta $eta] {
+        if {![string is double -strict $value] || $value < 0} { error "doublet: $name is not a figure ($value)" }
+    }
+    if {$a0 == 0} { error "doublet: a0 is zero" }
+    return [expr {$fu / $a0 * (1 + $a0 / (1 + $eta))}]
+}
+
+# a booster's unity-gain frequency against the sizing rule: low under 3 times the loop's,
+# high over the held node's pole, empty between
+proc equations::booster_rule {fu ugf node} {
+    foreach {name value} [list fu $fu ugf $ugf node $node] {
+        if {![string is double -strict $value] || $value <= 0} { error "booster rule: $name is not a frequency ($value)" }
+    }
+    if {$fu < 3 * $ugf} { return low }
+    if {$fu > $node} { return high }
+    return ""
 }
 
 # unity-gain frequency of the loop in unity feedback (Hz)
@@ -1070,7 +1386,7 @@ proc equations::amplifier {design corner} {
     set current [expr {$current + [dict get $design bias current] * $scale}]
     return [dict create \
         slack $slack least [least $slack] gm [gm $op $main $corner] \
-        gbw [dict get $loop ugf] pm [dict get $loop pm] gbw_first [gbw_first $op $main $corner] gbw_survey [gbw_survey $op $main $corner] \
+        gbw [dict get $loop ugf] pm [dict get $loop pm] loop_boosters [dict get $loop boosters] gbw_first [gbw_first $op $main $corner] gbw_survey [gbw_survey $op $main $corner] \
         gain_db [db [dc_gain $op $main $corner]] gain_low_db [db [dc_gain $op_low $main $corner]] \
         boost_db [lmap a $boosts { db $a }] \
         noise [noise $op $main $corner model] noise_floor [noise $op $main $corner floor] \

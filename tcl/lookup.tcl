@@ -24,6 +24,13 @@ namespace eval lookup {
         ft                   filled
         cgg/w                filled
         cdd/w                filled
+        cdg/w                filled
+        csg/w                filled
+        cgd/w                filled
+        csd/w                filled
+        cgs/w                filled
+        cds/w                filled
+        css/w                filled
         gamma                empty-where-nan
         flicker_1k/w         empty-where-nan
         flicker_1M/w         empty-where-nan

@@ -146,6 +146,17 @@ proc command_paper {arguments} {
             [expr {20 * log10([dict get $f hd2])}] [expr {[dict get $f current] * 1e6}]]
     }
     puts ""
+    puts "| corner | booster | A0 (dB) | unity-gain frequency (MHz) | over the loop's | held node's pole (MHz) | doublet (MHz) | rule |"
+    puts "|---|---|---|---|---|---|---|---|"
+    dict for {name f} $results {
+        dict for {which b} [dict get $f loop_boosters] {
+            set rule [dict get {"" "met" low "under 3 times the loop's" high "over the held node's pole"} [dict get $b flag]]
+            puts [format "| %s | %s | %.1f | %.0f | %.2f | %.0f | %.0f | %s |" $name [string map {boost_ {}} $which] \
+                      [equations::db [dict get $b a0]] [expr {[dict get $b fu] / 1e6}] [dict get $b ratio] \
+                      [expr {[dict get $b node] / 1e6}] [expr {[dict get $b doublet] / 1e6}] $rule]
+        }
+    }
+    puts ""
     puts "| corner | least slack (mV) | device | out (V) |"
     puts "|---|---|---|---|"
     dict for {name f} $results {

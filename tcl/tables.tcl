@@ -21,7 +21,9 @@ namespace eval tables {
     variable columns {
         w[m] l[m] temp[C] vsb[V] vds[V] vgs[V]
         id/w[A/m] gm/id[1/V] gm/gds[1] vth[V] vdsat[V]
-        ft[Hz] cgg/w[F/m] cdd/w[F/m] gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]
+        ft[Hz] cgg/w[F/m] cdd/w[F/m]
+        cdg/w[F/m] csg/w[F/m] cgd/w[F/m] csd/w[F/m] cgs/w[F/m] cds/w[F/m] css/w[F/m]
+        gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]
     }
 }
 
@@ -145,7 +147,9 @@ proc tables::noise_points {vdd start} {
 }
 
 # small-signal cells of every instance of a device, keyed by instance and grid point:
-# ft, cgg/w, cdd/w from the two .ac runs, gamma and flicker from the .noise run
+# ft and the capacitances from the two .ac runs, gamma and flicker from the .noise run.
+# Cxy is dQx/dVy, the current into terminal x over j omega with terminal y driven; cgg and
+# cdd are kept as magnitudes, the other seven carry their sign.
 proc tables::small_signal_cells {noise_path ac_path vdd device} {
     set noise [read_raw $noise_path]
     set ac [read_raw $ac_path]
@@ -156,6 +160,7 @@ proc tables::small_signal_cells {noise_path ac_path vdd device} {
     if {[llength $ac] != 2 * [llength $points]} {
         error "$ac_path: [llength $ac] ac runs, [expr {2 * [llength $points]}] expected"
     }
+    set sign [dict get [decks::device $device] sign]
     set cells [dict create]
     set omega [expr {2 * acos(-1) * $decks::ac_freq}]
     lassign [lindex $noise 0] names
@@ -169,29 +174,43 @@ proc tables::small_signal_cells {noise_path ac_path vdd device} {
             [index_of $names onoise.$model.id $noise_path] \
             [index_of $names onoise.$model.1overf $noise_path] \
             [index_of $names @$model\[gm\] $noise_path] \
-            [index_of $ac_names i(vg$name) $ac_path] \
-            [index_of $ac_names i(v$name) $ac_path]
+            [list [index_of $ac_names i(vg$name) $ac_path] \
+                  [index_of $ac_names i(v$name) $ac_path] \
+                  [index_of $ac_names i(vs$name) $ac_path]]
     }
     set k 0
     foreach section $noise point $points {
         lassign $section names count values
         if {$count != 2} { error "$noise_path: a noise run has $count frequencies, 2 expected" }
         lassign [lindex $ac [expr {2 * $k}]] - - gate_run
-        lassign [lindex $ac [expr {2 * $k + 1}]] - - drain_run
+        lassign [lindex $ac [expr {2 * $k + 1}]] pair_names count pair_run
+        if {$count != 3} { error "$ac_path: a drain and source run has $count frequencies, 3 expected" }
+        set vectors [llength $pair_names]
         incr k
         lassign $point t vb vd vg
         set kt4 [expr {4 * $decks::boltzmann * ($t + 273.15)}]
         set stride [llength $names]
-        foreach {name w total channel flicker gm gate drain} $where {
+        foreach {name w total channel flicker gm sensed} $where {
             set total_1m   [lindex $values [expr {$stride + $total}]]
             set channel_1m [lindex $values [expr {$stride + $channel}]]
             set flicker_1k [lindex $values $flicker]
             set flicker_1m [lindex $values [expr {$stride + $flicker}]]
             set g          [expr {abs([lindex $values $gm])}]
-            # imaginary parts of the sensed currents (each value a real and an imaginary double)
-            set cgg [expr {abs([lindex $gate_run [expr {2 * $gate + 1}]]) / $omega}]
-            set cdd [expr {abs([lindex $drain_run [expr {2 * $drain + 1}]]) / $omega}]
-            set small [format %.6g,%.6g,%.6g [expr {$g / (2 * acos(-1) * $cgg)}] [expr {$cgg / $w}] [expr {$cdd / $w}]]
+            # imaginary parts of the sensed currents (each value a real and an imaginary double);
+            # the pfet's terminals are driven through the -1 VCVS, so its sign turns them back
+            # drain driven by 1 and source by j: i = (Gxd - w Cxs) + j (w Cxd + Gxs) at w and 2w
+            set c [dict create]
+            foreach into {g d s} index $sensed {
+                dict set c ${into}g [expr {$sign * [lindex $gate_run [expr {2 * $index + 1}]] / $omega}]
+                set low  [lrange $pair_run [expr {2 * $index}] [expr {2 * $index + 1}]]
+                set high [lrange $pair_run [expr {2 * (2 * $vectors + $index)}] [expr {2 * (2 * $vectors + $index) + 1}]]
+                dict set c ${into}d [expr {$sign * ([lindex $high 1] - [lindex $low 1]) / $omega}]
+                dict set c ${into}s [expr {-$sign * ([lindex $high 0] - [lindex $low 0]) / $omega}]
+            }
+            set cgg [expr {abs([dict get $c gg])}]
+            set small [format %.6g,%.6g,%.6g [expr {$g / (2 * acos(-1) * $cgg)}] [expr {$cgg / $w}] \
+                           [expr {abs([dict get $c dd]) / $w}]]
+            foreach pair {dg sg gd sd gs ds ss} { append small [format ,%.6g [expr {[dict get $c $pair] / $w}]] }
             check_finite $small "$ac_path: $name at $t C, VSB $vb V, VDS $vd V, VGS $vg V"
             # ngspice gives NaN for some channel noise points and leaves them out of the total,
             # so such a cell stays empty rather than read low.
@@ -220,6 +239,8 @@ proc tables::check_finite {text where} {
 
 # CSV rows of every instance of a device from the dc sweeps and the small-signal cells
 proc tables::device_rows {path vdd small device} {
+    variable columns
+    set empty [string repeat , [expr {[llength $columns] - [lsearch -glob $columns ft*]}]]
     set sections [read_raw $path]
     set points [dc_points $vdd]
     if {[llength $sections] != [llength $points]} {
@@ -278,7 +299,7 @@ proc tables::device_rows {path vdd small device} {
                     if {![dict exists $small $name $key]} { error "$path: no small-signal cells of $name at $key" }
                     append text ,[dict get $small $name $key] \n
                 } else {
-                    append text ",,,,,,\n"
+                    append text $empty\n
                 }
             }
             check_finite $text "$path: $name at $t C, VSB $vb V, VDS $vd V"

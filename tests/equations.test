@@ -49,8 +49,9 @@ proc param_lines {values} {
     return $text
 }
 
-# design.sp of the OTA core: sizes, the equation layer's gate voltages, booster gains
-proc ota_params {stage corner gain} {
+# design.sp of the OTA core: sizes, the equation layer's gate voltages and the boosters, either
+# ideal ones of a gain (boost_ideal.sp) or, for kit, the stage's own boosters (boost_kit.sp)
+proc ota_params {stage corner boosters} {
     set op [equations::stage_points $stage $corner [dict get $stage vin]]
     set values [dict create vdd [dict get $stage vdd] vref [dict get $stage vin] cload [dict get $stage cload]]
     foreach group {pair tail fold pcas ncas mirror} {
@@ -62,9 +63,26 @@ proc ota_params {stage corner gain} {
     dict set values res_l [dict get $res length]
     dict set values res_ideal [equations::segment $corner [dict get $res width] [dict get $res length]]
     dict for {group volts} [dict get $op gates] { dict set values vb_$group $volts }
-    dict set values boost_p $gain
-    dict set values boost_n $gain
-    return [param_lines $values]
+    if {$boosters ne "kit"} {
+        dict set values boost_p $boosters
+        dict set values boost_n $boosters
+        return "[param_lines $values].include boost_ideal.sp\n"
+    }
+
+    # booster N is described from vdd, so its gate voltages are turned back
+    foreach {which prefix} {boost_p bp boost_n bn} {
+        set inner [dict get $stage $which stage]
+        set inner_op [equations::stage_points $inner $corner [dict get $inner out]]
+        foreach group {pair tail fold pcas mirror} {
+            foreach key {l w nf} { dict set values ${prefix}_${group}_$key [dict get $inner $group $key] }
+        }
+        foreach group {tail fold pcas} {
+            set volts [dict get $inner_op gates $group]
+            if {$which eq "boost_n"} { set volts [expr {[dict get $stage vdd] - $volts}] }
+            dict set values ${prefix}_vb_$group $volts
+        }
+    }
+    return "[param_lines $values].include boost_kit.sp\n"
 }
 
 # ngspice runs of {name deck corner-text design-text}, a few at once, one thread each;
@@ -141,10 +159,13 @@ proc vgs_params {cell} {
 }
 
 # booster P of the hand sizing (check_design.tcl reads it), placed on the main stage at tt_27
-set booster [dict get [lindex [equations::placed $paper $tt27] 0] boost_p stage]
-proc booster_params {stage corner} {
+set paper_main [lindex [equations::placed $paper $tt27] 0]
+set booster [dict get $paper_main boost_p stage]
+set paper_op [equations::stage_points $paper_main $tt27 [dict get $paper_main vin]]
+set booster_load [dict get [equations::small [dict get $paper_op points pcas2] $tt27] cgg]
+proc booster_params {stage corner load} {
     set op [equations::stage_points $stage $corner [dict get $stage out]]
-    set values [dict create vdd [dict get $stage vdd] vin [dict get $stage vin] vout [dict get $stage out]]
+    set values [dict create vdd [dict get $stage vdd] vin [dict get $stage vin] vout [dict get $stage out] cload $load]
     foreach group {pair tail fold pcas mirror} {
         dict set values ${group}_l [dict get $stage $group l]
         dict set values ${group}_w [dict get $stage $group w]
@@ -156,12 +177,32 @@ proc booster_params {stage corner} {
 
 # ---------------------------------------------------------------- ngspice runs
 
+# the check OTA with the boosters of the hand sizing, placed at each corner of the loop checks
+set with_boosters [dict create main $ota boost_p [dict get $paper boost_p] boost_n [dict get $paper boost_n] \
+                       bias [dict get $paper bias]]
+set loop_corners [list $tt27 [equations::corner ss_85 ss 85 1.2] [equations::corner fs_85 fs 85 1.2]]
+foreach corner $loop_corners {
+    set kit([dict get $corner name]) [lindex [equations::placed $with_boosters $corner] 0]
+}
+
+# the same check OTA with the boosters of the earlier hand sizing (paper_early.tcl), whose loop
+# lies near 50 deg
+set early [apply {{path} { source $path; return $paper }} $cases/paper_early.tcl]
+set early_main [dict merge [dict get $early main] {vdd 1.2 res {width 5p73 length 5 series 1 parallel 2}}]
+dict unset early_main bias_noise
+set with_early [dict create main $early_main boost_p [dict get $early boost_p] boost_n [dict get $early boost_n] \
+                    bias [dict get $early bias]]
+foreach corner $loop_corners {
+    set kit_early([dict get $corner name]) [lindex [equations::placed $with_early $corner] 0]
+}
+
 set tt [corner_text tt 27]
 set runs [list \
     [list op        ota_op.sp          $tt [ota_params $ota $tt27 $boost]] \
     [list ac_plain  ota_ac.sp          $tt [ota_params $ota $tt27 0]] \
     [list ac_boost  ota_ac.sp          $tt [ota_params $ota $tt27 $boost]] \
-    [list booster   booster.sp         $tt [booster_params $booster $tt27]] \
+    [list loop_ideal ota_loop.sp       $tt [ota_params $ota $tt27 $boost]] \
+    [list booster   booster.sp         $tt [booster_params $booster $tt27 $booster_load]] \
     [list noise     ota_noise.sp       $tt [ota_params $ota $tt27 $boost]] \
     [list ideal     ota_noise_ideal.sp $tt [ota_params $ota $tt27 $boost]] \
     [list hd2_both  hd2.sp             $tt $hd2_design] \
@@ -170,6 +211,14 @@ set runs [list \
 foreach temp {-40 27 85} {
     lappend runs [list ptat_$temp ptat.sp [corner_text tt $temp] [ptat_params $ptat_cell]]
     lappend runs [list vgsr_$temp vgsr.sp [corner_text tt $temp] [vgs_params $vgs_cell]]
+}
+lappend runs [list probe_toy probe_toy.sp $tt ""]
+foreach corner $loop_corners {
+    set name [dict get $corner name]
+    lappend runs [list loop_$name ota_loop.sp [corner_text [dict get $corner process] [dict get $corner temp]] \
+                      [ota_params $kit($name) $corner kit]]
+    lappend runs [list loop_early_$name ota_loop.sp [corner_text [dict get $corner process] [dict get $corner temp]] \
+                      [ota_params $kit_early($name) $corner kit]]
 }
 for {set seed 1} {$seed <= 40} {incr seed} {
     lappend runs [list mc_$seed ota_mc.sp [corner_text tt 27 $seed] [ota_params $ota $tt27 $boost]]
@@ -379,6 +428,40 @@ test dc-gain-booster {DC gain of booster P of the hand sizing (simple mirror, no
     list [expr {abs($eq - $sim) <= 3}] $text
 } -match glob -result {1 *}
 
+test booster-unity {unity-gain frequency of booster P of the hand sizing, loaded by the gate of the cascode\
+        that it drives, within 10 % of the ac run} -body {
+    set eq [equations::booster_unity [equations::booster $paper_main $tt27 boost_p $booster_load]]
+    set sim [figure booster ugf_hz]
+    set text [format "%.1f/%.1f MHz" [expr {$eq / 1e6}] [expr {$sim / 1e6}]]
+    puts "figure: booster-unity $text"
+    list [within $eq $sim 0.10] $text
+} -match glob -result {1 *}
+
+test doublet-hand {doublet of fu 100 MHz, A0 100 and eta 0.25 is 1 MHz times (1 + 100 / 1.25), 81 MHz} -body {
+    within [equations::doublet 100e6 100 0.25] 81e6 1e-9
+} -result 1
+
+test doublet-garbled {a doublet of a missing or negative figure, or of no gain, is refused} -body {
+    list [catch {equations::doublet "" 100 0.25}] [catch {equations::doublet 100e6 -1 0.25}] \
+         [catch {equations::doublet 100e6 0 0.25}] [catch {equations::doublet 100e6 100 x}]
+} -result {1 1 1 1}
+
+test booster-rule-edges {fu just under 3 times the loop's is low and just over is met; fu just over the held\
+        node's pole is high and just under is met} -body {
+    list [equations::booster_rule 119.9e6 40e6 500e6] [equations::booster_rule 120.1e6 40e6 500e6] \
+         [equations::booster_rule 500.1e6 40e6 500e6] [equations::booster_rule 499.9e6 40e6 500e6]
+} -result {low {} high {}}
+
+test booster-rule-both {a booster under 3 times the loop's and over the held node's pole is named low, whichever of\
+        the two bounds is the larger} -body {
+    list [equations::booster_rule 100e6 40e6 90e6] [equations::booster_rule 100e6 90e6 40e6]
+} -result {low low}
+
+test booster-rule-garbled {a missing, zero or garbled frequency is refused} -body {
+    list [catch {equations::booster_rule "" 40e6 500e6}] [catch {equations::booster_rule 100e6 0 500e6}] \
+         [catch {equations::booster_rule 100e6 40e6 abc}]
+} -result {1 1 1}
+
 test current {supply current 2 (ipair + ibranch) within 5 % of the op run} -body {
     set eq [expr {2 * ([dict get $ota ipair] + [dict get $ota ibranch])}]
     set sim [figure op idd]
@@ -387,25 +470,145 @@ test current {supply current 2 (ipair + ibranch) within 5 % of the op run} -body
     list [within $eq $sim 0.05] $text
 } -match glob -result {1 *}
 
-test phase-margin {phase margin with the fold and mirror poles within 5 deg of the ac run} -body {
-    set eq [dict get [equations::loop $op $ota_boosted $tt27] pm]
-    set sim [figure ac_boost pm_deg]
-    list [expr {abs($eq - $sim) <= 5}] [format "%.1f/%.1f deg" $eq $sim]
+# the loop gain of probe_toy.sp by hand: 1000 / (1 + j w 10 kOhm c) with c = 1.5 pF
+proc toy_hand {f {c 1.5e-12}} {
+    set x [expr {2 * acos(-1) * $f * 1e4 * $c}]
+    list [expr {1000 / (1 + $x ** 2)}] [expr {-1000 * $x / (1 + $x ** 2)}]
+}
+proc toy_apart {value hand} {
+    expr {hypot([lindex $value 0] - [lindex $hand 0], [lindex $value 1] - [lindex $hand 1])
+          / hypot([lindex $hand 0], [lindex $hand 1])}
+}
+
+test probe-toy-run {the probe deck's double injection gives the toy loop's gain at 1 MHz within 0.1 %} -body {
+    expr {[toy_apart [list [figure probe_toy loop_re] [figure probe_toy loop_im]] [toy_hand 1e6]] <= 1e-3}
+} -result 1
+
+# the same loop as a network: 0.1 S from inn into out, 10 kOhm and 1 pF on out, 0.5 pF on inn
+set toy_network [list {out inn} {{1e-4 0.1 0.0} {0.0 0.0 0.0}} {{1e-12 0.0 0.0} {0.0 0.5e-12 0.0}} {}]
+test probe-toy-equation {the equation's double injection gives the toy loop's gain at 1 and 10 MHz within 0.1 %} -body {
+    list [expr {[toy_apart [equations::loop_gain $toy_network 1e6] [toy_hand 1e6]] <= 1e-3}] \
+         [expr {[toy_apart [equations::loop_gain $toy_network 1e7] [toy_hand 1e7]] <= 1e-3}]
+} -result {1 1}
+
+test probe-toy-input {the input's 0.5 pF counts: at 10 MHz the toy loop without it reads over 10 % apart} -body {
+    set bare [lreplace $toy_network 2 2 {{1e-12 0.0 0.0} {0.0 0.0 0.0}}]
+    list [expr {[toy_apart [equations::loop_gain $bare 1e7] [toy_hand 1e7]] > 0.10}] \
+         [expr {[toy_apart [equations::loop_gain $bare 1e7] [toy_hand 1e7 1e-12]] <= 1e-3}]
+} -result {1 1}
+
+set ideal_loop [equations::loop $op $ota_boosted $tt27]
+
+test phase-margin {phase margin in unity feedback with ideal boosters of gain 30 within 1.5 deg of the probe run} -body {
+    set eq [dict get $ideal_loop pm]
+    set sim [figure loop_ideal pm_deg]
+    set text [format "%.2f/%.2f deg" $eq $sim]
+    puts "figure: phase-margin $text"
+    list [expr {abs($eq - $sim) <= 1.5}] $text
 } -match glob -result {1 *}
 
-test gbw {unity-gain frequency within 10 % of the ac run} -body {
-    set eq [equations::gbw $op $ota_boosted $tt27]
-    set sim [figure ac_boost ugf_hz]
-    set text [format "%.2f/%.2f MHz, first order %.2f MHz, phase margin %.1f/%.1f deg" [expr {$eq / 1e6}] [expr {$sim / 1e6}] \
-                  [expr {[equations::gbw_first $op $ota_boosted $tt27] / 1e6}] \
-                  [dict get [equations::loop $op $ota_boosted $tt27] pm] [figure ac_boost pm_deg]]
+test gbw {unity-gain frequency in unity feedback with ideal boosters of gain 30 within 5 % of the probe run} -body {
+    set eq [dict get $ideal_loop ugf]
+    set sim [figure loop_ideal ugf_hz]
+    set text [format "%.2f/%.2f MHz, first order %.2f MHz" [expr {$eq / 1e6}] [expr {$sim / 1e6}] \
+                  [expr {[equations::gbw_first $op $ota_boosted $tt27] / 1e6}]]
     puts "figure: gbw $text"
-    list [within $eq $sim 0.10] $text
+    list [within $eq $sim 0.05] $text
 } -match glob -result {1 *}
+
+# the boosters of the check OTA at tt_27 as the loop sees them
+set kit_op [equations::stage_points $kit(tt_27) $tt27 [dict get $kit(tt_27) vin]]
+foreach {which cascode} {boost_p pcas2 boost_n ncas2} {
+    set load [dict get [equations::small [dict get $kit_op points $cascode] $tt27] cgg]
+    set response($which) [equations::booster $kit(tt_27) $tt27 $which $load]
+}
+
+test booster-network-dc {booster P's own network at 1 kHz within 1 dB of the booster run's DC gain, and each\
+        booster's within 3 dB of its closed-form DC gain} -body {
+    set checks {}
+    foreach which {boost_p boost_n} {
+        lassign [equations::booster_gain $response($which) 1e3] re im
+        set gain($which) [expr {hypot($re, $im)}]
+        lappend checks [expr {[db_apart $gain($which) [dict get $response($which) a0]] <= 3}]
+    }
+    set text [format "%.1f/%.1f dB" [equations::db $gain(boost_p)] [figure booster dc_gain_db]]
+    puts "figure: booster-network-dc $text"
+    list [expr {abs([equations::db $gain(boost_p)] - [figure booster dc_gain_db]) <= 1}] {*}$checks $text
+} -match glob -result {1 1 1 *}
+
+test booster-unbounded {with each booster's response replaced by its DC gain and no input capacitance the loop\
+        equals the loop with ideal boosters of that gain, and its phase margin lies above the loop with the boosters'\
+        own response} -body {
+    set flat [dict create]
+    set ideal $kit(tt_27)
+    foreach which {boost_p boost_n} {
+        set a0 [dict get $response($which) a0]
+        dict set flat $which [dict create a0 $a0 cin 0.0]
+        dict set ideal $which [list gain $a0]
+    }
+    set unbounded [equations::loop $kit_op $kit(tt_27) $tt27 $flat]
+    set gains [equations::loop $kit_op $ideal $tt27]
+    set own [equations::loop $kit_op $kit(tt_27) $tt27]
+    list [within [dict get $unbounded ugf] [dict get $gains ugf] 1e-6] \
+         [expr {abs([dict get $unbounded pm] - [dict get $gains pm]) < 1e-6}] \
+         [expr {[dict get $unbounded pm] > [dict get $own pm]}]
+} -result {1 1 1}
+
+test booster-one-pole {the one-pole A0 / (1 + jf A0 / fu) at each booster's own fu has a gain of 1 within 1 %;\
+        the loop on it reads a phase margin under the loop on the boosters' own networks and within 3 deg of the\
+        probe run with transistor boosters at tt_27} -body {
+    set pole [dict create]
+    set checks {}
+    foreach which {boost_p boost_n} {
+        set fu [equations::booster_unity $response($which)]
+        dict set pole $which [dict create a0 [dict get $response($which) a0] fu $fu cin [dict get $response($which) cin]]
+        lassign [equations::booster_gain [dict get $pole $which] $fu] re im
+        lappend checks [expr {abs(hypot($re, $im) - 1) <= 0.01}]
+    }
+    set one [dict get [equations::loop $kit_op $kit(tt_27) $tt27 $pole] pm]
+    set own [dict get [equations::loop $kit_op $kit(tt_27) $tt27] pm]
+    set sim [figure loop_tt_27 pm_deg]
+    set text [format "one-pole %.2f, own networks %.2f, probe run %.2f deg" $one $own $sim]
+    puts "figure: booster-one-pole $text"
+    list {*}$checks [expr {$one < $own}] [expr {abs($one - $sim) <= 3}] $text
+} -match glob -result {1 1 1 1 *}
+
+# the loop with the hand sizing's transistor boosters at three corners
+foreach corner $loop_corners {
+    set name [dict get $corner name]
+    test loop-$name "unity-gain frequency within 5 % and phase margin within 1.5 deg of the probe run\
+            with transistor boosters at $name" -body {
+        set stage $kit($name)
+        set result [equations::loop [equations::stage_points $stage $corner [dict get $stage vin]] $stage $corner]
+        set ugf [dict get $result ugf]
+        set pm [dict get $result pm]
+        set text [format "%.2f/%.2f MHz, %.2f/%.2f deg" [expr {$ugf / 1e6}] [expr {[figure loop_$name ugf_hz] / 1e6}] \
+                      $pm [figure loop_$name pm_deg]]
+        puts "figure: loop-$name $text"
+        list [within $ugf [figure loop_$name ugf_hz] 0.05] [expr {abs($pm - [figure loop_$name pm_deg]) <= 1.5}] $text
+    } -match glob -result {1 1 *}
+}
+
+# the loop of the earlier hand sizing, whose boosters lie near the loop's unity-gain frequency
+foreach corner $loop_corners {
+    set name [dict get $corner name]
+    test loop-early-$name "with the earlier hand sizing's transistor boosters at $name, unity-gain frequency within\
+            5 % and phase margin within 1.5 deg of the probe run" -body {
+        set stage $kit_early($name)
+        set result [equations::loop [equations::stage_points $stage $corner [dict get $stage vin]] $stage $corner]
+        set ugf [dict get $result ugf]
+        set pm [dict get $result pm]
+        set text [format "%.2f/%.2f MHz, %.2f/%.2f deg" [expr {$ugf / 1e6}] \
+                      [expr {[figure loop_early_$name ugf_hz] / 1e6}] $pm [figure loop_early_$name pm_deg]]
+        puts "figure: loop-early-$name $text"
+        list [within $ugf [figure loop_early_$name ugf_hz] 0.05] \
+             [expr {abs($pm - [figure loop_early_$name pm_deg]) <= 1.5}] $text
+    } -match glob -result {1 1 *}
+}
 
 test gbw-survey {the survey's 1 / (2 pi (R1 + R2) C) lies more than 10 % off the ac run} -body {
     set survey [equations::gbw_survey $op $ota_boosted $tt27]
-    set sim [figure ac_boost ugf_hz]
+    set sim [figure loop_ideal ugf_hz]
     set text [format "%.2f/%.2f MHz" [expr {$survey / 1e6}] [expr {$sim / 1e6}]]
     puts "figure: gbw-survey $text"
     list [within $survey $sim 0.10] $text

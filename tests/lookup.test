@@ -60,9 +60,9 @@ set ttfile $cases/nfet_01v8_lvt/tt_1v2.csv
 test columns {the reader's column list is tables::columns} -body {
     expr {[lookup::header_names] eq [lrange $tables::columns 0 end]}
 } -result 1
-test column-kinds {vth and vdsat are dc columns, ft, cgg/w and cdd/w small-signal ones with gamma and flicker} -body {
+test column-kinds {vth and vdsat are dc columns, ft and the nine capacitances small-signal ones with gamma and flicker} -body {
     list [join [of_kind dc]] [join [of_kind small]]
-} -result {{id/w[A/m] gm/id[1/V] gm/gds[1] vth[V] vdsat[V]} {ft[Hz] cgg/w[F/m] cdd/w[F/m] gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]}}
+} -result {{id/w[A/m] gm/id[1/V] gm/gds[1] vth[V] vdsat[V]} {ft[Hz] cgg/w[F/m] cdd/w[F/m] cdg/w[F/m] csg/w[F/m] cgd/w[F/m] csd/w[F/m] cgs/w[F/m] cds/w[F/m] css/w[F/m] gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]}}
 
 # ---------------------------------------------------------------- sound tables
 
@@ -343,9 +343,9 @@ test load-inf {an Inf ft on the sub-grid is refused on its line 23} -body {
 test load-empty-cgg {an empty cgg/w on the sub-grid is refused on its line 12} -body {
     read_whole $cases/garbled/empty_cgg.csv
 } -returnCodes error -result {tests/cases/lookup/garbled/empty_cgg.csv:12: empty cell in column cgg/w[F/m] on the small-signal sub-grid (vsb 0, vds 0.2, vgs 0.32)}
-test load-short-row {a row of 16 cells is refused on its line 34} -body {
+test load-short-row {a row of 23 cells is refused on its line 34} -body {
     read_whole $cases/garbled/short_row.csv
-} -returnCodes error -result {tests/cases/lookup/garbled/short_row.csv:34: row has 16 cells, 17 expected}
+} -returnCodes error -result {tests/cases/lookup/garbled/short_row.csv:34: row has 23 cells, 24 expected}
 test load-short-grid {with row 100 missing, line 104 is the first that breaks the grid} -body {
     read_whole $cases/garbled/short_grid.csv
 } -returnCodes error -match glob -result {tests/cases/lookup/garbled/short_grid.csv:104: row breaks the grid at vgs 0.36,*}
@@ -363,7 +363,8 @@ test load-missing-file {a known corner without its file is refused, file named} 
 } -returnCodes error -result {tests/cases/lookup/nfet_01v8_lvt/ff_1v2.csv:1: no readable table file}
 test load-old-order {a table in the former column order, ft after gm/gds, is refused on line 3} -body {
     lookup::load [derived old_order.csv 3 [join {w[m] l[m] temp[C] vsb[V] vds[V] vgs[V] id/w[A/m] gm/id[1/V] gm/gds[1]
-        ft[Hz] cgg/w[F/m] cdd/w[F/m] vth[V] vdsat[V] gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]} ,]]
+        ft[Hz] cgg/w[F/m] cdd/w[F/m] cdg/w[F/m] csg/w[F/m] cgd/w[F/m] csd/w[F/m] cgs/w[F/m] cds/w[F/m] css/w[F/m]
+        vth[V] vdsat[V] gamma[1] flicker_1k/w[A2/Hz/m] flicker_1M/w[A2/Hz/m]} ,]]
 } -returnCodes error -match glob -result {*old_order.csv:3: header is not the table's column list w\[m\],l\[m\],*}
 test load-one-width-header {a table of the former header, without the w column, is refused on line 3} -body {
     lookup::load [derived no_w.csv 3 [join [lrange $tables::columns 1 end] ,]]
@@ -374,14 +375,14 @@ test load-no-generator {a table whose first line is not the generator line is re
 test load-malformed-numbers {each malformed number in a dc cell is refused on its line 4} -body {
     set results {}
     foreach form {1.2.3 - 1e e5 .5 +1 1e5e3 1. --1 0x1 {1 } {}} {
-        set path [derived malformed.csv 4 "1.5e-6,0.15e-6,-40,0,0.1,0.3,0.275128351442,16.5,55.5,$form,0.051,,,,,,"]
+        set path [derived malformed.csv 4 "1.5e-6,0.15e-6,-40,0,0.1,0.3,0.275128351442,16.5,55.5,$form,0.051[string repeat , 13]"]
         catch {read_whole $path} message
         lappend results [string match "*malformed.csv:4: * in column vth\\\[V\\\]" $message]
     }
     set results
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 test load-empty-vdsat {an empty vdsat, the last dc cell, is refused on its line 4} -body {
-    read_whole [derived empty_vdsat.csv 4 "1.5e-6,0.15e-6,-40,0,0.1,0.3,0.275128351442,16.5,55.5,0.465,,,,,,,"]
+    read_whole [derived empty_vdsat.csv 4 "1.5e-6,0.15e-6,-40,0,0.1,0.3,0.275128351442,16.5,55.5,0.465,[string repeat , 13]"]
 } -returnCodes error -match glob -result {*empty_vdsat.csv:4: empty cell in column vdsat\[V\]}
 
 # line 12 is on the small-signal sub-grid: vsb 0, vds 0.2 V, vgs 0.32 V
@@ -399,6 +400,13 @@ test load-empty-ft {an empty ft on the sub-grid is refused on its line 12} -body
 test load-empty-cdd {an empty cdd/w on the sub-grid is refused on its line 12} -body {
     read_whole [on_subgrid empty_cdd.csv {cdd/w[F/m] {}}]
 } -returnCodes error -match glob -result {*empty_cdd.csv:12: empty cell in column cdd/w\[F/m\] on the small-signal sub-grid*}
+test load-empty-css {an empty css/w, the last capacitance, on the sub-grid is refused on its line 12} -body {
+    read_whole [on_subgrid empty_css.csv {css/w[F/m] {}}]
+} -returnCodes error -match glob -result {*empty_css.csv:12: empty cell in column css/w\[F/m\] on the small-signal sub-grid*}
+test load-negative-capacitance {a signed capacitance, cds/w -2e-10 F/m, loads and reads back with its sign} -body {
+    set table [lookup::load [on_subgrid negative_cds.csv {cds/w[F/m] -2e-10}]]
+    lookup::value $table cds/w 0.15 1.5 -40 0 0.2 0.32
+} -result -2e-10
 test load-empty-noise {empty gamma and flicker cells on the sub-grid load, and gamma there is refused on use} -body {
     set table [lookup::load [on_subgrid empty_noise.csv {gamma[1] {} flicker_1k/w[A2/Hz/m] {} flicker_1M/w[A2/Hz/m] {}}]]
     list [lookup::check $table] [same [lookup::value $table cgg/w 0.15 1.5 -40 0 0.2 0.32] 2.01e-10] \

@@ -9,37 +9,37 @@ set paper {
     swing_high  0.05
 
     main {
-        vin 0.78  vfold 0.98  vmirror 0.22  cload 1e-12
-        ipair 24e-6  ibranch 9.5e-6
+        vin 0.78  vfold 0.99  vmirror 0.22  cload 1e-12
+        ipair 20e-6  ibranch 11e-6
         pair    {device nfet_01v8_lvt  l 1    w 10  nf 8}
         tail    {device nfet_01v8_lvt  l 2    w 10  nf 3}
         fold    {device pfet_01v8_lvt  l 2    w 10  nf 24}
-        pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 10}
+        pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 6}
         ncas    {device nfet_01v8_lvt  l 0.5  w 10  nf 2}
-        mirror  {device nfet_01v8_lvt  l 2    w 10  nf 4}
+        mirror  {device nfet_01v8_lvt  l 1    w 10  nf 3}
         res     {width 5p73 length 5 series 1 parallel 3}
         bias_noise 30e-9
     }
 
     boost_p {
-        vfold 0.98  vmirror 0.2
-        ipair 3e-6  ibranch 3e-6
-        pair    {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
+        vfold 0.99  vmirror 0.2
+        ipair 6.5e-6  ibranch 3.25e-6
+        pair    {device nfet_01v8_lvt  l 0.5  w 10  nf 2}
         tail    {device nfet_01v8_lvt  l 2    w 10  nf 1}
         fold    {device pfet_01v8_lvt  l 2    w 10  nf 8}
-        pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 4}
-        mirror  {device nfet_01v8_lvt  l 2    w 10  nf 1}
+        pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 2}
+        mirror  {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
     }
 
     boost_n {
         vfold 0.97  vmirror 0.2
-        ipair 3e-6  ibranch 3e-6
+        ipair 6.5e-6  ibranch 3.25e-6
         body source
-        pair    {device pfet_01v8_lvt  l 0.5  w 10  nf 1}
+        pair    {device pfet_01v8_lvt  l 0.5  w 10  nf 2}
         tail    {device pfet_01v8_lvt  l 2    w 10  nf 1}
         fold    {device nfet_01v8_lvt  l 2    w 10  nf 2}
         pcas    {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
-        mirror  {device pfet_01v8_lvt  l 2    w 10  nf 1}
+        mirror  {device pfet_01v8_lvt  l 0.5  w 10  nf 1}
     }
 
     bias {

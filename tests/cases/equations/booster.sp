@@ -16,6 +16,9 @@ Vinn   inn   0     dc {vin}
 Lout   out   hold  1e9
 Vhold  hold  0     {vout}
 
+* load of the main cascode's gate that the booster drives
+Cload  out   0     {cload}
+
 * bias voltages
 Vbt    vbt   0     {vb_tail}
 Vbf    vbf   0     {vb_fold}
@@ -62,13 +65,17 @@ XMM2   out   d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_n
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 .control
-ac dec 20 1 1e9
+ac dec 40 1 1e10
 
 * A failed operating point leaves an empty sweep, so the figures wait for a frequency axis.
 if length(frequency) > 0
   let gain       = v(out) / v(inp)
   let dc_gain_db = db(gain)[0]
   print dc_gain_db
+  let gain_mag   = mag(gain)
+  meas ac unity_crossing when gain_mag=1 fall=1
+  let ugf_hz = unity_crossing
+  print ugf_hz
 end
 
 echo "equations deck done"

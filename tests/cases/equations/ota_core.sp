@@ -1,15 +1,11 @@
 * folded-cascode OTA core of the equation checks
 * ------------------------------------------------------------------------------
-* ota_core.sp    folded-cascode OTA in DC unity feedback
+* ota_core.sp    folded-cascode OTA without its feedback
 * ------------------------------------------------------------------------------
 
 * supply and inputs
 Vdd    vdd   0     {vdd}
 Vinp   inp   0     dc {vref} ac 1
-
-* The feedback closes at DC only, so at every AC frequency the loop is open and inn is grounded.
-Lfb    out   inn   1e9
-Cfb    inn   0     1
 
 * bias voltages
 Vbt    vbt   0     {vb_tail}
@@ -41,25 +37,21 @@ XMF2   f2    vbf   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W={fold_w*fold_nf} n
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
-* pfet cascodes and their booster
+* pfet cascodes
 XMP1   d1    vbp   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W={pcas_w*pcas_nf} nf={pcas_nf} L={pcas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 XMP2   out   gp2   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W={pcas_w*pcas_nf} nf={pcas_nf} L={pcas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* The booster sets gp2 = vb_pcas + boost_p * (v(f1) - v(f2)), so f2 is held to f1.
-Ebp    gp2   vbp   f1    f2    {boost_p}
 
-* nfet cascodes and their booster
+* nfet cascodes
 XMN1   d1    vbn   m1    0     sky130_fd_pr__nfet_01v8_lvt  W={ncas_w*ncas_nf} nf={ncas_nf} L={ncas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 XMN2   out   gn2   m2    0     sky130_fd_pr__nfet_01v8_lvt  W={ncas_w*ncas_nf} nf={ncas_nf} L={ncas_l}
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* The booster sets gn2 = vb_ncas - boost_n * (v(m2) - v(m1)), so m2 is held to m1.
-Ebn    gn2   vbn   m1    m2    {boost_n}
 
 * mirror
 XMM1   m1    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_nf} nf={mirror_nf} L={mirror_l}
@@ -71,3 +63,6 @@ XMM2   m2    d1    0     0     sky130_fd_pr__nfet_01v8_lvt  W={mirror_w*mirror_n
 
 * load
 CL     out   0     {cload}
+
+* The boosters that drive gp2 and gn2 come from boost_ideal.sp or boost_kit.sp, which design.sp
+* includes. The feedback from out to inn is the deck's own.

@@ -6,6 +6,7 @@
 .include corner.sp
 .include design.sp
 .include ota_core.sp
+.include feedback_dc.sp
 .include res_kit.sp
 
 .control

@@ -45,6 +45,13 @@ proc row_values {name w l t b d g} {
         ft           [expr {$kft * 1e9 * (1 + $b + $d + 10 * $g) / $l}] \
         cgg/w        [expr {$kcgg * 1e-9 * (1 + 0.2 * $b + 0.1 * $d + $g) * $l}] \
         cdd/w        [expr {$kcdd * 1e-10 * (1 + 0.5 * $d + $g)}] \
+        cdg/w        [expr {-$kcgg * 3e-10 * (1 + 0.1 * $b + $g) * $l}] \
+        csg/w        [expr {-$kcgg * 5e-10 * (1 + 0.1 * $b + $g) * $l}] \
+        cgd/w        [expr {-$kcdd * 2e-11 * (1 + 0.2 * $d)}] \
+        csd/w        [expr {$kcdd * 1e-12 * (1 + $d - $g)}] \
+        cgs/w        [expr {-$kcgg * 6e-10 * (1 + 0.1 * $b + $g) * $l}] \
+        cds/w        [expr {$kcgg * 3e-10 * (1 + 0.1 * $d + $g) * $l}] \
+        css/w        [expr {$kcgg * 7e-10 * (1 + 0.2 * $b + $g) * $l}] \
         gamma        [expr {0.8 + $kgamma + 0.2 * $b + 0.1 * $d + 0.5 * $g + 0.1 * $l}] \
         flicker_1k/w [expr {$kflicker * 1e-30 * (1 + $b + $d + 10 * $g) / $l}] \
         flicker_1M/w [expr {$kflicker * 1e-33 * (1 + $b + $d + 10 * $g) / $l}]]

@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# paper_early.tcl    hand sizing before the loop took the boosters' dynamics
+# ------------------------------------------------------------------------------
+# The sizes of design/readout/paper.tcl at a914971, which the first loop equation put at
+# 64.8 deg of phase margin (design review E7). Lengths and finger widths in um, currents in A,
+# voltages in V.
+set paper {
+    swing_low   0.3
+    swing_high  0.05
+
+    main {
+        vin 0.78  vfold 0.98  vmirror 0.22  cload 1e-12
+        ipair 24e-6  ibranch 9.5e-6
+        pair    {device nfet_01v8_lvt  l 1    w 10  nf 8}
+        tail    {device nfet_01v8_lvt  l 2    w 10  nf 3}
+        fold    {device pfet_01v8_lvt  l 2    w 10  nf 24}
+        pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 10}
+        ncas    {device nfet_01v8_lvt  l 0.5  w 10  nf 2}
+        mirror  {device nfet_01v8_lvt  l 2    w 10  nf 4}
+        res     {width 5p73 length 5 series 1 parallel 3}
+        bias_noise 30e-9
+    }
+
+    boost_p {
+        vfold 0.98  vmirror 0.2
+        ipair 3e-6  ibranch 3e-6
+        pair    {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
+        tail    {device nfet_01v8_lvt  l 2    w 10  nf 1}
+        fold    {device pfet_01v8_lvt  l 2    w 10  nf 8}
+        pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 4}
+        mirror  {device nfet_01v8_lvt  l 2    w 10  nf 1}
+    }
+
+    boost_n {
+        vfold 0.97  vmirror 0.2
+        ipair 3e-6  ibranch 3e-6
+        body source
+        pair    {device pfet_01v8_lvt  l 0.5  w 10  nf 1}
+        tail    {device pfet_01v8_lvt  l 2    w 10  nf 1}
+        fold    {device nfet_01v8_lvt  l 2    w 10  nf 2}
+        pcas    {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
+        mirror  {device pfet_01v8_lvt  l 2    w 10  nf 1}
+    }
+
+    bias {
+        res     {width 0p35 length 20 series 10 parallel 1}
+        current 15e-6
+    }
+}
