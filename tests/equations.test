@@ -554,6 +554,28 @@ test booster-unbounded {with each booster's response replaced by its DC gain and
          [expr {[dict get $unbounded pm] > [dict get $own pm]}]
 } -result {1 1 1}
 
+test held-node-hand {the pole of booster P's held node is (gm + gmb) / (2 pi C) of pcas2, with C summed by hand at\
+        f2 from cdd of pair2 and fold2, css of pcas2, the junctions of those three terminals and booster P's input,\
+        within 0.5 %} -body {
+    set pts [dict get $kit_op points]
+    foreach name {pair2 fold2 pcas2} { set part($name) [equations::small [dict get $pts $name] $tt27] }
+    set vfold [dict get $kit(tt_27) vfold]
+    set terminals {}
+    foreach {name geometry side} {pair2 drain_geometry n fold2 drain_geometry p pcas2 source_geometry p} {
+        lassign [equations::$geometry [dict get $part($name) w] [dict get $part($name) nf]] ad pd
+        lappend terminals [dict create device [dict get $part($name) device] l [dict get $part($name) l] \
+                               w [dict get $part($name) w] ad $ad pd $pd edge 0 side $side]
+    }
+    set junctions [lindex [equations::node_junctions $terminals $vfold [dict get $kit(tt_27) vdd] $tt27] 0]
+    set c [expr {[dict get $part(pair2) cdd] + [dict get $part(fold2) cdd] + [dict get $part(pcas2) css] + $junctions \
+                     + [dict get $response(boost_p) cin]}]
+    set hand [expr {([dict get $part(pcas2) gm] + [dict get $part(pcas2) gmb]) / (2 * acos(-1) * $c)}]
+    set eq [dict get [equations::loop $kit_op $kit(tt_27) $tt27] boosters boost_p node]
+    set text [format "%.1f/%.1f MHz, C %.1f fF" [expr {$eq / 1e6}] [expr {$hand / 1e6}] [expr {$c * 1e15}]]
+    puts "figure: held-node-hand $text"
+    list [within $eq $hand 0.005] $text
+} -match glob -result {1 *}
+
 test booster-one-pole {the one-pole A0 / (1 + jf A0 / fu) at each booster's own fu has a gain of 1 within 1 %;\
         the loop on it reads a phase margin under the loop on the boosters' own networks and within 3 deg of the\
         probe run with transistor boosters at tt_27} -body {
@@ -606,7 +628,7 @@ foreach corner $loop_corners {
     } -match glob -result {1 1 *}
 }
 
-test gbw-survey {the survey's 1 / (2 pi (R1 + R2) C) lies more than 10 % off the ac run} -body {
+test gbw-survey {the survey's 1 / (2 pi (R1 + R2) C) lies more than 10 % off the probe run with ideal boosters} -body {
     set survey [equations::gbw_survey $op $ota_boosted $tt27]
     set sim [figure loop_ideal ugf_hz]
     set text [format "%.2f/%.2f MHz" [expr {$survey / 1e6}] [expr {$sim / 1e6}]]
