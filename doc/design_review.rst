@@ -6,10 +6,10 @@ Design review table of the column read-out
 
 Every finding of a design review of this project has one row below. The rows come from the design
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
-boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2) and
-the review of the first landing and its repair (P1 to P5), the checks of the device tables
-(T1 to T7), and the checks of the equation layer and the reading of its change (E1 to E9). A
-finding found later gets its row here when it is found.
+boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2),
+the review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to
+T7), the checks of the equation layer and the reading of its change (E1 to E9), and the checks
+of the loop equation (E10 to E13). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -47,9 +47,9 @@ The table below holds every finding in the order of the reviews.
        run-just-above (Vref 0.79 V fails at the output top, fs_85) and run-just-below (Vref 0.75 V
        fails at the tail, fs_m40). ``equations::headroom`` against the op run within 1.7 mV for
        every device, and ``tests/equations.test`` cases headroom-inside and headroom-outside (a fold
-       node 3 mV past its edge stops with fold1 named). The hand sizing keeps at least 15.5 mV
+       node 3 mV past its edge stops with fold1 named). The hand sizing keeps at least 6.5 mV
        past the margin at all 11 corners and both ends of the output range (doc/design.md
-       section 7).
+       section 7, ``make paper`` at 1398fc9).
      - Answered for the equation layer. The sizer's stop is open (``sizer:size``).
    * - R2
      - A plain folded cascode with pfets of L >= 0.35 um gives about 49 to 53 dB at 1.2 V, under
@@ -228,8 +228,8 @@ The table below holds every finding in the order of the reviews.
      - The output range is Vref - 0.3 V to Vref + 50 mV, and the range check covers both ends. The
        column's read port sources current into the read bitline, so that a read moves out down.
      - The loop_low and loop_high benches, and the read bench of column16. On paper the output
-       pfet cascode keeps 15.5 mV past the margin at Vref + 50 mV (ff_85), and the gain at
-       Vref - 0.3 V is at least 89.2 dB (doc/design.md section 7).
+       pfet cascode keeps 6.5 mV past the margin at Vref + 50 mV (ff_85), and the gain at
+       Vref - 0.3 V is at least 87.6 dB (doc/design.md section 7, ``make paper`` at 1398fc9).
      - Partly answered (``cells:readout``, ``column16:*``).
    * - S1
      - At power-up from 0 V the self-biased loops of the bias cell can rest with no current in any
@@ -458,11 +458,21 @@ The table below holds every finding in the order of the reviews.
        64.8 deg at worst (fs_85), 4.8 deg above the row, and the test circuit's ideal boosters
        give 61.4 deg against the equation's 65.2 deg.
      - medium
-     - None yet. The loop bench on the drawn amplifier judges, and the sizer is to hold the
-       boosters' unity-gain frequency between 3 times the main one and the second pole
-       (architecture section 8).
-     - None yet.
-     - Open (``cells:readout``, ``readout:spec:phase_margin*``).
+     - The loop is solved on the stage's small-signal network, each booster entering as its own
+       network loaded by the cascode's gate, and broken at inn by double injection as the loop
+       bench will (doc/equations.md section 3). The rest of the 3.8 deg was the boosters'
+       reference on the diode side, the pair's drain transcapacitance, the cascode's
+       source-side capacitance and the inverting input (doc/equations.md section 3.4). On the
+       new equation the earlier hand sizing reads 41.9 deg at ff_85, so the hand sizing was
+       moved (doc/design.md section 7) and reads 67.2 deg at its worst corner (ff_85).
+     - ``tests/equations.test`` at 1398fc9: loop-tt_27, loop-ss_85 and loop-fs_85 with transistor
+       boosters (71.16 against 71.18 deg, 70.82 against 70.99 deg and 69.15 against 69.39 deg,
+       unity-gain frequency within 1.3 %), phase-margin and gbw with ideal boosters (72.57
+       against 72.62 deg, 36.88 against 37.33 MHz), booster-unbounded, booster-unity,
+       booster-one-pole, doublet-hand and booster-rule-edges, and held-node-hand at 41ff964.
+       ``make paper`` at 1398fc9.
+     - Answered for the equation layer. The loop bench on the drawn amplifier is open
+       (``cells:readout``, ``readout:spec:phase_margin*``). The earlier sizing's loop is E13.
    * - E8
      - The reading of the change before landing found the bias-line noise share taken with one
        device's current mismatch, where the output sees the difference of two devices, sqrt(2)
@@ -485,3 +495,59 @@ The table below holds every finding in the order of the reviews.
      - ``tests/equations.test`` case dc-gain-boost-factor holds that the boosters raise the gain
        by at least 20 dB in the run. No case with a wrong sign is written yet.
      - Open (``cells:readout``).
+   * - E10
+     - The device tables held cgg and cdd only, so every node's capacitance was built from
+       totals. Driven from its source, the diode-side pfet cascode of the hand sizing presents
+       css = 30 fF against its cgg of 70 fF, and the pair's gate drives its drain through
+       cdg = -130 fF against its cgg of 383 fF (tt_27, read by ``equations::small``). Neither
+       is in cgg or cdd.
+     - medium
+     - The device tables carry the nine capacitances dQx/dVy over gate, drain and source with
+       the bulk as reference, from the gate-driven .ac run and one run with the drain and the
+       source driven together at two frequencies (doc/tables.md section 3.2). The loop network
+       stamps all nine for every device.
+     - ``tests/tables.test`` cases matrix-nfet_01v8_lvt, matrix-pfet_01v8_lvt and
+       matrix-nfet_03v3_nvt (the nine entries against a fresh .ac run with one terminal driven
+       at a time, within 2 %), ``tests/lookup.test`` cases load-negative-capacitance and
+       load-empty-css.
+     - Answered.
+   * - E11
+     - A booster taken as one pole through its own unity-gain frequency reads its gain low at
+       the loop's frequencies, because its fold node and mirror pull its unity-gain frequency
+       under its gain-bandwidth. At 43 MHz (hand sizing, tt_27) booster P's own network gives
+       5.2 at -109 deg and the one-pole form 3.6 at -88 deg. On the check circuit at tt_27 the
+       one-pole form reads 69.44 deg against 71.16 deg on the boosters' networks and 71.18 deg
+       from the probe run.
+     - medium
+     - The loop takes each booster's own network. The one-pole form stays an accepted input
+       for studies only, and the doublet figure, which is taken from fu and A0 alone, is an
+       estimate (doc/equations.md section 3.3).
+     - ``tests/equations.test`` at 1398fc9: booster-one-pole, and booster-unity (booster P
+       loaded by the cascode's gate, 156.9 MHz against 166.7 MHz from the ac run).
+     - Answered.
+   * - E12
+     - The GBW left out the inverting input. In unity feedback out drives pair2's gate, but the
+       equation's output node held only the load, the cascodes' cdd and the junctions, and the
+       check deck grounded inn at AC through 1 F, so its reference left the same capacitance out.
+       A double-injection run of the unity-feedback loop gave 33.84 MHz on the test amplifier of
+       the time against 36.81 MHz from the equation and 38.40 MHz from the check deck.
+     - medium
+     - The equation closes the loop at AC and breaks it at inn by Middlebrook's double
+       injection, and so does the check circuit (ota_loop.sp). The probe is checked on its own
+       on a loop of known gain with a loaded input (probe_toy.sp).
+     - ``tests/equations.test`` at 1398fc9: gbw (36.88 against 37.33 MHz), probe-toy-run and
+       probe-toy-equation (within 0.1 % of the hand figure at 1 MHz), probe-toy-input (the
+       input's 0.5 pF left out moves the toy loop by more than 10 % at 10 MHz).
+     - Answered for the loop. The offset and noise checks of the same review are open.
+   * - E13
+     - With the earlier hand sizing's boosters (paper_early.tcl), whose unity-gain frequencies
+       lie near the loop's, the loop equation misses the check circuit: 52.18 against 53.90 deg
+       at tt_27, 48.23 against 49.97 deg at ss_85, and 35.81 against 38.32 MHz (-6.5 %) at
+       fs_85. Near 50 deg of phase margin the equation's error grows past its bounds.
+     - medium
+     - None yet. The hand sizing holds its boosters above 3 times the loop's unity-gain
+       frequency, where the equation stays within 0.3 deg and 1.3 % of the check circuit. The
+       sizer must keep the same rule before it trusts the loop equation.
+     - ``tests/equations.test`` at 1398fc9: loop-early-tt_27, loop-early-ss_85 and
+       loop-early-fs_85, listed misses.
+     - Open (``misses:equations.test:loop-early-*``).

@@ -194,14 +194,19 @@ reasons.
   and the two mirror drains are held equal and the main stage has no systematic offset (design
   review V3).
 - The boosters are folded cascodes without degeneration and with a simple mirror at their output,
-  so that booster P's output reaches down to the pfet cascode's gate (0.57 V at tt_27) and booster
-  N's up to the nfet cascode's gate (0.76 V at tt_27). Their gain is 38.8 to 43.1 dB.
-- The fold node is held at 0.98 V, which gives the folding sources 0.22 V and the output pfet
-  cascode 0.20 V at out = Vref and 0.15 V at out = Vref + 50 mV, its least slack (design review V5).
+  so that booster P's output reaches down to the pfet cascode's gate (0.54 V at tt_27) and booster
+  N's up to the nfet cascode's gate (0.77 V at tt_27). Booster P's gain is 39.1 to 41.1 dB and
+  booster N's 30.5 to 31.6 dB, since its nfet folding sink and pfet mirror are short.
+- Each booster's unity-gain frequency is held above 3 times the loop's and under the pole of the
+  node that it holds (architecture section 8). Its own network, loaded by the gate of the cascode
+  that it drives, sets that frequency, so the boosters' pairs have two fingers and their
+  cascodes and mirrors are short.
+- The fold node is held at 0.99 V, which gives the folding sources 0.21 V and the output pfet
+  cascode 0.21 V at out = Vref and 0.16 V at out = Vref + 50 mV, its least slack (design review V5).
   The mirror drain is held at 0.22 V.
-- Currents: 24 uA in each pair device, 9.5 uA in each output branch, 12 uA in each booster and
-  15 uA assumed for the bias cell until it is drawn. Every current moves with the bias cell's
-  resistor at the corner (design review V4).
+- Currents: 20 uA in each pair device, 11 uA in each output branch, 19.5 uA in each booster
+  (6.5 uA a side and 3.25 uA a branch) and 15 uA assumed for the bias cell until it is drawn.
+  Every current moves with the bias cell's resistor at the corner (design review V4).
 
 ### 7.2 Sizes
 
@@ -210,41 +215,67 @@ length and finger width in um. Every transistor has fingers of 10 um, so W is 10
 
 | group | device | L (um) | nf | current (uA) |
 |---|---|---|---|---|
-| pair (each side) | nfet_01v8_lvt | 1 | 8 | 24 |
-| tail (each side) | nfet_01v8_lvt | 2 | 3 | 24 |
-| folding source (each side) | pfet_01v8_lvt | 2 | 24 | 33.5 |
-| pfet cascode (each side) | pfet_01v8_lvt | 0.5 | 10 | 9.5 |
-| nfet cascode (each side) | nfet_01v8_lvt | 0.5 | 2 | 9.5 |
-| mirror (each side) | nfet_01v8_lvt | 2 | 4 | 9.5 |
+| pair (each side) | nfet_01v8_lvt | 1 | 8 | 20 |
+| tail (each side) | nfet_01v8_lvt | 2 | 3 | 20 |
+| folding source (each side) | pfet_01v8_lvt | 2 | 24 | 31 |
+| pfet cascode (each side) | pfet_01v8_lvt | 0.5 | 6 | 11 |
+| nfet cascode (each side) | nfet_01v8_lvt | 0.5 | 2 | 11 |
+| mirror (each side) | nfet_01v8_lvt | 1 | 3 | 11 |
 | R1, R2 | res_xhigh_po_5p73 | 5 | 3 in parallel | |
-| booster P: pair, tail, folding source, cascode, mirror | nfet, nfet, pfet, pfet, nfet | 0.5, 2, 2, 0.5, 2 | 1, 1, 8, 4, 1 | 3 a side, 3 a branch |
-| booster N: pair, tail, folding sink, cascode, mirror | pfet, pfet, nfet, nfet, pfet | 0.5, 2, 2, 0.5, 2 | 1, 1, 2, 1, 1 | 3 a side, 3 a branch |
+| booster P: pair, tail, folding source, cascode, mirror | nfet, nfet, pfet, pfet, nfet | 0.5, 2, 2, 0.5, 0.5 | 2, 1, 8, 2, 1 | 6.5 a side, 3.25 a branch |
+| booster N: pair, tail, folding sink, cascode, mirror | pfet, pfet, nfet, nfet, pfet | 0.5, 2, 2, 0.5, 0.5 | 2, 1, 2, 1, 1 | 6.5 a side, 3.25 a branch |
 
 ### 7.3 Figures at the sign-off corners
 
-The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at f89b1e8 on the
-tables of `make tables` at 5900d73. Since the tables hold four finger widths, `make paper` at
-5d359f0 on the tables of `make tables` at 17d157b prints the same three tables, digit for
-digit, because the 10 um rows of those tables equal the rows of the one-width tables (doc/tables.md
-section 3.3, design review T5). The corners use the sign-off pairing (ss with
-res and cap high, ff with low), and the bias scale is the current's move with the resistance. The
-noise is the floor figure of doc/equations.md section 5 with the resistor body's 4kT R counted.
-The loop's phase margin takes the fold and mirror poles but no booster dynamics. The HD2 is that
-of the output node in open loop for a 0.1 V output at 1 MHz (doc/equations.md section 6).
+The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at 1398fc9 on the
+tables of `make tables` built from the same table code. The corners use the sign-off pairing (ss
+with res and cap high, ff with low), and the bias scale is the current's move with the
+resistance. The noise is the floor figure of doc/equations.md section 5 with the resistor body's
+4kT R counted. The GBW and phase margin are those of the loop in unity feedback on the stage's
+small-signal network with each booster's own network (doc/equations.md section 3). The HD2 is
+that of the output node in open loop for a 0.1 V output at 1 MHz (doc/equations.md section 6).
 
 | corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | HD2 at the output, 0.1 V at 1 MHz (dBc) | current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1196 | 1.000 | 0.384 | 40.1 | 65.1 | 89.2 | 93.6 | 41.0 / 42.2 | 16.6 | 3.91 | -70.5 | 106.0 |
-| tt_m40 | 1195 | 1.000 | 0.422 | 44.5 | 65.4 | 90.7 | 94.8 | 40.6 / 42.1 | 13.8 | 4.11 | -70.9 | 106.0 |
-| tt_85 | 1194 | 1.000 | 0.352 | 36.5 | 65.0 | 87.0 | 91.8 | 40.7 / 42.4 | 19.3 | 3.93 | -70.1 | 106.0 |
-| ss_m40 | 1374 | 0.870 | 0.369 | 39.1 | 65.3 | 90.7 | 94.8 | 40.2 / 41.6 | 14.7 | 4.25 | -70.5 | 92.2 |
-| ss_85 | 1372 | 0.870 | 0.309 | 32.2 | 65.0 | 88.2 | 92.9 | 40.8 / 42.2 | 20.5 | 3.97 | -69.7 | 92.2 |
-| ff_m40 | 1017 | 1.176 | 0.490 | 51.6 | 65.4 | 90.3 | 94.3 | 40.9 / 42.4 | 12.8 | 3.95 | -71.4 | 124.7 |
-| ff_85 | 1016 | 1.177 | 0.409 | 42.3 | 65.0 | 84.9 | 90.0 | 40.1 / 42.2 | 17.9 | 3.89 | -70.6 | 124.7 |
-| sf_m40 | 1195 | 1.000 | 0.423 | 44.5 | 65.4 | 90.1 | 94.2 | 39.8 / 42.6 | 13.8 | 4.24 | -69.8 | 106.0 |
-| sf_85 | 1194 | 1.000 | 0.353 | 36.6 | 65.1 | 87.8 | 92.6 | 40.9 / 43.1 | 19.3 | 3.95 | -69.0 | 106.0 |
-| fs_m40 | 1195 | 1.000 | 0.420 | 44.4 | 65.3 | 90.5 | 94.5 | 40.8 / 40.7 | 13.7 | 3.97 | -72.2 | 106.0 |
-| fs_85 | 1194 | 1.000 | 0.351 | 36.5 | 64.8 | 84.2 | 89.2 | 38.8 / 40.5 | 19.2 | 3.92 | -71.4 | 106.0 |
+| tt_27 | 1196 | 1.000 | 0.340 | 43.0 | 69.8 | 87.5 | 90.9 | 41.0 / 31.1 | 18.3 | 4.74 | -75.7 | 116.0 |
+| tt_m40 | 1195 | 1.000 | 0.375 | 46.8 | 70.9 | 89.2 | 91.9 | 40.5 / 30.8 | 15.1 | 5.03 | -76.1 | 116.0 |
+| tt_85 | 1194 | 1.000 | 0.311 | 39.6 | 68.6 | 85.2 | 89.2 | 40.7 / 31.4 | 21.2 | 4.79 | -75.3 | 116.0 |
+| ss_m40 | 1374 | 0.870 | 0.329 | 41.1 | 71.5 | 89.1 | 91.8 | 39.9 / 30.5 | 16.1 | 5.20 | -75.7 | 100.9 |
+| ss_85 | 1372 | 0.870 | 0.273 | 34.7 | 69.5 | 86.4 | 90.2 | 40.8 / 31.4 | 22.6 | 4.80 | -75.0 | 100.9 |
+| ff_m40 | 1017 | 1.176 | 0.437 | 54.5 | 70.1 | 88.7 | 91.7 | 40.8 / 31.0 | 14.0 | 4.84 | -76.4 | 136.5 |
+| ff_85 | 1016 | 1.177 | 0.361 | 46.2 | 67.2 | 83.1 | 87.6 | 40.2 / 31.3 | 19.7 | 4.78 | -75.7 | 136.5 |
+| sf_m40 | 1195 | 1.000 | 0.376 | 46.9 | 71.1 | 88.1 | 91.0 | 39.1 / 30.8 | 15.2 | 5.18 | -74.7 | 116.0 |
+| sf_85 | 1194 | 1.000 | 0.312 | 39.7 | 69.1 | 85.7 | 89.6 | 40.5 / 31.6 | 21.2 | 4.76 | -73.9 | 116.0 |
+| fs_m40 | 1195 | 1.000 | 0.374 | 46.8 | 70.5 | 89.3 | 92.1 | 41.1 / 30.6 | 15.1 | 4.86 | -77.8 | 116.0 |
+| fs_85 | 1194 | 1.000 | 0.310 | 39.7 | 67.6 | 83.2 | 87.6 | 39.6 / 30.9 | 21.1 | 4.81 | -77.0 | 116.0 |
+
+Each booster's figures against the sizing rule are listed below. The doublet is an estimate from
+the booster's unity-gain frequency and DC gain (doc/equations.md section 3.3).
+
+| corner | booster | A0 (dB) | unity-gain frequency (MHz) | over the loop's | held node's pole (MHz) | doublet (MHz) | rule |
+|---|---|---|---|---|---|---|---|
+| tt_27 | p | 41.0 | 157 | 3.65 | 166 | 131 | met |
+| tt_27 | n | 31.1 | 158 | 3.67 | 550 | 140 | met |
+| tt_m40 | p | 40.5 | 193 | 4.12 | 206 | 162 | met |
+| tt_m40 | n | 30.8 | 186 | 3.98 | 634 | 166 | met |
+| tt_85 | p | 40.7 | 132 | 3.32 | 144 | 109 | met |
+| tt_85 | n | 31.4 | 140 | 3.53 | 481 | 124 | met |
+| ss_m40 | p | 39.9 | 170 | 4.15 | 178 | 142 | met |
+| ss_m40 | n | 30.5 | 166 | 4.04 | 541 | 147 | met |
+| ss_85 | p | 40.8 | 118 | 3.39 | 127 | 97 | met |
+| ss_85 | n | 31.4 | 126 | 3.64 | 409 | 112 | met |
+| ff_m40 | p | 40.8 | 222 | 4.08 | 243 | 187 | met |
+| ff_m40 | n | 31.0 | 211 | 3.87 | 761 | 188 | met |
+| ff_85 | p | 40.2 | 149 | 3.23 | 166 | 124 | met |
+| ff_85 | n | 31.3 | 154 | 3.34 | 579 | 137 | met |
+| sf_m40 | p | 39.1 | 195 | 4.16 | 206 | 163 | met |
+| sf_m40 | n | 30.8 | 193 | 4.12 | 671 | 172 | met |
+| sf_85 | p | 40.5 | 134 | 3.39 | 146 | 111 | met |
+| sf_85 | n | 31.6 | 148 | 3.73 | 511 | 131 | met |
+| fs_m40 | p | 41.1 | 190 | 4.06 | 204 | 159 | met |
+| fs_m40 | n | 30.6 | 177 | 3.78 | 603 | 158 | met |
+| fs_85 | p | 39.6 | 127 | 3.21 | 141 | 106 | met |
+| fs_85 | n | 30.9 | 125 | 3.14 | 457 | 111 | met |
 
 The least saturation slack (VDS - VDSAT - 50 mV) of each corner over the output range
 (Vref - 0.3 V to Vref + 50 mV for the main stage, the needed gate voltage for each booster) is
@@ -253,38 +284,69 @@ from vdd.
 
 | corner | least slack (mV) | device | out (V) |
 |---|---|---|---|
-| tt_27 | 34.1 | pcas2 | 0.83 |
-| tt_m40 | 48.5 | pcas2 | 0.83 |
-| tt_85 | 21.7 | pcas2 | 0.83 |
-| ss_m40 | 51.8 | pcas2 | 0.83 |
-| ss_85 | 26.4 | pcas2 | 0.83 |
-| ff_m40 | 43.7 | pcas2 | 0.83 |
-| ff_85 | 15.5 | pcas2 | 0.83 |
-| sf_m40 | 18.3 | boost_n.pcas1 | 0.43 |
-| sf_85 | 25.7 | pcas2 | 0.83 |
-| fs_m40 | 43.9 | pcas2 | 0.83 |
-| fs_85 | 16.5 | pcas2 | 0.83 |
-
+| tt_27 | 30.4 | pcas2 | 0.83 |
+| tt_m40 | 47.5 | pcas2 | 0.83 |
+| tt_85 | 15.8 | pcas2 | 0.83 |
+| ss_m40 | 52.7 | pcas2 | 0.83 |
+| ss_85 | 22.8 | pcas2 | 0.83 |
+| ff_m40 | 40.7 | pcas2 | 0.83 |
+| ff_85 | 6.5 | pcas2 | 0.83 |
+| sf_m40 | 51.5 | boost_n.tail1 | 0.42 |
+| sf_85 | 21.8 | pcas2 | 0.83 |
+| fs_m40 | 41.0 | pcas2 | 0.83 |
+| fs_85 | 8.1 | pcas2 | 0.83 |
 
 The binding rows, judged at their worst corner against the specification's bounds, are listed
 below. The sizer will hold each of them with a margin of 10 % (architecture section 8).
 
 | row | bound | figure | worst corner | worst figure | met |
 |---|---|---|---|---|---|
-| dc_gain | at least 60 dB | gain_db | fs_85 | 84.20 | yes |
-| dc_gain | at least 60 dB | gain_low_db | fs_85 | 89.17 | yes |
-| gbw | at least 20 MHz | gbw | ss_85 | 32.20 | yes |
-| phase_margin | at least 60 deg | pm | fs_85 | 64.83 | yes |
-| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 20.53 | yes |
-| supply_current | at most 150 uA | current | ff_85 | 124.71 | yes |
-| offset | at most 6 mV | offset_3sigma | ss_m40 | 4.25 | yes |
+| dc_gain | at least 60 dB | gain_db | ff_85 | 83.14 | yes |
+| dc_gain | at least 60 dB | gain_low_db | fs_85 | 87.62 | yes |
+| gbw | at least 20 MHz | gbw | ss_85 | 34.71 | yes |
+| phase_margin | at least 60 deg | pm | ff_85 | 67.22 | yes |
+| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 22.59 | yes |
+| supply_current | at most 150 uA | current | ff_85 | 136.48 | yes |
+| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.20 | yes |
 
 On paper this sizing meets noise, offset, GBW, phase margin, gain and current together at all 11
-corners, with every device at least 15.5 mV past the 50 mV saturation rule (the output pfet
-cascode at out = Vref + 50 mV, ff_85). The DC gain stays above 60 dB at both ends of the output
-range. At its worst corner (ss_85) the noise of 20.5 nV/rtHz is made of the pair (8.5 nV/rtHz a
-device), the folding sources (8.0 each), the mirror (6.9 each), the resistor body (6.1), the tails
-(2.5 each), booster P (2.4) and smaller terms. The 3 sigma offset of 4.25 mV (ss_m40) is set by
-the pair (0.86 mV sigma) and the folding sources (0.84 mV sigma), since the pfet's matching
-constant is twice the nfet's. Slew, the booster loops' own poles, power-up and the bias cell are
-not covered by these figures.
+corners, with every device at least 6.5 mV past the 50 mV saturation rule (the output pfet cascode
+at out = Vref + 50 mV, ff_85). The phase margin holds 66 deg, 10 % past the row, at every corner,
+and every booster meets the sizing rule. The current of 136.5 uA at ff_85 lies 9 % under its
+bound, inside the sizer's margin of 10 %. At its worst corner (ss_85) the noise of 22.6 nV/rtHz
+is made of the pair (9.1 nV/rtHz a device), the folding sources (8.7 each), the mirror (8.4
+each), the resistor body (6.1), the tails (2.4 each), booster P (1.6) and smaller terms. The
+3 sigma offset of 5.20 mV (ss_m40) is set by the mirror (1.01 mV sigma), the folding sources
+(0.98 mV) and the pair (0.86 mV), with a systematic part of -0.17 mV from the boosters' own
+mirrors. These shares are from `equations::noise_terms` and `equations::offset_terms` on the same
+tables. Slew, power-up and the bias cell are not covered by these figures.
+
+### 7.4 Before and after the loop repair
+
+The first loop equation took the boosters at their DC gain (design review E7). On the loop
+equation of doc/equations.md section 3 the earlier hand sizing, kept as
+tests/cases/equations/paper_early.tcl, reads 41.9 deg at ff_85, and every one of its boosters has
+a unity-gain frequency of only 1.1 to 1.6 times the loop's. The boosters' own mirrors (L 2 um)
+and the output pfet cascode's gate (10 fingers), which booster P drives, hold those frequencies
+down. The sizing was moved as
+follows: shorter booster mirrors (L 0.5 um) and two-finger booster pairs at twice the current,
+a pfet cascode of 6 fingers, 20 uA in the pair and 11 uA in each output branch, a mirror of
+L 1 um and 3 fingers, and the fold node at 0.99 V. The worst-corner figures of the three runs are
+given below.
+
+| row | earlier sizing, first equation (f89b1e8) | earlier sizing, loop equation (1398fc9) | moved sizing, loop equation (1398fc9) |
+|---|---|---|---|
+| phase margin (deg) | 64.83 (fs_85) | 41.92 (ff_85) | 67.22 (ff_85) |
+| GBW (MHz) | 32.20 (ss_85) | 36.10 (ss_85) | 34.71 (ss_85) |
+| DC gain at Vref (dB) | 84.20 (fs_85) | 84.20 (fs_85) | 83.14 (ff_85) |
+| DC gain at Vref - 0.3 V (dB) | 89.17 (fs_85) | 89.17 (fs_85) | 87.62 (fs_85) |
+| noise at 1 MHz (nV/rtHz) | 20.53 (ss_85) | 20.53 (ss_85) | 22.59 (ss_85) |
+| supply current (uA) | 124.71 (ff_85) | 124.71 (ff_85) | 136.48 (ff_85) |
+| offset, 3 sigma (mV) | 4.25 (ss_m40) | 4.25 (ss_m40) | 5.20 (ss_m40) |
+| least slack (mV) | 15.5 (ff_85) | 15.5 (ff_85) | 6.5 (ff_85) |
+| boosters' unity-gain frequency over the loop's | not computed | 1.14 to 1.57 | 3.14 to 4.16 |
+
+The first column is `make paper` at f89b1e8, the second `tclsh tcl/sizer.tcl paper --design
+tests/cases/equations/paper_early.tcl` at 1398fc9 and the third `make paper` at 1398fc9. The
+phase margin was bought with noise (+2.1 nV/rtHz), offset (+0.95 mV), current (+11.8 uA) and
+9 mV of slack, all still inside their rows.

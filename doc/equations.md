@@ -52,7 +52,7 @@ The split tails keep R1 + R2 out of the DC path, because no current flows betwee
 sources at balance. The stack therefore holds no resistor drop, unlike the survey's broken cascode,
 whose emitter resistors carry the tail current of each side.
 
-## 3. Transconductance and GBW
+## 3. Transconductance and loop gain
 
 The survey (section VIII.A, eq. 9) gives the unity-gain frequency of the broken cascode as
 1 / (2 pi (R1 + R2) Cc), which assumes that R1 + R2 is much larger than the emitter resistances and
@@ -69,10 +69,97 @@ The mirror returns the diode side's current to the output, so the output current
     Gm = 2 / (R (1 + eta) + 2 / gm)
 
 The survey's form is the limit gm R >> 2 with eta = 0 of a stage that delivers one side's current,
-which is Gm = 1/R, half of this circuit's 2/R. The GBW in unity feedback is Gm / (2 pi Cout), where
-Cout is the load, the total drain capacitance of the two output cascodes from the tables, and the
-area and perimeter junction capacitance of their drains (section 6). Section 10 shows that ngspice
-follows Gm = 2 / (R (1 + eta) + 2/gm) and not the survey's form.
+which is Gm = 1/R, half of this circuit's 2/R. The first-order unity-gain frequency is
+Gm / (2 pi Cout), where Cout is the load, the total drain capacitance of the two output cascodes
+from the tables, and the area and perimeter junction capacitance of their drains (section 6). It
+is reported beside the loop's figure but never judged, because the poles of the fold and mirror
+nodes, the boosters and the inverting input all lie within a few times of it (section 10).
+
+### 3.1 Small-signal network
+
+The unity-gain frequency and the phase margin come from the loop gain of the amplifier in unity
+feedback, solved on the stage's small-signal network one frequency at a time
+(`equations::network`). Each device enters with gm, gmb and gds at its operating point and with
+its nine capacitances cxy = dQx/dVy over gate, drain and source, the bulk as reference, read from
+the tables (doc/tables.md section 3.2). Every drain, and every source that is off a rail, adds its
+area and perimeter junction at the node's own reverse bias. R1 + R2 joins the two tails, the load
+sits on the output, and the rails and bias lines are AC ground. The nodes are listed below.
+
+| node | meaning |
+|---|---|
+| s1, s2 | sources of the pair (one node in a booster, which has no R1 + R2) |
+| f1, f2 | fold nodes of the diode side and of the output side |
+| d1 | drain of the diode-side cascode and gates of the mirror |
+| out | output |
+| m1, m2 | mirror drains under the nfet cascodes |
+| gp, gn | gates of the output pfet and nfet cascodes, driven by boosters P and N |
+| inn | inverting input, the gate of pair2, tied to out through the loop probe |
+
+A booster sets its output gate to A(jw) (v_ref - v_held), where the held node is the output
+side's (f2 for booster P, m2 for booster N) and the reference is the diode side's (f1, m1). A(jw)
+is the booster's own network, solved at the same frequency with the cgg of the cascode that it
+drives as its load, so that the booster's fold node and mirror count as well as its dominant
+pole. Each booster's input devices load the reference and the held node with cgg + cgs (cgs is
+negative), the part of their gate capacitance that their common source does not follow. An ideal
+booster ({gain A} in the design) enters as a constant A and loads nothing.
+
+### 3.2 Loop gain and phase margin
+
+The loop is broken at the inverting input by Middlebrook's double injection, as the loop bench
+measures it: a voltage source and then a current source between out and inn give the voltage
+ratio Tv and the current ratio Ti, and T = (Tv Ti - 1) / (Tv + Ti + 2) (`equations::loop_gain`).
+The capacitance that pair2's gate presents to the output is thereby part of the loop, and so is
+the current that the output cascodes feed back into inn through the pair. The unity-gain frequency
+is found by bisection between a hundredth and ten times the first-order figure, and the phase
+margin is 180 deg plus the phase of T there (`equations::loop`).
+
+### 3.3 Boosters against the sizing rule
+
+Each booster's unity-gain frequency fu is the frequency where its own network's gain falls to 1.
+The pole of the node that it holds is (gm + gmb) / (2 pi C) of the output cascode, with C the held
+node's capacitance in the network. The booster's own pole fu / A0, lifted by the local loop through
+the cascode, gives the doublet at fu / A0 (1 + A0 / (1 + eta)), with eta = gmb / gm of the cascode.
+`make paper` prints these figures for each booster at each corner and flags a booster whose fu lies
+under three times the loop's unity-gain frequency or above the held node's pole (the sizing rule
+of architecture section 8).
+
+The one-pole form A0 / (1 + jw A0 / wu) with the booster's own fu is also accepted as a booster
+response. On the transistor check circuit at tt_27 it reads the phase margin 1.7 deg under both
+the loop on the boosters' own networks and the probe run (case booster-one-pole, section 10). The
+booster's fold node and mirror put poles near fu, which pull fu under the booster's
+gain-bandwidth, so a single pole through the same fu reads the gain low at the loop's frequencies.
+At 43 MHz, the loop's unity-gain frequency of the hand sizing at tt_27, booster P's own network
+gives a gain of 5.2 at -109 deg and the one-pole form 3.6 at -88 deg (`equations::booster_gain` on
+the tables of `make tables`). The loop is therefore solved on each booster's own network, and the
+doublet above is an estimate from fu and A0 alone.
+
+### 3.4 What the first loop equation left out (design review E7)
+
+The first loop equation took a pole at each fold and mirror node, lifted booster P's fold-node pole
+by 1 + A0 with the booster's DC gain, and was checked against a test circuit whose inverting input
+was grounded at AC. It read 65.2 deg against 61.4 deg from that circuit, and 64.8 deg at the worst
+corner of the hand sizing of the time. Five terms were missing or misplaced.
+
+- The booster's gain at the loop's frequencies. Near 40 MHz a booster of 31 to 41 dB with fu of
+  100 to 200 MHz gives a gain of 3 to 5, not 35 to 110, so the held node's impedance is far higher than the
+  DC gain makes it. On the new equation the earlier hand sizing reads 41.9 deg at ff_85, where the
+  first equation gave 64.8 deg at fs_85 (doc/design.md section 7.4).
+- The booster's reference. Each booster compares the held node with the diode side's node, which
+  moves with the signal. The first equation took the reference as fixed and so left out a lead
+  of a few degrees.
+- The pair's drain transcapacitance. The pair feeds charge from its gate to the fold node directly
+  (cdg of pair1 is -130 fF against a cgg of 383 fF at the hand sizing, tt_27), which adds a lag
+  like a right-half-plane zero.
+- The capacitance of the cascode's source. The first equation put cgg of the cascode on the fold
+  node. Driven from its source, a cascode presents only css (30 fF for the diode-side pfet
+  cascode against a cgg of 70 fF at the hand sizing, tt_27), because the parts of its gate
+  charge that couple to the bulk and to the drain do not load its source.
+- The inverting input. With the loop closed at AC, pair2's gate and its share of the tail node load
+  the output, where the earlier test circuit grounded inn and left the same capacitance out
+  (design review E12).
+
+The figures of the two cascode and pair capacitances are read from the tables of `make tables` by
+`equations::small` at the operating point of `equations::placed` for design/readout/paper.tcl.
 
 ## 4. DC gain
 
@@ -218,34 +305,48 @@ The test circuits are listed below.
 
 | circuit | content | used for |
 |---|---|---|
-| ota_core.sp with res_kit.sp | the main stage of design/readout/paper.tcl with R1 and R2 each two 5p73 segments of 5 um in parallel, gate voltages from `equations::stage_points`, ideal boosters (E sources of gain 0 or 30), 1 pF, unity feedback at DC only | headroom (ota_op.sp), gain and GBW (ota_ac.sp), noise (ota_noise.sp), offset (ota_mc.sp, 40 seeds with the kit's mismatch switch on) |
-| ota_core.sp with res_ideal.sp | the same with ideal resistors of the simulated segment value | the resistor noise term (ota_noise_ideal.sp) |
+| ota_core.sp with res_kit.sp and feedback_dc.sp | the main stage of design/readout/paper.tcl with R1 and R2 each two 5p73 segments of 5 um in parallel, gate voltages from `equations::stage_points`, ideal boosters (boost_ideal.sp, E sources of gain 0 or 30), 1 pF, unity feedback at DC only | headroom (ota_op.sp), gain (ota_ac.sp), noise (ota_noise.sp), offset (ota_mc.sp, 40 seeds with the kit's mismatch switch on) |
+| ota_core.sp with res_ideal.sp and feedback_dc.sp | the same with ideal resistors of the simulated segment value | the resistor noise term (ota_noise_ideal.sp) |
+| ota_loop.sp with boost_ideal.sp | the same stage in unity feedback at AC, the loop broken at inn by Middlebrook's double injection (a voltage run and a current run) | GBW and phase margin with ideal boosters of gain 30 |
+| ota_loop.sp with boost_kit.sp | the same with the hand sizing's boosters P and N as kit transistors (boost_kit.sp, written by make_boost_kit.tcl beside it), placed at each corner by `equations::placed` | the loop at tt_27, ss_85 and fs_85 |
+| probe_toy.sp | a loop of known gain 1000 / (1 + j w 10 kOhm 1.5 pF), an inverting gain behind 10 kOhm into 1 pF whose input holds 0.5 pF, under the probe of ota_loop.sp | the probe itself, against the hand figure at 1 MHz |
 | hd2.sp | a node at 0.6 V with 1 MOhm, 10 fF and the drains of an off nfet (W 50 um) and an off pfet (W 100 um), driven by 150 nA at 1 MHz; transient with a DFT over 10 late periods, and the runs with one drain only | HD2 |
-| booster.sp | booster P of design/readout/paper.tcl, placed at tt_27 (input at 0.98 V), its output held at its working voltage through 1e9 H | booster gain |
+| booster.sp | booster P of design/readout/paper.tcl, placed at tt_27 (input at 0.99 V), its output held at its working voltage through 1e9 H | booster gain |
 | ptat.sp | M3 (4 fingers) and M4 (32 fingers) of nfet_01v8_lvt, L 2 um, with a 5 um res_xhigh_po_0p35 and an ideal mirror | PTAT current |
 | vgsr.sp | M6 (1 finger, L 2 um) with three 10 um res_xhigh_po_0p35 segments and an ideal mirror | VGS/R current |
 
 ## 10. Check figures
 
-The table below gives each check of `tests/equations.test` at 3b1337e on the tables of
-`make tables` at 5900d73, all at tt and 27 C unless named. Each figure is the equation's against
-the ngspice run's.
+The table below gives each check of `tests/equations.test` in `tclsh tests/all.tcl` at 1398fc9
+on the tables of `make tables` built from the same table code, all at tt and 27 C unless named.
+Each figure is the equation's against the ngspice run's. The test amplifier is the main stage of
+the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 
 | check | equation | ngspice | limit |
 |---|---|---|---|
-| headroom, VDS - VDSAT of the 12 devices | largest error -1.7 mV (pair2) | | 30 mV |
-| DC gain, no boosters | 50.0 dB | 47.4 dB | 3 dB |
-| DC gain, boosters of gain 30 | 77.1 dB | 75.9 dB | 3 dB |
-| GBW, with the fold and mirror poles | 36.81 MHz | 38.40 MHz | 10 % |
-| GBW, first order Gm / (2 pi Cout) | 51.33 MHz | 38.40 MHz | not a check |
-| GBW, the survey's 1 / (2 pi (R1 + R2) C) | 84.50 MHz | 38.40 MHz | must lie outside 10 % |
-| phase margin | 65.2 deg | 61.4 deg | 5 deg |
-| DC gain of booster P (simple mirror, no degeneration) | 41.0 dB | 40.2 dB | 3 dB |
-| supply current of the main stage | 67.0 uA | 67.1 uA | 5 % |
-| noise at 1 MHz, transistor terms (kit resistors) | 17.27 nV/rtHz | 17.33 nV/rtHz | 10 % |
-| noise at 1 MHz, resistor term (ideal resistors) | 6.33 nV/rtHz | 6.36 nV/rtHz | 10 % |
-| noise at 1 MHz, total | 18.39 nV/rtHz | 18.46 nV/rtHz | 10 % |
-| offset, 3 sigma, 40 samples | 4.21 mV | 4.02 mV | 25 % |
+| headroom, VDS - VDSAT of the 12 devices | largest error -1.6 mV (pair2) | | 30 mV |
+| DC gain, no boosters | 49.0 dB | 46.6 dB | 3 dB |
+| DC gain, boosters of gain 30 | 76.1 dB | 75.1 dB | 3 dB |
+| GBW in unity feedback, boosters of gain 30, probe at inn | 36.88 MHz | 37.33 MHz | 5 % |
+| GBW, first order Gm / (2 pi Cout) | 46.79 MHz | 37.33 MHz | not a check |
+| GBW, the survey's 1 / (2 pi (R1 + R2) C) | 85.77 MHz | 37.33 MHz | must lie outside 10 % |
+| phase margin, boosters of gain 30 | 72.57 deg | 72.62 deg | 1.5 deg |
+| loop with transistor boosters, tt_27 | 38.71 MHz, 71.16 deg | 39.13 MHz, 71.18 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, ss_85 | 31.45 MHz, 70.82 deg | 31.79 MHz, 70.99 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, fs_85 | 35.98 MHz, 69.15 deg | 36.44 MHz, 69.39 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, tt_27 (listed miss) | 40.18 MHz, 52.18 deg | 40.64 MHz, 53.90 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, ss_85 (listed miss) | 32.89 MHz, 48.23 deg | 34.04 MHz, 49.97 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, fs_85 (listed miss) | 35.81 MHz, 46.76 deg | 38.32 MHz, 45.49 deg | 5 %, 1.5 deg |
+| one-pole boosters, tt_27 | 69.44 deg | 71.18 deg | 3 deg, and under the boosters' own networks (71.16 deg) |
+| DC gain of booster P (simple mirror, no degeneration) | 41.0 dB | 39.7 dB | 3 dB |
+| booster P's own network at 1 kHz | 39.8 dB | 39.7 dB | 1 dB |
+| unity-gain frequency of booster P, loaded by the cascode's gate | 156.9 MHz | 166.7 MHz | 10 % |
+| probe on the loop of known gain, 1 MHz | | 991.1956 - j 93.4180 by hand | 0.1 % |
+| supply current of the main stage | 62.0 uA | 62.2 uA | 5 % |
+| noise at 1 MHz, transistor terms (kit resistors) | 19.08 nV/rtHz | 19.15 nV/rtHz | 10 % |
+| noise at 1 MHz, resistor term (ideal resistors) | 6.34 nV/rtHz | 6.37 nV/rtHz | 10 % |
+| noise at 1 MHz, total | 20.10 nV/rtHz | 20.18 nV/rtHz | 10 % |
+| offset, 3 sigma, 40 samples | 5.13 mV | 4.71 mV | 25 % |
 | HD2, both drains | -58.1 dBc | -59.5 dBc | 3 dB |
 | HD2, nfet drain only | -45.3 dBc | -45.0 dBc | 3 dB |
 | HD2, pfet drain only | -43.9 dBc | -43.7 dBc | 3 dB |
@@ -254,12 +355,18 @@ the ngspice run's.
 | VGS/R current at -40, 27 and 85 C | 2.354, 2.137, 1.963 uA | 2.354, 2.137, 1.962 uA | 5 % |
 | sum at the flat ratio 0.704 | | spread 0.79 % from -40 to 85 C | 2 % |
 
+The doublet and the sizing rule of section 3.3 are checked against hand figures (cases
+doublet-hand and booster-rule-edges, with a frequency just past each bound). The pole of booster
+P's held node is checked against (gm + gmb) / (2 pi C) of the output pfet cascode with C summed by
+hand at f2 (case held-node-hand, added at 41ff964): both give 165.8 MHz, with C = 208.4 fF, in
+`tclsh tests/all.tcl equations.test` at 41ff964. No simulation of that pole is compared yet.
+
 Three results settle a question that the survey leaves open.
 
-- GBW. ngspice follows Gm = 2 / (R (1 + eta) + 2/gm), with the mirror's pole-zero doublet and the
-  fold node's pole taken into the loop gain. The first-order Gm / (2 pi Cout) reads 34 % high at
-  this sizing, because the mirror's gate node (two mirror devices of 40 um by 2 um) puts a pole
-  near 35 MHz, close to the unity-gain frequency. The survey's form reads 2.2 times high.
+- GBW. The probe run follows the loop on the small-signal network within 1.2 % with ideal
+  boosters and within 1.3 % with transistor boosters at three corners. The first-order
+  Gm / (2 pi Cout) reads 25 % high, because the fold and mirror nodes, the boosters and the
+  inverting input all act near the unity-gain frequency. The survey's form reads 2.3 times high.
 - HD2. The node of hd2.sp has w R c0 near 1, where the two expressions differ most. This
   project's form lies within 1.4 dB of the transient in all three runs. The survey's expression
   lies 7 dB under it. The transient's phase shows the nfet's and the pfet's second harmonics

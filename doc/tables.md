@@ -87,7 +87,7 @@ take most of a run's time, so that a set builds in under 10 minutes on 2 cores (
 sign-off corner uses those supplies, and the 1.2 V corners keep every point.
 
 The VSB axis reaches 0.6 V because the nfet input pair of booster P has its gate on the fold node
-(about 0.98 V) and its source 0.40 to 0.48 V above vss, and the sub-grid's VDS starts at 0.1 V
+(0.99 V in the hand sizing) and its source 0.37 to 0.50 V above vss at the sign-off corners, and the sub-grid's VDS starts at 0.1 V
 because the tails at -40 C and the boosters' diode-side cascodes sit below 0.2 V (doc/equations.md
 section 2). Both were added with the equation layer.
 
@@ -101,12 +101,21 @@ section 2). Both were added with the equation layer.
 | ft | Hz | small-signal | gm / (2 pi cgg), with the total cgg below |
 | cgg/w | F/m | small-signal | total gate capacitance by .ac at 1 MHz with the gate driven |
 | cdd/w | F/m | small-signal | total drain capacitance by .ac at 1 MHz with the drain driven |
+| cdg/w, csg/w | F/m | small-signal | dQd/dVg and dQs/dVg, with the gate driven |
+| cgd/w, csd/w | F/m | small-signal | dQg/dVd and dQs/dVd, with the drain driven |
+| cgs/w, cds/w, css/w | F/m | small-signal | dQg/dVs, dQd/dVs and dQs/dVs, with the source driven |
 | gamma | 1 | small-signal | thermal drain noise at 1 MHz over 4kT gm |
 | flicker_1k/w | A2/Hz/m | small-signal | flicker part of the drain current noise at 1 kHz, per metre |
 | flicker_1M/w | A2/Hz/m | small-signal | the same at 1 MHz |
 
 cgg includes the overlap and fringe terms. cdd includes the gate-drain overlap and the gate-edge
-sidewall junction, which the model keeps even with AD and PD zero. The table instances have AD,
+sidewall junction, which the model keeps even with AD and PD zero. The nine capacitances
+cxy = dQx/dVy over gate, drain and source take the bulk as reference, so that the bulk's row and
+column follow from them. cgg, cdd and css are positive. The six transcapacitances are kept with
+their signs and are mostly negative. They are not symmetric (cdg differs from cgd), and the
+loop equation needs both (doc/equations.md section 3.1, design review E10). A source-driven
+cascode, for example, presents css, well under its cgg, because much of its gate charge is tied
+to the bulk. The table instances have AD,
 AS, PD and PS zero, so the area and perimeter junction terms are left out of cdd. They are taken
 from the junction tables (section 8) with each device's own AD and PD.
 
@@ -201,8 +210,14 @@ evaluate at every point of the device sweeps.
 The dc columns come from `.dc` sweeps of VGS from the device's own start, one for each
 temperature, VSB and VDS. At each point of the small-signal sub-grid one `.noise` run gives each
 instance's own noise (ngspice reports the contribution of every device when the summary count is
-given), and two `.ac` runs give the imaginary gate current with the gate driven and the imaginary
-drain current with the drain driven. The results are written as binary raw files and converted
+given), and two `.ac` runs give the currents into the gate, the drain and the source of each
+instance through sources of their own. The first drives the gate at 1 MHz, and its imaginary
+parts give cgg, cdg and csg. The second drives the drain with 1 V and the source with j V
+together, at 1 MHz and at 2 MHz (`ac lin 3`, since ngspice 45 gives one point for `ac lin 2`, and
+the reader takes the two ends). Into terminal x the current is (Gxd - w Cxs) + j (w Cxd + Gxs),
+so the change of its imaginary part between the two frequencies gives Cxd and the change of its
+real part gives Cxs. One run with both terminals driven costs less than two runs of one terminal
+each. The results are written as binary raw files and converted
 by tcl/tables.tcl.
 
 ngspice sets up and re-reads the temperature of every instance at each analysis, so the cost of a
@@ -333,8 +348,8 @@ list that does not rise, a listed width without rows and rows of a width that is
 The rows of a width are read and checked when a lookup first asks for them, and `lookup::check`
 reads every width. A block is refused, with the file and line named, for a non-number (NaN, Inf
 and numbers past the range of a double included), a short row, a row of another width, a short
-or disordered grid, a small-signal cell filled off the sub-grid and an empty ft, cgg/w or cdd/w
-cell on it. Every block of a file must hold the same grid. A checked block is kept as its text,
+or disordered grid, a small-signal cell filled off the sub-grid and an empty cell of ft or of one of
+the nine capacitances on it. Every block of a file must hold the same grid. A checked block is kept as its text,
 and its rows of one length and temperature are split when first used, so that a table takes
 little more memory than its text. The reader refuses an unknown device or corner.
 
@@ -394,7 +409,12 @@ and require that ratio to lie more than 5 % from 1, so that a table scaled from 
 (section 3.3 gives the figures). The case one-width-rows holds 36 rows of the 10 um width, every
 device at tt_1v2 and fs_1v2, against the rows that the one-width tables of `make tables` at
 d282107 held (tests/cases/tables/one_width.csv, copied by copy_one_width.sh beside it), and
-finds every cell equal. The cases bins-* read the kit's width bins and those of two small model
+finds every cell of the earlier columns equal except cdd/w, which the drain-and-source run now
+gives within 1 % of the drain-only run of those tables. The cases matrix-DEVICE hold the nine
+capacitances of the 10 um row of each device against a fresh deck that drives the gate, the
+drain and the source one at a time, each in the device's own sense, and require each entry
+within 2 % of the fresh figure or 0.2 % of cgg. All three pass in `tclsh tests/all.tcl` at
+1398fc9. The cases bins-* read the kit's width bins and those of two small model
 files, and the cases widths-* give `decks::check_widths` a width on a bin edge and 0.9 nm inside
 it, one under the kit's least, two in one bin, a bin left out, a falling list, a garbled width
 and an empty list. `lookup::value` interpolates linearly, so the current, which
@@ -437,8 +457,13 @@ corner), which were held to two cores with `taskset -c 0,1 make bench-tables JOB
 | 5900d73, one width | 2 cores, 2 jobs | 168.7 s | 1.8 s (15 loads) | 94 |
 | e8cdae4, four widths | 8 cores, 8 jobs | 143.3 s | 2.1 s (50 loads) | 69 |
 | e8cdae4, four widths | 2 cores, 2 jobs | 497.5 s | 7.2 s (50 loads) | 69 |
+| 1398fc9, four widths, nine capacitances | 8 cores, 8 jobs | 123.3 s | 1.1 s (50 loads) | 110 |
+| 1398fc9, four widths, nine capacitances | 2 cores, 2 jobs | 302.6 s | 4.0 s (50 loads) | 76 |
 
-The set builds in under 10 minutes on 2 cores. An earlier run of the same table code (at
+The last two rows were run on another machine of the same kind (8 cores) than the rows above
+them, while other test runs shared its cores outside the bench's two, so they show that the set
+still builds well inside 10 minutes on 2 cores but do not measure the cost of the drain-and-source
+.ac run against the earlier rows. The set builds in under 10 minutes on 2 cores. An earlier run of the same table code (at
 17d157b) built it in 459.6 s on 2 cores and 140.5 s on 8, so a build moves by about 8 % from run
 to run. The widths multiply the instances of a run by four (from 24 to 96 a corner), and ngspice
 sets up every instance again at each analysis, so the small-signal points, which are about two
@@ -458,6 +483,12 @@ The opening and the full reading of the 1.2 V tables are given below, from the s
 | opened (`lookup::open`), one width's rows read when first used | 0.02 s | 7 MB |
 | every row read and checked (`lookup::check` on each) | 20.8 s | 943 MB |
 | one width a table, read whole at open (5900d73, before the widths) | 5.5 s | 456 MB |
+| every row read and checked, with the nine capacitances (1398fc9, the machine of the last rows above) | 63.6 s | 1035 MB |
+
+With the nine capacitances the full read takes about three times as long as at e8cdae4. Every
+cell of the sub-grid's capacitance columns must be filled, so the reader checks ten columns of
+each small-signal row where it checked three. The reader has not been profiled since. The sizer
+and the equation layer open the tables and read only the widths that they use.
 
 A lookup reads a width's rows once, so a sizer that uses every width of every table pays the
 second line, and one that stays with the hand sizing's 10 um width reads one block a table. The
