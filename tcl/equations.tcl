@@ -504,13 +504,17 @@ proc equations::db {ratio} { return [expr {20 * log10($ratio)}] }
 
 # ---------------------------------------------------------------- junctions and capacitance
 
-# drain area (m2) and perimeter (m) of nf fingers of width w (um) by the rule of the kit's
-# xschem symbols
-proc equations::drain_geometry {w nf} {
+# area (m2) and perimeter (m) of diffusion stripes 0.29 um long across fingers of width w (um),
+# the rule of the kit's xschem symbols
+proc equations::stripe_geometry {w stripes} {
     set finger [expr {$w * 1e-6}]
-    set stripes [expr {($nf + 1) / 2}]
     set ends 0.29e-6
     return [list [expr {$stripes * $finger * $ends}] [expr {2 * $stripes * ($finger + $ends)}]]
+}
+
+# drain area and perimeter of nf fingers: int((nf + 1) / 2) stripes
+proc equations::drain_geometry {w nf} {
+    return [stripe_geometry $w [expr {($nf + 1) / 2}]]
 }
 
 # junction parameters of a device, length and finger width (um) at a corner
@@ -609,12 +613,9 @@ proc equations::gbw_first {op stage corner} {
 # The drains' and the moving sources' area and perimeter junctions, R1 + R2, the load and the
 # boosters complete it. Rails and bias lines are AC ground.
 
-# source area (m2) and perimeter (m) of nf fingers of width w (um), the drain's rule
+# source area and perimeter of nf fingers: int((nf + 2) / 2) stripes
 proc equations::source_geometry {w nf} {
-    set finger [expr {$w * 1e-6}]
-    set stripes [expr {($nf + 2) / 2}]
-    set ends 0.29e-6
-    return [list [expr {$stripes * $finger * $ends}] [expr {2 * $stripes * ($finger + $ends)}]]
+    return [stripe_geometry $w [expr {($nf + 2) / 2}]]
 }
 
 # A booster drives the cascode's gate to A(jw) times the diode side's node minus the held node.
