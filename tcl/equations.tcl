@@ -461,6 +461,15 @@ proc equations::fold_impedance {op stage corner side} {
     set gmp [expr {[dict get $p gm] + [dict get $p gmb]}]
     set source [parallel [ro $t] [expr {$r + 1.0 / $gmp + 1e-3}]]
     set drain [expr {[ro $p] + (1 + $gmp * [ro $p]) * $source}]
+
+    # On the output side a change of pair2's drain current crosses to pair1, whose drain current
+    # the mirror returns to the output, so the pair's drain counts 1 + k times, k being the share
+    # that pair1 takes: through R1 + R2 past tail1, or past the shared tail without them.
+    if {$side == 2} {
+        set across [expr {$r > 0 ? [ro $t] / ([ro $t] + $r + [parallel [ro $t] [expr {1.0 / $gmp}]]) : 1.0}]
+        set taken [expr {$r > 0 ? [ro $t] / ([ro $t] + 1.0 / $gmp) : [ro $t] / 2 / ([ro $t] / 2 + 1.0 / $gmp)}]
+        set drain [expr {$drain / (1 + $across * $taken)}]
+    }
     return [parallel [ro [dict get $op points fold$side]] $drain]
 }
 
@@ -470,11 +479,18 @@ proc equations::boost_gain {stage corner which} {
     set boost [dict get $stage $which]
     if {[dict exists $boost gain]} { return [dict get $boost gain] }
     if {[dict exists $boost stage]} {
-        set inner [dict get $boost stage]
-        set op [stage_points $inner $corner [dict get $inner out]]
-        return [dc_gain $op $inner $corner]
+        set inner [dict replace [dict get $boost stage] cload 0.0]
+        return [network_dc [stage_points $inner $corner [dict get $inner out]] $inner $corner]
     }
     error "$which is neither {gain A} nor {stage S}"
+}
+
+# DC gain (V/V) of a stage's own network, solved at 1 Hz. A booster's gain is read here, because
+# the closed form of dc_gain reads booster P about 0.9 dB over its own network and its ac run
+# (design review E16).
+proc equations::network_dc {op stage corner} {
+    lassign [dict get [network_solve [network $op $stage $corner 0] 1.0] out] re im
+    return [expr {hypot($re, $im)}]
 }
 
 # output resistance of the up and down paths (ohm)
@@ -632,15 +648,20 @@ proc equations::booster {stage corner which load} {
     set op [stage_points $inner $corner [dict get $inner out]]
     set input [small [dict get $op points pair1] $corner]
     set cout [lindex [output_node $op [dict replace $inner cload 0.0] $corner] 0]
-    return [dict create a0 [dc_gain $op $inner $corner] gm [gm $op $inner $corner] cout $cout \
-                cin [expr {[dict get $input cgg] + [dict get $input cgs]}] network [network $op $inner $corner 0]]
+    set network [network $op $inner $corner 0]
+    lassign [dict get [network_solve $network 1.0] out] re im
+    return [dict create a0 [expr {hypot($re, $im)}] gm [gm $op $inner $corner] cout $cout \
+                cin [expr {[dict get $input cgg] + [dict get $input cgs]}] network $network]
 }
 
-# The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the input
-# pair's gate as the last column, boosters as {name gate reference held response}. Without R1 + R2
-# the two tails share one node. CLOSED ties inn to the output for the loop in unity feedback
-# and grounds inp; otherwise inp is driven and inn is ground.
-proc equations::network {op stage corner {closed 0} {responses {}}} {
+# The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the driven
+# column last, boosters as {name gate reference held response}. Without R1 + R2 the two tails
+# share one node. CLOSED ties inn to the output for the loop in unity feedback and grounds inp;
+# otherwise inn is ground and DRIVEN names what the last column drives: inp, or the gates of
+# both tails (tail) or of both folding sources (fold), a bias line.
+proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}} {
+    if {$driven ni {inp tail fold}} { error "driven '$driven' is none of inp, tail and fold" }
+    if {$closed && $driven ne "inp"} { error "a closed network is driven at inp only" }
     set pts [dict get $op points]
     set cascoded [dict exists $pts ncas1]
     set r [degeneration $stage $corner]
@@ -660,11 +681,13 @@ proc equations::network {op stage corner {closed 0} {responses {}}} {
 
     # terminals: drain gate source bulk; inp is driven, inn and the rails are ground
     set body [expr {[dict exists $stage body] && [dict get $stage body] eq "source"}]
+    set gate [dict create inp 0 tail 0 fold 0]
+    if {!$closed} { dict set gate $driven inp }
     set terminals [dict create \
-        pair1  [list f1 [expr {$closed ? 0 : "inp"}] s1 [expr {$body ? "s1" : 0}]] \
+        pair1  [list f1 [dict get $gate inp] s1 [expr {$body ? "s1" : 0}]] \
         pair2  [list f2 [expr {$closed ? "inn" : 0}] $tail2 [expr {$body ? $tail2 : 0}]] \
-        tail1  {s1 0 0 0}  tail2 [list $tail2 0 0 0] \
-        fold1  {f1 0 0 0}  fold2 {f2 0 0 0} \
+        tail1  [list s1 [dict get $gate tail] 0 0]  tail2 [list $tail2 [dict get $gate tail] 0 0] \
+        fold1  [list f1 [dict get $gate fold] 0 0]  fold2 [list f2 [dict get $gate fold] 0 0] \
         pcas1  {d1 0 f1 0} pcas2 [list out [dict get $gates boost_p] f2 0]]
     if {$cascoded} {
         dict set terminals ncas1 {d1 0 m1 0}
@@ -891,7 +914,16 @@ proc equations::gauss {rows n} {
     return $x
 }
 
-# node voltages {re im} at f for 1 V on the input pair's gate
+# input-referred transfer (V/V) of a bias line at f, open loop: the output for 1 V on both gates
+# of the line over the output for 1 V at inp
+proc equations::line_transfer {op stage corner line f} {
+    set line_out [dict get [network_solve [network $op $stage $corner 0 {} $line] $f] out]
+    set input_out [dict get [network_solve [network $op $stage $corner 0 {} inp] $f] out]
+    lassign [cdiv $line_out $input_out] re im
+    return [expr {hypot($re, $im)}]
+}
+
+# node voltages {re im} at f for 1 V on the driven column
 proc equations::network_solve {network f} {
     set nodes [lindex $network 0]
     set x [gauss [network_rows $network $f] [llength $nodes]]
@@ -1111,9 +1143,11 @@ proc equations::noise_terms {op stage corner {kind model}} {
         dict set terms $which [expr {$en2 / ($z * $big_gm) ** 2}]
     }
 
-    # bias lines: common to both sides, so only the two devices' difference, sqrt(2) times one
-    # device's current mismatch, reaches the output
+    # bias lines: common to both sides, so the output sees what the stage's two sides do not
+    # cancel (the network's transfer of the line) and, as a budget, the two devices' difference,
+    # sqrt(2) times one device's current mismatch
     if {[dict exists $stage bias_noise]} {
+        variable noise_freq
         set line [dict get $stage bias_noise]
         set sum 0.0
         foreach group {tail fold} {
@@ -1121,8 +1155,9 @@ proc equations::noise_terms {op stage corner {kind model}} {
             set sigma [expr {sqrt(2) * [current_mismatch $p]}]
             set weight [expr {$group eq "tail" ? $r * (1 + $eta) / 2 : 1.0 / $big_gm}]
             set sum [expr {$sum + ([dict get $p gm] * $line * $sigma * $weight) ** 2}]
+            dict set terms bias_$group [expr {([line_transfer $op $stage $corner $group $noise_freq] * $line) ** 2}]
         }
-        dict set terms bias $sum
+        dict set terms bias_mismatch $sum
     }
     return $terms
 }
@@ -1166,48 +1201,60 @@ proc equations::current_mismatch {p} {
     return [expr {[dict get $p gm] / [dict get $p current] * [vth_sigma $p]}]
 }
 
-# input-referred offset sigma of each source (V) and the systematic offset (V)
-proc equations::offset_terms {op stage corner} {
+# input-referred shift (V/V) of a gate step on one device of each group, or on a booster's
+# input: the pair as it is, the tails through R (1 + eta) / 2, the folding sources and the mirror
+# through 1 / Gm, a cascode through its source node and its booster's loop, a booster through the
+# node that it holds
+proc equations::offset_sensitivity {op stage corner} {
     set r [degeneration $stage $corner]
     set big_gm [gm $op $stage $corner]
     set pts [dict get $op points]
     set eta [pair_eta [dict get $pts pair1] $stage]
+    set sense [dict create pair 1.0]
+    dict set sense tail [expr {[dict get $pts tail1 gm] * $r * (1 + $eta) / 2}]
+    foreach group {fold mirror} {
+        dict set sense $group [expr {[dict get $pts ${group}1 gm] / $big_gm}]
+    }
+    set zf [fold_impedance $op $stage $corner 2]
+    set ap [boost_gain $stage $corner boost_p]
+    dict set sense pcas [expr {1.0 / ((1 + $ap) * $zf * $big_gm)}]
+    set zm [ro [dict get $pts mirror2]]
+    if {[dict exists $pts ncas2]} {
+        set an [boost_gain $stage $corner boost_n]
+        dict set sense ncas [expr {1.0 / ((1 + $an) * $zm * $big_gm)}]
+    }
+    foreach which {boost_p boost_n} z [list $zf $zm] {
+        if {[dict exists $stage $which]} { dict set sense $which [expr {1.0 / ($z * $big_gm)}] }
+    }
+    return $sense
+}
+
+# input-referred offset sigma of each source (V) and the systematic offset (V)
+proc equations::offset_terms {op stage corner} {
+    set big_gm [gm $op $stage $corner]
+    set pts [dict get $op points]
+    set sense [offset_sensitivity $op $stage $corner]
     set terms [dict create]
 
-    # two devices of a pair differ by sqrt(2) of one device's sigma
+    # two devices of a group differ by sqrt(2) of one device's sigma
     set two [expr {sqrt(2)}]
-    dict set terms pair [expr {$two * [vth_sigma [dict get $pts pair1]]}]
-    set t [dict get $pts tail1]
-    dict set terms tail [expr {$two * [dict get $t gm] * [vth_sigma $t] * $r * (1 + $eta) / 2}]
-    foreach group {fold mirror} {
-        set p [dict get $pts ${group}1]
-        dict set terms $group [expr {$two * [dict get $p gm] * [vth_sigma $p] / $big_gm}]
+    foreach {group device} {pair pair1 tail tail1 fold fold1 mirror mirror1 pcas pcas2 ncas ncas2} {
+        if {![dict exists $sense $group]} { continue }
+        dict set terms $group [expr {$two * [vth_sigma [dict get $pts $device]] * [dict get $sense $group]}]
     }
 
     # No DC current flows in R1 + R2 at balance with split tails, so I dR adds nothing.
     dict set terms resistor 0.0
 
-    # cascodes: a threshold step at the gate moves their source through the node below
-    set zf [fold_impedance $op $stage $corner 2]
-    set ap [boost_gain $stage $corner boost_p]
-    set pc [dict get $pts pcas2]
-    dict set terms pcas [expr {$two * [vth_sigma $pc] / ((1 + $ap) * $zf * $big_gm)}]
-    set m [dict get $pts mirror2]
-    if {[dict exists $pts ncas2]} {
-        set an [boost_gain $stage $corner boost_n]
-        set nc [dict get $pts ncas2]
-        dict set terms ncas [expr {$two * [vth_sigma $nc] / ((1 + $an) * [ro $m] * $big_gm)}]
-    }
-
     # boosters: an input offset moves the held node by itself
     set systematic 0.0
-    foreach which {boost_p boost_n} z [list $zf [ro $m]] {
+    foreach which {boost_p boost_n} {
         if {![dict exists $stage $which] || ![dict exists [dict get $stage $which] stage]} { continue }
         set inner [dict get $stage $which stage]
         set inner_op [stage_points $inner $corner [dict get $inner out]]
         lassign [offset $inner_op $inner $corner] inner_sigma inner_systematic
-        dict set terms $which [expr {$inner_sigma / ($z * $big_gm)}]
-        set systematic [expr {$systematic + $inner_systematic / ($z * $big_gm)}]
+        dict set terms $which [expr {$inner_sigma * [dict get $sense $which]}]
+        set systematic [expr {$systematic + $inner_systematic * [dict get $sense $which]}]
     }
 
     # A stage with an unboosted simple mirror sees its two mirror drains apart.

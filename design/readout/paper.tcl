@@ -10,7 +10,7 @@ set paper {
 
     main {
         vin 0.78  vfold 0.99  vmirror 0.22  cload 1e-12
-        ipair 20e-6  ibranch 11e-6
+        ipair 20e-6  ibranch 10.5e-6
         pair    {device nfet_01v8_lvt  l 1    w 10  nf 8}
         tail    {device nfet_01v8_lvt  l 2    w 10  nf 3}
         fold    {device pfet_01v8_lvt  l 2    w 10  nf 24}
@@ -23,7 +23,7 @@ set paper {
 
     boost_p {
         vfold 0.99  vmirror 0.2
-        ipair 6.5e-6  ibranch 3.25e-6
+        ipair 6.25e-6  ibranch 3.125e-6
         pair    {device nfet_01v8_lvt  l 0.5  w 10  nf 2}
         tail    {device nfet_01v8_lvt  l 2    w 10  nf 1}
         fold    {device pfet_01v8_lvt  l 2    w 10  nf 8}
@@ -33,7 +33,7 @@ set paper {
 
     boost_n {
         vfold 0.97  vmirror 0.2
-        ipair 6.5e-6  ibranch 3.25e-6
+        ipair 6.25e-6  ibranch 3.125e-6
         body source
         pair    {device pfet_01v8_lvt  l 0.5  w 10  nf 2}
         tail    {device pfet_01v8_lvt  l 2    w 10  nf 1}

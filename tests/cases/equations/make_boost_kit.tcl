@@ -38,8 +38,9 @@ proc booster {letter in other rail_in rail_other inputs output} {
     lappend out [format "%-6s %-5s %-5s {%s_vb_fold}" V${n}f ${n}vf 0 $pre]
     lappend out [format "%-6s %-5s %-5s {%s_vb_pcas}" V${n}p ${n}vp 0 $pre]
     lappend out ""
-    lappend out "* booster $letter input pair and tails"
-    lappend out [device XB${letter}1 ${n}f1 $i1 ${n}s $pair_bulk $in $pre pair]
+    lappend out "* booster $letter input pair and tails, with a 0 V step at the first input for the offset checks"
+    lappend out [format "%-6s %-5s %-5s dc 0" Vsh_$n ${n}gi $i1]
+    lappend out [device XB${letter}1 ${n}f1 ${n}gi ${n}s $pair_bulk $in $pre pair]
     lappend out [device XB${letter}2 ${n}f2 $i2 ${n}s $pair_bulk $in $pre pair]
     lappend out [device XB${letter}T1 ${n}s ${n}vt $rail_in $rail_in $in $pre tail]
     lappend out [device XB${letter}T2 ${n}s ${n}vt $rail_in $rail_in $in $pre tail]
