@@ -6,10 +6,11 @@ Design review table of the column read-out
 
 Every finding of a design review of this project has one row below. The rows come from the design
 review of the plan (R1 to R9), its review of the first work orders (W1 to W4), its review of the
-boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2),
-the review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to
-T7), the checks of the equation layer and the reading of its change (E1 to E9), and the checks
-of the loop equation (E10 to E13). A finding found later gets its row here when it is found.
+boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2), the
+review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to T7),
+the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
+equation (E10 to E13) and the term-by-term checks of the equations (E14 to E17). A finding found
+later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -47,9 +48,9 @@ The table below holds every finding in the order of the reviews.
        run-just-above (Vref 0.79 V fails at the output top, fs_85) and run-just-below (Vref 0.75 V
        fails at the tail, fs_m40). ``equations::headroom`` against the op run within 1.7 mV for
        every device, and ``tests/equations.test`` cases headroom-inside and headroom-outside (a fold
-       node 3 mV past its edge stops with fold1 named). The hand sizing keeps at least 6.5 mV
+       node 3 mV past its edge stops with fold1 named). The hand sizing keeps at least 8.2 mV
        past the margin at all 11 corners and both ends of the output range (doc/design.md
-       section 7, ``make paper`` at 1398fc9).
+       section 7, ``make paper`` at 402db43).
      - Answered for the equation layer. The sizer's stop is open (``sizer:size``).
    * - R2
      - A plain folded cascode with pfets of L >= 0.35 um gives about 49 to 53 dB at 1.2 V, under
@@ -228,8 +229,8 @@ The table below holds every finding in the order of the reviews.
      - The output range is Vref - 0.3 V to Vref + 50 mV, and the range check covers both ends. The
        column's read port sources current into the read bitline, so that a read moves out down.
      - The loop_low and loop_high benches, and the read bench of column16. On paper the output
-       pfet cascode keeps 6.5 mV past the margin at Vref + 50 mV (ff_85), and the gain at
-       Vref - 0.3 V is at least 87.6 dB (doc/design.md section 7, ``make paper`` at 1398fc9).
+       pfet cascode keeps 8.2 mV past the margin at Vref + 50 mV (ff_85), and the gain at
+       Vref - 0.3 V is at least 85.7 dB (doc/design.md section 7, ``make paper`` at 402db43).
      - Partly answered (``cells:readout``, ``column16:*``).
    * - S1
      - At power-up from 0 V the self-biased loops of the bias cell can rest with no current in any
@@ -496,11 +497,10 @@ The table below holds every finding in the order of the reviews.
        by at least 20 dB in the run. No case with a wrong sign is written yet.
      - Open (``cells:readout``).
    * - E10
-     - The device tables held cgg and cdd only, so every node's capacitance was built from
-       totals. Driven from its source, the diode-side pfet cascode of the hand sizing presents
-       css = 30 fF against its cgg of 70 fF, and the pair's gate drives its drain through
-       cdg = -130 fF against its cgg of 383 fF (tt_27, read by ``equations::small``). Neither
-       is in cgg or cdd.
+     - The device tables held cgg and cdd only, so every node's capacitance was built from totals.
+       Driven from its source, the diode-side pfet cascode of the hand sizing of 1398fc9 presents
+       css = 30 fF against its cgg of 70 fF, and the pair's gate drives its drain through cdg = -130
+       fF against its cgg of 383 fF (tt_27, read by ``equations::small``). Neither is in cgg or cdd.
      - medium
      - The device tables carry the nine capacitances dQx/dVy over gate, drain and source with
        the bulk as reference, from the gate-driven .ac run and one run with the drain and the
@@ -512,12 +512,12 @@ The table below holds every finding in the order of the reviews.
        load-empty-css.
      - Answered.
    * - E11
-     - A booster taken as one pole through its own unity-gain frequency reads its gain low at
-       the loop's frequencies, because its fold node and mirror pull its unity-gain frequency
-       under its gain-bandwidth. At 43 MHz (hand sizing, tt_27) booster P's own network gives
-       5.2 at -109 deg and the one-pole form 3.6 at -88 deg. On the check circuit at tt_27 the
-       one-pole form reads 69.44 deg against 71.16 deg on the boosters' networks and 71.18 deg
-       from the probe run.
+     - A booster taken as one pole through its own unity-gain frequency reads its gain low at the
+       loop's frequencies, because its fold node and mirror pull its unity-gain frequency under its
+       gain-bandwidth. At 43 MHz (hand sizing of 1398fc9, tt_27) booster P's own network gives 5.2
+       at -109 deg and the one-pole form 3.6 at -88 deg. On the check circuit at tt_27 the one-pole
+       form reads 69.44 deg against 71.16 deg on the boosters' networks and 71.18 deg from the probe
+       run.
      - medium
      - The loop takes each booster's own network. The one-pole form stays an accepted input
        for studies only, and the doublet figure, which is taken from fu and A0 alone, is an
@@ -537,8 +537,11 @@ The table below holds every finding in the order of the reviews.
        on a loop of known gain with a loaded input (probe_toy.sp).
      - ``tests/equations.test`` at 1398fc9: gbw (36.88 against 37.33 MHz), probe-toy-run and
        probe-toy-equation (within 0.1 % of the hand figure at 1 MHz), probe-toy-input (the
-       input's 0.5 pF left out moves the toy loop by more than 10 % at 10 MHz).
-     - Answered for the loop. The offset and noise checks of the same review are open.
+       input's 0.5 pF left out moves the toy loop by more than 10 % at 10 MHz). At 402db43 the
+       case fault-inn-capacitance applies tests/faults/inn_capacitance.patch, which takes the
+       inverting input's capacitance out of a copy of the equations, and the loop then reads
+       42.66 MHz against the probe run's 37.21 MHz.
+     - Answered.
    * - E13
      - With the earlier hand sizing's boosters (paper_early.tcl), whose unity-gain frequencies
        lie near the loop's, the loop equation misses the check circuit: 52.18 against 53.90 deg
@@ -551,3 +554,62 @@ The table below holds every finding in the order of the reviews.
      - ``tests/equations.test`` at 1398fc9: loop-early-tt_27, loop-early-ss_85 and
        loop-early-fs_85, listed misses.
      - Open (``misses:equations.test:loop-early-*``).
+   * - E14
+     - The offset check compared only the 3 sigma sum with the 40-sample Monte Carlo, within 25 %.
+       With the folding sources' term removed the equation gave 3.18 mV against 4.02 mV (-21 %)
+       and passed, with the mirror's term doubled it gave +22 % and passed, and the booster terms
+       were never exercised.
+     - medium
+     - Each term is a sensitivity times the sigma of its step (``equations::offset_sensitivity``).
+       ota_shift.sp steps one gate of each group (pair, tail, folding source, mirror, each output
+       cascode, each booster's input) by 1 mV in unity feedback at DC, once with ideal boosters
+       and once with transistor boosters, and each term over its step's sigma must lie within 5 %
+       of the run's output shift. The Monte Carlo comparison stays.
+     - ``tests/equations.test`` at 402db43: offset-term-* and offset-term-kit-* (16 cases, the
+       largest error +4.4 %, booster N's input), and fault-fold-offset, which applies
+       tests/faults/fold_offset.patch and finds 0 against the run's 1.355 V/V.
+     - Answered.
+   * - E15
+     - The noise check compared only the sum, with a 10 % bar. One folding source dropped gave
+       -9.3 %, one mirror device -7.0 %, one folding source doubled in power +8.5 %, all passing,
+       and the booster and bias-line terms were never exercised (noiseless ideal boosters, ideal
+       lines).
+     - medium
+     - Every device above 5 % of the total (the pair, the folding sources and the mirror, 13 to
+       15 % each) is compared with its own onoise over the gain within 10 %, and a case fails
+       when another device crosses 5 %. ota_noise_kit.sp runs the transistor boosters with the
+       tail and fold lines behind 2 kOhm and compares each booster's term and each line's. The
+       nominal run showed a line term that the equation did not have, the stage's own imbalance
+       between its two sides, which is now read from the small-signal network (doc/equations.md
+       section 5). The mismatch share stays as a budget that a nominal run cannot show.
+     - ``tests/equations.test`` at 402db43: noise-term-pair1 to noise-term-mirror2 (largest error
+       -0.8 %), noise-terms-above-5, noise-term-kit-boost_p (1.403 against 1.443 nV/rtHz),
+       noise-term-kit-boost_n, noise-term-kit-bias_tail and noise-term-kit-bias_fold (0.077
+       against 0.074 nV/rtHz), and fault-fold-noise, which applies tests/faults/fold_noise.patch
+       and finds 0 against the run's 7.768 nV/rtHz.
+     - Answered.
+   * - E16
+     - The closed form of ``equations::dc_gain`` reads booster P of the hand sizing at 40.7 dB
+       against 39.7 dB from its ac run (tt_27). The cascode offset and noise terms carry 1 + A, so
+       with transistor boosters the output pfet cascode's offset term read 12 % under its step run.
+     - low
+     - The gain A of a booster is read from its own network at 1 Hz (39.8 dB), in the main stage's
+       gain, noise and offset terms and in the loop. The closed form stays as the booster's gain
+       check. What it leaves out is not traced yet.
+     - ``tests/equations.test`` at 402db43: booster-network-dc (39.8 against 39.7 dB),
+       dc-gain-booster (closed form, 40.7 against 39.7 dB), offset-term-kit-pcas (0.0005728
+       against 0.0005866 V/V) and offset-term-kit-ncas.
+     - Answered for the terms that use A. The closed form's 0.9 dB is open.
+   * - E17
+     - The output side's fold impedance took the pair's drain impedance once. A change of pair2's
+       drain current crosses R1 + R2 to pair1, and the mirror returns pair1's drain current to the
+       output, so it counts close to twice. Booster P's offset sensitivity read 8.8 % under its
+       step run (0.0522 against 0.0572 V/V), and the boosted DC gain 1.0 dB over it (76.1
+       against 75.1 dB).
+     - medium
+     - On the output side the pair's drain counts 1 + k times, k the share of its current that
+       pair1 takes (doc/equations.md section 4). It enters the gain, the cascode and booster
+       offset terms and the booster noise term.
+     - ``tests/equations.test`` at 402db43: offset-term-boost_p (0.0566 against 0.05614 V/V),
+       offset-term-pcas, dc-gain-boosted (75.5 against 75.3 dB), noise-term-kit-boost_p.
+     - Answered.

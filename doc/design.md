@@ -195,8 +195,8 @@ reasons.
   review V3).
 - The boosters are folded cascodes without degeneration and with a simple mirror at their output,
   so that booster P's output reaches down to the pfet cascode's gate (0.54 V at tt_27) and booster
-  N's up to the nfet cascode's gate (0.77 V at tt_27). Booster P's gain is 39.1 to 41.1 dB and
-  booster N's 30.5 to 31.6 dB, since its nfet folding sink and pfet mirror are short.
+  N's up to the nfet cascode's gate (0.76 V at tt_27). Booster P's gain is 38.1 to 40.1 dB and
+  booster N's 29.0 to 30.5 dB, since its nfet folding sink and pfet mirror are short.
 - Each booster's unity-gain frequency is held above 3 times the loop's and under the pole of the
   node that it holds (architecture section 8). Its own network, loaded by the gate of the cascode
   that it drives, sets that frequency, so the boosters' pairs have two fingers and their
@@ -204,8 +204,8 @@ reasons.
 - The fold node is held at 0.99 V, which gives the folding sources 0.21 V and the output pfet
   cascode 0.21 V at out = Vref and 0.16 V at out = Vref + 50 mV, its least slack (design review V5).
   The mirror drain is held at 0.22 V.
-- Currents: 20 uA in each pair device, 11 uA in each output branch, 19.5 uA in each booster
-  (6.5 uA a side and 3.25 uA a branch) and 15 uA assumed for the bias cell until it is drawn.
+- Currents: 20 uA in each pair device, 10.5 uA in each output branch, 18.75 uA in each booster
+  (6.25 uA a side and 3.125 uA a branch) and 15 uA assumed for the bias cell until it is drawn.
   Every current moves with the bias cell's resistor at the corner (design review V4).
 
 ### 7.2 Sizes
@@ -217,65 +217,67 @@ length and finger width in um. Every transistor has fingers of 10 um, so W is 10
 |---|---|---|---|---|
 | pair (each side) | nfet_01v8_lvt | 1 | 8 | 20 |
 | tail (each side) | nfet_01v8_lvt | 2 | 3 | 20 |
-| folding source (each side) | pfet_01v8_lvt | 2 | 24 | 31 |
-| pfet cascode (each side) | pfet_01v8_lvt | 0.5 | 6 | 11 |
-| nfet cascode (each side) | nfet_01v8_lvt | 0.5 | 2 | 11 |
-| mirror (each side) | nfet_01v8_lvt | 1 | 3 | 11 |
+| folding source (each side) | pfet_01v8_lvt | 2 | 24 | 30.5 |
+| pfet cascode (each side) | pfet_01v8_lvt | 0.5 | 6 | 10.5 |
+| nfet cascode (each side) | nfet_01v8_lvt | 0.5 | 2 | 10.5 |
+| mirror (each side) | nfet_01v8_lvt | 1 | 3 | 10.5 |
 | R1, R2 | res_xhigh_po_5p73 | 5 | 3 in parallel | |
-| booster P: pair, tail, folding source, cascode, mirror | nfet, nfet, pfet, pfet, nfet | 0.5, 2, 2, 0.5, 0.5 | 2, 1, 8, 2, 1 | 6.5 a side, 3.25 a branch |
-| booster N: pair, tail, folding sink, cascode, mirror | pfet, pfet, nfet, nfet, pfet | 0.5, 2, 2, 0.5, 0.5 | 2, 1, 2, 1, 1 | 6.5 a side, 3.25 a branch |
+| booster P: pair, tail, folding source, cascode, mirror | nfet, nfet, pfet, pfet, nfet | 0.5, 2, 2, 0.5, 0.5 | 2, 1, 8, 2, 1 | 6.25 a side, 3.125 a branch |
+| booster N: pair, tail, folding sink, cascode, mirror | pfet, pfet, nfet, nfet, pfet | 0.5, 2, 2, 0.5, 0.5 | 2, 1, 2, 1, 1 | 6.25 a side, 3.125 a branch |
 
 ### 7.3 Figures at the sign-off corners
 
-The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at 1398fc9 on the
-tables of `make tables` built from the same table code. The corners use the sign-off pairing (ss
-with res and cap high, ff with low), and the bias scale is the current's move with the
-resistance. The noise is the floor figure of doc/equations.md section 5 with the resistor body's
-4kT R counted. The GBW and phase margin are those of the loop in unity feedback on the stage's
-small-signal network with each booster's own network (doc/equations.md section 3). The HD2 is
-that of the output node in open loop for a 0.1 V output at 1 MHz (doc/equations.md section 6).
+The figures below are printed by `tclsh tcl/sizer.tcl paper` (`make paper`) at 402db43 on the
+tables of `make tables` built from the table code of 1398fc9, which 402db43 keeps. The corners
+use the sign-off pairing (ss with res and cap high, ff with low), and the bias scale is the
+current's move with the resistance. The noise is the floor figure of doc/equations.md section 5
+with the resistor body's 4kT R and the bias lines' two parts counted. The GBW and phase margin
+are those of the loop in unity feedback on the stage's small-signal network with each booster's
+own network (doc/equations.md section 3), and a booster's gain is that of its own network at 1 Hz
+(section 4). The HD2 is that of the output node in open loop for a 0.1 V output at 1 MHz
+(doc/equations.md section 6).
 
 | corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | HD2 at the output, 0.1 V at 1 MHz (dBc) | current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1196 | 1.000 | 0.340 | 43.0 | 69.8 | 87.5 | 90.9 | 41.0 / 31.1 | 18.3 | 4.74 | -75.7 | 116.0 |
-| tt_m40 | 1195 | 1.000 | 0.375 | 46.8 | 70.9 | 89.2 | 91.9 | 40.5 / 30.8 | 15.1 | 5.03 | -76.1 | 116.0 |
-| tt_85 | 1194 | 1.000 | 0.311 | 39.6 | 68.6 | 85.2 | 89.2 | 40.7 / 31.4 | 21.2 | 4.79 | -75.3 | 116.0 |
-| ss_m40 | 1374 | 0.870 | 0.329 | 41.1 | 71.5 | 89.1 | 91.8 | 39.9 / 30.5 | 16.1 | 5.20 | -75.7 | 100.9 |
-| ss_85 | 1372 | 0.870 | 0.273 | 34.7 | 69.5 | 86.4 | 90.2 | 40.8 / 31.4 | 22.6 | 4.80 | -75.0 | 100.9 |
-| ff_m40 | 1017 | 1.176 | 0.437 | 54.5 | 70.1 | 88.7 | 91.7 | 40.8 / 31.0 | 14.0 | 4.84 | -76.4 | 136.5 |
-| ff_85 | 1016 | 1.177 | 0.361 | 46.2 | 67.2 | 83.1 | 87.6 | 40.2 / 31.3 | 19.7 | 4.78 | -75.7 | 136.5 |
-| sf_m40 | 1195 | 1.000 | 0.376 | 46.9 | 71.1 | 88.1 | 91.0 | 39.1 / 30.8 | 15.2 | 5.18 | -74.7 | 116.0 |
-| sf_85 | 1194 | 1.000 | 0.312 | 39.7 | 69.1 | 85.7 | 89.6 | 40.5 / 31.6 | 21.2 | 4.76 | -73.9 | 116.0 |
-| fs_m40 | 1195 | 1.000 | 0.374 | 46.8 | 70.5 | 89.3 | 92.1 | 41.1 / 30.6 | 15.1 | 4.86 | -77.8 | 116.0 |
-| fs_85 | 1194 | 1.000 | 0.310 | 39.7 | 67.6 | 83.2 | 87.6 | 39.6 / 30.9 | 21.1 | 4.81 | -77.0 | 116.0 |
+| tt_27 | 1196 | 1.000 | 0.340 | 43.0 | 69.4 | 85.7 | 89.2 | 39.8 / 30.0 | 18.1 | 4.66 | -75.7 | 113.5 |
+| tt_m40 | 1195 | 1.000 | 0.375 | 46.8 | 70.6 | 87.3 | 90.2 | 39.5 / 29.9 | 15.0 | 4.94 | -76.1 | 113.5 |
+| tt_85 | 1194 | 1.000 | 0.311 | 39.7 | 68.1 | 83.4 | 87.5 | 39.4 / 30.2 | 21.0 | 4.72 | -75.3 | 113.5 |
+| ss_m40 | 1374 | 0.870 | 0.329 | 41.0 | 71.2 | 87.2 | 90.1 | 39.0 / 29.7 | 16.0 | 5.12 | -75.7 | 98.7 |
+| ss_85 | 1372 | 0.870 | 0.273 | 34.8 | 69.1 | 84.7 | 88.5 | 39.6 / 30.3 | 22.4 | 4.72 | -75.0 | 98.7 |
+| ff_m40 | 1017 | 1.176 | 0.437 | 54.5 | 69.8 | 86.9 | 90.0 | 39.8 / 30.0 | 13.9 | 4.75 | -76.4 | 133.5 |
+| ff_85 | 1016 | 1.177 | 0.361 | 46.3 | 66.7 | 81.3 | 85.9 | 38.8 / 29.8 | 19.6 | 4.72 | -75.7 | 133.5 |
+| sf_m40 | 1195 | 1.000 | 0.376 | 46.9 | 70.8 | 86.3 | 89.3 | 38.2 / 29.9 | 15.0 | 5.10 | -74.7 | 113.5 |
+| sf_85 | 1194 | 1.000 | 0.312 | 39.7 | 68.7 | 84.0 | 87.9 | 39.3 / 30.5 | 21.1 | 4.69 | -73.9 | 113.5 |
+| fs_m40 | 1195 | 1.000 | 0.374 | 46.7 | 70.1 | 87.5 | 90.4 | 40.1 / 29.7 | 14.9 | 4.78 | -77.8 | 113.5 |
+| fs_85 | 1194 | 1.000 | 0.310 | 39.8 | 67.1 | 81.2 | 85.7 | 38.1 / 29.0 | 21.0 | 4.75 | -77.0 | 113.5 |
 
 Each booster's figures against the sizing rule are listed below. The doublet is an estimate from
 the booster's unity-gain frequency and DC gain (doc/equations.md section 3.3).
 
 | corner | booster | A0 (dB) | unity-gain frequency (MHz) | over the loop's | held node's pole (MHz) | doublet (MHz) | rule |
 |---|---|---|---|---|---|---|---|
-| tt_27 | p | 41.0 | 157 | 3.65 | 166 | 131 | met |
-| tt_27 | n | 31.1 | 158 | 3.67 | 550 | 140 | met |
-| tt_m40 | p | 40.5 | 193 | 4.12 | 206 | 162 | met |
-| tt_m40 | n | 30.8 | 186 | 3.98 | 634 | 166 | met |
-| tt_85 | p | 40.7 | 132 | 3.32 | 144 | 109 | met |
-| tt_85 | n | 31.4 | 140 | 3.53 | 481 | 124 | met |
-| ss_m40 | p | 39.9 | 170 | 4.15 | 178 | 142 | met |
-| ss_m40 | n | 30.5 | 166 | 4.04 | 541 | 147 | met |
-| ss_85 | p | 40.8 | 118 | 3.39 | 127 | 97 | met |
-| ss_85 | n | 31.4 | 126 | 3.64 | 409 | 112 | met |
-| ff_m40 | p | 40.8 | 222 | 4.08 | 243 | 187 | met |
-| ff_m40 | n | 31.0 | 211 | 3.87 | 761 | 188 | met |
-| ff_85 | p | 40.2 | 149 | 3.23 | 166 | 124 | met |
-| ff_85 | n | 31.3 | 154 | 3.34 | 579 | 137 | met |
-| sf_m40 | p | 39.1 | 195 | 4.16 | 206 | 163 | met |
-| sf_m40 | n | 30.8 | 193 | 4.12 | 671 | 172 | met |
-| sf_85 | p | 40.5 | 134 | 3.39 | 146 | 111 | met |
-| sf_85 | n | 31.6 | 148 | 3.73 | 511 | 131 | met |
-| fs_m40 | p | 41.1 | 190 | 4.06 | 204 | 159 | met |
-| fs_m40 | n | 30.6 | 177 | 3.78 | 603 | 158 | met |
-| fs_85 | p | 39.6 | 127 | 3.21 | 141 | 106 | met |
-| fs_85 | n | 30.9 | 125 | 3.14 | 457 | 111 | met |
+| tt_27 | p | 39.8 | 152 | 3.54 | 160 | 127 | met |
+| tt_27 | n | 30.0 | 153 | 3.56 | 528 | 137 | met |
+| tt_m40 | p | 39.5 | 187 | 4.00 | 198 | 157 | met |
+| tt_m40 | n | 29.9 | 180 | 3.85 | 609 | 161 | met |
+| tt_85 | p | 39.4 | 128 | 3.22 | 139 | 106 | met |
+| tt_85 | n | 30.2 | 136 | 3.42 | 462 | 121 | met |
+| ss_m40 | p | 39.0 | 165 | 4.02 | 170 | 138 | met |
+| ss_m40 | n | 29.7 | 160 | 3.91 | 520 | 143 | met |
+| ss_85 | p | 39.6 | 114 | 3.28 | 122 | 95 | met |
+| ss_85 | n | 30.3 | 123 | 3.53 | 393 | 109 | met |
+| ff_m40 | p | 39.8 | 216 | 3.96 | 234 | 181 | met |
+| ff_m40 | n | 30.0 | 205 | 3.76 | 732 | 183 | met |
+| ff_85 | p | 38.8 | 145 | 3.13 | 160 | 121 | met |
+| ff_85 | n | 29.8 | 150 | 3.24 | 557 | 134 | met |
+| sf_m40 | p | 38.2 | 189 | 4.03 | 198 | 158 | met |
+| sf_m40 | n | 29.9 | 187 | 3.99 | 646 | 167 | met |
+| sf_85 | p | 39.3 | 130 | 3.28 | 141 | 108 | met |
+| sf_85 | n | 30.5 | 143 | 3.61 | 491 | 128 | met |
+| fs_m40 | p | 40.1 | 184 | 3.94 | 197 | 155 | met |
+| fs_m40 | n | 29.7 | 171 | 3.67 | 580 | 154 | met |
+| fs_85 | p | 38.1 | 124 | 3.11 | 136 | 103 | met |
+| fs_85 | n | 29.0 | 121 | 3.04 | 439 | 109 | met |
 
 The least saturation slack (VDS - VDSAT - 50 mV) of each corner over the output range
 (Vref - 0.3 V to Vref + 50 mV for the main stage, the needed gate voltage for each booster) is
@@ -284,42 +286,43 @@ from vdd.
 
 | corner | least slack (mV) | device | out (V) |
 |---|---|---|---|
-| tt_27 | 30.4 | pcas2 | 0.83 |
-| tt_m40 | 47.5 | pcas2 | 0.83 |
-| tt_85 | 15.8 | pcas2 | 0.83 |
-| ss_m40 | 52.7 | pcas2 | 0.83 |
-| ss_85 | 22.8 | pcas2 | 0.83 |
-| ff_m40 | 40.7 | pcas2 | 0.83 |
-| ff_85 | 6.5 | pcas2 | 0.83 |
-| sf_m40 | 51.5 | boost_n.tail1 | 0.42 |
-| sf_85 | 21.8 | pcas2 | 0.83 |
-| fs_m40 | 41.0 | pcas2 | 0.83 |
-| fs_85 | 8.1 | pcas2 | 0.83 |
+| tt_27 | 31.6 | pcas2 | 0.83 |
+| tt_m40 | 48.5 | pcas2 | 0.83 |
+| tt_85 | 17.2 | pcas2 | 0.83 |
+| ss_m40 | 53.5 | pcas2 | 0.83 |
+| ss_85 | 24.1 | pcas2 | 0.83 |
+| ff_m40 | 41.9 | pcas2 | 0.83 |
+| ff_85 | 8.2 | pcas2 | 0.83 |
+| sf_m40 | 53.1 | pcas2 | 0.83 |
+| sf_85 | 23.0 | pcas2 | 0.83 |
+| fs_m40 | 42.1 | pcas2 | 0.83 |
+| fs_85 | 9.7 | pcas2 | 0.83 |
 
 The binding rows, judged at their worst corner against the specification's bounds, are listed
 below. The sizer will hold each of them with a margin of 10 % (architecture section 8).
 
 | row | bound | figure | worst corner | worst figure | met |
 |---|---|---|---|---|---|
-| dc_gain | at least 60 dB | gain_db | ff_85 | 83.14 | yes |
-| dc_gain | at least 60 dB | gain_low_db | fs_85 | 87.62 | yes |
-| gbw | at least 20 MHz | gbw | ss_85 | 34.71 | yes |
-| phase_margin | at least 60 deg | pm | ff_85 | 67.22 | yes |
-| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 22.59 | yes |
-| supply_current | at most 150 uA | current | ff_85 | 136.48 | yes |
-| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.20 | yes |
+| dc_gain | at least 60 dB | gain_db | fs_85 | 81.23 | yes |
+| dc_gain | at least 60 dB | gain_low_db | fs_85 | 85.68 | yes |
+| gbw | at least 20 MHz | gbw | ss_85 | 34.76 | yes |
+| phase_margin | at least 60 deg | pm | ff_85 | 66.74 | yes |
+| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 22.42 | yes |
+| supply_current | at most 150 uA | current | ff_85 | 133.54 | yes |
+| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.12 | yes |
 
 On paper this sizing meets noise, offset, GBW, phase margin, gain and current together at all 11
-corners, with every device at least 6.5 mV past the 50 mV saturation rule (the output pfet cascode
-at out = Vref + 50 mV, ff_85). The phase margin holds 66 deg, 10 % past the row, at every corner,
-and every booster meets the sizing rule. The current of 136.5 uA at ff_85 lies 9 % under its
-bound, inside the sizer's margin of 10 %. At its worst corner (ss_85) the noise of 22.6 nV/rtHz
-is made of the pair (9.1 nV/rtHz a device), the folding sources (8.7 each), the mirror (8.4
-each), the resistor body (6.1), the tails (2.4 each), booster P (1.6) and smaller terms. The
-3 sigma offset of 5.20 mV (ss_m40) is set by the mirror (1.01 mV sigma), the folding sources
-(0.98 mV) and the pair (0.86 mV), with a systematic part of -0.17 mV from the boosters' own
-mirrors. These shares are from `equations::noise_terms` and `equations::offset_terms` on the same
-tables. Slew, power-up and the bias cell are not covered by these figures.
+corners, each with at least 10 % of margin past its bound, with every device at least 8.2 mV past
+the 50 mV saturation rule (the output pfet cascode at out = Vref + 50 mV, ff_85). The phase margin
+holds 66 deg at every corner, and every booster meets the sizing rule, with unity-gain frequencies
+3.04 to 4.03 times the loop's. At its worst corner (ss_85) the noise of 22.4 nV/rtHz is made of
+the pair (9.1 nV/rtHz a device), the folding sources (8.6 each), the mirror (8.2 each), the
+resistor body (6.1), the tails (2.4 each), booster P (1.8) and smaller terms, of which the bias
+lines give 0.34 (tail, imbalance), 0.47 (fold, imbalance) and 0.36 (mismatch budget). The 3 sigma
+offset of 5.12 mV (ss_m40) is set by the folding sources (0.97 mV sigma), the mirror (0.97 mV) and
+the pair (0.86 mV), with a systematic part of -0.18 mV from the boosters' own mirrors. These
+shares are from `equations::noise_terms` and `equations::offset_terms` on the same tables at
+402db43. Slew, power-up and the bias cell are not covered by these figures.
 
 ### 7.4 Before and after the loop repair
 
@@ -350,3 +353,29 @@ The first column is `make paper` at f89b1e8, the second `tclsh tcl/sizer.tcl pap
 tests/cases/equations/paper_early.tcl` at 1398fc9 and the third `make paper` at 1398fc9. The
 phase margin was bought with noise (+2.1 nV/rtHz), offset (+0.95 mV), current (+11.8 uA) and
 9 mV of slack, all still inside their rows.
+
+### 7.5 Before and after the term-by-term checks
+
+The checks of design review E14 to E17 moved three parts of the equations: the output side's
+fold impedance now counts the pair's drain current that the mirror returns, a booster's gain is
+read from its own network, and the bias lines' imbalance is counted. On the new equations the
+sizing of 1398fc9 held noise (22.61 nV/rtHz) and current (136.48 uA) less than 10 % inside their
+bounds. The output branches were moved from 11 to 10.5 uA and each booster's currents from 6.5 and
+3.25 uA to 6.25 and 3.125 uA. The worst-corner figures are given below.
+
+| row | sizing of 1398fc9 (402db43) | moved sizing (402db43) | bound with 10 % margin |
+|---|---|---|---|
+| phase margin (deg) | 67.22 (ff_85) | 66.74 (ff_85) | at least 66 |
+| GBW (MHz) | 34.71 (ss_85) | 34.76 (ss_85) | at least 22 |
+| DC gain at Vref (dB) | 80.98 (fs_85) | 81.23 (fs_85) | at least 66 |
+| DC gain at Vref - 0.3 V (dB) | 85.48 (fs_85) | 85.68 (fs_85) | at least 66 |
+| noise at 1 MHz (nV/rtHz) | 22.61 (ss_85) | 22.42 (ss_85) | at most 22.5 |
+| supply current (uA) | 136.48 (ff_85) | 133.54 (ff_85) | at most 135 |
+| offset, 3 sigma (mV) | 5.22 (ss_m40) | 5.12 (ss_m40) | at most 5.4 |
+| least slack (mV) | 6.5 (ff_85) | 8.2 (ff_85) | at least 0 |
+| boosters' unity-gain frequency over the loop's | 3.14 to 4.16 | 3.04 to 4.03 | 3 to the held node's pole |
+
+The first column is `tclsh tcl/sizer.tcl paper --design` on the sizing of 1398fc9 at 402db43, the
+second `make paper` at 402db43. The gain falls by about 2 dB against section 7.4, because the
+fold impedance now counts the pair's returned current. The noise and current now hold their
+margin with 0.08 nV/rtHz and 1.5 uA to spare, the tightest rows of the sizing.

@@ -124,13 +124,13 @@ under three times the loop's unity-gain frequency or above the held node's pole 
 of architecture section 8).
 
 The one-pole form A0 / (1 + jw A0 / wu) with the booster's own fu is also accepted as a booster
-response. On the transistor check circuit at tt_27 it reads the phase margin 1.7 deg under both
-the loop on the boosters' own networks and the probe run (case booster-one-pole, section 10). The
-booster's fold node and mirror put poles near fu, which pull fu under the booster's
-gain-bandwidth, so a single pole through the same fu reads the gain low at the loop's frequencies.
-At 43 MHz, the loop's unity-gain frequency of the hand sizing at tt_27, booster P's own network
-gives a gain of 5.2 at -109 deg and the one-pole form 3.6 at -88 deg (`equations::booster_gain` on
-the tables of `make tables`). The loop is therefore solved on each booster's own network, and the
+response. On the transistor check circuit at tt_27 it reads the phase margin 1.9 deg under both the
+loop on the boosters' own networks and the probe run (case booster-one-pole, section 10). The
+booster's fold node and mirror put poles near fu, which pull fu under the booster's gain-bandwidth,
+so a single pole through the same fu reads the gain low at the loop's frequencies. At 43 MHz, the
+loop's unity-gain frequency of the hand sizing of 1398fc9 at tt_27, booster P's own network gives a
+gain of 5.2 at -109 deg and the one-pole form 3.6 at -88 deg (`equations::booster_gain` on the
+tables of `make tables`). The loop is therefore solved on each booster's own network, and the
 doublet above is an estimate from fu and A0 alone.
 
 ### 3.4 What the first loop equation left out (design review E7)
@@ -140,20 +140,20 @@ by 1 + A0 with the booster's DC gain, and was checked against a test circuit who
 was grounded at AC. It read 65.2 deg against 61.4 deg from that circuit, and 64.8 deg at the worst
 corner of the hand sizing of the time. Five terms were missing or misplaced.
 
-- The booster's gain at the loop's frequencies. Near 40 MHz a booster of 31 to 41 dB with fu of
-  100 to 200 MHz gives a gain of 3 to 5, not 35 to 110, so the held node's impedance is far higher than the
-  DC gain makes it. On the new equation the earlier hand sizing reads 41.9 deg at ff_85, where the
-  first equation gave 64.8 deg at fs_85 (doc/design.md section 7.4).
+- The booster's gain at the loop's frequencies. Near 40 MHz a booster of 31 to 41 dB with fu of 100
+  to 200 MHz gives a gain of 3 to 5, not 35 to 110, so the held node's impedance is far higher than
+  the DC gain makes it. On the new equation the earlier hand sizing reads 41.9 deg at ff_85, where
+  the first equation gave 64.8 deg at fs_85 (doc/design.md section 7.4).
 - The booster's reference. Each booster compares the held node with the diode side's node, which
   moves with the signal. The first equation took the reference as fixed and so left out a lead
   of a few degrees.
 - The pair's drain transcapacitance. The pair feeds charge from its gate to the fold node directly
-  (cdg of pair1 is -130 fF against a cgg of 383 fF at the hand sizing, tt_27), which adds a lag
-  like a right-half-plane zero.
+  (cdg of pair1 is -130 fF against a cgg of 383 fF at the hand sizing of 1398fc9, tt_27), which adds
+  a lag like a right-half-plane zero.
 - The capacitance of the cascode's source. The first equation put cgg of the cascode on the fold
-  node. Driven from its source, a cascode presents only css (30 fF for the diode-side pfet
-  cascode against a cgg of 70 fF at the hand sizing, tt_27), because the parts of its gate
-  charge that couple to the bulk and to the drain do not load its source.
+  node. Driven from its source, a cascode presents only css (30 fF for the diode-side pfet cascode
+  against a cgg of 70 fF at the hand sizing of 1398fc9, tt_27), because the parts of its gate charge
+  that couple to the bulk and to the drain do not load its source.
 - The inverting input. With the loop closed at AC, pair2's gate and its share of the tail node load
   the output, where the earlier test circuit grounded inn and left the same capacitance out
   (design review E12).
@@ -171,9 +171,16 @@ cascode whose source sees an impedance Zs,
 where A is the gain of the booster that drives the cascode's gate (A = 0 for a cascode with a
 fixed gate). On the fold side Zs is the folding source's ro beside the pair's drain impedance,
 ro_pair + (1 + (gm + gmb) ro_pair) Zsource, with Zsource the tail's ro beside R + 1/(gm + gmb). On
-the mirror side Zs is the mirror's ro. The DC gain is Gm (Rup || Rdown). Each booster is a folded
-cascode of its own, and its gain follows from the same expression with R = 0 (Gm = gm of its input
-device) and its simple mirror as the lower path.
+the output side the pair's drain counts 1 + k times, because a change of pair2's current crosses
+R1 + R2 to pair1, and the mirror returns pair1's drain current to the output. k is the share of
+that current that pair1 takes past the two tails, close to 1 (design review E17). On the mirror
+side Zs is the mirror's ro. The DC gain is Gm (Rup || Rdown).
+
+Each booster is a folded cascode of its own, and the same expression with R = 0 (Gm = gm of its
+input device) and its simple mirror as the lower path gives its closed-form gain. That form reads
+booster P 0.9 dB over its ac run, so the gain A that enters the main stage's equations is read
+from the booster's own network (section 3.1) at 1 Hz, which lies within 0.1 dB of the run (design
+review E16).
 
 The gain is evaluated at out = Vref and out = Vref - 0.3 V, where the nfet cascode has the least
 VDS and the lowest gm ro.
@@ -200,13 +207,19 @@ about one, so each adds in^2 / Gm^2. A cascode's noise current leaves mostly thr
 channel; the share 1 / (1 + gm (1 + A) |Zs|) reaches the output, with Zs the node impedance below
 it at 1 MHz (ro beside the node capacitance). A booster's input noise moves the node that it holds,
 so the output current is vn / |Zs| and the term is (vn / (|Zs| Gm))^2, with vn the booster's own
-input noise from the same equations.
+input noise from the same equations and Zs of section 4 on the output side.
 
 The bias cell feeds the gates of both tails and both folding sources. Its noise on such a line is
-common to both sides, so the mirror subtracts it, and only the part that the two devices' mismatch
-leaves reaches the output: (sqrt(2) gm vline sigma(dI/I))^2 times the square of the line's referral
-weight, with sigma(dI/I) of one device. The line noise
-is an input of the design (30 nV/rtHz is assumed until the bias cell is drawn).
+common to both sides, so the mirror subtracts most of it. Two parts reach the output. The first is
+what the two sides of the nominal stage fail to cancel, which grows with frequency as the mirror's
+node and the fold nodes part the two paths. It is read from the small-signal network of section
+3.1 with the line's gates driven in place of inp, over the network's gain from inp, at 1 MHz
+(`equations::line_transfer`, terms bias_tail and bias_fold). At the hand sizing it is about 1 %
+of the line noise (tt_27). The second is a budget for the two devices' mismatch,
+(sqrt(2) gm vline sigma(dI/I))^2 times the square of the line's referral weight, with
+sigma(dI/I) of one device (term bias_mismatch). A nominal .noise run shows only the first part,
+which is what its check compares. The line noise is an input of the design (30 nV/rtHz is assumed
+until the bias cell is drawn).
 
 Each device's current noise is 4kT gamma gm plus its flicker noise at 1 MHz, both read from the
 tables. In weak inversion the model's gamma lies below the shot-noise limit n/2 (design review T2).
@@ -279,12 +292,15 @@ The kit gives each device a threshold shift of sigma = Avt / sqrt(W L) (W and L 
 the constant sw_mm_vth0 of the device in the kit's models_global.spice, read at run time. Two
 matched devices differ by sqrt(2) sigma, and their current differs by gm times that.
 
-The pair's threshold difference appears at the input as it is. A tail current difference refers
-through R (1 + eta) / 2, as its noise does. The folding sources' and the mirror's current differences
-refer through 1/Gm. A cascode's threshold difference moves its source node, and the resulting
-current is attenuated by (1 + A) Zs. A booster's input offset moves the node that it holds by the
-same voltage, so its sensitivity is 1 / (Zs Gm), the folding source's gds over Gm (design review
-V3).
+Each term is a sensitivity times the sigma of the step that drives it
+(`equations::offset_sensitivity` and `equations::offset_terms`). The pair's threshold difference
+appears at the input as it is. A tail current difference refers through R (1 + eta) / 2, as its
+noise does. The folding sources' and the mirror's current differences refer through 1/Gm. A
+cascode's threshold difference moves its source node, and the resulting current is attenuated by
+(1 + A) Zs. A booster's input offset moves the node that it holds by the same voltage, so its
+sensitivity is 1 / (Zs Gm), the held node's conductance over Gm (design review V3), with Zs of
+section 4 on the output side. The sensitivities are the input-referred shifts of a gate step on one
+device of each group, which is what the check of section 9 applies.
 
 No DC current flows in R1 + R2 at balance with split tails, so the resistors' I dR adds nothing.
 Their mismatch only changes R, and so Gm, by a fraction.
@@ -305,10 +321,12 @@ The test circuits are listed below.
 
 | circuit | content | used for |
 |---|---|---|
-| ota_core.sp with res_kit.sp and feedback_dc.sp | the main stage of design/readout/paper.tcl with R1 and R2 each two 5p73 segments of 5 um in parallel, gate voltages from `equations::stage_points`, ideal boosters (boost_ideal.sp, E sources of gain 0 or 30), 1 pF, unity feedback at DC only | headroom (ota_op.sp), gain (ota_ac.sp), noise (ota_noise.sp), offset (ota_mc.sp, 40 seeds with the kit's mismatch switch on) |
+| ota_core.sp with res_kit.sp and feedback_dc.sp | the main stage of design/readout/paper.tcl with R1 and R2 each two 5p73 segments of 5 um in parallel, gate voltages from `equations::stage_points`, ideal tail and fold lines (lines_ideal.sp), ideal boosters (boost_ideal.sp, E sources of gain 0 or 30), 1 pF, unity feedback at DC only, and a 0 V source in series with one gate of each group and each booster's input | headroom (ota_op.sp), gain (ota_ac.sp), noise device by device (ota_noise.sp), offset (ota_mc.sp, 40 seeds with the kit's mismatch switch on), offset sensitivities (ota_shift.sp, each series source stepped by 1 mV in turn) |
 | ota_core.sp with res_ideal.sp and feedback_dc.sp | the same with ideal resistors of the simulated segment value | the resistor noise term (ota_noise_ideal.sp) |
 | ota_loop.sp with boost_ideal.sp | the same stage in unity feedback at AC, the loop broken at inn by Middlebrook's double injection (a voltage run and a current run) | GBW and phase margin with ideal boosters of gain 30 |
 | ota_loop.sp with boost_kit.sp | the same with the hand sizing's boosters P and N as kit transistors (boost_kit.sp, written by make_boost_kit.tcl beside it), placed at each corner by `equations::placed` | the loop at tt_27, ss_85 and fs_85 |
+| ota_shift.sp with boost_kit.sp | the same at tt_27 | offset sensitivities with transistor boosters, each booster's input included |
+| ota_noise_kit.sp with boost_kit.sp and lines_noisy.sp | the same at tt_27 with the tail and fold lines behind 2 kOhm each, whose 4kT R is the stage's line noise | the noise of each booster (its ten devices summed in power) and of each line |
 | probe_toy.sp | a loop of known gain 1000 / (1 + j w 10 kOhm 1.5 pF), an inverting gain behind 10 kOhm into 1 pF whose input holds 0.5 pF, under the probe of ota_loop.sp | the probe itself, against the hand figure at 1 MHz |
 | hd2.sp | a node at 0.6 V with 1 MOhm, 10 fF and the drains of an off nfet (W 50 um) and an off pfet (W 100 um), driven by 150 nA at 1 MHz; transient with a DFT over 10 late periods, and the runs with one drain only | HD2 |
 | booster.sp | booster P of design/readout/paper.tcl, placed at tt_27 (input at 0.99 V), its output held at its working voltage through 1e9 H | booster gain |
@@ -317,36 +335,52 @@ The test circuits are listed below.
 
 ## 10. Check figures
 
-The table below gives each check of `tests/equations.test` in `tclsh tests/all.tcl` at 1398fc9
-on the tables of `make tables` built from the same table code, all at tt and 27 C unless named.
+The table below gives each check of `tests/equations.test` in `tclsh tests/all.tcl` at 402db43
+on the tables of `make tables` built from the table code of 1398fc9, which 402db43 keeps, all at
+tt and 27 C unless named.
 Each figure is the equation's against the ngspice run's. The test amplifier is the main stage of
 the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 
 | check | equation | ngspice | limit |
 |---|---|---|---|
 | headroom, VDS - VDSAT of the 12 devices | largest error -1.6 mV (pair2) | | 30 mV |
-| DC gain, no boosters | 49.0 dB | 46.6 dB | 3 dB |
-| DC gain, boosters of gain 30 | 76.1 dB | 75.1 dB | 3 dB |
-| GBW in unity feedback, boosters of gain 30, probe at inn | 36.88 MHz | 37.33 MHz | 5 % |
-| GBW, first order Gm / (2 pi Cout) | 46.79 MHz | 37.33 MHz | not a check |
-| GBW, the survey's 1 / (2 pi (R1 + R2) C) | 85.77 MHz | 37.33 MHz | must lie outside 10 % |
-| phase margin, boosters of gain 30 | 72.57 deg | 72.62 deg | 1.5 deg |
-| loop with transistor boosters, tt_27 | 38.71 MHz, 71.16 deg | 39.13 MHz, 71.18 deg | 5 %, 1.5 deg |
-| loop with transistor boosters, ss_85 | 31.45 MHz, 70.82 deg | 31.79 MHz, 70.99 deg | 5 %, 1.5 deg |
-| loop with transistor boosters, fs_85 | 35.98 MHz, 69.15 deg | 36.44 MHz, 69.39 deg | 5 %, 1.5 deg |
+| DC gain, no boosters | 48.4 dB | 46.8 dB | 3 dB |
+| DC gain, boosters of gain 30 | 75.5 dB | 75.3 dB | 3 dB |
+| GBW in unity feedback, boosters of gain 30, probe at inn | 36.75 MHz | 37.21 MHz | 5 % |
+| GBW, first order Gm / (2 pi Cout) | 46.79 MHz | 37.21 MHz | not a check |
+| GBW, the survey's 1 / (2 pi (R1 + R2) C) | 85.77 MHz | 37.21 MHz | must lie outside 10 % |
+| phase margin, boosters of gain 30 | 72.29 deg | 72.33 deg | 1.5 deg |
+| loop with transistor boosters, tt_27 | 38.71 MHz, 70.80 deg | 39.15 MHz, 70.81 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, ss_85 | 31.47 MHz, 70.44 deg | 31.81 MHz, 70.61 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, fs_85 | 36.02 MHz, 68.71 deg | 36.49 MHz, 68.96 deg | 5 %, 1.5 deg |
 | loop with the earlier sizing's boosters, tt_27 (listed miss) | 40.18 MHz, 52.18 deg | 40.64 MHz, 53.90 deg | 5 %, 1.5 deg |
 | loop with the earlier sizing's boosters, ss_85 (listed miss) | 32.89 MHz, 48.23 deg | 34.04 MHz, 49.97 deg | 5 %, 1.5 deg |
 | loop with the earlier sizing's boosters, fs_85 (listed miss) | 35.81 MHz, 46.76 deg | 38.32 MHz, 45.49 deg | 5 %, 1.5 deg |
-| one-pole boosters, tt_27 | 69.44 deg | 71.18 deg | 3 deg, and under the boosters' own networks (71.16 deg) |
-| DC gain of booster P (simple mirror, no degeneration) | 41.0 dB | 39.7 dB | 3 dB |
+| one-pole boosters, tt_27 | 68.93 deg | 70.81 deg | 3 deg, and under the boosters' own networks (70.80 deg) |
+| DC gain of booster P, closed form (simple mirror, no degeneration) | 40.7 dB | 39.7 dB | 3 dB |
 | booster P's own network at 1 kHz | 39.8 dB | 39.7 dB | 1 dB |
-| unity-gain frequency of booster P, loaded by the cascode's gate | 156.9 MHz | 166.7 MHz | 10 % |
-| probe on the loop of known gain, 1 MHz | | 991.1956 - j 93.4180 by hand | 0.1 % |
-| supply current of the main stage | 62.0 uA | 62.2 uA | 5 % |
-| noise at 1 MHz, transistor terms (kit resistors) | 19.08 nV/rtHz | 19.15 nV/rtHz | 10 % |
+| unity-gain frequency of booster P, loaded by the cascode's gate | 152.1 MHz | 161.7 MHz | 10 % |
+| probe on the loop of known gain, 1 MHz | within 0.1 % of the hand figure | within 0.1 % of the hand figure | 0.1 % of 991.1956 - j 93.4180 |
+| supply current of the main stage | 61.0 uA | 61.1 uA | 5 % |
+| noise at 1 MHz, transistor terms (kit resistors) | 18.89 nV/rtHz | 18.96 nV/rtHz | 10 % |
 | noise at 1 MHz, resistor term (ideal resistors) | 6.34 nV/rtHz | 6.37 nV/rtHz | 10 % |
-| noise at 1 MHz, total | 20.10 nV/rtHz | 20.18 nV/rtHz | 10 % |
-| offset, 3 sigma, 40 samples | 5.13 mV | 4.71 mV | 25 % |
+| noise at 1 MHz, total | 19.92 nV/rtHz | 20.00 nV/rtHz | 10 % |
+| noise of pair1 and pair2 over the gain (13.2 % of the total each) | 7.242 nV/rtHz | 7.229, 7.230 nV/rtHz | 10 % |
+| noise of fold1 and fold2 (15.1 % each) | 7.736 nV/rtHz | 7.768, 7.764 nV/rtHz | 10 % |
+| noise of mirror1 and mirror2 (14.3 % each) | 7.527 nV/rtHz | 7.590, 7.591 nV/rtHz | 10 % |
+| noise of booster P, its ten devices, transistor boosters | 1.403 nV/rtHz | 1.443 nV/rtHz | 10 % |
+| noise of booster N, its ten devices | 0.458 nV/rtHz | 0.447 nV/rtHz | 10 % |
+| noise of the tail line behind 2 kOhm, imbalance | 0.058 nV/rtHz | 0.056 nV/rtHz | 10 % |
+| noise of the fold line behind 2 kOhm, imbalance | 0.077 nV/rtHz | 0.074 nV/rtHz | 10 % |
+| offset, 3 sigma, 40 samples | 5.03 mV | 4.63 mV | 25 % |
+| offset sensitivity of the pair, ideal boosters / transistor boosters (V/V) | 1 / 1 | 0.9998 / 0.9999 | 5 % |
+| offset sensitivity of the tail (V/V) | 0.3291 / 0.3291 | 0.3324 / 0.3318 | 5 % |
+| offset sensitivity of the folding source (V/V) | 1.356 / 1.356 | 1.355 / 1.354 | 5 % |
+| offset sensitivity of the mirror (V/V) | 0.7296 / 0.7296 | 0.7368 / 0.7359 | 5 % |
+| offset sensitivity of the output pfet cascode (V/V) | 0.001826 / 0.0005728 | 0.001862 / 0.0005866 | 5 % |
+| offset sensitivity of the output nfet cascode (V/V) | 0.0003827 / 0.0003631 | 0.0003793 / 0.0003582 | 5 % |
+| offset sensitivity of booster P's input (V/V) | 0.0566 / 0.0566 | 0.05614 / 0.05718 | 5 % |
+| offset sensitivity of booster N's input (V/V) | 0.01186 / 0.01186 | 0.01136 / 0.01138 | 5 % |
 | HD2, both drains | -58.1 dBc | -59.5 dBc | 3 dB |
 | HD2, nfet drain only | -45.3 dBc | -45.0 dBc | 3 dB |
 | HD2, pfet drain only | -43.9 dBc | -43.7 dBc | 3 dB |
@@ -355,18 +389,31 @@ the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 | VGS/R current at -40, 27 and 85 C | 2.354, 2.137, 1.963 uA | 2.354, 2.137, 1.962 uA | 5 % |
 | sum at the flat ratio 0.704 | | spread 0.79 % from -40 to 85 C | 2 % |
 
+The offset sensitivities are the equation's terms over the sigma of their steps. The devices
+under 5 % of the noise total are not held to a bound. Read against the same noise run at 402db43,
+the diode-side cascodes' terms lie far high (pcas1 0.393 against 0.014 nV/rtHz, ncas1 0.119
+against 0.006 nV/rtHz), a pessimistic error in terms under 0.1 % of the total. The cause is
+not traced yet.
+
+Three planted faults show that the checks catch a missing term (tests/faults/, each applied by a
+case of `tests/equations.test` to a copy of tcl/). With the folding sources' noise left out the
+fold1 term reads 0 against the run's 7.768 nV/rtHz (fault-fold-noise). With their offset term
+left out the fold sensitivity reads 0 against 1.355 V/V (fault-fold-offset). With no capacitance
+at the inverting input the loop reads 42.66 MHz against the probe run's 37.21 MHz
+(fault-inn-capacitance).
+
 The doublet and the sizing rule of section 3.3 are checked against hand figures (cases
 doublet-hand and booster-rule-edges, with a frequency just past each bound). The pole of booster
 P's held node is checked against (gm + gmb) / (2 pi C) of the output pfet cascode with C summed by
-hand at f2 (case held-node-hand, added at 41ff964): both give 165.8 MHz, with C = 208.4 fF, in
-`tclsh tests/all.tcl equations.test` at 41ff964. No simulation of that pole is compared yet.
+hand at f2 (case held-node-hand): both give 159.6 MHz, with C = 207.8 fF, at 402db43. No
+simulation of that pole is compared yet.
 
 Three results settle a question that the survey leaves open.
 
-- GBW. The probe run follows the loop on the small-signal network within 1.2 % with ideal
-  boosters and within 1.3 % with transistor boosters at three corners. The first-order
-  Gm / (2 pi Cout) reads 25 % high, because the fold and mirror nodes, the boosters and the
-  inverting input all act near the unity-gain frequency. The survey's form reads 2.3 times high.
+- GBW. The probe run follows the loop on the small-signal network within 1.3 % with ideal
+  boosters and with transistor boosters at three corners. The first-order Gm / (2 pi Cout) reads
+  26 % high, because the fold and mirror nodes, the boosters and the inverting input all act near
+  the unity-gain frequency. The survey's form reads 2.3 times high.
 - HD2. The node of hd2.sp has w R c0 near 1, where the two expressions differ most. This
   project's form lies within 1.4 dB of the transient in all three runs. The survey's expression
   lies 7 dB under it. The transient's phase shows the nfet's and the pfet's second harmonics
