@@ -21,9 +21,11 @@ TABLES     := build/tables
 # CORNER.PART of every run, the device runs first in decks' order (the longest first), so
 # that the short ones fill the end
 PARTS      := $(shell echo 'source tcl/decks.tcl; foreach p [concat [decks::device_names] passives] { foreach c [decks::corners] { if {$$p in [decks::parts $$c]} { puts $$c.$$p } } }' | tclsh)
-TABLE_SRC  := tcl/decks.tcl tcl/tables.tcl tcl/sizer.tcl
+# the table code; the sizer's command line only calls it, so that a change to the sizer
+# leaves the tables standing
+TABLE_SRC  := tcl/decks.tcl tcl/tables.tcl
 
-.PHONY: all netlist layout tables table-files bench-tables signoff test clean vgs check-ring paper
+.PHONY: all netlist layout tables table-files bench-tables size bench-size signoff test clean vgs check-ring paper
 all: netlist layout
 
 # ---------------------------------------------------------------- netlists
@@ -66,6 +68,19 @@ $(TABLES)/checked: $(PARTS:%=$(TABLES)/stamps/%) tcl/lookup.tcl
 # wall time of a fresh set against the floor of 15 model loads
 bench-tables:
 	tclsh tcl/bench.tcl tables --jobs $(JOBS)
+
+# ---------------------------------------------------------------- sizer
+
+# sizes and their report from the tables; the report is committed as reports/sizing.md, and
+# signoff's [[rebuilt]] holds it equal to the one CI builds into build/sizing
+size: tables
+	tclsh tcl/sizer.tcl size --out build/sizing
+	@mkdir -p reports
+	cp build/sizing/sizing.md reports/sizing.md
+
+# wall time and count of one sizer run on one core
+bench-size: tables
+	tclsh tcl/bench.tcl size
 
 # ---------------------------------------------------------------- checks and runs
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.tcl    table build time, model-load floor and table load
+# bench.tcl    table build, table load and sizer run times
 # ------------------------------------------------------------------------------
 package require Tcl 8.6
 
@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here tables.tcl]
 
 set help {Usage: tclsh tcl/bench.tcl tables [--jobs N] [--out build/bench]
+       tclsh tcl/bench.tcl size [--out build/bench]
 
 Builds a fresh set of the 45 device tables (with the passive and junction files)
 by `make -jJ table-files` into OUT/tables twice: held to two cores of this
@@ -16,7 +17,11 @@ of its corner as the table decks do and solves one operating point, J at a time,
 on the same cores. Prints both wall times and their ratio for each, then opens
 the 15 device tables of the 1.2 V corners in one tclsh and reads every row of
 them in a second one, and prints the wall time and the peak resident memory of
-each.}
+each.
+
+size runs the sizer on the tables of build/tables into OUT/sizing, held to one
+core of this process's affinity, and prints its wall time, its count of
+evaluations at one corner and the cores it ran on.}
 
 # wall seconds of a script
 proc wall {script} {
@@ -82,6 +87,24 @@ proc measured {script} {
 # ---------------------------------------------------------------- command line
 
 if {[llength $argv] == 0 || [lindex $argv 0] in {--help -h}} { puts $help; exit [expr {[llength $argv] == 0 ? 2 : 0}] }
+if {[lindex $argv 0] eq "size"} {
+    set out build/bench
+    foreach {key value} [lrange $argv 1 end] {
+        if {$key ne "--out" || $value eq ""} { puts stderr "bench.tcl: bad option '$key'"; exit 2 }
+        set out $value
+    }
+    set core [lindex [allowed_cpus] 0]
+    set seconds [wall {
+        set text [exec taskset -c $core tclsh [file join $here sizer.tcl] size --out [file join $out sizing] 2>@ stderr]
+    }]
+    if {![regexp {size: (\d+) evaluations of one corner in (\d+) rounds} $text -> count rounds]} {
+        puts stderr "bench.tcl: the sizer printed no count: $text"
+        exit 1
+    }
+    puts [format "bench-size: %.1f s on 1 core (cpu %s), %d evaluations of one corner in %d rounds, %.0f ms each" \
+              $seconds $core $count $rounds [expr {$seconds * 1e3 / $count}]]
+    exit 0
+}
 if {[lindex $argv 0] ne "tables"} { puts stderr "bench.tcl: unknown bench '[lindex $argv 0]'"; exit 2 }
 set cpus [allowed_cpus]
 set opt(jobs) [llength $cpus]

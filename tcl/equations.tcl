@@ -22,6 +22,9 @@ namespace eval equations {
     # frequency of the noise figure (Hz)
     variable noise_freq 1e6
 
+    # results kept by remember before the store is emptied
+    variable memo_limit 20000
+
     # The kit's models carry tnom = 30 C, the reference of the junction temperature terms.
     variable tnom      30
 
@@ -45,7 +48,25 @@ proc equations::tables {path} {
     set dir $path
     array unset handles
     array unset passives
+    forget
     return $path
+}
+
+# Results of stage_points and booster are kept by their whole inputs, since one evaluation of
+# the amplifier asks for the same stage about forty times. The store is emptied with the
+# tables, and whenever it holds more than memo_limit results.
+proc equations::remember {kind key script} {
+    variable memo
+    variable memo_limit
+    if {[info exists memo($kind,$key)]} { return $memo($kind,$key) }
+    if {[array size memo] >= $memo_limit} { forget }
+    set result [uplevel 1 $script]
+    set memo($kind,$key) $result
+    return $result
+}
+proc equations::forget {} {
+    variable memo
+    array unset memo
 }
 
 proc equations::thermal {temp} {
@@ -247,6 +268,9 @@ proc equations::point {name dev corner vds vsb} {
 # small-signal part of a point: its nine capacitances cgg cdd cdg csg cgd csd cgs cds css (F,
 # cxy = dQx/dVy with the bulk as reference) and drain current noise (A2/Hz) at the noise frequency
 proc equations::small {point corner} {
+    remember small [list $point $corner] { small_solve $point $corner }
+}
+proc equations::small_solve {point corner} {
     variable noise_freq
     set h [handle [dict get $point device] $corner]
     set args [list [dict get $point l] [dict get $point w] [dict get $corner temp] [dict get $point vsb] \
@@ -313,6 +337,9 @@ proc equations::degeneration {stage corner} {
 
 # dc points of every device at one output voltage; an error names the stage's label
 proc equations::stage_points {stage corner out} {
+    remember points [list $stage $corner $out] { stage_labelled $stage $corner $out }
+}
+proc equations::stage_labelled {stage corner out} {
     if {[catch {stage_solve $stage $corner $out} result options]} {
         if {[dict exists $stage label]} { set result "[dict get $stage label] $result" }
         return -options $options $result
@@ -480,7 +507,9 @@ proc equations::boost_gain {stage corner which} {
     if {[dict exists $boost gain]} { return [dict get $boost gain] }
     if {[dict exists $boost stage]} {
         set inner [dict replace [dict get $boost stage] cload 0.0]
-        return [network_dc [stage_points $inner $corner [dict get $inner out]] $inner $corner]
+        return [remember gain [list $inner $corner] {
+            network_dc [stage_points $inner $corner [dict get $inner out]] $inner $corner
+        }]
     }
     error "$which is neither {gain A} nor {stage S}"
 }
@@ -639,6 +668,11 @@ proc equations::source_geometry {w nf} {
 # poles count as well as its dominant one. Its input devices load both nodes with the gate
 # capacitance that their common source does not follow. A {gain A} entry is ideal.
 proc equations::booster {stage corner which load} {
+    remember booster [list [dict get $stage $which] $corner $load] {
+        booster_solve $stage $corner $which $load
+    }
+}
+proc equations::booster_solve {stage corner which load} {
     set boost [dict get $stage $which]
     if {[dict exists $boost gain]} {
         return [dict create a0 [dict get $boost gain] cin 0.0]
