@@ -110,17 +110,25 @@ The table below holds every finding in the order of the reviews.
      - The sizer predicts each fault's figure at every corner, and a predicted survivor is listed
        with its figure. The design is never weakened to catch a fault. A fault's build runs
        ``make netlist layout`` only.
-     - The fault table of the sizing report against signoff's fault results.
-     - Partly answered. The build of guard_ring_deleted is ``make layout``. The sizer's
-       predictions are open (``sizer:size``).
+     - The fault table of reports/sizing.md (``make size`` at f3e103e): pair_w_half gives 23.79
+       nV/rtHz at ss_85 and is predicted to survive, degeneration_double gives 29.94 MHz at ss_85
+       and is predicted to survive, native_bias_moved is not predicted until the bias cell is in
+       the equation layer. ``tests/sizer.test`` cases plant-faults and plant-odd. The comparison
+       with signoff's fault results waits for the fault entries.
+     - Partly answered. The build of guard_ring_deleted is ``make layout``. The fault entries
+       are open (``faults:pair_w_half``, ``faults:degeneration_double``,
+       ``faults:native_bias_moved``).
    * - R7
      - A full grid of 14 variables at 27 corner and temperature points, at 7.3 us a lookup and
        about 19 ms a point, runs for days.
      - medium
-     - A search in three counted stages (closed forms, group sweeps of about 50 points, the best
-       50 at every corner), about 2,000 evaluations.
-     - The evaluation count that the sizer prints.
-     - Open (``sizer:size``).
+     - A counted search (doc/sizer.md section 4): the seed's headroom, rounds of group sweeps and
+       a grid of 90 current points at the search corners, the whole check at every corner. The
+       equation layer keeps its operating points and booster networks by their inputs, about
+       130 ms an evaluation at one corner.
+     - ``make size`` at f3e103e: 1563 evaluations in 2 rounds. ``make bench-size`` at f3e103e:
+       196.3 s on one core, against the goal of 60 s. ``tests/sizer.test`` case search-small.
+     - Answered for the count. The time goal is open (``sizer:size``).
    * - R8
      - The integrator had no bench. An nfet reset switch with its channel at Vref (about 0.85 V)
        is 8 to 11 GOhm, so reset never completes.
