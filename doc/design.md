@@ -379,3 +379,14 @@ The first column is `tclsh tcl/sizer.tcl paper --design` on the sizing of 1398fc
 second `make paper` at 402db43. The gain falls by about 2 dB against section 7.4, because the
 fold impedance now counts the pair's returned current. The noise and current now hold their
 margin with 0.08 nV/rtHz and 1.5 uA to spare, the tightest rows of the sizing.
+
+### 7.6 The sizer's design
+
+The sizer (doc/sizer.md) starts from this hand sizing and keeps its topology, node voltages and
+bias cell. `make size` at f3e103e finds a design of 110.0 uA at tt against the hand sizing's
+113.5 uA, with 18 uA in the pair, 10 uA in each output branch, four 5p73 segments in parallel for
+each of R1 and R2, booster P at 5.5 uA and booster N at 7.5 uA. Its worst margins are noise 10.9 %
+(ss_85), offset 10.2 % (ss_m40), phase margin 13.4 % (ff_85) and current 13.7 % (ff_85), and the
+output pfet cascode keeps 3.2 mV past the 50 mV rule at ff_85 (reports/sizing.md). The hand
+sizing stays the sizer's seed and the reference of the equation checks until the sizes are
+written into the schematics.
