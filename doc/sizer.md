@@ -143,9 +143,14 @@ review R6).
 
 The following parts of the sizer are open, each with its row in signoff/pending.
 
-- Writing the sizes into design/readout/readout_pair.sch and a readout_ota.sch through xschem in
-  batch, and the `[[rebuilt]]` check of the schematics (`sizer:xschem`). readout_pair.sch still
-  holds its first sizes (W 20 um, two 2p85 segments a side).
+- Writing the sizes into design/readout/readout_pair.sch and a readout_ota.sch, and the
+  `[[rebuilt]]` check of the schematics (`sizer:xschem`). `tcl/xschem.tcl` already reads
+  instance properties from a schematic and writes them through xschem's own `setprop` and
+  `saveas` in batch, refusing an instance that the schematic lacks and reading every value back
+  (tests/xschem.test, with a round trip through xschem's netlist). The sizer does not call it yet,
+  because its degeneration of parallel 5p73 segments needs a readout_pair schematic and layout of
+  parallel segments: readout_pair.sch still holds its first sizes (W 20 um, two 2p85 segments in
+  series a side), and layout/pair.tcl draws exactly those four segments.
 - The integrating capacitor (cap_mim_m3_1), the bias cell's group and the time goal (`sizer:size`).
 
 ## 8. Tests
