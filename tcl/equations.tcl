@@ -508,17 +508,17 @@ proc equations::boost_gain {stage corner which} {
     if {[dict exists $boost stage]} {
         set inner [dict replace [dict get $boost stage] cload 0.0]
         return [remember gain [list $inner $corner] {
-            network_dc [stage_points $inner $corner [dict get $inner out]] $inner $corner
+            network_dc [network [stage_points $inner $corner [dict get $inner out]] $inner $corner 0]
         }]
     }
     error "$which is neither {gain A} nor {stage S}"
 }
 
-# DC gain (V/V) of a stage's own network, solved at 1 Hz. A booster's gain is read here, because
-# the closed form of dc_gain reads booster P about 0.9 dB over its own network and its ac run
-# (design review E16).
-proc equations::network_dc {op stage corner} {
-    lassign [dict get [network_solve [network $op $stage $corner 0] 1.0] out] re im
+# DC gain (V/V) of a stage's open network, solved at 1 Hz. A booster's gain is read here,
+# because the closed form of dc_gain reads booster P about 0.9 dB over its own network and its
+# ac run (design review E16).
+proc equations::network_dc {network} {
+    lassign [dict get [network_solve $network 1.0] out] re im
     return [expr {hypot($re, $im)}]
 }
 
@@ -681,11 +681,9 @@ proc equations::booster_solve {stage corner which load} {
     set inner [dict replace [dict get $boost stage] cload $load]
     set op [stage_points $inner $corner [dict get $inner out]]
     set input [small [dict get $op points pair1] $corner]
-    set cout [lindex [output_node $op [dict replace $inner cload 0.0] $corner] 0]
     set network [network $op $inner $corner 0]
-    lassign [dict get [network_solve $network 1.0] out] re im
-    return [dict create a0 [expr {hypot($re, $im)}] gm [gm $op $inner $corner] cout $cout \
-                cin [expr {[dict get $input cgg] + [dict get $input cgs]}] network $network]
+    return [dict create a0 [network_dc $network] cin [expr {[dict get $input cgg] + [dict get $input cgs]}] \
+                network $network]
 }
 
 # The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the driven
@@ -948,13 +946,17 @@ proc equations::gauss {rows n} {
     return $x
 }
 
-# input-referred transfer (V/V) of a bias line at f, open loop: the output for 1 V on both gates
-# of the line over the output for 1 V at inp
-proc equations::line_transfer {op stage corner line f} {
-    set line_out [dict get [network_solve [network $op $stage $corner 0 {} $line] $f] out]
+# input-referred transfer (V/V) of each bias line at f, open loop, as {tail T fold T}: the output
+# for 1 V on both gates of the line over the output for 1 V at inp
+proc equations::line_transfer {op stage corner f} {
     set input_out [dict get [network_solve [network $op $stage $corner 0 {} inp] $f] out]
-    lassign [cdiv $line_out $input_out] re im
-    return [expr {hypot($re, $im)}]
+    set result [dict create]
+    foreach line {tail fold} {
+        set line_out [dict get [network_solve [network $op $stage $corner 0 {} $line] $f] out]
+        lassign [cdiv $line_out $input_out] re im
+        dict set result $line [expr {hypot($re, $im)}]
+    }
+    return $result
 }
 
 # node voltages {re im} at f for 1 V on the driven column
@@ -1183,13 +1185,14 @@ proc equations::noise_terms {op stage corner {kind model}} {
     if {[dict exists $stage bias_noise]} {
         variable noise_freq
         set line [dict get $stage bias_noise]
+        set transfer [line_transfer $op $stage $corner $noise_freq]
         set sum 0.0
         foreach group {tail fold} {
             set p [dict get $pts ${group}1]
             set sigma [expr {sqrt(2) * [current_mismatch $p]}]
             set weight [expr {$group eq "tail" ? $r * (1 + $eta) / 2 : 1.0 / $big_gm}]
             set sum [expr {$sum + ([dict get $p gm] * $line * $sigma * $weight) ** 2}]
-            dict set terms bias_$group [expr {([line_transfer $op $stage $corner $group $noise_freq] * $line) ** 2}]
+            dict set terms bias_$group [expr {([dict get $transfer $group] * $line) ** 2}]
         }
         dict set terms bias_mismatch $sum
     }

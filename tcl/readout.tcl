@@ -11,15 +11,15 @@ namespace eval readout {
 
     # ---------------------------------------------------------------- rules
 
-    # evaluator of each binding row: figure of equations::amplifier, sense and scale to the
-    # row's unit; offset is judged as the larger of |mean +- 3 sigma| against the row's max
+    # evaluator of each binding row: figure of equations::amplifier, sense, scale to the row's
+    # unit and the unit; offset is judged as the larger of |mean +- 3 sigma| against the row's max
     variable evaluators {
-        dc_gain        {{gain_db min 1} {gain_low_db min 1}}
-        gbw            {{gbw min 1e-6}}
-        phase_margin   {{pm min 1}}
-        input_noise    {{noise_floor max 1e9}}
-        supply_current {{current max 1e6}}
-        offset         {{offset_3sigma max 1e3}}
+        dc_gain        {{gain_db min 1 dB} {gain_low_db min 1 dB}}
+        gbw            {{gbw min 1e-6 MHz}}
+        phase_margin   {{pm min 1 deg}}
+        input_noise    {{noise_floor max 1e9 nV/rtHz}}
+        supply_current {{current max 1e6 uA}}
+        offset         {{offset_3sigma max 1e3 mV}}
     }
 
     # margin past every bound, and the least booster gain (V/V) (architecture section 8)
@@ -74,7 +74,8 @@ namespace eval readout {
 # ---------------------------------------------------------------- specification
 
 # Reads a limits file: {kit K corners {...} rows {name {min max}} stretch {names}}. A binding
-# row without an evaluator, a garbled row or another kit than the tables' is refused.
+# row without an evaluator, a row of an evaluator that is missing, a garbled row or another kit
+# than the tables' is refused.
 proc readout::spec {path} {
     variable evaluators
     variable kit
@@ -107,7 +108,9 @@ proc readout::spec {path} {
         if {![dict exists $evaluators $name]} { error "$path: binding row $name has no evaluator" }
         dict set rows $name $bounds
     }
-    if {[dict size $rows] == 0} { error "$path: no binding row" }
+    foreach name [dict keys $evaluators] {
+        if {![dict exists $rows $name]} { error "the limits file has no row $name ($path)" }
+    }
     return [dict create kit $found corners [equations::corners $path] rows $rows stretch $stretch]
 }
 
@@ -265,26 +268,12 @@ proc readout::area {design} {
 
 # The best of candidates {design ...}: least current, then least area; ties keep the first.
 proc readout::pick {candidates} {
-    set best {}
-    foreach design $candidates {
-        set key [list [current $design] [area $design]]
-        if {$best eq "" || [better $key [lindex $best 0]]} { set best [list $key $design] }
-    }
-    if {$best eq ""} { error "no candidate to pick from" }
-    return [lindex $best 1]
+    if {[llength $candidates] == 0} { error "no candidate to pick from" }
+    return [lindex [ordered $candidates] 0]
 }
 
-# key {current area} a better than b: less current, or the same current to 1 pA and less area
-proc readout::better {a b} {
-    lassign $a ia aa
-    lassign $b ib ab
-    set ia [expr {round($ia * 1e12)}]
-    set ib [expr {round($ib * 1e12)}]
-    if {$ia != $ib} { return [expr {$ia < $ib}] }
-    return [expr {$aa < $ab}]
-}
-
-# candidates in the order of the objective, best first
+# candidates in the order of the objective, best first: current to 1 pA, then area; lsort
+# keeps the given order among equals
 proc readout::ordered {candidates} {
     set keyed [lmap design $candidates {
         list [expr {round([current $design] * 1e12)}] [area $design] $design
@@ -337,7 +326,8 @@ proc readout::some {corners names} {
     return [lmap corner $corners { expr {[dict get $corner name] in $names ? $corner : [continue]} }]
 }
 
-# Stage 1: the least-current grid point that meets every row at the search corners
+# the grid of the main stage's currents and degeneration: the least-current point that meets
+# every row at the search corners, or empty
 proc readout::stage_currents {design corners targets} {
     variable currents
     set grid {}
@@ -360,7 +350,7 @@ proc readout::stage_currents {design corners targets} {
     return ""
 }
 
-# Stage 2: each group in turn, the other groups held. A design that meets every row at the
+# The group sweeps: each group in turn, the other groups held. A design that meets every row at the
 # search corners takes the group's candidate of least current, then least area, that still
 # meets them; one that does not takes the candidate nearest to meeting them (readout::deficit).
 # A design still short after a pass gets another, up to three.
@@ -410,7 +400,7 @@ proc readout::groups_pass {design corners targets} {
 }
 
 # Sizes DESIGN (the hand sizing as the seed: topology, voltages, bias) against the rows of SPEC.
-# Returns {design figures corners count rounds log}; stops with the device named where the seed
+# Returns {design figures rounds count log}; stops with the device named where the seed
 # has no headroom, and when no design is found.
 proc readout::size {design spec} {
     variable count

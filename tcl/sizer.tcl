@@ -97,38 +97,18 @@ proc command_check {arguments} {
     puts "check-tables: $message"
 }
 
-# {name {min max}} of each row of a limits file; an absent bound is empty
-proc spec_rows {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set rows [dict create]
-    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
-        set block [lindex [split $block {[}] 0]
-        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} { error "$path: a spec row has no name" }
-        set bounds {}
-        foreach key {min max} {
-            if {[regexp -line "^$key\\s*=\\s*(\\S+)" $block -> value]} { lappend bounds $value } else { lappend bounds {} }
-        }
-        dict set rows $name $bounds
-    }
-    return $rows
-}
-
 proc command_paper {arguments} {
     set opt [options $arguments {design tables limits}]
-    source [file join $::here equations.tcl]
+    source [file join $::here readout.tcl]
     foreach key {design limits} {
         if {![file readable [dict get $opt $key]]} { usage_error "no $key file [dict get $opt $key]" }
     }
     if {[catch {
         equations::tables [dict get $opt tables]
         source [dict get $opt design]
-        set rows [spec_rows [dict get $opt limits]]
-        foreach row {dc_gain gbw phase_margin input_noise supply_current offset} {
-            if {![dict exists $rows $row]} { error "the limits file has no row $row" }
-        }
-        set corners [equations::corners [dict get $opt limits]]
+        set spec [readout::spec [dict get $opt limits]]
+        set rows [dict get $spec rows]
+        set corners [dict get $spec corners]
         set results [dict create]
         foreach corner $corners {
             set figures [equations::amplifier $paper $corner]
@@ -259,16 +239,7 @@ proc size_report {seed spec result opt} {
 
     append text "\n## 4. Binding rows\n\n"
     append text "Each binding row's worst corner and its margin to the specification's bound are listed below.\n\n"
-    append text "| row | figure | bound | worst corner | worst figure | margin |\n|---|---|---|---|---|---|\n"
-    foreach entry [readout::targets $rows] {
-        lassign $entry row key sense scale bound target
-        lassign [equations::worst $figures $key $sense] corner value
-        set value [expr {$value * $scale}]
-        set margin [expr {($sense eq "min" ? $value - $bound : $bound - $value) / abs($bound) * 100}]
-        append text [format "| %s | %s | %s %s | %s | %.2f | %.1f %% |\n" $row $key \
-                         [expr {$sense eq "min" ? "at least" : "at most"}] $bound $corner $value $margin]
-    }
-
+    append text [row_table $figures $rows]
     append text "\n## 5. Figures at 1.08 and 1.32 V\n\n"
     append text "The same design at the other two supplies of the tables, which gate nothing, is listed below.\n"
     append text "The fold nodes, which the bias cell sets from vdd, move with it, and the nodes set from vss stay.\n"
@@ -362,26 +333,20 @@ proc figure_tables {results swing_low} {
     return $text
 }
 
-# the worst corner of each binding row against the specification's bound, as a markdown table
+# the worst corner of each binding row against the specification's bound, with its margin, as a
+# markdown table
 proc row_table {results rows} {
-    set text "| row | bound | figure | worst corner | worst figure | met |\n"
-    append text "|---|---|---|---|---|---|\n"
-    foreach {row key sense scale unit} {
-        dc_gain        gain_db        min 1    dB
-        dc_gain        gain_low_db    min 1    dB
-        gbw            gbw            min 1e-6 MHz
-        phase_margin   pm             min 1    deg
-        input_noise    noise_floor    max 1e9  nV/rtHz
-        supply_current current        max 1e6  uA
-        offset         offset_3sigma  max 1e3  mV
-    } {
-        lassign [dict get $rows $row] low high
+    set text "| row | bound | figure | worst corner | worst figure | margin | met |\n"
+    append text "|---|---|---|---|---|---|---|\n"
+    foreach entry [readout::targets $rows] {
+        lassign $entry row key sense scale bound
+        set unit [lindex [lsearch -inline -index 0 [dict get $readout::evaluators $row] $key] 3]
         lassign [equations::worst $results $key $sense] corner value
         set value [expr {$value * $scale}]
-        set bound [expr {$sense eq "min" ? $low : $high}]
-        set met [expr {$sense eq "min" ? $value >= $bound : $value <= $bound}]
-        append text [format "| %s | %s %s %s | %s | %s | %.2f | %s |\n" $row [expr {$sense eq "min" ? "at least" : "at most"}] \
-                  $bound $unit $key $corner $value [expr {$met ? "yes" : "no"}]]
+        set margin [expr {($sense eq "min" ? $value - $bound : $bound - $value) / abs($bound) * 100}]
+        append text [format "| %s | %s %s %s | %s | %s | %.2f | %.1f %% | %s |\n" $row \
+                         [expr {$sense eq "min" ? "at least" : "at most"}] $bound $unit $key $corner $value $margin \
+                         [expr {$margin >= 0 ? "yes" : "no"}]]
     }
     return $text
 }

@@ -122,6 +122,18 @@ foreach {case message} {
     } -returnCodes error -match glob -result "*$message"
 }
 
+test spec-missing-row {a specification without the offset row is refused with the row named} -body {
+    set text [read [set f [open $cases/one_corner.toml]]]
+    close $f
+    set cut [string first {name = "offset"} $text]
+    set from [string last {[[spec]]} $text $cut]
+    set to [string first {[[spec]]} $text $cut]
+    set f [open [file join $work no_offset.toml] w]
+    puts -nonewline $f "[string range $text 0 $from-1][string range $text $to end]"
+    close $f
+    readout::spec [file join $work no_offset.toml]
+} -returnCodes error -match glob -result {the limits file has no row offset *}
+
 test spec-missing {a missing specification file is refused} -body {
     readout::spec $cases/none.toml
 } -returnCodes error -match glob -result {no specification file *}

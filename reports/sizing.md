@@ -121,15 +121,15 @@ The figures of the equation layer at every corner are listed below (doc/equation
 
 Each binding row's worst corner and its margin to the specification's bound are listed below.
 
-| row | figure | bound | worst corner | worst figure | margin |
-|---|---|---|---|---|---|
-| dc_gain | gain_db | at least 60 | fs_85 | 79.57 | 32.6 % |
-| dc_gain | gain_low_db | at least 60 | fs_85 | 84.44 | 40.7 % |
-| gbw | gbw | at least 20 | ss_85 | 34.60 | 73.0 % |
-| phase_margin | pm | at least 60 | ff_85 | 68.05 | 13.4 % |
-| input_noise | noise_floor | at most 25 | ss_85 | 22.27 | 10.9 % |
-| supply_current | current | at most 150 | ff_85 | 129.42 | 13.7 % |
-| offset | offset_3sigma | at most 6 | ss_m40 | 5.39 | 10.2 % |
+| row | bound | figure | worst corner | worst figure | margin | met |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | gain_db | fs_85 | 79.57 | 32.6 % | yes |
+| dc_gain | at least 60 dB | gain_low_db | fs_85 | 84.44 | 40.7 % | yes |
+| gbw | at least 20 MHz | gbw | ss_85 | 34.60 | 73.0 % | yes |
+| phase_margin | at least 60 deg | pm | ff_85 | 68.05 | 13.4 % | yes |
+| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 22.27 | 10.9 % | yes |
+| supply_current | at most 150 uA | current | ff_85 | 129.42 | 13.7 % | yes |
+| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.39 | 10.2 % | yes |
 
 ## 5. Figures at 1.08 and 1.32 V
 
