@@ -124,8 +124,8 @@ The table below holds every finding in the order of the reviews.
      - medium
      - A counted search (doc/sizer.md section 4): the seed's headroom, rounds of group sweeps and
        a grid of 90 current points at the search corners, the whole check at every corner. The
-       equation layer keeps its operating points and booster networks by their inputs, about
-       130 ms an evaluation at one corner.
+       equation layer keeps its operating points and booster networks by their inputs, 126 ms an
+       evaluation at one corner in ``make bench-size`` at f3e103e.
      - ``make size`` at f3e103e: 1563 evaluations in 2 rounds. ``make bench-size`` at f3e103e:
        196.3 s on one core, against the goal of 60 s. ``tests/sizer.test`` case search-small.
      - Answered for the count. The time goal is open (``sizer:size``).
@@ -506,9 +506,10 @@ The table below holds every finding in the order of the reviews.
      - Open (``cells:readout``).
    * - E10
      - The device tables held cgg and cdd only, so every node's capacitance was built from totals.
-       Driven from its source, the diode-side pfet cascode of the hand sizing of 1398fc9 presents
-       css = 30 fF against its cgg of 70 fF, and the pair's gate drives its drain through cdg = -130
-       fF against its cgg of 383 fF (tt_27, read by ``equations::small``). Neither is in cgg or cdd.
+       Driven from its source, the diode-side pfet cascode of the check circuit presents css = 29.7
+       fF against its cgg of 69.6 fF, and the pair's gate drives its drain through cdg = -130.0 fF
+       against its cgg of 382.9 fF (tt_27, case capacitance-parts of ``tests/equations.test`` at
+       ab5f03c). Neither is in cgg or cdd.
      - medium
      - The device tables carry the nine capacitances dQx/dVy over gate, drain and source with
        the bulk as reference, from the gate-driven .ac run and one run with the drain and the
@@ -517,21 +518,23 @@ The table below holds every finding in the order of the reviews.
      - ``tests/tables.test`` cases matrix-nfet_01v8_lvt, matrix-pfet_01v8_lvt and
        matrix-nfet_03v3_nvt (the nine entries against a fresh .ac run with one terminal driven
        at a time, within 2 %), ``tests/lookup.test`` cases load-negative-capacitance and
-       load-empty-css.
+       load-empty-css, ``tests/equations.test`` case capacitance-parts.
      - Answered.
    * - E11
      - A booster taken as one pole through its own unity-gain frequency reads its gain low at the
        loop's frequencies, because its fold node and mirror pull its unity-gain frequency under its
-       gain-bandwidth. At 43 MHz (hand sizing of 1398fc9, tt_27) booster P's own network gives 5.2
-       at -109 deg and the one-pole form 3.6 at -88 deg. On the check circuit at tt_27 the one-pole
-       form reads 69.44 deg against 71.16 deg on the boosters' networks and 71.18 deg from the probe
-       run.
+       gain-bandwidth. At 38.7 MHz, the loop's unity-gain frequency of the transistor check circuit
+       at tt_27, booster P's own network gives 5.64 at -107 deg and the one-pole form 3.93 at -88
+       deg (case booster-gain-at-loop at ab5f03c). On the same circuit the one-pole form reads 69.44
+       deg against 71.16 deg on the boosters' networks and 71.18 deg from the probe run (case
+       booster-one-pole at 1398fc9).
      - medium
      - The loop takes each booster's own network. The one-pole form stays an accepted input
        for studies only, and the doublet figure, which is taken from fu and A0 alone, is an
        estimate (doc/equations.md section 3.3).
      - ``tests/equations.test`` at 1398fc9: booster-one-pole, and booster-unity (booster P
-       loaded by the cascode's gate, 156.9 MHz against 166.7 MHz from the ac run).
+       loaded by the cascode's gate, 156.9 MHz against 166.7 MHz from the ac run); at ab5f03c
+       booster-gain-at-loop.
      - Answered.
    * - E12
      - The GBW left out the inverting input. In unity feedback out drives pair2's gate, but the

@@ -195,7 +195,8 @@ reasons.
   review V3).
 - The boosters are folded cascodes without degeneration and with a simple mirror at their output,
   so that booster P's output reaches down to the pfet cascode's gate (0.54 V at tt_27) and booster
-  N's up to the nfet cascode's gate (0.76 V at tt_27). Booster P's gain is 38.1 to 40.1 dB and
+  N's up to the nfet cascode's gate (0.76 V at tt_27), both from `equations::stage_points` at
+  402db43. Booster P's gain is 38.1 to 40.1 dB and
   booster N's 29.0 to 30.5 dB, since its nfet folding sink and pfet mirror are short.
 - Each booster's unity-gain frequency is held above 3 times the loop's and under the pole of the
   node that it holds (architecture section 8). Its own network, loaded by the gate of the cascode

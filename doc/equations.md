@@ -127,10 +127,10 @@ The one-pole form A0 / (1 + jw A0 / wu) with the booster's own fu is also accept
 response. On the transistor check circuit at tt_27 it reads the phase margin 1.9 deg under both the
 loop on the boosters' own networks and the probe run (case booster-one-pole, section 10). The
 booster's fold node and mirror put poles near fu, which pull fu under the booster's gain-bandwidth,
-so a single pole through the same fu reads the gain low at the loop's frequencies. At 43 MHz, the
-loop's unity-gain frequency of the hand sizing of 1398fc9 at tt_27, booster P's own network gives a
-gain of 5.2 at -109 deg and the one-pole form 3.6 at -88 deg (`equations::booster_gain` on the
-tables of `make tables`). The loop is therefore solved on each booster's own network, and the
+so a single pole through the same fu reads the gain low at the loop's frequencies. At 38.7 MHz,
+the unity-gain frequency of the transistor check circuit's loop at tt_27, booster P's own network
+gives a gain of 5.64 at -107 deg and the one-pole form 3.93 at -88 deg (case booster-gain-at-loop,
+`tclsh tests/all.tcl equations.test` at ab5f03c). The loop is therefore solved on each booster's own network, and the
 doublet above is an estimate from fu and A0 alone.
 
 ### 3.4 What the first loop equation left out (design review E7)
@@ -148,18 +148,18 @@ corner of the hand sizing of the time. Five terms were missing or misplaced.
   moves with the signal. The first equation took the reference as fixed and so left out a lead
   of a few degrees.
 - The pair's drain transcapacitance. The pair feeds charge from its gate to the fold node directly
-  (cdg of pair1 is -130 fF against a cgg of 383 fF at the hand sizing of 1398fc9, tt_27), which adds
-  a lag like a right-half-plane zero.
+  (cdg of pair1 is -130.0 fF against a cgg of 382.9 fF in the check circuit at tt_27, case
+  capacitance-parts at ab5f03c), which adds a lag like a right-half-plane zero.
 - The capacitance of the cascode's source. The first equation put cgg of the cascode on the fold
-  node. Driven from its source, a cascode presents only css (30 fF for the diode-side pfet cascode
-  against a cgg of 70 fF at the hand sizing of 1398fc9, tt_27), because the parts of its gate charge
-  that couple to the bulk and to the drain do not load its source.
+  node. Driven from its source, a cascode presents only css (29.7 fF for the diode-side pfet
+  cascode against a cgg of 69.6 fF in the same case), because the parts of its gate charge that
+  couple to the bulk and to the drain do not load its source.
 - The inverting input. With the loop closed at AC, pair2's gate and its share of the tail node load
   the output, where the earlier test circuit grounded inn and left the same capacitance out
   (design review E12).
 
-The figures of the two cascode and pair capacitances are read from the tables of `make tables` by
-`equations::small` at the operating point of `equations::placed` for design/readout/paper.tcl.
+The two capacitance figures are read from the tables by `equations::small` at the check circuit's
+operating point.
 
 ## 4. DC gain
 
@@ -214,8 +214,9 @@ common to both sides, so the mirror subtracts most of it. Two parts reach the ou
 what the two sides of the nominal stage fail to cancel, which grows with frequency as the mirror's
 node and the fold nodes part the two paths. It is read from the small-signal network of section
 3.1 with the line's gates driven in place of inp, over the network's gain from inp, at 1 MHz
-(`equations::line_transfer`, terms bias_tail and bias_fold). At the hand sizing it is about 1 %
-of the line noise (tt_27). The second is a budget for the two devices' mismatch,
+(`equations::line_transfer`, terms bias_tail and bias_fold). In the check circuit at tt_27 the
+fold line's 5.76 nV/rtHz (2 kOhm) reaches the input as 0.077 nV/rtHz, 1.3 % (case
+noise-term-kit-bias_fold at 402db43). The second is a budget for the two devices' mismatch,
 (sqrt(2) gm vline sigma(dI/I))^2 times the square of the line's referral weight, with
 sigma(dI/I) of one device (term bias_mismatch). A nominal .noise run shows only the first part,
 which is what its check compares. The line noise is an input of the design (30 nV/rtHz is assumed

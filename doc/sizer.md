@@ -97,8 +97,8 @@ form to land inside the 10 % margin.
 
 An evaluation is one run of `equations::amplifier` at one corner. The equation layer keeps the
 operating points, the small-signal figures and the boosters' networks of a stage by their whole
-inputs (`equations::remember`), so a candidate that changes one group costs about 130 ms a corner
-against 1.2 s without that store.
+inputs (`equations::remember`), because one evaluation asks for the same stage about forty
+times. `make bench-size` at f3e103e gives 126 ms an evaluation (section 6).
 
 ## 5. Outputs
 
