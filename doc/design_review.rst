@@ -9,8 +9,8 @@ review of the plan (R1 to R9), its review of the first work orders (W1 to W4), i
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2), the
 review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to T7),
 the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
-equation (E10 to E13) and the term-by-term checks of the equations (E14 to E17). A finding found
-later gets its row here when it is found.
+equation (E10 to E13), the term-by-term checks of the equations (E14 to E18) and the sizer's first
+run (E19). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -624,3 +624,21 @@ The table below holds every finding in the order of the reviews.
      - ``tests/equations.test`` at 402db43: offset-term-boost_p (0.0566 against 0.05614 V/V),
        offset-term-pcas, dc-gain-boosted (75.5 against 75.3 dB), noise-term-kit-boost_p.
      - Answered.
+   * - E18
+     - The diode-side cascodes' noise terms read far over their own onoise in the check circuit at
+       tt_27: pcas1 0.393 against 0.014 nV/rtHz and ncas1 0.119 against 0.006 nV/rtHz (the noise
+       run of ``tests/equations.test`` at 402db43 against ``equations::noise_terms``).
+     - low
+     - None yet. Both terms lie under 0.1 % of the total, on the pessimistic side, and the
+       devices above 5 % are compared one by one (E15). The cause is not traced.
+     - ``tests/equations.test`` case noise-terms-above-5 holds that no other device crosses 5 %.
+     - Open, named in doc/equations.md section 10.
+   * - E19
+     - At 1.08 V the sizer's design does not fit the top of the output range: with the fold node
+       moved down with vdd, the output pfet cascode has 40 mV of VDS at out = Vref + 50 mV, outside
+       the tables, at every corner (reports/sizing.md section 5, ``make size`` at f3e103e).
+     - low
+     - None. The 1.08 V figures gate nothing in the specification, which binds at 1.2 V. The
+       report names the device at each corner.
+     - reports/sizing.md section 5.
+     - Open, reported only.
