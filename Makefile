@@ -9,7 +9,9 @@ export PDK_ROOT PDK
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # xschem exits without a netlist when HOME has no .xschem, so the folder is made first.
-XSCHEM     := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+# The schematic's folder joins the symbol path for the project's own cells, in the one --tcl
+# string, because a second --tcl replaces the first.
+XSCHEM     = mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath $(<D))'
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS      := readout_pair
@@ -71,12 +73,15 @@ bench-tables:
 
 # ---------------------------------------------------------------- sizer
 
-# sizes and their report from the tables; the report is committed as reports/sizing.md, and
-# signoff's [[rebuilt]] holds it equal to the one CI builds into build/sizing
+# sizes, the sized schematics and the report from the tables; the schematics and symbols are
+# committed in design/readout and the report as reports/sizing.md, and signoff's [[rebuilt]]
+# holds them equal to the ones CI builds into build/sizing
+SIZED      := readout_pair readout_boost_p readout_boost_n readout_ota
 size: tables
-	tclsh tcl/sizer.tcl size --out build/sizing
+	tclsh tcl/sizer.tcl size --out build/sizing --write
 	@mkdir -p reports
 	cp build/sizing/sizing.md reports/sizing.md
+	cp $(SIZED:%=build/sizing/%.sch) $(SIZED:%=build/sizing/%.sym) design/readout/
 
 # wall time and count of one sizer run on one core
 bench-size: tables
@@ -100,8 +105,11 @@ paper: tables
 signoff: all
 	signoff run signoff/readout.toml
 
-test: all tables
+# the sized schematic's loop runs hold it against build/sizing/sizes.tcl
+test: all tables build/sizing/sizes.tcl
 	tclsh tests/all.tcl
+build/sizing/sizes.tcl: | tables
+	tclsh tcl/sizer.tcl size --out build/sizing --write
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ dict set spacing res_space 0.48   ;# kit spacing of resistor bodies
 dict set spacing ring_row  0.40   ;# inner tap edge to row
 dict set spacing ring_res  0.60   ;# inner tap edge to resistors
 dict set spacing trackh    0.36   ;# metal2 track and bar height
+dict set spacing s2_drop   0.70   ;# s2 detour below the last segment (turned)
 
 # -------------------------------------------------------------- drawing helpers
 
@@ -85,17 +86,50 @@ proc read_sizes {netlist} {
         dict set mos $n [mos_size $devices $n]
     }
 
-    # four equal segments, stack order
-    set segs {XR1a XR2a XR2b XR1b}
-    set segsize {}
-    foreach n $segs {
-        lappend segsize [res_size $devices $n]
+    # equal segment counts, even P
+    set letters [dict create 1 {} 2 {}]
+    foreach name [dict keys $devices] {
+        if {[regexp {^XR([12])([A-Z])$} $name -> side letter]} {
+            dict lappend letters $side [string tolower $letter]
+        }
     }
-    lassign [lindex $segsize 0] rmodel rw rl
-    foreach n $segs size $segsize {
-        if {$size ne [lindex $segsize 0]} {
-            error "$n is [lindex $size 0] L=[lindex $size 2], XR1a is $rmodel L=$rl;\
-                the A B B A stack needs four equal segments"
+    set r1 [lsort [dict get $letters 1]]
+    set r2 [lsort [dict get $letters 2]]
+    set count [llength $r1]
+    if {$count == 0 || [llength $r2] == 0} {
+        error "the netlist holds [llength $r1] XR1<letter> and [llength $r2] XR2<letter>\
+            segments; R1 and R2 need one segment or more each"
+    }
+    if {[llength $r2] != $count} {
+        error "R1 has $count segments (XR1[join $r1 {, XR1}]) and R2 has [llength $r2]\
+            (XR2[join $r2 {, XR2}]); the stack needs as many of each"
+    }
+    if {$count % 2 != 0} {
+        error "P = $count (segments a side) is odd, and an odd P cannot share a centroid\
+            in one A B B A stack"
+    }
+
+    # A B B A per two segments a side
+    set segments {}
+    foreach {a b} $r1 {c d} $r2 {
+        lappend segments [list XR1$a s1] [list XR2$c s2] [list XR2$d s2] [list XR1$b s1]
+    }
+
+    # one size, nets s1 or s2 to sm, body on vss
+    set segsize {}
+    foreach seg $segments {
+        lassign $seg name snet
+        set size [res_size $devices $name]
+        if {$segsize eq {}} {
+            set segsize $size
+            set first $name
+        } elseif {$size ne $segsize} {
+            error "$name is [lindex $size 0] L=[lindex $size 2], $first is\
+                [lindex $segsize 0] L=[lindex $segsize 2]; every segment needs one size"
+        }
+        lassign [dict get $devices [string toupper $name] nodes] n0 n1 body
+        if {[lsort [list $n0 $n1]] ne [lsort [list $snet sm]] || $body ne "vss"} {
+            error "$name lies on $n0 $n1 $body; it must join $snet and sm, with its body on vss"
         }
     }
 
@@ -105,7 +139,7 @@ proc read_sizes {netlist} {
         if {$nf % 2 != 0} {error "$n has nf=$nf; the ABBA split needs an even nf"}
     }
 
-    return [dict create mos $mos resistor [lindex $segsize 0]]
+    return [dict create mos $mos resistor $segsize segments $segments]
 }
 
 # --------------------------------------------------------------- transistor row
@@ -194,14 +228,17 @@ proc draw_resistors {floorplan} {
     set row_right [dict get $floorplan row_right]
     set row_top   [dict get $floorplan row_top]
 
-    # one generated cell, four segments
+    # one generated cell for every segment
+    set nseg [llength [dict get $floorplan segments]]
+    set last [expr {$nseg - 1}]
     set bb [gen_cell gen_R $rmodel [list w $rw l $rl m 1 nx 1 guard 0]]
     set hl [lindex $bb 3]
     set rpitch [ongrid [expr {$rw + $res_space}]]
 
     # Upright, the centre line of XR1a is kept at least 1.04 um from the n+ diffusion for the
     # resistor implant's width and spacing (rpm.3, rpm.6, nsd.5a). Half of the 1.27 um implant
-    # plus 0.525 um gives 1.16 um, so the floor is unsettled; today's sizes draw turned.
+    # plus 0.525 um gives 1.16 um, so the floor is unsettled; it binds only on segments
+    # narrower than 0.88 um.
     set up_off [expr {max($res_gap + $rw / 2.0, 1.04)}]
 
     # orientation of smaller ring area
@@ -209,9 +246,9 @@ proc draw_resistors {floorplan} {
     foreach mode {turned upright} {
         if {$mode eq "turned"} {
             set rx [expr {$res_gap + 2.0 * $hl}]
-            set ry [expr {3.0 * $rpitch + $rw}]
+            set ry [expr {$last * $rpitch + $rw}]
         } else {
-            set rx [expr {$up_off + 3.0 * $rpitch + $rw / 2.0}]
+            set rx [expr {$up_off + $last * $rpitch + $rw / 2.0}]
             set ry [expr {2.0 * $hl}]
         }
         set ax [expr {$row_right - $row_left + $ring_row + $rx + $ring_res}]
@@ -223,29 +260,30 @@ proc draw_resistors {floorplan} {
     # segment centres, stack order
     set xr {}
     set yr {}
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < $nseg} {incr k} {
         if {$mode eq "turned"} {
             lappend xr [ongrid [expr {$row_right + $res_gap + $hl}]]
-            lappend yr [ongrid [expr {(1.5 - $k) * $rpitch}]]
+            lappend yr [ongrid [expr {($last / 2.0 - $k) * $rpitch}]]
         } else {
             lappend xr [ongrid [expr {$row_right + $up_off + $k * $rpitch}]]
             lappend yr 0.0
         }
     }
 
-    # stack extents
+    # stack extents, with the s2 detour when turned
     if {$mode eq "turned"} {
         set orient    90
         set res_top   [expr {[lindex $yr 0] + $rw / 2.0}]
-        set res_bot   [expr {[lindex $yr 3] - $rw / 2.0}]
+        set drop      [expr {[dict get $floorplan s2_drop] + 0.13}]
+        set res_bot   [expr {[lindex $yr end] - max($rw / 2.0, $drop)}]
         set res_right [expr {[lindex $xr 0] + $hl}]
     } else {
         set orient    0
         set res_top   $hl
         set res_bot   [expr {-$hl}]
-        set res_right [expr {[lindex $xr 3] + $rw / 2.0}]
+        set res_right [expr {[lindex $xr end] + $rw / 2.0}]
     }
-    puts "pair.tcl: resistors drawn $mode, pitch $rpitch um"
+    puts "pair.tcl: $nseg resistor segments drawn $mode, pitch [format %.3f $rpitch] um"
 
     foreach key {hl mode orient xr yr res_top res_bot res_right} {
         dict set floorplan $key [set $key]
@@ -367,13 +405,15 @@ proc tie_dummies {floorplan} {
 }
 
 proc route_resistors {floorplan} {
-    set hl     [dict get $floorplan hl]
-    set mode   [dict get $floorplan mode]
-    set xspan  [dict get $floorplan xspan]
-    set ty     [dict get $floorplan ty]
-    set trackh [dict get $floorplan trackh]
-    lassign [dict get $floorplan xr] x0 x1 x2 x3
-    lassign [dict get $floorplan yr] y0 y1 y2 y3
+    set hl       [dict get $floorplan hl]
+    set mode     [dict get $floorplan mode]
+    set xspan    [dict get $floorplan xspan]
+    set ty       [dict get $floorplan ty]
+    set trackh   [dict get $floorplan trackh]
+    set s2_drop  [dict get $floorplan s2_drop]
+    set segments [dict get $floorplan segments]
+    set xr       [dict get $floorplan xr]
+    set yr       [dict get $floorplan yr]
 
     # The contact pads of the kit's resistor cell run from hl - 2.105 um to hl - 0.06 um
     # from the body centre. Via1 sits at dout on a pad's outer part or at din on its inner part.
@@ -382,44 +422,64 @@ proc route_resistors {floorplan} {
     set pin  [expr {$hl - 2.105}]
     set pout [expr {$hl - 0.06}]
 
-    # terminal vias and r2 pads
-    if {$mode eq "turned"} {
-        # s end left, sm inner
-        set sx    [expr {$x0 - $dout}]
-        set smx   [expr {$x0 - $din}]
-        set svia  [dict create s1 [list $sx $y0] s2 [list $sx $y2]]
-        set smvia [list $smx $y1 $smx $y3]
-        set r1via [list [expr {$x0 + $dout}] $y0 [expr {$x0 + $dout}] $y3]
-        set r2pad [list [expr {$x0 + $pin}] $y2 [expr {$x0 + $pout}] $y1]
-    } else {
-        # s end top, sm outer
-        set svia  [dict create s1 [list $x0 $din] s2 [list $x2 $din]]
-        set smvia [list $x1 $dout $x3 $dout]
-        set r1via [list $x0 [expr {-$dout}] $x3 [expr {-$dout}]]
-        set r2pad [list $x1 [expr {-$pout}] $x2 [expr {-$pin}]]
+    # The s1 vias take the outer part of the pads and the s2 vias the inner part. Upright,
+    # the s2 feeder then climbs over XR2a to its bus inside the s1 bus and crosses nothing.
+    set vias [dict create s1 {} s2 {}]
+    foreach seg $segments x $xr y $yr {
+        set net [lindex $seg 1]
+        set d [expr {$net eq "s1" ? $dout : $din}]
+        if {$mode eq "turned"} {
+            dict lappend vias $net [list [expr {$x - $d}] $y]
+        } else {
+            dict lappend vias $net [list $x $d]
+        }
     }
 
-    # s1 and s2 from track ends
+    # feeder paths from the track ends
     foreach net {s1 s2} {
         lassign [dict get $xspan $net] lo hi
         set y [dict get $ty $net]
-        lassign [dict get $svia $net] vx vy
-        rect metal2 $hi [expr {$y - $trackh / 2}] [expr {$vx + 0.13}] [expr {$y + $trackh / 2}]
-        rect metal2 [expr {$vx - 0.13}] $y [expr {$vx + 0.13}] $vy
-        via1 $vx $vy
+        lassign [lindex [dict get $vias $net] 0] vx vy
+        if {$mode eq "turned" && $net eq "s2"} {
+            # Turned, the s1 bus runs the whole stack height between the row and the s2 vias,
+            # so s2 drops beside the row and passes below the last s1 via.
+            set xd   [expr {[lindex $xr 0] - $dout - 0.50}]
+            set ylow [expr {[lindex $yr end] - $s2_drop}]
+            set path [list $xd $y $xd $ylow $vx $ylow $vx $vy]
+        } else {
+            set path [list $vx $y $vx $vy]
+        }
+        set px [lindex $path 0]
+        rect metal2 $hi [expr {$y - $trackh / 2}] [expr {$px + 0.13}] [expr {$y + $trackh / 2}]
+        foreach {ax ay} [lrange $path 0 end-2] {bx by} [lrange $path 2 end] {
+            rect metal2 [expr {min($ax, $bx) - 0.13}] [expr {min($ay, $by) - 0.13}] \
+                        [expr {max($ax, $bx) + 0.13}] [expr {max($ay, $by) + 0.13}]
+        }
     }
 
-    # sm and r1 on metal2
-    foreach vias [list $smvia $r1via] {
-        lassign $vias ax ay bx by
-        rect metal2 [expr {min($ax, $bx) - 0.13}] [expr {min($ay, $by) - 0.13}] \
-                    [expr {max($ax, $bx) + 0.13}] [expr {max($ay, $by) + 0.13}]
-        via1 $ax $ay
-        via1 $bx $by
+    # s1 and s2 buses through their vias
+    foreach net {s1 s2} {
+        set xs {}
+        set ys {}
+        foreach via [dict get $vias $net] {
+            lassign $via vx vy
+            lappend xs $vx
+            lappend ys $vy
+            via1 $vx $vy
+        }
+        set xs [lsort -real $xs]
+        set ys [lsort -real $ys]
+        rect metal2 [expr {[lindex $xs 0] - 0.13}]   [expr {[lindex $ys 0] - 0.13}] \
+                    [expr {[lindex $xs end] + 0.13}] [expr {[lindex $ys end] + 0.13}]
     }
 
-    # r2 metal1 across pads
-    rect metal1 {*}$r2pad
+    # sm metal1 across the other pads
+    set x0 [lindex $xr 0]
+    if {$mode eq "turned"} {
+        rect metal1 [expr {$x0 + $pin}] [lindex $yr end] [expr {$x0 + $pout}] [lindex $yr 0]
+    } else {
+        rect metal1 $x0 [expr {-$pout}] [lindex $xr end] [expr {-$pin}]
+    }
 }
 
 # ------------------------------------------------------------------- guard ring

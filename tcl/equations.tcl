@@ -52,8 +52,8 @@ proc equations::tables {path} {
     return $path
 }
 
-# Results of stage_points and booster are kept by their whole inputs, since one evaluation of
-# the amplifier asks for the same stage about forty times. The store is emptied with the
+# Results of point, small, stage_points, booster and line_transfer are kept by their whole inputs,
+# since one evaluation of the amplifier asks for the same stage about forty times. The store is emptied with the
 # tables, and whenever it holds more than memo_limit results.
 proc equations::remember {kind key script} {
     variable memo
@@ -216,6 +216,22 @@ proc equations::resistance {corner res} {
     return [expr {[segment $corner $width $length] * $series / double($parallel)}]
 }
 
+# a cap_mim_m3_1 plate of W x L (um) at a corner (F): area, perimeter and corner terms of the table
+proc equations::capacitance {corner w l} {
+    foreach {name value} [list W $w L $l] {
+        if {![string is double -strict $value] || $value <= 0} { error "cap_mim_m3_1: $name '$value' is no length" }
+    }
+    set rows [passive cap_mim_m3_1 $corner {temp[C] area[F/m2] perimeter[F/m] corner[F]}]
+    set temp [dict get $corner temp]
+    foreach row $rows {
+        if {abs([dict get $row temp\[C\]] - $temp) < 1e-9} {
+            return [expr {[dict get $row area\[F/m2\]] * $w * $l * 1e-12
+                          + [dict get $row perimeter\[F/m\]] * 2 * ($w + $l) * 1e-6 + [dict get $row corner\[F\]]}]
+        }
+    }
+    error "cap_mim_m3_1: no row at $temp C ([dict get $corner process])"
+}
+
 # ---------------------------------------------------------------- device points
 
 # A device: dict device l w nf current, with its length and finger width in um and nf
@@ -235,9 +251,14 @@ proc equations::width {dev} {
     return [expr {[dict get $dev nf] * [dict get $dev w] * 1e-6}]
 }
 
-# dc point: vgs vdsat vth gm gds gmb of a device at its current
+# dc point: vgs vdsat vth gm gds gmb of a device at its current. A point is kept by its device,
+# corner and bias, since a group's sweep leaves the other groups' points as they were.
 proc equations::point {name dev corner vds vsb} {
     check_device $name $dev
+    set p [remember point [list $dev $corner $vds $vsb] { point_solve $name $dev $corner $vds $vsb }]
+    return [dict replace $p name $name]
+}
+proc equations::point_solve {name dev corner vds vsb} {
     set h [handle [dict get $dev device] $corner]
     set l [dict get $dev l]
     set w [dict get $dev w]
@@ -268,7 +289,8 @@ proc equations::point {name dev corner vds vsb} {
 # small-signal part of a point: its nine capacitances cgg cdd cdg csg cgd csd cgs cds css (F,
 # cxy = dQx/dVy with the bulk as reference) and drain current noise (A2/Hz) at the noise frequency
 proc equations::small {point corner} {
-    remember small [list $point $corner] { small_solve $point $corner }
+    set p [remember small [list [dict remove $point name] $corner] { small_solve $point $corner }]
+    return [dict replace $p name [dict get $point name]]
 }
 proc equations::small_solve {point corner} {
     variable noise_freq
@@ -686,32 +708,30 @@ proc equations::booster_solve {stage corner which load} {
                 network $network]
 }
 
-# The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the driven
-# column last, boosters as {name gate reference held response}. Without R1 + R2 the two tails
-# share one node. CLOSED ties inn to the output for the loop in unity feedback and grounds inp;
-# otherwise inn is ground and DRIVEN names what the last column drives: inp, or the gates of
-# both tails (tail) or of both folding sources (fold), a bias line.
-proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}} {
-    if {$driven ni {inp tail fold}} { error "driven '$driven' is none of inp, tail and fold" }
-    if {$closed && $driven ne "inp"} { error "a closed network is driven at inp only" }
-    set pts [dict get $op points]
-    set cascoded [dict exists $pts ncas1]
-    set r [degeneration $stage $corner]
-    set tail2 [expr {$r > 0 ? "s2" : "s1"}]
-    set nodes [lsort -unique [list s1 $tail2]]
-    lappend nodes f1 f2 d1 out
-    if {$cascoded} { lappend nodes m1 m2 }
-    if {$closed} { lappend nodes inn }
+# output node of each booster of the stage, 0 for one that it lacks
+proc equations::booster_gates {stage} {
     set gates [dict create boost_p 0 boost_n 0]
     foreach {which gate} {boost_p gp boost_n gn} {
         if {[dict exists $stage $which]} {
-            if {$which eq "boost_n" && !$cascoded} { error "booster N needs the nfet cascode it drives" }
-            lappend nodes $gate
+            if {$which eq "boost_n" && ![dict exists $stage ncas]} { error "booster N needs the nfet cascode it drives" }
             dict set gates $which $gate
         }
     }
+    return $gates
+}
 
-    # terminals: drain gate source bulk; inp is driven, inn and the rails are ground
+# Terminals of the stage's devices by point name, each {drain gate source bulk} on the nodes of
+# equations::network with 0 for AC ground; CLOSED and DRIVEN are the network's. They follow from
+# the stage's description alone: ncas adds the nfet cascodes, res gives the second tail its own
+# node s2, body ties the pair's bulk to its source and each booster drives its cascode's gate.
+proc equations::terminals {stage {closed 0} {driven inp}} {
+    if {$driven ni {inp tail fold}} { error "driven '$driven' is none of inp, tail and fold" }
+    if {$closed && $driven ne "inp"} { error "a closed network is driven at inp only" }
+    set cascoded [dict exists $stage ncas]
+    set tail2 [expr {[dict exists $stage res] ? "s2" : "s1"}]
+    set gates [booster_gates $stage]
+
+    # inp is driven, inn and the rails are ground
     set body [expr {[dict exists $stage body] && [dict get $stage body] eq "source"}]
     set gate [dict create inp 0 tail 0 fold 0]
     if {!$closed} { dict set gate $driven inp }
@@ -729,6 +749,28 @@ proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}}
     } else {
         dict set terminals mirror1 {d1 d1 0 0}
         dict set terminals mirror2 {out d1 0 0}
+    }
+    return $terminals
+}
+
+# The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the driven
+# column last, boosters as {name gate reference held response}. Without R1 + R2 the two tails
+# share one node. CLOSED ties inn to the output for the loop in unity feedback and grounds inp;
+# otherwise inn is ground and DRIVEN names what the last column drives: inp, or the gates of
+# both tails (tail) or of both folding sources (fold), a bias line.
+proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}} {
+    set terminals [terminals $stage $closed $driven]
+    set pts [dict get $op points]
+    set cascoded [dict exists $terminals ncas1]
+    set r [degeneration $stage $corner]
+    set tail2 [lindex [dict get $terminals tail2] 0]
+    set nodes [lsort -unique [list s1 $tail2]]
+    lappend nodes f1 f2 d1 out
+    if {$cascoded} { lappend nodes m1 m2 }
+    if {$closed} { lappend nodes inn }
+    set gates [booster_gates $stage]
+    foreach gate [dict values $gates] {
+        if {$gate ne "0"} { lappend nodes $gate }
     }
 
     # node voltages for the junctions; a stage described from vdd is turned back
@@ -830,12 +872,50 @@ proc equations::branch {name a b value} {
 proc equations::booster_unity {response} {
     set low 1e5
     set high 1e11
-    for {set k 0} {$k < 40} {incr k} {
-        set mid [expr {sqrt($low * $high)}]
-        lassign [booster_gain $response $mid] re im
-        if {hypot($re, $im) > 1} { set low $mid } else { set high $mid }
+    foreach f [list $low $high] {
+        lassign [booster_gain $response $f] re im
+        lappend mags [expr {hypot($re, $im)}]
     }
-    return [expr {sqrt($low * $high)}]
+    if {[lindex $mags 0] <= 1} { return $low }
+    if {[lindex $mags 1] > 1} { return $high }
+    return [lindex [crossing [list booster_gain $response] $low $high [lindex $mags 0] [lindex $mags 1]] 0]
+}
+
+# {f re im}: the frequency (Hz) where the complex gain of the command prefix GAIN crosses 1 between
+# LOW (over 1) and HIGH (under 1), and the gain there. It is found by regula falsi on ln|gain| against ln f with the Illinois
+# halving of a kept end, because the gain is close to a power of f there and bisection needs
+# about 40 solves.
+proc equations::crossing {gain low high {above ""} {below ""}} {
+    foreach {name f} [list above $low below $high] {
+        if {[set $name] eq ""} {
+            lassign [{*}$gain $f] re im
+            set $name [expr {hypot($re, $im)}]
+        }
+    }
+    if {$above < 1 || $below > 1} { error "gain does not cross 1 between $low and $high Hz" }
+    set xa [expr {log($low)}]
+    set ya [expr {log($above)}]
+    set xb [expr {log($high)}]
+    set yb [expr {log($below)}]
+    set kept ""
+    for {set k 0} {$k < 60} {incr k} {
+        set x [expr {$xb - $yb * ($xb - $xa) / ($yb - $ya)}]
+        lassign [{*}$gain [expr {exp($x)}]] re im
+        set y [expr {log(hypot($re, $im))}]
+        if {abs($y) < 1e-10 || abs($xb - $xa) < 1e-12} { return [list [expr {exp($x)}] $re $im] }
+        if {$y > 0} {
+            set xa $x
+            set ya $y
+            if {$kept eq "b"} { set yb [expr {$yb / 2}] }
+            set kept b
+        } else {
+            set xb $x
+            set yb $y
+            if {$kept eq "a"} { set ya [expr {$ya / 2}] }
+            set kept a
+        }
+    }
+    error "gain's crossing of 1 not found within 60 solves"
 }
 
 # booster gain A(jw) at f (complex {re im}): its own network's, the one-pole A0 / (1 + jf A0 / fu)
@@ -949,6 +1029,9 @@ proc equations::gauss {rows n} {
 # input-referred transfer (V/V) of each bias line at f, open loop, as {tail T fold T}: the output
 # for 1 V on both gates of the line over the output for 1 V at inp
 proc equations::line_transfer {op stage corner f} {
+    remember line [list $op $stage $corner $f] { line_solve $op $stage $corner $f }
+}
+proc equations::line_solve {op stage corner f} {
     set input_out [dict get [network_solve [network $op $stage $corner 0 {} inp] $f] out]
     set result [dict create]
     foreach line {tail fold} {
@@ -1024,13 +1107,8 @@ proc equations::loop {op stage corner {responses {}}} {
         lappend mags [expr {hypot($re, $im)}]
     }
     if {[lindex $mags 0] < 1 || [lindex $mags 1] > 1} { error "loop gain does not cross 1 between $low and $high Hz" }
-    for {set k 0} {$k < 40} {incr k} {
-        set mid [expr {sqrt($low * $high)}]
-        lassign [loop_gain $network $mid] re im
-        if {hypot($re, $im) > 1} { set low $mid } else { set high $mid }
-    }
-    set ugf [expr {sqrt($low * $high)}]
-    lassign [loop_gain $network $ugf] re im
+
+    lassign [crossing [list loop_gain $network] $low $high {*}$mags] ugf re im
     set result [dict create ugf $ugf pm [expr {180 + atan2($im, $re) * 180 / $pi}] boosters {}]
 
     # boosters against the sizing rule: wu between 3 times the loop's and the held node's pole

@@ -35,15 +35,20 @@ namespace eval readout {
     # rounds of the search; a corner that fails the whole check starts another
     variable rounds 4
 
+    # integrating capacitor: square plates on a 0.1 um step up to the kit generator's 30 um side
+    variable cap_step 0.1
+    variable cap_least 2.0
+    variable cap_most 30.0
+
     # ---------------------------------------------------------------- space
 
     # Currents in A, lengths and finger widths in um. The degeneration is 5p73 segments of 5 um,
-    # PARALLEL of them on each side. A booster's current is its pair's, and its branch carries
+    # PARALLEL of them on each side; the layout's common-centroid stack needs an even count. A booster's current is its pair's, and its branch carries
     # half of it.
     variable currents {
         ipair    {16e-6 18e-6 20e-6 22e-6 24e-6}
         ibranch  {9e-6 9.5e-6 10e-6 10.5e-6 11e-6 12e-6}
-        parallel {2 3 4}
+        parallel {2 4}
     }
     variable groups {
         boost_p.current {i {5e-6 5.5e-6 6e-6 6.25e-6 6.5e-6 7e-6 7.5e-6}}
@@ -443,4 +448,85 @@ proc readout::size {design spec} {
         set design $sized
     }
     error "sizing: no design meets every row at every corner after $rounds rounds"
+}
+
+# ---------------------------------------------------------------- integrating capacitor
+
+# The integrator's cap_mim_m3_1: the least square plate whose capacitance at every corner is at
+# least the full-scale charge over the output swing, so that full scale never takes out below
+# Vref - swing. Returns {w l} in um and the capacitance at each corner.
+proc readout::capacitor {charge swing corners} {
+    variable cap_step
+    variable cap_least
+    variable cap_most
+    foreach {name value} [list charge $charge swing $swing] {
+        if {![string is double -strict $value] || $value <= 0} { error "integrator: $name '$value' is no positive number" }
+    }
+    set need [expr {$charge / $swing}]
+    set steps [expr {round(($cap_most - $cap_least) / $cap_step)}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set side [expr {round(($cap_least + $k * $cap_step) * 1000) / 1000.0}]
+        set values [dict create]
+        foreach corner $corners {
+            dict set values [dict get $corner name] [equations::capacitance $corner $side $side]
+        }
+        if {[tcl::mathfunc::min {*}[dict values $values]] >= $need} {
+            return [dict create w $side l $side need $need values $values]
+        }
+    }
+    error [format "integrator: %.3g pF is needed, over the %g um square plate of cap_mim_m3_1" \
+               [expr {$need * 1e12}] $cap_most]
+}
+
+# ---------------------------------------------------------------- schematic sizes
+
+# a size as the schematic writes it: a whole number plain, else up to six digits
+proc readout::number {value} {
+    set text [format %.6g $value]
+    return [expr {[string is integer -strict $text] ? $text : [string trimright [string trimright $text 0] .]}]
+}
+
+# the L, W (all fingers) and nf of a device group
+proc readout::mos_sizes {group} {
+    set w [expr {[dict get $group w] * [dict get $group nf]}]
+    return [list L [number [dict get $group l]] W [number $w] nf [dict get $group nf] model [dict get $group device]]
+}
+
+# The sizes of each schematic's instances: {cell {instance {key value ...}}}. The model is given
+# so that the drawn device can be checked; the sizer writes L, W and nf.
+proc readout::schematic_sizes {design} {
+    set cells [dict create]
+    set pair [dict get $design main pair]
+    dict set cells readout_pair M1 [mos_sizes $pair]
+    dict set cells readout_pair M2 [mos_sizes $pair]
+    set dummy [dict replace $pair nf 1]
+    dict set cells readout_pair MD1 [mos_sizes $dummy]
+    dict set cells readout_pair MD2 [mos_sizes $dummy]
+
+    # degeneration: PARALLEL single segments a side
+    set res [dict get $design main res]
+    if {[dict get $res series] != 1} { error "the schematic draws one segment in series, the design has [dict get $res series]" }
+    set letters abcdefghijklmnopqrstuvwxyz
+    for {set k 0} {$k < [dict get $res parallel]} {incr k} {
+        foreach side {R1 R2} {
+            dict set cells readout_pair $side[string index $letters $k] \
+                [list L [number [dict get $res length]] model res_xhigh_po_[dict get $res width]]
+        }
+    }
+
+    # main stage and boosters
+    set names {
+        readout_ota     main    {tail MT fold MF pcas MPC ncas MNC mirror MM}
+        readout_boost_p boost_p {pair M tail MT fold MF pcas MC mirror MM}
+        readout_boost_n boost_n {pair M tail MT fold MF pcas MC mirror MM}
+    }
+    foreach {cell stage groups} $names {
+        foreach {group prefix} $groups {
+            if {![dict exists $design $stage $group]} { error "the design has no $stage $group" }
+            foreach side {1 2} {
+                dict set cells $cell $prefix$side [mos_sizes [dict get $design $stage $group]]
+            }
+        }
+    }
+    return $cells
 }

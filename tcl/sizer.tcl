@@ -9,7 +9,7 @@ source [file join $here tables.tcl]
 set help {Usage: tclsh tcl/sizer.tcl tables [--corner CORNER [--part PART]] [--out DIR]
        tclsh tcl/sizer.tcl check-tables [--out DIR]
        tclsh tcl/sizer.tcl paper [--design FILE] [--tables DIR] [--limits FILE]
-       tclsh tcl/sizer.tcl size [--spec FILE] [--tables DIR] [--out DIR] [--design FILE]
+       tclsh tcl/sizer.tcl size [--spec FILE] [--tables DIR] [--out DIR] [--design FILE] [--write]
        tclsh tcl/sizer.tcl --help
 
 tables         runs the table decks of one corner (PROCESS_VDD, such as ss_1v08), or of
@@ -30,7 +30,10 @@ size           sizes the amplifier against the binding rows of the specification
                corner, from the topology, voltages and seed sizes of the design file
                (default design/readout/paper.tcl), and writes DIR/sizes.tcl and the
                report DIR/sizing.md (default DIR: build/sizing). Stops with the
-               device and corner named where the seed has no headroom.
+               device and corner named where the seed has no headroom. With
+               --write it draws the schematics by design/readout/draw.tcl, writes
+               every size into them through xschem as DIR/CELL.sch, and reads each
+               size back from the netlist of DIR/readout_ota.sch.
 
 Exit 0 on success, 1 when a run or a check fails (the file and line or the point
 named), 2 on bad arguments.}
@@ -41,11 +44,18 @@ proc usage_error {message} {
     exit 2
 }
 
-proc options {arguments allowed {out build/tables}} {
+# options --name value of ALLOWED, and the bare --name of FLAGS, which read 1 when given
+proc options {arguments allowed {out build/tables} {flags {}}} {
     set opt [dict create out $out tables build/tables design design/readout/paper.tcl \
                  limits signoff/readout.limits.toml spec signoff/readout.limits.toml]
-    if {[llength $arguments] % 2} { usage_error "options come in pairs: --name value" }
-    foreach {key value} $arguments {
+    foreach flag $flags { dict set opt $flag 0 }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments key]
+        if {[regexp {^--([a-z]+)$} $key -> name] && $name in $flags} {
+            dict set opt $name 1
+            continue
+        }
+        set arguments [lassign $arguments value]
         if {![regexp {^--([a-z]+)$} $key -> name] || $name ni $allowed || $value eq ""} {
             usage_error "bad option '$key $value'"
         }
@@ -128,8 +138,9 @@ proc command_paper {arguments} {
 }
 
 proc command_size {arguments} {
-    set opt [options $arguments {spec tables out design} build/sizing]
+    set opt [options $arguments {spec tables out design} build/sizing {write}]
     source [file join $::here readout.tcl]
+    source [file join $::here xschem.tcl]
     foreach key {design spec} {
         if {![file readable [dict get $opt $key]]} { usage_error "no $key file [dict get $opt $key]" }
     }
@@ -139,6 +150,11 @@ proc command_size {arguments} {
         source [dict get $opt design]
         set spec [readout::spec [dict get $opt spec]]
         set result [readout::size $paper $spec]
+        if {![dict exists $paper integrator charge]} { error "[dict get $opt design]: no integrator charge" }
+        set integrator [dict get $paper integrator]
+        set cap [readout::capacitor [dict get $integrator charge] [dict get $paper swing_low] [dict get $spec corners]]
+        dict set result design integrator cap [list model cap_mim_m3_1 w [dict get $cap w] l [dict get $cap l]]
+        dict set result capacitor $cap
         set report [size_report $paper $spec $result $opt]
     } message]} {
         puts stderr "size: $message"
@@ -151,6 +167,73 @@ proc command_size {arguments} {
     write_file [file join $out sizing.md] $report
     puts [format "size: %d evaluations of one corner in %d rounds, %.1f s on one core; %s written" \
               [dict get $result count] [dict get $result rounds] $seconds [file join $out sizes.tcl]]
+    if {[dict get $opt write]} {
+        if {[catch {write_schematics [dict get $result design] $out} message]} {
+            puts stderr "size: $message"
+            exit 1
+        }
+        puts "size: $message"
+    }
+}
+
+# The cells that the sizer writes, in the order of their drawing, and their generator
+set cells {readout_pair readout_boost_p readout_boost_n readout_ota}
+set generator design/readout/draw.tcl
+
+# Draws the schematics for the design's topology into OUT/drawn, writes every size into them
+# through xschem (setprop, saveas) as OUT/CELL.sch beside the symbols, then netlists the
+# amplifier and reads every size back from the netlist.
+proc write_schematics {design out} {
+    set sizes [readout::schematic_sizes $design]
+    set res [dict get $design main res]
+    set drawn [file join $out drawn]
+    file delete -force $drawn
+    if {[catch {exec tclsh $::generator --parallel [dict get $res parallel] --res-width [dict get $res width] \
+                    --out $drawn 2>@1} message]} {
+        error "$::generator failed: $message"
+    }
+
+    # sizes through xschem
+    foreach cell $::cells {
+        set source [file join $drawn $cell.sch]
+        set changes {}
+        dict for {instance values} [dict get $sizes $cell] {
+            set drawn_model [xschem::property $source $instance model]
+            if {$drawn_model ne [dict get $values model]} {
+                error "$source: $instance is drawn as $drawn_model, the design has [dict get $values model]"
+            }
+            dict for {key value} $values {
+                if {$key ne "model"} { lappend changes $instance $key $value }
+            }
+        }
+        xschem::write $source $changes [file join $out $cell.sch]
+        file copy -force [file join $drawn $cell.sym] [file join $out $cell.sym]
+    }
+
+    # every size read back from the amplifier's netlist
+    set top [lindex $::cells end]
+    set devices [xschem::spice_devices [xschem::netlist [file join $out $top.sch] [file join $out netlist]]]
+    set checked 0
+    dict for {cell instances} $sizes {
+        if {![dict exists $devices $cell]} { error "the netlist of $top holds no subcircuit $cell" }
+        dict for {instance values} $instances {
+            set name X[string toupper $instance]
+            if {![dict exists $devices $cell $name]} { error "the netlist's $cell holds no $name" }
+            set device [dict get $devices $cell $name]
+            if {[dict get $device model] ne "sky130_fd_pr__[dict get $values model]"} {
+                error "the netlist's $cell $name is [dict get $device model], the design has [dict get $values model]"
+            }
+            dict for {key value} $values {
+                if {$key eq "model"} { continue }
+                set params [dict get $device params]
+                if {![dict exists $params $key] || [dict get $params $key] ne $value} {
+                    error "the netlist's $cell $name has [expr {[dict exists $params $key] ? "$key=[dict get $params $key]" : "no $key"}], $value was written"
+                }
+                incr checked
+            }
+        }
+    }
+    return "[llength $::cells] schematics written into $out, $checked sizes read back from the netlist"
 }
 
 proc write_file {path text} {
@@ -233,6 +316,20 @@ proc size_report {seed spec result opt} {
                      [dict get $res width] [dict get $res length] [dict get $res series] [dict get $res parallel]]
     append text [format "| gate and resistor area | %.0f um2 |\n" [readout::area $design]]
 
+    set cap [dict get $result capacitor]
+    set values [dict values [dict get $cap values]]
+    append text "\nThe integrating capacitor holds the full-scale charge within the output swing at every corner,\n"
+    append text "where its capacitance is least (section 3 of doc/sizer.md).\n\n"
+    append text "| item | value |\n|---|---|\n"
+    append text [format "| full-scale charge and swing | %.3g pC, %s V |\n" [expr {[dict get $design integrator charge] * 1e12}] [dict get $design swing_low]]
+    append text [format "| least capacitance needed | %.4f pF |\n" [expr {[dict get $cap need] * 1e12}]]
+    append text [format "| cap_mim_m3_1 | W %s um, L %s um |\n" [dict get $cap w] [dict get $cap l]]
+    append text [format "| capacitance over the corners | %.4f to %.4f pF |\n" \
+                     [expr {[tcl::mathfunc::min {*}$values] * 1e12}] [expr {[tcl::mathfunc::max {*}$values] * 1e12}]]
+    append text [format "| full-scale swing over the corners | %.4f to %.4f V |\n" \
+                     [expr {[dict get $design integrator charge] / [tcl::mathfunc::max {*}$values]}] \
+                     [expr {[dict get $design integrator charge] / [tcl::mathfunc::min {*}$values]}]]
+
     append text "\n## 3. Figures at the sign-off corners\n\n"
     append text "The figures of the equation layer at every corner are listed below (doc/equations.md).\n\n"
     append text [figure_tables $figures [dict get $design swing_low]]
@@ -263,8 +360,10 @@ proc size_report {seed spec result opt} {
 
     append text "\n## 6. Planted faults\n\n"
     append text "Each planted fault of the specification is predicted on the chosen design at every corner. A\n"
-    append text "fault is caught where its row fails its bound at some corner.\n\n"
+    append text "fault is caught where its row fails its bound at some corner. The worst corner of each is listed\n"
+    append text "first, and its figure at every corner after.\n\n"
     append text "| fault | change | row | worst corner | predicted figure | bound | caught |\n|---|---|---|---|---|---|---|\n"
+    set planted_figures [dict create]
     foreach {fault change row key sense scale} {
         pair_w_half         {input pair W halved}       input_noise noise_floor max 1e9
         degeneration_double {R1 and R2 doubled}         gbw         gbw         min 1e-6
@@ -279,8 +378,15 @@ proc size_report {seed spec result opt} {
         set caught [expr {$sense eq "min" ? $value < $bound : $value > $bound}]
         append text [format "| %s | %s | %s | %s | %.2f | %s %s | %s |\n" $fault $change $row $corner $value \
                          [expr {$sense eq "min" ? "at least" : "at most"}] $bound [expr {$caught ? "yes" : "no, predicted to survive"}]]
+        dict set planted_figures $fault [dict map {name f} $results { expr {[dict get $f $key] * $scale} }]
     }
     append text "| native_bias_moved | the native device's cascode bias moved | dc_gain | | not predicted | at least [lindex [dict get $rows dc_gain] 0] | not predicted: the bias cell is not in the equation layer yet |\n"
+    append text "\n| corner | pair_w_half: noise (nV/rtHz) | degeneration_double: GBW (MHz) |\n|---|---|---|\n"
+    foreach corner $corners {
+        set name [dict get $corner name]
+        append text [format "| %s | %.2f | %.2f |\n" $name [dict get $planted_figures pair_w_half $name] \
+                         [dict get $planted_figures degeneration_double $name]]
+    }
     return $text
 }
 

@@ -89,17 +89,80 @@ proc xschem::write {in changes out} {
     return $out
 }
 
-# netlists a schematic into DIR as NAME.spice, NAME the schematic's own name
+# Netlists a schematic into DIR as NAME.spice, NAME the schematic's own name. The schematic's
+# folder joins the symbol path, so that the project's own cells beside it are found; it goes in
+# the one --tcl string, because a second --tcl replaces the first.
 proc xschem::netlist {path dir} {
     variable rc
     file mkdir $dir
     set name [file rootname [file tail $path]]
+    set setup "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH [list :[file dirname [file normalize $path]]]"
     home
-    if {[catch {exec xschem -n -s -q -x --rcfile $rc --tcl {set top_is_subckt 1; set undo_type memory} \
+    if {[catch {exec xschem -n -s -q -x --rcfile $rc --tcl $setup \
                     -o $dir -N $name.spice $path </dev/null 2>@1} out]} {
         error "xschem netlist failed: $out"
     }
     set spice [file join $dir $name.spice]
     if {![file exists $spice] || [file size $spice] == 0} { error "xschem wrote no netlist $spice" }
     return $spice
+}
+
+# ---------------------------------------------------------------- netlist reading
+
+# Devices of an xschem SPICE netlist by subcircuit: {subckt {DEVICE {model M nodes N params P}}},
+# the model the kit's subcircuit or the project's cell, names in upper case, quoted
+# expressions kept as text. A line outside a subcircuit, an unclosed one or a device line
+# without a model is refused.
+proc xschem::spice_devices {path} {
+    if {![file readable $path]} { error "no netlist $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set found [dict create]
+    set subckt ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match {[*]*} $line] || [string match ".end" $line]} { continue }
+        set words [regexp -all -inline {(?:[^\s']|'[^']*')+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {$subckt ne ""} { error "$path: .subckt [lindex $words 1] inside $subckt" }
+                set subckt [lindex $words 1]
+                dict set found $subckt [dict create]
+            }
+            .ends {
+                if {$subckt eq ""} { error "$path: .ends without .subckt" }
+                set subckt ""
+            }
+            .* { }
+            x* {
+                if {$subckt eq ""} { error "$path: [lindex $words 0] outside a subcircuit" }
+                set nodes {}
+                set params [dict create]
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+                        dict set params $key $value
+                    } else {
+                        lappend nodes $word
+                    }
+                }
+                if {[llength $nodes] < 2} { error "$path: device [lindex $words 0] has no model" }
+                dict set found $subckt [string toupper [lindex $words 0]] \
+                    [dict create model [lindex $nodes end] nodes [lrange $nodes 0 end-1] params $params]
+            }
+            default { error "$path: a line that is no device: [string range $line 0 60]" }
+        }
+    }
+    if {$subckt ne ""} { error "$path: .subckt $subckt is not closed" }
+    return $found
 }

@@ -164,6 +164,7 @@ test search-small {over two currents and three mirrors at tt_27 the search keeps
 # ---------------------------------------------------------------- report
 
 source tcl/sizer.tcl
+source tcl/xschem.tcl
 set one [readout::spec $cases/one_corner.toml]
 set opt [dict create spec $cases/one_corner.toml design design/readout/paper.tcl]
 
@@ -193,12 +194,120 @@ test plant-odd {a pair of an odd finger count cannot be halved and is refused} -
     plant [moved $paper {main pair nf} 7] pair_w_half
 } -returnCodes error -result {pair_w_half: the pair has an odd finger count 7}
 
-test report-sections {the report of a sizing at tt_27 holds its six sections and a row for each planted fault} -body {
-    set result [dict create design $paper figures [dict create tt_27 [equations::amplifier $paper [lindex [dict get $one corners] 0]]] \
-                    rounds 1 count 1 log {{headroom: the seed fits at 1 corners}}]
+test report-sections {the report of a sizing at tt_27 holds its six sections, a row for each planted fault, the faults' figure at the corner and the capacitor} -body {
+    set cap [readout::capacitor 0.3e-12 0.3 [dict get $one corners]]
+    set design [moved $paper {integrator cap} [list model cap_mim_m3_1 w [dict get $cap w] l [dict get $cap l]]]
+    set result [dict create design $design figures [dict create tt_27 [equations::amplifier $paper [lindex [dict get $one corners] 0]]] \
+                    rounds 1 count 1 log {{headroom: the seed fits at 1 corners}} capacitor $cap]
     set text [size_report $paper $one $result $opt]
-    list [regexp -all -line {^## [1-6]\. } $text] [regexp -all -line {^\| (pair_w_half|degeneration_double|native_bias_moved) \|} $text]
-} -result {6 3}
+    list [regexp -all -line {^## [1-6]\. } $text] [regexp -all -line {^\| (pair_w_half|degeneration_double|native_bias_moved) \|} $text] \
+        [regexp -all -line {^\| tt_27 \| [0-9.]+ \| [0-9.]+ \|$} $text] [regexp -line {^\| cap_mim_m3_1 \| W 22.3 um, L 22.3 um \|$} $text]
+} -result {6 3 1 1}
+
+# ---------------------------------------------------------------- integrating capacitor
+
+# corners of the one-corner file and of the sign-off table by name
+set signoff [readout::spec signoff/readout.limits.toml]
+proc corner_named {name} {
+    return [lsearch -inline -index 1 [dict get $::signoff corners] $name]
+}
+set tt27 [corner_named tt_27]
+set ff85 [corner_named ff_85]
+set ss85 [corner_named ss_85]
+
+# the c_WxLum columns of a capacitor table (F) at 27 C, from its own .ac runs
+proc cap_column {process column} {
+    set rows [equations::read_passive build/tables/cap_mim_m3_1/$process.csv [list temp\[C\] $column]]
+    return [dict get [lsearch -inline -index 1 $rows 27] $column]
+}
+
+test capacitance-ac {the plate formula gives the capacitance of the table's own .ac runs of 10 x 40 and 20 x 20 um within 0.1 %, at tt, ss and ff} -body {
+    set list {}
+    foreach corner [list $tt27 $ss85 $ff85] process {tt ss ff} {
+        foreach {w l} {10 40 20 20} {
+            set ac [cap_column $process c_${w}x${l}um\[F\]]
+            lappend list [expr {abs([equations::capacitance $corner $w $l] / $ac - 1) < 1e-3}]
+        }
+    }
+    set list
+} -result {1 1 1 1 1 1}
+
+test capacitance-hand {the 23.7 um plate at tt by hand: 2 fF/um2 times 561.69 um2, 0.15 fF/um times 94.8 um, and 0.045 aF} -body {
+    format %.6e [equations::capacitance $tt27 23.7 23.7]
+} -result [format %.6e [expr {0.002 * 561.69e-12 + 1.5e-10 * 94.8e-6 + 4.5e-17}]]
+
+test capacitance-garbled {a plate of no length is refused} -body {
+    equations::capacitance $tt27 0 10
+} -returnCodes error -result {cap_mim_m3_1: W '0' is no length}
+
+test capacitor-least {the least plate of enough capacitance is taken: a charge 0.01 % inside a step keeps it, one 0.1 % past takes the next} -body {
+    set exact [expr {[equations::capacitance $tt27 20.0 20.0] * 0.3}]
+    list [dict get [readout::capacitor [expr {$exact * 0.9999}] 0.3 [list $tt27]] w] [dict get [readout::capacitor [expr {$exact * 1.001}] 0.3 [list $tt27]] w]
+} -result {20.0 20.1}
+
+test capacitor-worst-corner {the corner of least capacitance sets the plate, in either order of the corners} -body {
+    list [dict get [readout::capacitor 0.3e-12 0.3 [list $tt27 $ff85]] w] [dict get [readout::capacitor 0.3e-12 0.3 [list $ff85 $tt27]] w] \
+        [dict get [readout::capacitor 0.3e-12 0.3 [list $ff85]] w] [dict get [readout::capacitor 0.3e-12 0.3 [list $tt27]] w]
+} -result {23.7 23.7 23.7 22.3}
+
+test capacitor-too-large {a charge past the 30 um plate of the kit's generator is refused with the capacitance named} -body {
+    set most [expr {[equations::capacitance $ff85 30.0 30.0] * 0.3}]
+    list [dict get [readout::capacitor $most 0.3 [list $ff85]] w] \
+        [catch {readout::capacitor [expr {$most * 1.001}] 0.3 [list $ff85]} message] $message
+} -match glob -result {30.0 1 {integrator: 1.6* pF is needed, over the 30 um square plate of cap_mim_m3_1}}
+
+test capacitor-garbled {a charge that is no number and a swing of zero are refused} -body {
+    list [catch {readout::capacitor abc 0.3 [list $tt27]} a] $a [catch {readout::capacitor 0.3e-12 0 [list $tt27]} b] $b
+} -result {1 {integrator: charge 'abc' is no positive number} 1 {integrator: swing '0' is no positive number}}
+
+# ---------------------------------------------------------------- schematic sizes
+
+test schematic-sizes {the pair takes W of all fingers, its dummies one finger at the pair's L, and each side PARALLEL segments} -body {
+    set sizes [readout::schematic_sizes [moved $paper {main res parallel} 4]]
+    list [dict get $sizes readout_pair M2] [dict get $sizes readout_pair MD1] [lsort [lsearch -all -inline -glob [dict keys [dict get $sizes readout_pair]] R*]] \
+        [dict get $sizes readout_ota MPC2] [dict get $sizes readout_boost_n MM1]
+} -result {{L 1 W 80 nf 8 model nfet_01v8_lvt} {L 1 W 10 nf 1 model nfet_01v8_lvt} {R1a R1b R1c R1d R2a R2b R2c R2d} {L 0.5 W 60 nf 6 model pfet_01v8_lvt} {L 0.5 W 10 nf 1 model pfet_01v8_lvt}}
+
+test schematic-sizes-fraction {a W that is no whole number is written with its decimals} -body {
+    dict get [readout::schematic_sizes [moved $paper {main pcas w} 2.5]] readout_ota MPC1 W
+} -result 15
+
+test schematic-sizes-series {a degeneration of two segments in series is refused, since the schematic draws one} -body {
+    readout::schematic_sizes [moved $paper {main res series} 2]
+} -returnCodes error -result {the schematic draws one segment in series, the design has 2}
+
+# ---------------------------------------------------------------- write-back
+
+test write-round-trip {the sizer draws, sizes and netlists the four cells, and every size reads back from the netlist} -body {
+    set out [file join $work write]
+    set design [moved $paper {main res parallel} 4]
+    set message [write_schematics $design $out]
+    set spice [xschem::spice_devices [file join $out netlist readout_ota.spice]]
+    list $message [dict get $spice readout_pair XM1 params W] [dict get $spice readout_ota XMF2 params L] \
+        [xschem::property [file join $out readout_boost_p.sch] MF1 nf] [llength [glob -directory $out *.sym]]
+} -match glob -result {{4 schematics written into */write, 110 sizes read back from the netlist} 80 2 8 4}
+
+test write-wrong-device {a design whose group names another device than the drawn one is refused with the instance named} -body {
+    write_schematics [moved [moved $paper {main res parallel} 4] {main tail device} pfet_01v8_lvt] [file join $work wrong]
+} -returnCodes error -match glob -result {*readout_ota.sch: MT1 is drawn as nfet_01v8_lvt, the design has pfet_01v8_lvt}
+
+test spice-devices {devices are read by subcircuit, with continuation lines joined} -body {
+    set devices [xschem::spice_devices $cases/two_cells.spice]
+    list [dict keys $devices] [dict get $devices inner XM1 nodes] [dict get $devices inner XM1 params W] [dict get $devices outer XI1 model]
+} -result {{outer inner} {d g s vss} 20 inner}
+
+test spice-devices-outside {a device line outside any subcircuit is refused} -body {
+    xschem::spice_devices $cases/outside.spice
+} -returnCodes error -match glob -result {*: XM9 outside a subcircuit}
+
+test spice-devices-unclosed {a subcircuit without .ends is refused} -body {
+    xschem::spice_devices $cases/unclosed.spice
+} -returnCodes error -match glob -result {*: .subckt inner is not closed}
+
+test options-flag {--write reads 1 among the pairs, and 0 when absent} -body {
+    list [dict get [options {--out x --write --design y} {out design} build/sizing {write}] write] \
+        [dict get [options {--out x} {out} build/sizing {write}] write]
+} -result {1 0}
 
 # ---------------------------------------------------------------- command line
 

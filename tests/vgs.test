@@ -60,8 +60,8 @@ test run-just-above {at Vref 0.79 V the output top has no room at fs_85: exit 1,
     lassign [vgs_run --vref 0.79 --out $work/v079] rc out
     list $rc [regexp {headroom does not fit: out_top at fs_85} $out]
 } -result {1 1}
-test run-just-below {at Vref 0.75 V the tail has no room at fs_m40: exit 1, part and corner named} -body {
-    lassign [vgs_run --vref 0.75 --out $work/v075] rc out
+test run-just-below {with the sized pair (80 um, L 1 um), at Vref 0.69 V the tail is 1 mV short at fs_m40: exit 1, part and corner named} -body {
+    lassign [vgs_run --vref 0.69 --out $work/v069] rc out
     list $rc [regexp {headroom does not fit: tail at fs_m40} $out]
 } -result {1 1}
 

@@ -14,9 +14,9 @@ file copy design/readout/readout_pair.sch $pair
 
 # ---------------------------------------------------------------- reading
 
-test read-instances {the pair's schematic holds its two devices, two dummies and four resistor segments} -body {
+test read-instances {the pair's schematic holds its two devices, two dummies and four resistor segments a side} -body {
     lsort [lsearch -all -inline -regexp [dict keys [xschem::instances $pair]] {^[MR]}]
-} -result {M1 M2 MD1 MD2 R1a R1b R2a R2b}
+} -result {M1 M2 MD1 MD2 R1a R1b R1c R1d R2a R2b R2c R2d}
 
 test read-property {a property is read with its quotes taken off} -body {
     list [xschem::property $pair M1 model] [xschem::property $pair M1 nrd]

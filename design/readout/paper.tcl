@@ -2,7 +2,8 @@
 # paper.tcl    hand sizing of the read-out amplifier on paper
 # ------------------------------------------------------------------------------
 # Lengths and finger widths (w) in um, currents in A, voltages in V.
-# The boosters are described from their input pair's rail (booster N from vdd).
+# The boosters are described from their input pair's rail (booster N from vdd). The integrator's
+# full-scale charge (C) and swing_low set its capacitor.
 
 set paper {
     swing_low   0.3
@@ -45,5 +46,9 @@ set paper {
     bias {
         res     {width 0p35 length 20 series 10 parallel 1}
         current 15e-6
+    }
+
+    integrator {
+        charge  0.3e-12
     }
 }

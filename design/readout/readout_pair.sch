@@ -4,10 +4,14 @@ K {}
 V {}
 S {}
 E {}
+T {readout_pair: input pair of the read-out amplifier. M1, M2 nfet_01v8_lvt,
+common centroid in the layout, MD1, MD2 dummies with every terminal on vss. R1 (s1 to sm) and
+R2 (sm to s2) are 4 res_xhigh_po_5p73 segments each, in parallel.
+Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write.} -300 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1
-L=0.5
-W=20
-nf=2
+L=1
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -18,10 +22,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 1 {name=M2
-L=0.5
-W=20
-nf=2
+C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
+L=1
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,62 +40,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 120 -30 120 -80 {lab=d1}
-C {lab_pin.sym} 120 -80 3 0 {name=l1 sig_type=std_logic lab=d1}
-N 620 -30 620 -80 {lab=d2}
-C {lab_pin.sym} 620 -80 3 0 {name=l2 sig_type=std_logic lab=d2}
-N 40 0 80 0 {lab=inp}
-C {lab_pin.sym} 40 0 0 0 {name=l3 sig_type=std_logic lab=inp}
-N 660 0 700 0 {lab=inn}
-C {lab_pin.sym} 700 0 0 1 {name=l4 sig_type=std_logic lab=inn}
-N 120 0 160 0 {lab=vss}
-C {lab_pin.sym} 160 0 0 1 {name=l5 sig_type=std_logic lab=vss}
-N 580 0 620 0 {lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 190 100 1 0 {name=R1a
-L=2
-model=res_xhigh_po_2p85
-spiceprefix=X
-mult=1}
-N 190 80 190 60 {lab=vss}
-C {lab_pin.sym} 190 60 3 0 {name=l7 sig_type=std_logic lab=vss}
-N 220 100 280 100 {lab=r1}
-C {lab_pin.sym} 250 100 3 0 {name=l8 sig_type=std_logic lab=r1}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 310 100 1 0 {name=R1b
-L=2
-model=res_xhigh_po_2p85
-spiceprefix=X
-mult=1}
-N 310 80 310 60 {lab=vss}
-C {lab_pin.sym} 310 60 3 0 {name=l9 sig_type=std_logic lab=vss}
-N 340 100 400 100 {lab=sm}
-C {lab_pin.sym} 370 100 3 0 {name=l10 sig_type=std_logic lab=sm}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 430 100 1 0 {name=R2a
-L=2
-model=res_xhigh_po_2p85
-spiceprefix=X
-mult=1}
-N 430 80 430 60 {lab=vss}
-C {lab_pin.sym} 430 60 3 0 {name=l11 sig_type=std_logic lab=vss}
-N 460 100 520 100 {lab=r2}
-C {lab_pin.sym} 490 100 3 0 {name=l12 sig_type=std_logic lab=r2}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 550 100 1 0 {name=R2b
-L=2
-model=res_xhigh_po_2p85
-spiceprefix=X
-mult=1}
-N 550 80 550 60 {lab=vss}
-C {lab_pin.sym} 550 60 3 0 {name=l13 sig_type=std_logic lab=vss}
-N 120 30 120 100 {lab=s1}
-N 120 100 160 100 {lab=s1}
-N 120 100 120 140 {lab=s1}
-C {lab_pin.sym} 120 140 1 0 {name=l14 sig_type=std_logic lab=s1}
-N 580 100 620 100 {lab=s2}
-N 620 30 620 100 {lab=s2}
-N 620 100 620 140 {lab=s2}
-C {lab_pin.sym} 620 140 1 0 {name=l15 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 260 0 0 {name=MD1
-L=0.5
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MD1
+L=1
 W=10
 nf=1
 mult=1
@@ -100,8 +58,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 260 0 1 {name=MD2
-L=0.5
+C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MD2
+L=1
 W=10
 nf=1
 mult=1
@@ -114,22 +76,78 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 230 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 260 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 290 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 260 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 230 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 260 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 290 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 260 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {ipin.sym} -300 -300 0 0 {name=p24 lab=inp}
-C {ipin.sym} -300 -260 0 0 {name=p25 lab=inn}
-C {iopin.sym} -300 -220 0 0 {name=p26 lab=d1}
-C {iopin.sym} -300 -180 0 0 {name=p27 lab=d2}
-C {iopin.sym} -300 -140 0 0 {name=p28 lab=s1}
-C {iopin.sym} -300 -100 0 0 {name=p29 lab=s2}
-C {iopin.sym} -300 -60 0 0 {name=p30 lab=vss}
-T {readout_pair: input pair of the read-out amplifier. M1, M2 nfet_01v8_lvt in common centroid,
-MD1, MD2 dummies (all terminals on vss). Degeneration R1 = R1a + R1b and R2 = R2a + R2b,
-res_xhigh_po, between the split-tail nodes s1 and s2; the layout interdigitates the four segments.
-Sizes are the first hand sizing (doc/design.md section 2) until the sizer sets them.} -300 380 0 0 0.3 0.3 {}
+C {lab_pin.sym} 720 -30 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 100 200 0 0 {name=R1a
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 170 0 0 {name=l17 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 100 230 0 0 {name=l18 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 80 200 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 100 340 0 0 {name=R2a
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 310 0 0 {name=l20 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 100 370 0 0 {name=l21 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 80 340 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 200 200 0 0 {name=R1b
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 170 0 0 {name=l23 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 200 230 0 0 {name=l24 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 180 200 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 200 340 0 0 {name=R2b
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 310 0 0 {name=l26 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 200 370 0 0 {name=l27 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 180 340 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 200 0 0 {name=R1c
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 170 0 0 {name=l29 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 300 230 0 0 {name=l30 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 340 0 0 {name=R2c
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 310 0 0 {name=l32 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 300 370 0 0 {name=l33 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 280 340 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 200 0 0 {name=R1d
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 170 0 0 {name=l35 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 400 230 0 0 {name=l36 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 380 200 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 340 0 0 {name=R2d
+L=5
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 310 0 0 {name=l38 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 400 370 0 0 {name=l39 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 380 340 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
+C {iopin.sym} -300 -220 0 0 {name=p3 lab=d1}
+C {iopin.sym} -300 -180 0 0 {name=p4 lab=d2}
+C {iopin.sym} -300 -140 0 0 {name=p5 lab=s1}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=s2}
+C {iopin.sym} -300 -60 0 0 {name=p7 lab=vss}

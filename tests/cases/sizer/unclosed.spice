@@ -1,0 +1,3 @@
+** a subcircuit that is never closed
+.subckt inner d g vss
+XM1 d g s vss sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2

@@ -31,36 +31,37 @@ The cell has the following ports, in the order of its schematic and its layout l
 
 ### 2.2 Devices
 
-The schematic `design/readout/readout_pair.sch` holds the devices below. Their sizes are the first
-sizing of the project and will be set by the sizer.
+The schematic `design/readout/readout_pair.sch` holds the devices below, with the sizes listed in
+the sizer's report (Sizing of the read-out amplifier, section 2).
 
 | device | kit name | W (um) | L (um) | nf | connection |
 |---|---|---|---|---|---|
-| XM1, XM2 | sky130_fd_pr__nfet_01v8_lvt | 20 | 0.5 | 2 | pair, body on vss |
-| XMD1, XMD2 | sky130_fd_pr__nfet_01v8_lvt | 10 | 0.5 | 1 | dummies, every terminal on vss |
-| XR1a, XR1b | sky130_fd_pr__res_xhigh_po_2p85 | 2.85 | 2 | | R1 = XR1a + XR1b |
-| XR2a, XR2b | sky130_fd_pr__res_xhigh_po_2p85 | 2.85 | 2 | | R2 = XR2a + XR2b |
+| XM1, XM2 | sky130_fd_pr__nfet_01v8_lvt | 80 | 1 | 8 | pair, body on vss |
+| XMD1, XMD2 | sky130_fd_pr__nfet_01v8_lvt | 10 | 1 | 1 | dummies, every terminal on vss |
+| XR1a to XR1d | sky130_fd_pr__res_xhigh_po_5p73 | 5.73 | 5 | | R1, four segments in parallel from s1 to sm, body on vss |
+| XR2a to XR2d | sky130_fd_pr__res_xhigh_po_5p73 | 5.73 | 5 | | R2, four segments in parallel from sm to s2, body on vss |
 
-Each pair device runs at 20 uA (1 uA/um). The value of R1 and R2 is left to the sizer.
+The pair current and the degeneration are given in the same section of the sizer's report.
 
 ### 2.3 Layout
 
 The layout is drawn by `layout/pair.tcl` on the kit's device generators from the sizes in the
 netlist that xschem writes. The transistor row is placed as D A B B A D, where A and B are the two
-units of XM1 and XM2 and D the dummies, so the two devices share their centroid. The four resistor
-segments lie right of the row in the order XR1a XR2a XR2b XR1b, so R1 and R2 also share their
-centroid. A closed ring of p+ substrate tap around the row and the resistors is tied to vss.
+units of XM1 and XM2 and D the dummies, so the two devices share their centroid. The eight resistor
+segments stand upright in one stack right of the row, in the order XR1a XR2a XR2b XR1b XR1c XR2c
+XR2d XR1d (A B B A twice), so R1 and R2 also share their centroid. A closed ring of p+ substrate
+tap around the row and the resistors is tied to vss.
 
 The sign-off figures of the cell are given below. They come from `signoff run
-signoff/readout.toml` (signoff 1.6c) at commit 6018869, after the layout script was split into one
-procedure for each floorplan part, and are the same as at a00dfe1 before the split.
+signoff/readout.toml` (signoff 1.6c) run on the working tree on top of d30641f, with the four
+parallel segments a side.
 
 | check | result |
 |---|---|
-| area | 257.78 um2 (Magic bounding box 16.810 x 14.860 um, with the psdm implant 0.125 um past the ring) |
+| area | 1001.90 um2 (Magic bounding box 78.330 x 12.500 um, with the psdm implant 0.125 um past the ring) |
 | drc | no violation (KLayout deck and Magic full rules) |
-| lvs | 8 devices and 7 ports match (netgen) |
-| pex | 27.23 fF of wiring capacitance |
+| lvs | 12 devices and 7 ports match (netgen) |
+| pex | 84.06 fF of wiring capacitance |
 | guard_ring_deleted | caught by `make check-ring`, "guard ring: FAIL" |
 
 ## 3. Headroom

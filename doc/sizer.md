@@ -3,16 +3,21 @@
 ## 1. Description
 
 `tclsh tcl/sizer.tcl size` (`make size`) chooses the currents, the length and finger count of each
-device group and the degeneration of the read-out amplifier, so that every binding row of the
-specification holds with 10 % of margin at all 11 sign-off corners. It works on the device tables
-(doc/tables.md) through the equation layer (doc/equations.md) and never runs ngspice. The sizing
-procedure is `tcl/readout.tcl`. The command writes the chosen design to build/sizing/sizes.tcl
-and its report to build/sizing/sizing.md, and `make size` copies the report to reports/sizing.md,
-which is committed. CI runs the sizer into build/sizing, and signoff's `[[rebuilt]]` holds the
-committed report equal to the one just written.
+device group, the degeneration and the integrating capacitor of the read-out amplifier, so that
+every binding row of the specification holds with 10 % of margin at all 11 sign-off corners. It
+works on the device tables (doc/tables.md) through the equation layer (doc/equations.md) and never
+runs ngspice. The sizing procedure is `tcl/readout.tcl`. The command writes the chosen design to
+build/sizing/sizes.tcl and its report to build/sizing/sizing.md. With `--write` it also draws the
+amplifier's schematics, writes every size into them through xschem, and reads each size back from
+their netlist (section 5).
 
-The sizes are not yet written into the xschem schematics, and the integrating capacitor and the
-bias cell are not sized yet (section 7).
+`make size` runs it with `--write` and copies the report to reports/sizing.md and the sized
+schematics and symbols to design/readout/, where they are committed. CI runs the same command into
+build/sizing, and signoff's `[[rebuilt]]` entries hold the committed report, schematics and
+symbols equal to the ones just written.
+
+The bias cell is not drawn yet, so its current is the seed's assumption and it is not sized
+(section 7).
 
 ## 2. Inputs
 
@@ -23,12 +28,15 @@ The command's options are listed below.
 | --spec | signoff/readout.limits.toml | corners and rows of the specification |
 | --tables | build/tables | the tables of `make tables` |
 | --design | design/readout/paper.tcl | the seed: topology, node voltages, load, output range, bias cell and first sizes |
-| --out | build/sizing | folder of sizes.tcl and sizing.md |
+| --out | build/sizing | folder of sizes.tcl, sizing.md and, with --write, the schematics |
+| --write | off | draw the schematics, write the sizes into them and read them back |
 
 The seed gives what the search does not vary: Vref (0.78 V), the fold nodes and mirror drains
 that the boosters and the bias cell hold, the 1 pF load, the output range, the finger width of
-10 um, the boosters' tails and the bias cell's resistor and current. Its sizes are the search's
-starting point.
+10 um, the boosters' tails, the bias cell's resistor and current, and the integrator's full-scale
+charge. Its sizes are the search's starting point. The full-scale charge is 0.3 pC by default,
+which with the 0.3 V output swing gives the 1 pF that the specification's GBW row is written
+into.
 
 The specification is refused, with the file named, where its kit is not sky130 (the kit of the
 tables), where a row has no name, no figure or no bound, where a bound is no number, and where a
@@ -53,6 +61,13 @@ pole of the node it holds (architecture section 8). Among the kept designs the s
 least supply current at tt and 27 C, then the least area (gate area of every device and the
 degeneration's resistor area).
 
+The integrating capacitor (cap_mim_m3_1) is the least square plate, on a 0.1 um step from 2 to
+30 um (the largest plate of the kit's Magic generator), whose capacitance at every corner is at
+least the full-scale charge over the output swing. Full scale then never takes the output below
+Vref - 0.3 V, and the ff corners (cap low) set the plate. The capacitance is the area, perimeter
+and corner terms of the cap_mim_m3_1 table (doc/tables.md). A charge that needs more than the
+30 um plate is refused with the capacitance named.
+
 ## 4. Method
 
 The search runs in the steps below, and each step's count is printed in the report.
@@ -65,7 +80,7 @@ The search runs in the steps below, and each step's count is printed in the repo
      constraint at the search corners; a design that does not yet meet them all takes, group by
      group, the candidate nearest to meeting them (the sum of its shortfalls, each as a share of
      its bound), for up to three passes;
-   - the main stage's currents and degeneration come from a grid of 90 points (pair current,
+   - the main stage's currents and degeneration come from a grid of 60 points (pair current,
      branch current and the count of 5p73 segments in parallel), tried in order of supply current,
      the first that meets every constraint taken;
    - the groups are swept once more for area.
@@ -88,26 +103,59 @@ carries half of its pair's current.
 | booster N pair, folding sink, cascode, mirror | 0.5 or 1, 1 or 2, 0.5 or 1, 0.5 or 1 | 1 to 3, 1 to 4, 1 or 2, 1 or 2 |
 | pair current | | 16 to 24 uA in 2 uA steps |
 | branch current | | 9, 9.5, 10, 10.5, 11 and 12 uA |
-| degeneration | 5 | 2, 3 or 4 segments of res_xhigh_po_5p73 in parallel on each side |
+| degeneration | 5 | 2 or 4 segments of res_xhigh_po_5p73 in parallel on each side |
+
+The count of segments is even, because the layout's common-centroid stack (A B B A) cannot give
+an odd count a shared centroid. The seed's three segments are only a starting point.
 
 Architecture section 8 asks for closed forms at the worst corner to fix the currents and R. The
 sizer takes them from the grid instead, tried in order of current against the equation layer's
 figures, because the noise, the loop and the boosters' rule interact too closely for a closed
 form to land inside the 10 % margin.
 
-An evaluation is one run of `equations::amplifier` at one corner. The equation layer keeps the
-operating points, the small-signal figures and the boosters' networks of a stage by their whole
-inputs (`equations::remember`), because one evaluation asks for the same stage about forty
-times. `make bench-size` at f3e103e gives 126 ms an evaluation (section 6).
+An evaluation is one run of `equations::amplifier` at one corner. The equation layer keeps each
+device's operating point and small-signal figures, each stage's points, the boosters' networks
+and the bias lines' transfers by their whole inputs (`equations::remember`). One evaluation asks
+for the same stage about forty times, and a group's sweep leaves the other groups' points as
+they were. The loop's and each booster's unity-gain frequency are found by regula falsi on
+ln|T| against ln f (`equations::crossing`), in about 9 solves where bisection took 42. These
+changes left every figure of the design within 1e-10 of the earlier bisection's. The time an
+evaluation takes is given in section 6.
 
 ## 5. Outputs
 
 sizes.tcl holds the chosen design in the form of design/readout/paper.tcl, as a Tcl variable
-`sizing`. sizing.md has six sections: the method with its counts, the sizes and currents, the
-figures at every corner (the tables of `make paper`), each binding row's worst corner and margin,
-the figures at 1.08 and 1.32 V, and each planted fault's predicted figure. At 1.08 and 1.32 V the
-fold nodes, which the bias cell sets from vdd, move with the supply, and a corner where a device
-falls outside the tables is named with that device. These two supplies gate nothing.
+`sizing`, with the integrator's plate added. sizing.md has six sections: the method with its
+counts, the sizes, currents and capacitor, the figures at every corner (the tables of
+`make paper`), each binding row's worst corner and margin, the figures at 1.08 and 1.32 V, and
+each planted fault's predicted figure at its worst corner and at every corner. At 1.08 and 1.32 V
+the fold nodes, which the bias cell sets from vdd, move with the supply, and a corner where a
+device falls outside the tables is named with that device. These two supplies gate nothing.
+
+With `--write` the sizer writes the schematics in three steps.
+
+1. `design/readout/draw.tcl` draws the topology into OUT/drawn: readout_pair with as many 5p73
+   (or other kit width) segments in parallel on each side as the design has, readout_boost_p,
+   readout_boost_n and readout_ota, each with its symbol. Every device is placed with the kit
+   symbol's default size, and nets are joined by labels on the pins.
+2. For every instance the drawn model is checked against the design's device, and L, W (all
+   fingers) and nf, or a resistor's L, are written by xschem's `setprop` and saved by `saveas`
+   in batch as OUT/CELL.sch (`tcl/xschem.tcl`). Each value is read back from the saved file.
+3. OUT/readout_ota.sch is netlisted by xschem with its cells, and every written size is read back
+   from the netlist's subcircuits.
+
+The cells and their instances are listed below. Each group has one device on each side (1 and 2).
+
+| cell | instances | sized from |
+|---|---|---|
+| readout_pair | M1, M2 and dummies MD1, MD2 (one finger at the pair's L) | main pair |
+| readout_pair | R1a, R1b, ... from s1 to sm, R2a, R2b, ... from sm to s2 | main res |
+| readout_ota | MT, MF, MPC, MNC, MM | main tail, fold, pcas, ncas, mirror |
+| readout_ota | xpair, xbp, xbn | the three cells |
+| readout_boost_p, readout_boost_n | M, MT, MF, MC, MM | the booster's pair, tail, fold, pcas, mirror |
+
+The integrating capacitor's W and L are in sizes.tcl and the report. They go into readout_int.sch
+when that cell is drawn.
 
 ## 6. Run figures
 
@@ -141,17 +189,10 @@ review R6).
 
 ## 7. Not built yet
 
-The following parts of the sizer are open, each with its row in signoff/pending.
-
-- Writing the sizes into design/readout/readout_pair.sch and a readout_ota.sch, and the
-  `[[rebuilt]]` check of the schematics (`sizer:xschem`). `tcl/xschem.tcl` already reads
-  instance properties from a schematic and writes them through xschem's own `setprop` and
-  `saveas` in batch, refusing an instance that the schematic lacks and reading every value back
-  (tests/xschem.test, with a round trip through xschem's netlist). The sizer does not call it yet,
-  because its degeneration of parallel 5p73 segments needs a readout_pair schematic and layout of
-  parallel segments: readout_pair.sch still holds its first sizes (W 20 um, two 2p85 segments in
-  series a side), and layout/pair.tcl draws exactly those four segments.
-- The integrating capacitor (cap_mim_m3_1), the bias cell's group and the time goal (`sizer:size`).
+The bias cell is not drawn yet, so its group is not sized: its current (15 uA) and resistor are
+the seed's assumption, moved with the resistor corner (`sizer:size`). The integrator cell
+readout_int is not drawn yet, so the capacitor's plate is reported and not written into a
+schematic.
 
 ## 8. Tests
 

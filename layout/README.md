@@ -11,10 +11,11 @@ The layout of readout_pair is drawn by Magic Tcl on the kit's device generators
 | `pair.tcl` | `build/netlist/readout_pair.spice` | `build/layout/readout_pair.mag` |
 | `write_gds.tcl` | `build/layout/$CELL.mag` | `build/layout/$CELL.gds` |
 
-`pair.tcl` takes W, L and nf of XM1, XM2, XMD1 and XMD2 and the model and L of XR1a, XR1b, XR2a
-and XR2b from the netlist. It exits 1 if one of them is missing, if the four resistor segments
-differ in size, if XM1 or XM2 has an odd nf, or if the unit width leaves no room for the four
-metal2 tracks. The generated device cells are flattened into the saved cell, so
+`pair.tcl` takes W, L and nf of XM1, XM2, XMD1 and XMD2 from the netlist, and the model, L and
+nets of every resistor segment named XR1 or XR2 and one letter. It exits 1 if one of them is
+missing, if R1 and R2 have different segment counts or an odd count, if the segments differ in
+size, if a segment does not join s1 (XR1) or s2 (XR2) to sm with its body on vss, if XM1 or XM2
+has an odd nf, or if the unit width leaves no room for the four metal2 tracks. The generated device cells are flattened into the saved cell, so
 `readout_pair.mag` holds no instances. `write_gds.tcl` takes the cell name from the environment
 variable CELL and loads the cell in a fresh Magic session before it writes the GDS.
 
@@ -26,20 +27,25 @@ nf/2 fingers of W/nf. D is a dummy (XMD1 on the left, XMD2 on the right) whose g
 are tied to vss by one metal1 plate. The row is mirror-symmetric, so the two units of each device
 have their drains on opposite sides.
 
-The four resistor segments lie right of the row in common centroid, in the order XR1a XR2a XR2b
-XR1b (A B B A). They are placed at one pitch of segment width plus 0.48 um and all in the same
-orientation. Turned segments have their bodies along x and are stacked from top to bottom. Upright
-segments have their bodies along y and stand side by side from left to right. The orientation with
-the smaller area inside the guard ring is drawn. R1 = XR1a + XR1b and R2 = XR2a + XR2b then share
-their centroid.
+R1 and R2 are each made of P equal segments in parallel, where P is the count of XR1 segments in
+the netlist. The 2P segments lie right of the row in one stack in common centroid, in the order
+A B B A repeated (XR1a XR2a XR2b XR1b XR1c XR2c XR2d XR1d for P = 4), so R1 and R2 share their
+centroid. An odd P cannot share a centroid in one such stack and is refused. The segments are
+placed at one pitch of segment width plus 0.48 um and all in the same orientation. Turned segments
+have their bodies along x and are stacked from top to bottom. Upright segments have their bodies
+along y and stand side by side from left to right. The orientation with the smaller area inside
+the guard ring is drawn, which is upright for the netlist's eight segments.
 
 Four metal2 tracks run over the row, from top to bottom s1, d1, d2 and s2. The metal2 gate bar of
 inp lies above the row and connects the A units. The gate bar of inn lies below the row and connects
-the B units. One end of each segment (the left end when turned, the top end when upright) takes
-s1 (XR1a), sm (XR2a and XR1b) or s2 (XR2b). The other end takes r1 (XR1a and XR1b) or r2 (XR2a and
-XR2b). The nets s1 and s2 run on metal2 from the ends of their tracks to XR1a and XR2b. The nets sm
-and r1 are straight metal2 lines between their vias. The net r2 is a metal1 strip across the gap
-between its two adjacent pads.
+the B units. One end of each segment (the left end when turned, the top end when upright) takes s1 on the XR1
+segments and s2 on the XR2 segments. The s1 vias sit on the outer part of their pads and the s2
+vias on the inner part, and each of the two nets joins its vias with one straight metal2 bus. The
+net s1 runs on metal2 from the end of its track to its bus, upright along the centre line of XR1a.
+Upright, s2 runs from the end of its track along the centre line of XR2a to its bus, which lies
+inside the s1 bus. Turned, the s1 bus spans the whole stack between the row and the s2 vias, so
+s2 drops beside the row, passes below the last s1 via and rises to its bus.
+The other ends of all segments form the net sm, one metal1 strip across their pads.
 
 A closed ring of p+ substrate tap (psd with contacts, li and metal1) encloses the row and the
 resistors. Its inner edge is 0.40 um from the row and 0.60 um from the resistors. Metal1 straps join
@@ -53,13 +59,13 @@ the table below. The parts share one floorplan dict, which each procedure reads 
 
 | Procedure | Part |
 |---|---|
-| `read_sizes` | device sizes from the netlist, with the checks of section 1 |
+| `read_sizes` | device sizes and the resistor stack order from the netlist, with the checks of section 1 |
 | `draw_row` | generated cells of the units A, B, D1 and D2, their x positions and columns |
 | `draw_resistors` | generated cell of one segment, orientation and segment positions |
 | `place_cells` | placement of the generated cells and flattening into readout_pair |
 | `route_row` | column vias, gate contact bars, metal2 tracks and gate bars |
 | `tie_dummies` | metal1 plate over each dummy |
-| `route_resistors` | resistor terminals s1, s2, sm, r1 and r2 |
+| `route_resistors` | resistor terminals s1, s2 and sm |
 | `draw_guard_ring` | p+ tap ring and the metal1 straps from the dummy plates to it |
 | `draw_labels` | port labels and port order |
 

@@ -9,17 +9,17 @@ and the sizer chooses every current, length and finger count and the degeneratio
 The search holds every binding row of the specification with 10 % of margin, every device
 50 mV past VDSAT over the output range, every booster's gain at 30 or more and its unity-gain
 frequency between 3 times the loop's and the held node's pole. Its steps and counts are listed
-below. It took 1563 evaluations of the equations at one corner in 2 rounds.
+below. It took 1533 evaluations of the equations at one corner in 2 rounds.
 
 - headroom: the seed fits at 11 corners
 - round 1 at ss_85, ff_85, fs_85
 - groups: 125 candidates tried in 1 passes
-- currents: 27 of 90 grid points tried
+- currents: 18 of 60 grid points tried
 - groups: 47 candidates tried in 1 passes
 - round 1: short at tt_27, tt_m40, ss_m40, ff_m40, sf_m40, fs_m40
 - round 2 at ff_85, ff_m40, fs_85, fs_m40, sf_m40, ss_85, ss_m40, tt_27, tt_m40
 - groups: 269 candidates tried in 2 passes
-- currents: 27 of 90 grid points tried
+- currents: 18 of 60 grid points tried
 - groups: 53 candidates tried in 1 passes
 - round 2: every row met at 11 corners
 
@@ -59,6 +59,17 @@ The currents at tt, 27 C and the degeneration are listed below.
 | supply current | 110.00 uA |
 | R1 and R2, each | res_xhigh_po_5p73, 5 um, 1 in series, 4 in parallel |
 | gate and resistor area | 1649 um2 |
+
+The integrating capacitor holds the full-scale charge within the output swing at every corner,
+where its capacitance is least (section 3 of doc/sizer.md).
+
+| item | value |
+|---|---|
+| full-scale charge and swing | 0.3 pC, 0.3 V |
+| least capacitance needed | 1.0000 pF |
+| cap_mim_m3_1 | W 23.7 um, L 23.7 um |
+| capacitance over the corners | 1.0045 to 1.2786 pF |
+| full-scale swing over the corners | 0.2346 to 0.2987 V |
 
 ## 3. Figures at the sign-off corners
 
@@ -165,10 +176,25 @@ Where a device's bias falls outside the tables, the row names it.
 ## 6. Planted faults
 
 Each planted fault of the specification is predicted on the chosen design at every corner. A
-fault is caught where its row fails its bound at some corner.
+fault is caught where its row fails its bound at some corner. The worst corner of each is listed
+first, and its figure at every corner after.
 
 | fault | change | row | worst corner | predicted figure | bound | caught |
 |---|---|---|---|---|---|---|
 | pair_w_half | input pair W halved | input_noise | ss_85 | 23.79 | at most 25 | no, predicted to survive |
 | degeneration_double | R1 and R2 doubled | gbw | ss_85 | 29.94 | at least 20 | no, predicted to survive |
 | native_bias_moved | the native device's cascode bias moved | dc_gain | | not predicted | at least 60 | not predicted: the bias cell is not in the equation layer yet |
+
+| corner | pair_w_half: noise (nV/rtHz) | degeneration_double: GBW (MHz) |
+|---|---|---|
+| tt_27 | 19.22 | 37.02 |
+| tt_m40 | 15.73 | 40.21 |
+| tt_85 | 22.46 | 34.24 |
+| ss_m40 | 16.69 | 35.22 |
+| ss_85 | 23.79 | 29.94 |
+| ff_m40 | 14.63 | 46.92 |
+| ff_85 | 20.97 | 39.89 |
+| sf_m40 | 15.75 | 40.32 |
+| sf_85 | 22.49 | 34.26 |
+| fs_m40 | 15.60 | 40.12 |
+| fs_85 | 22.39 | 34.22 |
