@@ -9,8 +9,9 @@ review of the plan (R1 to R9), its review of the first work orders (W1 to W4), i
 boosted topology of architecture version 4 (V1 to V5), the second review of the plan (S1, S2), the
 review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to T7),
 the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
-equation (E10 to E13), the term-by-term checks of the equations (E14 to E18) and the sizer's first
-run (E19). A finding found later gets its row here when it is found.
+equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
+run (E19) and the loop run of the sized schematic (E20). A finding found later gets its row here
+when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -642,3 +643,17 @@ The table below holds every finding in the order of the reviews.
        report names the device at each corner.
      - reports/sizing.md section 5.
      - Open, reported only.
+   * - E20
+     - The boosters' outputs were placed on the diode side's cascode gates, while each drives the
+       output side's cascode, whose VDS differs (0.21 V against about 0.46 V for the pfet
+       cascode). In the sized schematic's loop run (``tests/readout_ota.test`` on the sizes of
+       029e8b8) gp sat at 0.515 V against 0.533 V placed at tt_27, 0.540 against 0.560 V at
+       ss_85 and 0.703 against 0.728 V at ff_85, so each booster's output headroom was figured
+       about 20 mV off.
+     - medium
+     - ``equations::placed`` puts each booster's output on the gate of the output cascode that it
+       drives, from that cascode's own point at out = Vref (0.515, 0.541 and 0.708 V for gp). The
+       sizer's design moved with it (doc/sizer.md section 6).
+     - ``tests/readout_ota.test`` (the sized schematic's loop, fold and mirror nodes at tt_27,
+       ss_85 and ff_85), ``tests/equations.test`` whole.
+     - Answered.

@@ -1492,23 +1492,26 @@ proc equations::bias_scale {design corner} {
     return [expr {[resistance $nominal $res] / [resistance $corner $res]}]
 }
 
-# main stage with its boosters placed at the corner: inputs on the held nodes, outputs on the
-# cascode gates that the main stage needs
+# Main stage with its boosters placed at the corner: inputs on the held nodes, outputs on the gates
+# of the output cascodes that they drive. Those gates are taken from the output cascodes' own
+# points at out = Vref, because their VDS differs from the diode side's and moves VGS by about
+# 20 mV (design review E20).
 proc equations::placed {design corner} {
     set scale [bias_scale $design $corner]
     set vdd [dict get $corner vdd]
     set main [scaled_stage [dict replace [dict get $design main] vdd $vdd] $scale]
     set op [stage_points $main $corner [dict get $main vin]]
-    set gates [dict get $op gates]
+    set points [dict get $op points]
     foreach which {boost_p boost_n} {
         if {![dict exists $design $which]} { continue }
         set inner [scaled_stage [dict replace [dict get $design $which] vdd $vdd] $scale]
         if {$which eq "boost_p"} {
             dict set inner vin [dict get $main vfold]
-            dict set inner out [dict get $gates pcas]
+            dict set inner out [expr {[dict get $main vfold] - [dict get $points pcas2 vgs]}]
         } else {
+            if {![dict exists $points ncas2]} { error "booster N needs the nfet cascode it drives" }
             dict set inner vin [expr {$vdd - [dict get $main vmirror]}]
-            dict set inner out [expr {$vdd - [dict get $gates ncas]}]
+            dict set inner out [expr {$vdd - [dict get $main vmirror] - [dict get $points ncas2 vgs]}]
         }
         dict set inner label $which
         dict set main $which [dict create stage $inner]

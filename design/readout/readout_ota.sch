@@ -38,8 +38,8 @@ C {lab_pin.sym} 1000 -380 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -360 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MT1
 L=1
-W=10
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,8 +56,8 @@ C {lab_pin.sym} 120 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MT2
 L=1
-W=10
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,9 +181,9 @@ C {lab_pin.sym} 680 400 0 0 {name=l53 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 720 430 0 0 {name=l54 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 720 400 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MM1
-L=1
-W=20
-nf=2
+L=0.5
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,9 +199,9 @@ C {lab_pin.sym} 480 600 0 0 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 630 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 600 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 600 0 0 {name=MM2
-L=1
-W=20
-nf=2
+L=0.5
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -9,18 +9,18 @@ and the sizer chooses every current, length and finger count and the degeneratio
 The search holds every binding row of the specification with 10 % of margin, every device
 50 mV past VDSAT over the output range, every booster's gain at 30 or more and its unity-gain
 frequency between 3 times the loop's and the held node's pole. Its steps and counts are listed
-below. It took 1533 evaluations of the equations at one corner in 2 rounds.
+below. It took 698 evaluations of the equations at one corner in 2 rounds.
 
 - headroom: the seed fits at 11 corners
 - round 1 at ss_85, ff_85, fs_85
 - groups: 125 candidates tried in 1 passes
 - currents: 18 of 60 grid points tried
 - groups: 47 candidates tried in 1 passes
-- round 1: short at tt_27, tt_m40, ss_m40, ff_m40, sf_m40, fs_m40
-- round 2 at ff_85, ff_m40, fs_85, fs_m40, sf_m40, ss_85, ss_m40, tt_27, tt_m40
-- groups: 269 candidates tried in 2 passes
+- round 1: short at ss_m40, sf_m40
+- round 2 at ff_85, fs_85, sf_m40, ss_85, ss_m40
+- groups: 77 candidates tried in 1 passes
 - currents: 18 of 60 grid points tried
-- groups: 53 candidates tried in 1 passes
+- groups: 46 candidates tried in 1 passes
 - round 2: every row met at 11 corners
 
 ## 2. Sizes
@@ -31,20 +31,20 @@ has one device on each side.
 | stage | group | device | L (um) | nf | W (um) |
 |---|---|---|---|---|---|
 | main | pair | nfet_01v8_lvt | 1 | 8 | 80 |
-| main | tail | nfet_01v8_lvt | 1 | 1 | 10 |
+| main | tail | nfet_01v8_lvt | 1 | 2 | 20 |
 | main | fold | pfet_01v8_lvt | 2 | 20 | 200 |
 | main | pcas | pfet_01v8_lvt | 0.5 | 5 | 50 |
 | main | ncas | nfet_01v8_lvt | 0.5 | 2 | 20 |
-| main | mirror | nfet_01v8_lvt | 1 | 2 | 20 |
+| main | mirror | nfet_01v8_lvt | 0.5 | 6 | 60 |
 | boost_p | pair | nfet_01v8_lvt | 0.5 | 1 | 10 |
 | boost_p | tail | nfet_01v8_lvt | 2 | 1 | 10 |
 | boost_p | fold | pfet_01v8_lvt | 1 | 4 | 40 |
 | boost_p | pcas | pfet_01v8_lvt | 0.5 | 1 | 10 |
 | boost_p | mirror | nfet_01v8_lvt | 0.5 | 1 | 10 |
-| boost_n | pair | pfet_01v8_lvt | 0.5 | 3 | 30 |
+| boost_n | pair | pfet_01v8_lvt | 1 | 3 | 30 |
 | boost_n | tail | pfet_01v8_lvt | 2 | 1 | 10 |
-| boost_n | fold | nfet_01v8_lvt | 2 | 2 | 20 |
-| boost_n | pcas | nfet_01v8_lvt | 0.5 | 2 | 20 |
+| boost_n | fold | nfet_01v8_lvt | 1 | 1 | 10 |
+| boost_n | pcas | nfet_01v8_lvt | 0.5 | 1 | 10 |
 | boost_n | mirror | pfet_01v8_lvt | 0.5 | 1 | 10 |
 
 The currents at tt, 27 C and the degeneration are listed below.
@@ -53,10 +53,10 @@ The currents at tt, 27 C and the degeneration are listed below.
 |---|---|
 | pair, each side | 18.00 uA |
 | output branch, each side | 10.00 uA |
-| boost_p pair and branch, each side | 5.500 and 2.750 uA |
-| boost_n pair and branch, each side | 7.500 and 3.750 uA |
+| boost_p pair and branch, each side | 5.000 and 2.500 uA |
+| boost_n pair and branch, each side | 5.500 and 2.750 uA |
 | bias cell (assumed) | 15.0 uA |
-| supply current | 110.00 uA |
+| supply current | 102.50 uA |
 | R1 and R2, each | res_xhigh_po_5p73, 5 um, 1 in series, 4 in parallel |
 | gate and resistor area | 1649 um2 |
 
@@ -77,42 +77,42 @@ The figures of the equation layer at every corner are listed below (doc/equation
 
 | corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | HD2 at the output, 0.1 V at 1 MHz (dBc) | current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 897 | 1.000 | 0.335 | 43.2 | 70.6 | 84.7 | 88.5 | 38.4 / 30.7 | 17.9 | 4.94 | -76.9 | 110.0 |
-| tt_m40 | 897 | 1.000 | 0.373 | 47.6 | 71.7 | 86.6 | 89.8 | 38.2 / 30.5 | 14.6 | 5.20 | -77.4 | 110.0 |
-| tt_85 | 895 | 1.000 | 0.303 | 39.5 | 69.4 | 82.2 | 86.7 | 38.1 / 30.9 | 20.9 | 5.02 | -76.5 | 110.0 |
-| ss_m40 | 1030 | 0.870 | 0.328 | 41.7 | 72.3 | 86.6 | 89.7 | 37.7 / 30.2 | 15.6 | 5.39 | -77.1 | 95.7 |
-| ss_85 | 1029 | 0.870 | 0.266 | 34.6 | 70.3 | 83.6 | 87.8 | 38.3 / 30.9 | 22.3 | 5.03 | -76.2 | 95.7 |
-| ff_m40 | 763 | 1.176 | 0.434 | 55.3 | 71.0 | 86.1 | 89.4 | 38.4 / 30.7 | 13.6 | 5.01 | -77.8 | 129.4 |
-| ff_85 | 762 | 1.177 | 0.353 | 46.0 | 68.1 | 79.8 | 84.8 | 37.3 / 30.5 | 19.4 | 5.01 | -76.9 | 129.4 |
-| sf_m40 | 897 | 1.000 | 0.374 | 47.6 | 72.0 | 85.6 | 88.8 | 36.8 / 30.5 | 14.6 | 5.36 | -75.9 | 110.0 |
-| sf_85 | 895 | 1.000 | 0.304 | 39.5 | 70.0 | 82.8 | 87.1 | 37.9 / 31.1 | 20.9 | 4.99 | -75.0 | 110.0 |
-| fs_m40 | 897 | 1.000 | 0.372 | 47.5 | 71.3 | 86.7 | 90.0 | 38.8 / 30.3 | 14.6 | 5.05 | -79.3 | 110.0 |
-| fs_85 | 895 | 1.000 | 0.303 | 39.5 | 68.4 | 79.6 | 84.4 | 36.4 / 29.6 | 20.8 | 5.05 | -78.3 | 110.0 |
+| tt_27 | 897 | 1.000 | 0.335 | 42.8 | 68.8 | 84.2 | 87.5 | 38.4 / 30.2 | 17.9 | 4.87 | -76.9 | 102.5 |
+| tt_m40 | 897 | 1.000 | 0.373 | 47.2 | 70.1 | 85.9 | 88.6 | 38.1 / 30.1 | 14.7 | 5.20 | -77.4 | 102.5 |
+| tt_85 | 895 | 1.000 | 0.303 | 39.0 | 67.3 | 81.9 | 85.9 | 38.1 / 30.4 | 20.8 | 4.93 | -76.5 | 102.5 |
+| ss_m40 | 1030 | 0.870 | 0.328 | 41.4 | 70.6 | 85.9 | 88.6 | 37.5 / 30.0 | 15.6 | 5.38 | -77.1 | 89.1 |
+| ss_85 | 1029 | 0.870 | 0.266 | 34.2 | 68.3 | 83.2 | 86.9 | 38.3 / 30.4 | 22.1 | 4.89 | -76.2 | 89.1 |
+| ff_m40 | 763 | 1.176 | 0.434 | 54.9 | 69.4 | 85.4 | 88.2 | 38.3 / 30.2 | 13.6 | 5.01 | -77.8 | 120.6 |
+| ff_85 | 762 | 1.177 | 0.353 | 45.4 | 66.1 | 79.8 | 84.3 | 37.6 / 30.2 | 19.4 | 4.98 | -76.9 | 120.6 |
+| sf_m40 | 897 | 1.000 | 0.374 | 47.2 | 70.4 | 84.8 | 87.6 | 36.6 / 30.2 | 14.7 | 5.38 | -75.9 | 102.5 |
+| sf_85 | 895 | 1.000 | 0.304 | 38.9 | 67.9 | 82.4 | 86.2 | 37.9 / 30.6 | 20.8 | 4.87 | -75.0 | 102.5 |
+| fs_m40 | 897 | 1.000 | 0.372 | 47.1 | 69.7 | 86.1 | 88.7 | 38.7 / 29.9 | 14.6 | 5.02 | -79.3 | 102.5 |
+| fs_85 | 895 | 1.000 | 0.303 | 39.1 | 66.4 | 79.9 | 84.3 | 37.0 / 29.8 | 20.8 | 4.98 | -78.3 | 102.5 |
 
 | corner | booster | A0 (dB) | unity-gain frequency (MHz) | over the loop's | held node's pole (MHz) | doublet (MHz) | rule |
 |---|---|---|---|---|---|---|---|
-| tt_27 | p | 38.4 | 160 | 3.69 | 176 | 133 | met |
-| tt_27 | n | 30.7 | 166 | 3.84 | 509 | 148 | met |
-| tt_m40 | p | 38.2 | 197 | 4.13 | 220 | 165 | met |
-| tt_m40 | n | 30.5 | 195 | 4.10 | 582 | 174 | met |
-| tt_85 | p | 38.1 | 134 | 3.38 | 152 | 112 | met |
-| tt_85 | n | 30.9 | 147 | 3.72 | 449 | 131 | met |
-| ss_m40 | p | 37.7 | 174 | 4.17 | 189 | 146 | met |
-| ss_m40 | n | 30.2 | 172 | 4.13 | 499 | 154 | met |
-| ss_85 | p | 38.3 | 120 | 3.46 | 134 | 100 | met |
-| ss_85 | n | 30.9 | 132 | 3.81 | 384 | 117 | met |
-| ff_m40 | p | 38.4 | 224 | 4.06 | 258 | 189 | met |
-| ff_m40 | n | 30.7 | 223 | 4.03 | 694 | 199 | met |
-| ff_85 | p | 37.3 | 150 | 3.27 | 175 | 126 | met |
-| ff_85 | n | 30.5 | 164 | 3.56 | 539 | 146 | met |
-| sf_m40 | p | 36.8 | 200 | 4.21 | 221 | 168 | met |
-| sf_m40 | n | 30.5 | 203 | 4.25 | 607 | 180 | met |
-| sf_85 | p | 37.9 | 138 | 3.48 | 156 | 114 | met |
-| sf_85 | n | 31.1 | 155 | 3.92 | 469 | 138 | met |
-| fs_m40 | p | 38.8 | 191 | 4.03 | 216 | 161 | met |
-| fs_m40 | n | 30.3 | 186 | 3.92 | 562 | 166 | met |
-| fs_85 | p | 36.4 | 128 | 3.24 | 148 | 107 | met |
-| fs_85 | n | 29.6 | 132 | 3.33 | 433 | 118 | met |
+| tt_27 | p | 38.4 | 147 | 3.44 | 176 | 123 | met |
+| tt_27 | n | 30.2 | 141 | 3.30 | 334 | 126 | met |
+| tt_m40 | p | 38.1 | 181 | 3.84 | 220 | 152 | met |
+| tt_m40 | n | 30.1 | 167 | 3.54 | 381 | 149 | met |
+| tt_85 | p | 38.1 | 123 | 3.16 | 152 | 103 | met |
+| tt_85 | n | 30.4 | 126 | 3.24 | 296 | 113 | met |
+| ss_m40 | p | 37.5 | 160 | 3.87 | 189 | 134 | met |
+| ss_m40 | n | 30.0 | 148 | 3.58 | 323 | 132 | met |
+| ss_85 | p | 38.3 | 110 | 3.23 | 134 | 92 | met |
+| ss_85 | n | 30.4 | 113 | 3.32 | 250 | 101 | met |
+| ff_m40 | p | 38.3 | 207 | 3.77 | 258 | 174 | met |
+| ff_m40 | n | 30.2 | 189 | 3.45 | 460 | 169 | met |
+| ff_85 | p | 37.6 | 139 | 3.06 | 175 | 116 | met |
+| ff_85 | n | 30.2 | 142 | 3.13 | 361 | 127 | met |
+| sf_m40 | p | 36.6 | 184 | 3.90 | 221 | 155 | met |
+| sf_m40 | n | 30.2 | 172 | 3.65 | 399 | 154 | met |
+| sf_85 | p | 37.9 | 126 | 3.25 | 156 | 105 | met |
+| sf_85 | n | 30.6 | 132 | 3.40 | 312 | 118 | met |
+| fs_m40 | p | 38.7 | 176 | 3.74 | 216 | 148 | met |
+| fs_m40 | n | 29.9 | 159 | 3.37 | 366 | 142 | met |
+| fs_85 | p | 37.0 | 118 | 3.03 | 148 | 99 | met |
+| fs_85 | n | 29.8 | 117 | 3.00 | 284 | 105 | met |
 
 | corner | least slack (mV) | device | out (V) |
 |---|---|---|---|
@@ -123,7 +123,7 @@ The figures of the equation layer at every corner are listed below (doc/equation
 | ss_85 | 20.6 | pcas2 | 0.83 |
 | ff_m40 | 38.4 | pcas2 | 0.83 |
 | ff_85 | 3.2 | pcas2 | 0.83 |
-| sf_m40 | 50.8 | pcas2 | 0.83 |
+| sf_m40 | 4.3 | boost_n.tail1 | 0.43 |
 | sf_85 | 19.5 | pcas2 | 0.83 |
 | fs_m40 | 38.9 | pcas2 | 0.83 |
 | fs_85 | 5.1 | pcas2 | 0.83 |
@@ -134,13 +134,13 @@ Each binding row's worst corner and its margin to the specification's bound are 
 
 | row | bound | figure | worst corner | worst figure | margin | met |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | gain_db | fs_85 | 79.57 | 32.6 % | yes |
-| dc_gain | at least 60 dB | gain_low_db | fs_85 | 84.44 | 40.7 % | yes |
-| gbw | at least 20 MHz | gbw | ss_85 | 34.60 | 73.0 % | yes |
-| phase_margin | at least 60 deg | pm | ff_85 | 68.05 | 13.4 % | yes |
-| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 22.27 | 10.9 % | yes |
-| supply_current | at most 150 uA | current | ff_85 | 129.42 | 13.7 % | yes |
-| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.39 | 10.2 % | yes |
+| dc_gain | at least 60 dB | gain_db | ff_85 | 79.84 | 33.1 % | yes |
+| dc_gain | at least 60 dB | gain_low_db | ff_85 | 84.30 | 40.5 % | yes |
+| gbw | at least 20 MHz | gbw | ss_85 | 34.17 | 70.8 % | yes |
+| phase_margin | at least 60 deg | pm | ff_85 | 66.05 | 10.1 % | yes |
+| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 22.15 | 11.4 % | yes |
+| supply_current | at most 150 uA | current | ff_85 | 120.60 | 19.6 % | yes |
+| offset | at most 6 mV | offset_3sigma | sf_m40 | 5.38 | 10.4 % | yes |
 
 ## 5. Figures at 1.08 and 1.32 V
 
@@ -161,17 +161,17 @@ Where a device's bias falls outside the tables, the row names it.
 | sf_85 | 1.08 | does not fit: pcas2: build/tables/pfet_01v8_lvt/sf_1v08.csv: vds 0.040000000000000036 V is outside the grid 0.05 .. 1.08 V ||||||
 | fs_m40 | 1.08 | does not fit: pcas2: build/tables/pfet_01v8_lvt/fs_1v08.csv: vds 0.040000000000000036 V is outside the grid 0.05 .. 1.08 V ||||||
 | fs_85 | 1.08 | does not fit: pcas2: build/tables/pfet_01v8_lvt/fs_1v08.csv: vds 0.040000000000000036 V is outside the grid 0.05 .. 1.08 V ||||||
-| tt_27 | 1.32 | 43.2 | 70.9 | 88.0 | 17.9 | 110.0 | 41.0 (fold1) |
-| tt_m40 | 1.32 | 47.6 | 71.9 | 89.6 | 14.6 | 110.0 | 60.8 (fold1) |
-| tt_85 | 1.32 | 39.5 | 69.7 | 85.9 | 20.9 | 110.0 | 24.8 (fold1) |
-| ss_m40 | 1.32 | 41.8 | 72.4 | 89.7 | 15.5 | 95.7 | 71.1 (fold1) |
-| ss_85 | 1.32 | 34.6 | 70.6 | 87.1 | 22.3 | 95.7 | 37.0 (fold1) |
-| ff_m40 | 1.32 | 55.4 | 71.1 | 89.0 | 13.6 | 129.4 | 47.7 (fold1) |
-| ff_85 | 1.32 | 46.0 | 68.5 | 83.7 | 19.4 | 129.4 | 9.4 (fold1) |
-| sf_m40 | 1.32 | 47.7 | 72.2 | 89.0 | 14.7 | 110.0 | 69.7 (fold1) |
-| sf_85 | 1.32 | 39.5 | 70.4 | 86.5 | 21.0 | 110.0 | 34.2 (fold1) |
-| fs_m40 | 1.32 | 47.5 | 71.5 | 89.6 | 14.6 | 110.0 | 49.6 (fold1) |
-| fs_85 | 1.32 | 39.5 | 68.8 | 83.3 | 20.9 | 110.0 | 13.1 (boost_n.pair1) |
+| tt_27 | 1.32 | 42.8 | 69.1 | 87.4 | 18.0 | 102.5 | 41.0 (fold1) |
+| tt_m40 | 1.32 | 47.2 | 70.3 | 88.8 | 14.8 | 102.5 | 60.8 (fold1) |
+| tt_85 | 1.32 | 39.0 | 67.7 | 85.5 | 20.8 | 102.5 | 24.8 (fold1) |
+| ss_m40 | 1.32 | 41.4 | 70.8 | 88.9 | 15.7 | 89.1 | 71.1 (fold1) |
+| ss_85 | 1.32 | 34.2 | 68.6 | 86.6 | 22.2 | 89.1 | 37.0 (fold1) |
+| ff_m40 | 1.32 | 54.9 | 69.6 | 88.3 | 13.7 | 120.6 | 47.7 (fold1) |
+| ff_85 | 1.32 | 45.4 | 66.5 | 83.6 | 19.4 | 120.6 | 9.4 (fold1) |
+| sf_m40 | 1.32 | 47.3 | 70.6 | 88.3 | 14.8 | 102.5 | 69.7 (fold1) |
+| sf_85 | 1.32 | 38.9 | 68.3 | 86.0 | 20.9 | 102.5 | 34.2 (fold1) |
+| fs_m40 | 1.32 | 47.1 | 69.8 | 88.8 | 14.7 | 102.5 | 49.6 (fold1) |
+| fs_85 | 1.32 | 39.1 | 66.8 | 83.5 | 20.8 | 102.5 | 13.4 (fold1) |
 
 ## 6. Planted faults
 
@@ -181,20 +181,20 @@ first, and its figure at every corner after.
 
 | fault | change | row | worst corner | predicted figure | bound | caught |
 |---|---|---|---|---|---|---|
-| pair_w_half | input pair W halved | input_noise | ss_85 | 23.79 | at most 25 | no, predicted to survive |
-| degeneration_double | R1 and R2 doubled | gbw | ss_85 | 29.94 | at least 20 | no, predicted to survive |
+| pair_w_half | input pair W halved | input_noise | ss_85 | 23.66 | at most 25 | no, predicted to survive |
+| degeneration_double | R1 and R2 doubled | gbw | ss_85 | 29.65 | at least 20 | no, predicted to survive |
 | native_bias_moved | the native device's cascode bias moved | dc_gain | | not predicted | at least 60 | not predicted: the bias cell is not in the equation layer yet |
 
 | corner | pair_w_half: noise (nV/rtHz) | degeneration_double: GBW (MHz) |
 |---|---|---|
-| tt_27 | 19.22 | 37.02 |
-| tt_m40 | 15.73 | 40.21 |
-| tt_85 | 22.46 | 34.24 |
-| ss_m40 | 16.69 | 35.22 |
-| ss_85 | 23.79 | 29.94 |
-| ff_m40 | 14.63 | 46.92 |
-| ff_85 | 20.97 | 39.89 |
-| sf_m40 | 15.75 | 40.32 |
-| sf_85 | 22.49 | 34.26 |
-| fs_m40 | 15.60 | 40.12 |
-| fs_85 | 22.39 | 34.22 |
+| tt_27 | 19.25 | 36.73 |
+| tt_m40 | 15.81 | 39.96 |
+| tt_85 | 22.36 | 33.90 |
+| ss_m40 | 16.78 | 35.00 |
+| ss_85 | 23.66 | 29.65 |
+| ff_m40 | 14.73 | 46.63 |
+| ff_85 | 20.91 | 39.49 |
+| sf_m40 | 15.82 | 40.05 |
+| sf_85 | 22.39 | 33.83 |
+| fs_m40 | 15.69 | 39.88 |
+| fs_85 | 22.29 | 33.92 |
