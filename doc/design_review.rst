@@ -111,10 +111,11 @@ The table below holds every finding in the order of the reviews.
      - The sizer predicts each fault's figure at every corner, and a predicted survivor is listed
        with its figure. The design is never weakened to catch a fault. A fault's build runs
        ``make netlist layout`` only.
-     - The fault table of reports/sizing.md (``make size`` at f3e103e): pair_w_half gives 23.79
-       nV/rtHz at ss_85 and is predicted to survive, degeneration_double gives 29.94 MHz at ss_85
-       and is predicted to survive, native_bias_moved is not predicted until the bias cell is in
-       the equation layer. ``tests/sizer.test`` cases plant-faults and plant-odd. The comparison
+     - The fault tables of reports/sizing.md (``make size`` at 2733258), with each fault's figure
+       at every corner: pair_w_half gives 23.66 nV/rtHz at ss_85 and is predicted to survive,
+       degeneration_double gives 29.65 MHz at ss_85 and is predicted to survive,
+       native_bias_moved is not predicted until the bias cell is in the equation layer.
+       ``tests/sizer.test`` cases plant-faults, plant-odd and report-sections. The comparison
        with signoff's fault results waits for the fault entries.
      - Partly answered. The build of guard_ring_deleted is ``make layout``. The fault entries
        are open (``faults:pair_w_half``, ``faults:degeneration_double``,
@@ -124,12 +125,14 @@ The table below holds every finding in the order of the reviews.
        about 19 ms a point, runs for days.
      - medium
      - A counted search (doc/sizer.md section 4): the seed's headroom, rounds of group sweeps and
-       a grid of 90 current points at the search corners, the whole check at every corner. The
-       equation layer keeps its operating points and booster networks by their inputs, 126 ms an
-       evaluation at one corner in ``make bench-size`` at f3e103e.
-     - ``make size`` at f3e103e: 1563 evaluations in 2 rounds. ``make bench-size`` at f3e103e:
-       196.3 s on one core, against the goal of 60 s. ``tests/sizer.test`` case search-small.
-     - Answered for the count. The time goal is open (``sizer:size``).
+       a grid of 60 current points at the search corners, the whole check at every corner. The
+       equation layer keeps each device's operating point, each stage's points, the booster
+       networks and the bias lines' transfers by their inputs, and finds the unity-gain
+       frequencies by regula falsi.
+     - ``make size`` at 2733258: 698 evaluations in 2 rounds. ``make bench-size`` at 2733258:
+       38.1 s on one core, 55 ms an evaluation with the table loads and the report, against the
+       goal of 60 s (196.3 s at f3e103e). ``tests/sizer.test`` case search-small.
+     - Answered. The bias cell's group is sized when the cell is drawn (``sizer:size``).
    * - R8
      - The integrator had no bench. An nfet reset switch with its channel at Vref (about 0.85 V)
        is 8 to 11 GOhm, so reset never completes.
@@ -564,7 +567,8 @@ The table below holds every finding in the order of the reviews.
        frequency, where the equation stays within 0.3 deg and 1.3 % of the check circuit. The
        sizer must keep the same rule before it trusts the loop equation.
      - ``tests/equations.test`` at 1398fc9: loop-early-tt_27, loop-early-ss_85 and
-       loop-early-fs_85, listed misses.
+       loop-early-fs_85, listed misses. At 2733258 (E20) they read 52.20 and 48.24 deg and
+       35.91 MHz (-6.3 %).
      - Open (``misses:equations.test:loop-early-*``).
    * - E14
      - The offset check compared only the 3 sigma sum with the 40-sample Monte Carlo, within 25 %.

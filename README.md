@@ -17,8 +17,9 @@ tables of the 15 corners in build/tables/, as 50 ngspice runs in parallel, then 
 the same runs' model loads, and the time and memory of loading the 1.2 V tables), `make vgs` (pair VGS and branch
 headroom at the 11 sign-off corners), `make paper` (the equation layer's figures of the hand
 sizing `design/readout/paper.tcl` at the 11 sign-off corners, in build/paper.md), `make check-ring` (the guard-ring check on the drawn pair),
-`make size` (the sizer: sizes in build/sizing/sizes.tcl and the report reports/sizing.md,
-doc/sizer.md), `make bench-size` (the sizer's time and evaluation count on one core),
+`make size` (the sizer: sizes in build/sizing/sizes.tcl, the report reports/sizing.md and the
+sized schematics written through xschem into design/readout/, doc/sizer.md), `make bench-size`
+(the sizer's time and evaluation count on one core),
 `make signoff`, `make clean`. `JOBS=N` sets the number of parallel table runs (default: the core
 count). Lengths and finger widths are given in um wherever the tool takes them (design files,
 `lookup`, `equations`); a length in metres is refused. The scripts behind them print their
@@ -48,7 +49,7 @@ and fail the run.
 ## CI
 
 `.ci/run` installs what it uses (tcllib, make and python3-docutils from Debian), builds with `make`,
-builds the tables with `make tables`, runs the sizer into build/sizing, runs `make test`, runs `signoff run signoff/readout.toml` and prints `signoff/pending`. It prints
+builds the tables with `make tables`, runs the sizer with `--write` into build/sizing, runs `make test`, runs `signoff run signoff/readout.toml` and prints `signoff/pending`. It prints
 the elapsed seconds of each stage (install, build, tables, size, test, signoff) and the total, and fails when the
 tests or signoff fail. It passes with an empty HOME.
 
@@ -66,7 +67,9 @@ Every ngspice run of the project starts as signoff's do: `set ngbehavior=hsa`, `
 
 ## Layout of the repository
 
-    design/readout/   xschem schematics (the one source of truth for sizes)
+    design/readout/   xschem schematics and symbols (the one source of truth for sizes),
+                      drawn by draw.tcl and sized by the sizer; paper.tcl, the hand sizing
+                      and the sizer's seed
     layout/           Magic Tcl that draws each cell from its netlist; the guard-ring check
     tcl/              the sizer's Tcl: sizer.tcl (command line), decks.tcl, tables.tcl and
                       lookup.tcl (device tables of every finger width), bench.tcl (their

@@ -10,8 +10,10 @@ runs through pfet cascodes to the output node, and a cascoded nfet mirror at the
 other side to the same node. In unity feedback out = inn = inp = Vref = 0.78 V.
 
 The first cell built and signed off is `readout_pair`, the input pair with its dummies, its
-degeneration resistors and its guard ring. The other devices of the amplifier, the bias cell and
-the integrator are not drawn yet, and their rules are given in section 6.
+degeneration resistors and its guard ring. The amplifier's core, `readout_ota` with its two
+booster cells `readout_boost_p` and `readout_boost_n`, is drawn as a schematic and sized by the
+sizer (section 7.6), and its layout is not drawn yet. The bias cell and the integrator are not
+drawn yet, and their rules are given in section 6.
 
 ## 2. readout_pair
 
@@ -53,8 +55,8 @@ XR2d XR1d (A B B A twice), so R1 and R2 also share their centroid. A closed ring
 tap around the row and the resistors is tied to vss.
 
 The sign-off figures of the cell are given below. They come from `signoff run
-signoff/readout.toml` (signoff 1.6c) run on the working tree on top of d30641f, with the four
-parallel segments a side.
+signoff/readout.toml` (signoff 1.6c) in `.ci/run` on a clean clone of 029e8b8, with the four
+parallel segments a side. The pair's sizes and layout are the same at 2733258.
 
 | check | result |
 |---|---|
@@ -385,10 +387,21 @@ margin with 0.08 nV/rtHz and 1.5 uA to spare, the tightest rows of the sizing.
 ### 7.6 The sizer's design
 
 The sizer (doc/sizer.md) starts from this hand sizing and keeps its topology, node voltages and
-bias cell. `make size` at f3e103e finds a design of 110.0 uA at tt against the hand sizing's
+bias cell. `make size` at 2733258 finds a design of 102.5 uA at tt against the hand sizing's
 113.5 uA, with 18 uA in the pair, 10 uA in each output branch, four 5p73 segments in parallel for
-each of R1 and R2, booster P at 5.5 uA and booster N at 7.5 uA. Its worst margins are noise 10.9 %
-(ss_85), offset 10.2 % (ss_m40), phase margin 13.4 % (ff_85) and current 13.7 % (ff_85), and the
-output pfet cascode keeps 3.2 mV past the 50 mV rule at ff_85 (reports/sizing.md). The hand
-sizing stays the sizer's seed and the reference of the equation checks until the sizes are
-written into the schematics.
+each of R1 and R2, booster P at 5 uA and booster N at 5.5 uA, and a 23.7 um square cap_mim_m3_1
+for the integrator. Its worst margins are phase margin 10.1 % (ff_85), offset 10.4 % (sf_m40),
+noise 11.4 % (ss_85) and current 19.6 % (ff_85). The output pfet cascode keeps 3.2 mV past the
+50 mV rule at ff_85 and booster N's tail 4.3 mV at sf_m40 (reports/sizing.md). The sizer writes
+these sizes into design/readout/readout_pair.sch, readout_ota.sch and the two booster cells. The
+hand sizing stays the sizer's seed and the reference of the equation checks.
+
+The sized schematic's loop in unity feedback, with ideal bias lines from the equation layer, was
+simulated by `tests/readout_ota.test` at 2733258. The results are listed below, each as the
+equation layer's figure against ngspice's.
+
+| corner | GBW (MHz) | phase margin (deg) | largest node error (mV) |
+|---|---|---|---|
+| tt_27 | 42.78 / 43.02 | 68.78 / 68.99 | -0.6 (m1) |
+| ss_85 | 34.17 / 34.45 | 68.28 / 68.75 | -0.9 (m1) |
+| ff_85 | 45.38 / 45.64 | 66.05 / 66.80 | +8.1 (m2) |

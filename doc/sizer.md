@@ -159,29 +159,35 @@ when that cell is drawn.
 
 ## 6. Run figures
 
-The figures below are those of `make size` and `make bench-size` at f3e103e, on the tables of
-`make tables` from the table code of 1398fc9. tests/sizer.test passes whole at the same commit
-(`tclsh tests/all.tcl`, 438 passed, 0 failed).
+The figures below are those of `make size` and `make bench-size` at 2733258, on the tables of
+`make tables` from the table code of 1398fc9. `.ci/run` on a clean clone of 029e8b8, whose search
+differs only in the boosters' placement (design review E20), passed whole (511 passed, 0 failed,
+7 listed misses).
 
 | item | figure |
 |---|---|
-| evaluations at one corner | 1563, in 2 rounds (reports/sizing.md section 1) |
-| time on one core (`make bench-size`) | 196.3 s, 126 ms an evaluation |
-| supply current at tt, 27 C | 110.0 uA (the hand sizing: 113.5 uA) |
+| evaluations at one corner | 698, in 2 rounds (reports/sizing.md section 1) |
+| time on one core (`make bench-size`) | 38.1 s, 55 ms an evaluation with the table loads and the report |
+| supply current at tt, 27 C | 102.5 uA (the hand sizing: 113.5 uA) |
 | gate and resistor area | 1649 um2 |
-| worst margins | noise 10.9 % (ss_85), offset 10.2 % (ss_m40), phase margin 13.4 % (ff_85), current 13.7 % (ff_85) |
-| least saturation slack | 3.2 mV past the 50 mV rule (output pfet cascode, ff_85) |
+| worst margins | phase margin 10.1 % (ff_85), offset 10.4 % (sf_m40), noise 11.4 % (ss_85), current 19.6 % (ff_85) |
+| least saturation slack | 3.2 mV past the 50 mV rule (output pfet cascode, ff_85), 4.3 mV (booster N's tail, sf_m40) |
+| integrating capacitor | cap_mim_m3_1 of 23.7 x 23.7 um, 1.0045 pF at ff and 1.2786 pF at ss |
+| schematics written | 4, with 110 sizes read back from the netlist |
 
-The architecture's goal of about 2,000 evaluations in under 60 s on one core is met in count and
-not in time: the run takes 196 s. At 1.08 V the output pfet cascode has 40 mV at the top of the
-output range, outside the tables, at every corner, so that supply has no figures.
+The goal of architecture section 8 (about 2,000 evaluations in under 60 s on one core) is met.
+The same search took 1533 evaluations and 200.5 s on one core before the operating points were
+kept by device and the crossings found by regula falsi, and gave the same design. At 1.08 V the
+output pfet cascode has 40 mV at the top of the output range, outside the tables, at every
+corner, so that supply has no figures (design review E19).
 
-The planted faults are predicted as listed below, at their worst corner.
+The planted faults are predicted as listed below, at their worst corner. The report lists each
+at every corner.
 
 | fault | row | predicted figure | bound | result |
 |---|---|---|---|---|
-| pair_w_half | input_noise | 23.79 nV/rtHz (ss_85) | at most 25 | predicted to survive |
-| degeneration_double | gbw | 29.94 MHz (ss_85) | at least 20 | predicted to survive |
+| pair_w_half | input_noise | 23.66 nV/rtHz (ss_85) | at most 25 | predicted to survive |
+| degeneration_double | gbw | 29.65 MHz (ss_85) | at least 20 | predicted to survive |
 | native_bias_moved | dc_gain | none | at least 60 | not predicted: the bias cell is not in the equation layer yet |
 
 Both predicted survivors stay as they are, and the design is not weakened to catch them (design
@@ -205,3 +211,20 @@ corner named, a small search at tt_27 that keeps the least current and the least
 sizes file read back, the planted faults against hand figures (the pair's fingers halved, R1 + R2
 doubled within 0.1 %), the report's sections, and the command line with a table folder that has
 no tables, the nokit specification and a bad option.
+
+For the capacitor it holds the plate formula against the table's own .ac runs of 10 x 40 and
+20 x 20 um plates at tt, ss and ff (within 0.1 %) and against a hand sum at tt, a charge 0.01 %
+inside a step kept and one 0.1 % past it taking the next step, the corner of least capacitance
+setting the plate in either order of the corners, a charge just past the 30 um plate refused, and
+a garbled charge and a zero swing refused. For the write-back it holds the schematic sizes of each
+cell's instances, a W with decimals, a degeneration in series refused, the whole round trip
+(draw, setprop and saveas, netlist, and 110 sizes read back), a design whose device differs from
+the drawn one refused with the instance named, and the netlist reader (two subcircuits, a device
+outside a subcircuit and an unclosed subcircuit refused). A change to an instance that the
+schematic lacks is refused in tests/xschem.test.
+
+tests/draw.test draws the four cells and holds every device's nodes against the equation layer's
+own network (`equations::terminals`) and the booster check circuits, and refuses garbled options.
+tests/readout_ota.test simulates the sized schematic's loop at tt_27, ss_85 and ff_85 and holds
+its unity-gain frequency (5 %), phase margin (1.5 deg), fold nodes, mirror drains (25 mV) and
+output (1 mV) against the equation layer's figures of the same sizes (doc/design.md section 7.6).
