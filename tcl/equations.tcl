@@ -52,9 +52,9 @@ proc equations::tables {path} {
     return $path
 }
 
-# Results of point, small, stage_points, booster and line_transfer are kept by their whole inputs,
-# since one evaluation of the amplifier asks for the same stage about forty times. The store is emptied with the
-# tables, and whenever it holds more than memo_limit results.
+# Results of point, small, stage_points, booster and line_transfer are kept by their whole
+# inputs, since one evaluation of the amplifier asks for the same stage about forty times. The
+# store is emptied with the tables, and whenever it holds more than memo_limit results.
 proc equations::remember {kind key script} {
     variable memo
     variable memo_limit
@@ -881,17 +881,11 @@ proc equations::booster_unity {response} {
     return [lindex [crossing [list booster_gain $response] $low $high [lindex $mags 0] [lindex $mags 1]] 0]
 }
 
-# {f re im}: the frequency (Hz) where the complex gain of the command prefix GAIN crosses 1 between
-# LOW (over 1) and HIGH (under 1), and the gain there. It is found by regula falsi on ln|gain| against ln f with the Illinois
-# halving of a kept end, because the gain is close to a power of f there and bisection needs
-# about 40 solves.
-proc equations::crossing {gain low high {above ""} {below ""}} {
-    foreach {name f} [list above $low below $high] {
-        if {[set $name] eq ""} {
-            lassign [{*}$gain $f] re im
-            set $name [expr {hypot($re, $im)}]
-        }
-    }
+# {f re im}: the frequency (Hz) where the complex gain of the command prefix GAIN crosses 1
+# between LOW and HIGH, where its magnitudes are ABOVE (over 1) and BELOW (under 1), and the gain
+# there. It is found by regula falsi on ln|gain| against ln f with the Illinois halving of a kept
+# end, because the gain is close to a power of f there and bisection needs about 40 solves.
+proc equations::crossing {gain low high above below} {
     if {$above < 1 || $below > 1} { error "gain does not cross 1 between $low and $high Hz" }
     set xa [expr {log($low)}]
     set ya [expr {log($above)}]

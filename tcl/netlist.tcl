@@ -4,14 +4,18 @@
 
 # ---------------------------------------------------------------- netlist reader
 
-# device name -> dict of model, nodes and params
-proc read_netlist {path} {
+# Subcircuits of an xschem SPICE netlist: {cell {pins P devices {NAME {model M nodes N params P}}}},
+# the model a kit subcircuit or a cell of the netlist, names in upper case, parameters as written
+# with quoted expressions kept as text. A device outside a subcircuit, a device line without a
+# model, any other line that is no comment or bound, and an unclosed subcircuit are refused.
+proc read_subckts {path} {
     if {![file readable $path]} {
         error "netlist $path not found"
     }
     set fh [open $path r]
     set text [read $fh]
     close $fh
+
     # continuation lines
     set lines {}
     foreach line [split $text "\n"] {
@@ -21,27 +25,55 @@ proc read_netlist {path} {
             lappend lines $line
         }
     }
-    set devices [dict create]
+
+    set cells [dict create]
+    set cell ""
     foreach line $lines {
         set line [string trim $line]
-        if {![regexp -nocase {^x} $line]} continue
-        # Quoted expressions (ad, as, pd, ps) are dropped: every size read here is a plain number.
-        regsub -all {'[^']*'} $line {0} line
-        set words [regexp -all -inline {\S+} $line]
-        set name [string toupper [lindex $words 0]]
-        set nodes {}
-        set model {}
-        set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } elseif {$model eq {} && [string match "sky130_fd_pr__*" $word]} {
-                set model $word
-            } elseif {$model eq {}} {
-                lappend nodes $word
+        if {$line eq "" || [string match {[*]*} $line] || [string tolower $line] eq ".end"} { continue }
+        set words [regexp -all -inline {(?:[^\s']|'[^']*')+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {$cell ne ""} { error "$path: .subckt [lindex $words 1] inside $cell" }
+                set cell [lindex $words 1]
+                dict set cells $cell [dict create pins [lrange $words 2 end] devices [dict create]]
             }
+            .ends {
+                if {$cell eq ""} { error "$path: .ends without .subckt" }
+                set cell ""
+            }
+            x* {
+                if {$cell eq ""} { error "$path: [lindex $words 0] outside a subcircuit" }
+                set nodes {}
+                set params [dict create]
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+                        dict set params $key $value
+                    } else {
+                        lappend nodes $word
+                    }
+                }
+                if {[llength $nodes] < 2} { error "$path: device [lindex $words 0] has no model" }
+                dict set cells $cell devices [string toupper [lindex $words 0]] \
+                    [dict create model [lindex $nodes end] nodes [lrange $nodes 0 end-1] params $params]
+            }
+            default { error "$path: a line that is no device: [string range $line 0 60]" }
         }
-        dict set devices $name [dict create model $model nodes $nodes params $params]
+    }
+    if {$cell ne ""} { error "$path: .subckt $cell is not closed" }
+    return $cells
+}
+
+# Every device of a netlist's subcircuits, by name: {NAME {model M nodes N params P}} with the
+# parameter names in lower case
+proc read_netlist {path} {
+    set devices [dict create]
+    dict for {cell body} [read_subckts $path] {
+        dict for {name device} [dict get $body devices] {
+            set params [dict create]
+            dict for {key value} [dict get $device params] { dict set params [string tolower $key] $value }
+            dict set devices $name [dict replace $device params $params]
+        }
     }
     return $devices
 }

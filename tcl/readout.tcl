@@ -404,9 +404,10 @@ proc readout::groups_pass {design corners targets} {
     return $design
 }
 
-# Sizes DESIGN (the hand sizing as the seed: topology, voltages, bias) against the rows of SPEC.
-# Returns {design figures rounds count log}; stops with the device named where the seed
-# has no headroom, and when no design is found.
+# Sizes DESIGN (the hand sizing as the seed: topology, voltages, bias) against the rows of SPEC,
+# and the integrator's capacitor for the seed's charge. Returns {design figures rounds count log
+# capacitor}; stops with the device named where the seed has no headroom, and when no design is
+# found.
 proc readout::size {design spec} {
     variable count
     variable log
@@ -418,6 +419,7 @@ proc readout::size {design spec} {
     array unset misses
     set corners [dict get $spec corners]
     set targets [targets [dict get $spec rows]]
+    if {![dict exists $design integrator charge]} { error "the seed has no integrator charge" }
 
     # headroom of the seed at every corner and over the output range
     foreach corner $corners {
@@ -440,7 +442,10 @@ proc readout::size {design spec} {
         set result [evaluate $sized $corners $targets 0]
         if {[dict get $result ok]} {
             note "round $round: every row met at [llength $corners] corners"
-            return [dict create design $sized figures [dict get $result figures] rounds $round count $count log $log]
+            set cap [capacitor [dict get $design integrator charge] [dict get $design swing_low] $corners]
+            dict set sized integrator cap [list model cap_mim_m3_1 w [dict get $cap w] l [dict get $cap l]]
+            return [dict create design $sized figures [dict get $result figures] rounds $round count $count log $log \
+                        capacitor $cap]
         }
         set failed [dict keys [dict get $result failures]]
         note "round $round: short at [join $failed {, }]: [dict get $result failures]"
@@ -480,10 +485,9 @@ proc readout::capacitor {charge swing corners} {
 
 # ---------------------------------------------------------------- schematic sizes
 
-# a size as the schematic writes it: a whole number plain, else up to six digits
+# a size as the schematic writes it, to six digits (80, 0.5)
 proc readout::number {value} {
-    set text [format %.6g $value]
-    return [expr {[string is integer -strict $text] ? $text : [string trimright [string trimright $text 0] .]}]
+    return [format %.6g $value]
 }
 
 # the L, W (all fingers) and nf of a device group

@@ -141,6 +141,7 @@ proc command_size {arguments} {
     set opt [options $arguments {spec tables out design} build/sizing {write}]
     source [file join $::here readout.tcl]
     source [file join $::here xschem.tcl]
+    source [file join $::here netlist.tcl]
     foreach key {design spec} {
         if {![file readable [dict get $opt $key]]} { usage_error "no $key file [dict get $opt $key]" }
     }
@@ -150,11 +151,6 @@ proc command_size {arguments} {
         source [dict get $opt design]
         set spec [readout::spec [dict get $opt spec]]
         set result [readout::size $paper $spec]
-        if {![dict exists $paper integrator charge]} { error "[dict get $opt design]: no integrator charge" }
-        set integrator [dict get $paper integrator]
-        set cap [readout::capacitor [dict get $integrator charge] [dict get $paper swing_low] [dict get $spec corners]]
-        dict set result design integrator cap [list model cap_mim_m3_1 w [dict get $cap w] l [dict get $cap l]]
-        dict set result capacitor $cap
         set report [size_report $paper $spec $result $opt]
     } message]} {
         puts stderr "size: $message"
@@ -212,14 +208,14 @@ proc write_schematics {design out} {
 
     # every size read back from the amplifier's netlist
     set top [lindex $::cells end]
-    set devices [xschem::spice_devices [xschem::netlist [file join $out $top.sch] [file join $out netlist]]]
+    set cells [read_subckts [xschem::netlist [file join $out $top.sch] [file join $out netlist]]]
     set checked 0
     dict for {cell instances} $sizes {
-        if {![dict exists $devices $cell]} { error "the netlist of $top holds no subcircuit $cell" }
+        if {![dict exists $cells $cell]} { error "the netlist of $top holds no subcircuit $cell" }
         dict for {instance values} $instances {
             set name X[string toupper $instance]
-            if {![dict exists $devices $cell $name]} { error "the netlist's $cell holds no $name" }
-            set device [dict get $devices $cell $name]
+            if {![dict exists $cells $cell devices $name]} { error "the netlist's $cell holds no $name" }
+            set device [dict get $cells $cell devices $name]
             if {[dict get $device model] ne "sky130_fd_pr__[dict get $values model]"} {
                 error "the netlist's $cell $name is [dict get $device model], the design has [dict get $values model]"
             }

@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tcl/equations.tcl
 source tcl/xschem.tcl
+source tcl/netlist.tcl
 equations::tables build/tables
 source design/readout/paper.tcl
 set cases tests/cases/draw
@@ -32,52 +33,19 @@ proc draw_run {args} {
     return [list $status $out]
 }
 
-# Netlists a cell with its own folder appended to xschem's library path. Without it xschem in
-# batch looks for the project's symbols in the working folder only.
-proc netlist {path dir} {
-    set folder [file dirname [file normalize $path]]
-    set name [file rootname [file tail $path]]
-    file mkdir $dir
-    xschem::home
-    exec xschem -n -s -q -x --rcfile $xschem::rc \
-        --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH [list :$folder]" \
-        -o $dir -N $name.spice $path </dev/null 2>@1
-    set spice [file join $dir $name.spice]
-    if {![file exists $spice] || [file size $spice] == 0} { error "xschem wrote no netlist $spice" }
-    return $spice
-}
-
 proc read_text {path} {
     set f [open $path]; set text [read $f]; close $f
     return $text
 }
 
-# Subcircuits of a netlist: {cell {pins P devices {NAME {model nodes}}}}. A line that is no
-# comment, subcircuit bound or instance is refused.
-proc read_netlist {path} {
-    set cells [dict create]
-    set cell ""
-    foreach line [split [regsub -all {\n\+} [read_text $path] " "] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0 || [string match {[*]*} $line]} { continue }
-        switch -glob -- [string tolower [lindex $words 0]] {
-            .subckt {
-                set cell [lindex $words 1]
-                dict set cells $cell [dict create pins [lrange $words 2 end] devices {}]
-            }
-            .ends   { set cell "" }
-            .end    { }
-            x* {
-                if {$cell eq ""} { error "$path: [lindex $words 0] outside a subcircuit" }
-                set end [lsearch -glob $words *=*]
-                if {$end < 0} { set end [llength $words] }
-                dict set cells $cell devices [lindex $words 0] [list [lindex $words $end-1] [lrange $words 1 $end-2]]
-            }
-            default { error "$path: no netlist line: $line" }
-        }
-    }
-    if {$cell ne ""} { error "$path: .subckt $cell is not closed" }
-    return $cells
+# Subcircuits of a netlist as {cell {pins P devices {NAME {model nodes}}}}, from read_subckts,
+# the names in upper case
+proc read_cells {path} {
+    return [dict map {cell body} [read_subckts $path] {
+        dict replace $body devices [dict map {name device} [dict get $body devices] {
+            list [dict get $device model] [dict get $device nodes]
+        }]
+    }]
 }
 
 # devices of a cell with those of its project cells one level down, as INSTANCE/DEVICE on the
@@ -138,7 +106,7 @@ proc against_terminals {devices stage points nodes closed driven} {
 
 # the devices of the network's points in each drawn cell, and the net of each network node
 set ota_points {
-    pair1 xpair/XM1 pair2 xpair/XM2 tail1 XMT1 tail2 XMT2 fold1 XMF1 fold2 XMF2
+    pair1 XPAIR/XM1 pair2 XPAIR/XM2 tail1 XMT1 tail2 XMT2 fold1 XMF1 fold2 XMF2
     pcas1 XMPC1 pcas2 XMPC2 ncas1 XMNC1 ncas2 XMNC2 mirror1 XMM1 mirror2 XMM2
 }
 set ota_nodes {s1 s1 s2 s2 f1 f1 f2 f2 d1 d1 out out m1 m1 m2 m2 gp gp gn gn inn inn}
@@ -158,7 +126,7 @@ proc table_devices {table} {
     dict for {name row} $table {
         set rest [lassign $row kind]
         if {[string match x* $name]} {
-            dict set devices $name [list $kind $rest]
+            dict set devices [string toupper $name] [list $kind $rest]
         } else {
             dict set devices X$name [list sky130_fd_pr__${kind}_01v8_lvt $rest]
         }
@@ -210,7 +178,7 @@ test draw-files {the generator writes each cell's schematic and symbol} -body {
 
 set netlists [dict create]
 foreach cell $cells {
-    dict set netlists $cell [read_netlist [netlist [file join $work $cell.sch] [file join $work netlist]]]
+    dict set netlists $cell [read_cells [xschem::netlist [file join $work $cell.sch] [file join $work netlist]]]
 }
 set ota [dict get $netlists readout_ota]
 
@@ -239,8 +207,8 @@ foreach cell {readout_boost_p readout_boost_n readout_ota} {
 
 test table-pair-in-ota {the pair's devices reach the amplifier's nets through xpair} -body {
     set flat [flatten $ota readout_ota]
-    lmap name {xpair/XM1 xpair/XM2 xpair/XMD1 xpair/XR1a xpair/XR2a} { lindex [dict get $flat $name] 1 }
-} -result {{f1 inp s1 vss} {f2 inn s2 vss} {vss vss vss vss} {xpair/sm s1 vss} {s2 xpair/sm vss}}
+    lmap name {XPAIR/XM1 XPAIR/XM2 XPAIR/XMD1 XPAIR/XR1A XPAIR/XR2A} { lindex [dict get $flat $name] 1 }
+} -result {{f1 inp s1 vss} {f2 inn s2 vss} {vss vss vss vss} {XPAIR/sm s1 vss} {s2 XPAIR/sm vss}}
 
 # ---------------------------------------------------------------- equation layer
 
@@ -272,7 +240,7 @@ test booster-sense {xbp and xbn take the network's reference on inp, its held no
     set boosters [lindex [equations::network $op $main $tt27 0] 3]
     lmap booster $boosters {
         lassign $booster which gate reference held
-        set instance [dict get {boost_p xbp boost_n xbn} $which]
+        set instance [dict get {boost_p XBP boost_n XBN} $which]
         list $which [expr {[lrange [lindex [dict get $ota readout_ota devices $instance] 1] 0 2] eq [list $reference $held $gate]}]
     }
 } -result {{boost_p 1} {boost_n 1}}
@@ -294,7 +262,7 @@ test netlist-copy {a copy in another folder is netlisted from its own cells, siz
         file copy [file join $work $cell.sch] [file join $work $cell.sym] $copy
     }
     xschem::write [file join $work readout_pair.sch] {M1 W 40 M2 W 40} [file join $copy readout_pair.sch]
-    set spice [netlist [file join $copy readout_ota.sch] [file join $copy netlist]]
+    set spice [xschem::netlist [file join $copy readout_ota.sch] [file join $copy netlist]]
     set text [read_text $spice]
     set folders [lmap {- path} [regexp -all -inline -line {^\*\* sch_path: (\S+)$} $text] { file dirname $path }]
     list [llength $folders] [expr {[lsort -unique $folders] eq [list $copy]}] [regexp -all -line {^XM[12] .* W=40 nf=1 } $text]

@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tcl/equations.tcl
 source tcl/xschem.tcl
+source tcl/netlist.tcl
 equations::tables build/tables
 source build/sizing/sizes.tcl
 set cases tests/cases/readout_ota
@@ -156,7 +157,7 @@ proc size_errors {cell name device group} {
 test netlist {the netlist holds readout_ota with its three cells, and every device of the four cells but the pair's
         two dummies carries the size of its group in build/sizing/sizes.tcl} -body {
     if {$netlist_error ne ""} { error $netlist_error }
-    set cells [xschem::spice_devices $spice]
+    set cells [dict map {cell body} [read_subckts $spice] { dict get $body devices }]
     set errors {}
     foreach {instance cell} {XPAIR readout_pair XBP readout_boost_p XBN readout_boost_n} {
         if {![dict exists $cells readout_ota $instance]} {

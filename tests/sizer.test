@@ -165,6 +165,7 @@ test search-small {over two currents and three mirrors at tt_27 the search keeps
 
 source tcl/sizer.tcl
 source tcl/xschem.tcl
+source tcl/netlist.tcl
 set one [readout::spec $cases/one_corner.toml]
 set opt [dict create spec $cases/one_corner.toml design design/readout/paper.tcl]
 
@@ -282,8 +283,8 @@ test write-round-trip {the sizer draws, sizes and netlists the four cells, and e
     set out [file join $work write]
     set design [moved $paper {main res parallel} 4]
     set message [write_schematics $design $out]
-    set spice [xschem::spice_devices [file join $out netlist readout_ota.spice]]
-    list $message [dict get $spice readout_pair XM1 params W] [dict get $spice readout_ota XMF2 params L] \
+    set spice [read_subckts [file join $out netlist readout_ota.spice]]
+    list $message [dict get $spice readout_pair devices XM1 params W] [dict get $spice readout_ota devices XMF2 params L] \
         [xschem::property [file join $out readout_boost_p.sch] MF1 nf] [llength [glob -directory $out *.sym]]
 } -match glob -result {{4 schematics written into */write, 110 sizes read back from the netlist} 80 2 8 4}
 
@@ -291,18 +292,29 @@ test write-wrong-device {a design whose group names another device than the draw
     write_schematics [moved [moved $paper {main res parallel} 4] {main tail device} pfet_01v8_lvt] [file join $work wrong]
 } -returnCodes error -match glob -result {*readout_ota.sch: MT1 is drawn as nfet_01v8_lvt, the design has pfet_01v8_lvt}
 
-test spice-devices {devices are read by subcircuit, with continuation lines joined} -body {
-    set devices [xschem::spice_devices $cases/two_cells.spice]
-    list [dict keys $devices] [dict get $devices inner XM1 nodes] [dict get $devices inner XM1 params W] [dict get $devices outer XI1 model]
-} -result {{outer inner} {d g s vss} 20 inner}
+test netlist-subckts {devices are read by subcircuit with their pins, continuation lines joined and quoted expressions kept} -body {
+    set cells [read_subckts $cases/two_cells.spice]
+    list [dict keys $cells] [dict get $cells inner pins] [dict get $cells inner devices XM1 nodes] \
+        [dict get $cells inner devices XM1 params W] [dict get $cells inner devices XM1 params ad] \
+        [dict get $cells outer devices XI1 model]
+} -result {{outer inner} {d g vss} {d g s vss} 20 {'int((nf+1)/2) * W/nf * 0.29'} inner}
 
-test spice-devices-outside {a device line outside any subcircuit is refused} -body {
-    xschem::spice_devices $cases/outside.spice
+test netlist-merged {read_netlist gives every subcircuit's devices by name with parameter names in lower case} -body {
+    set devices [read_netlist $cases/two_cells.spice]
+    list [lsort [dict keys $devices]] [dict get $devices XM1 params w] [dict get $devices XM1 model]
+} -result {{XI1 XM1} 20 sky130_fd_pr__nfet_01v8_lvt}
+
+test netlist-outside {a device line outside any subcircuit is refused} -body {
+    read_subckts $cases/outside.spice
 } -returnCodes error -match glob -result {*: XM9 outside a subcircuit}
 
-test spice-devices-unclosed {a subcircuit without .ends is refused} -body {
-    xschem::spice_devices $cases/unclosed.spice
+test netlist-unclosed {a subcircuit without .ends is refused} -body {
+    read_subckts $cases/unclosed.spice
 } -returnCodes error -match glob -result {*: .subckt inner is not closed}
+
+test size-no-charge {a seed without the integrator's full-scale charge is refused} -body {
+    readout::size [dict remove $paper integrator] $one
+} -returnCodes error -result {the seed has no integrator charge}
 
 test options-flag {--write reads 1 among the pairs, and 0 when absent} -body {
     list [dict get [options {--out x --write --design y} {out design} build/sizing {write}] write] \

@@ -98,9 +98,16 @@ test missing-netlist {a missing netlist fails} -body {
     list $rc [regexp {cannot read} $out]
 } -result {1 1}
 test garbled-netlist {a netlist without the pair line fails} -body {
-    set f [open $work/garbled.spice w]; puts $f ".subckt readout_pair a b\nXM9 garbage\n.ends"; close $f
+    set f [open $work/garbled.spice w]
+    puts $f ".subckt readout_pair a b\nXM9 a b a b sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1\n.ends"
+    close $f
     lassign [vgs_run --netlist $work/garbled.spice --out $work/x2] rc out
     list $rc [regexp {device XM1 is missing from the netlist} $out]
+} -result {1 1}
+test garbled-netlist-line {a device line without a model fails with the line named} -body {
+    set f [open $work/no_model.spice w]; puts $f ".subckt readout_pair a b\nXM9 garbage\n.ends"; close $f
+    lassign [vgs_run --netlist $work/no_model.spice --out $work/x4] rc out
+    list $rc [regexp {device XM9 has no model} $out]
 } -result {1 1}
 test missing-limits {a missing corner file fails} -body {
     lassign [vgs_run --limits $work/none.toml --out $work/x3] rc out

@@ -1,4 +1,7 @@
-** two subcircuits, the inner one's device continued on a second line
+* two subcircuits, the inner one's device continued on a second line
+* ------------------------------------------------------------------------------
+* two_cells.spice    netlist of a cell and its subcell
+* ------------------------------------------------------------------------------
 .subckt outer a b vss
 XI1 a b vss inner
 .ends

@@ -216,11 +216,12 @@ For the capacitor it holds the plate formula against the table's own .ac runs of
 20 x 20 um plates at tt, ss and ff (within 0.1 %) and against a hand sum at tt, a charge 0.01 %
 inside a step kept and one 0.1 % past it taking the next step, the corner of least capacitance
 setting the plate in either order of the corners, a charge just past the 30 um plate refused, and
-a garbled charge and a zero swing refused. For the write-back it holds the schematic sizes of each
-cell's instances, a W with decimals, a degeneration in series refused, the whole round trip
-(draw, setprop and saveas, netlist, and 110 sizes read back), a design whose device differs from
-the drawn one refused with the instance named, and the netlist reader (two subcircuits, a device
-outside a subcircuit and an unclosed subcircuit refused). A change to an instance that the
+a garbled charge, a zero swing and a seed without its charge refused. For the write-back it holds
+the schematic sizes of each cell's instances, a W with decimals, a degeneration in series
+refused, the whole round trip (draw, setprop and saveas, netlist, and 110 sizes read back), a
+design whose device differs from the drawn one refused with the instance named, and the netlist
+reader of tcl/netlist.tcl, which the layout script and tcl/vgs.tcl share (two subcircuits read
+apart and merged, a device outside a subcircuit and an unclosed subcircuit refused). A change to an instance that the
 schematic lacks is refused in tests/xschem.test.
 
 tests/draw.test draws the four cells and holds every device's nodes against the equation layer's
