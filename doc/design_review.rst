@@ -10,8 +10,8 @@ boosted topology of architecture version 4 (V1 to V5), the second review of the 
 review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to T7),
 the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
 equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
-run (E19) and the loop run of the sized schematic (E20). A finding found later gets its row here
-when it is found.
+run (E19), the loop run of the sized schematic (E20) and the reading of the sizer's write-back
+change (C1 to C4). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -131,7 +131,8 @@ The table below holds every finding in the order of the reviews.
        frequencies by regula falsi.
      - ``make size`` at 2733258: 698 evaluations in 2 rounds. ``make bench-size`` at 2733258:
        38.1 s on one core, 55 ms an evaluation with the table loads and the report, against the
-       goal of 60 s (196.3 s at f3e103e). ``tests/sizer.test`` case search-small.
+       goal of 60 s (196.3 s at f3e103e); at ef5acdb 47.7 and 55.6 s in two later runs on a
+       slower host, where 2733258 then took 55.4 s. ``tests/sizer.test`` case search-small.
      - Answered. The bias cell's group is sized when the cell is drawn (``sizer:size``).
    * - R8
      - The integrator had no bench. An nfet reset switch with its channel at Vref (about 0.85 V)
@@ -656,8 +657,46 @@ The table below holds every finding in the order of the reviews.
        about 20 mV off.
      - medium
      - ``equations::placed`` puts each booster's output on the gate of the output cascode that it
-       drives, from that cascode's own point at out = Vref (0.515, 0.541 and 0.708 V for gp). The
-       sizer's design moved with it (doc/sizer.md section 6).
+       drives, from that cascode's own point at out = Vref (0.515, 0.541 and 0.708 V for gp, the
+       equation layer of 2733258 on the sizes of 029e8b8). The sizer's design moved with it
+       (doc/sizer.md section 6).
      - ``tests/readout_ota.test`` (the sized schematic's loop, fold and mirror nodes at tt_27,
        ss_85 and ff_85), ``tests/equations.test`` whole.
      - Answered.
+   * - C1
+     - The project read SPICE netlists in three places: ``read_netlist`` of tcl/netlist.tcl (layout
+       and vgs.tcl), ``xschem::spice_devices`` (the sizer's read-back) and a reader of its own in
+       tests/draw.test, each joining continuation lines and splitting words in its own way. A
+       quoted expression split one of them into a wrong model name while it was written.
+     - low
+     - One reader, ``read_subckts`` of tcl/netlist.tcl, with ``read_netlist`` built on it; the
+       sizer, the layout, vgs.tcl and the tests use it, and it refuses a device without a model, a
+       device outside a subcircuit and an unclosed subcircuit.
+     - ``tests/sizer.test`` cases netlist-subckts, netlist-merged, netlist-outside and
+       netlist-unclosed, ``tests/vgs.test`` cases garbled-netlist and garbled-netlist-line,
+       ``tests/draw.test`` whole, ``make layout`` and signoff's lvs of readout_pair.
+     - Answered.
+   * - C2
+     - The integrating capacitor was sized by the command line after ``readout::size`` returned, so
+       the sizing procedure's design lacked its plate and a seed without a full-scale charge was
+       refused only there.
+     - low
+     - ``readout::size`` sizes the plate and refuses a seed without its charge. The report and the
+       schematics that ``make size`` writes stayed the same.
+     - ``tests/sizer.test`` cases size-no-charge and report-sections, and signoff's
+       ``[[rebuilt]]`` entries.
+     - Answered.
+   * - C3
+     - The three netlists of tests/cases/sizer opened without the ruled banner of the house style.
+     - low
+     - Each opens with its title line and banner.
+     - Reading of the files.
+     - Answered.
+   * - C4
+     - With four 5p73 segments a side in one stack beside the row, readout_pair measures
+       78.330 x 12.500 um, about 6 to 1, and 1001.9 um2 (signoff in ``.ci/run`` on a clean clone of
+       029e8b8), where the four series segments before gave 16.810 x 14.860 um.
+     - low
+     - None yet. A stack of two rows would be squarer; the floorplan of the whole readout decides.
+     - signoff's area figure of readout_pair.
+     - Open (``layout:readout``).

@@ -397,8 +397,9 @@ these sizes into design/readout/readout_pair.sch, readout_ota.sch and the two bo
 hand sizing stays the sizer's seed and the reference of the equation checks.
 
 The sized schematic's loop in unity feedback, with ideal bias lines from the equation layer, was
-simulated by `tests/readout_ota.test` at 2733258. The results are listed below, each as the
-equation layer's figure against ngspice's.
+simulated by `tests/readout_ota.test` at 2733258, and again with the same figures in `.ci/run` on a
+clean clone of ef5acdb. The results are listed below, each as the equation layer's figure against
+ngspice's.
 
 | corner | GBW (MHz) | phase margin (deg) | largest node error (mV) |
 |---|---|---|---|

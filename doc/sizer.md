@@ -162,12 +162,13 @@ when that cell is drawn.
 The figures below are those of `make size` and `make bench-size` at 2733258, on the tables of
 `make tables` from the table code of 1398fc9. `.ci/run` on a clean clone of 029e8b8, whose search
 differs only in the boosters' placement (design review E20), passed whole (511 passed, 0 failed,
-7 listed misses).
+7 listed misses), and so did `.ci/run` on a clean clone of ef5acdb, whose sizer gives the same
+report and schematics as 2733258 (514 passed, 0 failed, 7 listed misses).
 
 | item | figure |
 |---|---|
 | evaluations at one corner | 698, in 2 rounds (reports/sizing.md section 1) |
-| time on one core (`make bench-size`) | 38.1 s, 55 ms an evaluation with the table loads and the report |
+| time on one core (`make bench-size`) | 38.1 s at 2733258, 55 ms an evaluation with the table loads and the report; 47.7 and 55.6 s in two later runs at ef5acdb, where 2733258 itself then took 55.4 s (the host's speed varied, with the same 698 evaluations) |
 | supply current at tt, 27 C | 102.5 uA (the hand sizing: 113.5 uA) |
 | gate and resistor area | 1649 um2 |
 | worst margins | phase margin 10.1 % (ff_85), offset 10.4 % (sf_m40), noise 11.4 % (ss_85), current 19.6 % (ff_85) |
@@ -175,7 +176,8 @@ differs only in the boosters' placement (design review E20), passed whole (511 p
 | integrating capacitor | cap_mim_m3_1 of 23.7 x 23.7 um, 1.0045 pF at ff and 1.2786 pF at ss |
 | schematics written | 4, with 110 sizes read back from the netlist |
 
-The goal of architecture section 8 (about 2,000 evaluations in under 60 s on one core) is met.
+The goal of architecture section 8 (about 2,000 evaluations in under 60 s on one core) is met in
+every run so far, with 4.4 s to spare in the slowest.
 The same search took 1533 evaluations and 200.5 s on one core before the operating points were
 kept by device and the crossings found by regula falsi, and gave the same design. At 1.08 V the
 output pfet cascode has 40 mV at the top of the output range, outside the tables, at every
