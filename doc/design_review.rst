@@ -10,8 +10,8 @@ boosted topology of architecture version 4 (V1 to V5), the second review of the 
 review of the first landing and its repair (P1 to P5), the checks of the device tables (T1 to T7),
 the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
 equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
-run (E19), the loop run of the sized schematic (E20) and the reading of the sizer's write-back
-change (C1 to C4). A finding found later gets its row here when it is found.
+run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
+change (C1 to C4) and the whole-band runs of the sized amplifier (E21). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -483,7 +483,8 @@ The table below holds every finding in the order of the reviews.
        boosters (71.16 against 71.18 deg, 70.82 against 70.99 deg and 69.15 against 69.39 deg,
        unity-gain frequency within 1.3 %), phase-margin and gbw with ideal boosters (72.57
        against 72.62 deg, 36.88 against 37.33 MHz), booster-unbounded, booster-unity,
-       booster-one-pole, doublet-hand and booster-rule-edges, and held-node-hand at 41ff964.
+       booster-one-pole, doublet-hand and booster-rule-edges (dropped with that rule, E21), and
+       held-node-hand at 41ff964.
        ``make paper`` at 1398fc9.
      - Answered for the equation layer. The loop bench on the drawn amplifier is open
        (``cells:readout``, ``readout:spec:phase_margin*``). The earlier sizing's loop is E13.
@@ -700,3 +701,43 @@ The table below holds every finding in the order of the reviews.
      - None yet. A stack of two rows would be squarer; the floorplan of the whole readout decides.
      - signoff's area figure of readout_pair.
      - Open (``layout:readout``).
+   * - E21
+     - The sizing of b5cb59c oscillated in unity feedback with ideal bias lines. After a 10 mV step
+       the output's peak-to-peak from 320 ns to 1.2 us was 22.4 mV at tt_27, 49.4 at tt_85, 46.3
+       at ss_85, 48.6 at ff_85, 41.4 at sf_85 and 43.8 at fs_85; tt_m40, ss_m40, ff_m40 and fs_m40
+       settled (0.28 mV at fs_m40), and at sf_m40 the output sat flat at 31 mV, another state.
+       The loop-gain test read the first crossing only (43.0 MHz, 69.0 deg at tt_27) and passed.
+       Over the whole band the probe runs gave a gain margin of 2.3, 2.6 and 2.4 dB at tt_27,
+       ss_85 and ff_85, the loop gain rising again to -2.2 to -2.3 dB near 100 to 125 MHz. The
+       cause is the boosters' own loops: broken between each booster's output and the gate that it
+       drives, with the main loop closed, booster P's local loop crossed 1 at 95 to 124 MHz with
+       5.4 to 6.1 deg of phase margin and booster N's at 128 to 166 MHz with -6.4 to -0.7 deg. The
+       old booster rule (unity-gain frequency between 3 times the loop's and the held node's pole)
+       held at every corner with booster P at 0.8 times the pole, where the pole's lag and the
+       booster's own fold and mirror poles leave nothing. The boosters' reference on the diode side
+       (E20), whose node carries the opposite signal, feeds the peak but does not make it: with
+       both references held at AC ground the equation gives 2.5 to 3.8 dB of gain margin and
+       local margins of -4.0 to 8.7 deg, against 0.1 to 1.6 dB and -7.3 to 4.0 deg as drawn. No
+       simulation with the references held at DC was made.
+     - high
+     - The equation layer enters each booster by its Thevenin form at the gate, so that the
+       gate's cgd to out and cgs to the held node load it as in the circuit (the earlier 1 kS
+       source read the gain margin 3 to 4 dB high), and reads the main loop and each local loop
+       over the whole band (``equations::band``, ``equations::stability``, doc/equations.md
+       section 3.3). The sizer holds one crossing of the main loop, 10 dB of gain margin and 60
+       deg in each local loop, each with 10 % of margin, and drops the old rule (doc/sizer.md
+       section 3). Compensation capacitors, cap_mim_m3_1 plates that the sizer sizes and writes:
+       CCO on out (16 x 16 um), CCP on gp (24 x 24 um) and CCN on gn (12 x 12 um). The design
+       moved to 108.0 uA at tt_27; its main loop crosses 1 once with 18.5 to 19.7 dB of gain
+       margin and its local loops keep 83 to 85 deg (booster P) and 68 to 72 deg (booster N) in
+       the equation (reports/sizing.md). Booster P's local loop now crosses 1 under the main
+       loop's unity-gain frequency, and its doublet (8 to 17 MHz) leaves a slow settling part that
+       no bench judges yet.
+     - ``tests/readout_ota.test``: step-NAME at all 11 corners, band-NAME and local-BOOSTER-NAME at
+       tt_27, ss_85 and ff_85 against probe runs from 1 kHz to 10 GHz, fault-local-loop
+       (tests/faults/local_loop_dropped.patch); ``tests/equations.test`` cases band-*;
+       ``tests/sizer.test`` cases crossings-short, gain-margin-edges and local-pm-edges. The
+       figures before the change are those tests run on the sizes of b5cb59c with the equation
+       layer of this change.
+     - Answered for the core with ideal bias lines. The settling of booster P's doublet is open
+       (``benches:step``); the top cell with its bias cell is open (``cells:readout``).

@@ -22,6 +22,12 @@ namespace eval equations {
     # frequency of the noise figure (Hz)
     variable noise_freq 1e6
 
+    # band of the whole-band loop figures of equations::amplifier (Hz, Hz, points a decade): the
+    # main loop's 80 dB and the local loops' 30 dB or so keep them over 1 far below 100 kHz, and
+    # above 10 GHz every loop has fallen 40 dB or more under 1. The tests read the same loops at
+    # 40 points a decade from 1 kHz against the probe runs.
+    variable stability_band {1e5 1e10 8}
+
     # results kept by remember before the store is emptied
     variable memo_limit 20000
 
@@ -639,11 +645,19 @@ proc equations::node_junctions {drains node vdd corner} {
     return [list $c0 $c1]
 }
 
-# {c0 c1} of the output node (F, F/V): load, the cdd of the devices on it from the tables, and
+# the stage's own compensation capacitor on its output (F), cout, beside the load; 0 without one
+proc equations::compensation {stage} {
+    if {![dict exists $stage cout]} { return 0.0 }
+    set c [dict get $stage cout]
+    if {![string is double -strict $c] || $c < 0} { error "the output's compensation capacitor '$c' is no capacitance" }
+    return $c
+}
+
+# {c0 c1} of the output node (F, F/V): load, the compensation capacitor, the cdd of the devices on it from the tables, and
 # their drain junctions; cdd holds the gate-edge junction's c0, so the gate edge adds only to c1.
 # A stage described from vdd has its node at vdd - out.
 proc equations::output_node {op stage corner} {
-    set total [dict get $stage cload]
+    set total [expr {[dict get $stage cload] + [compensation $stage]}]
     set drains {}
     set lower [expr {[dict exists $op points ncas2] ? "ncas2" : "mirror2"}]
     foreach name [list pcas2 $lower] {
@@ -700,7 +714,12 @@ proc equations::booster_solve {stage corner which load} {
         return [dict create a0 [dict get $boost gain] cin 0.0]
     }
     if {![dict exists $boost stage]} { error "$which is neither {gain A} nor {stage S}" }
-    set inner [dict replace [dict get $boost stage] cload $load]
+
+    # the booster's compensation capacitor, cc (F), sits on its output beside the load
+    set inner [dict get $boost stage]
+    set cc [expr {[dict exists $inner cc] ? [dict get $inner cc] : 0.0}]
+    if {![string is double -strict $cc] || $cc < 0} { error "$which: compensation capacitor '$cc' is no capacitance" }
+    set inner [dict replace $inner cload [expr {$load + $cc}]]
     set op [stage_points $inner $corner [dict get $inner out]]
     set input [small [dict get $op points pair1] $corner]
     set network [network $op $inner $corner 0]
@@ -755,10 +774,20 @@ proc equations::terminals {stage {closed 0} {driven inp}} {
 
 # The network of a stage: {nodes G C boosters}, G and C as rows over the nodes with the driven
 # column last, boosters as {name gate reference held response}. Without R1 + R2 the two tails
-# share one node. CLOSED ties inn to the output for the loop in unity feedback and grounds inp;
-# otherwise inn is ground and DRIVEN names what the last column drives: inp, or the gates of
-# both tails (tail) or of both folding sources (fold), a bias line.
-proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}} {
+# share one node. CLOSED gives inn a node of its own on pair2's gate for the loop in unity
+# feedback and grounds inp; otherwise inn is ground and DRIVEN names what the last column drives:
+# inp, or the gates of both tails (tail) or of both folding sources (fold), a bias line.
+# JOINED ties inn to out by 1 kS, so that the main loop is closed. SPLIT names a booster whose
+# output takes a node of its own, the gate's name with x, joined to the gate by nothing, so that
+# a probe between the two reads its local loop.
+#
+# A booster with a network of its own enters by its Thevenin form at the gate: its open-circuit
+# gain A(jw) from its network without load and its output admittance Y(jw), so that the gate's
+# own capacitances, cgd to out and cgs to the held node included, load it as they do in the
+# circuit. A response without a network (a {gain A} entry, or a test's {a0 cin} or {a0 fu cin})
+# drives the gate as a source of 1 kS.
+proc equations::network {op stage corner {closed 0} {responses {}} {driven inp} {joined 0} {split {}}} {
+    if {$joined && !$closed} { error "only a closed network has an inn to join" }
     set terminals [terminals $stage $closed $driven]
     set pts [dict get $op points]
     set cascoded [dict exists $terminals ncas1]
@@ -771,6 +800,10 @@ proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}}
     set gates [booster_gates $stage]
     foreach gate [dict values $gates] {
         if {$gate ne "0"} { lappend nodes $gate }
+    }
+    foreach which $split {
+        if {![dict exists $gates $which] || [dict get $gates $which] eq "0"} { error "no booster $which to split" }
+        lappend nodes [dict get $gates $which]x
     }
 
     # node voltages for the junctions; a stage described from vdd is turned back
@@ -822,18 +855,20 @@ proc equations::network {op stage corner {closed 0} {responses {}} {driven inp}}
 
     # degeneration, load and boosters
     if {$r > 0} { branch g s1 s2 [expr {1.0 / $r}] }
-    branch c out 0 [dict get $stage cload]
+    branch c out 0 [expr {[dict get $stage cload] + [compensation $stage]}]
+    if {$joined} { branch g out inn 1e3 }
     set boosters {}
-    foreach {which held reference cascode} {boost_p f2 f1 pcas2 boost_n m2 m1 ncas2} {
+    foreach {which held reference} {boost_p f2 f1 boost_n m2 m1} {
         set gate [dict get $gates $which]
         if {$gate eq "0"} { continue }
         if {[dict exists $responses $which]} {
             set b [dict get $responses $which]
         } else {
-            set b [booster $stage $corner $which [dict get [small [dict get $pts $cascode] $corner] cgg]]
+            set b [booster $stage $corner $which 0.0]
         }
         branch c $reference 0 [dict get $b cin]
         branch c $held 0 [dict get $b cin]
+        if {$which in $split} { set gate ${gate}x }
         lappend boosters [list $which $gate $reference $held $b]
     }
 
@@ -935,9 +970,34 @@ proc equations::cdiv {a b} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
+# {A Y} of a booster's network at f, each complex {re im}: A(jw) the open-circuit voltage at its
+# output for 1 V between its inputs, Y(jw) its output admittance with the inputs held
+proc equations::booster_port {response f} {
+    remember port [list $response $f] { port_solve $response $f }
+}
+proc equations::port_solve {response f} {
+    set network [dict get $response network]
+    set nodes [lindex $network 0]
+    set n [llength $nodes]
+    set k [lsearch -exact $nodes out]
+    if {$k < 0} { error "the booster's network has no node out" }
+    # the driven column, then 1 A into out with nothing driven
+    set r -1
+    set rows [lmap row [network_rows $network $f] {
+        incr r
+        concat $row [expr {$r == $k ? 1.0 : 0.0}] 0.0
+    }]
+    lassign [gauss_many $rows $n 2] driven injected
+    set a [lrange $driven [expr {2 * $k}] [expr {2 * $k + 1}]]
+    set z [lrange $injected [expr {2 * $k}] [expr {2 * $k + 1}]]
+    return [list $a [cdiv {1.0 0.0} $z]]
+}
+
 # complex rows of the network at f: each row re im pairs over the nodes, then the driven
-# column's negation as the right-hand side. A booster's gate row is a conductance of 1 kS
-# against A(jw) times its input, so that the gate follows A(jw) whatever else it carries.
+# column's negation as the right-hand side. A booster with a network adds its Thevenin form to
+# the gate's row: Y v(gate) - Y A (v(reference) - v(held)), the current that it draws from the
+# gate. Any other booster's gate row is a conductance of 1 kS against A(jw) times its input, so
+# that the gate follows A(jw) whatever else it carries.
 proc equations::network_rows {network f} {
     variable pi
     lassign $network nodes g c boosters
@@ -951,9 +1011,22 @@ proc equations::network_rows {network f} {
     }
     foreach entry $boosters {
         lassign $entry - gate reference held response
-        lassign [booster_gain $response $f] ar ai
         set k [lsearch -exact $nodes $gate]
         set row [lindex $rows $k]
+        if {[dict exists $response network]} {
+            lassign [booster_port $response $f] a y
+            lassign [cmul $y $a] yar yai
+            foreach {node re im} [list $gate {*}$y $reference [expr {-$yar}] [expr {-$yai}] $held $yar $yai] {
+                # a reference or held node of 0 is AC ground and takes no entry
+                if {$node eq "0"} { continue }
+                set j [expr {2 * [lsearch -exact $nodes $node]}]
+                lset row $j [expr {[lindex $row $j] + $re}]
+                lset row [expr {$j + 1}] [expr {[lindex $row [expr {$j + 1}]] + $im}]
+            }
+            lset rows $k $row
+            continue
+        }
+        lassign [booster_gain $response $f] ar ai
         foreach {node sense} [list $gate 0 $reference -1 $held 1] {
             set j [expr {2 * [lsearch -exact $nodes $node]}]
             if {$sense == 0} {
@@ -970,12 +1043,19 @@ proc equations::network_rows {network f} {
 
 # solution {re im ...} of N complex equations, each row N re im pairs and the right-hand side
 proc equations::gauss {rows n} {
+    return [lindex [gauss_many $rows $n 1] 0]
+}
+
+# solutions of N complex equations for M right-hand sides, each row N re im pairs and then M
+# right-hand sides as re im pairs; one elimination serves them all
+proc equations::gauss_many {rows n m} {
+    set width [expr {2 * ($n + $m)}]
     for {set k 0} {$k < $n} {incr k} {
         set best $k
         set size -1
         for {set r $k} {$r < $n} {incr r} {
-            set m [expr {hypot([lindex $rows $r [expr {2 * $k}]], [lindex $rows $r [expr {2 * $k + 1}]])}]
-            if {$m > $size} { set size $m; set best $r }
+            set mag [expr {hypot([lindex $rows $r [expr {2 * $k}]], [lindex $rows $r [expr {2 * $k + 1}]])}]
+            if {$mag > $size} { set size $mag; set best $r }
         }
         if {$size == 0} { error "the network is singular at unknown $k" }
         set pivot [lindex $rows $best]
@@ -989,7 +1069,7 @@ proc equations::gauss {rows n} {
             if {$ar == 0 && $ai == 0} { continue }
             set fr [expr {($ar * $pr + $ai * $pi_) / $d}]
             set fi [expr {($ai * $pr - $ar * $pi_) / $d}]
-            for {set j [expr {2 * $k}]} {$j <= 2 * $n} {incr j 2} {
+            for {set j [expr {2 * $k}]} {$j < $width} {incr j 2} {
                 set br [lindex $pivot $j]
                 set bi [lindex $pivot [expr {$j + 1}]]
                 lset row $j [expr {[lindex $row $j] - $fr * $br + $fi * $bi}]
@@ -998,26 +1078,31 @@ proc equations::gauss {rows n} {
             lset rows $r $row
         }
     }
-    set x [lrepeat [expr {2 * $n}] 0.0]
-    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
-        set row [lindex $rows $r]
-        set sr [lindex $row [expr {2 * $n}]]
-        set si [lindex $row [expr {2 * $n + 1}]]
-        for {set j [expr {$r + 1}]} {$j < $n} {incr j} {
-            set ar [lindex $row [expr {2 * $j}]]
-            set ai [lindex $row [expr {2 * $j + 1}]]
-            set xr [lindex $x [expr {2 * $j}]]
-            set xi [lindex $x [expr {2 * $j + 1}]]
-            set sr [expr {$sr - $ar * $xr + $ai * $xi}]
-            set si [expr {$si - $ar * $xi - $ai * $xr}]
+    set solutions {}
+    for {set h 0} {$h < $m} {incr h} {
+        set c [expr {2 * ($n + $h)}]
+        set x [lrepeat [expr {2 * $n}] 0.0]
+        for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+            set row [lindex $rows $r]
+            set sr [lindex $row $c]
+            set si [lindex $row [expr {$c + 1}]]
+            for {set j [expr {$r + 1}]} {$j < $n} {incr j} {
+                set ar [lindex $row [expr {2 * $j}]]
+                set ai [lindex $row [expr {2 * $j + 1}]]
+                set xr [lindex $x [expr {2 * $j}]]
+                set xi [lindex $x [expr {2 * $j + 1}]]
+                set sr [expr {$sr - $ar * $xr + $ai * $xi}]
+                set si [expr {$si - $ar * $xi - $ai * $xr}]
+            }
+            set pr [lindex $row [expr {2 * $r}]]
+            set pi_ [lindex $row [expr {2 * $r + 1}]]
+            set d [expr {$pr * $pr + $pi_ * $pi_}]
+            lset x [expr {2 * $r}] [expr {($sr * $pr + $si * $pi_) / $d}]
+            lset x [expr {2 * $r + 1}] [expr {($si * $pr - $sr * $pi_) / $d}]
         }
-        set pr [lindex $row [expr {2 * $r}]]
-        set pi_ [lindex $row [expr {2 * $r + 1}]]
-        set d [expr {$pr * $pr + $pi_ * $pi_}]
-        lset x [expr {2 * $r}] [expr {($sr * $pr + $si * $pi_) / $d}]
-        lset x [expr {2 * $r + 1}] [expr {($si * $pr - $sr * $pi_) / $d}]
+        lappend solutions $x
     }
-    return $x
+    return $solutions
 }
 
 # input-referred transfer (V/V) of each bias line at f, open loop, as {tail T fold T}: the output
@@ -1051,31 +1136,32 @@ proc equations::network_solve {network f} {
 # to y. With Tv = -v(x) / v(y) and Ti = -ie / (1 + ie), T = (Tv Ti - 1) / (Tv + Ti + 2), taken as
 #   T = -(1 + ie (1 + Tv)) / (2 + Tv + ie (1 + Tv))
 # which stays finite where inn draws nothing and ie = -1.
-proc equations::loop_gain {network f} {
+# X and Y name the probe's nodes: out and inn for the main loop, a booster's output and the gate
+# that it drives for a local loop.
+proc equations::loop_gain {network f {xnode out} {ynode inn}} {
     set nodes [lindex $network 0]
     set n [llength $nodes]
-    set x [lsearch -exact $nodes out]
-    set y [lsearch -exact $nodes inn]
+    set x [lsearch -exact $nodes $xnode]
+    set y [lsearch -exact $nodes $ynode]
+    if {$x < 0 || $y < 0} { error "the network has no node $xnode or $ynode to probe" }
     set base [network_rows $network $f]
 
-    # the source's current, from x to y, is one more unknown
-    set solutions {}
-    foreach {volts amps} {1 0 0 1} {
-        set rows {}
-        set k -1
-        foreach row $base {
-            incr k
-            set sense [expr {$k == $x ? 1 : ($k == $y ? -1 : 0)}]
-            set rhs [lrange $row end-1 end]
-            if {$k == $y} { set rhs [list [expr {[lindex $rhs 0] + $amps}] [lindex $rhs 1]] }
-            lappend rows [concat [lrange $row 0 end-2] $sense 0.0 $rhs]
-        }
-        set constraint [lrepeat [expr {2 * $n + 2}] 0.0]
-        lset constraint [expr {2 * $y}] 1.0
-        lset constraint [expr {2 * $x}] -1.0
-        lappend rows [concat $constraint $volts 0.0]
-        lappend solutions [gauss $rows [expr {$n + 1}]]
+    # the source's current, from x to y, is one more unknown; the voltage injection and the
+    # current injection are two right-hand sides of one elimination
+    set rows {}
+    set k -1
+    foreach row $base {
+        incr k
+        set sense [expr {$k == $x ? 1 : ($k == $y ? -1 : 0)}]
+        set rhs [lrange $row end-1 end]
+        set amps [list [expr {[lindex $rhs 0] + ($k == $y ? 1 : 0)}] [lindex $rhs 1]]
+        lappend rows [concat [lrange $row 0 end-2] $sense 0.0 $rhs $amps]
     }
+    set constraint [lrepeat [expr {2 * $n + 2}] 0.0]
+    lset constraint [expr {2 * $y}] 1.0
+    lset constraint [expr {2 * $x}] -1.0
+    lappend rows [concat $constraint 1.0 0.0 0.0 0.0]
+    set solutions [gauss_many $rows [expr {$n + 1}] 2]
     lassign $solutions voltage current
     set vx [lrange $voltage [expr {2 * $x}] [expr {2 * $x + 1}]]
     set vy [lrange $voltage [expr {2 * $y}] [expr {2 * $y + 1}]]
@@ -1105,19 +1191,22 @@ proc equations::loop {op stage corner {responses {}}} {
     lassign [crossing [list loop_gain $network] $low $high {*}$mags] ugf re im
     set result [dict create ugf $ugf pm [expr {180 + atan2($im, $re) * 180 / $pi}] boosters {}]
 
-    # boosters against the sizing rule: wu between 3 times the loop's and the held node's pole
+    # each booster's own unity-gain frequency, against the pole of the node that it holds
     lassign $network nodes - c boosters
     foreach entry $boosters {
         lassign $entry which - - held response
         if {![dict exists $response network]} { continue }
-        set fu [booster_unity $response]
+
+        # the booster's own unity-gain frequency with the cascode's gate as its load
         set cas [small [dict get $op points [dict get {boost_p pcas2 boost_n ncas2} $which]] $corner]
+        set response [booster $stage $corner $which [dict get $cas cgg]]
+        set fu [booster_unity $response]
         set k [lsearch -exact $nodes $held]
         set node [expr {([dict get $cas gm] + [dict get $cas gmb]) / (2 * $pi * [lindex $c $k $k])}]
         set a0 [dict get $response a0]
         set eta [expr {[dict get $cas gmb] / [dict get $cas gm]}]
         dict set result boosters $which [dict create fu $fu ratio [expr {$fu / $ugf}] node $node \
-                                             doublet [doublet $fu $a0 $eta] a0 $a0 flag [booster_rule $fu $ugf $node]]
+                                             doublet [doublet $fu $a0 $eta] a0 $a0]
     }
     return $result
 }
@@ -1132,15 +1221,168 @@ proc equations::doublet {fu a0 eta} {
     return [expr {$fu / $a0 * (1 + $a0 / (1 + $eta))}]
 }
 
-# a booster's unity-gain frequency against the sizing rule: low under 3 times the loop's,
-# high over the held node's pole, empty between
-proc equations::booster_rule {fu ugf node} {
-    foreach {name value} [list fu $fu ugf $ugf node $node] {
-        if {![string is double -strict $value] || $value <= 0} { error "booster rule: $name is not a frequency ($value)" }
+# ---------------------------------------------------------------- whole band
+
+# the reciprocal {re im} of a complex gain, for a crossing of 1 from below
+proc equations::inverse {gain f} {
+    return [cdiv {1.0 0.0} [{*}$gain $f]]
+}
+
+# phase (deg) of {re im} turned by whole turns to lie nearest NEAR
+proc equations::phase_near {value near} {
+    lassign $value re im
+    set p [expr {atan2($im, $re) * 180 / acos(-1)}]
+    return [expr {$p + 360 * round(($near - $p) / 360.0)}]
+}
+
+# Whole-band figures of a loop gain. GAIN, a command prefix, gives {re im} at f; it is sampled
+# at PER_DECADE points a decade from LOW to HIGH (Hz) with its phase unwrapped from the first
+# sample, which a loop of negative feedback starts near 0 deg. Returns a dict:
+#   crossings  every crossing of 1 as {f phase sense}, sense down or up, refined by regula falsi
+#   count      the number of crossings
+#   ugf pm     the first crossing and 180 deg plus its phase
+#   gm_db gm_f the gain margin: minus the greatest |T| (dB) where the phase passes an odd multiple
+#              of 180 deg, and where; with no such point in the band, minus |T| at HIGH and an
+#              empty gm_f. A loop whose phase starts near 0 deg passes -180 deg first at its phase
+#              crossover, below the first crossing of 1 where the phase margin is negative.
+#   peak_db peak_f  the greatest local maximum of |T| above the first crossing (dB), empty if |T|
+#              has none there
+# A loop that never crosses 1 in the band is an error.
+proc equations::band {gain low high {per_decade 10}} {
+    foreach {name value} [list low $low high $high] {
+        if {![string is double -strict $value] || $value <= 0} { error "band: $name '$value' is no frequency" }
     }
-    if {$fu < 3 * $ugf} { return low }
-    if {$fu > $node} { return high }
-    return ""
+    if {$high <= $low} { error "band: high $high Hz is not above low $low Hz" }
+    if {![string is integer -strict $per_decade] || $per_decade < 1} { error "band: '$per_decade' points a decade" }
+    set n [expr {int(ceil(log10($high / $low) * $per_decade - 1e-9))}]
+    set fs {}
+    set mags {}
+    set phases {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set f [expr {$k == $n ? $high : $low * ($high / $low) ** (double($k) / $n)}]
+        set value [{*}$gain $f]
+        lappend fs $f
+        lappend mags [expr {hypot([lindex $value 0], [lindex $value 1])}]
+        lappend phases [phase_near $value [expr {$k ? [lindex $phases end] : 0.0}]]
+    }
+
+    # crossings of 1
+    set crossings {}
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lrange $fs $k $k+1] f0 f1
+        lassign [lrange $mags $k $k+1] m0 m1
+        if {($m0 >= 1) == ($m1 >= 1)} { continue }
+        if {$m0 >= 1} {
+            set f [lindex [crossing $gain $f0 $f1 $m0 $m1] 0]
+            set sense down
+        } else {
+            set f [lindex [crossing [list equations::inverse $gain] $f0 $f1 [expr {1 / $m0}] [expr {1 / $m1}]] 0]
+            set sense up
+        }
+        lappend crossings [list $f [phase_near [{*}$gain $f] [lindex $phases $k]] $sense]
+    }
+    if {![llength $crossings]} { error "loop gain does not cross 1 between $low and $high Hz" }
+    lassign [lindex $crossings 0] ugf phase
+    set result [dict create crossings $crossings count [llength $crossings] ugf $ugf pm [expr {180 + $phase}]]
+
+    # gain margin: each pass of the phase through an odd multiple of 180 deg, found by
+    # bisection in log f to 1e-4 of the frequency
+    set worst ""
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lrange $fs $k $k+1] f0 f1
+        lassign [lrange $phases $k $k+1] p0 p1
+        if {$p0 == $p1} { continue }
+        set top [expr {max($p0, $p1)}]
+        for {set c [expr {180 * (2 * floor(($top - 180) / 360.0) + 1)}]} {$c >= min($p0, $p1)} {set c [expr {$c - 360}]} {
+            set a $f0
+            set b $f1
+            while {$b > $a * (1 + 1e-4)} {
+                set mid [expr {sqrt($a * $b)}]
+                set p [phase_near [{*}$gain $mid] [expr {$p0 + ($p1 - $p0) * log($mid / $f0) / log($f1 / $f0)}]]
+                if {($p0 - $c) * ($p - $c) > 0} { set a $mid } else { set b $mid }
+            }
+            set f [expr {sqrt($a * $b)}]
+            lassign [{*}$gain $f] re im
+            set m [expr {hypot($re, $im)}]
+            if {$worst eq "" || $m > [lindex $worst 1]} { set worst [list $f $m] }
+        }
+    }
+    if {$worst eq ""} {
+        dict set result gm_db [expr {-[db [lindex $mags end]]}]
+        dict set result gm_f ""
+    } else {
+        dict set result gm_db [expr {-[db [lindex $worst 1]]}]
+        dict set result gm_f [lindex $worst 0]
+    }
+
+    # the greatest local maximum above the first crossing, refined by golden section in log f
+    set peak ""
+    set r [expr {(sqrt(5) - 1) / 2}]
+    for {set k 1} {$k < $n} {incr k} {
+        if {[lindex $fs $k] <= $ugf} { continue }
+        set m [lindex $mags $k]
+        if {$m < [lindex $mags $k-1] || $m < [lindex $mags $k+1]} { continue }
+        set a [expr {log([lindex $fs $k-1])}]
+        set b [expr {log([lindex $fs $k+1])}]
+        while {$b - $a > 1e-4} {
+            set x1 [expr {$b - $r * ($b - $a)}]
+            set x2 [expr {$a + $r * ($b - $a)}]
+            lassign [{*}$gain [expr {exp($x1)}]] re im
+            set m1 [expr {hypot($re, $im)}]
+            lassign [{*}$gain [expr {exp($x2)}]] re im
+            set m2 [expr {hypot($re, $im)}]
+            if {$m1 > $m2} { set b $x2 } else { set a $x1 }
+        }
+        set f [expr {exp(($a + $b) / 2)}]
+        lassign [{*}$gain $f] re im
+        set m [expr {max($m, hypot($re, $im))}]
+        if {$peak eq "" || $m > [lindex $peak 1]} { set peak [list $f $m] }
+    }
+    dict set result peak_db [expr {$peak eq "" ? "" : [db [lindex $peak 1]]}]
+    dict set result peak_f [expr {$peak eq "" ? "" : [lindex $peak 0]}]
+    return $result
+}
+
+# loop gain at f of a probe from node X to node Y, with f last for equations::band
+proc equations::probed_gain {network x y f} {
+    return [loop_gain $network $f $x $y]
+}
+
+# Whole-band figures of the main loop in unity feedback and of each booster's local loop, the
+# latter read by a probe between the booster's output and the gate that it drives with the main
+# loop closed: {main BAND boost_p BAND boost_n BAND}, each as equations::band gives it, from LOW
+# to HIGH (Hz) at PER_DECADE points a decade.
+proc equations::stability {op stage corner {low 1e3} {high 1e10} {per_decade 10}} {
+    set network [network $op $stage $corner 1]
+    set result [dict create main [band [list equations::loop_gain $network] $low $high $per_decade]]
+    dict for {which gate} [booster_gates $stage] {
+        if {$gate eq "0"} { continue }
+        set local [network $op $stage $corner 1 {} inp 1 $which]
+        dict set result $which [band [list equations::probed_gain $local ${gate}x $gate] $low $high $per_decade]
+    }
+    return $result
+}
+
+# {re im} at f of a loop gain sampled as {f magnitude phase} rows (Hz, V/V, deg), rising in f:
+# the magnitude interpolated in log f on a log scale and the phase linearly, so that
+# equations::band reads a simulated loop as it reads the equation's. A frequency outside the
+# rows is an error.
+proc equations::sampled {rows f} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$f < $first * (1 - 1e-9) || $f > $last * (1 + 1e-9)} { error "sampled loop: $f Hz is outside $first to $last Hz" }
+    set lo 0
+    set hi [expr {[llength $rows] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $rows $mid 0] <= $f} { set lo $mid } else { set hi $mid }
+    }
+    lassign [lindex $rows $lo] f0 m0 p0
+    lassign [lindex $rows $hi] f1 m1 p1
+    set t [expr {min(1.0, max(0.0, log($f / $f0) / log($f1 / $f0)))}]
+    set m [expr {exp(log($m0) + $t * (log($m1) - log($m0)))}]
+    set p [expr {($p0 + $t * ($p1 - $p0)) * acos(-1) / 180}]
+    return [list [expr {$m * cos($p)}] [expr {$m * sin($p)}]]
 }
 
 # unity-gain frequency of the loop in unity feedback (Hz)
@@ -1494,6 +1736,14 @@ proc equations::placed {design corner} {
     set scale [bias_scale $design $corner]
     set vdd [dict get $corner vdd]
     set main [scaled_stage [dict replace [dict get $design main] vdd $vdd] $scale]
+    # the output's compensation capacitor, a cap_mim_m3_1 plate {w W l L} (um), in F at the corner
+    if {[dict exists $main cout]} {
+        set plate [dict get $main cout]
+        foreach key {w l} {
+            if {![dict exists $plate $key]} { error "main: the output's compensation capacitor has no $key" }
+        }
+        dict set main cout [capacitance $corner [dict get $plate w] [dict get $plate l]]
+    }
     set op [stage_points $main $corner [dict get $main vin]]
     set points [dict get $op points]
     foreach which {boost_p boost_n} {
@@ -1507,14 +1757,61 @@ proc equations::placed {design corner} {
             dict set inner vin [expr {$vdd - [dict get $main vmirror]}]
             dict set inner out [expr {$vdd - [dict get $main vmirror] - [dict get $points ncas2 vgs]}]
         }
+        # the compensation capacitor, a cap_mim_m3_1 plate {w W l L} (um), in F at the corner
+        if {[dict exists $inner cc]} {
+            set plate [dict get $inner cc]
+            foreach key {w l} {
+                if {![dict exists $plate $key]} { error "$which: the compensation capacitor has no $key" }
+            }
+            dict set inner cc [capacitance $corner [dict get $plate w] [dict get $plate l]]
+        }
         dict set inner label $which
         dict set main $which [dict create stage $inner]
     }
     return [list $main $scale]
 }
 
-# every figure of the equation layer for one design at one corner
-proc equations::amplifier {design corner} {
+# The ten bias lines of the amplifier at a corner (V from vss), as the bias cell must give them
+# with out at Vref: the main stage's bias_tail, bias_fold, bias_pcas and bias_ncas, and each
+# booster's tail, fold and cascode gates (bp_* and bn_*). Booster N is described from vdd, so its
+# gates are turned back.
+proc equations::bias_lines {design corner} {
+    lassign [placed $design $corner] main
+    set vdd [dict get $corner vdd]
+    set gates [dict get [stage_points $main $corner [dict get $main vin]] gates]
+    set lines [dict create]
+    foreach group {tail fold pcas ncas} { dict set lines bias_$group [dict get $gates $group] }
+    foreach {which prefix} {boost_p bp boost_n bn} {
+        if {![dict exists $main $which]} { continue }
+        set inner [dict get $main $which stage]
+        set inner_gates [dict get [stage_points $inner $corner [dict get $inner out]] gates]
+        foreach {group line} {tail tail fold fold pcas cas} {
+            set volts [dict get $inner_gates $group]
+            if {$which eq "boost_n"} { set volts [expr {$vdd - $volts}] }
+            dict set lines ${prefix}_$line $volts
+        }
+    }
+    return $lines
+}
+
+# The whole-band figures of a design at a corner (equations::stability over stability_band):
+# band, the dict of the three loops; crossings, gm_db and peak_db of the main loop; local_pm,
+# each booster's local-loop phase margin (deg), and local_ugf, its first crossing (Hz).
+proc equations::whole_band {design corner} {
+    variable stability_band
+    lassign [placed $design $corner] main
+    set op [stage_points $main $corner [dict get $main vin]]
+    set band [stability $op $main $corner {*}$stability_band]
+    set locals [dict remove $band main]
+    return [dict create band $band crossings [dict get $band main count] gm_db [dict get $band main gm_db] \
+                peak_db [dict get $band main peak_db] \
+                local_pm [dict map {which b} $locals { dict get $b pm }] \
+                local_ugf [dict map {which b} $locals { dict get $b ugf }]]
+}
+
+# every figure of the equation layer for one design at one corner; WHOLE adds the figures of
+# equations::whole_band
+proc equations::amplifier {design corner {whole 1}} {
     lassign [placed $design $corner] main scale
     set vref [dict get $main vin]
     set low [expr {$vref - [dict get $design swing_low]}]
@@ -1553,7 +1850,8 @@ proc equations::amplifier {design corner} {
         offset_sigma $sigma offset_systematic $systematic \
         offset_3sigma [expr {abs($systematic) + 3 * $sigma}] \
         hd2 [dict get [hd2_output $op $main $corner 0.1 1e6] hd2] \
-        current $current scale $scale r [degeneration $main $corner] gates [dict get $op gates]]
+        current $current scale $scale r [degeneration $main $corner] gates [dict get $op gates] \
+        {*}[expr {$whole ? [whole_band $design $corner] : {}}]]
 }
 
 # {corner value} of the greatest (max) or least (min) figure over corners; ties keep the first

@@ -26,6 +26,13 @@ namespace eval readout {
     variable margin      0.10
     variable boost_least 30
 
+    # Stability over the whole band (doc/sizer.md section 3): the main loop crosses 1 once and
+    # keeps a gain margin of 10 dB, and each booster's local loop keeps 60 deg of phase margin.
+    # The search holds the margins 10 % past these rules, as it holds the rows: 11 dB and 66 deg.
+    variable crossings_most 1
+    variable gm_least       10
+    variable local_pm_least 60
+
     # the kit of the tables
     variable kit sky130
 
@@ -43,8 +50,10 @@ namespace eval readout {
     # ---------------------------------------------------------------- space
 
     # Currents in A, lengths and finger widths in um. The degeneration is 5p73 segments of 5 um,
-    # PARALLEL of them on each side; the layout's common-centroid stack needs an even count. A booster's current is its pair's, and its branch carries
-    # half of it.
+    # PARALLEL of them on each side; the layout's common-centroid stack needs an even count. A
+    # booster's current is its pair's, and its branch carries half of it. A booster's cc is a
+    # square cap_mim_m3_1 plate of the given side (um), about 30 to 1200 fF, and so is the
+    # output's cout.
     variable currents {
         ipair    {16e-6 18e-6 20e-6 22e-6 24e-6}
         ibranch  {9e-6 9.5e-6 10e-6 10.5e-6 11e-6 12e-6}
@@ -53,6 +62,9 @@ namespace eval readout {
     variable groups {
         boost_p.current {i {5e-6 5.5e-6 6e-6 6.25e-6 6.5e-6 7e-6 7.5e-6}}
         boost_n.current {i {5e-6 5.5e-6 6e-6 6.25e-6 6.5e-6 7e-6 7.5e-6}}
+        main.cout       {side {10 12 14 16 17 18 19 20 22 24}}
+        boost_p.cc      {side {4 6 8 10 12 14 17 20 24 28}}
+        boost_n.cc      {side {4 6 8 10 12 14 17 20 24 28}}
         main.pair       {l {0.5 1 2}    nf {4 6 8 10 12}}
         main.tail       {l {1 2 4}      nf {1 2 3 4 6}}
         main.fold       {l {1 2 4}      nf {12 16 20 24 28 32}}
@@ -139,11 +151,16 @@ proc readout::targets {rows} {
 
 # ---------------------------------------------------------------- judging
 
-# Shortfalls of one corner's figures: {row key value target} of each row short of its target,
-# "slack DEVICE" where a device has less than the saturation margin, "booster NAME rule" and
-# "booster NAME gain" where a booster breaks the sizing rule or has less than boost_least.
+# Shortfalls of one corner's figures: {row key value target share} of each row short of its
+# target, "slack DEVICE" where a device has less than the saturation margin, "booster NAME
+# gain" where a booster has less than boost_least, and, where the figures hold the whole band,
+# "stability crossings" and "stability gain_margin" of the main loop and "booster NAME
+# local_pm" of a local loop short of its rule with the 10 % margin.
 proc readout::shortfalls {figures targets} {
     variable boost_least
+    variable crossings_most
+    variable gm_least
+    variable local_pm_least
     set list {}
     foreach entry $targets {
         lassign $entry row key sense scale bound target
@@ -156,10 +173,29 @@ proc readout::shortfalls {figures targets} {
     lassign [dict get $figures least] device slack
     if {$slack < 0} { lappend list [list slack $device $slack 0 [expr {-$slack / $equations::margin}]] }
     dict for {which b} [dict get $figures loop_boosters] {
-        if {[dict get $b flag] ne ""} { lappend list [list booster $which [dict get $b flag] "" 1.0] }
         set a0 [dict get $b a0]
         if {$a0 < $boost_least} {
             lappend list [list booster $which $a0 $boost_least [expr {($boost_least - $a0) / $boost_least}]]
+        }
+    }
+    if {![dict exists $figures band]} { return $list }
+    foreach key {crossings gm_db local_pm} {
+        if {![dict exists $figures $key]} { error "the whole-band figures hold no $key" }
+    }
+    variable margin
+    set count [dict get $figures crossings]
+    if {$count > $crossings_most} {
+        lappend list [list stability crossings $count $crossings_most [expr {double($count - $crossings_most)}]]
+    }
+    set gm [dict get $figures gm_db]
+    set target [expr {$gm_least * (1 + $margin)}]
+    if {$gm < $target} {
+        lappend list [list stability gain_margin $gm $target [expr {($target - $gm) / $gm_least}]]
+    }
+    set target [expr {$local_pm_least * (1 + $margin)}]
+    dict for {which pm} [dict get $figures local_pm] {
+        if {$pm < $target} {
+            lappend list [list booster $which.local_pm $pm $target [expr {($target - $pm) / $local_pm_least}]]
         }
     }
     return $list
@@ -197,12 +233,19 @@ proc readout::evaluate {design corners targets {quick 1}} {
     foreach corner $corners {
         incr count
         set name [dict get $corner name]
-        if {[catch {equations::amplifier $design $corner} f]} {
-            dict set failures $name [list [list error $f]]
+        # the whole band, which costs most, is solved only where every other rule holds
+        if {[catch {
+            set f [equations::amplifier $design $corner 0]
+            set short [shortfalls $f $targets]
+            if {![llength $short]} {
+                set f [dict merge $f [equations::whole_band $design $corner]]
+                set short [shortfalls $f $targets]
+            }
+        } message]} {
+            dict set failures $name [list [list error $message]]
             continue
         }
         dict set figures $name $f
-        set short [shortfalls $f $targets]
         if {[llength $short]} {
             dict set failures $name $short
             incr misses($name)
@@ -254,11 +297,17 @@ proc readout::current {design} {
     return [expr {$sum + [dict get $design bias current]}]
 }
 
-# gate area (um2) of every device, both sides, and the degeneration's resistor area
+# gate area (um2) of every device, both sides, the degeneration's resistor area and the
+# compensation plates
 proc readout::area {design} {
     set sum 0.0
     foreach stage {main boost_p boost_n} {
         if {![dict exists $design $stage]} { continue }
+        foreach key {cc cout} {
+            if {[dict exists $design $stage $key]} {
+                set sum [expr {$sum + [dict get $design $stage $key w] * [dict get $design $stage $key l]}]
+            }
+        }
         foreach group {pair tail fold pcas ncas mirror} {
             if {![dict exists $design $stage $group]} { continue }
             set g [dict get $design $stage $group]
@@ -297,10 +346,18 @@ proc readout::with_currents {design ipair ibranch parallel} {
     return $design
 }
 
-# the candidates of one group: each length and finger count, or each current of a booster
+# the candidates of one group: each length and finger count, each current of a booster, or
+# each plate of a compensation capacitor (the output's cout, a booster's cc)
 proc readout::group_candidates {design path space} {
     lassign [split $path .] stage group
     set list {}
+    if {$group in {cc cout}} {
+        foreach side [dict get $space side] {
+            dict set design $stage $group [dict create w $side l $side]
+            lappend list $design
+        }
+        return $list
+    }
     if {$group eq "current"} {
         foreach i [dict get $space i] {
             dict set design $stage ipair $i
@@ -332,7 +389,8 @@ proc readout::some {corners names} {
 }
 
 # the grid of the main stage's currents and degeneration: the least-current point that meets
-# every row at the search corners, or empty
+# every row at the search corners, or, where none does, the point nearest to meeting them
+# (readout::deficit), which the group sweeps that follow take on
 proc readout::stage_currents {design corners targets} {
     variable currents
     set grid {}
@@ -351,8 +409,14 @@ proc readout::stage_currents {design corners targets} {
             return $candidate
         }
     }
-    note "currents: none of [llength $grid] grid points meets every row"
-    return ""
+    set best ""
+    foreach candidate [ordered $grid] {
+        set score [bounded_deficit $candidate $corners $targets [expr {$best eq "" ? 1e9 : [lindex $best 0]}]]
+        if {$best eq "" || $score < [lindex $best 0]} { set best [list $score $candidate] }
+    }
+    note [format "currents: none of %d grid points meets every row; the nearest, %.3f short, is taken" \
+              [llength $grid] [lindex $best 0]]
+    return [lindex $best 1]
 }
 
 # The group sweeps: each group in turn, the other groups held. A design that meets every row at the
@@ -434,9 +498,7 @@ proc readout::size {design spec} {
         set search [some $corners $names]
         note "round $round at [join $names {, }]"
         set sized [stage_groups $design $search $targets]
-        set cheaper [stage_currents $sized $search $targets]
-        if {$cheaper eq ""} { error "sizing: no grid point of currents meets every row at [join $names {, }]" }
-        set sized [stage_groups $cheaper $search $targets]
+        set sized [stage_groups [stage_currents $sized $search $targets] $search $targets]
 
         # the whole check; a failing corner joins the search
         set result [evaluate $sized $corners $targets 0]
@@ -531,6 +593,14 @@ proc readout::schematic_sizes {design} {
                 dict set cells $cell $prefix$side [mos_sizes [dict get $design $stage $group]]
             }
         }
+    }
+
+    # the compensation capacitors in readout_ota: on out, on gp and on gn
+    foreach {stage key name} {main cout CCO boost_p cc CCP boost_n cc CCN} {
+        if {![dict exists $design $stage $key]} { error "the design has no $stage $key" }
+        set plate [dict get $design $stage $key]
+        dict set cells readout_ota $name [list W [number [dict get $plate w]] L [number [dict get $plate l]] \
+                                              model cap_mim_m3_1]
     }
     return $cells
 }

@@ -91,7 +91,8 @@ proc xschem::write {in changes out} {
 
 # Netlists a schematic into DIR as NAME.spice, NAME the schematic's own name. The schematic's
 # folder joins the symbol path, so that the project's own cells beside it are found; it goes in
-# the one --tcl string, because a second --tcl replaces the first.
+# the one --tcl string, because a second --tcl replaces the first. A netlist in which xschem
+# marks a symbol as missing is refused.
 proc xschem::netlist {path dir} {
     variable rc
     file mkdir $dir
@@ -104,5 +105,15 @@ proc xschem::netlist {path dir} {
     }
     set spice [file join $dir $name.spice]
     if {![file exists $spice] || [file size $spice] == 0} { error "xschem wrote no netlist $spice" }
+
+    # xschem's exit status after a symbol that it cannot find depends on what it read last, so
+    # the netlist's own markers are read
+    set f [open $spice]
+    set text [read $f]
+    close $f
+    set missing [regexp -all -inline -line {^.*IS MISSING.*$} $text]
+    if {[llength $missing]} {
+        error "xschem netlist $spice misses [llength $missing] symbols: [string trim [lindex $missing 0]]"
+    }
     return $spice
 }

@@ -127,6 +127,8 @@ proc table_devices {table} {
         set rest [lassign $row kind]
         if {[string match x* $name]} {
             dict set devices [string toupper $name] [list $kind $rest]
+        } elseif {$kind eq "cap"} {
+            dict set devices X$name [list sky130_fd_pr__cap_mim_m3_1 $rest]
         } else {
             dict set devices X$name [list sky130_fd_pr__${kind}_01v8_lvt $rest]
         }
@@ -268,13 +270,16 @@ test netlist-copy {a copy in another folder is netlisted from its own cells, siz
     list [llength $folders] [expr {[lsort -unique $folders] eq [list $copy]}] [regexp -all -line {^XM[12] .* W=40 nf=1 } $text]
 } -result {4 1 2}
 
-test netlist-no-library-path {without the folder on the library path xschem misses the cells' symbols and exits with an error} -body {
+# xschem's exit status after a missing symbol follows what it read last (1 with the drawing
+# before the compensation capacitors, 0 with them at its end), so the netlist's markers are read.
+test netlist-no-library-path {without the folder on the library path xschem misses the three cells' symbols and marks
+        them in the netlist} -body {
     set dir [file join $work plain]
     file mkdir $dir
-    set rc [catch {exec xschem -n -s -q -x --rcfile $xschem::rc --tcl {set top_is_subckt 1; set undo_type memory} \
-                       -o $dir -N readout_ota.spice [file join $work readout_ota.sch] </dev/null 2>@1}]
-    list $rc [regexp -all -line {IS MISSING} [read_text [file join $dir readout_ota.spice]]]
-} -result {1 3}
+    catch {exec xschem -n -s -q -x --rcfile $xschem::rc --tcl {set top_is_subckt 1; set undo_type memory} \
+               -o $dir -N readout_ota.spice [file join $work readout_ota.sch] </dev/null 2>@1}
+    regexp -all -line {IS MISSING} [read_text [file join $dir readout_ota.spice]]
+} -result 3
 
 # ---------------------------------------------------------------- refusals
 

@@ -43,28 +43,60 @@ proc param_lines {values} {
     return $text
 }
 
-# Bias lines of the bench at a corner: the main stage's gates and each booster's, placed as
-# the equation layer places them. Booster N is described from vdd, so its gates are turned back.
-proc bench_params {design corner figures} {
+# Parameters of the bench at a corner: supply, Vref, load and the ten bias lines, placed as the
+# equation layer places them (equations::bias_lines)
+proc bench_params {design corner} {
     lassign [equations::placed $design $corner] main
-    set vdd [dict get $corner vdd]
-    set values [dict create vdd $vdd vref [dict get $main vin] cload [dict get $main cload]]
-    dict for {group volts} [dict get $figures gates] { dict set values vb_$group $volts }
-    foreach {which prefix} {boost_p bp boost_n bn} {
-        set inner [dict get $main $which stage]
-        set gates [dict get [equations::stage_points $inner $corner [dict get $inner out]] gates]
-        foreach {group line} {tail tail fold fold pcas cas} {
-            set volts [dict get $gates $group]
-            if {$which eq "boost_n"} { set volts [expr {$vdd - $volts}] }
-            dict set values ${prefix}_$line $volts
-        }
+    set values [dict create vdd [dict get $corner vdd] vref [dict get $main vin] cload [dict get $main cload]]
+    set names {bias_tail vb_tail bias_fold vb_fold bias_pcas vb_pcas bias_ncas vb_ncas}
+    dict for {line volts} [equations::bias_lines $design $corner] {
+        dict set values [expr {[dict exists $names $line] ? [dict get $names $line] : $line}] $volts
     }
     return [param_lines $values]
 }
 
-# ngspice runs of {name corner-text design-text} on the netlist, three at once, one thread each;
-# returns name -> figures, or name -> {error message}
-proc run_all {runs spice} {
+# The netlist with a probe between each booster's output and the cascode gate that it drives, for
+# readout_loop.sp: booster P's output moves to gpx and booster N's to gnx, and a 0 V source and a
+# 0 A source join each pair of nodes inside readout_ota. A netlist without those two instances
+# fails.
+proc probed {spice} {
+    set text [read_text $spice]
+    set count 0
+    foreach {from to} {"\nxbp f1 f2 gp " "\nxbp f1 f2 gpx " "\nxbn m1 m2 gn " "\nxbn m1 m2 gnx "} {
+        incr count [regsub -nocase $from $text $to text]
+    }
+    if {$count != 2} { error "$spice: the boosters' instances xbp f1 f2 gp and xbn m1 m2 gn not found" }
+    set probes "Vlp gp gpx dc 0 ac 0\nIlp 0 gp dc 0 ac 0\nVln gn gnx dc 0 ac 0\nIln 0 gn dc 0 ac 0\n"
+    if {![regsub {(\n\.subckt readout_ota .*?\n)(\.ends)} $text "\\1$probes\\2" text]} {
+        error "$spice: no subcircuit readout_ota"
+    }
+    set path [file join [file dirname $spice] readout_probed.spice]
+    write_text $path $text
+    return $path
+}
+
+# the three columns frequency, magnitude and phase of a loop file that readout_loop.sp writes
+proc loop_columns {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {![regexp {^\s*frequency\s+loop_mag\s+loop_phase\s*$} [lindex $lines 0]]} {
+        error "$path: the header is not frequency loop_mag loop_phase"
+    }
+    set columns {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]} {
+            error "$path: unparsed line '$line'"
+        }
+        lappend columns $line
+    }
+    if {[llength $columns] < 2} { error "$path: fewer than two frequencies" }
+    return $columns
+}
+
+# ngspice runs of {name corner-text design-text} with DECK on the netlist and FILES beside it,
+# three at once, one thread each; returns name -> figures, or name -> {error message}. The
+# columns of each loop file that the deck leaves are the figure loop_NAME.
+proc run_all {runs deck files} {
     set pending $runs
     set running [dict create]
     set results [dict create]
@@ -73,12 +105,13 @@ proc run_all {runs spice} {
             lassign [lindex $pending 0] name corner design
             set pending [lrange $pending 1 end]
             set dir [file join $::work $name]
+            file delete -force $dir
             file mkdir $dir
-            file copy -force $::cases/readout_loop.sp $spice $dir
+            file copy -force $::cases/$deck {*}$files $dir
             write_text [file join $dir corner.sp] $corner
             write_text [file join $dir design.sp] $design
             tables::write_spiceinit $dir
-            set ch [open "|sh -c {cd '$dir' && SPICE_USERINIT_DIR=. exec ngspice -b readout_loop.sp > run.log 2>&1}" r]
+            set ch [open "|sh -c {cd '$dir' && SPICE_USERINIT_DIR=. exec ngspice -b $deck > run.log 2>&1}" r]
             dict set running $ch $name
         }
         set ch [lindex [dict keys $running] 0]
@@ -98,6 +131,13 @@ proc run_all {runs spice} {
             set figures [dict create]
             foreach {- key value} [regexp -all -line -inline {^(\w+) = (\S+)\s*$} $text] {
                 if {[string is double -strict $value]} { dict set figures $key $value }
+            }
+            foreach path [glob -nocomplain -directory [file join $::work $name] loop_*.txt] {
+                if {[catch {loop_columns $path} columns]} {
+                    set figures [list error $columns]
+                    break
+                }
+                dict set figures [file rootname [file tail $path]] $columns
             }
             dict set results $name $figures
         }
@@ -173,7 +213,7 @@ test netlist {the netlist holds readout_ota with its three cells, and every devi
         }
         # every device outside the map but the cells, the segments and the dummies
         foreach name [dict keys [dict get $cells $cell]] {
-            if {[string match XR* $name] || $name in {XPAIR XBP XBN XMD1 XMD2}} { continue }
+            if {[string match XR* $name] || $name in {XPAIR XBP XBN XMD1 XMD2 XCCO XCCP XCCN}} { continue }
             if {![dict exists $members $name]} { lappend errors "$cell has an unexpected $name" }
         }
         dict for {name path} $members {
@@ -197,6 +237,21 @@ test netlist {the netlist holds readout_ota with its three cells, and every devi
             lappend errors "readout_pair $name is [dict get $device model] L=[dict get $device params L]"
         }
     }
+
+    # compensation capacitors: on out, gp and gn, each the plate of its entry
+    foreach {name path net} {XCCO {main cout} out XCCP {boost_p cc} gp XCCN {boost_n cc} gn} {
+        if {![dict exists $cells readout_ota $name]} {
+            lappend errors "readout_ota has no $name"
+            continue
+        }
+        set device [dict get $cells readout_ota $name]
+        set plate [dict get $sizing {*}$path]
+        if {[dict get $device model] ne "sky130_fd_pr__cap_mim_m3_1" || [lindex [dict get $device nodes] 0] ne $net
+            || [dict get $device params W] != [dict get $plate w] || [dict get $device params L] != [dict get $plate l]} {
+            lappend errors "readout_ota $name is [dict get $device model] on [dict get $device nodes] W=[dict get $device params W]\
+                            L=[dict get $device params L], the sizes give $plate on $net"
+        }
+    }
     set errors
 } -result {}
 
@@ -211,9 +266,19 @@ foreach corner $corners {
     set name [dict get $corner name]
     set predicted($name) [equations::amplifier $sizing $corner]
     lappend runs [list $name [corner_text [dict get $corner process] [dict get $corner temp]] \
-                      [bench_params $sizing $corner $predicted($name)]]
+                      [bench_params $sizing $corner]]
 }
-set results [expr {$spice eq "" ? [dict create] : [run_all $runs $spice]}]
+set results [expr {$spice eq "" ? [dict create] : [run_all $runs readout_loop.sp [list $spice [probed $spice]]]}]
+
+# the step at every corner, each run in a folder step_NAME
+set step_corners [equations::corners signoff/readout.limits.toml]
+set step_runs [lmap corner $step_corners {
+    list step_[dict get $corner name] [corner_text [dict get $corner process] [dict get $corner temp]] \
+        [bench_params $sizing $corner]
+}]
+if {$spice ne ""} {
+    set results [dict merge $results [run_all $step_runs readout_step.sp [list $spice]]]
+}
 
 # ---------------------------------------------------------------- loop
 
@@ -228,6 +293,125 @@ foreach corner $corners {
                       [figure $name dc_loop_db]]
         puts "figure: loop-$name $text"
         list [within $ugf [figure $name ugf_hz] 0.05] [expr {abs($pm - [figure $name pm_deg]) <= 1.5}] $text
+    } -match glob -result {1 1 *}
+}
+
+# ---------------------------------------------------------------- whole band
+
+# Whole-band figures of a loop file of readout_loop.sp, read by the equation layer's own band
+# reader at the file's 40 points a decade
+proc sim_band {run key} {
+    set columns [figure $run $key]
+    return [equations::band [list equations::sampled $columns] [lindex $columns 0 0] [lindex $columns end 0] 40]
+}
+
+# the equation's whole-band figures at each loop corner, at the bench's 40 points a decade
+foreach corner $corners {
+    set name [dict get $corner name]
+    lassign [equations::placed $sizing $corner] main
+    set whole($name) [equations::stability [equations::stage_points $main $corner [dict get $main vin]] $main $corner 1e3 1e10 40]
+}
+
+# {ok text} of a main loop's figures against the probe run's: the same count of crossings, each
+# within 10 %, and the gain margin within 3 dB
+proc band_check {eq sim} {
+    set ok [expr {[dict get $eq count] == [dict get $sim count]}]
+    set parts {}
+    foreach a [dict get $eq crossings] b [dict get $sim crossings] {
+        if {$a eq "" || $b eq ""} { continue }
+        if {![within [lindex $a 0] [lindex $b 0] 0.10]} { set ok 0 }
+        lappend parts [format "%.1f/%.1f MHz" [expr {[lindex $a 0] / 1e6}] [expr {[lindex $b 0] / 1e6}]]
+    }
+    if {abs([dict get $eq gm_db] - [dict get $sim gm_db]) > 3} { set ok 0 }
+    set peak [lmap f [list $eq $sim] { expr {[dict get $f peak_db] eq "" ? "none" : [format %.1f [dict get $f peak_db]]} }]
+    return [list $ok [format "%d/%d crossings at %s, gain margin %.1f/%.1f dB, peak above the crossing %s/%s dB" \
+                          [dict get $eq count] [dict get $sim count] [join $parts {, }] \
+                          [dict get $eq gm_db] [dict get $sim gm_db] {*}$peak]]
+}
+
+foreach corner $corners {
+    set name [dict get $corner name]
+    test band-$name "the main loop from 1 kHz to 10 GHz at $name: as many crossings of 1 as the probe run, each\
+            within 10 %, and the gain margin within 3 dB" -body {
+        lassign [band_check [dict get $whole($name) main] [sim_band $name loop_main]] ok text
+        puts "figure: band-$name $text"
+        list $ok $text
+    } -match glob -result {1 *}
+    foreach {which key} {boost_p loop_bp boost_n loop_bn} {
+        test local-$which-$name "$which's local loop at $name, a probe between its output and the gate that it\
+                drives with the main loop closed: its crossing within 10 % and its phase margin within 5 deg of the\
+                probe run" -body {
+            set eq [dict get $whole($name) $which]
+            set sim [sim_band $name $key]
+            set text [format "%.1f/%.1f MHz, %.1f/%.1f deg, %d/%d crossings" [expr {[dict get $eq ugf] / 1e6}] \
+                          [expr {[dict get $sim ugf] / 1e6}] [dict get $eq pm] [dict get $sim pm] \
+                          [dict get $eq count] [dict get $sim count]]
+            puts "figure: local-$which-$name $text"
+            list [within [dict get $eq ugf] [dict get $sim ugf] 0.10] [expr {abs([dict get $eq pm] - [dict get $sim pm]) <= 5}] $text
+        } -match glob -result {1 1 *}
+    }
+}
+
+# A deliberate test bug (tests/faults/local_loop_dropped.patch) takes the held node out of each
+# booster's drive in a copy of tcl/, so that the local-loop term leaves the equation; booster P's
+# local loop at tt_27 then leaves the bounds of local-boost_p-tt_27. The planted equation's
+# figures, or its error where the planted loop never crosses 1, come back as one line.
+proc faulty_local {patch corner which} {
+    set dir [file join $::work faults [file rootname [file tail $patch]]]
+    file delete -force $dir
+    file mkdir [file join $dir tcl]
+    foreach path [glob [file join $::root tcl *.tcl]] { file copy $path [file join $dir tcl] }
+    exec patch -s -d $dir -p1 -i [file join $::root $patch]
+    set program [join [list \
+        [list cd $::root] \
+        [list source [file join $dir tcl equations.tcl]] \
+        {equations::tables build/tables} \
+        {source build/sizing/sizes.tcl} \
+        [list set corner $corner] \
+        {lassign [equations::placed $sizing $corner] main} \
+        {set op [equations::stage_points $main $corner [dict get $main vin]]} \
+        [list set which $which] \
+        {set gate [dict get {boost_p gp boost_n gn} $which]} \
+        {set local [equations::network $op $main $corner 1 {} inp 1 $which]} \
+        {if {[catch {equations::band [list equations::probed_gain $local ${gate}x $gate] 1e3 1e10 40} b]} { puts [list error $b] } else { puts $b }}] \n]
+    return [exec tclsh << $program]
+}
+
+test fault-local-loop {with the held node out of the boosters' drive (tests/faults/local_loop_dropped.patch), booster\
+        P's local loop at tt_27 leaves 10 % in its crossing or 5 deg in its phase margin of the probe run} -body {
+    set tt [lindex [lsearch -inline -index 1 [lmap c $corners { list $c [dict get $c name] }] tt_27] 0]
+    set planted [faulty_local tests/faults/local_loop_dropped.patch $tt boost_p]
+    set sim [sim_band tt_27 loop_bp]
+    if {[dict exists $planted error]} {
+        set ok 0
+        set text "the planted equation gives no local loop: [dict get $planted error]"
+    } else {
+        set ok [expr {[within [dict get $planted ugf] [dict get $sim ugf] 0.10] && abs([dict get $planted pm] - [dict get $sim pm]) <= 5}]
+        set text [format "%.1f/%.1f MHz, %.1f/%.1f deg" [expr {[dict get $planted ugf] / 1e6}] [expr {[dict get $sim ugf] / 1e6}] \
+                      [dict get $planted pm] [dict get $sim pm]]
+    }
+    puts "figure: fault-local-loop $text"
+    list $ok $text
+} -match glob -result {0 *}
+
+# ---------------------------------------------------------------- step
+
+# After a 10 mV step on inp at 20 ns, the output in unity feedback settles: from 300 ns after the
+# step to the end of the run at 1.2 us its peak-to-peak stays under 1 mV, a tenth of the step, and
+# it ends within 1 mV of Vref + 10 mV, at every corner. An amplifier that rings keeps or grows its
+# swing there, and one that has fallen into another state (the sizing of b5cb59c sat at 31 mV at
+# sf_m40) is flat but far from Vref.
+foreach corner $step_corners {
+    set name [dict get $corner name]
+    test step-$name "after a 10 mV step in unity feedback at $name the output's peak-to-peak from 320 ns to 1.2 us\
+            is under 1 mV and the output ends within 1 mV of Vref + 10 mV" -body {
+        set run step_$name
+        set want [expr {[dict get [lindex [equations::placed $sizing $corner] 0] vin] + 0.01}]
+        set text [format "%.3f mV from 320 ns, %.3f mV from 100 to 200 ns, %.3f mV from 900 ns, out %.4f V at 1.2 us\
+                          against %.4f V" [expr {[figure $run pp_late] * 1e3}] [expr {[figure $run pp_early] * 1e3}] \
+                      [expr {[figure $run pp_end] * 1e3}] [figure $run final] $want]
+        puts "figure: step-$name $text"
+        list [expr {[figure $run pp_late] < 1e-3}] [expr {abs([figure $run final] - $want) < 1e-3}] $text
     } -match glob -result {1 1 *}
 }
 

@@ -88,11 +88,42 @@ test slack-short {a device 1 mV under the saturation margin is a shortfall named
 } -result fold2
 
 test booster-gain-short {a booster of gain 29 is a shortfall, one of 31 is not} -body {
-    set low  [dict create boost_p [dict create a0 29.0 flag ""]]
-    set high [dict create boost_p [dict create a0 31.0 flag ""]]
+    set low  [dict create boost_p [dict create a0 29.0]]
+    set high [dict create boost_p [dict create a0 31.0]]
     list [llength [readout::shortfalls [dict replace $sound loop_boosters $low] $targets]] \
          [llength [readout::shortfalls [dict replace $sound loop_boosters $high] $targets]]
 } -result {1 0}
+
+# the sound figures with the whole band: one crossing, 15 dB of gain margin, 70 deg in each local loop
+set whole [dict merge $sound [dict create band {} crossings 1 gm_db 15.0 peak_db {} \
+                                  local_pm {boost_p 70.0 boost_n 70.0} local_ugf {boost_p 50e6 boost_n 50e6}]]
+
+test stability-sound {figures with one crossing, 15 dB of gain margin and 70 deg in each local loop are short of
+        nothing} -body {
+    readout::shortfalls $whole $targets
+} -result {}
+
+test crossings-short {two crossings of 1 are a shortfall; one is not} -body {
+    list [lrange [lindex [readout::shortfalls [dict replace $whole crossings 2] $targets] 0] 0 2] \
+         [llength [readout::shortfalls [dict replace $whole crossings 1] $targets]]
+} -result {{stability crossings 2} 0}
+
+test gain-margin-edges {a gain margin of 10.99 dB, under the 10 dB rule with its 10 % margin, is a shortfall, 11.01 dB
+        is not} -body {
+    list [lrange [lindex [readout::shortfalls [dict replace $whole gm_db 10.99] $targets] 0] 0 1] \
+         [llength [readout::shortfalls [dict replace $whole gm_db 11.01] $targets]]
+} -result {{stability gain_margin} 0}
+
+test local-pm-edges {a local loop of 65.9 deg, under the 60 deg rule with its 10 % margin, is a shortfall named by its
+        booster, whichever booster it is, and 66.1 deg is not} -body {
+    list [lindex [readout::shortfalls [dict replace $whole local_pm {boost_p 65.9 boost_n 70.0}] $targets] 0 1] \
+         [lindex [readout::shortfalls [dict replace $whole local_pm {boost_p 70.0 boost_n 65.9}] $targets] 0 1] \
+         [llength [readout::shortfalls [dict replace $whole local_pm {boost_p 66.1 boost_n 66.1}] $targets]]
+} -result {boost_p.local_pm boost_n.local_pm 0}
+
+test stability-missing {whole-band figures without the local loops' margins are refused} -body {
+    readout::shortfalls [dict remove $whole local_pm] $targets
+} -returnCodes error -result {the whole-band figures hold no local_pm}
 
 test figure-missing {figures without a row's figure are refused} -body {
     readout::shortfalls [dict remove $sound pm] $targets
@@ -286,7 +317,7 @@ test write-round-trip {the sizer draws, sizes and netlists the four cells, and e
     set spice [read_subckts [file join $out netlist readout_ota.spice]]
     list $message [dict get $spice readout_pair devices XM1 params W] [dict get $spice readout_ota devices XMF2 params L] \
         [xschem::property [file join $out readout_boost_p.sch] MF1 nf] [llength [glob -directory $out *.sym]]
-} -match glob -result {{4 schematics written into */write, 110 sizes read back from the netlist} 80 2 8 4}
+} -match glob -result {{4 schematics written into */write, 116 sizes read back from the netlist} 80 2 8 4}
 
 test write-wrong-device {a design whose group names another device than the drawn one is refused with the instance named} -body {
     write_schematics [moved [moved $paper {main res parallel} 4] {main tail device} pfet_01v8_lvt] [file join $work wrong]

@@ -60,8 +60,9 @@ test run-just-above {at Vref 0.79 V the output top has no room at fs_85: exit 1,
     lassign [vgs_run --vref 0.79 --out $work/v079] rc out
     list $rc [regexp {headroom does not fit: out_top at fs_85} $out]
 } -result {1 1}
-test run-just-below {with the sized pair (80 um, L 1 um), at Vref 0.69 V the tail is 1 mV short at fs_m40: exit 1, part and corner named} -body {
-    lassign [vgs_run --vref 0.69 --out $work/v069] rc out
+test run-just-below {with the sized pair (100 um, L 0.5 um), at Vref 0.68 V the tail is 7 mV short at fs_m40 (at 0.69 V it
+        keeps 1 mV): exit 1, part and corner named} -body {
+    lassign [vgs_run --vref 0.68 --out $work/v068] rc out
     list $rc [regexp {headroom does not fit: tail at fs_m40} $out]
 } -result {1 1}
 

@@ -61,4 +61,15 @@ test write-unwritable {a save into a folder that does not exist is an error, nev
     xschem::write $pair {M1 W 40} [file join $work no folder out.sch]
 } -returnCodes error -match glob -result {*}
 
+# readout_ota.sch alone in a folder: its three cells' symbols are missing, and xschem exits with
+# 0 on it (with 1 on the drawing before the compensation capacitors), so only the netlist's own
+# markers show it
+test netlist-missing-symbol {the amplifier's schematic without its cells beside it is refused, its three missing
+        symbols counted from the netlist} -body {
+    set alone [file join $work alone]
+    file mkdir $alone
+    file copy -force design/readout/readout_ota.sch $alone
+    xschem::netlist [file join $alone readout_ota.sch] [file join $work missing]
+} -returnCodes error -match glob -result {xschem netlist * misses 3 symbols: *IS MISSING*}
+
 cleanupTests

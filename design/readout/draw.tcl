@@ -75,6 +75,12 @@ proc draw::resistor {name width x y p m b} {
     return [instance sky130_fd_pr/res_xhigh_po_$width.sym res $x $y $properties [dict create P $p M $m B $b]]
 }
 
+# a cap_mim_m3_1 plate between nets c0 (the top plate) and c1 (the bottom plate)
+proc draw::capacitor {name x y c0 c1} {
+    set properties "name=$name\nmodel=cap_mim_m3_1\nW=1\nL=1\nMF=1\nspiceprefix=X"
+    return [instance sky130_fd_pr/cap_mim_m3_1.sym cap $x $y $properties [dict create c0 $c0 c1 $c1]]
+}
+
 # A cell instance of the project's own symbol, nets in the symbol's pin order. xschem in batch
 # finds such a symbol beside the schematic only when that folder is on its XSCHEM_LIBRARY_PATH
 # (or is the working folder), so the netlist run appends it.
@@ -273,12 +279,19 @@ proc draw::ota {} {
     append body [mos MM1  nfet_01v8_lvt 500 600 m1  d1        vss vss]
     append body [mos MM2  nfet_01v8_lvt 700 600 m2  d1        vss vss]
 
+    # compensation capacitors: on out, and on each booster's output with the bottom plate on the
+    # rail that its cascode's gate is taken from
+    append body [capacitor CCO 900 600 out vss]
+    append body [capacitor CCP 900 200 gp vdd]
+    append body [capacitor CCN 900 400 gn vss]
+
     append body [ports -300 -300 $ota_ports]
     append body [note -300 800 "readout_ota: core of the read-out amplifier. xpair (readout_pair) into
 f1, f2 on the split tails MT1, MT2, MF1, MF2 folding sources, MPC1, MPC2 pfet cascodes,
 MNC1, MNC2 nfet cascodes and MM1, MM2 mirror with its gate on d1. Booster P (xbp) drives gp to
 its gain times f1 - f2 and booster N (xbn) drives gn to its gain times m1 - m2, so that f2
-follows f1 and m2 follows m1.
+follows f1 and m2 follows m1. CCO on out sets the loop's unity-gain frequency below the poles of
+the held nodes, and CCP on gp and CCN on gn set the boosters' local loops.
 Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write."]
     return [schematic $body]
 }

@@ -2,8 +2,10 @@
 # paper.tcl    hand sizing of the read-out amplifier on paper
 # ------------------------------------------------------------------------------
 # Lengths and finger widths (w) in um, currents in A, voltages in V.
-# The boosters are described from their input pair's rail (booster N from vdd). The integrator's
-# full-scale charge (C) and swing_low set its capacitor.
+# The boosters are described from their input pair's rail (booster N from vdd); each one's cc is
+# the cap_mim_m3_1 plate (W and L in um) of its compensation capacitor, on its output, and the
+# main stage's cout is the plate of the compensation capacitor on out, beside the load cload.
+# The integrator's full-scale charge (C) and swing_low set its capacitor.
 
 set paper {
     swing_low   0.3
@@ -11,6 +13,7 @@ set paper {
 
     main {
         vin 0.78  vfold 0.99  vmirror 0.22  cload 1e-12
+        cout    {w 16 l 16}
         ipair 20e-6  ibranch 10.5e-6
         pair    {device nfet_01v8_lvt  l 1    w 10  nf 8}
         tail    {device nfet_01v8_lvt  l 2    w 10  nf 3}
@@ -30,6 +33,7 @@ set paper {
         fold    {device pfet_01v8_lvt  l 2    w 10  nf 8}
         pcas    {device pfet_01v8_lvt  l 0.5  w 10  nf 2}
         mirror  {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
+        cc      {w 24 l 24}
     }
 
     boost_n {
@@ -41,6 +45,7 @@ set paper {
         fold    {device nfet_01v8_lvt  l 2    w 10  nf 2}
         pcas    {device nfet_01v8_lvt  l 0.5  w 10  nf 1}
         mirror  {device pfet_01v8_lvt  l 0.5  w 10  nf 1}
+        cc      {w 12 l 12}
     }
 
     bias {

@@ -10,9 +10,9 @@ input pair on the tails MT1, MT2 into s, MF1, MF2 folding sources, MC1, MC2 casc
 mirror with its diode on d1.
 Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write.} -300 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=M1
-L=1
-W=30
-nf=3
+L=0.5
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,9 +28,9 @@ C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=s}
 C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2
-L=1
-W=30
-nf=3
+L=0.5
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,9 +118,9 @@ C {lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=bias_fold}
 C {lab_pin.sym} 320 230 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=MC1
-L=0.5
-W=10
-nf=1
+L=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,9 +136,9 @@ C {lab_pin.sym} 80 400 0 0 {name=l26 sig_type=std_logic lab=bias_cas}
 C {lab_pin.sym} 120 430 0 0 {name=l27 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 120 400 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MC2
-L=0.5
-W=10
-nf=1
+L=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -8,7 +8,8 @@ T {readout_ota: core of the read-out amplifier. xpair (readout_pair) into
 f1, f2 on the split tails MT1, MT2, MF1, MF2 folding sources, MPC1, MPC2 pfet cascodes,
 MNC1, MNC2 nfet cascodes and MM1, MM2 mirror with its gate on d1. Booster P (xbp) drives gp to
 its gain times f1 - f2 and booster N (xbn) drives gn to its gain times m1 - m2, so that f2
-follows f1 and m2 follows m1.
+follows f1 and m2 follows m1. CCO on out sets the loop's unity-gain frequency below the poles of
+the held nodes, and CCP on gp and CCN on gn set the boosters' local loops.
 Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write.} -300 800 0 0 0.3 0.3 {}
 C {readout_pair.sym} 100 -400 0 0 {name=xpair}
 C {lab_pin.sym} 0 -400 0 0 {name=l1 sig_type=std_logic lab=inp}
@@ -38,8 +39,8 @@ C {lab_pin.sym} 1000 -380 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -360 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MT1
 L=1
-W=20
-nf=2
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,8 +57,8 @@ C {lab_pin.sym} 120 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MT2
 L=1
-W=20
-nf=2
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,8 +147,8 @@ C {lab_pin.sym} 720 170 0 0 {name=l46 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 720 200 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 400 0 0 {name=MNC1
 L=0.5
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,8 +165,8 @@ C {lab_pin.sym} 520 430 0 0 {name=l50 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 520 400 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=MNC2
 L=0.5
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,9 +182,9 @@ C {lab_pin.sym} 680 400 0 0 {name=l53 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 720 430 0 0 {name=l54 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 720 400 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MM1
-L=0.5
-W=60
-nf=6
+L=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,9 +200,9 @@ C {lab_pin.sym} 480 600 0 0 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 630 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 600 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 600 0 0 {name=MM2
-L=0.5
-W=60
-nf=6
+L=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,6 +217,30 @@ C {lab_pin.sym} 720 570 0 0 {name=l60 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 680 600 0 0 {name=l61 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 720 630 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 600 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CCO
+model=cap_mim_m3_1
+W=16
+L=16
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=l64 sig_type=std_logic lab=out}
+C {lab_pin.sym} 900 630 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CCP
+model=cap_mim_m3_1
+W=24
+L=24
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l66 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 900 230 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CCN
+model=cap_mim_m3_1
+W=12
+L=12
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 900 370 0 0 {name=l68 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 900 430 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 -220 0 0 {name=p3 lab=out}

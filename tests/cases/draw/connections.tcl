@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # A transistor lists its type and its drain, gate, source and bulk; a cell instance lists its
-# cell and the nets on its pins in the symbol's order.
+# cell and the nets on its pins in the symbol's order; a capacitor (cap, cap_mim_m3_1) lists its top and
+# bottom plates.
 set connections {
     readout_boost_p {
         M1    {nfet f1  inp       s   vss}
@@ -43,5 +44,8 @@ set connections {
         MNC2  {nfet out gn        m2  vss}
         MM1   {nfet m1  d1        vss vss}
         MM2   {nfet m2  d1        vss vss}
+        CCO   {cap  out vss}
+        CCP   {cap  gp  vdd}
+        CCN   {cap  gn  vss}
     }
 }

@@ -3,8 +3,13 @@
 # ------------------------------------------------------------------------------
 
 # OTA core of ota_core.sp: the main stage of design/readout/paper.tcl with R1 and R2 each two
-# 5p73 segments in parallel, no bias-line noise and no boosters but ideal ones
+# 5p73 segments in parallel, no bias-line noise and no boosters but ideal ones. The check
+# circuits hold no compensation capacitors, so the hand sizing's cout and each booster's cc are
+# left out of every check design.
 source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] design readout paper.tcl]
+foreach stage {main boost_p boost_n} {
+    foreach key {cout cc} { dict unset paper $stage $key }
+}
 set ota [dict merge [dict get $paper main] {vdd 1.2 res {width 5p73 length 5 series 1 parallel 2}}]
 dict unset ota bias_noise
 

@@ -201,10 +201,13 @@ reasons.
   N's up to the nfet cascode's gate (0.76 V at tt_27), both from `equations::stage_points` at
   402db43. Booster P's gain is 38.1 to 40.1 dB and
   booster N's 29.0 to 30.5 dB, since its nfet folding sink and pfet mirror are short.
-- Each booster's unity-gain frequency is held above 3 times the loop's and under the pole of the
-  node that it holds (architecture section 8). Its own network, loaded by the gate of the cascode
-  that it drives, sets that frequency, so the boosters' pairs have two fingers and their
-  cascodes and mirrors are short.
+- Each booster's local loop (booster, cascode, held node) keeps 60 deg of phase margin, and the
+  main loop crosses 1 once with 10 dB of gain margin over the whole band (doc/sizer.md section 3,
+  design review E21). A compensation capacitor on each booster's output (cc) and one on out
+  (cout), cap_mim_m3_1 plates, set them; the hand sizing takes 24 x 24 um on booster P, 12 x 12 um
+  on booster N and 16 x 16 um on out. The earlier rule, each booster's unity-gain frequency
+  between 3 times the loop's and the held node's pole, which the figures of section 7.3 were
+  judged by, oscillated and is dropped.
 - The fold node is held at 0.99 V, which gives the folding sources 0.21 V and the output pfet
   cascode 0.21 V at out = Vref and 0.16 V at out = Vref + 50 mV, its least slack (design review V5).
   The mirror drain is held at 0.22 V.
@@ -216,6 +219,8 @@ reasons.
 
 The sizes below are the hand sizing of `design/readout/paper.tcl`, where every group names its
 length and finger width in um. Every transistor has fingers of 10 um, so W is 10 um times nf.
+The compensation capacitors of section 7.1 were added to it later; the figures of section 7.3,
+run at 402db43, are without them.
 
 | group | device | L (um) | nf | current (uA) |
 |---|---|---|---|---|

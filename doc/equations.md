@@ -95,33 +95,63 @@ sits on the output, and the rails and bias lines are AC ground. The nodes are li
 | gp, gn | gates of the output pfet and nfet cascodes, driven by boosters P and N |
 | inn | inverting input, the gate of pair2, tied to out through the loop probe |
 
-A booster sets its output gate to A(jw) (v_ref - v_held), where the held node is the output
-side's (f2 for booster P, m2 for booster N) and the reference is the diode side's (f1, m1). A(jw)
-is the booster's own network, solved at the same frequency with the cgg of the cascode that it
-drives as its load, so that the booster's fold node and mirror count as well as its dominant
-pole. Each booster's input devices load the reference and the held node with cgg + cgs (cgs is
+A booster drives its output gate with A(jw) (v_ref - v_held), where the held node is the output
+side's (f2 for booster P, m2 for booster N) and the reference is the diode side's (f1, m1). The
+booster enters the network by its Thevenin form at the gate: A(jw) is its own network's
+open-circuit gain, solved at the same frequency with its compensation capacitor (cc) and no other
+load, and Y(jw) is that network's output admittance with its inputs held (`equations::booster_port`).
+The gate's row adds Y v(gate) - Y A (v_ref - v_held), and the gate keeps the cascode's own
+capacitances, so that cgd to out and cgs to the held node load the booster as they do in the
+circuit. Each booster's input devices load the reference and the held node with cgg + cgs (cgs is
 negative), the part of their gate capacitance that their common source does not follow. An ideal
-booster ({gain A} in the design) enters as a constant A and loads nothing.
+booster ({gain A} in the design) enters as a source of 1 kS of gain A and loads nothing.
+
+Before the Thevenin form the gate was forced to A(jw) times its input through 1 kS, with A(jw)
+loaded by the cascode's cgg to ground. That form read the main loop's gain margin 3 to 4 dB above
+the probe runs on the sizing of b5cb59c (5.0, 5.2 and 6.5 dB at tt_27, ss_85 and ff_85 against
+2.3, 2.5 and 2.4 dB), because the gate's coupling to out and to the held node was missing
+(design review E21).
 
 ### 3.2 Loop gain and phase margin
 
 The loop is broken at the inverting input by Middlebrook's double injection, as the loop bench
 measures it: a voltage source and then a current source between out and inn give the voltage
 ratio Tv and the current ratio Ti, and T = (Tv Ti - 1) / (Tv + Ti + 2) (`equations::loop_gain`).
-The capacitance that pair2's gate presents to the output is thereby part of the loop, and so is
-the current that the output cascodes feed back into inn through the pair. The unity-gain frequency
-is found by bisection between a hundredth and ten times the first-order figure, and the phase
-margin is 180 deg plus the phase of T there (`equations::loop`).
+The two injections are two right-hand sides of one elimination. The capacitance that pair2's gate
+presents to the output is thereby part of the loop, and so is the current that the output
+cascodes feed back into inn through the pair. The unity-gain frequency is found by regula falsi
+between a hundredth and ten times the first-order figure, and the phase margin is 180 deg plus
+the phase of T there (`equations::loop`).
 
-### 3.3 Boosters against the sizing rule
+### 3.3 The whole band and the boosters' local loops
 
-Each booster's unity-gain frequency fu is the frequency where its own network's gain falls to 1.
-The pole of the node that it holds is (gm + gmb) / (2 pi C) of the output cascode, with C the held
-node's capacitance in the network. The booster's own pole fu / A0, lifted by the local loop through
-the cascode, gives the doublet at fu / A0 (1 + A0 / (1 + eta)), with eta = gmb / gm of the cascode.
-`make paper` prints these figures for each booster at each corner and flags a booster whose fu lies
-under three times the loop's unity-gain frequency or above the held node's pole (the sizing rule
-of architecture section 8).
+A phase margin read at the first crossing of 1 passes an amplifier that rings: on the sizing of
+b5cb59c the loop gain rose again above its first crossing to a peak near 0 dB at 94 to 140 MHz,
+and the amplifier oscillated there in unity feedback (design review E21). The equation layer
+therefore reads each loop over the whole band (`equations::band`): sampled at a fixed count of
+points a decade, with the phase unwrapped from the first sample, it gives every crossing of 1
+(refined by regula falsi, each marked down or up), the phase margin at the first, the gain margin
+(minus the greatest |T| where the phase passes an odd multiple of 180 deg, found by bisection) and
+the greatest local maximum of |T| above the first crossing (found by golden section). A loop that
+never crosses 1 in the band is an error.
+
+`equations::stability` reads three loops this way: the main loop in unity feedback, and each
+booster's local loop (booster, cascode, held node), broken by the same double injection between
+the booster's output (its own node, gpx or gnx) and the gate that it drives, with the main loop
+closed through 1 kS from out to inn. The sizer reads them from 100 kHz to 10 GHz at 8 points a
+decade; `tests/readout_ota.test` reads the equation and the probe runs from 1 kHz to 10 GHz at 40
+points a decade with the same procedure (`equations::sampled` interpolates a simulated loop for
+it).
+
+Each booster's own unity-gain frequency fu is the frequency where its own network's gain, loaded
+by the cascode's cgg and its compensation capacitor, falls to 1. The pole of the node that it
+holds is (gm + gmb) / (2 pi C) of the output cascode, with C the held node's capacitance in the
+network. The booster's own pole fu / A0, lifted by the local loop through the cascode, gives the
+doublet at fu / A0 (1 + A0 / (1 + eta)), with eta = gmb / gm of the cascode. `make paper` and the
+sizer's report print these figures with each local loop's crossing and phase margin. The earlier
+rule of architecture section 8, fu between three times the loop's unity-gain frequency and the
+held node's pole, is no longer a rule of the sizer: the sizing of b5cb59c met it at every corner
+with fu at 0.8 times the held node's pole and still oscillated (doc/sizer.md section 3).
 
 The one-pole form A0 / (1 + jw A0 / wu) with the booster's own fu is also accepted as a booster
 response. On the transistor check circuit at tt_27 it reads the phase margin 1.9 deg under both the
@@ -406,8 +436,11 @@ left out the fold sensitivity reads 0 against 1.355 V/V (fault-fold-offset). Wit
 at the inverting input the loop reads 42.66 MHz against the probe run's 37.21 MHz
 (fault-inn-capacitance).
 
-The doublet and the sizing rule of section 3.3 are checked against hand figures (cases
-doublet-hand and booster-rule-edges, with a frequency just past each bound). The pole of booster
+The doublet of section 3.3 is checked against a hand figure (case doublet-hand), and the
+whole-band reader against hand-made loops (cases band-one-pole, band-three-poles,
+band-resonance, band-worst-both-orders, band-garbled and sampled-hand: a single pole, three equal
+poles with a negative phase margin and a gain margin of -21.94 dB, a resonance that crosses 1
+three times, two resonances in both orders, and refused inputs). The pole of booster
 P's held node is checked against (gm + gmb) / (2 pi C) of the output pfet cascode with C summed by
 hand at f2 (case held-node-hand): both give 159.6 MHz, with C = 207.8 fF, at 402db43. No
 simulation of that pole is compared yet.

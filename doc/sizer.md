@@ -56,10 +56,28 @@ binding row (one without `stretch = true`) has no evaluator. The evaluators are 
 A design is kept only where, at every corner of the search, each row lies 10 % past its bound
 (GBW at least 22 MHz, noise at most 22.5 nV/rtHz, current at most 135 uA), every device keeps
 50 mV past VDSAT over the output range and at each booster's working point, each booster's gain
-is at least 30, and each booster's unity-gain frequency lies between 3 times the loop's and the
-pole of the node it holds (architecture section 8). Among the kept designs the sizer takes the
-least supply current at tt and 27 C, then the least area (gate area of every device and the
-degeneration's resistor area).
+is at least 30, and the loops over the whole band meet the three rules below, each with the same
+10 % of margin (architecture section 8). Among the kept designs the sizer takes the least supply
+current at tt and 27 C, then the least area (gate area of every device, the degeneration's
+resistor area and the compensation plates).
+
+| rule | held in the search | reason |
+|---|---|---|
+| the main loop in unity feedback crosses 1 once from 100 kHz to 10 GHz | one crossing | a loop gain that rises above 1 again past its first crossing rings or oscillates there, whatever the phase margin at the first crossing says (design review E21) |
+| the main loop's gain margin, minus the greatest \|T\| where its phase passes -180 deg | 11 dB (10 dB and 10 %) | with 10 dB the loop gain stays under a third of 1 where the feedback turns positive, so the kit's and the layout's spread cannot bring it to 1 |
+| each booster's local loop (booster, output cascode, held node), broken between the booster's output and the cascode's gate with the main loop closed | 66 deg (60 deg and 10 %) of phase margin | a local loop near 0 deg oscillates on its own: the sizing of b5cb59c had -7 to +6 deg and rang at 94 to 140 MHz (E21) |
+
+The earlier booster rule of architecture section 8, each booster's own unity-gain frequency
+between three times the main loop's and the held node's pole, is no longer a rule of the search.
+The sizing of b5cb59c met it at every corner and oscillated, and no sizing of the search's space
+meets both it and the local-loop rule: with the held node's pole at 117 to 224 MHz (f2, ss_85 to
+ff_m40), a local loop of 66 deg crosses 1 well under the pole, while three times the main loop's
+unity-gain frequency is 67 to 126 MHz. The sized boosters therefore sit on the other side of the
+main loop's unity-gain frequency: booster P's local loop crosses 1 at 0.3 to 0.4 times it and
+booster N's at 1.1 to 1.3 times it (reports/sizing.md section 3). Booster P's doublet, 8 to 17 MHz,
+lies under the main loop's unity-gain frequency, so a step leaves a slow part that settles with
+about 1 / (2 pi 8 MHz) = 20 ns; its size against the integrator's settling error is judged by the
+step bench of the top cell, not built yet (benches:step).
 
 The integrating capacitor (cap_mim_m3_1) is the least square plate, on a 0.1 um step from 2 to
 30 um (the largest plate of the kit's Magic generator), whose capacitance at every corner is at
@@ -82,17 +100,21 @@ The search runs in the steps below, and each step's count is printed in the repo
      its bound), for up to three passes;
    - the main stage's currents and degeneration come from a grid of 60 points (pair current,
      branch current and the count of 5p73 segments in parallel), tried in order of supply current,
-     the first that meets every constraint taken;
+     the first that meets every constraint taken, or, where none does, the one nearest to meeting
+     them, which the groups then take on;
    - the groups are swept once more for area.
 3. The whole check at all 11 corners. A corner where the design falls short joins the search
    corners, and another round starts, up to four.
 
 The groups and their candidates are listed below. Every finger is 10 um wide. A booster's branch
-carries half of its pair's current.
+carries half of its pair's current. A compensation capacitor is a square cap_mim_m3_1 plate of the
+given side.
 
 | group | lengths (um) | finger counts or currents |
 |---|---|---|
 | booster P and booster N current | | 5, 5.5, 6, 6.25, 6.5, 7 and 7.5 uA |
+| the output's compensation capacitor CCO | sides 10, 12, 14, 16, 17, 18, 19, 20, 22, 24 | |
+| booster P's and booster N's compensation capacitors CCP, CCN | sides 4, 6, 8, 10, 12, 14, 17, 20, 24, 28 | |
 | main pair | 0.5, 1, 2 | 4, 6, 8, 10, 12 |
 | main tail | 1, 2, 4 | 1, 2, 3, 4, 6 |
 | main folding source | 1, 2, 4 | 12, 16, 20, 24, 28, 32 |
@@ -113,7 +135,10 @@ sizer takes them from the grid instead, tried in order of current against the eq
 figures, because the noise, the loop and the boosters' rule interact too closely for a closed
 form to land inside the 10 % margin.
 
-An evaluation is one run of `equations::amplifier` at one corner. The equation layer keeps each
+An evaluation is one run of `equations::amplifier` at one corner. The whole band of the three
+loops (`equations::whole_band`, 100 kHz to 10 GHz at 8 points a decade, about 150 ms) is solved
+only where every other rule holds at that corner, so that a design short elsewhere does not pay
+for it; its shortfalls then count in the design's deficit like any other. The equation layer keeps each
 device's operating point and small-signal figures, each stage's points, the boosters' networks
 and the bias lines' transfers by their whole inputs (`equations::remember`). One evaluation asks
 for the same stage about forty times, and a group's sweep leaves the other groups' points as
@@ -126,8 +151,9 @@ evaluation takes is given in section 6.
 
 sizes.tcl holds the chosen design in the form of design/readout/paper.tcl, as a Tcl variable
 `sizing`, with the integrator's plate added. sizing.md has six sections: the method with its
-counts, the sizes, currents and capacitor, the figures at every corner (the tables of
-`make paper`), each binding row's worst corner and margin, the figures at 1.08 and 1.32 V, and
+counts, the sizes, currents and capacitors, the figures at every corner (the tables of
+`make paper`, each booster's local loop, the main loop's crossings, gain margin and peak over the
+whole band, and Vref, the output range and the ten bias lines at every corner), each binding row's worst corner and margin, the figures at 1.08 and 1.32 V, and
 each planted fault's predicted figure at its worst corner and at every corner. At 1.08 and 1.32 V
 the fold nodes, which the bias cell sets from vdd, move with the supply, and a corner where a
 device falls outside the tables is named with that device. These two supplies gate nothing.
@@ -152,6 +178,7 @@ The cells and their instances are listed below. Each group has one device on eac
 | readout_pair | R1a, R1b, ... from s1 to sm, R2a, R2b, ... from sm to s2 | main res |
 | readout_ota | MT, MF, MPC, MNC, MM | main tail, fold, pcas, ncas, mirror |
 | readout_ota | xpair, xbp, xbn | the three cells |
+| readout_ota | CCO (out to vss), CCP (gp to vdd), CCN (gn to vss), cap_mim_m3_1 W and L | main cout, booster P's and booster N's cc |
 | readout_boost_p, readout_boost_n | M, MT, MF, MC, MM | the booster's pair, tail, fold, pcas, mirror |
 
 The integrating capacitor's W and L are in sizes.tcl and the report. They go into readout_int.sch
