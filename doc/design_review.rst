@@ -111,10 +111,14 @@ The table below holds every finding in the order of the reviews.
      - The sizer predicts each fault's figure at every corner, and a predicted survivor is listed
        with its figure. The design is never weakened to catch a fault. A fault's build runs
        ``make netlist layout`` only.
-     - The fault tables of reports/sizing.md (``make size`` at 2733258), with each fault's figure
-       at every corner: pair_w_half gives 23.66 nV/rtHz at ss_85 and is predicted to survive,
-       degeneration_double gives 29.65 MHz at ss_85 and is predicted to survive,
-       native_bias_moved is not predicted until the bias cell is in the equation layer.
+     - The fault tables of reports/sizing.md (``make size`` at f2f3576), with each fault's figure
+       at every corner: pair_w_half gives 21.73 nV/rtHz at ss_85 and is predicted to survive,
+       degeneration_double gives 19.52 MHz at ss_85, under the 20 MHz row, and is predicted to
+       be caught, native_bias_moved is not predicted until the bias cell is in the equation
+       layer. On the sizing of 2733258 degeneration_double gave 29.65 MHz and survived; the
+       compensation that holds the loops stable (E21) brought the design's GBW at ss_85 from
+       34.2 to 22.3 MHz, and with it the fault under the row. The design was not moved to catch
+       it.
        ``tests/sizer.test`` cases plant-faults, plant-odd and report-sections. The comparison
        with signoff's fault results waits for the fault entries.
      - Partly answered. The build of guard_ring_deleted is ``make layout``. The fault entries
@@ -565,13 +569,18 @@ The table below holds every finding in the order of the reviews.
        at tt_27, 48.23 against 49.97 deg at ss_85, and 35.81 against 38.32 MHz (-6.5 %) at
        fs_85. Near 50 deg of phase margin the equation's error grows past its bounds.
      - medium
-     - None yet. The hand sizing holds its boosters above 3 times the loop's unity-gain
-       frequency, where the equation stays within 0.3 deg and 1.3 % of the check circuit. The
-       sizer must keep the same rule before it trusts the loop equation.
+     - None yet. The hand sizing held its boosters above 3 times the loop's unity-gain
+       frequency, where the equation stayed within 0.3 deg and 1.3 % of the check circuit. That
+       rule is dropped (E21); the sized design's booster N now crosses 1 in its local loop at 1.1
+       to 1.3 times the loop's unity-gain frequency, and its loop stays within 0.65 deg and 0.5 %
+       of the probe runs at tt_27, ss_85 and ff_85 (``tests/readout_ota.test`` at f2f3576).
      - ``tests/equations.test`` at 1398fc9: loop-early-tt_27, loop-early-ss_85 and
        loop-early-fs_85, listed misses. At 2733258 (E20) they read 52.20 and 48.24 deg and
-       35.91 MHz (-6.3 %).
-     - Open (``misses:equations.test:loop-early-*``).
+       35.91 MHz (-6.3 %). With the boosters' Thevenin form (E21, ``.ci/run`` on a clean clone
+       of f2f3576) tt_27 reads 42.12 MHz (+3.6 %) and 52.62 deg against 53.90 deg and fs_85
+       39.10 MHz (+2.0 %) and 44.10 deg against 45.49 deg, both inside the bounds, and ss_85
+       36.03 MHz (+5.8 %) and 45.23 deg against 49.97 deg, further out.
+     - Open for ss_85 (``misses:equations.test:loop-early-ss_85``).
    * - E14
      - The offset check compared only the 3 sigma sum with the 40-sample Monte Carlo, within 25 %.
        With the folding sources' term removed the equation gave 3.18 mV against 4.02 mV (-21 %)
@@ -735,7 +744,10 @@ The table below holds every finding in the order of the reviews.
        no bench judges yet.
      - ``tests/readout_ota.test``: step-NAME at all 11 corners, band-NAME and local-BOOSTER-NAME at
        tt_27, ss_85 and ff_85 against probe runs from 1 kHz to 10 GHz, fault-local-loop
-       (tests/faults/local_loop_dropped.patch); ``tests/equations.test`` cases band-*;
+       (tests/faults/local_loop_dropped.patch); ``tests/equations.test`` cases band-one-pole,
+       band-three-poles, band-resonance, band-peak-both-orders, band-gain-margin-both-orders,
+       band-garbled and sampled-hand, and band-narrow-resonance, a listed miss (a resonance
+       narrower than the samples' spacing passes unseen);
        ``tests/sizer.test`` cases crossings-short, gain-margin-edges and local-pm-edges. The
        figures before the change are those tests run on the sizes of b5cb59c with the equation
        layer of this change.

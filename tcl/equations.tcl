@@ -41,6 +41,11 @@ namespace eval equations {
     variable passives
     array set handles  {}
     array set passives {}
+
+    # each booster's Thevenin form by response and frequency, kept apart from the store of
+    # equations::remember so that the many frequencies of the whole band do not empty it
+    variable ports
+    array set ports    {}
 }
 
 # ---------------------------------------------------------------- tables
@@ -72,7 +77,9 @@ proc equations::remember {kind key script} {
 }
 proc equations::forget {} {
     variable memo
+    variable ports
     array unset memo
+    array unset ports
 }
 
 proc equations::thermal {temp} {
@@ -973,7 +980,11 @@ proc equations::cdiv {a b} {
 # {A Y} of a booster's network at f, each complex {re im}: A(jw) the open-circuit voltage at its
 # output for 1 V between its inputs, Y(jw) its output admittance with the inputs held
 proc equations::booster_port {response f} {
-    remember port [list $response $f] { port_solve $response $f }
+    variable ports
+    set key [list $response $f]
+    if {[info exists ports($key)]} { return $ports($key) }
+    if {[array size ports] >= 4000} { array unset ports }
+    return [set ports($key) [port_solve $response $f]]
 }
 proc equations::port_solve {response f} {
     set network [dict get $response network]

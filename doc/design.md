@@ -392,22 +392,33 @@ margin with 0.08 nV/rtHz and 1.5 uA to spare, the tightest rows of the sizing.
 ### 7.6 The sizer's design
 
 The sizer (doc/sizer.md) starts from this hand sizing and keeps its topology, node voltages and
-bias cell. `make size` at 2733258 finds a design of 102.5 uA at tt against the hand sizing's
-113.5 uA, with 18 uA in the pair, 10 uA in each output branch, four 5p73 segments in parallel for
-each of R1 and R2, booster P at 5 uA and booster N at 5.5 uA, and a 23.7 um square cap_mim_m3_1
-for the integrator. Its worst margins are phase margin 10.1 % (ff_85), offset 10.4 % (sf_m40),
-noise 11.4 % (ss_85) and current 19.6 % (ff_85). The output pfet cascode keeps 3.2 mV past the
-50 mV rule at ff_85 and booster N's tail 4.3 mV at sf_m40 (reports/sizing.md). The sizer writes
-these sizes into design/readout/readout_pair.sch, readout_ota.sch and the two booster cells. The
-hand sizing stays the sizer's seed and the reference of the equation checks.
+bias cell. `make size` at f2f3576 finds a design of 108.0 uA at tt against the hand sizing's
+113.5 uA, with 18 uA in the pair (L 0.5 um, 10 fingers), 9 uA in each output branch, four 5p73
+segments in parallel for each of R1 and R2, booster P at 5.5 uA and booster N at 7.5 uA, the
+compensation plates of the hand sizing (16 x 16 um on out, 24 x 24 um on gp, 12 x 12 um on gn)
+and a 23.7 um square cap_mim_m3_1 for the integrator. Its worst margins are phase margin 10.0 %
+(ff_85), GBW 11.7 % (ss_85), offset 11.1 % (ss_m40), current 15.3 % (ff_85) and noise 16.4 %
+(ss_85). Over the whole band its main loop crosses 1 once with 18.5 to 19.7 dB of gain margin,
+and the boosters' local loops keep 83.4 to 85.3 deg (booster P) and 67.9 to 72.3 deg (booster N).
+The output pfet cascode keeps 7.2 mV past the 50 mV rule at ff_85 (reports/sizing.md). The sizer
+writes these sizes into design/readout/readout_pair.sch, readout_ota.sch and the two booster
+cells. The hand sizing stays the sizer's seed and the reference of the equation checks.
+
+The sizing of b5cb59c (102.5 uA, no compensation plates) met every row of the equation layer at
+its first crossing and rang in unity feedback at 94 to 140 MHz (design review E21).
 
 The sized schematic's loop in unity feedback, with ideal bias lines from the equation layer, was
-simulated by `tests/readout_ota.test` at 2733258, and again with the same figures in `.ci/run` on a
-clean clone of ef5acdb. The results are listed below, each as the equation layer's figure against
-ngspice's.
+simulated by `tests/readout_ota.test` at f2f3576. The results are listed below, each as the
+equation layer's figure against ngspice's: the loop at its first crossing, its gain margin over
+the whole band, and each booster's local loop.
 
-| corner | GBW (MHz) | phase margin (deg) | largest node error (mV) |
-|---|---|---|---|
-| tt_27 | 42.78 / 43.02 | 68.78 / 68.99 | -0.6 (m1) |
-| ss_85 | 34.17 / 34.45 | 68.28 / 68.75 | -0.9 (m1) |
-| ff_85 | 45.38 / 45.64 | 66.05 / 66.80 | +8.1 (m2) |
+| corner | GBW (MHz) | phase margin (deg) | gain margin (dB) | booster P's local loop (MHz, deg) | booster N's local loop (MHz, deg) | largest node error (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 30.03 / 30.06 | 67.12 / 67.37 | 18.9 / 19.9 | 10.4, 84.3 / 10.6, 84.5 | 35.6, 70.2 / 36.0, 69.9 | -0.6 (m1) |
+| ss_85 | 22.34 / 22.43 | 68.15 / 68.80 | 19.6 / 20.8 | 7.2, 85.0 / 7.3, 85.2 | 26.1, 71.2 / 26.7, 70.6 | +1.1 (m2) |
+| ff_85 | 31.37 / 31.53 | 66.02 / 65.95 | 18.5 / 19.1 | 11.5, 83.4 / 11.9, 83.2 | 38.1, 69.3 / 41.0, 66.2 | +8.7 (m2) |
+
+After a 10 mV step on inp in unity feedback the output settles at all 11 corners: from 320 ns
+to 1.2 us its peak-to-peak is under 0.001 mV at every corner, and it ends at 0.7899 to 0.7902 V
+against 0.79 V (the same test). The sizing of b5cb59c, run by the same test, kept 22.4 to 49.4 mV
+of peak-to-peak at tt_27, tt_85, ss_85, ff_85, sf_85 and fs_85, and sat at 31 mV at sf_m40.

@@ -366,12 +366,15 @@ The test circuits are listed below.
 
 ## 10. Check figures
 
-The table below gives each check of `tests/equations.test` in `tclsh tests/all.tcl` at 2733258
-on the tables of `make tables` built from the table code of 1398fc9, which 2733258 keeps, all at
-tt and 27 C unless named. Against the run at 402db43, placing the boosters on the output
-cascodes' gates (design review E20) moved only the rows of booster P's gain and unity-gain
-frequency, the loop at fs_85, the earlier sizing's loops and the cascodes' offset sensitivities
-with transistor boosters, each in its last digits.
+The table below gives each check of `tests/equations.test` in `.ci/run` on a clean clone of
+f2f3576, on the tables of `make tables` built from the table code of 1398fc9, which f2f3576
+keeps, all at tt and 27 C unless named. Against the run at 2733258, the boosters' Thevenin form
+at the gate (section 3.1, design review E21) moved the loops with transistor boosters, the
+own-network figure of the one-pole row and the fold line's noise share (0.077 to 0.076 nV/rtHz);
+the earlier sizing's loops at tt_27 and fs_85 came inside their bounds, and its loop at ss_85
+moved further out. Against 402db43, placing the boosters on the output cascodes' gates (design
+review E20) had moved only booster P's gain and unity-gain frequency, the loop at fs_85, the
+earlier sizing's loops and the cascodes' offset sensitivities with transistor boosters.
 Each figure is the equation's against the ngspice run's. The test amplifier is the main stage of
 the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 
@@ -384,13 +387,13 @@ the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 | GBW, first order Gm / (2 pi Cout) | 46.79 MHz | 37.21 MHz | not a check |
 | GBW, the survey's 1 / (2 pi (R1 + R2) C) | 85.77 MHz | 37.21 MHz | must lie outside 10 % |
 | phase margin, boosters of gain 30 | 72.29 deg | 72.33 deg | 1.5 deg |
-| loop with transistor boosters, tt_27 | 38.71 MHz, 70.80 deg | 39.15 MHz, 70.81 deg | 5 %, 1.5 deg |
-| loop with transistor boosters, ss_85 | 31.47 MHz, 70.44 deg | 31.81 MHz, 70.61 deg | 5 %, 1.5 deg |
-| loop with transistor boosters, fs_85 | 36.01 MHz, 68.75 deg | 36.49 MHz, 68.96 deg | 5 %, 1.5 deg |
-| loop with the earlier sizing's boosters, tt_27 (listed miss) | 40.18 MHz, 52.20 deg | 40.64 MHz, 53.90 deg | 5 %, 1.5 deg |
-| loop with the earlier sizing's boosters, ss_85 (listed miss) | 32.90 MHz, 48.24 deg | 34.04 MHz, 49.97 deg | 5 %, 1.5 deg |
-| loop with the earlier sizing's boosters, fs_85 (listed miss) | 35.91 MHz, 46.74 deg | 38.32 MHz, 45.49 deg | 5 %, 1.5 deg |
-| one-pole boosters, tt_27 | 68.93 deg | 70.81 deg | 3 deg, and under the boosters' own networks (70.80 deg) |
+| loop with transistor boosters, tt_27 | 38.60 MHz, 70.98 deg | 39.15 MHz, 70.81 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, ss_85 | 31.34 MHz, 70.74 deg | 31.81 MHz, 70.61 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, fs_85 | 35.88 MHz, 69.22 deg | 36.49 MHz, 68.96 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, tt_27 | 42.12 MHz, 52.62 deg | 40.64 MHz, 53.90 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, ss_85 (listed miss) | 36.03 MHz, 45.23 deg | 34.04 MHz, 49.97 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, fs_85 | 39.10 MHz, 44.10 deg | 38.32 MHz, 45.49 deg | 5 %, 1.5 deg |
+| one-pole boosters, tt_27 | 68.93 deg | 70.81 deg | 3 deg, and under the boosters' own networks (70.98 deg) |
 | DC gain of booster P, closed form (simple mirror, no degeneration) | 40.6 dB | 39.7 dB | 3 dB |
 | booster P's own network at 1 kHz | 39.8 dB | 39.7 dB | 1 dB |
 | unity-gain frequency of booster P, loaded by the cascode's gate | 152.1 MHz | 161.5 MHz | 10 % |
@@ -405,7 +408,7 @@ the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 | noise of booster P, its ten devices, transistor boosters | 1.404 nV/rtHz | 1.443 nV/rtHz | 10 % |
 | noise of booster N, its ten devices | 0.458 nV/rtHz | 0.447 nV/rtHz | 10 % |
 | noise of the tail line behind 2 kOhm, imbalance | 0.058 nV/rtHz | 0.056 nV/rtHz | 10 % |
-| noise of the fold line behind 2 kOhm, imbalance | 0.077 nV/rtHz | 0.074 nV/rtHz | 10 % |
+| noise of the fold line behind 2 kOhm, imbalance | 0.076 nV/rtHz | 0.074 nV/rtHz | 10 % |
 | offset, 3 sigma, 40 samples | 5.03 mV | 4.63 mV | 25 % |
 | offset sensitivity of the pair, ideal boosters / transistor boosters (V/V) | 1 / 1 | 0.9998 / 0.9999 | 5 % |
 | offset sensitivity of the tail (V/V) | 0.3291 / 0.3291 | 0.3324 / 0.3318 | 5 % |
@@ -438,9 +441,12 @@ at the inverting input the loop reads 42.66 MHz against the probe run's 37.21 MH
 
 The doublet of section 3.3 is checked against a hand figure (case doublet-hand), and the
 whole-band reader against hand-made loops (cases band-one-pole, band-three-poles,
-band-resonance, band-worst-both-orders, band-garbled and sampled-hand: a single pole, three equal
-poles with a negative phase margin and a gain margin of -21.94 dB, a resonance that crosses 1
-three times, two resonances in both orders, and refused inputs). The pole of booster
+band-resonance, band-peak-both-orders, band-gain-margin-both-orders, band-garbled and
+sampled-hand: a single pole, three equal poles with a negative phase margin and a gain margin of
+-21.94 dB, a resonance that crosses 1 three times, two resonances and two passes of the phase
+through odd multiples of 180 deg in both orders, and refused inputs). A resonance of Q 2000 at
+3 GHz read at 10 points a decade shows 1 of its 3 crossings (band-narrow-resonance, a listed
+miss): a resonance narrower than the samples' spacing can pass unseen. The pole of booster
 P's held node is checked against (gm + gmb) / (2 pi C) of the output pfet cascode with C summed by
 hand at f2 (case held-node-hand): both give 159.6 MHz, with C = 207.8 fF, at 402db43. No
 simulation of that pole is compared yet.

@@ -186,41 +186,41 @@ when that cell is drawn.
 
 ## 6. Run figures
 
-The figures below are those of `make size` and `make bench-size` at 2733258, on the tables of
-`make tables` from the table code of 1398fc9. `.ci/run` on a clean clone of 029e8b8, whose search
-differs only in the boosters' placement (design review E20), passed whole (511 passed, 0 failed,
-7 listed misses), and so did `.ci/run` on a clean clone of ef5acdb, whose sizer gives the same
-report and schematics as 2733258 (514 passed, 0 failed, 7 listed misses).
+The figures below are those of `make size` and `make bench-size` at f2f3576, on the tables of
+`make tables` from the table code of 1398fc9; `.ci/run` on a clean clone of f2f3576 gave the same
+design and report (its size stage: 2084 evaluations in 178.7 s).
 
 | item | figure |
 |---|---|
-| evaluations at one corner | 698, in 2 rounds (reports/sizing.md section 1) |
-| time on one core (`make bench-size`) | 38.1 s at 2733258, 55 ms an evaluation with the table loads and the report; 47.7 and 55.6 s in two later runs at ef5acdb, where 2733258 itself then took 55.4 s (the host's speed varied, with the same 698 evaluations) |
-| supply current at tt, 27 C | 102.5 uA (the hand sizing: 113.5 uA) |
-| gate and resistor area | 1649 um2 |
-| worst margins | phase margin 10.1 % (ff_85), offset 10.4 % (sf_m40), noise 11.4 % (ss_85), current 19.6 % (ff_85) |
-| least saturation slack | 3.2 mV past the 50 mV rule (output pfet cascode, ff_85), 4.3 mV (booster N's tail, sf_m40) |
+| evaluations at one corner | 2084, in 2 rounds (reports/sizing.md section 1) |
+| time on one core (`make bench-size`) | 175.9 s, 84 ms an evaluation with the table loads and the report |
+| supply current at tt, 27 C | 108.0 uA (the hand sizing: 113.5 uA) |
+| gate, resistor and compensation area | 2535 um2, of which 1076 um2 are the three compensation plates |
+| worst margins | phase margin 10.0 % (ff_85), GBW 11.7 % (ss_85), offset 11.1 % (ss_m40), current 15.3 % (ff_85), noise 16.4 % (ss_85) |
+| whole band | one crossing of 1 at every corner, gain margin 18.5 dB at least (ff_85), local loops 83.4 deg (booster P, ff_85) and 67.9 deg (booster N, ff_m40) at least |
+| least saturation slack | 7.2 mV past the 50 mV rule (output pfet cascode, ff_85) |
 | integrating capacitor | cap_mim_m3_1 of 23.7 x 23.7 um, 1.0045 pF at ff and 1.2786 pF at ss |
-| schematics written | 4, with 110 sizes read back from the netlist |
+| schematics written | 4, with 116 sizes read back from the netlist |
 
-The goal of architecture section 8 (about 2,000 evaluations in under 60 s on one core) is met in
-every run so far, with 4.4 s to spare in the slowest.
-The same search took 1533 evaluations and 200.5 s on one core before the operating points were
-kept by device and the crossings found by regula falsi, and gave the same design. At 1.08 V the
-output pfet cascode has 40 mV at the top of the output range, outside the tables, at every
-corner, so that supply has no figures (design review E19).
+The goal of architecture section 8 (about 2,000 evaluations in under 60 s on one core) is not met:
+the whole band of three loops (about 150 ms where it is solved), the three compensation groups
+(30 more candidates a pass) and four passes of the group sweeps in the first round took the run
+from 698 evaluations and 38.1 to 55.6 s (2733258 and ef5acdb, whose design rang) to 2084 and
+175.9 s. At 1.08 V the output pfet cascode has 40 mV at the top of the output range, outside the
+tables, at every corner, so that supply has no figures (design review E19).
 
 The planted faults are predicted as listed below, at their worst corner. The report lists each
 at every corner.
 
 | fault | row | predicted figure | bound | result |
 |---|---|---|---|---|
-| pair_w_half | input_noise | 23.66 nV/rtHz (ss_85) | at most 25 | predicted to survive |
-| degeneration_double | gbw | 29.65 MHz (ss_85) | at least 20 | predicted to survive |
+| pair_w_half | input_noise | 21.73 nV/rtHz (ss_85) | at most 25 | predicted to survive |
+| degeneration_double | gbw | 19.52 MHz (ss_85) | at least 20 | predicted to be caught |
 | native_bias_moved | dc_gain | none | at least 60 | not predicted: the bias cell is not in the equation layer yet |
 
-Both predicted survivors stay as they are, and the design is not weakened to catch them (design
-review R6).
+The predicted survivor stays as it is, and the design is not weakened to catch it (design review
+R6). degeneration_double survived on the sizing of 2733258 (29.65 MHz); the compensation of
+design review E21 lowered the GBW, and with it the fault's figure.
 
 ## 7. Not built yet
 
@@ -234,7 +234,9 @@ schematic.
 tests/sizer.test holds the picker's choice with unequal candidates in both orders (least current,
 then least area, and the order of three), a row 1 % short of its target refused and one 0.1 %
 inside kept (noise and GBW), a device under the saturation margin and a booster under the gain of
-30, the sum of the shortfalls, the specification refused for each garbled case of
+30, the whole-band rules just past each bound (two crossings against one, a gain margin of 10.99
+against 11.01 dB, a local phase margin of 65.9 against 66.1 deg on either booster) and whole-band
+figures without the local margins refused, the sum of the shortfalls, the specification refused for each garbled case of
 tests/cases/sizer/ and for the kit nokit, a seed with no headroom stopped with its device and
 corner named, a small search at tt_27 that keeps the least current and the least mirror, the
 sizes file read back, the planted faults against hand figures (the pair's fingers halved, R1 + R2
@@ -247,14 +249,23 @@ inside a step kept and one 0.1 % past it taking the next step, the corner of lea
 setting the plate in either order of the corners, a charge just past the 30 um plate refused, and
 a garbled charge, a zero swing and a seed without its charge refused. For the write-back it holds
 the schematic sizes of each cell's instances, a W with decimals, a degeneration in series
-refused, the whole round trip (draw, setprop and saveas, netlist, and 110 sizes read back), a
+refused, the whole round trip (draw, setprop and saveas, netlist, and 116 sizes read back, the three
+compensation plates among them), a
 design whose device differs from the drawn one refused with the instance named, and the netlist
 reader of tcl/netlist.tcl, which the layout script and tcl/vgs.tcl share (two subcircuits read
-apart and merged, a device outside a subcircuit and an unclosed subcircuit refused). A change to an instance that the
-schematic lacks is refused in tests/xschem.test.
+apart and merged, a device outside a subcircuit and an unclosed subcircuit refused). A change to
+an instance that the schematic lacks, and a netlist in which xschem marks a symbol as missing, are
+refused in tests/xschem.test.
 
 tests/draw.test draws the four cells and holds every device's nodes against the equation layer's
 own network (`equations::terminals`) and the booster check circuits, and refuses garbled options.
 tests/readout_ota.test simulates the sized schematic's loop at tt_27, ss_85 and ff_85 and holds
 its unity-gain frequency (5 %), phase margin (1.5 deg), fold nodes, mirror drains (25 mV) and
 output (1 mV) against the equation layer's figures of the same sizes (doc/design.md section 7.6).
+It reads the main loop and each booster's local loop from 1 kHz to 10 GHz by probes and holds
+the equation's crossings (10 %), gain margin (3 dB) and local phase margins (5 deg) to them, and
+it steps inp by 10 mV in unity feedback at all 11 corners: from 320 ns to 1.2 us the output's
+peak-to-peak must stay under 1 mV and the output must end within 1 mV of Vref + 10 mV. A
+deliberate test bug (tests/faults/local_loop_dropped.patch), which takes the held node out of the
+boosters' drive in a copy of the equation layer, makes the local-loop check fail
+(fault-local-loop).
