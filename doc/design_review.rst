@@ -11,7 +11,8 @@ review of the first landing and its repair (P1 to P5), the checks of the device 
 the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
 equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
-change (C1 to C4) and the whole-band runs of the sized amplifier (E21). A finding found later gets its row here when it is found.
+change (C1 to C4), the whole-band runs of the sized amplifier (E21) and the reading of that
+change (C5 to C7). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -725,19 +726,21 @@ The table below holds every finding in the order of the reviews.
        held at every corner with booster P at 0.8 times the pole, where the pole's lag and the
        booster's own fold and mirror poles leave nothing. The boosters' reference on the diode side
        (E20), whose node carries the opposite signal, feeds the peak but does not make it: with
-       both references held at AC ground the equation gives 2.5 to 3.8 dB of gain margin and
-       local margins of -4.0 to 8.7 deg, against 0.1 to 1.6 dB and -7.3 to 4.0 deg as drawn. No
-       simulation with the references held at DC was made.
+       both references held at AC ground the equation of f2f3576 gives 2.5 to 3.8 dB of gain
+       margin and local margins of -4.0 to 8.7 deg at tt_27, ss_85 and ff_85, against 0.1 to 1.6
+       dB and -7.3 to 4.0 deg as drawn (a one-off script of this change's work, which overrides
+       ``equations::network_rows`` and is not kept). No simulation with the references held at DC
+       was made.
      - high
      - The equation layer enters each booster by its Thevenin form at the gate, so that the
        gate's cgd to out and cgs to the held node load it as in the circuit (the earlier 1 kS
-       source read the gain margin 3 to 4 dB high), and reads the main loop and each local loop
+       source read the gain margin 2.6 to 4.1 dB high, doc/equations.md section 3.1), and reads the main loop and each local loop
        over the whole band (``equations::band``, ``equations::stability``, doc/equations.md
        section 3.3). The sizer holds one crossing of the main loop, 10 dB of gain margin and 60
        deg in each local loop, each with 10 % of margin, and drops the old rule (doc/sizer.md
        section 3). Compensation capacitors, cap_mim_m3_1 plates that the sizer sizes and writes:
        CCO on out (16 x 16 um), CCP on gp (24 x 24 um) and CCN on gn (12 x 12 um). The design
-       moved to 108.0 uA at tt_27; its main loop crosses 1 once with 18.5 to 19.7 dB of gain
+       (``make size`` at f2f3576) moved to 108.0 uA at tt_27; its main loop crosses 1 once with 18.5 to 19.7 dB of gain
        margin and its local loops keep 83 to 85 deg (booster P) and 68 to 72 deg (booster N) in
        the equation (reports/sizing.md). Booster P's local loop now crosses 1 under the main
        loop's unity-gain frequency, and its doublet (8 to 17 MHz) leaves a slow settling part that
@@ -753,3 +756,43 @@ The table below holds every finding in the order of the reviews.
        layer of this change.
      - Answered for the core with ideal bias lines. The settling of booster P's doublet is open
        (``benches:step``); the top cell with its bias cell is open (``cells:readout``).
+   * - C5
+     - xschem's exit status after a symbol that it cannot find follows what it read last: on
+       readout_ota.sch alone in a folder it exits with 1 for the drawing of b5cb59c and with 0 for
+       the drawing with the compensation capacitors at its end, while both netlists carry three
+       IS MISSING markers. ``xschem::netlist`` judged by the exit status alone, so a netlist
+       with missing cells could pass.
+     - medium
+     - ``xschem::netlist`` refuses a netlist that carries the marker, whatever the exit status;
+       tests/draw.test reads the markers, not the status.
+     - ``tests/xschem.test`` case netlist-missing-symbol, ``tests/draw.test`` case
+       netlist-no-library-path.
+     - Answered.
+   * - C6
+     - The reading of the change (``git diff b5cb59c`` of tcl/equations.tcl, tcl/readout.tcl,
+       tcl/sizer.tcl, tcl/xschem.tcl and tests/readout_ota.test) found the cap_mim_m3_1 plate's
+       conversion to F written three times (main stage, boosters, report), the copy-and-patch
+       of a deliberate test bug written a second time in tests/readout_ota.test, the golden
+       section of the band's peak solving two points a step where one is new, and the loop-file
+       reader and the probed netlist of tests/readout_ota.test without a case of garbled input.
+     - low
+     - One ``equations::plate``; one ``planted_copy`` in tests/planted.tcl, which both tests
+       source; the golden section keeps one of its two points; cases for the readers.
+     - ``tests/readout_ota.test`` cases loop-columns-read, loop-columns-garbled and
+       probed-no-boosters, fault-local-loop; ``tests/equations.test`` cases band-one-pole to
+       sampled-hand and fault-fold-noise, fault-fold-offset and fault-inn-capacitance;
+       ``tests/sizer.test`` case report-sections; ``make size`` into a fresh folder gave the
+       same sizes and report as before the mends.
+     - Answered.
+   * - C7
+     - The sizer takes 175.9 s on one core (``make bench-size`` at f2f3576; 2084 evaluations,
+       84 ms each), against the goal of architecture section 8, under 60 s. The whole band of
+       three loops takes about half of it (70.5 of 134 s in a timed run of ``readout::size`` at
+       f2f3576, each call about 140 ms), and the three compensation groups tripled the
+       evaluations (698 at ef5acdb).
+     - low
+     - None yet. The band's sampling (8 points a decade from 100 kHz) and the groups' grids are
+       the levers; a coarser band would miss more of what band-narrow-resonance shows.
+     - ``make bench-size``; doc/sizer.md section 6.
+     - Open, reported only.
+

@@ -245,6 +245,14 @@ proc equations::capacitance {corner w l} {
     error "cap_mim_m3_1: no row at $temp C ([dict get $corner process])"
 }
 
+# a cap_mim_m3_1 plate {w W l L} (um) at a corner (F); WHAT names it where a side is missing
+proc equations::plate {corner plate what} {
+    foreach key {w l} {
+        if {![dict exists $plate $key]} { error "$what has no $key" }
+    }
+    return [capacitance $corner [dict get $plate w] [dict get $plate l]]
+}
+
 # ---------------------------------------------------------------- device points
 
 # A device: dict device l w nf current, with its length and finger width in um and nf
@@ -1241,9 +1249,16 @@ proc equations::inverse {gain f} {
 
 # phase (deg) of {re im} turned by whole turns to lie nearest NEAR
 proc equations::phase_near {value near} {
+    variable pi
     lassign $value re im
-    set p [expr {atan2($im, $re) * 180 / acos(-1)}]
+    set p [expr {atan2($im, $re) * 180 / $pi}]
     return [expr {$p + 360 * round(($near - $p) / 360.0)}]
+}
+
+# |gain| at f of the command prefix GAIN
+proc equations::magnitude {gain f} {
+    lassign [{*}$gain $f] re im
+    return [expr {hypot($re, $im)}]
 }
 
 # Whole-band figures of a loop gain. GAIN, a command prefix, gives {re im} at f; it is sampled
@@ -1326,7 +1341,8 @@ proc equations::band {gain low high {per_decade 10}} {
         dict set result gm_f [lindex $worst 0]
     }
 
-    # the greatest local maximum above the first crossing, refined by golden section in log f
+    # the greatest local maximum above the first crossing, refined by golden section in log f,
+    # one new point a step
     set peak ""
     set r [expr {(sqrt(5) - 1) / 2}]
     for {set k 1} {$k < $n} {incr k} {
@@ -1335,14 +1351,24 @@ proc equations::band {gain low high {per_decade 10}} {
         if {$m < [lindex $mags $k-1] || $m < [lindex $mags $k+1]} { continue }
         set a [expr {log([lindex $fs $k-1])}]
         set b [expr {log([lindex $fs $k+1])}]
+        set x1 [expr {$b - $r * ($b - $a)}]
+        set x2 [expr {$a + $r * ($b - $a)}]
+        set m1 [magnitude $gain [expr {exp($x1)}]]
+        set m2 [magnitude $gain [expr {exp($x2)}]]
         while {$b - $a > 1e-4} {
-            set x1 [expr {$b - $r * ($b - $a)}]
-            set x2 [expr {$a + $r * ($b - $a)}]
-            lassign [{*}$gain [expr {exp($x1)}]] re im
-            set m1 [expr {hypot($re, $im)}]
-            lassign [{*}$gain [expr {exp($x2)}]] re im
-            set m2 [expr {hypot($re, $im)}]
-            if {$m1 > $m2} { set b $x2 } else { set a $x1 }
+            if {$m1 > $m2} {
+                set b $x2
+                set x2 $x1
+                set m2 $m1
+                set x1 [expr {$b - $r * ($b - $a)}]
+                set m1 [magnitude $gain [expr {exp($x1)}]]
+            } else {
+                set a $x1
+                set x1 $x2
+                set m1 $m2
+                set x2 [expr {$a + $r * ($b - $a)}]
+                set m2 [magnitude $gain [expr {exp($x2)}]]
+            }
         }
         set f [expr {exp(($a + $b) / 2)}]
         lassign [{*}$gain $f] re im
@@ -1392,7 +1418,8 @@ proc equations::sampled {rows f} {
     lassign [lindex $rows $hi] f1 m1 p1
     set t [expr {min(1.0, max(0.0, log($f / $f0) / log($f1 / $f0)))}]
     set m [expr {exp(log($m0) + $t * (log($m1) - log($m0)))}]
-    set p [expr {($p0 + $t * ($p1 - $p0)) * acos(-1) / 180}]
+    variable pi
+    set p [expr {($p0 + $t * ($p1 - $p0)) * $pi / 180}]
     return [list [expr {$m * cos($p)}] [expr {$m * sin($p)}]]
 }
 
@@ -1747,13 +1774,9 @@ proc equations::placed {design corner} {
     set scale [bias_scale $design $corner]
     set vdd [dict get $corner vdd]
     set main [scaled_stage [dict replace [dict get $design main] vdd $vdd] $scale]
-    # the output's compensation capacitor, a cap_mim_m3_1 plate {w W l L} (um), in F at the corner
+    # the compensation capacitors, cap_mim_m3_1 plates, go in F at the corner
     if {[dict exists $main cout]} {
-        set plate [dict get $main cout]
-        foreach key {w l} {
-            if {![dict exists $plate $key]} { error "main: the output's compensation capacitor has no $key" }
-        }
-        dict set main cout [capacitance $corner [dict get $plate w] [dict get $plate l]]
+        dict set main cout [plate $corner [dict get $main cout] "main: the output's compensation capacitor"]
     }
     set op [stage_points $main $corner [dict get $main vin]]
     set points [dict get $op points]
@@ -1768,13 +1791,8 @@ proc equations::placed {design corner} {
             dict set inner vin [expr {$vdd - [dict get $main vmirror]}]
             dict set inner out [expr {$vdd - [dict get $main vmirror] - [dict get $points ncas2 vgs]}]
         }
-        # the compensation capacitor, a cap_mim_m3_1 plate {w W l L} (um), in F at the corner
         if {[dict exists $inner cc]} {
-            set plate [dict get $inner cc]
-            foreach key {w l} {
-                if {![dict exists $plate $key]} { error "$which: the compensation capacitor has no $key" }
-            }
-            dict set inner cc [capacitance $corner [dict get $plate w] [dict get $plate l]]
+            dict set inner cc [plate $corner [dict get $inner cc] "$which: the compensation capacitor"]
         }
         dict set inner label $which
         dict set main $which [dict create stage $inner]

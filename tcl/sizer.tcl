@@ -314,7 +314,7 @@ proc size_report {seed spec result opt} {
                      [dict get $res width] [dict get $res length] [dict get $res series] [dict get $res parallel]]
     foreach {stage key what} {main cout "CCO on out" boost_p cc "CCP on gp, booster P's output" boost_n cc "CCN on gn, booster N's output"} {
         set plate [dict get $design $stage $key]
-        set values [lmap corner $corners { equations::capacitance $corner [dict get $plate w] [dict get $plate l] }]
+        set values [lmap corner $corners { equations::plate $corner $plate "$stage $key" }]
         append text [format "| %s | cap_mim_m3_1, W %s um, L %s um, %.0f to %.0f fF over the corners |\n" $what \
                          [dict get $plate w] [dict get $plate l] [expr {[tcl::mathfunc::min {*}$values] * 1e15}] \
                          [expr {[tcl::mathfunc::max {*}$values] * 1e15}]]

@@ -87,7 +87,7 @@ proc loop_columns {path} {
             || ![string is double -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]} {
             error "$path: unparsed line '$line'"
         }
-        lappend columns $line
+        lappend columns [lrange $line 0 end]
     }
     if {[llength $columns] < 2} { error "$path: fewer than two frequencies" }
     return $columns
@@ -296,6 +296,35 @@ foreach corner $corners {
     } -match glob -result {1 1 *}
 }
 
+# ---------------------------------------------------------------- readers of the runs
+
+test loop-columns-read {a loop file of three columns under its header reads as rows of three numbers} -body {
+    write_text [file join $work good.txt] " frequency loop_mag loop_phase\n 1e3 10.0 -0.1\n 1e4 9.0 -5.0\n"
+    loop_columns [file join $work good.txt]
+} -result {{1e3 10.0 -0.1} {1e4 9.0 -5.0}}
+
+test loop-columns-garbled {a loop file with a word for a number, a short line, another header or one frequency is
+        refused, and so is a missing file} -body {
+    set found {}
+    foreach {name text} {
+        word   " frequency loop_mag loop_phase\n 1e3 abc -0.1\n 1e4 9.0 -5.0\n"
+        short  " frequency loop_mag loop_phase\n 1e3 10.0\n 1e4 9.0 -5.0\n"
+        header " frequency tv loop_phase\n 1e3 10.0 -0.1\n 1e4 9.0 -5.0\n"
+        single " frequency loop_mag loop_phase\n 1e3 10.0 -0.1\n"
+    } {
+        write_text [file join $work $name.txt] $text
+        lappend found [catch {loop_columns [file join $work $name.txt]}]
+    }
+    lappend found [catch {loop_columns [file join $work none.txt]}]
+} -result {1 1 1 1 1}
+
+test probed-no-boosters {a netlist without the two boosters' instances is refused, and one without readout_ota too} -body {
+    write_text [file join $work no_boosters.spice] ".subckt readout_ota inp inn out vdd vss\nXM1 out inp vss vss nfet\n.ends\n"
+    write_text [file join $work no_ota.spice] ".subckt other a b\nxbp f1 f2 gp t f c vdd vss readout_boost_p\nxbn m1 m2 gn t f c vdd vss readout_boost_n\n.ends\n"
+    list [catch {probed [file join $work no_boosters.spice]} a] [string match {*boosters' instances*} $a] \
+         [catch {probed [file join $work no_ota.spice]} b] [string match {*no subcircuit readout_ota} $b]
+} -result {1 1 1 1}
+
 # ---------------------------------------------------------------- whole band
 
 # Whole-band figures of a loop file of readout_loop.sp, read by the equation layer's own band
@@ -356,12 +385,9 @@ foreach corner $corners {
 # booster's drive in a copy of tcl/, so that the local-loop term leaves the equation; booster P's
 # local loop at tt_27 then leaves the bounds of local-boost_p-tt_27. The planted equation's
 # figures, or its error where the planted loop never crosses 1, come back as one line.
+source [file join $root tests planted.tcl]
 proc faulty_local {patch corner which} {
-    set dir [file join $::work faults [file rootname [file tail $patch]]]
-    file delete -force $dir
-    file mkdir [file join $dir tcl]
-    foreach path [glob [file join $::root tcl *.tcl]] { file copy $path [file join $dir tcl] }
-    exec patch -s -d $dir -p1 -i [file join $::root $patch]
+    set dir [planted_copy $::root $::work $patch]
     set program [join [list \
         [list cd $::root] \
         [list source [file join $dir tcl equations.tcl]] \

@@ -107,10 +107,12 @@ negative), the part of their gate capacitance that their common source does not 
 booster ({gain A} in the design) enters as a source of 1 kS of gain A and loads nothing.
 
 Before the Thevenin form the gate was forced to A(jw) times its input through 1 kS, with A(jw)
-loaded by the cascode's cgg to ground. That form read the main loop's gain margin 3 to 4 dB above
-the probe runs on the sizing of b5cb59c (5.0, 5.2 and 6.5 dB at tt_27, ss_85 and ff_85 against
-2.3, 2.5 and 2.4 dB), because the gate's coupling to out and to the held node was missing
-(design review E21).
+loaded by the cascode's cgg to ground. On the sizing of b5cb59c that form read the main loop's
+gain margin 2.6 to 4.1 dB above the probe runs: 5.0, 5.2 and 6.5 dB at tt_27, ss_85 and ff_85,
+from a one-off sweep of the equation layer of b5cb59c (1 kHz to 10 GHz, 40 points a decade, a
+script of this change's work that the project does not keep), against 2.3, 2.6 and 2.4 dB from
+the probe runs of `tests/readout_ota.test` of f2f3576 on the sizes of b5cb59c. The gate's
+coupling to out and to the held node was missing (design review E21).
 
 ### 3.2 Loop gain and phase margin
 
