@@ -212,6 +212,223 @@ proc decks::table_bins {device} {
     return [check_widths $device [dict get $dev widths] [dict get $dev lengths] [bins $device]]
 }
 
+# ---------------------------------------------------------------- threshold term in the width
+
+# Statements of a SPICE text as {line text}: continuation lines joined, comment lines and
+# trailing ; comments dropped, and names folded to lower case as ngspice reads them.
+proc decks::statements {text} {
+    set list {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {;.*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $list] == 0} { error "line $number continues no statement" }
+            lset list end 1 "[lindex $list end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend list [list $number $line]
+    }
+    return $list
+}
+
+# name = value pairs of a .param statement or an instance line, each value as written up to the
+# next name = at the top level of its braces, quotes and parentheses
+proc decks::assignments {text where} {
+    set starts {}
+    set depth 0
+    set quoted 0
+    set length [string length $text]
+    for {set k 0} {$k < $length} {incr k} {
+        set c [string index $text $k]
+        if {$c eq "'"} { set quoted [expr {!$quoted}]; continue }
+        if {$quoted} { continue }
+        if {$c in {( \{}} { incr depth; continue }
+        if {$c in {) \}}} { incr depth -1; continue }
+        if {$depth == 0 && [regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=(?!=)} [string range $text $k end] all name]
+                && ($k == 0 || [regexp {\s} [string index $text [expr {$k - 1}]]])} {
+            lappend starts $k [string length $all] [string tolower $name]
+            incr k [expr {[string length $all] - 1}]
+        }
+    }
+    if {$depth != 0 || $quoted} { error "$where: unbalanced braces, parentheses or quotes in '$text'" }
+    if {[llength $starts] == 0 || [string trim [string range $text 0 [expr {[lindex $starts 0] - 1}]]] ne ""} {
+        error "$where: garbled assignment in '$text'"
+    }
+    set pairs {}
+    foreach {k size name} $starts {next - -} [concat [lrange $starts 3 end] [list $length 0 {}]] {
+        set value [string trim [string range $text [expr {$k + $size}] [expr {$next - 1}]]]
+        if {$value eq ""} { error "$where: $name has no value" }
+        lappend pairs $name $value
+    }
+    return $pairs
+}
+
+# Top-level .param definitions of a file, outside its subcircuits: {name {value where} ...}
+proc decks::file_params {path} {
+    variable param_cache
+    if {[info exists param_cache($path)]} { return $param_cache($path) }
+    if {![file readable $path]} { error "no kit file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set defs {}
+    set depth 0
+    foreach statement [statements $text] {
+        lassign $statement number line
+        set word [string tolower [lindex [split $line] 0]]
+        if {$word eq ".subckt"} { incr depth; continue }
+        if {$word eq ".ends"} { incr depth -1; continue }
+        if {$depth > 0 || $word ne ".param"} { continue }
+        foreach {name value} [assignments [string range $line 6 end] $path:$number] {
+            lappend defs $name [list $value $path:$number]
+        }
+    }
+    set param_cache($path) $defs
+    return $defs
+}
+
+# Global parameters of a process section: the section's own .param lines and those of every
+# file it includes, {name {{value where} ...}}; a name may be given more than once
+proc decks::section_params {process} {
+    variable section_cache
+    if {[info exists section_cache($process)]} { return $section_cache($process) }
+    set params [dict create]
+    foreach line [split [section $process] \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set defs [file_params $path]
+        } elseif {[regexp -nocase {^\.param\s+(.*)$} $line -> body]} {
+            set defs {}
+            foreach {name value} [assignments $body "section $process"] {
+                lappend defs $name [list $value "section $process"]
+            }
+        } else {
+            continue
+        }
+        foreach {name def} $defs { dict lappend params $name $def }
+    }
+    set section_cache($process) $params
+    return $params
+}
+
+# The kit's threshold term of a device: the subcircuit sky130_fd_pr__DEVICE passes delvto to its
+# BSIM4 model, an expression in its w (all fingers, um), l and nf and in the section's
+# parameters. Returns {type nmos|pmos delvto TEXT params {name value ...}}, params being the
+# subcircuit's own.
+proc decks::vth_term {device {path ""}} {
+    variable term_cache
+    if {$path eq ""} { set path [fet_models] }
+    if {[info exists term_cache($path,$device)]} { return $term_cache($path,$device) }
+    if {![file readable $path]} { error "no kit model file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp -indices "\n\\.subckt\\s+sky130_fd_pr__$device\\s" $text where]} {
+        error "$path: no subcircuit sky130_fd_pr__$device"
+    }
+    set end [string first "\n.ends" $text [lindex $where 1]]
+    set body [string range $text [lindex $where 0] $end]
+    set params {}
+    set delvto ""
+    set model ""
+    foreach statement [lrange [statements $body] 1 end] {
+        lassign $statement number line
+        set where "$path: sky130_fd_pr__$device"
+        if {[regexp -nocase {^\.param\s+(.*)$} $line -> assigned]} {
+            lappend params {*}[assignments $assigned $where]
+        } elseif {[regexp -nocase {^m\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $line -> model assigned]} {
+            set pairs [assignments $assigned $where]
+            if {![dict exists $pairs delvto]} { error "$where passes no delvto to its model" }
+            set delvto [string trim [dict get $pairs delvto] "{}'"]
+        }
+    }
+    if {$model eq ""} { error "$path: subcircuit sky130_fd_pr__$device names no model" }
+    if {![regexp -nocase "\n\\.model\\s+[string map {. \\.} $model]\\.\\d+\\s+(nmos|pmos)\\s" $text -> type]} {
+        error "$path: no model card $model.k of type nmos or pmos"
+    }
+    set term_cache($path,$device) [dict create type [string tolower $type] delvto $delvto params $params]
+    return $term_cache($path,$device)
+}
+
+# At a corner the kit's gauss terms are multiplied by MC_MM_SWITCH 0; the nominal is taken.
+proc tcl::mathfunc::agauss {nominal args} { return $nominal }
+
+# Value of a SPICE expression: numbers, + - * / ** and parentheses, sqrt, abs, exp and agauss,
+# and names, each from LOCAL (a dict of names and values as written) or else from the section's
+# global parameters GLOBAL, where it must be defined once or always alike.
+proc decks::spice_value {text local global what {depth 0}} {
+    if {$depth > 20} { error "$what: parameters nest more than 20 deep at '$text'" }
+    set shown [string trim $text " {}'"]
+    set text [string map {"{" ( "}" ) ' ""} $text]
+    set script ""
+    set from 0
+    set previous ""
+    set functions {sqrt abs exp agauss}
+    set pattern {^\s*(?:([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([A-Za-z_]*)|([A-Za-z_][A-Za-z0-9_]*)(\s*\()?|(\*\*|[-+*/(),]))}
+    while {$from < [string length $text]} {
+        set rest [string range $text $from end]
+        if {[string trim $rest] eq ""} { break }
+        if {![regexp -indices $pattern $rest all number suffix name call operator]} {
+            error "$what: garbled expression '$shown' at '[string trim $rest]'"
+        }
+        set token [string range $rest {*}$all]
+        incr from [expr {[lindex $all 1] + 1}]
+        if {[lindex $number 0] >= 0} {
+            if {[lindex $suffix 1] >= [lindex $suffix 0]} {
+                error "$what: '[string trim $token]' in '$shown' is no plain number"
+            }
+            set value [string range $rest {*}$number]
+            append script [expr {[regexp {[.eE]} $value] ? $value : "$value.0"}]
+        } elseif {[lindex $name 0] >= 0} {
+            set word [string tolower [string range $rest {*}$name]]
+            if {[lindex $call 0] >= 0} {
+                if {$word ni $functions} { error "$what: function $word in '$shown' is not read" }
+                append script "$word\("
+            } else {
+                append script ([format %.17g [param_value $word $local $global $what [expr {$depth + 1}]]])
+            }
+        } else {
+            append script [string range $rest {*}$operator]
+        }
+    }
+    if {[catch {expr "double($script)"} value] || $value != $value || abs($value) == Inf} {
+        error "$what: garbled expression '$shown'"
+    }
+    return $value
+}
+
+proc decks::param_value {name local global what depth} {
+    if {[dict exists $local $name]} {
+        return [spice_value [dict get $local $name] [dict remove $local $name] $global "$what, $name" $depth]
+    }
+    if {![dict exists $global $name]} { error "$what: no parameter $name in the kit's section" }
+    set defs [dict get $global $name]
+    set values [lsort -unique [lmap def $defs { lindex $def 0 }]]
+    if {[llength $values] > 1} {
+        error "$what: parameter $name is given [llength $values] ways ([join [lmap def $defs { lindex $def 1 }] {, }])"
+    }
+    return [spice_value [lindex $values 0] {} $global "$what, $name" $depth]
+}
+
+# delvto (V) of a device of total width W (um), length L (um) and NF fingers at a process
+proc decks::delvto {device process w l nf {path ""}} {
+    set term [vth_term $device $path]
+    set local [dict merge [dict get $term params] [dict create w $w l $l nf $nf mult 1]]
+    return [spice_value [dict get $term delvto] $local [section_params $process] "delvto of $device at $process"]
+}
+
+# Gate voltage (V, in the device's own sense) that one finger of width W (um) needs beyond the
+# group's own to carry 1/NF of a group of NF such fingers: the kit's threshold term at the
+# total width against that at one finger, turned to the device's sense.
+proc decks::vth_shift {device process l w nf {path ""}} {
+    if {$nf == 1} { return 0.0 }
+    set sense [expr {[dict get [vth_term $device $path] type] eq "nmos" ? 1 : -1}]
+    set one [delvto $device $process $w $l 1 $path]
+    set all [delvto $device $process [expr {$w * $nf}] $l $nf $path]
+    return [expr {$sense * ($one - $all)}]
+}
+
 # ---------------------------------------------------------------- axes
 
 proc decks::volts {value} {

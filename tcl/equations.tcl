@@ -103,13 +103,107 @@ proc equations::corner {name process temp vdd} {
     return [dict create name $name process $process temp $temp vdd $vdd]
 }
 
+# Text of a limits file after a check of every line. Comment lines come back blank and key
+# lines as key = value without their comments, so the readers' patterns see no comment and the
+# line numbers hold. A last line without its newline is refused as cut.
+proc equations::limits_text {path} {
+    if {![file readable $path]} { error "no limits file $path" }
+    set f [open $path]
+    fconfigure $f -encoding utf-8
+    set lines [split [read $f] \n]
+    close $f
+
+    set cut [expr {[lindex $lines end] ne ""}]
+    if {!$cut} { set lines [lrange $lines 0 end-1] }
+
+    set kept {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set last [expr {$cut && $number == [llength $lines]}]
+        if {[catch {limits_line [string trim $line]} entry]} {
+            if {$last} { append entry " (the file ends inside this line)" }
+            error "$path:$number: $entry"
+        }
+        lassign $entry key checked
+        if {$last && $key ne ""} { error "$path:$number: the file ends inside line $number, the value of $key is cut" }
+        if {$last} { error "$path:$number: the file ends inside line $number" }
+        lappend kept $checked
+    }
+    return "[join $kept \n]\n"
+}
+
+# {key line} of one trimmed line of a limits file, the key empty on a blank, comment or
+# header line. A value is a basic string, a decimal number, true or false, or a one-line
+# array of strings and numbers.
+proc equations::limits_line {line} {
+    if {$line eq "" || [string index $line 0] eq "#"} { return {{} {}} }
+    if {[string index $line 0] eq "\["} {
+        if {![regexp {^(\[\[(?:corner|spec)\]\])\s*(?:#.*)?$} $line -> header]} { error "unknown table header '$line'" }
+        return [list {} $header]
+    }
+    if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key text]} {
+        error "neither a comment, a table header nor key = value: '$line'"
+    }
+    if {$text eq "" || [string index $text 0] eq "#"} { error "no value for $key" }
+
+    # array
+    if {[string index $text 0] eq "\["} {
+        set items {}
+        set rest [string trimleft [string range $text 1 end]]
+        while {[string index $rest 0] ne "\]"} {
+            if {$rest eq ""} { error "unterminated array in the value of $key" }
+            lassign [limits_scalar $key $text $rest {string number}] item rest
+            lappend items $item
+            set rest [string trimleft $rest]
+            if {[string index $rest 0] eq ","} {
+                set rest [string trimleft [string range $rest 1 end]]
+            } elseif {$rest eq ""} {
+                error "unterminated array in the value of $key"
+            } elseif {[string index $rest 0] ne "\]"} {
+                error "garbled value of $key: '$text'"
+            }
+        }
+        set value "\[[join $items {, }]\]"
+        set rest [string range $rest 1 end]
+    } else {
+        lassign [limits_scalar $key $text $text {string number boolean}] value rest
+    }
+
+    # nothing but a comment after the value
+    set rest [string trim $rest]
+    if {$rest ne "" && [string index $rest 0] ne "#"} { error "garbled value of $key: '$text'" }
+    return [list $key "$key = $value"]
+}
+
+# {token rest} of the string, number or boolean at the start of REST, within the value TEXT
+# of KEY. Underscores between digits are dropped, since the readers take numbers as Tcl does.
+proc equations::limits_scalar {key text rest kinds} {
+    set patterns {
+        string  {^"(?:[^"\\[:cntrl:]]|\t|\\[btnfr"\\]|\\u[[:xdigit:]]{4}|\\U[[:xdigit:]]{8})*"}
+        number  {^[+-]?(?:0|[1-9](?:_?[0-9])*)(?:\.[0-9](?:_?[0-9])*)?(?:[eE][+-]?[0-9](?:_?[0-9])*)?}
+        boolean {^(?:true|false)}
+    }
+    foreach kind $kinds {
+        if {![regexp [dict get $patterns $kind] $rest token]} { continue }
+        set after [string range $rest [string length $token] end]
+        if {![regexp {^(?:$|[\s,\]#])} $after]} { error "garbled value of $key: '$text'" }
+        if {$kind eq "number"} { set token [string map {_ {}} $token] }
+        return [list $token $after]
+    }
+
+    # a string that did not match
+    if {[string index $rest 0] eq "\"" && "string" in $kinds} {
+        if {![regexp {^"(?:[^"\\]|\\.)*"} $rest]} { error "unterminated string in the value of $key" }
+        error "bad escape or control character in a string in the value of $key"
+    }
+    error "garbled value of $key: '$text'"
+}
+
 # the sign-off corners of a limits file, in its order; a passive corner other than the
 # tables' pairing is refused
 proc equations::corners {path} {
-    if {![file readable $path]} { error "no limits file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [limits_text $path]
     set list {}
     foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
         set body [lindex [split $block {[}] 0]
@@ -287,24 +381,31 @@ proc equations::point_solve {name dev corner vds vsb} {
     set width [width $dev]
     set current [dict get $dev current]
     set density [expr {$current / $width}]
-    if {[catch {lookup::vgs_at $h id/w $density $l $w $temp $vsb $vds} vgs]} {
-        error "$name: $vgs"
+
+    # The table's one finger stands for the group at the gate voltage moved by the kit's
+    # threshold term in the group's total width (lookup::shift); vgs is the group's own.
+    if {[catch {
+        set shift [lookup::shift $h $l $w [dict get $dev nf]]
+        set vgs [expr {[lookup::vgs_at $h id/w $density $l $w $temp $vsb $vds] - $shift}]
+    } message]} {
+        error "$name: $message"
     }
-    set gm_id [lookup::value $h gm/id $l $w $temp $vsb $vds $vgs]
-    set gm_gds [lookup::value $h gm/gds $l $w $temp $vsb $vds $vgs]
+    set table_vgs [expr {$vgs + $shift}]
+    set gm_id [lookup::value $h gm/id $l $w $temp $vsb $vds $table_vgs]
+    set gm_gds [lookup::value $h gm/gds $l $w $temp $vsb $vds $table_vgs]
     set gm [expr {$gm_id * $current}]
 
     # body transconductance by a difference along VSB inside the grid
     set axis [dict get [lookup::axes $h $w] vsb]
     set low [expr {max([lindex $axis 0], $vsb - 0.05)}]
     set high [expr {min([lindex $axis end], $vsb + 0.05)}]
-    set rise [expr {[lookup::value $h id/w $l $w $temp $low $vds $vgs] - [lookup::value $h id/w $l $w $temp $high $vds $vgs]}]
+    set rise [expr {[lookup::value $h id/w $l $w $temp $low $vds $table_vgs] - [lookup::value $h id/w $l $w $temp $high $vds $table_vgs]}]
     set gmb [expr {$rise / ($high - $low) * $width}]
 
     return [dict create name $name device [dict get $dev device] l $l w $w nf [dict get $dev nf] width $width \
-                current $current vds $vds vsb $vsb vgs $vgs gm $gm gds [expr {$gm / $gm_gds}] gmb $gmb \
-                vdsat [lookup::value $h vdsat $l $w $temp $vsb $vds $vgs] \
-                vth [lookup::value $h vth $l $w $temp $vsb $vds $vgs]]
+                current $current vds $vds vsb $vsb vgs $vgs shift $shift gm $gm gds [expr {$gm / $gm_gds}] gmb $gmb \
+                vdsat [lookup::value $h vdsat $l $w $temp $vsb $vds $table_vgs] \
+                vth [expr {[lookup::value $h vth $l $w $temp $vsb $vds $table_vgs] - $shift}]]
 }
 
 # small-signal part of a point: its nine capacitances cgg cdd cdg csg cgd csd cgs cds css (F,
@@ -317,7 +418,7 @@ proc equations::small_solve {point corner} {
     variable noise_freq
     set h [handle [dict get $point device] $corner]
     set args [list [dict get $point l] [dict get $point w] [dict get $corner temp] [dict get $point vsb] \
-                  [dict get $point vds] [dict get $point vgs]]
+                  [dict get $point vds] [expr {[dict get $point vgs] + [dict get $point shift]}]]
     set w [dict get $point width]
     set name [dict get $point name]
     if {[catch {

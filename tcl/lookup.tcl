@@ -59,6 +59,7 @@ namespace eval lookup {
     variable texts
     variable slices
     variable found
+    variable shifts
 }
 
 # lookup::open and lookup::file shadow the core commands inside the namespace, so
@@ -520,6 +521,7 @@ proc lookup::open {dir device corner} {
     decks::device $device
     decks::parse_corner $corner
     set handle [load [::file join $dir $device $corner.csv]]
+    dict set tables($handle) device $device
     set title [dict get $tables($handle) title]
     if {![regexp "\\msky130_fd_pr__$device at $corner\\M" $title]} {
         set path [dict get $tables($handle) path]
@@ -834,13 +836,35 @@ proc lookup::value {handle column l w temp vsb vds vgs} {
     return [expr {double([blend $by_vgs $vgs])}]
 }
 
-# a device's own figure: nf fingers of width w, m times
-proc lookup::scaled {handle column nf m l w temp vsb vds vgs} {
+# ---------------------------------------------------------------- fingers
+
+proc lookup::check_counts {nf m} {
     foreach {name count} [list NF $nf M $m] {
         if {![string is integer -strict $count] || $count < 1} {
             error "$name must be a positive integer, not '$count'"
         }
     }
+}
+
+# Gate voltage (V) that the table's one finger of width W needs beyond that of a group of NF
+# fingers: the kit's threshold term in the total width (decks::vth_shift), zero for one finger.
+proc lookup::shift {handle l w nf} {
+    variable shifts
+    check_counts $nf 1
+    if {$nf == 1} { return 0.0 }
+    if {[info exists shifts($handle,$l,$w,$nf)]} { return $shifts($handle,$l,$w,$nf) }
+    set info [info_of $handle]
+    if {![dict exists $info device]} { error "[dict get $info path]: the table was not opened by device" }
+    lassign [split [dict get $info corner] _] process
+    set shifts($handle,$l,$w,$nf) [decks::vth_shift [dict get $info device] $process $l $w $nf]
+    return $shifts($handle,$l,$w,$nf)
+}
+
+# a device's own figure: nf fingers of width w, m times, at the group's own gate voltage
+proc lookup::scaled {handle column nf m l w temp vsb vds vgs} {
+    check_counts $nf $m
+    check_number vgs $vgs
+    set vgs [expr {$vgs + [shift $handle $l $w $nf]}]
     set value [value $handle $column $l $w $temp $vsb $vds $vgs]
     if {[string match {*/w\[*} [lindex [header_names] [column $column]]]} {
         set value [expr {$value * $w * 1e-6 * $nf * $m}]
@@ -848,8 +872,27 @@ proc lookup::scaled {handle column nf m l w temp vsb vds vgs} {
     return $value
 }
 
-# VGS of a target, log-interpolated
-proc lookup::vgs_at {handle column target l w temp vsb vds} {
+# drain current (A) of nf fingers of width w, m times, at the group's own gate voltage: the
+# id/w curve along VGS interpolated in its logarithm, so that it is the inverse of vgs_at
+proc lookup::current {handle nf m l w temp vsb vds vgs} {
+    check_counts $nf $m
+    check_number vgs $vgs
+    set at [expr {$vgs + [shift $handle $l $w $nf]}]
+    lassign [curve $handle [column id/w] $l $w $temp $vsb $vds] info curve
+    set grid [dict get $info axes vgs]
+    lassign [around $info vgs $at 0] k0 g0 k1 g1
+    set c0 [lindex $curve $k0]
+    if {$k1 eq ""} { return [expr {$c0 * $w * 1e-6 * $nf * $m}] }
+    set c1 [lindex $curve $k1]
+    if {$c0 <= 0 || $c1 <= 0} {
+        error "[dict get $info path]: id/w is not positive at vgs $g0 to $g1 V at l $l um, w $w um, temp $temp, vsb $vsb, vds $vds"
+    }
+    set density [expr {exp([blend [list $g0 [expr {log($c0)}] $g1 [expr {log($c1)}]] $at])}]
+    return [expr {$density * $w * 1e-6 * $nf * $m}]
+}
+
+# VGS of a target, log-interpolated; for a group of NF fingers the group's own VGS
+proc lookup::vgs_at {handle column target l w temp vsb vds {nf 1}} {
     set col [column $column]
     set name [lindex [header_names] $col]
     if {[kind $col] eq "small"} {
@@ -875,7 +918,8 @@ proc lookup::vgs_at {handle column target l w temp vsb vds} {
         if {$c0 <= 0} {
             error "$path: $name is not positive at vgs $g0 V $where"
         }
-        return [blend [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] [expr {log($target)}]]
+        set vgs [blend [list [expr {log($c0)}] $g0 [expr {log($c1)}] $g1] [expr {log($target)}]]
+        return [expr {$vgs - [shift $handle $l $w $nf]}]
     }
     error "$path: no vgs step brackets $name $target $where"
 }

@@ -90,16 +90,14 @@ namespace eval readout {
 
 # ---------------------------------------------------------------- specification
 
-# Reads a limits file: {kit K corners {...} rows {name {min max}} stretch {names}}. A binding
-# row without an evaluator, a row of an evaluator that is missing, a garbled row or another kit
-# than the tables' is refused.
+# Reads a limits file: {kit K corners {...} rows {name {min max}} stretch {names}}. A line that
+# equations::limits_text refuses, a binding row without an evaluator, a row of an evaluator that
+# is missing, a garbled row or another kit than the tables' is refused.
 proc readout::spec {path} {
     variable evaluators
     variable kit
     if {![file readable $path]} { error "no specification file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [equations::limits_text $path]
     if {![regexp -line {^kit\s*=\s*"([^"]*)"\s*$} $text -> found]} { error "$path: no kit" }
     if {$found ne $kit} { error "$path: kit '$found', the tables hold $kit" }
     set rows [dict create]

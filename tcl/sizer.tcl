@@ -9,7 +9,8 @@ source [file join $here tables.tcl]
 set help {Usage: tclsh tcl/sizer.tcl tables [--corner CORNER [--part PART]] [--out DIR]
        tclsh tcl/sizer.tcl check-tables [--out DIR]
        tclsh tcl/sizer.tcl paper [--design FILE] [--tables DIR] [--limits FILE]
-       tclsh tcl/sizer.tcl size [--spec FILE] [--tables DIR] [--out DIR] [--design FILE] [--write]
+       tclsh tcl/sizer.tcl size [--spec FILE] [--tables DIR] [--out DIR] [--design FILE]
+                                [--pending FILE] [--write]
        tclsh tcl/sizer.tcl --help
 
 tables         runs the table decks of one corner (PROCESS_VDD, such as ss_1v08), or of
@@ -33,7 +34,12 @@ size           sizes the amplifier against the binding rows of the specification
                device and corner named where the seed has no headroom. With
                --write it draws the schematics by design/readout/draw.tcl, writes
                every size into them through xschem as DIR/CELL.sch, and reads each
-               size back from the netlist of DIR/readout_ota.sch.
+               size back from the netlist of DIR/readout_ota.sch. Every device of the
+               chosen design is then run by ngspice at its solved bias at every corner
+               (DIR/fresh), and its drain current, gm and gds are held within 2, 3
+               and 10 % of the sizer's; a group past a bound fails the run unless the
+               pending file (default signoff/pending) lists it as
+               misses:sizer:GROUP-CORNER, and a listed group that holds fails too.
 
 Exit 0 on success, 1 when a run or a check fails (the file and line or the point
 named), 2 on bad arguments.}
@@ -47,7 +53,7 @@ proc usage_error {message} {
 # options --name value of ALLOWED, and the bare --name of FLAGS, which read 1 when given
 proc options {arguments allowed {out build/tables} {flags {}}} {
     set opt [dict create out $out tables build/tables design design/readout/paper.tcl \
-                 limits signoff/readout.limits.toml spec signoff/readout.limits.toml]
+                 limits signoff/readout.limits.toml spec signoff/readout.limits.toml pending signoff/pending]
     foreach flag $flags { dict set opt $flag 0 }
     while {[llength $arguments]} {
         set arguments [lassign $arguments key]
@@ -138,11 +144,12 @@ proc command_paper {arguments} {
 }
 
 proc command_size {arguments} {
-    set opt [options $arguments {spec tables out design} build/sizing {write}]
+    set opt [options $arguments {spec tables out design pending} build/sizing {write}]
     source [file join $::here readout.tcl]
     source [file join $::here xschem.tcl]
     source [file join $::here netlist.tcl]
-    foreach key {design spec} {
+    source [file join $::here fresh.tcl]
+    foreach key {design spec pending} {
         if {![file readable [dict get $opt $key]]} { usage_error "no $key file [dict get $opt $key]" }
     }
     set start [clock milliseconds]
@@ -151,7 +158,8 @@ proc command_size {arguments} {
         source [dict get $opt design]
         set spec [readout::spec [dict get $opt spec]]
         set result [readout::size $paper $spec]
-        set report [size_report $paper $spec $result $opt]
+        set fresh [fresh::run [dict get $result design] [dict get $spec corners] [dict get $opt out]]
+        set report [size_report $paper $spec $result $opt $fresh]
     } message]} {
         puts stderr "size: $message"
         exit 1
@@ -169,6 +177,23 @@ proc command_size {arguments} {
             exit 1
         }
         puts "size: $message"
+    }
+
+    # fresh runs against the pending rows
+    set worst [fresh::worst $fresh]
+    puts "size: fresh runs at [llength [dict get $spec corners]] corners in [file join $out fresh], worst errors\
+        [join [lmap {figure entry} $worst { format "%s %s (%s side %s, %s)" [fresh::label $figure] \
+            [fresh::percent [lindex $entry 0]] {*}[lrange $entry 1 end] }] {, }]"
+    set corner_names [lmap corner [dict get $spec corners] { dict get $corner name }]
+    if {[catch {fresh::read_pending [dict get $opt pending] [fresh::group_names $fresh] $corner_names} rows]} {
+        puts stderr "size: $rows"
+        exit 1
+    }
+    lassign [fresh::judge [fresh::misses $fresh] $rows [dict get $opt pending]] failed lines
+    foreach line $lines { puts "size: $line" }
+    if {$failed} {
+        puts stderr "size: $failed failures of the fresh runs"
+        exit 1
     }
 }
 
@@ -263,8 +288,9 @@ proc sizes_text {design opt} {
 }
 
 # The report of a sizing: method and counts, sizes, figures at every corner with the margin of
-# each row, the figures at 1.08 and 1.32 V, and each planted fault's predicted figure.
-proc size_report {seed spec result opt} {
+# each row, the figures at 1.08 and 1.32 V, each planted fault's predicted figure, and the
+# fresh runs of fresh::run where they are given.
+proc size_report {seed spec result opt {fresh {}}} {
     set design [dict get $result design]
     set figures [dict get $result figures]
     set rows [dict get $spec rows]
@@ -280,7 +306,12 @@ proc size_report {seed spec result opt} {
     append text "50 mV past VDSAT over the output range, every booster's gain at 30 or more, and over the whole\n"
     append text "band one crossing of 1 in the main loop, a gain margin of 10 dB or more there and 60 deg or\n"
     append text "more of phase margin in each booster's local loop, these two with 10 % of margin as well\n"
-    append text "(doc/sizer.md section 3). Its steps and counts are listed below. It took [dict get $result count] evaluations of the equations at one corner in [dict get $result rounds] rounds.\n\n"
+    append text "(doc/sizer.md section 3). Its steps and counts are listed below. It took [dict get $result count] evaluations of the equations at one corner in [dict get $result rounds] rounds.\n"
+    if {[dict size $fresh]} {
+        append text "Every device of the chosen design is then simulated again by ngspice at its solved bias at\n"
+        append text "every corner, and the sizer's drain current, gm and gds are held to the fresh figures (section 7).\n"
+    }
+    append text "\n"
     foreach line [dict get $result log] {
         append text "- [regsub {: (tt|ss|ff|sf|fs)_.*$} $line {}]\n"
     }
@@ -405,6 +436,44 @@ proc size_report {seed spec result opt} {
         set name [dict get $corner name]
         append text [format "| %s | %.2f | %.2f |\n" $name [dict get $planted_figures pair_w_half $name] \
                          [dict get $planted_figures degeneration_double $name]]
+    }
+
+    append text "\n## 7. Fresh runs of the sized devices\n\n"
+    if {[dict size $fresh] == 0} {
+        append text "No fresh run was made for this report, so the sizer's device figures are not checked here.\n"
+        return $text
+    }
+    append text "Every device of the chosen design is simulated by ngspice at the terminal voltages that the\n"
+    append text "equation layer solved for it, the main stage with out at Vref and each booster at its own\n"
+    append text "output, in one deck a corner (folder fresh beside this report, tcl/fresh.tcl). Each instance is\n"
+    append text "drawn as the schematic draws it and has its own sources. The error of a figure is\n"
+    append text "(sizer - fresh) / fresh, and a group's figure at a corner is the worse of its two sides. The\n"
+    append text "worst error of each figure over every group and corner is listed below with its bound.\n\n"
+    append text "| figure | worst error | group | side | corner | bound | holds |\n|---|---|---|---|---|---|---|\n"
+    dict for {figure entry} [fresh::worst $fresh] {
+        lassign $entry error group side corner
+        set bound [fresh::bound $figure]
+        append text [format "| %s | %s | %s | %s | %s | %g %% | %s |\n" [fresh::label $figure] [fresh::percent $error] \
+                         $group $side $corner [expr {100 * $bound}] [expr {abs($error) <= $bound ? "yes" : "no"}]]
+    }
+    append text "\nThe worst error of each group and figure over the corners is listed below with its corner.\n\n"
+    append text "| group | drain current | corner | gm | corner | gds | corner |\n|---|---|---|---|---|---|---|\n"
+    dict for {group entry} [fresh::by_group $fresh] {
+        append text "| $group |"
+        foreach figure {current gm gds} {
+            lassign [dict get $entry $figure] error side corner
+            append text " [fresh::percent $error] | $corner |"
+        }
+        append text \n
+    }
+    set misses [fresh::misses $fresh]
+    if {[dict size $misses] == 0} {
+        append text "\nEvery group holds the three bounds at every corner.\n"
+    } else {
+        append text "\nA group past a bound at a corner fails the size command unless signoff/pending lists it as\n"
+        append text "misses:sizer:GROUP-CORNER. The [dict size $misses] groups and corners past a bound are listed below.\n\n"
+        append text "| group and corner | figures |\n|---|---|\n"
+        dict for {miss past} $misses { append text "| $miss | [fresh::reason $past] |\n" }
     }
     return $text
 }

@@ -21,7 +21,9 @@ pending file is a listed miss: it is printed with its reason and counts in
 neither N. Each of these counts as failed: an unlisted failure, a skipped test,
 a file that crashes or prints no readable tally, an error exit after the tally,
 a listed test that passes, and a misses row that is garbled or names no test.
-A row whose file is not selected by the patterns is not checked in the run.}
+A row whose file is not selected by the patterns is not checked in the run.
+Rows misses:sizer:GROUP-CORNER name no test file and are left to the size
+command (tclsh tcl/sizer.tcl size), which judges them.}
 set usageLine [lindex [split $usage \n] 0]
 
 # ------------------------------------------------------------------------------
@@ -62,7 +64,8 @@ proc row_problem {key reason} {
     return ""
 }
 
-# Returns one dict per misses row: line key file test reason problem.
+# Returns one dict per misses row: line key file test reason problem owner, the owner
+# sizer for a row of the size command and tests for every other.
 proc read_misses {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -77,6 +80,10 @@ proc read_misses {path} {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         regexp {^(\S+)\s*(.*)$} $line -> key reason
         if {![string match misses:* $key]} continue
+        if {[string match misses:sizer:* $key]} {
+            lappend rows [dict create line $number key $key file "" test "" reason $reason problem "" owner sizer]
+            continue
+        }
 
         set problem [row_problem $key $reason]
         set parts [split $key :]
@@ -88,7 +95,7 @@ proc read_misses {path} {
             dict set first $file:$test $number
         }
         lappend rows [dict create line $number key $key file $file test $test \
-                          reason $reason problem $problem]
+                          reason $reason problem $problem owner tests]
     }
     return $rows
 }
@@ -216,7 +223,7 @@ set selected [lmap f $files { file tail $f }]
 # sound rows by file and test
 set listed [dict create]
 foreach row $rows {
-    if {[dict get $row problem] eq ""} {
+    if {[dict get $row problem] eq "" && [dict get $row owner] eq "tests"} {
         dict set listed [dict get $row file]:[dict get $row test] $row
     }
 }
@@ -275,6 +282,10 @@ foreach row $rows {
     dict with row {}
     set where "$pendingShown:$line: $key"
 
+    if {$owner eq "sizer"} {
+        puts "$where: left to tclsh tcl/sizer.tcl size"
+        continue
+    }
     if {$problem ne ""} {
         puts "$where: garbled row, $problem"
         incr failed

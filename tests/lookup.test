@@ -171,6 +171,37 @@ test scaled-bad-m {m 1.5 is refused} -body {
     lookup::scaled $tt id/w 4 1.5 0.15 10 27 0 0.2 0.36
 } -returnCodes error -result {M must be a positive integer, not '1.5'}
 
+# ---------------------------------------------------------------- groups of fingers
+
+# The ss section moves the nfet_01v8_lvt threshold, so four 10 um fingers at L 0.15 um carry a
+# term of their own; at tt the term is zero.
+test shift-tt {the threshold term of four fingers is zero at tt} -body {
+    lookup::shift $tt 0.15 10 4
+} -result 0.0
+test shift-ss {the threshold term of four 10 um fingers at ss is the kit's, decks::vth_shift} -body {
+    set shift [lookup::shift $ss 0.15 10 4]
+    list [expr {$shift > 0}] [same $shift [decks::vth_shift nfet_01v8_lvt ss 0.15 10 4]]
+} -result {1 1}
+test scaled-shifted {the figures of four fingers at ss are the table's one finger at VGS plus the term} -body {
+    set shift [lookup::shift $ss 0.15 10 4]
+    list [same [lookup::scaled $ss gm/id 4 1 0.15 10 27 0 0.2 0.33] [lookup::value $ss gm/id 0.15 10 27 0 0.2 [expr {0.33 + $shift}]]] \
+         [same [lookup::scaled $ss id/w 4 1 0.15 10 27 0 0.2 0.33] [expr {[lookup::value $ss id/w 0.15 10 27 0 0.2 [expr {0.33 + $shift}]] * 4e-5}]]
+} -result {1 1}
+test current-log {the current of 4 fingers, m 2, at VGS 0.333 V off the grid is the exponential table's, 8e-5 * tt_idw A} -body {
+    same [lookup::current $tt 4 2 0.15 10 27 0.05 0.35 0.333] [expr {8e-5 * 1e-3 * (1 + 0.5 * 0.35) * (1 - 0.05) * exp(0.333 / 0.05)}]
+} -result 1
+test current-inverse {vgs_at of a group at ss gives back the VGS at which lookup::current gave its current} -body {
+    set current [lookup::current $ss 4 1 0.15 10 27 0.05 0.35 0.333]
+    set vgs [lookup::vgs_at $ss id/w [expr {$current / 4e-5}] 0.15 10 27 0.05 0.35 4]
+    expr {abs($vgs - 0.333) < 1e-9 ? "ok" : $vgs}
+} -result ok
+test current-outside {a group whose moved VGS leaves the grid is refused} -body {
+    lookup::current $ss 4 1 0.15 10 27 0.05 0.35 0.42
+} -returnCodes error -match glob -result {*: vgs 0.42* V is outside the grid 0.3 .. 0.42 V}
+test current-bad-nf {nf 0 is refused} -body {
+    lookup::current $tt 0 1 0.15 10 27 0.05 0.35 0.333
+} -returnCodes error -result {NF must be a positive integer, not '0'}
+
 # ---------------------------------------------------------------- vgs for a current density
 
 # id/w of the tt table at l 0.15 um, 27 C, vsb 0.05 V, vds 0.35 V

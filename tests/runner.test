@@ -86,6 +86,14 @@ test runner-2.5 {a test listed twice: the second row is garbled} -body {
     list [run_case duplicate-row] [lines {pending:*}] [lines {listed misses:*}] [closing]
 } -result {1 {{pending:6: misses:pair.test:pair-1.2: garbled row, listed twice (also line 5)}} {{listed misses: 1 (pair.test:pair-1.2)}} {1 passed, 1 failed}}
 
+test runner-2.6 {a misses:sizer: row names no test file and is left to the size command} -body {
+    list [run_case sizer-row] [lines {pending:*}] [closing]
+} -result {0 {{pending:5: misses:sizer:main.pcas-ff_85: left to tclsh tcl/sizer.tcl size}} {2 passed, 0 failed}}
+
+test runner-2.7 {rows like the size command's that are not misses:sizer: rows stay garbled} -body {
+    list [run_case sizer-lookalike] [lines {pending:*}] [closing]
+} -result {1 {{pending:5: misses:sizing:main.pcas-ff_85: garbled row, FILE 'sizing' is no test file name of the tests folder} {pending:6: misses:sizer: garbled row, no TEST part (misses:FILE:TEST)} {pending:7: misses:sizer:main.pcas-ff_85: left to tclsh tcl/sizer.tcl size}} {2 passed, 2 failed}}
+
 # ------------------------------------------------------------------------------
 # Orders of rows and tests
 # ------------------------------------------------------------------------------

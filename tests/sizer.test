@@ -169,6 +169,69 @@ test spec-missing {a missing specification file is refused} -body {
     readout::spec $cases/none.toml
 } -returnCodes error -match glob -result {no specification file *}
 
+# a copy of the locked limits file in the work folder, its text FROM replaced by TO, and the
+# file ended right after TO when CUT is 1
+proc limits_copy {name from to {cut 0}} {
+    set f [open signoff/readout.limits.toml]
+    set text [read $f]
+    close $f
+    set at [string first $from $text]
+    if {$at < 0 || [string first $from $text $at+1] >= 0} { error "'$from' is not once in the limits file" }
+    set end [expr {$cut ? [string length $text] : $at + [string length $from]}]
+    set path [file join $::work $name.toml]
+    set f [open $path w]
+    puts -nonewline $f "[string range $text 0 $at-1]$to[string range $text $end end]"
+    close $f
+    return $path
+}
+
+test spec-locked {the locked limits file gives six binding rows, three stretch rows and 11 corners} -body {
+    set locked_spec [readout::spec signoff/readout.limits.toml]
+    list [dict keys [dict get $locked_spec rows]] [dict get $locked_spec stretch] [llength [dict get $locked_spec corners]]
+} -result {{dc_gain gbw phase_margin input_noise supply_current offset} {psrr slew area} 11}
+
+test spec-cut-string {the limits file cut inside the string of the slew row's unit is refused with the string named} -body {
+    readout::spec [limits_copy cut_unit {unit = "V/us"} {unit = "V/} 1]
+} -returnCodes error \
+    -result "[file join $work cut_unit.toml]:147: unterminated string in the value of unit (the file ends inside this line)"
+
+test spec-cut-value {the limits file cut inside the slew row's min = 10 is refused as cut} -body {
+    readout::spec [limits_copy cut_min "min = 10\n" {min = 1} 1]
+} -returnCodes error -result "[file join $work cut_min.toml]:146: the file ends inside line 146, the value of min is cut"
+
+test spec-cut-corners {the corner reader refuses the limits file cut inside the slew row's min = 10} -body {
+    equations::corners [limits_copy cut_min "min = 10\n" {min = 1} 1]
+} -returnCodes error -result "[file join $work cut_min.toml]:146: the file ends inside line 146, the value of min is cut"
+
+test spec-cut-comment {a limits file whose last line, a comment, has lost its newline is refused as cut} -body {
+    readout::spec [limits_copy cut_comment {# Stretch rows.} {# Stretch ro} 1]
+} -returnCodes error -result "[file join $work cut_comment.toml]:134: the file ends inside line 134"
+
+foreach {variant original garbled refusal} {
+    point   "min = 10\n"                   "min = 1.\n"                   {146: garbled value of min: '1.'}
+    sign    "temp = 27\n"                  "temp = -\n"                   {14: garbled value of temp: '-'}
+    word    "min = 10\n"                   "min = 10 dB\n"                {146: garbled value of min: '10 dB'}
+    boolean "stretch = true\nabout = \"sl" "stretch = tru\nabout = \"sl"  {148: garbled value of stretch: 'tru'}
+    element {"fs_85"]}                     {"fs_m}                        {131: unterminated string in the value of corners}
+    bracket {"fs_85"]}                     {"fs_85"}                      {131: unterminated array in the value of corners}
+    escape  {unit = "V/us"}                {unit = "V\q"}                 {147: bad escape or control character in a string in the value of unit}
+    header  "\[\[corner\]\]\nname = \"tt_85\"" "\[\[corners\]\]\nname = \"tt_85\"" {22: unknown table header '[[corners]]'}
+    bare    {kit = "sky130"}               {kit sky130}                   {7: neither a comment, a table header nor key = value: 'kit sky130'}
+    empty   "temp = 27\n"                  "temp =\n"                     {14: no value for temp}
+} {
+    test spec-garbled-$variant "a limits file with a garbled line is refused with its line and key: $refusal" -body {
+        readout::spec [limits_copy garbled_$variant $original $garbled]
+    } -returnCodes error -result "[file join $work garbled_$variant.toml]:$refusal"
+}
+
+test spec-comment-after {values followed by comments are read, the stretch row kept apart} -body {
+    set commented_spec [readout::spec [limits_copy comment_after "stretch = true\nabout = \"sl" \
+                                           "stretch = true  # gates nothing\nabout = \"sl"]]
+    set numbered_spec [readout::spec [limits_copy number_comment "min = 60\nunit = \"dB\"\nabout = \"open" \
+                                          "min = 6_0 # dB\nunit = \"dB\"\nabout = \"open"]]
+    list [dict get $commented_spec stretch] [dict exists $commented_spec rows slew] [dict get $numbered_spec rows dc_gain]
+} -result {{psrr slew area} 0 {60 {}}}
+
 # ---------------------------------------------------------------- search
 
 test headroom-infeasible {a seed whose fold node leaves the folding sources 0.1 V stops with the device, the corner and\

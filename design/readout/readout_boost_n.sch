@@ -11,8 +11,8 @@ mirror with its diode on d1.
 Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write.} -300 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=M1
 L=0.5
-W=20
-nf=2
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,8 +29,8 @@ C {lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=s}
 C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2
 L=0.5
-W=20
-nf=2
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,9 +118,9 @@ C {lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=bias_fold}
 C {lab_pin.sym} 320 230 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=MC1
-L=1
-W=20
-nf=2
+L=0.5
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,9 +136,9 @@ C {lab_pin.sym} 80 400 0 0 {name=l26 sig_type=std_logic lab=bias_cas}
 C {lab_pin.sym} 120 430 0 0 {name=l27 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 120 400 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MC2
-L=1
-W=20
-nf=2
+L=0.5
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +154,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l30 sig_type=std_logic lab=bias_cas}
 C {lab_pin.sym} 320 430 0 0 {name=l31 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 320 400 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MM1
-L=0.5
+L=1
 W=10
 nf=1
 mult=1
@@ -172,7 +172,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l34 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 370 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MM2
-L=0.5
+L=1
 W=10
 nf=1
 mult=1

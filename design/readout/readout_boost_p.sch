@@ -154,7 +154,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l30 sig_type=std_logic lab=bias_cas}
 C {lab_pin.sym} 320 370 0 0 {name=l31 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 320 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 400 0 0 {name=MM1
-L=0.5
+L=1
 W=10
 nf=1
 mult=1
@@ -172,7 +172,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l34 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 430 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 400 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=MM2
-L=0.5
+L=1
 W=10
 nf=1
 mult=1

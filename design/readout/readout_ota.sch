@@ -38,7 +38,7 @@ C {lab_pin.sym} 800 -320 0 0 {name=l21 sig_type=std_logic lab=bn_cas}
 C {lab_pin.sym} 1000 -380 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -360 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MT1
-L=1
+L=2
 W=10
 nf=1
 mult=1
@@ -56,7 +56,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l25 sig_type=std_logic lab=bias_tail}
 C {lab_pin.sym} 120 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MT2
-L=1
+L=2
 W=10
 nf=1
 mult=1
@@ -75,8 +75,8 @@ C {lab_pin.sym} 320 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MF1
 L=2
-W=200
-nf=20
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,8 +93,8 @@ C {lab_pin.sym} 520 -30 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 0 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MF2
 L=2
-W=200
-nf=20
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,8 +147,8 @@ C {lab_pin.sym} 720 170 0 0 {name=l46 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 720 200 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 400 0 0 {name=MNC1
 L=0.5
-W=40
-nf=4
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,8 +165,8 @@ C {lab_pin.sym} 520 430 0 0 {name=l50 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 520 400 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=MNC2
 L=0.5
-W=40
-nf=4
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,16 +219,16 @@ C {lab_pin.sym} 720 630 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CCO
 model=cap_mim_m3_1
-W=16
-L=16
+W=12
+L=12
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l64 sig_type=std_logic lab=out}
 C {lab_pin.sym} 900 630 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CCP
 model=cap_mim_m3_1
-W=24
-L=24
+W=28
+L=28
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l66 sig_type=std_logic lab=gp}

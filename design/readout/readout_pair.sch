@@ -9,9 +9,9 @@ common centroid in the layout, MD1, MD2 dummies with every terminal on vss. R1 (
 R2 (sm to s2) are 4 res_xhigh_po_5p73 segments each, in parallel.
 Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write.} -300 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1
-L=0.5
-W=100
-nf=10
+L=1
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,9 +27,9 @@ C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
-L=0.5
-W=100
-nf=10
+L=1
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MD1
-L=0.5
+L=1
 W=10
 nf=1
 mult=1
@@ -63,7 +63,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MD2
-L=0.5
+L=1
 W=10
 nf=1
 mult=1

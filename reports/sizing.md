@@ -11,18 +11,20 @@ The search holds every binding row of the specification with 10 % of margin, eve
 50 mV past VDSAT over the output range, every booster's gain at 30 or more, and over the whole
 band one crossing of 1 in the main loop, a gain margin of 10 dB or more there and 60 deg or
 more of phase margin in each booster's local loop, these two with 10 % of margin as well
-(doc/sizer.md section 3). Its steps and counts are listed below. It took 2084 evaluations of the equations at one corner in 2 rounds.
+(doc/sizer.md section 3). Its steps and counts are listed below. It took 5236 evaluations of the equations at one corner in 2 rounds.
+Every device of the chosen design is then simulated again by ngspice at its solved bias at
+every corner, and the sizer's drain current, gm and gds are held to the fresh figures (section 7).
 
 - headroom: the seed fits at 11 corners
 - round 1 at ss_85, ff_85, fs_85
 - groups: 498 candidates tried in 4 passes
-- currents: none of 60 grid points meets every row; the nearest, 0.071 short, is taken
-- groups: 142 candidates tried in 1 passes
-- round 1: short at ss_m40, sf_m40
-- round 2 at ff_85, fs_85, sf_m40, ss_85, ss_m40
-- groups: 108 candidates tried in 1 passes
-- currents: 12 of 60 grid points tried
-- groups: 67 candidates tried in 1 passes
+- currents: none of 60 grid points meets every row; the nearest, 0.024 short, is taken
+- groups: 498 candidates tried in 4 passes
+- round 1: short at ss_85, ff_85, fs_85, tt_27, tt_m40, tt_85, ss_m40, ff_m40, sf_m40, sf_85, fs_m40
+- round 2 at ff_85, ff_m40, fs_85, fs_m40, sf_85, sf_m40, ss_85, ss_m40, tt_27, tt_85, tt_m40
+- groups: 498 candidates tried in 4 passes
+- currents: none of 60 grid points meets every row; the nearest, 0.006 short, is taken
+- groups: 80 candidates tried in 1 passes
 - round 2: every row met at 11 corners
 
 ## 2. Sizes
@@ -32,38 +34,38 @@ has one device on each side.
 
 | stage | group | device | L (um) | nf | W (um) |
 |---|---|---|---|---|---|
-| main | pair | nfet_01v8_lvt | 0.5 | 10 | 100 |
-| main | tail | nfet_01v8_lvt | 1 | 1 | 10 |
-| main | fold | pfet_01v8_lvt | 2 | 20 | 200 |
+| main | pair | nfet_01v8_lvt | 1 | 6 | 60 |
+| main | tail | nfet_01v8_lvt | 2 | 1 | 10 |
+| main | fold | pfet_01v8_lvt | 2 | 24 | 240 |
 | main | pcas | pfet_01v8_lvt | 0.5 | 5 | 50 |
-| main | ncas | nfet_01v8_lvt | 0.5 | 4 | 40 |
+| main | ncas | nfet_01v8_lvt | 0.5 | 1 | 10 |
 | main | mirror | nfet_01v8_lvt | 1 | 2 | 20 |
 | boost_p | pair | nfet_01v8_lvt | 0.5 | 1 | 10 |
 | boost_p | tail | nfet_01v8_lvt | 2 | 1 | 10 |
 | boost_p | fold | pfet_01v8_lvt | 1 | 4 | 40 |
 | boost_p | pcas | pfet_01v8_lvt | 0.5 | 1 | 10 |
-| boost_p | mirror | nfet_01v8_lvt | 0.5 | 1 | 10 |
-| boost_n | pair | pfet_01v8_lvt | 0.5 | 2 | 20 |
+| boost_p | mirror | nfet_01v8_lvt | 1 | 1 | 10 |
+| boost_n | pair | pfet_01v8_lvt | 0.5 | 1 | 10 |
 | boost_n | tail | pfet_01v8_lvt | 2 | 1 | 10 |
 | boost_n | fold | nfet_01v8_lvt | 1 | 1 | 10 |
-| boost_n | pcas | nfet_01v8_lvt | 1 | 2 | 20 |
-| boost_n | mirror | pfet_01v8_lvt | 0.5 | 1 | 10 |
+| boost_n | pcas | nfet_01v8_lvt | 0.5 | 1 | 10 |
+| boost_n | mirror | pfet_01v8_lvt | 1 | 1 | 10 |
 
 The currents at tt, 27 C and the degeneration are listed below.
 
 | item | value |
 |---|---|
-| pair, each side | 18.00 uA |
-| output branch, each side | 9.00 uA |
-| boost_p pair and branch, each side | 5.500 and 2.750 uA |
-| boost_n pair and branch, each side | 7.500 and 3.750 uA |
+| pair, each side | 20.00 uA |
+| output branch, each side | 10.50 uA |
+| boost_p pair and branch, each side | 5.000 and 2.500 uA |
+| boost_n pair and branch, each side | 5.000 and 2.500 uA |
 | bias cell (assumed) | 15.0 uA |
-| supply current | 108.00 uA |
+| supply current | 106.00 uA |
 | R1 and R2, each | res_xhigh_po_5p73, 5 um, 1 in series, 4 in parallel |
-| CCO on out | cap_mim_m3_1, W 16 um, L 16 um, 459 to 588 fF over the corners |
-| CCP on gp, booster P's output | cap_mim_m3_1, W 24 um, L 24 um, 1030 to 1311 fF over the corners |
+| CCO on out | cap_mim_m3_1, W 12 um, L 12 um, 259 to 334 fF over the corners |
+| CCP on gp, booster P's output | cap_mim_m3_1, W 28 um, L 28 um, 1401 to 1779 fF over the corners |
 | CCN on gn, booster N's output | cap_mim_m3_1, W 12 um, L 12 um, 259 to 334 fF over the corners |
-| gate, resistor and compensation area | 2535 um2 |
+| gate, resistor and compensation area | 2781 um2 |
 
 The integrating capacitor holds the full-scale charge within the output swing at every corner,
 where its capacitance is least (section 3 of doc/sizer.md).
@@ -82,45 +84,45 @@ The figures of the equation layer at every corner are listed below (doc/equation
 
 | corner | R1 + R2 (ohm) | bias scale | Gm (mS) | GBW (MHz) | phase margin (deg) | DC gain at Vref (dB) | DC gain at Vref - 0.3 V (dB) | booster gains (dB) | noise at 1 MHz (nV/rtHz) | offset, 3 sigma (mV) | HD2 at the output, 0.1 V at 1 MHz (dBc) | current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 897 | 1.000 | 0.353 | 30.0 | 67.1 | 84.9 | 88.8 | 38.4 / 30.4 | 16.5 | 5.02 | -83.7 | 108.0 |
-| tt_m40 | 897 | 1.000 | 0.402 | 34.8 | 67.7 | 86.9 | 90.1 | 38.1 / 30.3 | 13.4 | 5.17 | -84.2 | 108.0 |
-| tt_85 | 895 | 1.000 | 0.315 | 26.3 | 67.1 | 82.5 | 86.9 | 38.1 / 30.6 | 19.5 | 5.14 | -83.2 | 108.0 |
-| ss_m40 | 1030 | 0.870 | 0.352 | 29.4 | 68.6 | 86.8 | 90.1 | 37.6 / 30.2 | 14.3 | 5.34 | -84.7 | 93.9 |
-| ss_85 | 1029 | 0.870 | 0.275 | 22.3 | 68.1 | 83.7 | 87.9 | 38.3 / 30.7 | 20.9 | 5.15 | -83.6 | 93.9 |
-| ff_m40 | 763 | 1.176 | 0.468 | 41.9 | 66.7 | 86.4 | 89.8 | 38.4 / 30.4 | 12.4 | 5.00 | -83.7 | 127.1 |
-| ff_85 | 762 | 1.177 | 0.368 | 31.4 | 66.0 | 80.3 | 85.2 | 37.4 / 30.3 | 18.0 | 5.13 | -82.7 | 127.1 |
-| sf_m40 | 897 | 1.000 | 0.402 | 35.0 | 67.8 | 85.6 | 89.0 | 36.6 / 30.4 | 13.4 | 5.32 | -81.4 | 108.0 |
-| sf_85 | 895 | 1.000 | 0.315 | 26.6 | 67.3 | 82.9 | 87.2 | 37.9 / 30.8 | 19.5 | 5.11 | -80.5 | 108.0 |
-| fs_m40 | 897 | 1.000 | 0.400 | 34.5 | 67.5 | 87.1 | 90.4 | 38.7 / 30.2 | 13.3 | 5.04 | -88.3 | 108.0 |
-| fs_85 | 895 | 1.000 | 0.314 | 25.9 | 67.0 | 80.2 | 85.0 | 36.6 / 29.6 | 19.5 | 5.18 | -87.0 | 108.0 |
+| tt_27 | 897 | 1.000 | 0.351 | 33.7 | 67.5 | 87.2 | 91.4 | 40.6 / 38.5 | 17.7 | 5.03 | -78.4 | 106.0 |
+| tt_m40 | 897 | 1.000 | 0.390 | 38.2 | 68.3 | 89.3 | 92.8 | 40.5 / 38.4 | 14.5 | 5.26 | -78.8 | 106.0 |
+| tt_85 | 895 | 1.000 | 0.319 | 30.2 | 67.3 | 84.6 | 89.5 | 40.1 / 38.4 | 20.7 | 5.06 | -78.0 | 106.0 |
+| ss_m40 | 1030 | 0.870 | 0.343 | 32.8 | 68.9 | 89.4 | 92.9 | 40.2 / 38.1 | 15.4 | 5.39 | -78.7 | 92.2 |
+| ss_85 | 1029 | 0.870 | 0.281 | 26.1 | 68.0 | 86.1 | 90.6 | 40.4 / 38.5 | 22.0 | 5.09 | -77.8 | 92.2 |
+| ff_m40 | 763 | 1.176 | 0.452 | 45.1 | 67.7 | 88.6 | 92.4 | 40.6 / 38.7 | 13.5 | 5.12 | -79.0 | 124.7 |
+| ff_85 | 762 | 1.177 | 0.370 | 35.2 | 66.7 | 82.3 | 87.6 | 39.4 / 38.1 | 19.3 | 5.04 | -78.2 | 124.7 |
+| sf_m40 | 897 | 1.000 | 0.392 | 38.5 | 68.2 | 88.5 | 92.1 | 39.5 / 38.8 | 14.5 | 5.37 | -77.5 | 106.0 |
+| sf_85 | 895 | 1.000 | 0.320 | 30.5 | 67.2 | 85.5 | 90.1 | 40.3 / 38.9 | 20.7 | 5.05 | -76.7 | 106.0 |
+| fs_m40 | 897 | 1.000 | 0.389 | 37.9 | 68.4 | 89.1 | 92.8 | 40.8 / 37.7 | 14.5 | 5.14 | -80.3 | 106.0 |
+| fs_85 | 895 | 1.000 | 0.319 | 29.7 | 67.5 | 82.1 | 87.3 | 38.6 / 36.9 | 20.6 | 5.07 | -79.5 | 106.0 |
 
 Each booster's own figures, with the cascode's gate as its load, and its local loop, read by a
 probe between its output and that gate with the main loop closed, are listed below.
 
 | corner | booster | A0 (dB) | own unity-gain frequency (MHz) | over the loop's | held node's pole (MHz) | doublet (MHz) | local loop's crossing (MHz) | local phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | p | 38.4 | 13 | 0.45 | 153 | 11 | 10.4 | 84.3 |
-| tt_27 | n | 30.4 | 36 | 1.19 | 383 | 32 | 35.6 | 70.2 |
-| tt_m40 | p | 38.1 | 16 | 0.45 | 189 | 13 | 12.4 | 84.6 |
-| tt_m40 | n | 30.3 | 42 | 1.22 | 442 | 38 | 42.3 | 69.6 |
-| tt_85 | p | 38.1 | 12 | 0.44 | 133 | 10 | 9.0 | 84.2 |
-| tt_85 | n | 30.6 | 32 | 1.22 | 335 | 28 | 31.6 | 70.0 |
-| ss_m40 | p | 37.6 | 13 | 0.42 | 163 | 10 | 9.8 | 85.3 |
-| ss_m40 | n | 30.2 | 35 | 1.19 | 379 | 31 | 34.3 | 71.2 |
-| ss_85 | p | 38.3 | 9 | 0.41 | 117 | 8 | 7.2 | 85.0 |
-| ss_85 | n | 30.7 | 27 | 1.21 | 286 | 24 | 26.1 | 71.2 |
-| ff_m40 | p | 38.4 | 20 | 0.48 | 224 | 17 | 16.1 | 83.7 |
-| ff_m40 | n | 30.4 | 52 | 1.24 | 527 | 46 | 53.0 | 67.9 |
-| ff_85 | p | 37.4 | 15 | 0.47 | 154 | 12 | 11.5 | 83.4 |
-| ff_85 | n | 30.3 | 38 | 1.21 | 402 | 34 | 38.1 | 69.3 |
-| sf_m40 | p | 36.6 | 16 | 0.45 | 191 | 13 | 12.4 | 84.9 |
-| sf_m40 | n | 30.4 | 44 | 1.24 | 462 | 39 | 43.7 | 69.6 |
-| sf_85 | p | 37.9 | 12 | 0.44 | 137 | 10 | 9.1 | 84.4 |
-| sf_85 | n | 30.8 | 34 | 1.26 | 353 | 30 | 33.1 | 70.0 |
-| fs_m40 | p | 38.7 | 16 | 0.45 | 185 | 13 | 12.4 | 84.4 |
-| fs_m40 | n | 30.2 | 41 | 1.18 | 425 | 36 | 40.4 | 69.7 |
-| fs_85 | p | 36.6 | 11 | 0.44 | 129 | 10 | 8.9 | 84.2 |
-| fs_85 | n | 29.6 | 28 | 1.09 | 321 | 25 | 27.8 | 72.3 |
+| tt_27 | p | 40.6 | 9 | 0.27 | 176 | 8 | 7.2 | 85.2 |
+| tt_27 | n | 38.5 | 28 | 0.83 | 876 | 24 | 25.1 | 75.3 |
+| tt_m40 | p | 40.5 | 11 | 0.28 | 220 | 9 | 8.5 | 85.2 |
+| tt_m40 | n | 38.4 | 33 | 0.88 | 1015 | 29 | 30.0 | 75.6 |
+| tt_85 | p | 40.1 | 8 | 0.27 | 152 | 7 | 6.2 | 85.3 |
+| tt_85 | n | 38.4 | 25 | 0.83 | 766 | 22 | 22.3 | 74.9 |
+| ss_m40 | p | 40.2 | 9 | 0.26 | 190 | 7 | 6.7 | 85.8 |
+| ss_m40 | n | 38.1 | 27 | 0.83 | 872 | 24 | 24.3 | 77.1 |
+| ss_85 | p | 40.4 | 6 | 0.24 | 134 | 5 | 4.9 | 85.9 |
+| ss_85 | n | 38.5 | 21 | 0.79 | 656 | 18 | 18.3 | 76.2 |
+| ff_m40 | p | 40.6 | 14 | 0.31 | 258 | 12 | 11.0 | 84.5 |
+| ff_m40 | n | 38.7 | 41 | 0.92 | 1206 | 36 | 37.6 | 73.9 |
+| ff_85 | p | 39.4 | 10 | 0.29 | 174 | 9 | 7.9 | 84.6 |
+| ff_85 | n | 38.1 | 30 | 0.85 | 908 | 26 | 27.1 | 73.7 |
+| sf_m40 | p | 39.5 | 11 | 0.28 | 219 | 9 | 8.5 | 85.3 |
+| sf_m40 | n | 38.8 | 35 | 0.90 | 1073 | 30 | 31.2 | 75.8 |
+| sf_85 | p | 40.3 | 8 | 0.27 | 153 | 7 | 6.2 | 85.4 |
+| sf_85 | n | 38.9 | 26 | 0.86 | 810 | 23 | 23.4 | 75.1 |
+| fs_m40 | p | 40.8 | 11 | 0.28 | 219 | 9 | 8.5 | 85.1 |
+| fs_m40 | n | 37.7 | 32 | 0.84 | 968 | 28 | 28.4 | 75.3 |
+| fs_85 | p | 38.6 | 8 | 0.27 | 149 | 7 | 6.1 | 85.4 |
+| fs_85 | n | 36.9 | 22 | 0.74 | 728 | 19 | 19.7 | 75.9 |
 
 The main loop in unity feedback over the whole band, 1e5 Hz to 1e10 Hz at 8 points a decade:
 every crossing of 1 (MHz, with its phase margin), the gain margin where the phase passes
@@ -128,31 +130,31 @@ every crossing of 1 (MHz, with its phase margin), the gain margin where the phas
 
 | corner | crossings of 1 | gain margin (dB) | at (MHz) | peak above the first crossing (dB) | at (MHz) |
 |---|---|---|---|---|---|
-| tt_27 | 30.0 (67.1 deg, down) | 18.9 | 144 | none |  |
-| tt_m40 | 34.8 (67.7 deg, down) | 19.1 | 169 | none |  |
-| tt_85 | 26.3 (67.1 deg, down) | 19.0 | 127 | none |  |
-| ss_m40 | 29.4 (68.6 deg, down) | 19.7 | 149 | none |  |
-| ss_85 | 22.3 (68.1 deg, down) | 19.6 | 113 | none |  |
-| ff_m40 | 41.9 (66.7 deg, down) | 18.6 | 195 | none |  |
-| ff_85 | 31.4 (66.0 deg, down) | 18.5 | 146 | none |  |
-| sf_m40 | 35.0 (67.8 deg, down) | 19.0 | 171 | none |  |
-| sf_85 | 26.6 (67.3 deg, down) | 19.0 | 130 | none |  |
-| fs_m40 | 34.5 (67.5 deg, down) | 19.1 | 166 | none |  |
-| fs_85 | 25.9 (67.0 deg, down) | 19.0 | 125 | none |  |
+| tt_27 | 33.7 (67.5 deg, down) | 20.0 | 180 | none |  |
+| tt_m40 | 38.2 (68.3 deg, down) | 20.2 | 211 | none |  |
+| tt_85 | 30.2 (67.3 deg, down) | 20.0 | 160 | none |  |
+| ss_m40 | 32.8 (68.9 deg, down) | 20.6 | 187 | none |  |
+| ss_85 | 26.1 (68.0 deg, down) | 20.4 | 143 | none |  |
+| ff_m40 | 45.1 (67.7 deg, down) | 19.7 | 241 | none |  |
+| ff_85 | 35.2 (66.7 deg, down) | 19.5 | 182 | none |  |
+| sf_m40 | 38.5 (68.2 deg, down) | 20.1 | 211 | none |  |
+| sf_85 | 30.5 (67.2 deg, down) | 19.9 | 161 | none |  |
+| fs_m40 | 37.9 (68.4 deg, down) | 20.4 | 211 | none |  |
+| fs_85 | 29.7 (67.5 deg, down) | 20.1 | 159 | none |  |
 
 | corner | least slack (mV) | device | out (V) |
 |---|---|---|---|
-| tt_27 | 30.9 | pcas2 | 0.83 |
-| tt_m40 | 47.9 | pcas2 | 0.83 |
-| tt_85 | 16.3 | pcas2 | 0.83 |
-| ss_m40 | 53.0 | pcas2 | 0.83 |
-| ss_85 | 23.3 | pcas2 | 0.83 |
-| ff_m40 | 41.1 | pcas2 | 0.83 |
-| ff_85 | 7.2 | pcas2 | 0.83 |
-| sf_m40 | 32.6 | boost_n.tail1 | 0.46 |
-| sf_85 | 22.3 | pcas2 | 0.83 |
-| fs_m40 | 41.4 | pcas2 | 0.83 |
-| fs_85 | 8.7 | pcas2 | 0.83 |
+| tt_27 | 26.8 | pcas2 | 0.83 |
+| tt_m40 | 44.7 | pcas2 | 0.83 |
+| tt_85 | 11.4 | pcas2 | 0.83 |
+| ss_m40 | 38.8 | tail1 | 0.48 |
+| ss_85 | 19.3 | pcas2 | 0.83 |
+| ff_m40 | 37.1 | pcas2 | 0.83 |
+| ff_85 | 1.4 | pcas2 | 0.83 |
+| sf_m40 | 44.5 | boost_n.tail1 | 0.40 |
+| sf_85 | 18.2 | pcas2 | 0.83 |
+| fs_m40 | 20.3 | tail1 | 0.48 |
+| fs_85 | 3.3 | pcas2 | 0.83 |
 
 The reference Vref, the output range and the ten bias lines that the bias cell must give, each
 from vss with out at Vref, are listed below at every corner. Vref and the output range are the
@@ -160,17 +162,17 @@ seed's and the same at every corner; the lines follow the devices' gate voltages
 
 | corner | Vref (V) | output range (V) | bias_tail (V) | bias_fold (V) | bias_pcas (V) | bias_ncas (V) | bp_tail (V) | bp_fold (V) | bp_cas (V) | bn_tail (V) | bn_fold (V) | bn_cas (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.78 | 0.48 to 0.83 | 0.5826 | 0.6464 | 0.5400 | 0.7271 | 0.5239 | 0.6761 | 0.5144 | 0.4863 | 0.5533 | 0.7289 |
-| tt_m40 | 0.78 | 0.48 to 0.83 | 0.6147 | 0.5261 | 0.4022 | 0.7771 | 0.5609 | 0.5571 | 0.3802 | 0.3890 | 0.5889 | 0.7786 |
-| tt_85 | 0.78 | 0.48 to 0.83 | 0.5583 | 0.7477 | 0.6526 | 0.6863 | 0.4955 | 0.7757 | 0.6248 | 0.5721 | 0.5262 | 0.6894 |
-| ss_m40 | 0.78 | 0.48 to 0.83 | 0.6288 | 0.4519 | 0.3151 | 0.7961 | 0.5745 | 0.4790 | 0.2934 | 0.3244 | 0.6034 | 0.7961 |
-| ss_85 | 0.78 | 0.48 to 0.83 | 0.5704 | 0.6763 | 0.5670 | 0.7040 | 0.5072 | 0.7011 | 0.5399 | 0.5122 | 0.5389 | 0.7054 |
-| ff_m40 | 0.78 | 0.48 to 0.83 | 0.6024 | 0.5973 | 0.4873 | 0.7590 | 0.5491 | 0.6324 | 0.4647 | 0.4467 | 0.5758 | 0.7623 |
-| ff_85 | 0.78 | 0.48 to 0.83 | 0.5487 | 0.8156 | 0.7360 | 0.6699 | 0.4858 | 0.8472 | 0.7071 | 0.6249 | 0.5152 | 0.6747 |
-| sf_m40 | 0.78 | 0.48 to 0.83 | 0.5838 | 0.3897 | 0.2559 | 0.7429 | 0.5324 | 0.4160 | 0.2344 | 0.2582 | 0.5584 | 0.7500 |
-| sf_85 | 0.78 | 0.48 to 0.83 | 0.5272 | 0.6119 | 0.5074 | 0.6522 | 0.4666 | 0.6361 | 0.4805 | 0.4436 | 0.4954 | 0.6603 |
-| fs_m40 | 0.78 | 0.48 to 0.83 | 0.6458 | 0.6659 | 0.5522 | 0.8114 | 0.5898 | 0.7016 | 0.5295 | 0.5184 | 0.6192 | 0.8073 |
-| fs_85 | 0.78 | 0.48 to 0.83 | 0.5898 | 0.8873 | 0.8024 | 0.7206 | 0.5245 | 0.9192 | 0.7735 | 0.7015 | 0.5569 | 0.7187 |
+| tt_27 | 0.78 | 0.48 to 0.83 | 0.6229 | 0.6509 | 0.5299 | 0.7971 | 0.5182 | 0.6828 | 0.5207 | 0.5338 | 0.5302 | 0.7402 |
+| tt_m40 | 0.78 | 0.48 to 0.83 | 0.6442 | 0.5298 | 0.3936 | 0.8376 | 0.5562 | 0.5626 | 0.3859 | 0.4294 | 0.5690 | 0.7923 |
+| tt_85 | 0.78 | 0.48 to 0.83 | 0.6066 | 0.7527 | 0.6416 | 0.7660 | 0.4892 | 0.7832 | 0.6316 | 0.6246 | 0.5002 | 0.6977 |
+| ss_m40 | 0.78 | 0.48 to 0.83 | 0.6543 | 0.4561 | 0.3075 | 0.8559 | 0.5699 | 0.4849 | 0.2991 | 0.3616 | 0.5841 | 0.8131 |
+| ss_85 | 0.78 | 0.48 to 0.83 | 0.6132 | 0.6817 | 0.5573 | 0.7827 | 0.5009 | 0.7087 | 0.5467 | 0.5607 | 0.5139 | 0.7169 |
+| ff_m40 | 0.78 | 0.48 to 0.83 | 0.6367 | 0.6008 | 0.4774 | 0.8206 | 0.5440 | 0.6378 | 0.4705 | 0.4918 | 0.5551 | 0.7727 |
+| ff_85 | 0.78 | 0.48 to 0.83 | 0.6033 | 0.8204 | 0.7236 | 0.7508 | 0.4791 | 0.8545 | 0.7140 | 0.6826 | 0.4884 | 0.6799 |
+| sf_m40 | 0.78 | 0.48 to 0.83 | 0.6152 | 0.3943 | 0.2489 | 0.8035 | 0.5276 | 0.4225 | 0.2397 | 0.2964 | 0.5385 | 0.7606 |
+| sf_85 | 0.78 | 0.48 to 0.83 | 0.5769 | 0.6178 | 0.4982 | 0.7319 | 0.4601 | 0.6443 | 0.4869 | 0.4933 | 0.4696 | 0.6651 |
+| fs_m40 | 0.78 | 0.48 to 0.83 | 0.6738 | 0.6689 | 0.5417 | 0.8720 | 0.5850 | 0.7063 | 0.5354 | 0.5626 | 0.5993 | 0.8248 |
+| fs_85 | 0.78 | 0.48 to 0.83 | 0.6363 | 0.8915 | 0.7895 | 0.8002 | 0.5181 | 0.9258 | 0.7806 | 0.7577 | 0.5311 | 0.7305 |
 
 ## 4. Binding rows
 
@@ -178,13 +180,13 @@ Each binding row's worst corner and its margin to the specification's bound are 
 
 | row | bound | figure | worst corner | worst figure | margin | met |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | gain_db | fs_85 | 80.20 | 33.7 % | yes |
-| dc_gain | at least 60 dB | gain_low_db | fs_85 | 84.99 | 41.7 % | yes |
-| gbw | at least 20 MHz | gbw | ss_85 | 22.34 | 11.7 % | yes |
-| phase_margin | at least 60 deg | pm | ff_85 | 66.02 | 10.0 % | yes |
-| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 20.89 | 16.4 % | yes |
-| supply_current | at most 150 uA | current | ff_85 | 127.07 | 15.3 % | yes |
-| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.34 | 11.1 % | yes |
+| dc_gain | at least 60 dB | gain_db | fs_85 | 82.09 | 36.8 % | yes |
+| dc_gain | at least 60 dB | gain_low_db | fs_85 | 87.29 | 45.5 % | yes |
+| gbw | at least 20 MHz | gbw | ss_85 | 26.11 | 30.5 % | yes |
+| phase_margin | at least 60 deg | pm | ff_85 | 66.67 | 11.1 % | yes |
+| input_noise | at most 25 nV/rtHz | noise_floor | ss_85 | 21.95 | 12.2 % | yes |
+| supply_current | at most 150 uA | current | ff_85 | 124.71 | 16.9 % | yes |
+| offset | at most 6 mV | offset_3sigma | ss_m40 | 5.39 | 10.1 % | yes |
 
 ## 5. Figures at 1.08 and 1.32 V
 
@@ -205,17 +207,17 @@ Where a device's bias falls outside the tables, the row names it.
 | sf_85 | 1.08 | does not fit: pcas2: build/tables/pfet_01v8_lvt/sf_1v08.csv: vds 0.040000000000000036 V is outside the grid 0.05 .. 1.08 V ||||||
 | fs_m40 | 1.08 | does not fit: pcas2: build/tables/pfet_01v8_lvt/fs_1v08.csv: vds 0.040000000000000036 V is outside the grid 0.05 .. 1.08 V ||||||
 | fs_85 | 1.08 | does not fit: pcas2: build/tables/pfet_01v8_lvt/fs_1v08.csv: vds 0.040000000000000036 V is outside the grid 0.05 .. 1.08 V ||||||
-| tt_27 | 1.32 | 30.1 | 66.9 | 88.2 | 16.6 | 108.0 | 42.6 (fold1) |
-| tt_m40 | 1.32 | 35.0 | 67.4 | 89.9 | 13.4 | 108.0 | 62.2 (fold1) |
-| tt_85 | 1.32 | 26.4 | 66.9 | 86.1 | 19.6 | 108.0 | 26.6 (fold1) |
-| ss_m40 | 1.32 | 29.6 | 68.3 | 90.0 | 14.2 | 93.9 | 72.3 (fold1) |
-| ss_85 | 1.32 | 22.4 | 67.9 | 87.3 | 20.9 | 93.9 | 38.7 (fold1) |
-| ff_m40 | 1.32 | 42.1 | 66.5 | 89.4 | 12.4 | 127.1 | 49.4 (fold1) |
-| ff_85 | 1.32 | 31.5 | 65.8 | 84.2 | 18.1 | 127.1 | 11.6 (fold1) |
-| sf_m40 | 1.32 | 35.1 | 67.6 | 89.3 | 13.5 | 108.0 | 71.0 (fold1) |
-| sf_85 | 1.32 | 26.7 | 67.1 | 86.6 | 19.6 | 108.0 | 35.9 (fold1) |
-| fs_m40 | 1.32 | 34.6 | 67.3 | 90.0 | 13.4 | 108.0 | 51.2 (fold1) |
-| fs_85 | 1.32 | 26.0 | 66.7 | 83.8 | 19.5 | 108.0 | 15.4 (fold1) |
+| tt_27 | 1.32 | 33.8 | 67.4 | 90.4 | 17.7 | 106.0 | 45.3 (fold1) |
+| tt_m40 | 1.32 | 38.2 | 68.1 | 92.1 | 14.5 | 106.0 | 47.9 (tail1) |
+| tt_85 | 1.32 | 30.2 | 67.1 | 88.3 | 20.7 | 106.0 | 29.7 (fold1) |
+| ss_m40 | 1.32 | 32.9 | 68.7 | 92.4 | 15.4 | 92.2 | 40.0 (tail1) |
+| ss_85 | 1.32 | 26.2 | 67.8 | 89.6 | 22.0 | 92.2 | 41.4 (fold1) |
+| ff_m40 | 1.32 | 45.2 | 67.5 | 91.6 | 13.5 | 124.7 | 52.1 (fold1) |
+| ff_85 | 1.32 | 35.3 | 66.4 | 86.2 | 19.3 | 124.7 | 15.2 (fold1) |
+| sf_m40 | 1.32 | 38.5 | 68.0 | 91.9 | 14.6 | 106.0 | 73.1 (fold1) |
+| sf_85 | 1.32 | 30.6 | 67.0 | 89.1 | 20.7 | 106.0 | 38.8 (fold1) |
+| fs_m40 | 1.32 | 37.9 | 68.2 | 92.0 | 14.5 | 106.0 | 21.5 (tail1) |
+| fs_85 | 1.32 | 29.8 | 67.2 | 85.8 | 20.6 | 106.0 | 18.8 (fold1) |
 
 ## 6. Planted faults
 
@@ -225,20 +227,58 @@ first, and its figure at every corner after.
 
 | fault | change | row | worst corner | predicted figure | bound | caught |
 |---|---|---|---|---|---|---|
-| pair_w_half | input pair W halved | input_noise | ss_85 | 21.73 | at most 25 | no, predicted to survive |
-| degeneration_double | R1 and R2 doubled | gbw | ss_85 | 19.52 | at least 20 | yes |
+| pair_w_half | input pair W halved | input_noise | ss_85 | 23.82 | at most 25 | no, predicted to survive |
+| degeneration_double | R1 and R2 doubled | gbw | ss_85 | 22.79 | at least 20 | no, predicted to survive |
 | native_bias_moved | the native device's cascode bias moved | dc_gain | | not predicted | at least 60 | not predicted: the bias cell is not in the equation layer yet |
 
 | corner | pair_w_half: noise (nV/rtHz) | degeneration_double: GBW (MHz) |
 |---|---|---|
-| tt_27 | 17.28 | 25.91 |
-| tt_m40 | 14.07 | 29.46 |
-| tt_85 | 20.36 | 23.01 |
-| ss_m40 | 15.02 | 24.84 |
-| ss_85 | 21.73 | 19.52 |
-| ff_m40 | 13.02 | 35.56 |
-| ff_85 | 18.84 | 27.54 |
-| sf_m40 | 14.10 | 29.61 |
-| sf_85 | 20.37 | 23.31 |
-| fs_m40 | 13.98 | 29.17 |
-| fs_85 | 20.28 | 22.64 |
+| tt_27 | 19.35 | 29.13 |
+| tt_m40 | 15.80 | 32.46 |
+| tt_85 | 22.55 | 26.39 |
+| ss_m40 | 16.68 | 27.82 |
+| ss_85 | 23.82 | 22.79 |
+| ff_m40 | 14.78 | 38.50 |
+| ff_85 | 21.16 | 30.91 |
+| sf_m40 | 15.82 | 32.70 |
+| sf_85 | 22.56 | 26.66 |
+| fs_m40 | 15.71 | 32.19 |
+| fs_85 | 22.51 | 26.01 |
+
+## 7. Fresh runs of the sized devices
+
+Every device of the chosen design is simulated by ngspice at the terminal voltages that the
+equation layer solved for it, the main stage with out at Vref and each booster at its own
+output, in one deck a corner (folder fresh beside this report, tcl/fresh.tcl). Each instance is
+drawn as the schematic draws it and has its own sources. The error of a figure is
+(sizer - fresh) / fresh, and a group's figure at a corner is the worse of its two sides. The
+worst error of each figure over every group and corner is listed below with its bound.
+
+| figure | worst error | group | side | corner | bound | holds |
+|---|---|---|---|---|---|---|
+| drain current | +1.75 % | boost_n.pcas | 2 | ff_m40 | 2 % | yes |
+| gm | +1.74 % | boost_n.pcas | 2 | ff_m40 | 3 % | yes |
+| gds | -4.01 % | main.fold | 1 | fs_85 | 10 % | yes |
+
+The worst error of each group and figure over the corners is listed below with its corner.
+
+| group | drain current | corner | gm | corner | gds | corner |
+|---|---|---|---|---|---|---|
+| main.pair | +1.71 % | sf_m40 | +1.64 % | sf_m40 | +1.58 % | sf_m40 |
+| main.tail | -0.51 % | fs_m40 | -0.62 % | fs_m40 | -3.30 % | fs_m40 |
+| main.fold | -0.59 % | fs_m40 | -0.63 % | fs_m40 | -4.01 % | fs_85 |
+| main.pcas | +0.77 % | sf_m40 | +0.71 % | sf_m40 | +1.25 % | sf_m40 |
+| main.ncas | +0.85 % | sf_m40 | +0.79 % | sf_m40 | +1.44 % | tt_m40 |
+| main.mirror | -0.46 % | ss_m40 | -0.57 % | ss_m40 | +1.42 % | ff_85 |
+| boost_p.pair | +1.55 % | fs_m40 | +1.50 % | fs_m40 | +1.55 % | fs_m40 |
+| boost_p.tail | -0.50 % | ss_m40 | -0.54 % | ss_m40 | +0.76 % | fs_m40 |
+| boost_p.fold | -0.55 % | fs_m40 | -0.65 % | fs_m40 | -1.41 % | ff_85 |
+| boost_p.pcas | +0.55 % | ss_m40 | +0.60 % | ss_m40 | +1.05 % | tt_85 |
+| boost_p.mirror | -0.39 % | sf_m40 | -0.48 % | sf_m40 | -0.46 % | fs_m40 |
+| boost_n.pair | -0.34 % | fs_85 | -0.49 % | fs_85 | +1.25 % | tt_85 |
+| boost_n.tail | -0.27 % | tt_m40 | -0.21 % | sf_m40 | +2.89 % | ff_85 |
+| boost_n.fold | -0.51 % | tt_m40 | -0.57 % | tt_m40 | +1.33 % | tt_85 |
+| boost_n.pcas | +1.75 % | ff_m40 | +1.74 % | ff_m40 | +2.31 % | sf_m40 |
+| boost_n.mirror | -0.35 % | fs_m40 | -0.45 % | ss_m40 | +2.00 % | ff_85 |
+
+Every group holds the three bounds at every corner.
