@@ -19,9 +19,11 @@ the 15 device tables of the 1.2 V corners in one tclsh and reads every row of
 them in a second one, and prints the wall time and the peak resident memory of
 each.
 
-size runs the sizer on the tables of build/tables into OUT/sizing, held to one
-core of this process's affinity, and prints its wall time, its count of
-evaluations at one corner and the cores it ran on.}
+size runs the sizer as CI's size stage does (with --write, so the schematics and
+the fresh runs are included) on the tables of build/tables into OUT/sizing, held
+to one core of this process's affinity, and prints its wall time, its peak
+resident memory (GNU time's, the largest of the sizer and its children), its
+count of evaluations at one corner and the core it ran on.}
 
 # wall seconds of a script
 proc wall {script} {
@@ -94,15 +96,23 @@ if {[lindex $argv 0] eq "size"} {
         set out $value
     }
     set core [lindex [allowed_cpus] 0]
+    if {![file executable /usr/bin/time]} { puts stderr "bench.tcl: no /usr/bin/time (GNU time) for the peak memory"; exit 1 }
+    set peak_file [file join $out size_peak.txt]
+    file mkdir $out
     set seconds [wall {
-        set text [exec taskset -c $core tclsh [file join $here sizer.tcl] size --out [file join $out sizing] 2>@ stderr]
+        set text [exec taskset -c $core /usr/bin/time -f %M -o $peak_file \
+                      tclsh [file join $here sizer.tcl] size --out [file join $out sizing] --write 2>@ stderr]
     }]
     if {![regexp {size: (\d+) evaluations of one corner in (\d+) rounds} $text -> count rounds]} {
         puts stderr "bench.tcl: the sizer printed no count: $text"
         exit 1
     }
-    puts [format "bench-size: %.1f s on 1 core (cpu %s), %d evaluations of one corner in %d rounds, %.0f ms each" \
-              $seconds $core $count $rounds [expr {$seconds * 1e3 / $count}]]
+    set f [open $peak_file]
+    set kb [string trim [read $f]]
+    close $f
+    if {![string is integer -strict $kb]} { puts stderr "bench.tcl: GNU time gave no peak memory: '$kb'"; exit 1 }
+    puts [format "bench-size: %.1f s on 1 core (cpu %s), peak %.0f MB, %d evaluations of one corner in %d rounds, %.0f ms each" \
+              $seconds $core [expr {$kb / 1024.0}] $count $rounds [expr {$seconds * 1e3 / $count}]]
     exit 0
 }
 if {[lindex $argv 0] ne "tables"} { puts stderr "bench.tcl: unknown bench '[lindex $argv 0]'"; exit 2 }

@@ -114,12 +114,9 @@ proc decks::fet_models {} {
     error "the kit's tt section includes no models_fet.spice"
 }
 
-# Model bins of a device as {lmin lmax wmin wmax} in um: the subcircuit sky130_fd_pr__DEVICE
-# names its BSIM4 model, and each card MODEL.k of the file carries one bin.
-proc decks::bins {device {path ""}} {
-    variable bin_cache
-    if {$path eq ""} { set path [fet_models] }
-    if {[info exists bin_cache($path,$device)]} { return $bin_cache($path,$device) }
+# {text body} of a kit model file and of the subcircuit sky130_fd_pr__DEVICE in it, from its
+# .subckt line to its .ends
+proc decks::subcircuit {device path} {
     if {![file readable $path]} { error "no kit model file $path" }
     set f [open $path]
     set text [read $f]
@@ -127,7 +124,16 @@ proc decks::bins {device {path ""}} {
     if {![regexp -indices "\n\\.subckt\\s+sky130_fd_pr__$device\\s" $text where]} {
         error "$path: no subcircuit sky130_fd_pr__$device"
     }
-    set body [string range $text [lindex $where 1] [string first "\n.ends" $text [lindex $where 1]]]
+    return [list $text [string range $text [lindex $where 0] [string first "\n.ends" $text [lindex $where 1]]]]
+}
+
+# Model bins of a device as {lmin lmax wmin wmax} in um: the subcircuit sky130_fd_pr__DEVICE
+# names its BSIM4 model, and each card MODEL.k of the file carries one bin.
+proc decks::bins {device {path ""}} {
+    variable bin_cache
+    if {$path eq ""} { set path [fet_models] }
+    if {[info exists bin_cache($path,$device)]} { return $bin_cache($path,$device) }
+    lassign [subcircuit $device $path] text body
     if {![regexp -line {^[Mm]\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $body -> model]} {
         error "$path: subcircuit sky130_fd_pr__$device names no model"
     }
@@ -320,15 +326,7 @@ proc decks::vth_term {device {path ""}} {
     variable term_cache
     if {$path eq ""} { set path [fet_models] }
     if {[info exists term_cache($path,$device)]} { return $term_cache($path,$device) }
-    if {![file readable $path]} { error "no kit model file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {![regexp -indices "\n\\.subckt\\s+sky130_fd_pr__$device\\s" $text where]} {
-        error "$path: no subcircuit sky130_fd_pr__$device"
-    }
-    set end [string first "\n.ends" $text [lindex $where 1]]
-    set body [string range $text [lindex $where 0] $end]
+    lassign [subcircuit $device $path] text body
     set params {}
     set delvto ""
     set model ""

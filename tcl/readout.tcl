@@ -423,11 +423,11 @@ proc readout::stage_currents {design corners targets} {
 # A design still short after a pass gets another, up to three.
 proc readout::stage_groups {design corners targets} {
     variable tried_groups 0
-    for {set pass 1} {$pass <= 3} {incr pass} {
+    for {set passes 1} {$passes <= 3} {incr passes} {
         set design [groups_pass $design $corners $targets]
         if {[dict get [evaluate $design $corners $targets] ok]} { break }
     }
-    note "groups: $tried_groups candidates tried in $pass passes"
+    note "groups: $tried_groups candidates tried in [expr {min($passes, 3)}] passes"
     return $design
 }
 proc readout::groups_pass {design corners targets} {

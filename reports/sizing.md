@@ -17,12 +17,12 @@ every corner, and the sizer's drain current, gm and gds are held to the fresh fi
 
 - headroom: the seed fits at 11 corners
 - round 1 at ss_85, ff_85, fs_85
-- groups: 498 candidates tried in 4 passes
+- groups: 498 candidates tried in 3 passes
 - currents: none of 60 grid points meets every row; the nearest, 0.024 short, is taken
-- groups: 498 candidates tried in 4 passes
+- groups: 498 candidates tried in 3 passes
 - round 1: short at ss_85, ff_85, fs_85, tt_27, tt_m40, tt_85, ss_m40, ff_m40, sf_m40, sf_85, fs_m40
 - round 2 at ff_85, ff_m40, fs_85, fs_m40, sf_85, sf_m40, ss_85, ss_m40, tt_27, tt_85, tt_m40
-- groups: 498 candidates tried in 4 passes
+- groups: 498 candidates tried in 3 passes
 - currents: none of 60 grid points meets every row; the nearest, 0.006 short, is taken
 - groups: 80 candidates tried in 1 passes
 - round 2: every row met at 11 corners
