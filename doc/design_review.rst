@@ -11,8 +11,8 @@ review of the first landing and its repair (P1 to P5), the checks of the device 
 the checks of the equation layer and the reading of its change (E1 to E9), the checks of the loop
 equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
-change (C1 to C4), the whole-band runs of the sized amplifier (E21) and the reading of that
-change (C5 to C7). A finding found later gets its row here when it is found.
+change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
+change (C5 to C7) and the limits reader's refusal of a cut file (C8). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -407,14 +407,24 @@ The table below holds every finding in the order of the reviews.
        eight 1.5 um fingers at fs, 6.0 mV at tt and 21.8 mV at fs for eight 0.84 um native
        fingers, and at most 1.9 mV for the hand sizing's 10 um fingers.
      - high
-     - None yet. The lookup could move VGS by the kit's term for the total width against one
-       finger, read from the subcircuit's delvto and the section's sw_vth0, or the sizer could
-       hold its pick against a fresh run of the device at each corner. Until then a device of
-       narrow fingers, the native's above all, is read wrong at the skew corners.
-     - ``tests/tables.test`` cases fingers-nfet_01v8_lvt-tt and fingers-pfet_01v8_lvt-tt (they
-       pass), and fingers-nfet_01v8_lvt-fs, fingers-pfet_01v8_lvt-fs, fingers-nfet_03v3_nvt-tt
-       and fingers-nfet_03v3_nvt-fs (listed misses in ``signoff/pending``).
-     - Open (``misses:tables.test:fingers-*``).
+     - The lookup moves a group's gate voltage by the kit's delvto of its total width against
+       that of one finger (``lookup::shift``, ``decks::vth_shift``), read from the subcircuit of
+       the model file with the section's parameters; no coefficient is typed in, and a missing
+       or garbled one is refused by name. The equation layer reads every point this way, and
+       its vgs is the group's own. ``lookup::current`` reads a group's current as the inverse of
+       ``lookup::vgs_at``. BSIM4 also reads the threshold in its mobility, so a shift of the
+       threshold is not quite one of VGS, and a native term of 20 mV or more still leaves the
+       lookup 2.2 to 3.7 % low (doc/tables.md section 3.4). The sizer holds every group that it
+       draws against a fresh run at every corner (doc/sizer.md section 5).
+     - ``tests/tables.test`` at 3f460f8: fingers-nfet_01v8_lvt-fs -0.16 %, fingers-pfet_01v8_lvt-fs
+       -1.83 %, fingers-nfet_03v3_nvt-tt -0.90 %, fingers-pfet_01v8_lvt-16x1.5-sf +1.55 %,
+       fingers-nfet_03v3_nvt-4x0.55-ss -1.78 % and fingers-nfet_03v3_nvt-1x0.55-fs -0.000 % pass;
+       fingers-nfet_03v3_nvt-fs -2.52 %, -16x0.55-ss -2.16 %, -4x0.55-fs -3.09 % and
+       -16x0.55-fs -3.67 % are listed misses; term-* against hand figures of the kit's formula and
+       a small model file's refusals; fingers-width-not-held. ``tests/lookup.test`` shift-*,
+       scaled-shifted, current-*. The size command's fresh runs (``tests/fresh.test``).
+     - Answered for the 1.8 V devices and for the sizer's own groups; open for native groups of
+       a term past 20 mV (``misses:tables.test:fingers-nfet_03v3_nvt-*``).
    * - E1
      - The first-order GBW, Gm over the output capacitance, reads 51.33 MHz on the test circuit of
        the hand sizing's main stage (tt_27), where the AC run gives 38.40 MHz. The mirror's gate
@@ -580,8 +590,12 @@ The table below holds every finding in the order of the reviews.
        35.91 MHz (-6.3 %). With the boosters' Thevenin form (E21, ``.ci/run`` on a clean clone
        of f2f3576) tt_27 reads 42.12 MHz (+3.6 %) and 52.62 deg against 53.90 deg and fs_85
        39.10 MHz (+2.0 %) and 44.10 deg against 45.49 deg, both inside the bounds, and ss_85
-       36.03 MHz (+5.8 %) and 45.23 deg against 49.97 deg, further out.
-     - Open for ss_85 (``misses:equations.test:loop-early-ss_85``).
+       36.03 MHz (+5.8 %) and 45.23 deg against 49.97 deg, further out. With the kit's width
+       term (T7, ``tests/equations.test`` at 3f460f8) the check deck's bias lines are the
+       groups' own gate voltages, and its probe run moved: fs_85 reads 44.09 against 46.61 deg
+       (now past the 1.5 deg bound) and ss_85 45.22 against 49.54 deg.
+     - Open for ss_85 and fs_85 (``misses:equations.test:loop-early-ss_85`` and
+       ``loop-early-fs_85``).
    * - E14
      - The offset check compared only the 3 sigma sum with the 40-sample Monte Carlo, within 25 %.
        With the folding sources' term removed the equation gave 3.18 mV against 4.02 mV (-21 %)
@@ -744,7 +758,9 @@ The table below holds every finding in the order of the reviews.
        margin and its local loops keep 83 to 85 deg (booster P) and 68 to 72 deg (booster N) in
        the equation (reports/sizing.md). Booster P's local loop now crosses 1 under the main
        loop's unity-gain frequency, and its doublet (8 to 17 MHz) leaves a slow settling part that
-       no bench judges yet.
+       no bench judges yet. The sizing of 3f460f8 (T7) keeps one crossing with 19.5 to 20.6 dB of
+       gain margin and local loops of 84.5 to 85.9 deg (P) and 73.7 to 77.1 deg (N), with booster
+       P's doublet at 5 to 12 MHz.
      - ``tests/readout_ota.test``: step-NAME at all 11 corners, band-NAME and local-BOOSTER-NAME at
        tt_27, ss_85 and ff_85 against probe runs from 1 kHz to 10 GHz, fault-local-loop
        (tests/faults/local_loop_dropped.patch); ``tests/equations.test`` cases band-one-pole,
@@ -793,6 +809,22 @@ The table below holds every finding in the order of the reviews.
      - low
      - None yet. The band's sampling (8 points a decade from 100 kHz) and the groups' grids are
        the levers; a coarser band would miss more of what band-narrow-resonance shows.
-     - ``make bench-size``; doc/sizer.md section 6.
+     - ``make bench-size``; doc/sizer.md section 6. At b541a5d, on the design of 3f460f8, whose
+       width term (T7) sent the search down a longer path: 5236 evaluations, 459.5 s on one core
+       with the schematics and the fresh runs (about 0.2 s of ngspice a corner), 1044 MB of peak memory.
      - Open, reported only.
+   * - C8
+     - The limits reader read its file with patterns a key at a time. A copy of the locked
+       limits file cut inside the slew row's ``unit = "V/`` was refused as "binding row slew has
+       no evaluator", since the row's ``stretch = true`` after the cut was lost, and a copy cut
+       inside ``min = 10`` was read as ``min = 1``.
+     - medium
+     - ``equations::limits_text`` checks every line before either reader sees it (a string closed
+       on its line, a complete number, boolean or array, the last line ending with its newline)
+       and refuses with the line and the key named: "unterminated string in the value of unit",
+       "the file ends inside line 146, the value of min is cut".
+     - ``tests/sizer.test`` at 3f460f8: spec-locked, spec-cut-string, spec-cut-value,
+       spec-cut-corners, spec-cut-comment, spec-garbled-* (ten values), spec-comment-after.
+       tcl/vgs.tcl keeps its own corner reader, which does not check its lines.
+     - Answered for the sizer and the equation layer; tcl/vgs.tcl's reader is not changed.
 

@@ -392,15 +392,19 @@ margin with 0.08 nV/rtHz and 1.5 uA to spare, the tightest rows of the sizing.
 ### 7.6 The sizer's design
 
 The sizer (doc/sizer.md) starts from this hand sizing and keeps its topology, node voltages and
-bias cell. `make size` at f2f3576 finds a design of 108.0 uA at tt against the hand sizing's
-113.5 uA, with 18 uA in the pair (L 0.5 um, 10 fingers), 9 uA in each output branch, four 5p73
-segments in parallel for each of R1 and R2, booster P at 5.5 uA and booster N at 7.5 uA, the
-compensation plates of the hand sizing (16 x 16 um on out, 24 x 24 um on gp, 12 x 12 um on gn)
-and a 23.7 um square cap_mim_m3_1 for the integrator. Its worst margins are phase margin 10.0 %
-(ff_85), GBW 11.7 % (ss_85), offset 11.1 % (ss_m40), current 15.3 % (ff_85) and noise 16.4 %
-(ss_85). Over the whole band its main loop crosses 1 once with 18.5 to 19.7 dB of gain margin,
-and the boosters' local loops keep 83.4 to 85.3 deg (booster P) and 67.9 to 72.3 deg (booster N).
-The output pfet cascode keeps 7.2 mV past the 50 mV rule at ff_85 (reports/sizing.md). The sizer
+bias cell. `make size` at 3f460f8 finds a design of 106.0 uA at tt against the hand sizing's
+113.5 uA, with 20 uA in the pair (L 1 um, 6 fingers), 10.5 uA in each output branch, four 5p73
+segments in parallel for each of R1 and R2, both boosters at 5 uA, compensation plates of 12 x 12
+um on out, 28 x 28 um on gp and 12 x 12 um on gn, and a 23.7 um square cap_mim_m3_1 for the
+integrator. Its worst margins are offset 10.1 % (ss_m40), phase margin 11.1 % (ff_85), noise
+12.2 % (ss_85), current 16.9 % (ff_85) and GBW 30.5 % (ss_85). Over the whole band its main loop
+crosses 1 once with 19.5 to 20.6 dB of gain margin, and the boosters' local loops keep 84.5 to
+85.9 deg (booster P) and 73.7 to 77.1 deg (booster N). The output pfet cascode keeps 1.4 mV past
+the 50 mV rule at ff_85 (reports/sizing.md). Every device of it, run alone by ngspice at its
+solved bias, carries the sizer's current within 1.75 % at every corner (doc/sizer.md section 5).
+The search reads each group's gate voltage with the kit's threshold term of its total width
+(doc/tables.md section 3.4), which moved the search onto another path than that of f2f3576, whose
+design drew 108.0 uA with a pair of L 0.5 um and 10 fingers. The sizer
 writes these sizes into design/readout/readout_pair.sch, readout_ota.sch and the two booster
 cells. The hand sizing stays the sizer's seed and the reference of the equation checks.
 
@@ -408,15 +412,15 @@ The sizing of b5cb59c (102.5 uA, no compensation plates) met every row of the eq
 its first crossing and rang in unity feedback at 94 to 140 MHz (design review E21).
 
 The sized schematic's loop in unity feedback, with ideal bias lines from the equation layer, was
-simulated by `tests/readout_ota.test` at f2f3576. The results are listed below, each as the
+simulated by `tests/readout_ota.test` at 3f460f8. The results are listed below, each as the
 equation layer's figure against ngspice's: the loop at its first crossing, its gain margin over
 the whole band, and each booster's local loop.
 
 | corner | GBW (MHz) | phase margin (deg) | gain margin (dB) | booster P's local loop (MHz, deg) | booster N's local loop (MHz, deg) | largest node error (mV) |
 |---|---|---|---|---|---|---|
-| tt_27 | 30.03 / 30.06 | 67.12 / 67.37 | 18.9 / 19.9 | 10.4, 84.3 / 10.6, 84.5 | 35.6, 70.2 / 36.0, 69.9 | -0.6 (m1) |
-| ss_85 | 22.34 / 22.43 | 68.15 / 68.80 | 19.6 / 20.8 | 7.2, 85.0 / 7.3, 85.2 | 26.1, 71.2 / 26.7, 70.6 | +1.1 (m2) |
-| ff_85 | 31.37 / 31.53 | 66.02 / 65.95 | 18.5 / 19.1 | 11.5, 83.4 / 11.9, 83.2 | 38.1, 69.3 / 41.0, 66.2 | +8.7 (m2) |
+| tt_27 | 33.71 / 33.72 | 67.53 / 67.93 | 20.0 / 20.8 | 7.2, 85.2 / 7.2, 85.4 | 25.1, 75.3 / 24.9, 76.0 | -2.0 (m2) |
+| ss_85 | 26.11 / 26.19 | 67.99 / 68.42 | 20.4 / 21.3 | 4.9, 85.9 / 5.0, 86.0 | 18.3, 76.2 / 18.2, 76.7 | -1.2 (m2) |
+| ff_85 | 35.22 / 35.29 | 66.67 / 67.07 | 19.5 / 20.0 | 7.9, 84.6 / 8.1, 84.7 | 27.1, 73.7 / 27.3, 73.7 | -2.3 (f2) |
 
 After a 10 mV step on inp in unity feedback the output settles at all 11 corners: from 320 ns
 to 1.2 us its peak-to-peak is under 0.001 mV at every corner, and it ends at 0.7899 to 0.7902 V

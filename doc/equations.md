@@ -41,6 +41,12 @@ Every other device sits between fixed nodes: the fold node Vfold and the mirror 
 held by the boosters on the output side and by the cascode gate bias on the diode side. The mirror's
 gates hang on the diode-side cascode's drain, which therefore sits at VGS of the mirror.
 
+Each device point is read at its current: the gate voltage comes from `lookup::vgs_at` on id/w,
+and gm/id, gm/gds, VDSAT and the capacitances from the table at that voltage. A group of nf
+fingers carries the kit's threshold term of its total width, so the table's finger is read at the
+group's VGS plus that term (doc/tables.md section 3.4). The point's vgs is the group's own, the
+gate voltage that the bias cell must give, and its vth is the group's.
+
 The slack of a device is VDS - VDSAT - 50 mV, with VDSAT the BSIM4 output parameter read from the
 table at the device's own bias. The main stage is evaluated at out = Vref - 0.3 V, Vref and
 Vref + 50 mV, and each booster at the gate voltage that its cascode needs. `equations::headroom`
@@ -368,9 +374,13 @@ The test circuits are listed below.
 
 ## 10. Check figures
 
-The table below gives each check of `tests/equations.test` in `.ci/run` on a clean clone of
-f2f3576, on the tables of `make tables` built from the table code of 1398fc9, which f2f3576
-keeps, all at tt and 27 C unless named. Against the run at 2733258, the boosters' Thevenin form
+The table below gives each check of `tests/equations.test` at 3f460f8, on the tables of `make
+tables` built from the table code of 1398fc9, which 3f460f8 keeps, all at tt and 27 C unless
+named. Against the run at f2f3576, the kit's threshold term of each group's total width (doc/tables.md
+section 3.4, design review T7) moved the bias lines that the check decks take from the equation
+layer at ss_85 and fs_85, and with them the probe runs of the loops with transistor boosters; the
+earlier sizing's loop at fs_85 left its phase bound (44.09 against 46.61 deg), and is a listed
+miss. Against the run at 2733258, the boosters' Thevenin form
 at the gate (section 3.1, design review E21) moved the loops with transistor boosters, the
 own-network figure of the one-pole row and the fold line's noise share (0.077 to 0.076 nV/rtHz);
 the earlier sizing's loops at tt_27 and fs_85 came inside their bounds, and its loop at ss_85
@@ -390,11 +400,11 @@ the hand sizing of doc/design.md section 7 with the degeneration of section 9.
 | GBW, the survey's 1 / (2 pi (R1 + R2) C) | 85.77 MHz | 37.21 MHz | must lie outside 10 % |
 | phase margin, boosters of gain 30 | 72.29 deg | 72.33 deg | 1.5 deg |
 | loop with transistor boosters, tt_27 | 38.60 MHz, 70.98 deg | 39.15 MHz, 70.81 deg | 5 %, 1.5 deg |
-| loop with transistor boosters, ss_85 | 31.34 MHz, 70.74 deg | 31.81 MHz, 70.61 deg | 5 %, 1.5 deg |
-| loop with transistor boosters, fs_85 | 35.88 MHz, 69.22 deg | 36.49 MHz, 68.96 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, ss_85 | 31.35 MHz, 70.74 deg | 31.74 MHz, 70.52 deg | 5 %, 1.5 deg |
+| loop with transistor boosters, fs_85 | 35.88 MHz, 69.22 deg | 36.43 MHz, 69.26 deg | 5 %, 1.5 deg |
 | loop with the earlier sizing's boosters, tt_27 | 42.12 MHz, 52.62 deg | 40.64 MHz, 53.90 deg | 5 %, 1.5 deg |
-| loop with the earlier sizing's boosters, ss_85 (listed miss) | 36.03 MHz, 45.23 deg | 34.04 MHz, 49.97 deg | 5 %, 1.5 deg |
-| loop with the earlier sizing's boosters, fs_85 | 39.10 MHz, 44.10 deg | 38.32 MHz, 45.49 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, ss_85 (listed miss) | 36.03 MHz, 45.22 deg | 34.07 MHz, 49.54 deg | 5 %, 1.5 deg |
+| loop with the earlier sizing's boosters, fs_85 (listed miss) | 39.12 MHz, 44.09 deg | 38.15 MHz, 46.61 deg | 5 %, 1.5 deg |
 | one-pole boosters, tt_27 | 68.93 deg | 70.81 deg | 3 deg, and under the boosters' own networks (70.98 deg) |
 | DC gain of booster P, closed form (simple mirror, no degeneration) | 40.6 dB | 39.7 dB | 3 dB |
 | booster P's own network at 1 kHz | 39.8 dB | 39.7 dB | 1 dB |

@@ -5,8 +5,9 @@
 `tclsh tcl/sizer.tcl size` (`make size`) chooses the currents, the length and finger count of each
 device group, the degeneration and the integrating capacitor of the read-out amplifier, so that
 every binding row of the specification holds with 10 % of margin at all 11 sign-off corners. It
-works on the device tables (doc/tables.md) through the equation layer (doc/equations.md) and never
-runs ngspice. The sizing procedure is `tcl/readout.tcl`. The command writes the chosen design to
+works on the device tables (doc/tables.md) through the equation layer (doc/equations.md). ngspice
+runs only once the design is chosen, to hold every device of it against a fresh simulation at
+its solved bias (section 5). The sizing procedure is `tcl/readout.tcl`. The command writes the chosen design to
 build/sizing/sizes.tcl and its report to build/sizing/sizing.md. With `--write` it also draws the
 amplifier's schematics, writes every size into them through xschem, and reads each size back from
 their netlist (section 5).
@@ -30,6 +31,7 @@ The command's options are listed below.
 | --design | design/readout/paper.tcl | the seed: topology, node voltages, load, output range, bias cell and first sizes |
 | --out | build/sizing | folder of sizes.tcl, sizing.md and, with --write, the schematics |
 | --write | off | draw the schematics, write the sizes into them and read them back |
+| --pending | signoff/pending | open list whose misses:sizer: rows name the groups that may miss the fresh runs' bounds |
 
 The seed gives what the search does not vary: Vref (0.78 V), the fold nodes and mirror drains
 that the boosters and the bias cell hold, the 1 pF load, the output range, the finger width of
@@ -73,11 +75,12 @@ The sizing of b5cb59c met it at every corner and oscillated, and no sizing of th
 meets both it and the local-loop rule: with the held node's pole at 117 to 224 MHz (f2, ss_85 to
 ff_m40), a local loop of 66 deg crosses 1 well under the pole, while three times the main loop's
 unity-gain frequency is 67 to 126 MHz. The sized boosters therefore sit on the other side of the
-main loop's unity-gain frequency: booster P's local loop crosses 1 at 0.3 to 0.4 times it and
-booster N's at 1.1 to 1.3 times it (reports/sizing.md section 3). Booster P's doublet, 8 to 17 MHz,
-lies under the main loop's unity-gain frequency, so a step leaves a slow part that settles with
-about 1 / (2 pi 8 MHz) = 20 ns; its size against the integrator's settling error is judged by the
-step bench of the top cell, not built yet (benches:step).
+main loop's unity-gain frequency: in the sizing of 3f460f8 booster P's local loop crosses 1 at
+about 0.2 times it and booster N's at 0.7 to 0.85 times it (reports/sizing.md section 3). Booster
+P's doublet, 5 to 12 MHz, and booster N's, 18 to 36 MHz, lie under the main loop's unity-gain
+frequency, so a step leaves a slow part that settles with about 1 / (2 pi 5 MHz) = 32 ns; its
+size against the integrator's settling error is judged by the step bench of the top cell, not
+built yet (benches:step).
 
 The integrating capacitor (cap_mim_m3_1) is the least square plate, on a 0.1 um step from 2 to
 30 um (the largest plate of the kit's Magic generator), whose capacitance at every corner is at
@@ -150,13 +153,39 @@ evaluation takes is given in section 6.
 ## 5. Outputs
 
 sizes.tcl holds the chosen design in the form of design/readout/paper.tcl, as a Tcl variable
-`sizing`, with the integrator's plate added. sizing.md has six sections: the method with its
+`sizing`, with the integrator's plate added. sizing.md has seven sections: the method with its
 counts, the sizes, currents and capacitors, the figures at every corner (the tables of
 `make paper`, each booster's local loop, the main loop's crossings, gain margin and peak over the
 whole band, and Vref, the output range and the ten bias lines at every corner), each binding row's worst corner and margin, the figures at 1.08 and 1.32 V, and
 each planted fault's predicted figure at its worst corner and at every corner. At 1.08 and 1.32 V
 the fold nodes, which the bias cell sets from vdd, move with the supply, and a corner where a
-device falls outside the tables is named with that device. These two supplies gate nothing.
+device falls outside the tables is named with that device. These two supplies gate nothing. The
+seventh section holds the fresh runs described below.
+
+Every device of the chosen design is then simulated by ngspice at the terminal voltages that the
+equation layer solved for it (`tcl/fresh.tcl`): the main stage with out at Vref and each booster
+at its own output, both sides of each group, at every corner of the specification. One deck a
+corner is written and run under OUT/fresh/CORNER, one after the other, with the corner's section
+loaded as the tables load it and signoff's start-up lines. Each instance is drawn as the
+schematic draws it (L, W of all fingers and nf) and has a source of its own on every terminal,
+an nfet's source at 0 V and a pfet's at vdd, so that the group's gate voltage, including the
+kit's threshold term of its total width (doc/tables.md section 3.4), is applied as the bias cell
+must give it. The error of a figure is (sizer - fresh) / fresh, and a group's figure at a corner
+is the worse of its two sides. The bounds are listed below.
+
+| figure | bound |
+|---|---|
+| drain current | 2 % |
+| gm | 3 % |
+| gds | 10 % |
+
+A group past a bound at a corner fails the size command unless the pending file lists it as
+`misses:sizer:GROUP-CORNER` with its figures, and a listed group that holds, a row of an unknown
+group or corner, a row without a figure and a row listed twice fail it too. The command still
+writes its report and files first. tests/all.tcl leaves these rows to the size command. A
+missing log, an Error line, a figure that is missing, printed twice or no number and a log
+without its closing line stop the command. The report gives the worst error of each figure with
+its group, side and corner, and each group's worst error of each figure over the corners.
 
 With `--write` the sizer writes the schematics in three steps.
 
@@ -186,41 +215,51 @@ when that cell is drawn.
 
 ## 6. Run figures
 
-The figures below are those of `make size` and `make bench-size` at f2f3576, on the tables of
-`make tables` from the table code of 1398fc9; `.ci/run` on a clean clone of f2f3576 gave the same
-design and report (its size stage: 2084 evaluations in 178.7 s).
+The figures below are those of `make bench-size` at b541a5d, which runs the command of CI's size
+stage on one core and wrote the committed report, on the tables of `make tables` from the table
+code of 1398fc9. The design is that of 3f460f8, whose `.ci/run` on a clean clone gave the same
+design and report, apart from the count of passes (its size stage: 421.4 s on a machine of 8
+cores).
 
 | item | figure |
 |---|---|
-| evaluations at one corner | 2084, in 2 rounds (reports/sizing.md section 1) |
-| time on one core (`make bench-size`) | 175.9 s, 84 ms an evaluation with the table loads and the report |
-| supply current at tt, 27 C | 108.0 uA (the hand sizing: 113.5 uA) |
-| gate, resistor and compensation area | 2535 um2, of which 1076 um2 are the three compensation plates |
-| worst margins | phase margin 10.0 % (ff_85), GBW 11.7 % (ss_85), offset 11.1 % (ss_m40), current 15.3 % (ff_85), noise 16.4 % (ss_85) |
-| whole band | one crossing of 1 at every corner, gain margin 18.5 dB at least (ff_85), local loops 83.4 deg (booster P, ff_85) and 67.9 deg (booster N, ff_m40) at least |
-| least saturation slack | 7.2 mV past the 50 mV rule (output pfet cascode, ff_85) |
+| evaluations at one corner | 5236, in 2 rounds (reports/sizing.md section 1) |
+| time on one core (`make bench-size`, with the schematics and the fresh runs) | 459.5 s, 88 ms an evaluation with the table loads, the report, the schematics and the fresh runs |
+| peak resident memory | 1044 MB (GNU time's, the sizer's tclsh) |
+| supply current at tt, 27 C | 106.0 uA (the hand sizing: 113.5 uA) |
+| gate, resistor and compensation area | 2781 um2, of which 1072 um2 are the three compensation plates |
+| worst margins | offset 10.1 % (ss_m40), phase margin 11.1 % (ff_85), noise 12.2 % (ss_85), current 16.9 % (ff_85), GBW 30.5 % (ss_85) |
+| whole band | one crossing of 1 at every corner, gain margin 19.5 dB at least (ff_85), local loops 84.5 deg (booster P, ff_m40) and 73.7 deg (booster N, ff_85) at least |
+| least saturation slack | 1.4 mV past the 50 mV rule (output pfet cascode, ff_85) |
 | integrating capacitor | cap_mim_m3_1 of 23.7 x 23.7 um, 1.0045 pF at ff and 1.2786 pF at ss |
 | schematics written | 4, with 116 sizes read back from the netlist |
+| fresh runs, worst errors | drain current +1.75 % and gm +1.74 % (boost_n.pcas side 2, ff_m40), gds -4.01 % (main.fold side 1, fs_85); every group within its bounds at every corner |
 
-The goal of architecture section 8 (about 2,000 evaluations in under 60 s on one core) is not met:
-the whole band of three loops (about 150 ms where it is solved), the three compensation groups
-(30 more candidates a pass) and four passes of the group sweeps in the first round took the run
-from 698 evaluations and 38.1 to 55.6 s (2733258 and ef5acdb, whose design rang) to 2084 and
-175.9 s. At 1.08 V the output pfet cascode has 40 mV at the top of the output range, outside the
-tables, at every corner, so that supply has no figures (design review E19).
+The kit's width term moved every group's gate voltage by at most 1.9 mV, and the search took
+another path from it. At f2f3576 (2084 evaluations, 175.9 s on one core) one group sweep ran
+out of its three passes, the first round fell short at two corners, and the second searched at
+five. Here three group sweeps ran out of their passes (two in the first round and one in the
+second), and the first round's design fell short at all 11 corners, so the second searched at
+every corner. The reports up to f2f3576 counted a sweep that ran out of passes as four passes;
+the count now stops at three. The design it found draws 2 uA less than that of f2f3576 (108.0 uA) with a pair of L 1 um
+and 6 fingers in place of L 0.5 um and 10 fingers. The goal of architecture section 8 (about
+2,000 evaluations in under 60 s on one core) is not met (design review C7). At 1.08 V the output
+pfet cascode has 40 mV at the top of the output range, outside the tables, at every corner, so
+that supply has no figures (design review E19).
 
 The planted faults are predicted as listed below, at their worst corner. The report lists each
 at every corner.
 
 | fault | row | predicted figure | bound | result |
 |---|---|---|---|---|
-| pair_w_half | input_noise | 21.73 nV/rtHz (ss_85) | at most 25 | predicted to survive |
-| degeneration_double | gbw | 19.52 MHz (ss_85) | at least 20 | predicted to be caught |
+| pair_w_half | input_noise | 23.82 nV/rtHz (ss_85) | at most 25 | predicted to survive |
+| degeneration_double | gbw | 22.79 MHz (ss_85) | at least 20 | predicted to survive |
 | native_bias_moved | dc_gain | none | at least 60 | not predicted: the bias cell is not in the equation layer yet |
 
-The predicted survivor stays as it is, and the design is not weakened to catch it (design review
-R6). degeneration_double survived on the sizing of 2733258 (29.65 MHz); the compensation of
-design review E21 lowered the GBW, and with it the fault's figure.
+The predicted survivors stay as they are, and the design is not weakened to catch them (design
+review R6). degeneration_double was predicted to be caught on the sizing of f2f3576 (19.52 MHz);
+the present sizing's GBW at ss_85 is 26.1 MHz against 22.3 MHz there, and the fault's figure
+rose with it.
 
 ## 7. Not built yet
 
@@ -237,7 +276,10 @@ inside kept (noise and GBW), a device under the saturation margin and a booster 
 30, the whole-band rules just past each bound (two crossings against one, a gain margin of 10.99
 against 11.01 dB, a local phase margin of 65.9 against 66.1 deg on either booster) and whole-band
 figures without the local margins refused, the sum of the shortfalls, the specification refused for each garbled case of
-tests/cases/sizer/ and for the kit nokit, a seed with no headroom stopped with its device and
+tests/cases/sizer/ and for the kit nokit, the locked limits file read whole (6 binding rows, 3
+stretch rows, 11 corners), copies of it cut inside the slew row's unit string and inside its
+`min = 10` refused by both readers with the cut named (spec-cut-*), and ten garbled values
+refused (spec-garbled-*), a seed with no headroom stopped with its device and
 corner named, a small search at tt_27 that keeps the least current and the least mirror, the
 sizes file read back, the planted faults against hand figures (the pair's fingers halved, R1 + R2
 doubled within 0.1 %), the report's sections, and the command line with a table folder that has
@@ -256,6 +298,17 @@ reader of tcl/netlist.tcl, which the layout script and tcl/vgs.tcl share (two su
 apart and merged, a device outside a subcircuit and an unclosed subcircuit refused). A change to
 an instance that the schematic lacks, and a netlist in which xschem marks a symbol as missing, are
 refused in tests/xschem.test.
+
+tests/fresh.test holds the fresh runs: each bound just past and just inside (2.01 and 1.99 % for
+the drain current, the same at 3 and 10 %, both signs), the worse side and the worst group and
+corner picked from unequal errors in both orders, a missing log and logs with an Error line, a
+figure that is no number, a missing instance, a figure printed twice and no closing line, each
+refused, an unlisted miss, a listed miss, a listed row that holds and garbled rows (no
+GROUP-CORNER form, an unknown group or corner, no figure, listed twice), the deck's senses (eight
+fingers drawn as W 80 um, nf 8, and a pfet's sources at vdd), and, as a second simulation, one
+nfet and one pfet point on the table grid at tt_1v2 whose fresh figures are the table's own
+within 0.01 %. tests/runner.test holds a misses:sizer: row left to the size command and the
+look-alike rows that the runner still refuses.
 
 tests/draw.test draws the four cells and holds every device's nodes against the equation layer's
 own network (`equations::terminals`) and the booster check circuits, and refuses garbled options.

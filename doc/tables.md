@@ -74,7 +74,8 @@ model, and 0.9 um is the longest native length.
 Every instance is one finger (nf 1) of its width. A device of nf fingers of width w and
 multiplier m carries id/w times w times nf times m, and the per-width capacitances and flicker
 noise scale the same way (`lookup::scaled`). A width that the table does not hold is refused,
-never scaled from another width. Section 3.4 gives where the scaling by nf is not exact.
+never scaled from another width. A group of nf fingers is read at a gate voltage moved by the kit's
+threshold term of its total width (section 3.4).
 
 ### 3.2 Columns
 
@@ -175,26 +176,62 @@ The kit adds to each section's threshold a term in the subcircuit's w, which is 
 of all fingers together. For nfet_01v8_lvt it is sw_vth0 (0.020 x 8/l + 0.980) (0.017 x 7/w +
 0.983) (0.0007 x 56/(w l) + 0.9993), with l and w in um and sw_vth0 the section's shift (0 at tt,
 0.027 V at fs). The pfet's term has its own coefficients, and the native's adds 0.0058/w V at
-every section. A device of nf fingers therefore has a threshold that one finger of the same width
-does not have, and the table's one finger times nf is exact only where the term is zero. The
-table below gives eight fingers read as eight times the table's row against a fresh run of
-eight fingers at the bias points of section 3.3 (`tclsh tests/all.tcl tables.test` at
-5d359f0, cases fingers-DEVICE-PROCESS).
+every section. The model card of a group of nf fingers is the same as that of one finger, since
+ngspice picks the bin by w/nf, and the drain resistance scales with 1/nf, so the term is the only
+part of the kit's subcircuit that makes nf fingers differ from nf times one finger.
 
-| device | finger (um) | section | eight times the row | fresh run of eight fingers | error |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 1.5 | tt_1v2 | 16.39 uA | 16.39 uA | 0.000 % |
-| nfet_01v8_lvt | 1.5 | fs_1v2 | 7.58 uA | 8.26 uA | -8.27 % |
-| pfet_01v8_lvt | 1.5 | tt_1v2 | 11.24 uA | 11.24 uA | 0.000 % |
-| pfet_01v8_lvt | 1.5 | fs_1v2 | 40.35 uA | 37.88 uA | +6.51 % |
-| nfet_03v3_nvt | 0.84 | tt_1v2 | 22.58 uA | 24.80 uA | -8.95 % |
-| nfet_03v3_nvt | 0.84 | fs_1v2 | 5.75 uA | 8.92 uA | -35.5 % |
+The lookup therefore moves the gate voltage of a group. One finger of width w at the table's
+VGS stands for a group of nf such fingers at VGS - s, where s = d(w) - d(nf w) for an nmos, s =
+d(nf w) - d(w) for a pmos in its own sense, and d is the kit's delvto at the process section. The
+term is read from the model file that the sections include (continuous/models_fet.spice), the
+file of the width bins: `decks::vth_term` takes the delvto expression that the subcircuit passes
+to its model, the subcircuit's own parameters and the model card's type, and `decks::delvto`
+evaluates it with the section's global parameters (the section's own .param lines and those of
+every file that it includes). No coefficient is typed into the tool. A parameter that the section
+does not define, one that it defines in two ways, an expression that is no expression, a number
+with a SPICE unit suffix and a subcircuit that passes no delvto are refused with the name. The
+kit's gauss terms are multiplied by MC_MM_SWITCH, which is 0 at every corner, and are taken at
+their nominal.
 
-By the kit's formula, eight fingers of 1.5 um move the threshold at fs by 4.2 mV (nfet) and
-12.2 mV (pfet) against one finger, eight native fingers of 0.84 um by 6.0 mV at tt and 21.8 mV
-at fs, and the hand sizing's fingers of 10 um by at most 1.9 mV (its pfet cascode of 10 fingers,
-L 0.5 um, at fs). This is design review T7. It is open, and the failing cases are listed misses
-in signoff/pending.
+The table below gives the term and the lookup of a group against a fresh run of that group, at
+the bias points of section 3.3 and L 0.5 um (`tclsh tests/all.tcl tables.test` in `.ci/run` on a clean clone of 3f460f8, cases
+fingers-*). The column "one finger times nf" is the reading before the term was applied, from the
+same run at 5d359f0.
+
+| device | fingers | section | term s (mV) | one finger times nf | lookup with the term | fresh run | error |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 8 x 1.5 um | tt_1v2 | 0.00 | 16.39 uA (0.000 %) | 16.39 uA | 16.39 uA | -0.000 % |
+| nfet_01v8_lvt | 8 x 1.5 um | fs_1v2 | +4.16 | 7.58 uA (-8.27 %) | 8.247 uA | 8.260 uA | -0.16 % |
+| pfet_01v8_lvt | 8 x 1.5 um | tt_1v2 | 0.00 | 11.24 uA (0.000 %) | 11.24 uA | 11.24 uA | +0.000 % |
+| pfet_01v8_lvt | 8 x 1.5 um | fs_1v2 | -12.19 | 40.35 uA (+6.51 %) | 37.19 uA | 37.88 uA | -1.83 % |
+| pfet_01v8_lvt | 16 x 1.5 um | sf_1v2 | +12.54 | | 3.049 uA | 3.003 uA | +1.55 % |
+| nfet_03v3_nvt | 8 x 0.84 um | tt_1v2 | +6.04 | 22.58 uA (-8.95 %) | 24.58 uA | 24.80 uA | -0.90 % |
+| nfet_03v3_nvt | 8 x 0.84 um | fs_1v2 | +21.85 | 5.75 uA (-35.5 %) | 8.691 uA | 8.916 uA | -2.52 % |
+| nfet_03v3_nvt | 4 x 0.55 um | ss_1v2 | +17.62 | | 3.671 uA | 3.738 uA | -1.78 % |
+| nfet_03v3_nvt | 16 x 0.55 um | ss_1v2 | +22.03 | | 15.82 uA | 16.17 uA | -2.16 % |
+| nfet_03v3_nvt | 4 x 0.55 um | fs_1v2 | +28.60 | | 2.525 uA | 2.605 uA | -3.09 % |
+| nfet_03v3_nvt | 16 x 0.55 um | fs_1v2 | +35.75 | | 11.50 uA | 11.94 uA | -3.67 % |
+| nfet_03v3_nvt | 1 x 0.55 um | fs_1v2 | 0 | | 0.3665 uA | 0.3665 uA | -0.000 % |
+
+The lookup of a group is the inverse of `lookup::vgs_at`, the table's id/w along VGS interpolated
+in its logarithm at the moved voltage (`lookup::current`). Every group of the 1.8 V devices now
+lies within 2 % of its fresh run. Four native groups with a term of 20 mV or more still read 2.2
+to 3.7 % low, and they are listed misses in signoff/pending. BSIM4 takes the term as a shift of
+its threshold, and its mobility degradation and other terms read the threshold as well, so a
+shift of the threshold is not quite a shift of VGS. A one-off deck, not kept in the project, gave
+one 0.55 um native finger at fs_1v2 with its delvto set to that of sixteen fingers the current of
+sixteen fingers over 16 within 0.003 %, while the same finger at VGS moved by the 35.75 mV term
+read 3.5 % low. The native's cascode bias device carries a few uA, where -3.7 % of current is
+about 2.5 mV of VGS at its gm/id of 15. The sizer's own fresh runs (doc/sizer.md section 5) hold
+every group that it draws within 2 % of ngspice.
+
+For the hand sizing's fingers of 10 um the term is at most 1.9 mV (its pfet cascode of 10
+fingers, L 0.5 um, at fs). A width that the tables do not hold, such as 1 um, is refused by name
+(case fingers-width-not-held), and one finger has no term at any section (fingers-one-finger-term,
+term-one-finger). The cases term-* read the kit's term against hand figures from its formula
+(4.156 mV for eight 1.5 um nfet_01v8_lvt fingers at fs, -12.19 mV for the pfet's, 6.04 mV for eight
+0.84 um native fingers at tt) and a small model file's terms, and refuse a missing parameter, a
+garbled expression, a unit suffix and a subcircuit without delvto.
 
 ## 4. How the device tables are simulated
 
@@ -360,6 +397,13 @@ metres. Each interpolates in VSB, VDS and VGS at a width, length and temperature
 refuses any point outside an axis. Nothing is extrapolated. The small-signal columns are
 interpolated on their sub-grid only.
 
+A group of nf fingers is read at its own gate voltage. `lookup::shift` gives the kit's threshold
+term of the group against one finger (section 3.4), zero for one finger. `lookup::scaled` and
+`lookup::current` add it to the group's VGS before they read the table, and `lookup::vgs_at`,
+given nf, takes it off the VGS that it finds. `lookup::current` is the group's drain current, the
+inverse of `lookup::vgs_at`, and the equation layer reads every device point this way
+(doc/equations.md section 2).
+
 ## 11. Checks
 
 tests/tables.test proves the tables with decks of its own. Each check writes a fresh deck with a
@@ -434,8 +478,11 @@ current per um differs by a factor of 0.75. The cases cover a point just outside
 every refusal named in section 10 (a width not held, a width 1 nm off one that is, a length or
 width in metres, a width list missing, falling or garbled, a listed width without rows, rows of
 a width not listed and a row of another width inside a block), `lookup::scaled` at both widths,
-`lookup::vgs_at` on an exponential current, and the picks of the worst corner (`lookup::worst`
-and `lookup::vgs_worst`) with unequal values in both orders.
+`lookup::vgs_at` on an exponential current, the picks of the worst corner (`lookup::worst`
+and `lookup::vgs_worst`) with unequal values in both orders, and the groups of fingers (cases
+shift-*, scaled-shifted and current-*: the term at tt and ss against `decks::vth_shift`, the
+current of an exponential table off the grid, `lookup::vgs_at` of a group at ss giving back its
+VGS within 1 nV, and a moved VGS outside the grid refused).
 
 ## 12. Build time and load
 
