@@ -12,7 +12,8 @@ the checks of the equation layer and the reading of its change (E1 to E9), the c
 equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
-change (C5 to C7) and the limits reader's refusal of a cut file (C8). A finding found later gets its row here when it is found.
+change (C5 to C7), the limits reader's refusal of a cut file (C8) and the reading of the width-term
+change (C9). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -827,4 +828,21 @@ The table below holds every finding in the order of the reviews.
        spec-cut-corners, spec-cut-comment, spec-garbled-* (ten values), spec-comment-after.
        tcl/vgs.tcl keeps its own corner reader, which does not check its lines.
      - Answered for the sizer and the equation layer; tcl/vgs.tcl's reader is not changed.
+   * - C9
+     - A reading of the width-term change (the diffs of tcl/decks.tcl, tcl/lookup.tcl,
+       tcl/equations.tcl, tcl/fresh.tcl, tcl/sizer.tcl and tests/all.tcl against b5cb59c) found
+       the three worst-error pickers of tcl/fresh.tcl written three times over, the device point
+       taking the threshold term off the gate voltage itself where ``lookup::vgs_at`` given nf
+       does it, two variables set and never read, and the canned ngspice outputs of
+       tests/fresh.test kept as .log files, a suffix that the project's ignore list keeps out
+       of git.
+     - low
+     - One ``fresh::keep_worse`` serves the three pickers; ``equations::point`` passes nf to
+       ``lookup::vgs_at``; the two variables are gone; the canned outputs are
+       ``tests/cases/fresh/*.out``. ``fresh::read_log`` keeps its own check of Error lines and of
+       the closing line, which ``tables::ngspice`` also makes, so that a log read alone is
+       refused as well.
+     - ``tests/fresh.test`` and ``tests/lookup.test``; ``.ci/run`` on a clean clone, whose
+       [[rebuilt]] check holds the report unchanged.
+     - Answered.
 

@@ -361,7 +361,6 @@ proc decks::spice_value {text local global what {depth 0}} {
     set text [string map {"{" ( "}" ) ' ""} $text]
     set script ""
     set from 0
-    set previous ""
     set functions {sqrt abs exp agauss}
     set pattern {^\s*(?:([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([A-Za-z_]*)|([A-Za-z_][A-Za-z0-9_]*)(\s*\()?|(\*\*|[-+*/(),]))}
     while {$from < [string length $text]} {

@@ -386,7 +386,7 @@ proc equations::point_solve {name dev corner vds vsb} {
     # threshold term in the group's total width (lookup::shift); vgs is the group's own.
     if {[catch {
         set shift [lookup::shift $h $l $w [dict get $dev nf]]
-        set vgs [expr {[lookup::vgs_at $h id/w $density $l $w $temp $vsb $vds] - $shift}]
+        set vgs [lookup::vgs_at $h id/w $density $l $w $temp $vsb $vds [dict get $dev nf]]
     } message]} {
         error "$name: $message"
     }

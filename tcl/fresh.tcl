@@ -212,20 +212,24 @@ proc fresh::run {design corners out} {
 
 # ---------------------------------------------------------------- worst figures
 
-# the worse side of each group and figure at every corner: {corner {group {figure {error side}}}};
-# of two equal errors the first side is kept
+# Keeps ENTRY under KEYS of the dict in VAR where none is kept or its error, its first element,
+# is larger in size; of two equal errors the first is kept.
+proc fresh::keep_worse {var keys entry} {
+    upvar 1 $var worst
+    if {![dict exists $worst {*}$keys] || abs([lindex $entry 0]) > abs([lindex [dict get $worst {*}$keys] 0])} {
+        dict set worst {*}$keys $entry
+    }
+}
+
+# the worse side of each group and figure at every corner: {corner {group {figure {error side}}}}
 proc fresh::sides {results} {
     variable figures
     set worst [dict create]
     dict for {corner rows} $results {
         foreach row $rows {
-            set group [dict get $row group]
             foreach {figure bound label suffix} $figures {
-                set error [dict get $row error $figure]
-                if {![dict exists $worst $corner $group $figure]
-                        || abs($error) > abs([lindex [dict get $worst $corner $group $figure] 0])} {
-                    dict set worst $corner $group $figure [list $error [dict get $row side]]
-                }
+                keep_worse worst [list $corner [dict get $row group] $figure] \
+                    [list [dict get $row error $figure] [dict get $row side]]
             }
         }
     }
@@ -239,11 +243,7 @@ proc fresh::by_group {results} {
     dict for {corner groups} [sides $results] {
         dict for {group entry} $groups {
             foreach {figure bound label suffix} $figures {
-                lassign [dict get $entry $figure] error side
-                if {![dict exists $worst $group $figure]
-                        || abs($error) > abs([lindex [dict get $worst $group $figure] 0])} {
-                    dict set worst $group $figure [list $error $side $corner]
-                }
+                keep_worse worst [list $group $figure] [concat [dict get $entry $figure] $corner]
             }
         }
     }
@@ -257,9 +257,7 @@ proc fresh::worst {results} {
     dict for {group entry} [by_group $results] {
         foreach {figure bound label suffix} $figures {
             lassign [dict get $entry $figure] error side corner
-            if {![dict exists $worst $figure] || abs($error) > abs([lindex [dict get $worst $figure] 0])} {
-                dict set worst $figure [list $error $group $side $corner]
-            }
+            keep_worse worst [list $figure] [list $error $group $side $corner]
         }
     }
     return $worst

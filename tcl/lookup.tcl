@@ -879,7 +879,6 @@ proc lookup::current {handle nf m l w temp vsb vds vgs} {
     check_number vgs $vgs
     set at [expr {$vgs + [shift $handle $l $w $nf]}]
     lassign [curve $handle [column id/w] $l $w $temp $vsb $vds] info curve
-    set grid [dict get $info axes vgs]
     lassign [around $info vgs $at 0] k0 g0 k1 g1
     set c0 [lindex $curve $k0]
     if {$k1 eq ""} { return [expr {$c0 * $w * 1e-6 * $nf * $m}] }

@@ -121,16 +121,16 @@ test compare-zero {a fresh figure of zero is refused} -body {
 set two_points [list [dict create name main_pair1] [dict create name main_pair2]]
 
 test log-sound {a sound log gives the three figures of each point} -body {
-    dict get [fresh::read_log $cases/sound.log $two_points] main_pair2
+    dict get [fresh::read_log $cases/sound.out $two_points] main_pair2
 } -result {current 1.9748654513e-05 gm 4.4006492204e-04 gds 4.8983343910e-06}
 
 foreach {case message} {
-    none.log         {no ngspice log tests/cases/fresh/none.log}
-    no_number.log    {tests/cases/fresh/no_number.log:15: main_pair2_gm 'nan' is no number}
-    missing_line.log {tests/cases/fresh/missing_line.log: no line main_pair2_gds}
-    no_end.log       {tests/cases/fresh/no_end.log: no line 'tables deck done', the deck did not run to its end}
-    twice.log        {tests/cases/fresh/twice.log:14: main_pair1_id printed twice (also line 11)}
-    error_line.log   {tests/cases/fresh/error_line.log:17: Error: no such vector main_pair3_id}
+    none.out         {no ngspice log tests/cases/fresh/none.out}
+    no_number.out    {tests/cases/fresh/no_number.out:15: main_pair2_gm 'nan' is no number}
+    missing_line.out {tests/cases/fresh/missing_line.out: no line main_pair2_gds}
+    no_end.out       {tests/cases/fresh/no_end.out: no line 'tables deck done', the deck did not run to its end}
+    twice.out        {tests/cases/fresh/twice.out:14: main_pair1_id printed twice (also line 11)}
+    error_line.out   {tests/cases/fresh/error_line.out:17: Error: no such vector main_pair3_id}
 } {
     test log-[file rootname $case] "the log $case is refused" -body {
         fresh::read_log $cases/$case $two_points
