@@ -812,7 +812,7 @@ The table below holds every finding in the order of the reviews.
        the levers; a coarser band would miss more of what band-narrow-resonance shows.
      - ``make bench-size``; doc/sizer.md section 6. At b541a5d, on the design of 3f460f8, whose
        width term (T7) sent the search down a longer path: 5236 evaluations, 459.5 s on one core
-       with the schematics and the fresh runs (about 0.2 s of ngspice a corner), 1044 MB of peak memory.
+       with the schematics and the fresh runs (one corner's deck, timed alone with GNU time at b541a5d, runs in 0.21 s), 1044 MB of peak memory.
      - Open, reported only.
    * - C8
      - The limits reader read its file with patterns a key at a time. A copy of the locked

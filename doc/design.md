@@ -401,7 +401,7 @@ integrator. Its worst margins are offset 10.1 % (ss_m40), phase margin 11.1 % (f
 crosses 1 once with 19.5 to 20.6 dB of gain margin, and the boosters' local loops keep 84.5 to
 85.9 deg (booster P) and 73.7 to 77.1 deg (booster N). The output pfet cascode keeps 1.4 mV past
 the 50 mV rule at ff_85 (reports/sizing.md). Every device of it, run alone by ngspice at its
-solved bias, carries the sizer's current within 1.75 % at every corner (doc/sizer.md section 5).
+solved bias, carries the sizer's current within 1.75 % at every corner (`make bench-size` at b541a5d, doc/sizer.md sections 5 and 6).
 The search reads each group's gate voltage with the kit's threshold term of its total width
 (doc/tables.md section 3.4), which moved the search onto another path than that of f2f3576, whose
 design drew 108.0 uA with a pair of L 0.5 um and 10 fingers. The sizer
