@@ -9,13 +9,17 @@ export PDK_ROOT PDK
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # xschem exits without a netlist when HOME has no .xschem, so the folder is made first.
-# The schematic's folder joins the symbol path for the project's own cells, in the one --tcl
-# string, because a second --tcl replaces the first.
-XSCHEM     = mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath $(<D))'
+# The design folder joins the symbol path for the project's own cells, in the one --tcl
+# string, because a second --tcl replaces the first. $(1) is 1 for a cell, written as a
+# subcircuit, and 0 for a bench, written as a top level.
+DESIGN     := design/readout
+XSCHEM     = mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt $(1); set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath $(DESIGN))'
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS      := readout_pair
+CELLS      := readout_pair readout_bias readout_ota
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+BENCHES    := bias branches powerup
+DECKS      := $(BENCHES:%=build/benches/%.spice)
 
 # ngspice runs of the tables: one thread each, one a core
 JOBS       ?= $(shell nproc)
@@ -27,16 +31,38 @@ PARTS      := $(shell echo 'source tcl/decks.tcl; foreach p [concat [decks::devi
 # leaves the tables standing
 TABLE_SRC  := tcl/decks.tcl tcl/tables.tcl
 
-.PHONY: all netlist layout tables table-files bench-tables size bench-size signoff test clean vgs check-ring paper
+.PHONY: all netlist benches layout tables table-files bench-tables size bench-size signoff test clean vgs check-ring paper
 all: netlist layout
 
 # ---------------------------------------------------------------- netlists
 
-netlist: $(NETLISTS)
-build/netlist/%.spice: design/readout/%.sch
-	@mkdir -p build/netlist
-	$(XSCHEM) -o build/netlist -N $*.spice $<
+# the project's cells that a schematic places: its symbols with a schematic of that name in DESIGN
+placed     = $(patsubst $(DESIGN)/%.sch,%,$(wildcard $(addprefix $(DESIGN)/,$(addsuffix .sch,$(shell sed -n 's/^C {\([^/}]*\)\.sym}.*/\1/p' $(wildcard $(1)) </dev/null)))))
+# every schematic and symbol of the cells that a schematic places, and of theirs
+below      = $(foreach cell,$(call placed,$(1)),$(call hierarchy,$(cell)))
+hierarchy  = $(DESIGN)/$(1).sch $(DESIGN)/$(1).sym $(call below,$(DESIGN)/$(1).sch)
+
+# A netlist is removed when xschem fails or names a missing symbol, because xschem writes it
+# all the same and make would take it as made.
+define netlisted
 	@test -s $@ || { echo "xschem wrote no netlist $@"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; echo "xschem missed a symbol in $@"; exit 1; }
+endef
+
+netlist: $(NETLISTS) $(DECKS)
+build/netlist/%.spice: $(DESIGN)/%.sch
+	@mkdir -p build/netlist
+	$(call XSCHEM,1) -o build/netlist -N $*.spice $< || { rm -f $@; exit 1; }
+	$(netlisted)
+$(foreach cell,$(CELLS),$(eval build/netlist/$(cell).spice: $(call hierarchy,$(cell))))
+
+# benches as top levels, the decks that signoff runs
+benches: $(DECKS)
+build/benches/%.spice: benches/%.sch
+	@mkdir -p build/benches
+	$(call XSCHEM,0) -o build/benches -N $*.spice $< || { rm -f $@; exit 1; }
+	$(netlisted)
+$(foreach bench,$(BENCHES),$(eval build/benches/$(bench).spice: benches/$(bench).sch $(call below,benches/$(bench).sch)))
 
 # ---------------------------------------------------------------- layouts
 
@@ -76,11 +102,12 @@ bench-tables:
 # sizes, the sized schematics and the report from the tables; the schematics and symbols are
 # committed in design/readout and the report as reports/sizing.md, and signoff's [[rebuilt]]
 # holds them equal to the ones CI builds into build/sizing
-SIZED      := readout_pair readout_boost_p readout_boost_n readout_ota
+SIZED      := readout_pair readout_boost_p readout_boost_n readout_ota readout_bias
 size: tables
 	tclsh tcl/sizer.tcl size --out build/sizing --write
 	@mkdir -p reports
 	cp build/sizing/sizing.md reports/sizing.md
+	cp build/sizing/sizing_corners.csv reports/sizing_corners.csv
 	cp $(SIZED:%=build/sizing/%.sch) $(SIZED:%=build/sizing/%.sym) design/readout/
 
 # wall time and count of one sizer run on one core

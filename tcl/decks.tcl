@@ -295,27 +295,38 @@ proc decks::file_params {path} {
     return $defs
 }
 
-# Global parameters of a process section: the section's own .param lines and those of every
-# file it includes, {name {{value where} ...}}; a name may be given more than once
-proc decks::section_params {process} {
-    variable section_cache
-    if {[info exists section_cache($process)]} { return $section_cache($process) }
+# Global parameters of a deck header: its own .param lines and the top-level .param lines of
+# every file it includes, {name {{value where} ...}}; a name may be given more than once
+proc decks::header_params {text {where "deck header"}} {
     set params [dict create]
-    foreach line [split [section $process] \n] {
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-            set defs [file_params $path]
+    foreach statement [statements $text] {
+        lassign $statement number line
+        if {[regexp -nocase {^\.inc(?:lude)?\s+(?:"([^"]*)"|'([^']*)'|(\S+))\s*$} $line -> double single plain]} {
+            set defs [file_params "$double$single$plain"]
         } elseif {[regexp -nocase {^\.param\s+(.*)$} $line -> body]} {
             set defs {}
-            foreach {name value} [assignments $body "section $process"] {
-                lappend defs $name [list $value "section $process"]
+            foreach {name value} [assignments $body $where] {
+                lappend defs $name [list $value $where]
             }
+        } elseif {[regexp -nocase {^\.(lib|inc)} $line]} {
+            error "$where: '$line' is not read, only .include and .param"
         } else {
             continue
         }
         foreach {name def} $defs { dict lappend params $name $def }
     }
-    set section_cache($process) $params
     return $params
+}
+
+# Global parameters of a process section with its passive files swapped, as header_params
+proc decks::section_params {process {res typical} {cap typical}} {
+    variable section_cache
+    set key [list $process $res $cap]
+    if {[info exists section_cache($key)]} { return $section_cache($key) }
+    set where "section $process"
+    if {$res ne "typical" || $cap ne "typical"} { append where " (res $res, cap $cap)" }
+    set section_cache($key) [header_params [section $process $res $cap] $where]
+    return $section_cache($key)
 }
 
 # The kit's threshold term of a device: the subcircuit sky130_fd_pr__DEVICE passes delvto to its
@@ -349,19 +360,21 @@ proc decks::vth_term {device {path ""}} {
     return $term_cache($path,$device)
 }
 
-# At a corner the kit's gauss terms are multiplied by MC_MM_SWITCH 0; the nominal is taken.
+# At a corner the kit's gauss terms are multiplied by MC_MM_SWITCH or MC_PR_SWITCH 0; the
+# nominal is taken.
 proc tcl::mathfunc::agauss {nominal args} { return $nominal }
+proc tcl::mathfunc::gauss  {nominal args} { return $nominal }
 
-# Value of a SPICE expression: numbers, + - * / ** and parentheses, sqrt, abs, exp and agauss,
-# and names, each from LOCAL (a dict of names and values as written) or else from the section's
-# global parameters GLOBAL, where it must be defined once or always alike.
+# Value of a SPICE expression: numbers, + - * / ** and parentheses, sqrt, abs, exp, agauss and
+# gauss, and names, each from LOCAL (a dict of names and values as written) or else from the
+# section's global parameters GLOBAL, where it must be defined once or always alike.
 proc decks::spice_value {text local global what {depth 0}} {
     if {$depth > 20} { error "$what: parameters nest more than 20 deep at '$text'" }
     set shown [string trim $text " {}'"]
     set text [string map {"{" ( "}" ) ' ""} $text]
     set script ""
     set from 0
-    set functions {sqrt abs exp agauss}
+    set functions {sqrt abs exp agauss gauss}
     set pattern {^\s*(?:([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([A-Za-z_]*)|([A-Za-z_][A-Za-z0-9_]*)(\s*\()?|(\*\*|[-+*/(),]))}
     while {$from < [string length $text]} {
         set rest [string range $text $from end]
@@ -424,6 +437,91 @@ proc decks::vth_shift {device process l w nf {path ""}} {
     set one [delvto $device $process $w $l 1 $path]
     set all [delvto $device $process [expr {$w * $nf}] $l $nf $path]
     return [expr {$sense * ($one - $all)}]
+}
+
+# ---------------------------------------------------------------- resistor body drift
+
+# The body of the kit's res_xhigh_po is a voltage-dependent resistor, for which ngspice drops
+# the tc1 and tc2 of its model card resbody; only the heads drift in a simulation. A bench
+# restores the body's drift by its drawn length, read here from the card.
+# Returns the expressions as written, {tc1 EXPR tc2 EXPR tnom EXPR leff EXPR}.
+proc decks::res_card {{path ""}} {
+    if {$path eq ""} { set path [file join [file dirname [kit_lib]] continuous models_resistors.spice] }
+    set device res_xhigh_po
+    set where  "$path: sky130_fd_pr__$device"
+    lassign [subcircuit $device $path] text body
+
+    # resbody card and leff
+    set cards {}
+    set leff  {}
+    foreach statement [lrange [statements $body] 1 end] {
+        lassign $statement number line
+        if {[regexp -nocase {^\.model\s+resbody\s+([A-Za-z0-9_]+)\s*(.*)$} $line -> type assigned]} {
+            if {[string tolower $type] ne "r"} { error "$where: the card resbody is of type $type, not r" }
+            set assigned [string trim $assigned]
+            if {[string index $assigned 0] eq "(" && [string index $assigned end] eq ")"} {
+                set assigned [string trim [string range $assigned 1 end-1]]
+            }
+            lappend cards [expr {$assigned eq "" ? {} : [assignments $assigned "$where, card resbody"]}]
+        } elseif {[regexp -nocase {^\.param\s+(.*)$} $line -> assigned]} {
+            set pairs [assignments $assigned $where]
+            if {[dict exists $pairs leff]} { lappend leff [dict get $pairs leff] }
+        }
+    }
+
+    if {[llength $cards] != 1} { error "$where: [llength $cards] model cards resbody where one is expected" }
+    set card [lindex $cards 0]
+    set terms {}
+    foreach key {tc1 tc2 tnom} {
+        if {![dict exists $card $key]} { error "$where: the card resbody gives no $key" }
+        dict set terms $key [dict get $card $key]
+    }
+    if {[llength $leff] != 1} { error "$where: leff is given [llength $leff] times where once is expected" }
+    dict set terms leff [lindex $leff 0]
+    return $terms
+}
+
+# Factor of the body's resistance at TEMP (C) against the card's tnom, 1 + tc1 dT + tc2 dT^2,
+# the card evaluated with the global parameters PARAMS (as section_params or header_params)
+proc decks::res_drift {params temp {path ""}} {
+    if {![string is double -strict $temp]} { error "temperature '$temp' is no number" }
+    set card [res_card $path]
+    foreach key {tc1 tc2 tnom} {
+        set $key [spice_value [dict get $card $key] {} $params "$key of the card resbody"]
+    }
+    set step   [expr {$temp - $tnom}]
+    set factor [expr {1 + $tc1 * $step + $tc2 * $step ** 2}]
+    if {$factor <= 0} { error "the card resbody gives the body no positive factor at $temp C ($factor)" }
+    return $factor
+}
+
+# Drawn length (um) whose body is FACTOR times the body of drawn length L (um). The body is
+# proportional to leff, which must be l minus a constant.
+proc decks::body_length {l factor {path ""}} {
+    foreach {name value} [list length $l factor $factor] {
+        if {![string is double -strict $value] || $value <= 0} { error "body $name '$value' is no positive number" }
+    }
+    set text [dict get [res_card $path] leff]
+    set what "leff of res_xhigh_po"
+
+    # offset, then leff at L and at the new length
+    set offset [expr {-[leff_at $text 0.0 $what]}]
+    if {$l <= $offset} { error "$what: length $l um is not above the offset [format %g $offset] um" }
+    set length [expr {$offset + $factor * ($l - $offset)}]
+    foreach drawn [list $l $length] {
+        if {abs([leff_at $text $drawn $what] - ($drawn - $offset)) > 1e-9 * max(1.0, $drawn)} {
+            error "$what, '[string trim $text "{}'"]', is not l minus a constant"
+        }
+    }
+    return $length
+}
+
+# leff at drawn length L, refused as a whole on any failure
+proc decks::leff_at {text l what} {
+    if {[catch {spice_value $text [dict create l $l] {} $what} value]} {
+        error "$what, '[string trim $text "{}'"]', is not l minus a constant: $value"
+    }
+    return $value
 }
 
 # ---------------------------------------------------------------- axes

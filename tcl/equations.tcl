@@ -320,7 +320,18 @@ proc equations::resistance {corner res} {
     foreach {name count} [list series $series parallel $parallel] {
         if {![string is integer -strict $count] || $count < 1} { error "resistor $name '$count' is no count" }
     }
-    return [expr {[segment $corner $width $length] * $series / double($parallel)}]
+    set r [expr {[segment $corner $width $length] * $series / double($parallel)}]
+    if {[dict exists $corner drift] && [dict get $corner drift]} { set r [expr {$r * [drift $corner]}] }
+    return $r
+}
+
+# The res_xhigh_po body's drift at a corner's temperature from the kit's model card, which
+# ngspice drops in the combined models (design review D1). The heads, whose drift ngspice keeps,
+# are scaled with the body here: they are 0.2 % of a 0p35 segment.
+proc equations::drift {corner} {
+    set process [dict get $corner process]
+    set res [decks::pairing $process]
+    return [decks::res_drift [decks::section_params $process $res $res] [dict get $corner temp]]
 }
 
 # a cap_mim_m3_1 plate of W x L (um) at a corner (F): area, perimeter and corner terms of the table
@@ -1788,17 +1799,19 @@ proc equations::solve {name low high script} {
 }
 
 # PTAT loop: VGS3 (diode, source on vss) = VGS4 + I R, M4's body on vss (A)
-#   cell: device l w a3 a4 vd4 res, with a3 and a4 the fingers of M3 and M4
+#   cell: device l w a3 a4 vd4 res, with a3 and a4 the fingers of M3 and M4, and m3, the
+#   current of M3 over that of M4 (1 unless given)
 proc equations::ptat {cell corner} {
     foreach key {device l w a3 a4 vd4 res} {
         if {![dict exists $cell $key]} { error "PTAT cell has no $key" }
     }
+    set m3 1.0
     dict with cell {}
     set r [resistance $corner $res]
     set script {
-        upvar 1 device device l l w w a3 a3 a4 a4 vd4 vd4 r r corner corner
+        upvar 1 device device l l w w a3 a3 a4 a4 vd4 vd4 r r corner corner m3 m3
         set vr [expr {$I * $r}]
-        set d3 [dict create device $device l $l w $w nf $a3 current $I]
+        set d3 [dict create device $device l $l w $w nf $a3 current [expr {$I * $m3}]]
         set d4 [dict create device $device l $l w $w nf $a4 current $I]
         set vgs3 0.3
         for {set k 0} {$k < 20} {incr k} { set vgs3 [dict get [equations::point M3 $d3 $corner $vgs3 0] vgs] }
@@ -1814,16 +1827,17 @@ proc equations::ptat {cell corner} {
 }
 
 # VGS over R6: I = VGS6(I) / R6 (A)
-#   cell: device l w a6 vd6 res
+#   cell: device l w a6 vd6 res, and m6, the current of M6 over that of R6 (1 unless given)
 proc equations::vgs_r {cell corner} {
     foreach key {device l w a6 vd6 res} {
         if {![dict exists $cell $key]} { error "VGS/R cell has no $key" }
     }
+    set m6 1.0
     dict with cell {}
     set r [resistance $corner $res]
     set script {
-        upvar 1 device device l l w w a6 a6 vd6 vd6 r r corner corner
-        set d6 [dict create device $device l $l w $w nf $a6 current $I]
+        upvar 1 device device l l w w a6 a6 vd6 vd6 r r corner corner m6 m6
+        set d6 [dict create device $device l $l w $w nf $a6 current [expr {$I * $m6}]]
         expr {[dict get [equations::point M6 $d6 $corner $vd6 0] vgs] - $I * $r}
     }
     set current [solve vgs_r [expr {0.05 / $r}] [expr {1.0 / $r}] $script]
@@ -1859,9 +1873,13 @@ proc equations::scaled_stage {stage factor} {
     return $stage
 }
 
-# The bias cell sets its currents on a res_xhigh_po, so every current moves with the
-# resistance of the corner against tt at 27 C (design review V4).
+# The bias cell sets its currents on a res_xhigh_po, so every current moves with the resistance
+# of the corner against tt at 27 C (design review V4). A design whose bias group says follow 1
+# takes the sized core's summed current against tt_27 instead (tcl/bias.tcl, design review D2).
 proc equations::bias_scale {design corner} {
+    if {[dict exists $design bias follow] && [dict get $design bias follow]} {
+        return [bias::scale [dict get $design bias core] $corner]
+    }
     set res [dict get $design bias res]
     set nominal [dict replace $corner process tt temp 27]
     return [expr {[resistance $nominal $res] / [resistance $corner $res]}]
@@ -2000,3 +2018,5 @@ proc equations::worst {results key sense} {
     if {$best eq ""} { error "no corner to compare" }
     return $best
 }
+
+source [file join [file dirname [file normalize [info script]]] bias.tcl]

@@ -491,6 +491,20 @@ proc readout::size {design spec} {
     }
     note "headroom: the seed fits at [llength $corners] corners"
 
+    # The bias core first and its cell once a design is found, since the cell's replicas copy the
+    # design's devices. The search moves the currents with the resistor's corner and takes the
+    # seed's current for the cell (design review D2).
+    set tt27 ""
+    foreach corner $corners {
+        if {[dict get $corner name] eq "tt_27"} { set tt27 $corner }
+    }
+    if {$tt27 eq ""} { error "sizing: the bias cell is sized at tt_27, which the specification does not list" }
+    if {[dict exists $design bias core]} {
+        dict set design bias core [bias::size_core [dict get $design bias core] $tt27]
+        note [format "bias core: R1 %s, R6 %s, PTAT weight %.4f for a flat sum with the resistor's drift" \
+                  [dict get $design bias core r1] [dict get $design bias core r6] [dict get $design bias core flat]]
+    }
+
     set names [lmap c [some $corners $first_corners] { dict get $c name }]
     for {set round 1} {$round <= $rounds} {incr round} {
         set search [some $corners $names]
@@ -501,6 +515,13 @@ proc readout::size {design spec} {
         # the whole check; a failing corner joins the search
         set result [evaluate $sized $corners $targets 0]
         if {[dict get $result ok]} {
+            # the bias cell for the design found, which the search does not see (design review D2)
+            if {[dict exists $sized bias core]} {
+                dict set sized bias [dict merge [dict get $sized bias] [bias::size_cell $sized $tt27]]
+                dict set sized bias supply [dict get [bias::predict $sized $tt27] supply]
+                note [format "bias cell drawn for the design found: %.2f uA from vdd at tt_27, against the %.0f uA that the search takes" \
+                          [expr {[dict get $sized bias supply] * 1e6}] [expr {[dict get $sized bias current] * 1e6}]]
+            }
             note "round $round: every row met at [llength $corners] corners"
             set cap [capacitor [dict get $design integrator charge] [dict get $design swing_low] $corners]
             dict set sized integrator cap [list model cap_mim_m3_1 w [dict get $cap w] l [dict get $cap l]]

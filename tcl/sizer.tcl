@@ -158,6 +158,8 @@ proc command_size {arguments} {
         source [dict get $opt design]
         set spec [readout::spec [dict get $opt spec]]
         set result [readout::size $paper $spec]
+        dict set result bias [bias_predictions [dict get $result design] [dict get $spec corners]]
+        dict set result follow [follow_figures [dict get $result design] $spec]
         set fresh [fresh::run [dict get $result design] [dict get $spec corners] [dict get $opt out]]
         set report [size_report $paper $spec $result $opt $fresh]
     } message]} {
@@ -169,6 +171,7 @@ proc command_size {arguments} {
     file mkdir $out
     write_file [file join $out sizes.tcl] [sizes_text [dict get $result design] $opt]
     write_file [file join $out sizing.md] $report
+    write_file [file join $out sizing_corners.csv] [corners_csv [dict get $result bias] $opt]
     puts [format "size: %d evaluations of one corner in %d rounds, %.1f s on one core; %s written" \
               [dict get $result count] [dict get $result rounds] $seconds [file join $out sizes.tcl]]
     if {[dict get $opt write]} {
@@ -197,8 +200,11 @@ proc command_size {arguments} {
     }
 }
 
+# the bias row's bound on a cascode line against the sizer's (mV, signoff/readout.toml)
+variable cascode_bound 20
+
 # The cells that the sizer writes, in the order of their drawing, and their generator
-set cells {readout_pair readout_boost_p readout_boost_n readout_ota}
+set cells {readout_pair readout_boost_p readout_boost_n readout_ota readout_bias}
 set generator design/readout/draw.tcl
 
 # Draws the schematics for the design's topology into OUT/drawn, writes every size into them
@@ -206,10 +212,13 @@ set generator design/readout/draw.tcl
 # amplifier and reads every size back from the netlist.
 proc write_schematics {design out} {
     set sizes [readout::schematic_sizes $design]
+    dict set sizes readout_bias [bias::schematic_sizes [dict get $design bias]]
     set res [dict get $design main res]
+    set core [dict get $design bias core]
     set drawn [file join $out drawn]
     file delete -force $drawn
     if {[catch {exec tclsh $::generator --parallel [dict get $res parallel] --res-width [dict get $res width] \
+                    --ptat-series [dict get $core r1 series] --vgs-series [dict get $core r6 series] \
                     --out $drawn 2>@1} message]} {
         error "$::generator failed: $message"
     }
@@ -231,12 +240,14 @@ proc write_schematics {design out} {
         file copy -force [file join $drawn $cell.sym] [file join $out $cell.sym]
     }
 
-    # every size read back from the amplifier's netlist
-    set top [lindex $::cells end]
-    set cells [read_subckts [xschem::netlist [file join $out $top.sch] [file join $out netlist]]]
+    # every size read back from the amplifier's and the bias cell's netlists
+    set cells [dict create]
+    foreach top {readout_ota readout_bias} {
+        set cells [dict merge $cells [read_subckts [xschem::netlist [file join $out $top.sch] [file join $out netlist]]]]
+    }
     set checked 0
     dict for {cell instances} $sizes {
-        if {![dict exists $cells $cell]} { error "the netlist of $top holds no subcircuit $cell" }
+        if {![dict exists $cells $cell]} { error "the netlists of readout_ota and readout_bias hold no subcircuit $cell" }
         dict for {instance values} $instances {
             set name X[string toupper $instance]
             if {![dict exists $cells $cell devices $name]} { error "the netlist's $cell holds no $name" }
@@ -430,7 +441,20 @@ proc size_report {seed spec result opt {fresh {}}} {
                          [expr {$sense eq "min" ? "at least" : "at most"}] $bound [expr {$caught ? "yes" : "no, predicted to survive"}]]
         dict set planted_figures $fault [dict map {name f} $results { expr {[dict get $f $key] * $scale} }]
     }
-    append text "| native_bias_moved | the native device's cascode bias moved | dc_gain | | not predicted | at least [lindex [dict get $rows dc_gain] 0] | not predicted: the bias cell is not in the equation layer yet |\n"
+    if {[dict exists $result bias]} {
+        # the least shift of the main n-cascode line over the corners, against the bias_cascode row
+        set least {}
+        dict for {name entry} [dict get $result bias] {
+            set shift [expr {1000 * ([dict get $entry moved lines bias_ncas] - [dict get $entry plain lines bias_ncas])}]
+            if {$least eq "" || abs($shift) < abs([lindex $least 1])} { set least [list $name $shift] }
+        }
+        lassign $least corner shift
+        variable cascode_bound
+        append text [format "| native_bias_moved | MNAT's fingers times four | bias_cascode (line bias_ncas) | %s | %+.1f mV | within %g mV | %s |\n" \
+                         $corner $shift $cascode_bound [expr {abs($shift) > $cascode_bound ? "yes" : "no, predicted to survive"}]]
+    } else {
+        append text "| native_bias_moved | the native device's cascode bias moved | bias_cascode | | not predicted | | not predicted: the design has no bias cell |\n"
+    }
     append text "\n| corner | pair_w_half: noise (nV/rtHz) | degeneration_double: GBW (MHz) |\n|---|---|---|\n"
     foreach corner $corners {
         set name [dict get $corner name]
@@ -441,7 +465,7 @@ proc size_report {seed spec result opt {fresh {}}} {
     append text "\n## 7. Fresh runs of the sized devices\n\n"
     if {[dict size $fresh] == 0} {
         append text "No fresh run was made for this report, so the sizer's device figures are not checked here.\n"
-        return $text
+        return "$text[bias_section $design $result]"
     }
     append text "Every device of the chosen design is simulated by ngspice at the terminal voltages that the\n"
     append text "equation layer solved for it, the main stage with out at Vref and each booster at its own\n"
@@ -475,6 +499,125 @@ proc size_report {seed spec result opt {fresh {}}} {
         append text "| group and corner | figures |\n|---|---|\n"
         dict for {miss past} $misses { append text "| $miss | [fresh::reason $past] |\n" }
     }
+    return "$text[bias_section $design $result]"
+}
+
+# ---------------------------------------------------------------- bias cell
+
+# The bias cell at every corner (bias::predict), and the same with the planted fault
+# native_bias_moved: {corner {plain P moved P}}
+proc bias_predictions {design corners} {
+    set moved [plant $design native_bias_moved]
+    set list [dict create]
+    foreach corner $corners {
+        dict set list [dict get $corner name] [dict create plain [bias::predict $design $corner] \
+                                                   moved [bias::predict $moved $corner]]
+    }
+    return $list
+}
+
+# The design's figures with the drawn bias cell's current from vdd and every current following
+# the cell's summed current from corner to corner, as ngspice simulates the cell, and the
+# search's rules that they miss:
+# {corner {figures F short S}}
+proc follow_figures {design spec} {
+    dict set design bias follow 1
+    dict set design bias current [dict get $design bias supply]
+    set targets [readout::targets [dict get $spec rows]]
+    set list [dict create]
+    foreach corner [dict get $spec corners] {
+        set f [equations::amplifier $design $corner]
+        dict set list [dict get $corner name] [dict create figures $f short [readout::shortfalls $f $targets]]
+    }
+    return $list
+}
+
+# the design file of the benches: the cell's figures and the amplifier's currents at each corner
+proc corners_csv {predictions opt} {
+    set text "# Generated by tcl/sizer.tcl: tclsh tcl/sizer.tcl size --spec [dict get $opt spec] --design [dict get $opt design]\n"
+    append text "# The sizer's design at each sign-off corner: the bias cell's summed current (uA, as simulated\n"
+    append text "# and with the resistor's drift restored), each line it gives and the amplifier needs (V), and\n"
+    append text "# the current of each device group of the amplifier on those lines (uA).\n"
+    append text "corner,figure,value\n"
+    dict for {name entry} $predictions {
+        set p [dict get $entry plain]
+        append text [format "%s,isum_ua,%.6g\n" $name [expr {[dict get $p isum] * 1e6}]]
+        append text [format "%s,isum_drift_ua,%.6g\n" $name [expr {[dict get $p isum_drift] * 1e6}]]
+        append text [format "%s,supply_ua,%.6g\n" $name [expr {[dict get $p supply] * 1e6}]]
+        dict for {line volts} [dict get $p lines] { append text [format "%s,line_%s_v,%.6g\n" $name $line $volts] }
+        dict for {line volts} [dict get $p need] { append text [format "%s,need_%s_v,%.6g\n" $name $line $volts] }
+        foreach {prefix tail fold} {main bias_tail bias_fold bp bp_tail bp_fold bn bn_tail bn_fold} {
+            set i_tail [dict get $p gives $tail current]
+            set i_fold [dict get $p gives $fold current]
+            append text [format "%s,%s_tail_ua,%.6g\n" $name $prefix [expr {$i_tail * 1e6}]]
+            append text [format "%s,%s_fold_ua,%.6g\n" $name $prefix [expr {$i_fold * 1e6}]]
+            append text [format "%s,%s_branch_ua,%.6g\n" $name $prefix [expr {($i_fold - $i_tail) * 1e6}]]
+        }
+    }
+    return $text
+}
+
+# section 8 of the report: the bias cell
+proc bias_section {design result} {
+    if {![dict exists $result bias]} { return "" }
+    set cell [dict get $design bias]
+    set core [dict get $cell core]
+    set text "\n## 8. Bias cell\n\n"
+    append text "The bias cell readout_bias sums a PTAT loop (M3, M4 on R1) and a VGS/R loop (M6 on R6), weighted so that\n"
+    append text "the sum is equal at -40 and 85 C at tt with the res_xhigh_po body's drift of the kit's model card\n"
+    append text "restored (tcl/bias.tcl). R1 is [dict get $core r1 series] segment(s) of 0p35 of [dict get $core r1 length] um, R6 [dict get $core r6 series] of\n"
+    append text "[dict get $core r6 length] um. The PTAT diode has [dict get $core sum np] fingers and the sum takes [dict get $core sum kp] of them, a\n"
+    append text "weight of [format %.4f [expr {[dict get $core sum kp] / double([dict get $core sum np])}]] against the flat weight [format %.4f [dict get $core flat]]. The summed current at each corner as\n"
+    append text "simulated (the kit resistor without its drift) and with the drift restored, the cell's current from\n"
+    append text "vdd, and the amplifier's current scale (the summed current against tt_27, as simulated) are listed\n"
+    append text "below.\n\n"
+    append text "| corner | sum (uA) | sum with drift (uA) | cell from vdd (uA) | scale |\n|---|---|---|---|---|\n"
+    dict for {name entry} [dict get $result bias] {
+        set p [dict get $entry plain]
+        set tt [dict get [dict get $result bias] tt_27 plain isum]
+        append text [format "| %s | %.4f | %.4f | %.2f | %.4f |\n" $name [expr {[dict get $p isum] * 1e6}] \
+                         [expr {[dict get $p isum_drift] * 1e6}] [expr {[dict get $p supply] * 1e6}] [expr {[dict get $p isum] / $tt}]]
+    }
+    append text "\nEach line's replica copies the VDS of the device that it biases. The current that each current\n"
+    append text "line gives its device at the device's own VDS, against the design's current at that corner, and\n"
+    append text "the node that each cascode line holds, against its target, are listed below (error in % and mV).\n\n"
+    set names {bias_tail bias_fold bp_tail bp_fold bn_tail bn_fold bias_pcas bias_ncas bp_cas bn_cas}
+    append text "| corner | [join $names { | }] |\n|---|[string repeat ---| [llength $names]]\n"
+    dict for {name entry} [dict get $result bias] {
+        set row "| $name |"
+        foreach line $names {
+            set g [dict get $entry plain gives $line]
+            if {[dict exists $g current]} {
+                append row [format " %+.2f |" [expr {100 * ([dict get $g current] / [dict get $g want] - 1)}]]
+            } else {
+                append row [format " %+.1f |" [expr {1000 * ([dict get $g held] - [dict get $g want])}]]
+            }
+        }
+        append text "$row\n"
+    }
+    append text "\nThe search moves every current of the amplifier with the bias resistor's corner (design review\n"
+    append text "V4) and takes [format %.0f [expr {[dict get $cell current] * 1e6}]] uA at tt_27 for the cell. The drawn cell draws [format %.2f [expr {[dict get $cell supply] * 1e6}]] uA, and being\n"
+    append text "flat with the resistor's drift, it moves the currents by its summed current as simulated, the\n"
+    append text "scale above. The design's figures with that cell are listed below with the search's rules that\n"
+    append text "they miss (design review D2).\n\n"
+    append text "| corner | scale | current (uA) | GBW (MHz) | phase margin (deg) | noise (nV/rtHz) | least slack (mV) | misses |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    dict for {name entry} [dict get $result follow] {
+        set f [dict get $entry figures]
+        set misses [lmap miss [dict get $entry short] { format "%s %.4g against %.4g" [lindex $miss 1] [lindex $miss 2] [lindex $miss 3] }]
+        append text [format "| %s | %.4f | %.2f | %.2f | %.2f | %.2f | %.1f | %s |\n" $name [dict get $f scale] \
+                         [expr {[dict get $f current] * 1e6}] [expr {[dict get $f gbw] / 1e6}] [dict get $f pm] \
+                         [expr {[dict get $f noise] * 1e9}] [expr {[lindex [dict get $f least] 1] * 1e3}] \
+                         [expr {[llength $misses] ? [join $misses {; }] : "none"}]]
+    }
+    append text "\nThe planted fault native_bias_moved gives the native follower MNAT four times its fingers, which\n"
+    append text "lowers its VGS and lifts nlev. The n-cascode lines move as listed below (mV).\n\n"
+    append text "| corner | bias_ncas | bn_cas |\n|---|---|---|\n"
+    dict for {name entry} [dict get $result bias] {
+        append text [format "| %s | %+.1f | %+.1f |\n" $name \
+                         [expr {1000 * ([dict get $entry moved lines bias_ncas] - [dict get $entry plain lines bias_ncas])}] \
+                         [expr {1000 * ([dict get $entry moved lines bn_cas] - [dict get $entry plain lines bn_cas])}]]
+    }
     return $text
 }
 
@@ -488,6 +631,10 @@ proc plant {design fault} {
         }
         degeneration_double {
             dict set design main res series [expr {2 * [dict get $design main res series]}]
+        }
+        native_bias_moved {
+            if {![dict exists $design bias devices MNAT]} { error "native_bias_moved: the design has no drawn bias cell" }
+            dict set design bias devices MNAT nf [expr {4 * [dict get $design bias devices MNAT nf]}]
         }
         default { error "no prediction for the fault $fault" }
     }

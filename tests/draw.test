@@ -176,7 +176,7 @@ proc same_dict {a b} {
 test draw-files {the generator writes each cell's schematic and symbol} -body {
     set run [draw_run --parallel 4 --res-width 5p73 --out $work]
     list $run [lsort [glob -tails -directory $work *.sch *.sym]]
-} -result {{0 {}} {readout_boost_n.sch readout_boost_n.sym readout_boost_p.sch readout_boost_p.sym readout_ota.sch readout_ota.sym readout_pair.sch readout_pair.sym}}
+} -result {{0 {}} {readout_bias.sch readout_bias.sym readout_boost_n.sch readout_boost_n.sym readout_boost_p.sch readout_boost_p.sym readout_ota.sch readout_ota.sym readout_pair.sch readout_pair.sym}}
 
 set netlists [dict create]
 foreach cell $cells {
@@ -280,6 +280,43 @@ test netlist-no-library-path {without the folder on the library path xschem miss
                -o $dir -N readout_ota.spice [file join $work readout_ota.sch] </dev/null 2>@1}
     regexp -all -line {IS MISSING} [read_text [file join $dir readout_ota.spice]]
 } -result 3
+
+# ---------------------------------------------------------------- bias cell
+
+set bias_cell [dict get [read_cells [xschem::netlist [file join $work readout_bias.sch] [file join $work netlist]]] readout_bias]
+
+test bias-pins {the bias cell's pins are the supplies and the amplifier's ten lines, in the symbol's order} -body {
+    dict get $bias_cell pins
+} -result {vdd vss bias_tail bias_fold bias_pcas bias_ncas bp_tail bp_fold bp_cas bn_tail bn_fold bn_cas}
+
+# Each line of tcl/bias.tcl's stacks: the replica's gate is the line, its feeder's drain is the
+# line, and a current line's replica hangs under its cascode on the stack's node.
+foreach {line stack} $bias::stacks {
+    test bias-stack-$line "the line $line is drawn as tcl/bias.tcl's stack describes it" -body {
+        set d [dict get $bias_cell devices]
+        lassign [lindex [dict get $d X[dict get $stack replica]] 1] rd rg rs
+        lassign [lindex [dict get $d X[dict get $stack feeder]] 1] fd
+        set found [list [expr {$rg eq $line}] [expr {$fd eq $line}]]
+        if {[dict get $stack cascode] ne ""} {
+            lassign [lindex [dict get $d X[dict get $stack cascode]] 1] cd cg cs
+            lappend found [expr {$cd eq $line && $cs eq $rd && $rd eq [dict get $stack node]}]
+            set gate [dict get $stack cas]
+            lappend found [expr {$cg eq ($gate eq "self" ? $line : $gate)}]
+        } else {
+            lappend found [expr {$rd eq $line && $rs eq [dict get $stack node]}] 1
+        }
+        set found
+    } -result {1 1 1 1}
+}
+
+test bias-startup {each start-up injects into its own loop and senses that loop's pfet gate} -body {
+    set d [dict get $bias_cell devices]
+    lmap name {XMSP1 XMST1 XMSP2 XMST2} { lrange [lindex [dict get $d $name] 1] 0 1 }
+} -result {{su1 pa} {n1 su1} {su2 pb} {d6 su2}}
+
+test refuse-series-zero {a resistor chain of no segment is refused} -body {
+    draw_run --parallel 4 --res-width 5p73 --ptat-series 0 --out [file join $work never]
+} -result {1 {draw.tcl: R1: series count '0' is no whole number from 1 to 26}}
 
 # ---------------------------------------------------------------- refusals
 

@@ -373,17 +373,20 @@ test schematic-sizes-series {a degeneration of two segments in series is refused
 
 # ---------------------------------------------------------------- write-back
 
-test write-round-trip {the sizer draws, sizes and netlists the four cells, and every size reads back from the netlist} -body {
+# the bias cell of the sizer's own run, whose core and devices the schematic needs
+set sized_bias [apply {{} { source build/sizing/sizes.tcl; dict get $sizing bias }}]
+
+test write-round-trip {the sizer draws, sizes and netlists the five cells, and every size reads back from the netlists} -body {
     set out [file join $work write]
-    set design [moved $paper {main res parallel} 4]
+    set design [dict replace [moved $paper {main res parallel} 4] bias $sized_bias]
     set message [write_schematics $design $out]
     set spice [read_subckts [file join $out netlist readout_ota.spice]]
     list $message [dict get $spice readout_pair devices XM1 params W] [dict get $spice readout_ota devices XMF2 params L] \
         [xschem::property [file join $out readout_boost_p.sch] MF1 nf] [llength [glob -directory $out *.sym]]
-} -match glob -result {{4 schematics written into */write, 116 sizes read back from the netlist} 80 2 8 4}
+} -match glob -result {{5 schematics written into */write, 293 sizes read back from the netlist} 80 2 8 5}
 
 test write-wrong-device {a design whose group names another device than the drawn one is refused with the instance named} -body {
-    write_schematics [moved [moved $paper {main res parallel} 4] {main tail device} pfet_01v8_lvt] [file join $work wrong]
+    write_schematics [dict replace [moved [moved $paper {main res parallel} 4] {main tail device} pfet_01v8_lvt] bias $sized_bias] [file join $work wrong]
 } -returnCodes error -match glob -result {*readout_ota.sch: MT1 is drawn as nfet_01v8_lvt, the design has pfet_01v8_lvt}
 
 test netlist-subckts {devices are read by subcircuit with their pins, continuation lines joined and quoted expressions kept} -body {

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # draw.tcl    topology of the read-out schematics and symbols
 # ------------------------------------------------------------------------------
-# Usage: tclsh design/readout/draw.tcl --parallel P --res-width 5p73 --out DIR
+# Usage: tclsh design/readout/draw.tcl --parallel P --res-width 5p73 [--ptat-series N] [--vgs-series N] --out DIR
 #
 # Every device is placed with the kit symbol's own default size; tcl/sizer.tcl size --write
 # then sets each size through xschem. Nets are joined by labels on the pins, so no wire is drawn.
@@ -296,6 +296,138 @@ Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --
     return [schematic $body]
 }
 
+# ---------------------------------------------------------------- readout_bias
+
+set draw::bias_ports {
+    {vdd inout} {vss inout} {bias_tail out} {bias_fold out} {bias_pcas out} {bias_ncas out}
+    {bp_tail out} {bp_fold out} {bp_cas out} {bn_tail out} {bn_fold out} {bn_cas out}
+}
+
+# res_xhigh_po_0p35 segments in series from net top to vss, named NAMEa, NAMEb, ...
+proc draw::chain {name count x y top} {
+    if {![string is integer -strict $count] || $count < 1 || $count > 26} {
+        error "$name: series count '$count' is no whole number from 1 to 26"
+    }
+    set letters abcdefghijklmnopqrstuvwxyz
+    set text ""
+    set from $top
+    for {set k 0} {$k < $count} {incr k} {
+        set letter [string index $letters $k]
+        set to [expr {$k == $count - 1 ? "vss" : "[string tolower $name]$letter"}]
+        append text [resistor $name$letter 0p35 [expr {$x + 100 * $k}] $y $from $to vss]
+        set from $to
+    }
+    return $text
+}
+
+# The bias cell: a PTAT loop (M3, M4 on R1) and a VGS/R loop (M6 on R6, follower M7),
+# each with its own start-up, summed in the diode MNS. The nfet diode MNS and the pfet diode MPD
+# feed every other branch. Two levels sit a fold-node drop from the rails: nlev, an lvt VGS less
+# a native VGS, and plev, a long pfet's VSG less a wide one's. Each cascode line is a replica
+# diode on its level, and each current line a replica that copies the VDS of the device it
+# biases: the folding devices through a cascode replica on their own cascode line, the main
+# tail through a self-cascode, the booster tails through a replica of their booster's input
+# device on the level that their booster's input sits at.
+proc draw::bias {ptat_series vgs_series} {
+    variable bias_ports
+    reset
+    set body ""
+    set n nfet_01v8_lvt
+    set p pfet_01v8_lvt
+    set h nfet_03v3_nvt
+
+    # PTAT loop
+    append body [mos MP1 $p 100 0 pa pa vdd vdd]
+    append body [mos MP2 $p 300 0 n1 pa vdd vdd]
+    append body [mos M3  $n 100 200 n1 n1 vss vss]
+    append body [mos M4  $n 300 200 pa n1 n2 vss]
+    append body [chain R1 $ptat_series 100 400 n2]
+
+    # VGS/R loop
+    append body [mos MP6 $p 1000 0 d6 pb vdd vdd]
+    append body [mos MP7 $p 1200 0 pb pb vdd vdd]
+    append body [mos M6  $n 1000 200 d6 g6 vss vss]
+    append body [mos M7  $n 1200 200 pb d6 g6 vss]
+    append body [chain R6 $vgs_series 1000 400 g6]
+
+    # The VGS/R loop rings from a supply ramp without a slow pole at M6's drain.
+    append body [capacitor CC6 1400 200 d6 vss]
+
+    # Start-up: a sense pfet on each loop's gate, three natives in series as the pull-down and
+    # an injecting pfet. One native with its gate on vss carries 2 uA at sf_85, which would hold
+    # the injector on; three in series carry 0.4 uA there.
+    append body [mos MSP1  $p 100 600 su1  pa  vdd  vdd]
+    append body [mos MSD1a $h 300 600 su1  vss sd1a vss]
+    append body [mos MSD1b $h 500 600 sd1a vss sd1b vss]
+    append body [mos MSD1c $h 700 600 sd1b vss vss  vss]
+    append body [mos MST1  $p 900 600 n1   su1 vdd  vdd]
+    append body [mos MSP2  $p 1100 600 su2  pb  vdd  vdd]
+    append body [mos MSD2a $h 1300 600 su2  vss sd2a vss]
+    append body [mos MSD2b $h 1500 600 sd2a vss sd2b vss]
+    append body [mos MSD2c $h 1700 600 sd2b vss vss  vss]
+    append body [mos MST2  $p 1900 600 d6   su2 vdd  vdd]
+
+    # sum and distribution
+    append body [mos MPS1 $p 100 800 nsum pa   vdd vdd]
+    append body [mos MPS2 $p 300 800 nsum pb   vdd vdd]
+    append body [mos MNS  $n 500 800 nsum nsum vss vss]
+    append body [mos MND  $n 700 800 psum nsum vss vss]
+    append body [mos MPD  $p 900 800 psum psum vdd vdd]
+
+    # levels
+    append body [mos MFLA $p 100 1000 la   psum vdd  vdd]
+    append body [mos MLA  $n 300 1000 la   la   vss  vss]
+    append body [mos MNAT $h 500 1000 vdd  la   nlev vss]
+    append body [mos MNLS $n 700 1000 nlev nsum vss  vss]
+    append body [mos MNLP $n 1000 1000 lp   nsum vss  vss]
+    append body [mos MLP  $p 1200 1000 lp   lp   vdd  vdd]
+    append body [mos MFP  $p 1400 1000 vss  lp   plev vdd]
+    append body [mos MPLS $p 1600 1000 plev psum vdd  vdd]
+
+    # cascode lines
+    append body [mos MFNC  $p 100 1200 bias_ncas psum      vdd  vdd]
+    append body [mos MRNC  $n 300 1200 bias_ncas bias_ncas nlev vss]
+    append body [mos MFBNC $p 500 1200 bn_cas    psum      vdd  vdd]
+    append body [mos MRBNC $n 700 1200 bn_cas    bn_cas    nlev vss]
+    append body [mos MRPC  $p 1000 1200 bias_pcas bias_pcas plev vdd]
+    append body [mos MSPC  $n 1200 1200 bias_pcas nsum      vss  vss]
+    append body [mos MRBPC $p 1400 1200 bp_cas    bp_cas    plev vdd]
+    append body [mos MSBPC $n 1600 1200 bp_cas    nsum      vss  vss]
+
+    # folding lines, each under a replica of its cascode
+    append body [mos MRF   $p 100 1400 xf        bias_fold vdd vdd]
+    append body [mos MRFC  $p 300 1400 bias_fold bias_pcas xf  vdd]
+    append body [mos MSF   $n 500 1400 bias_fold nsum      vss vss]
+    append body [mos MRBF  $p 700 1400 xbf       bp_fold   vdd vdd]
+    append body [mos MRBFC $p 900 1400 bp_fold   bp_cas    xbf vdd]
+    append body [mos MSBF  $n 1100 1400 bp_fold  nsum      vss vss]
+    append body [mos MRNF  $n 1300 1400 xnf      bn_fold   vss vss]
+    append body [mos MRNFC $n 1500 1400 bn_fold  bn_cas    xnf vss]
+    append body [mos MFNF  $p 1700 1400 bn_fold  psum      vdd vdd]
+
+    # tail lines
+    append body [mos MRT   $n 100 1600 xt        bias_tail vss vss]
+    append body [mos MRTC  $n 300 1600 bias_tail bias_tail xt  vss]
+    append body [mos MFT   $p 500 1600 bias_tail psum      vdd vdd]
+    append body [mos MRBT  $n 700 1600 xbt       bp_tail   vss vss]
+    append body [mos MRBTC $n 900 1600 bp_tail   plev      xbt vss]
+    append body [mos MFBT  $p 1100 1600 bp_tail  psum      vdd vdd]
+    append body [mos MRNT  $p 1300 1600 xnt      bn_tail   vdd vdd]
+    append body [mos MRNTC $p 1500 1600 bn_tail  nlev      xnt xnt]
+    append body [mos MSNT  $n 1700 1600 bn_tail  nsum      vss vss]
+
+    append body [ports -300 -300 $bias_ports]
+    append body [note -300 1800 "readout_bias: bias cell of the read-out amplifier. PTAT loop M3, M4 on R1
+(MP1, MP2) and VGS/R loop M6 on R6 with the follower M7 (MP6, MP7), summed by MPS1, MPS2
+into MNS, CC6 the VGS/R loop's pole at d6. Start-up: MSP1, MSP2 sense each loop's pfet gate, MSD1a-c, MSD2a-c pull su1, su2 down while a
+loop is dead, and MST1, MST2 then inject into n1 and d6. MND, MPD feed the rest. nlev = VGS(MLA)
+- VGS(MNAT), plev = vdd - VSG(MLP) + VSG(MFP). Cascode lines: MRNC, MRBNC on nlev and MRPC, MRBPC
+on plev. Current lines: MRF under MRFC, MRBF under MRBFC, MRNF under MRNFC, MRT under MRTC,
+MRBT under MRBTC (gate plev), MRNT under MRNTC (gate nlev), each fed by MS* or MF*.
+Drawn by design/readout/draw.tcl; every size is written by tcl/sizer.tcl size --write."]
+    return [schematic $body]
+}
+
 # ---------------------------------------------------------------- command line
 
 proc draw::write_file {path text} {
@@ -308,7 +440,8 @@ proc draw::main {argv} {
     variable pair_ports
     variable boost_ports
     variable ota_ports
-    set options [dict create --parallel "" --res-width "" --out ""]
+    variable bias_ports
+    set options [dict create --parallel "" --res-width "" --out "" --ptat-series 1 --vgs-series 3]
     foreach {key value} $argv {
         if {![dict exists $options $key]} { error "unknown option '$key'" }
         dict set options $key $value
@@ -322,7 +455,8 @@ proc draw::main {argv} {
         readout_pair    [pair [dict get $options --parallel] [dict get $options --res-width]] $pair_ports \
         readout_boost_p [booster readout_boost_p] $boost_ports \
         readout_boost_n [booster readout_boost_n] $boost_ports \
-        readout_ota     [ota] $ota_ports]
+        readout_ota     [ota] $ota_ports \
+        readout_bias    [bias [dict get $options --ptat-series] [dict get $options --vgs-series]] $bias_ports]
 
     set out [dict get $options --out]
     file mkdir $out

@@ -5,7 +5,9 @@
 # The boosters are described from their input pair's rail (booster N from vdd); each one's cc is
 # the cap_mim_m3_1 plate (W and L in um) of its compensation capacitor, on its output, and the
 # main stage's cout is the plate of the compensation capacitor on out, beside the load cload.
-# The integrator's full-scale charge (C) and swing_low set its capacitor.
+# The integrator's full-scale charge (C) and swing_low set its capacitor. The bias group gives the
+# resistor and current that the search assumes for the bias cell, and the cell's core: its loop
+# devices and currents and its feeder unit, which tcl/bias.tcl keeps.
 
 set paper {
     swing_low   0.3
@@ -51,6 +53,18 @@ set paper {
     bias {
         res     {width 0p35 length 20 series 10 parallel 1}
         current 15e-6
+        core {
+            ptat     {device nfet_01v8_lvt l 2 w 10 a3 1 a4 8}
+            vgs      {device nfet_01v8_lvt l 2 w 10 a6 32}
+            pfet     {device pfet_01v8_lvt l 2 w 10}
+            follower {device nfet_01v8_lvt l 1 w 10 nf 1}
+            iptat    0.66e-6
+            ivgs     0.7e-6
+            vd4      0.6
+            vd6      0.45
+            unit     0.1e-6
+            cc6      {w 32 l 32}
+        }
     }
 
     integrator {
