@@ -12,8 +12,8 @@ the checks of the equation layer and the reading of its change (E1 to E9), the c
 equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), the sizer's first
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
-change (C5 to C7), the limits reader's refusal of a cut file (C8) and the reading of the width-term
-change (C9). A finding found later gets its row here when it is found.
+change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
+change (C9) and the bias cell (D1 to D3). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -116,16 +116,17 @@ The table below holds every finding in the order of the reviews.
      - The fault tables of reports/sizing.md (``make size`` at f2f3576), with each fault's figure
        at every corner: pair_w_half gives 21.73 nV/rtHz at ss_85 and is predicted to survive,
        degeneration_double gives 19.52 MHz at ss_85, under the 20 MHz row, and is predicted to
-       be caught, native_bias_moved is not predicted until the bias cell is in the equation
-       layer. On the sizing of 2733258 degeneration_double gave 29.65 MHz and survived; the
+       be caught. native_bias_moved (MNAT with four times its fingers) is predicted to lift the
+       n-cascode lines by 55.9 to 105.5 mV (reports/sizing.md section 8), and signoff's faults
+       check catches it by bias_cascode (55.1 to 106.9 mV against 20 mV). On the sizing of 2733258 degeneration_double gave 29.65 MHz and survived; the
        compensation that holds the loops stable (E21) brought the design's GBW at ss_85 from
        34.2 to 22.3 MHz, and with it the fault under the row. The design was not moved to catch
        it.
        ``tests/sizer.test`` cases plant-faults, plant-odd and report-sections. The comparison
        with signoff's fault results waits for the fault entries.
-     - Partly answered. The build of guard_ring_deleted is ``make layout``. The fault entries
-       are open (``faults:pair_w_half``, ``faults:degeneration_double``,
-       ``faults:native_bias_moved``).
+     - Partly answered. The build of guard_ring_deleted is ``make layout`` and that of
+       native_bias_moved ``make netlist``. The entries of the two sizing faults are open
+       (``faults:pair_w_half``, ``faults:degeneration_double``).
    * - R7
      - A full grid of 14 variables at 27 corner and temperature points, at 7.3 us a lookup and
        about 19 ms a point, runs for days.
@@ -139,7 +140,8 @@ The table below holds every finding in the order of the reviews.
        38.1 s on one core, 55 ms an evaluation with the table loads and the report, against the
        goal of 60 s (196.3 s at f3e103e); at ef5acdb 47.7 and 55.6 s in two later runs on a
        slower host, where 2733258 then took 55.4 s. ``tests/sizer.test`` case search-small.
-     - Answered. The bias cell's group is sized when the cell is drawn (``sizer:size``).
+     - Answered for the search. The bias cell is sized after it (doc/sizer.md section 5.1),
+       and the search does not see the cell's currents (D2, ``sizer:size``).
    * - R8
      - The integrator had no bench. An nfet reset switch with its channel at Vref (about 0.85 V)
        is 8 to 11 GOhm, so reset never completes.
@@ -260,8 +262,12 @@ The table below holds every finding in the order of the reviews.
      - A start-up circuit that lets go once the loops run, and a gating power-up bench. It ramps
        vdd from 0 V slowly and fast with every node discharged and no nodeset or .ic, at all 11
        corners, and passes only when the bias current and out reach their design values.
-     - The powerup benches on the bias cell and on readout.
-     - Open. The rule stands in section 6 of the design notes (``cells:readout``).
+     - The powerup benches on the bias cell and on readout. On readout_bias the rows
+       powerup_slow and powerup_fast are met at all 11 corners on the schematic: after a 100 us
+       and a 100 ns ramp the summed current lies within -0.32 to +2.76 % of the sizer's, worst
+       at fs_85, with no nodeset and no .ic (doc/design.md section 8.5, design review D3).
+     - Answered for the bias cell on its schematic. Open for readout, whose boosters' loops
+       can also hold a wrong state (``cells:readout``).
    * - S2
      - The gain and headroom were checked at out = Vref only, while the integrator's output swings.
        On the planned sizes (``make vgs`` at 6018869) the output bottom keeps 116 mV of slack at
@@ -845,4 +851,60 @@ The table below holds every finding in the order of the reviews.
      - ``tests/fresh.test`` and ``tests/lookup.test``; ``.ci/run`` on a clean clone, whose
        [[rebuilt]] check holds the report unchanged.
      - Answered.
-
+   * - D1
+     - ngspice drops the tc1 and tc2 of the res_xhigh_po body in the kit's combined models,
+       whose body is a voltage-dependent resistor. A bias cell made flat against the simulated
+       resistance would drift in silicon by the card's drift. The card, read from
+       continuous/models_resistors.spice with the section's parameters, gives
+       tc1 = -1.47e-3 - 5e-7 x rs, which is -2.47e-3/K at tt (rs 2000 Ohm/sq) and -2.62e-3/K at
+       ss with high resistors (rs 2300), with tc2 = 2.7e-6/K^2 and tnom 25 C, so the body is
+       1.172 times its 25 C value at -40 C and 0.862 times at 85 C, a spread of 36 %. The kit's
+       other model set (libs.tech/ngspice) keeps tc1 = -1.47e-3/K with no sheet term, a spread
+       of 19 %.
+     - high
+     - The bias cell is made flat with the card's drift restored (``equations::drift``,
+       ``decks::res_drift``), and its bench bias_drift restores the drift on the bench side: each
+       res_xhigh_po of the cell is drawn with the length whose body is the card's factor at the
+       run's temperature (``decks::body_length``). The row judges that figure, and the figure
+       without the drift is printed beside it. As ngspice simulates the cell, its summed current
+       then falls with temperature by the card's drift, and the amplifier is sized on that
+       current at every corner (``bias::scale``).
+     - ``tests/drift.test`` (the card's tc1 at tt and at ss with high resistors, the factor at
+       -40 and 85 C against hand figures, a plain ngspice resistor carrying the card's terms,
+       ``decks::body_length`` against one op run). ``tests/bias.test``: the equation's summed
+       current against the bias_drift bench at tt, -40, 27 and 85 C, with and without the
+       drift. The bias_drift row of signoff at 11 corners (doc/design.md section 8).
+     - Answered for the bias cell. The amplifier's rows in signoff see the current as simulated
+       (D2).
+   * - D2
+     - The search moves every current of the amplifier with the bias resistor's corner and takes
+       15 uA for the bias cell. The drawn cell, flat with the resistor's drift, draws 22.05 uA at
+       tt_27 and moves the currents by its summed current as ngspice simulates it, 1.32 times
+       the tt_27 value at ff_m40 and 0.74 times at sf_85. On those currents the design of
+       3f460f8 draws 149.3 uA at ff_m40 (the search's bound 135 uA, the specification's 150 uA)
+       and 141.4 uA at fs_m40, and gives 22.71 nV/rtHz at ss_85 and 22.58 at sf_85 (the search's
+       bound 22.5) and an offset of 5.49 mV at ss_m40 (5.4).
+     - high
+     - None yet. Two searches with a cell in the loop found no design that holds the search's
+       10 % margins in 4 rounds: one that drew the cell after each round (1901 s on one core)
+       and one that also moved the currents by the cell's summed current. The choice is open
+       between the PTAT weight (flat in silicon or flat as simulated), a cheaper cell, and the
+       amplifier's currents. The sizer sizes the cell for the design that the search finds, and
+       reports/sizing.md section 8 lists the design's figures with it.
+     - reports/sizing.md section 8 (``make size``).
+     - Open (``sizer:size``).
+   * - D3
+     - From a supply ramp of 100 us or 100 ns with every node at 0 V, a first drawing of the
+       cell (native follower M7, no plate on M6's drain) never settled at tt_27: its VGS/R loop
+       rang with M6's drain swinging between -80 and +280 mV, and the summed current read
+       0.24 uA after the fast ramp and wandered between 0.45 and 0.8 uA after the slow one,
+       against 0.94 uA. An operating-point run landed on the wanted state, as S1 warned. An lvt
+       follower alone rang as well.
+     - high
+     - The plate CC6 (cap_mim_m3_1, 32 x 32 um, about 2 pF) from M6's drain to vss gives the
+       loop its dominant pole; 0.3, 0.6 and 1 pF still rang in one-off runs at tt_27, 2 pF
+       settled. M7 is an lvt follower, which conducts no current at VGS 0.
+     - The powerup rows powerup_slow and powerup_fast at all 11 corners on the schematic
+       (doc/design.md section 8.5): the summed current after either ramp lies within -0.32 to
+       +2.76 % of the sizer's, the same as the operating point's.
+     - Answered on the schematic.

@@ -12,8 +12,8 @@ other side to the same node. In unity feedback out = inn = inp = Vref = 0.78 V.
 The first cell built and signed off is `readout_pair`, the input pair with its dummies, its
 degeneration resistors and its guard ring. The amplifier's core, `readout_ota` with its two
 booster cells `readout_boost_p` and `readout_boost_n`, is drawn as a schematic and sized by the
-sizer (section 7.6), and its layout is not drawn yet. The bias cell and the integrator are not
-drawn yet, and their rules are given in section 6.
+sizer (section 7.6), and its layout is not drawn yet. The bias cell `readout_bias` is drawn and sized
+(section 8). The integrator is not drawn yet, and its rules are given in section 6.
 
 ## 2. readout_pair
 
@@ -166,7 +166,8 @@ integrator's capacitor for this swing.
 ## 6. Rules for parts not built yet
 
 The bias cell's self-biased PTAT and VGS/R loops also have a state at near-zero current. The bias
-cell will get a start-up circuit that lets go once the loops run, and a gating transient bench.
+cell has a start-up circuit that lets go once the loops run, and a gating transient bench
+(section 8.5); the same bench on the whole cell readout is still to come.
 The bench ramps vdd from 0 V, once slowly and once fast, with every node discharged and no nodeset
 or .ic, at all 11 corners. It passes only when the bias current and out reach their design values.
 An operating-point bench alone cannot show this, because a solved operating point may land on the
@@ -426,3 +427,137 @@ After a 10 mV step on inp in unity feedback the output settles at all 11 corners
 to 1.2 us its peak-to-peak is under 0.001 mV at every corner, and it ends at 0.7899 to 0.7902 V
 against 0.79 V (the same test). The sizing of b5cb59c, run by the same test, kept 22.4 to 49.4 mV
 of peak-to-peak at tt_27, tt_85, ss_85, ff_85, sf_85 and fs_85, and sat at 31 mV at sf_m40.
+
+## 8. Bias cell
+
+### 8.1 Circuit
+
+`readout_bias` gives the amplifier its ten bias lines from a cell of its own, with no ideal element.
+Its ports are vdd, vss and the ten lines of readout_ota (bias_tail, bias_fold, bias_pcas, bias_ncas,
+bp_tail, bp_fold, bp_cas, bn_tail, bn_fold, bn_cas). It is drawn by design/readout/draw.tcl and every
+size is written by the sizer (tcl/bias.tcl, doc/sizer.md).
+
+The core follows the summed bias of "Evolution of High-Speed Operational Amplifier Architectures"
+(section X, eqs. 14 and 15) in CMOS. A PTAT loop of two nfets in weak inversion, M3 and M4 with eight
+times its width on R1, sets I1 = UT ln(A4 m3 / A3) / R1 through the pfet mirror MP1, MP2. A VGS/R
+loop sets I6 = VGS6 / R6, where M6 has 32 fingers of 10 um so that VGS6 sits in weak inversion and
+falls steeply with temperature, and the follower M7 puts M6's gate voltage across R6. The plate CC6
+(cap_mim_m3_1, 32 x 32 um) on M6's drain gives the VGS/R loop its dominant pole: without it the loop
+rings after a supply ramp and never settles (design review D3). The pfets MPS1 and MPS2 sum a fixed
+share of each loop into the nfet diode MNS. R1 and R6 are res_xhigh_po_0p35 segments.
+
+The PTAT share is chosen so that the sum is equal at -40 and 85 C at tt with the resistor's drift of
+the kit's model card restored (design review D1). As ngspice simulates the cell, without that drift,
+the summed current falls with temperature by the resistor's own drift.
+
+MNS and the pfet diode MPD feed every other branch, a mirror output each. Two levels sit a fold-node
+drop from the rails: nlev, the VGS of MLA less the VGS of the native follower MNAT, which holds the
+mirror drain and booster N's fold node near 0.22 V, and plev, vdd less the VSG of MLP plus the VSG of
+the pfet follower MFP, which holds the fold nodes near 0.99 V. Since nlev is the difference of an
+lvt and a native threshold, it moves less over the corners than either. The native device thus sets
+the nfet cascode lines. Each line is a replica of the device that it biases, as listed below.
+
+| line | replica | how the replica copies the device's VDS |
+|---|---|---|
+| bias_pcas, bp_cas | diode MRPC, MRBPC on plev | cascode lines: the held node sits at plev |
+| bias_ncas, bn_cas | diode MRNC, MRBNC on nlev | cascode lines: the held node sits at nlev |
+| bias_fold, bp_fold | MRF, MRBF under the cascode replicas MRFC, MRBFC on their own cascode lines | the replica's drain is the fold node's level |
+| bn_fold | MRNF under MRNFC on bn_cas | the same from vss |
+| bias_tail | MRT under the self-cascode MRTC, both gates on the line | MRTC's VGS puts MRT's drain at the tail node |
+| bp_tail | MRBT under MRBTC, a replica of booster P's input device with its gate on plev | booster P's input sits at the fold node |
+| bn_tail | MRNT under MRNTC, a replica of booster N's input device with its gate on nlev | booster N's input sits at the mirror drain |
+
+The sizer fits each replica's finger width and count, and its feeder's fingers, so that at tt_27 the
+device gets its design current at its own VDS (within 3 %, on the least current) and each cascode holds
+its node within 2 mV, and then predicts every line, every device current and the summed current at
+each corner from the tables (reports/sizing.md section 8, reports/sizing_corners.csv).
+
+### 8.2 Start-up
+
+Both loops also hold with no current. Each has its own start-up: a sense pfet (MSP1, MSP2) on the
+loop's pfet gate, three natives in series with their gates on vss as the pull-down (MSD1a-c,
+MSD2a-c), and an injecting pfet (MST1 into n1, MST2 into d6). While a loop is dead its sense pfet is
+off, the natives pull su1 or su2 low and the injecting pfet feeds the loop. Once the loop runs, its
+sense pfet pulls su1 or su2 to within 10 mV of vdd and the injecting pfet lets go. One native alone
+carries 2 uA at sf_85 with its gate on vss, which held MST2 on and added 5 uA to the VGS/R loop in a
+first run. Three in series carry 0.4 uA there.
+
+### 8.3 Summed current and its drift
+
+The bias_drift bench (benches/bias_drift.tcl, a command bench of signoff) runs the cell at -40, -15,
+10, 27, 60 and 85 C at the corner's process, once as ngspice simulates the kit resistor and once
+with the body of every res_xhigh_po of the cell drawn at the length whose body is the model card's
+factor at that temperature (design review D1). Its figures at each process are listed below
+(`signoff sim` on the schematic, the run that made the committed report). The spread is
+(largest - least) / I(27 C) over the six temperatures.
+
+| process | sum at -40 / 27 / 85 C with the drift (uA) | spread with the drift | sum at -40 / 27 / 85 C as simulated (uA) | spread as simulated |
+|---|---|---|---|---|
+| tt | 0.864 / 0.895 / 0.904 | 4.55 % | 1.021 / 0.890 / 0.765 | 28.78 % |
+| ss | 0.760 / 0.800 / 0.822 | 7.82 % | 0.906 / 0.796 / 0.688 | 27.46 % |
+| ff | 1.003 / 1.024 / 1.030 | 2.58 % | 1.176 / 1.019 / 0.883 | 28.75 % |
+| sf | 0.784 / 0.800 / 0.786 | 2.04 % | 0.929 / 0.796 / 0.662 | 33.55 % |
+| fs | 0.944 / 0.994 / 1.058 | 11.50 % | 1.115 / 0.989 / 0.904 | 21.28 % |
+
+The row bias_drift bounds the spread with the drift at 10 %. The reason is the amplifier's: its
+current, GBW and noise are sized with 10 % of margin, and a bias current that moves more than that
+over temperature in silicon would take the whole margin of one of them. The cell meets the bound at
+tt, ss, ff and sf and misses it at fs (11.50 %), where the VGS/R part tilts with the nfet's
+threshold slope while the PTAT weight is fixed at tt, so the row is printed as a stretch row and
+listed in signoff/pending. As simulated, without the drift, the summed current falls by 21 to 34 %
+from -40 to 85 C, and every current of the amplifier with it (design review D2).
+
+The equation of the core (`bias::core_currents`) against the bench at tt is listed below
+(`tests/bias.test`).
+
+| temperature | with the drift, equation / bench (uA) | as simulated, equation / bench (uA) |
+|---|---|---|
+| -40 C | 0.8651 / 0.8637 | 1.0231 / 1.0214 |
+| 27 C | 0.8959 / 0.8950 | 0.8911 / 0.8903 |
+| 85 C | 0.9027 / 0.9044 | 0.7633 / 0.7652 |
+
+Both slopes have the bench's sign: +0.0376 against +0.0407 uA with the drift, -0.2599 against
+-0.2562 uA as simulated.
+
+### 8.4 Lines and branch currents
+
+The bias bench holds the cell's summed current and lines against the sizer's prediction at each
+corner. The summed current lies within -0.32 to +2.76 % of it (the bias_current row, at most 5 %),
+and the cascode line farthest from it within -10.99 to +10.21 mV (the bias_cascode row, at most
+20 mV). Both rows are met at all 11 corners (`signoff sim` on the schematic).
+
+The branches bench drives readout_ota from readout_bias in unity feedback and holds every branch
+current of the amplifier and its boosters against the sizer's design at the corner, the current
+that each line gives its device as the sizer predicts it. At tt_27 the farthest is 1.79 % off (the
+branches_tt row, at most 3 %, met). At the other corners the worst are listed below. Each lies in a
+booster's output branch, the difference of its folding and tail currents.
+
+| corner | worst error |
+|---|---|
+| tt_m40 / tt_85 | 5.42 / 2.15 % |
+| ss_m40 / ss_85 | 9.10 / 3.55 % |
+| ff_m40 / ff_85 | 4.91 / 7.54 % |
+| sf_m40 / sf_85 | 13.03 / 6.33 % |
+| fs_m40 / fs_85 | 5.73 / 11.28 % |
+
+The branches row (at most 5 % at every corner) is missed at seven corners and is printed as a
+stretch row, listed in signoff/pending. The two sides of a booster differ by up to 6 % at one
+corner, since its output side sits at the cascode gate it drives and not at its diode's voltage.
+
+### 8.5 Power-up
+
+The powerup bench ramps vdd from 0 V in 100 us and in 100 ns, every node at 0 V (uic), with no
+nodeset and no .ic, and takes the summed current over the last 20 us of a 200 us run. After both
+ramps the cell settles at every corner on the current of its operating point, within -0.32 to
++2.76 % of the sizer's (rows powerup_slow and powerup_fast, at most 5 %, met at all 11 corners;
+worst at fs_85 for both ramps). Since the summed current after both ramps equals that of the
+operating point at every corner, both start-up circuits let go. The current left in each is that of
+its three natives in series with their gates on vss, 37 nA at tt_27 and 0.4 uA at sf_85 (one-off
+runs of the three natives alone, not kept in the project); the sizer's supply figure leaves it out.
+
+### 8.6 Planted fault
+
+The fault native_bias_moved (tests/faults/native_bias_moved.patch) gives MNAT four times its
+fingers. The sizer predicts that the n-cascode lines rise by 55.9 to 105.5 mV over the corners
+(reports/sizing.md section 8). In signoff's copy the bias_cascode row reads 55.1 to 106.9 mV at the
+11 corners against its bound of 20 mV, so the fault is caught by bias_cascode.

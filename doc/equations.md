@@ -319,11 +319,31 @@ and body bias, and reports the closed form beside it.
 The second current is I6 = VGS6(I6) / R6, solved from the table in the same way (`equations::vgs_r`).
 VGS6 falls with temperature at low current density, so I6 falls. `equations::bias_flat` takes both
 currents at -40 and 85 C and returns the ratio of the two mirror factors that makes the sum equal at
-both ends. The resistances are the simulated ones of the corner, which are flat in temperature
-because ngspice ignores the card's tc1 (doc/tables.md section 6).
+both ends.
 
-Every current of the amplifier is set by the bias cell against a res_xhigh_po, so at a corner the
-currents move by R(tt, 27 C) / R(corner). This is +18 % at ff with low resistors (design review V4).
+The resistances are the simulated ones of the corner, which are flat in temperature because ngspice
+drops the tc1 and tc2 of the res_xhigh_po body in the combined models (doc/tables.md section 6). A
+corner with drift 1 restores them: `equations::drift` multiplies the resistance by the body's factor
+1 + tc1 (T - tnom) + tc2 (T - tnom)^2, with tc1, tc2 and tnom read from the model card
+(continuous/models_resistors.spice) and evaluated with the parameters of the corner's section
+(`decks::res_drift`). At tt the card gives tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3/K and the factor is
+1.172 at -40 C and 0.862 at 85 C. The heads, whose drift ngspice keeps, are scaled with the body here;
+they are 0.2 % of a 0p35 segment. The bias cell is made flat with the drift restored (design review
+D1).
+
+Both loops are solved with the mirrors that close them (`bias::core_currents`). The PTAT loop's
+pfet mirror hands M3 the current m3 I, where m3 is the mirror's output over its diode's current at
+the output's VDS (1.09 at tt_27), and M4's drain sits at vdd - VSG - I R1. The VGS/R loop's mirror
+hands M6 the current m6 I, and M6's drain sits at VGS6 plus the native follower's VGS. The sum takes
+each loop's pfet diode through its mirror's output at the sum's node. Against the bias_drift bench at
+tt these currents agree within 0.3 % at -40, 27 and 85 C, with and without the drift
+(`tests/bias.test`).
+
+Every current of the amplifier is set by the bias cell against a res_xhigh_po. The search moves the
+currents at a corner by R(tt, 27 C) / R(corner), +18 % at ff with low resistors (design review V4).
+The drawn cell moves them instead by its summed current as simulated, which also falls with
+temperature by the card's drift; reports/sizing.md section 8 lists the design's figures on those
+currents (design review D2).
 
 ## 8. Offset
 

@@ -160,7 +160,7 @@ whole band, and Vref, the output range and the ten bias lines at every corner), 
 each planted fault's predicted figure at its worst corner and at every corner. At 1.08 and 1.32 V
 the fold nodes, which the bias cell sets from vdd, move with the supply, and a corner where a
 device falls outside the tables is named with that device. These two supplies gate nothing. The
-seventh section holds the fresh runs described below.
+seventh section holds the fresh runs described below, and the eighth the bias cell (section 5.1).
 
 Every device of the chosen design is then simulated by ngspice at the terminal voltages that the
 equation layer solved for it (`tcl/fresh.tcl`): the main stage with out at Vref and each booster
@@ -191,13 +191,14 @@ With `--write` the sizer writes the schematics in three steps.
 
 1. `design/readout/draw.tcl` draws the topology into OUT/drawn: readout_pair with as many 5p73
    (or other kit width) segments in parallel on each side as the design has, readout_boost_p,
-   readout_boost_n and readout_ota, each with its symbol. Every device is placed with the kit
+   readout_boost_n, readout_ota, and readout_bias with as many segments in series in R1 and R6
+   as its core has, each with its symbol. Every device is placed with the kit
    symbol's default size, and nets are joined by labels on the pins.
 2. For every instance the drawn model is checked against the design's device, and L, W (all
    fingers) and nf, or a resistor's L, are written by xschem's `setprop` and saved by `saveas`
    in batch as OUT/CELL.sch (`tcl/xschem.tcl`). Each value is read back from the saved file.
-3. OUT/readout_ota.sch is netlisted by xschem with its cells, and every written size is read back
-   from the netlist's subcircuits.
+3. OUT/readout_ota.sch and OUT/readout_bias.sch are netlisted by xschem with their cells, and
+   every written size is read back from the netlists' subcircuits.
 
 The cells and their instances are listed below. Each group has one device on each side (1 and 2).
 
@@ -209,9 +210,32 @@ The cells and their instances are listed below. Each group has one device on eac
 | readout_ota | xpair, xbp, xbn | the three cells |
 | readout_ota | CCO (out to vss), CCP (gp to vdd), CCN (gn to vss), cap_mim_m3_1 W and L | main cout, booster P's and booster N's cc |
 | readout_boost_p, readout_boost_n | M, MT, MF, MC, MM | the booster's pair, tail, fold, pcas, mirror |
+| readout_bias | every device, R1a, ... and R6a, ... (0p35 segments), CC6 | the bias group (section 5.1) |
 
 The integrating capacitor's W and L are in sizes.tcl and the report. They go into readout_int.sch
 when that cell is drawn.
+
+### 5.1 The bias cell
+
+The bias group (`tcl/bias.tcl`) is sized in two steps. Before the search, the core: the segments
+of R1 and R6 that carry the seed's loop currents at tt_27 (0.66 and 0.70 uA), and the PTAT share of
+the sum that makes it equal at -40 and 85 C at tt with the resistor's drift of the model card
+restored, from both loops as their mirrors close them (doc/equations.md section 7). After the search,
+the cell for the design found: the unit of the feeders (0.1 uA a finger of MNS), the two levels,
+each cascode line's replica and feeder (the held node within 2 mV of its target at tt_27, on the
+least current), and each current line's replica, cascode and feeder (the device's current within
+3 % of the design's at its own VDS, on the least current). The search does not see the cell: it
+takes the seed's 15 uA for it and moves every current with the resistor's corner (design review
+D2).
+
+The cell is then predicted at every corner (`bias::predict`): the summed current as simulated and
+with the drift restored, every line, the current that each current line gives its device at the
+device's own VDS, the node that each cascode line holds, and the cell's current from vdd. The report's
+section 8 lists them with the design's figures on the cell's currents, and sizing_corners.csv
+(committed as reports/sizing_corners.csv, held by [[rebuilt]]) gives the benches their design at
+each corner: the summed current, each line, and the current of each device group of the amplifier,
+the tail, the fold and the branch between them. The planted fault native_bias_moved (MNAT with four
+times its fingers) is predicted on the n-cascode lines at every corner.
 
 ## 6. Run figures
 
@@ -235,6 +259,14 @@ cores).
 | schematics written | 4, with 116 sizes read back from the netlist |
 | fresh runs, worst errors | drain current +1.75 % and gm +1.74 % (boost_n.pcas side 2, ff_m40), gds -4.01 % (main.fold side 1, fs_85); every group within its bounds at every corner |
 
+The size command of the bias cell's change (the same search, then the bias cell sized for its
+design, its predictions at 11 corners, and the design's figures on the cell's currents) ran in
+638 s on one core, 635.4 s of it counted by the command, with 1407 MB of peak memory (GNU time, at
+the tree of the bias cell's landing); the search gave the same 5236 evaluations and the same design.
+The bias cell adds 177 sizes to those read back, 293 in all. The bias cell, drawn for this design,
+draws 22.05 uA from vdd at tt_27 against the 15 uA that the search assumes (reports/sizing.md
+section 8).
+
 The kit's width term moved every group's gate voltage by at most 1.9 mV, and the search took
 another path from it. At f2f3576 (2084 evaluations, 175.9 s on one core) one group sweep ran
 out of its three passes, the first round fell short at two corners, and the second searched at
@@ -254,7 +286,7 @@ at every corner.
 |---|---|---|---|---|
 | pair_w_half | input_noise | 23.82 nV/rtHz (ss_85) | at most 25 | predicted to survive |
 | degeneration_double | gbw | 22.79 MHz (ss_85) | at least 20 | predicted to survive |
-| native_bias_moved | dc_gain | none | at least 60 | not predicted: the bias cell is not in the equation layer yet |
+| native_bias_moved | bias_cascode (project's own) | +55.9 mV on bias_ncas (sf_m40) | within 20 mV | predicted to be caught |
 
 The predicted survivors stay as they are, and the design is not weakened to catch them (design
 review R6). degeneration_double was predicted to be caught on the sizing of f2f3576 (19.52 MHz);
@@ -263,8 +295,9 @@ rose with it.
 
 ## 7. Not built yet
 
-The bias cell is not drawn yet, so its group is not sized: its current (15 uA) and resistor are
-the seed's assumption, moved with the resistor corner (`sizer:size`). The integrator cell
+The search does not see the bias cell: it takes the seed's 15 uA and moves every current with the
+resistor's corner, and the design's figures on the drawn cell's currents miss the search's margins
+at three corners (reports/sizing.md section 8, design review D2, `sizer:size`). The integrator cell
 readout_int is not drawn yet, so the capacitor's plate is reported and not written into a
 schematic.
 
