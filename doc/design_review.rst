@@ -905,6 +905,7 @@ The table below holds every finding in the order of the reviews.
        loop its dominant pole; 0.3, 0.6 and 1 pF still rang in one-off runs at tt_27, 2 pF
        settled. M7 is an lvt follower, which conducts no current at VGS 0.
      - The powerup rows powerup_slow and powerup_fast at all 11 corners on the schematic
-       (doc/design.md section 8.5): the summed current after either ramp lies within -0.32 to
-       +2.76 % of the sizer's, the same as the operating point's.
+       (doc/design.md section 8.5, ``.ci/run`` on a clean clone of 1552875): the summed current
+       after either ramp lies within -0.32 to +2.76 % of the sizer's, the same as the operating
+       point's.
      - Answered on the schematic.

@@ -488,7 +488,7 @@ The bias_drift bench (benches/bias_drift.tcl, a command bench of signoff) runs t
 10, 27, 60 and 85 C at the corner's process, once as ngspice simulates the kit resistor and once
 with the body of every res_xhigh_po of the cell drawn at the length whose body is the model card's
 factor at that temperature (design review D1). Its figures at each process are listed below
-(`signoff sim` on the schematic, the run that made the committed report). The spread is
+(`signoff run` in `.ci/run` on a clean clone of 1552875, on the schematic; `signoff sim` on the tree of 241d697 gave the same figures). The spread is
 (largest - least) / I(27 C) over the six temperatures.
 
 | process | sum at -40 / 27 / 85 C with the drift (uA) | spread with the drift | sum at -40 / 27 / 85 C as simulated (uA) | spread as simulated |
@@ -508,7 +508,7 @@ listed in signoff/pending. As simulated, without the drift, the summed current f
 from -40 to 85 C, and every current of the amplifier with it (design review D2).
 
 The equation of the core (`bias::core_currents`) against the bench at tt is listed below
-(`tests/bias.test`).
+(`tests/bias.test`, in `.ci/run` at 1552875).
 
 | temperature | with the drift, equation / bench (uA) | as simulated, equation / bench (uA) |
 |---|---|---|
@@ -524,11 +524,11 @@ Both slopes have the bench's sign: +0.0376 against +0.0407 uA with the drift, -0
 The bias bench holds the cell's summed current and lines against the sizer's prediction at each
 corner. The summed current lies within -0.32 to +2.76 % of it (the bias_current row, at most 5 %),
 and the cascode line farthest from it within -10.99 to +10.21 mV (the bias_cascode row, at most
-20 mV). Both rows are met at all 11 corners (`signoff sim` on the schematic).
+20 mV). Both rows are met at all 11 corners (the same run).
 
 The branches bench drives readout_ota from readout_bias in unity feedback and holds every branch
 current of the amplifier and its boosters against the sizer's design at the corner, the current
-that each line gives its device as the sizer predicts it. At tt_27 the farthest is 1.79 % off (the
+that each line gives its device as the sizer predicts it (the same run). At tt_27 the farthest is 1.79 % off (the
 branches_tt row, at most 3 %, met). At the other corners the worst are listed below. Each lies in a
 booster's output branch, the difference of its folding and tail currents.
 
@@ -550,7 +550,7 @@ The powerup bench ramps vdd from 0 V in 100 us and in 100 ns, every node at 0 V 
 nodeset and no .ic, and takes the summed current over the last 20 us of a 200 us run. After both
 ramps the cell settles at every corner on the current of its operating point, within -0.32 to
 +2.76 % of the sizer's (rows powerup_slow and powerup_fast, at most 5 %, met at all 11 corners;
-worst at fs_85 for both ramps). Since the summed current after both ramps equals that of the
+worst at fs_85 for both ramps, the same run). Since the summed current after both ramps equals that of the
 operating point at every corner, both start-up circuits let go. The current left in each is that of
 its three natives in series with their gates on vss, 37 nA at tt_27 and 0.4 uA at sf_85 (one-off
 runs of the three natives alone, not kept in the project); the sizer's supply figure leaves it out.
@@ -560,4 +560,5 @@ runs of the three natives alone, not kept in the project); the sizer's supply fi
 The fault native_bias_moved (tests/faults/native_bias_moved.patch) gives MNAT four times its
 fingers. The sizer predicts that the n-cascode lines rise by 55.9 to 105.5 mV over the corners
 (reports/sizing.md section 8). In signoff's copy the bias_cascode row reads 55.1 to 106.9 mV at the
-11 corners against its bound of 20 mV, so the fault is caught by bias_cascode.
+11 corners against its bound of 20 mV, so the fault is caught by bias_cascode (signoff's faults
+check in `.ci/run` on a clean clone of 1552875).

@@ -261,8 +261,8 @@ cores).
 
 The size command of the bias cell's change (the same search, then the bias cell sized for its
 design, its predictions at 11 corners, and the design's figures on the cell's currents) ran in
-638 s on one core, 635.4 s of it counted by the command, with 1407 MB of peak memory (GNU time, at
-the tree of the bias cell's landing); the search gave the same 5236 evaluations and the same design.
+638 s on one core, 635.4 s of it counted by the command, with 1407 MB of peak memory (GNU time, on
+the tree of 241d697), and in 664.1 s in `.ci/run` on a clean clone of 1552875 (8 cores); the search gave the same 5236 evaluations and the same design.
 The bias cell adds 177 sizes to those read back, 293 in all. The bias cell, drawn for this design,
 draws 22.05 uA from vdd at tt_27 against the 15 uA that the search assumes (reports/sizing.md
 section 8).
