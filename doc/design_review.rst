@@ -13,7 +13,7 @@ equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), th
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
-change (C9) and the bias cell (D1 to D3). A finding found later gets its row here when it is found.
+change (C9), the bias cell (D1 to D3) and the reading of the bias cell's change (C10). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -909,3 +909,17 @@ The table below holds every finding in the order of the reviews.
        after either ramp lies within -0.32 to +2.76 % of the sizer's, the same as the operating
        point's.
      - Answered on the schematic.
+   * - C10
+     - A reading of the bias cell's change (the diffs of tcl/bias.tcl, tcl/readout.tcl,
+       tcl/sizer.tcl, tcl/equations.tcl, benches/bias_drift.tcl and doc/equations.md against
+       070363e) found benches/bias_drift.tcl running ngspice with a runner of its own beside
+       ``tables::ngspice``, ``bias::solve`` and ``bias::solve_levels`` both solving the two
+       levels, and a mirror ratio in doc/equations.md section 7 (1.09 at tt_27) that named no
+       run.
+     - low
+     - The figure is taken out of doc/equations.md. The bench's runner stays: it checks a
+       wider set of ngspice error lines (signoff's) and its own closing marker, which
+       ``tables::ngspice`` would narrow. The two level solvers stay for now; ``bias::solve``
+       also needs each follower's current.
+     - ``tests/doc.test``; ``.ci/run`` on a clean clone.
+     - Answered for the document; the two duplications are reported only.
