@@ -18,7 +18,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS      := readout_pair readout_bias readout_ota
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
-BENCHES    := bias branches powerup
+BENCHES    := bias branches powerup settle
 DECKS      := $(BENCHES:%=build/benches/%.spice)
 
 # ngspice runs of the tables: one thread each, one a core

@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------------------
 package require Tcl 8.6
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl tables.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval bias_drift {
     variable temps    {-40 -15 10 27 60 85}
@@ -15,31 +14,9 @@ namespace eval bias_drift {
     # A summed current this far below its 27 C value means the start-up circuit let the cell
     # rest in its zero-current state.
     variable floor 0.1
-
-    # lines of an ngspice log that void its results, as signoff reads them
-    variable errors [join {
-        {^\s*((Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:)}
-        {simulation\(s\) aborted}
-        {interrupted due to error}
-        {Timestep too small}
-        {no such command}
-        {is not a valid .* line, ignored}
-        {^Undefined parameter}
-        {Unable to open input file}
-        {Message: .*(failed to|cannot open|mismatched)}
-        {^Too (few|many) parameters for subcircuit}
-    } |]
 }
 
 # ---------------------------------------------------------------- inputs
-
-proc bias_drift::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} { error "no readable file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
 
 proc bias_drift::tag {temp} {
     return [string map {- m} $temp]
@@ -139,35 +116,8 @@ proc bias_drift::deck {header temp netlist corner kind} {
 
 # Runs DECK in folder DIR as signoff runs its decks; returns the summed current (uA).
 proc bias_drift::simulate {dir deck} {
-    variable errors
-    file mkdir $dir
-    tables::write_spiceinit $dir
-    tables::write_file [file join $dir deck.sp] $deck
-    set log [file join $dir ngspice.log]
-    set failed [catch {
-        exec env SPICE_USERINIT_DIR=$dir sh -c "cd '$dir' && exec ngspice -b deck.sp > ngspice.log 2>&1"
-    } message]
-    set text [expr {[file readable $log] ? [read_text $log] : ""}]
-
-    # the first error line, else the exit status; ngspice gives the line in error after it
-    set lines [split $text \n]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[regexp $errors $line]} {
-            set shown [join [lmap part [lrange $lines $number-1 $number+1] { string trim $part }]]
-            error "$log:$number: [string range $shown 0 299]"
-        }
-    }
-    if {$failed} { error "ngspice failed in $dir: $message" }
-    if {![string match "*bias_drift deck done*" $text]} { error "$log: the deck did not run to its end" }
-    set found [regexp -all -inline -line {^isum_ua\s*=\s*(\S+)\s*$} $text]
-    if {[llength $found] != 2} {
-        error "$log: [expr {[llength $found] / 2}] lines isum_ua where one is expected"
-    }
-    set value [lindex $found 1]
-    if {![tables::finite $value]} { error "$log: isum_ua '$value' is no finite number" }
-    return $value
+    set text [run::ngspice $dir $deck "bias_drift deck done"]
+    return [run::figure $text isum_ua [file join $dir ngspice.log]]
 }
 
 # ---------------------------------------------------------------- figures
@@ -215,17 +165,14 @@ proc bias_drift::figures {raw drift factors} {
 
 proc bias_drift::main {} {
     variable temps
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
-    }
-    set dir [file normalize $::env(SIGNOFF_DIR)]
-    if {![file isdirectory $dir]} { error "no folder $dir" }
-    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
-    set header [read_text $::env(SIGNOFF_HEADER)]
-    set given  [file normalize $::env(SIGNOFF_NETLIST)]
-    set statements [check_netlist [read_text $given]]
+    set env [run::environment]
+    set dir [dict get $env dir]
+    set corner [dict get $env corner]
+    set header [run::read_text [dict get $env header]]
+    set given  [dict get $env netlist]
+    set statements [check_netlist [run::read_text $given]]
     header_at $header 27
-    set params [decks::header_params $header $::env(SIGNOFF_HEADER)]
+    set params [decks::header_params $header [dict get $env header]]
 
     # every temperature, the netlist as given and then with the drift
     foreach temp $temps {
