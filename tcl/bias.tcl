@@ -80,8 +80,9 @@ proc bias::ptat_cell {core} {
 }
 proc bias::vgs_cell {core} {
     set vgs [dict get $core vgs]
+    set split [expr {[dict exists $core split] ? [dict get $core split] : 1}]
     return [dict create device [dict get $vgs device] l [dict get $vgs l] w [dict get $vgs w] \
-                a6 [dict get $vgs a6] vd6 [dict get $core vd6] res [dict get $core r6]]
+                a6 [dict get $vgs a6] vd6 [dict get $core vd6] res [dict get $core r6] m6 [expr {1.0 / $split}]]
 }
 
 # a pfet mirror's output over its diode's current, finger for finger, at the output's |VDS|
@@ -118,7 +119,9 @@ proc bias::core_solve {core corner drift} {
         dict set ptat_cell vd4 [expr {max(0.1, $vdd - $vsg - $ptat * $r1)}]
     }
 
-    # VGS/R loop with M6's drain at g6 plus the native follower's VGS, fed by MP6
+    # VGS/R loop with M6's drain at g6 plus the follower's VGS, fed by MP6, which has n6 of the
+    # nv fingers of MP7's diode
+    set fingers6 [expr {[dict exists $sum n6] ? [dict get $sum n6] : [dict get $sum nv]}]
     set m6 1.0
     for {set k 0} {$k < 4} {incr k} {
         set vgs [dict get [equations::vgs_r [dict replace $vgs_cell m6 $m6] $c] current]
@@ -126,7 +129,7 @@ proc bias::core_solve {core corner drift} {
         set g6 [expr {$vgs * $r6}]
         set follower [vgs [dict get $core follower] $vgs [expr {max(0.05, $vdd - $vsg_v - $g6)}] $g6 $c]
         set d6 [expr {max(0.05, $g6 + $follower)}]
-        set m6 [mirror_ratio $p $vsg_v [expr {$vdd - $d6}] $c]
+        set m6 [expr {[mirror_ratio $p $vsg_v [expr {$vdd - $d6}] $c] * $fingers6 / double([dict get $sum nv])}]
         dict set vgs_cell vd6 $d6
     }
     set total [expr {[dict get $sum kp] / double([dict get $sum np]) * $ptat + [dict get $sum kv] / double([dict get $sum nv]) * $vgs}]
@@ -164,9 +167,13 @@ proc bias::resistor_for {what target command} {
 }
 
 # Sizes the core at tt_27: R1 and R6 for the seed's loop currents, then the PTAT mirror whose
-# weight makes the sum equal at -40 and 85 C with the resistor's drift restored.
+# weight makes the sum equal at -40 and 85 C with the resistor's drift restored. MP7 takes
+# split fingers to MP6's one (1 unless the core gives split), and MPS2 as many as MP7.
 proc bias::size_core {core tt27} {
     set ptat [dict get $core ptat]
+    set split [expr {[dict exists $core split] ? [dict get $core split] : 1}]
+    if {![string is integer -strict $split] || $split < 1} { error "bias: the core's split '$split' is no whole number of fingers" }
+    set mirror [dict create nv $split kv $split n6 1]
     set r1 [resistor_for PTAT [dict get $core iptat] [list apply {{core tt27 res} {
         dict set core r1 $res
         dict get [equations::ptat [bias::ptat_cell $core] $tt27] current
@@ -180,7 +187,7 @@ proc bias::size_core {core tt27} {
 
     # weight of the PTAT part for a flat sum with the drift restored, from both loops as their
     # mirrors close them
-    dict set core sum {np 1 kp 1 nv 1 kv 1}
+    dict set core sum [dict merge {np 1 kp 1} $mirror]
     set ends [lmap temp {-40 85} { core_solve $core [dict replace $tt27 temp $temp] 1 }]
     set rise_ptat [expr {[dict get [lindex $ends 1] ptat] - [dict get [lindex $ends 0] ptat]}]
     set rise_vgs [expr {[dict get [lindex $ends 1] vgs] - [dict get [lindex $ends 0] vgs]}]
@@ -197,7 +204,7 @@ proc bias::size_core {core tt27} {
         }
     }
     lassign $best - np kp
-    dict set core sum [dict create np $np kp $kp nv 1 kv 1]
+    dict set core sum [dict merge [dict create np $np kp $kp] $mirror]
     dict set core flat $flat
     return $core
 }
@@ -706,15 +713,18 @@ proc bias::size_cell {design tt27} {
 
     # start-up: sense pfets of twice and four times each loop's diode, native pull-downs,
     # injecting pfets
+    # The injecting pfets take L 1 um: at L 0.5 um one leaks 85 nA at fs_85 with its gate on its
+    # source, which M6, on a quarter of R6's current, reads as a rise of VGS6. A longer one leaks
+    # less but must have its gate pulled further down before it starts a dead loop.
     set p [dict get $core pfet]
     set np [dict get $core sum np]
     dict set cell devices MSP1 [dict replace $p nf [expr {2 * $np}]]
-    dict set cell devices MSP2 [dict replace $p nf 4]
+    dict set cell devices MSP2 [dict replace $p nf [expr {4 * [dict get $core sum nv]}]]
     foreach name {MSD1a MSD1b MSD1c MSD2a MSD2b MSD2c} {
         dict set cell devices $name {device nfet_03v3_nvt l 0.9 w 0.55 nf 1}
     }
-    dict set cell devices MST1 {device pfet_01v8_lvt l 0.5 w 1.5 nf 1}
-    dict set cell devices MST2 {device pfet_01v8_lvt l 0.5 w 1.5 nf 1}
+    dict set cell devices MST1 {device pfet_01v8_lvt l 1 w 1.5 nf 1}
+    dict set cell devices MST2 {device pfet_01v8_lvt l 1 w 1.5 nf 1}
     return $cell
 }
 
@@ -760,7 +770,7 @@ proc bias::supply {cell state corner isum} {
     set core [dict get $cell core]
     set c [core_currents $core $corner]
     set rails [dict get $state rails]
-    set total [expr {2 * [dict get $c ptat] + 2 * [dict get $c vgs] + $isum + [dict get $rails id]}]
+    set total [expr {2 * [dict get $c ptat] + (1 + [dict get $c m6]) * [dict get $c vgs] + $isum + [dict get $rails id]}]
     set lines [dict get $state lines]
     foreach {name node} [list MFLA 0.5 MFNC [dict get $lines bias_ncas] MFBNC [dict get $lines bn_cas] \
                              MFNF [dict get $lines bn_fold] MFT [dict get $lines bias_tail] MFBT [dict get $lines bp_tail] \
@@ -787,7 +797,7 @@ proc bias::schematic_sizes {cell} {
     dict set devices MP2 [dict replace $p nf $np]
     dict set devices M3  [dict create device [dict get $ptat device] l [dict get $ptat l] w [dict get $ptat w] nf [dict get $ptat a3]]
     dict set devices M4  [dict create device [dict get $ptat device] l [dict get $ptat l] w [dict get $ptat w] nf [dict get $ptat a4]]
-    dict set devices MP6 [dict replace $p nf [dict get $core sum nv]]
+    dict set devices MP6 [dict replace $p nf [expr {[dict exists $core sum n6] ? [dict get $core sum n6] : [dict get $core sum nv]}]]
     dict set devices MP7 [dict replace $p nf [dict get $core sum nv]]
     dict set devices M6  [dict create device [dict get $vgs device] l [dict get $vgs l] w [dict get $vgs w] nf [dict get $vgs a6]]
     dict set devices M7  [dict get $core follower]

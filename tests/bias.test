@@ -312,6 +312,58 @@ test resistor-vgs {R6 for the core's VGS/R current carries it within 0.5 % in eq
     list [within $got [dict get $core ivgs] 0.005] $text
 } -match glob -result {1 *}
 
+# ---------------------------------------------------------------- VGS/R mirror split
+
+test split-sum {the sized core's mirror: MP7 and MPS2 take split fingers, MP6 one} -body {
+    list [dict get $core split] [dict get $core sum nv] [dict get $core sum kv] [dict get $core sum n6]
+} -result {4 4 4 1}
+
+test split-sizes {MP6 one finger, MP7 and MPS2 four, MSP2 four times MP7's, M6 eight} -body {
+    lmap name {MP6 MP7 MPS2 MSP2 M6} { dict get $sizes $name nf }
+} -result {1 4 4 16 8}
+
+foreach {case split} {zero 0 negative -1 fraction 2.5 text x} {
+    test split-refused-$case "a split of $split is refused" -body {
+        bias::size_core [dict replace $core split $split] $tt27
+    } -returnCodes error -result "bias: the core's split '$split' is no whole number of fingers"
+}
+
+# M6 of 32 fingers with MP6 as wide as MP7 runs at the same current density as M6 of 8
+# fingers with a quarter of MP7's width, so both loops carry the same current through R6.
+test split-same-current {the split core's R6 current within 1 % of an unsplit core with four times M6's fingers, and M6's share a quarter of it within 3 %} -body {
+    set whole [dict replace $core split 1 sum [dict replace [dict get $core sum] nv 1 kv 1 n6 1] \
+                   vgs [dict replace [dict get $core vgs] a6 32]]
+    set a [bias::core_currents $core $tt27]
+    set b [bias::core_currents $whole $tt27]
+    set text [format "%.4f/%.4f uA, m6 %.4f/%.4f" [expr {[dict get $a vgs] * 1e6}] [expr {[dict get $b vgs] * 1e6}] \
+                  [dict get $a m6] [dict get $b m6]]
+    puts "figure: split-same-current $text"
+    list [within [dict get $a vgs] [dict get $b vgs] 0.01] [within [dict get $a m6] [expr {[dict get $b m6] / 4}] 0.03] $text
+} -match glob -result {1 1 *}
+
+# ---------------------------------------------------------------- current from vdd
+
+# The cell alone at tt_27 as ngspice's op gives it, against the sizer's supply figure. The
+# start-up natives' 37 nA, which the figure leaves out, is 0.2 % of it.
+set supply_deck "* readout_bias current from vdd at tt_27 (tests/bias.test)\n"
+append supply_deck "[decks::section tt typical typical]\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
+append supply_deck ".include \"[expr {$netlist_code ? "" : $netlist}]\"\n"
+append supply_deck "vdd vdd 0 1.2\nxbias vdd 0 bias_tail bias_fold bias_pcas bias_ncas bp_tail bp_fold bp_cas bn_tail bn_fold bn_cas readout_bias\n"
+append supply_deck ".control\nop\nlet supply_ua = -1e6 * i(vdd)\nprint supply_ua\necho \"tables deck done\"\n.endc\n.end\n"
+set supply_code [catch {
+    if {$netlist_code} { error "no netlist: $netlist" }
+    printed [tables::ngspice [file join $work supply] $supply_deck]
+} supply_run]
+
+test supply-tt {the sizer's current from vdd at tt_27 within 3 % of the cell's op run} -body {
+    if {$supply_code} { error "the supply run failed: $supply_run" }
+    set eq [expr {[dict get [bias::predict $sizing $tt27] supply] * 1e6}]
+    set sim [figure $supply_run supply supply_ua]
+    set text [format "%.3f/%.3f uA" $eq $sim]
+    puts "figure: supply-tt $text"
+    list [within $eq $sim 0.03] $text
+} -match glob -result {1 *}
+
 # ---------------------------------------------------------------- schematic sizes
 
 test schematic-drawn {every device of the drawing for the design gets a size, and no size names another} -body {

@@ -419,7 +419,8 @@ proc draw::bias {ptat_series vgs_series} {
     append body [ports -300 -300 $bias_ports]
     append body [note -300 1800 "readout_bias: bias cell of the read-out amplifier. PTAT loop M3, M4 on R1
 (MP1, MP2) and VGS/R loop M6 on R6 with the follower M7 (MP6, MP7), summed by MPS1, MPS2
-into MNS, CC6 the VGS/R loop's pole at d6. Start-up: MSP1, MSP2 sense each loop's pfet gate, MSD1a-c, MSD2a-c pull su1, su2 down while a
+into MNS, CC6 the VGS/R loop's pole at d6. MP7 has more fingers than MP6, so M7 carries more than
+M6 and the pole at g6 lies far above the loop's unity-gain frequency. Start-up: MSP1, MSP2 sense each loop's pfet gate, MSD1a-c, MSD2a-c pull su1, su2 down while a
 loop is dead, and MST1, MST2 then inject into n1 and d6. MND, MPD feed the rest. nlev = VGS(MLA)
 - VGS(MNAT), plev = vdd - VSG(MLP) + VSG(MFP). Cascode lines: MRNC, MRBNC on nlev and MRPC, MRBPC
 on plev. Current lines: MRF under MRFC, MRBF under MRBFC, MRNF under MRNFC, MRT under MRTC,

@@ -7,7 +7,8 @@
 # main stage's cout is the plate of the compensation capacitor on out, beside the load cload.
 # The integrator's full-scale charge (C) and swing_low set its capacitor. The bias group gives the
 # resistor and current that the search assumes for the bias cell, and the cell's core: its loop
-# devices and currents and its feeder unit, which tcl/bias.tcl keeps.
+# devices and currents, its split (fingers of MP7's diode to MP6's one, so that the follower M7
+# carries split times M6's current) and its feeder unit, which tcl/bias.tcl keeps.
 
 set paper {
     swing_low   0.3
@@ -55,7 +56,8 @@ set paper {
         current 15e-6
         core {
             ptat     {device nfet_01v8_lvt l 2 w 10 a3 1 a4 8}
-            vgs      {device nfet_01v8_lvt l 2 w 10 a6 32}
+            vgs      {device nfet_01v8_lvt l 2 w 10 a6 8}
+            split    4
             pfet     {device pfet_01v8_lvt l 2 w 10}
             follower {device nfet_01v8_lvt l 1 w 10 nf 1}
             iptat    0.66e-6

@@ -6,7 +6,8 @@ S {}
 E {}
 T {readout_bias: bias cell of the read-out amplifier. PTAT loop M3, M4 on R1
 (MP1, MP2) and VGS/R loop M6 on R6 with the follower M7 (MP6, MP7), summed by MPS1, MPS2
-into MNS, CC6 the VGS/R loop's pole at d6. Start-up: MSP1, MSP2 sense each loop's pfet gate, MSD1a-c, MSD2a-c pull su1, su2 down while a
+into MNS, CC6 the VGS/R loop's pole at d6. MP7 has more fingers than MP6, so M7 carries more than
+M6 and the pole at g6 lies far above the loop's unity-gain frequency. Start-up: MSP1, MSP2 sense each loop's pfet gate, MSD1a-c, MSD2a-c pull su1, su2 down while a
 loop is dead, and MST1, MST2 then inject into n1 and d6. MND, MPD feed the rest. nlev = VGS(MLA)
 - VGS(MNAT), plev = vdd - VSG(MLP) + VSG(MFP). Cascode lines: MRNC, MRBNC on nlev and MRPC, MRBPC
 on plev. Current lines: MRF under MRFC, MRBF under MRBFC, MRNF under MRNFC, MRT under MRTC,
@@ -112,8 +113,8 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP7
 L=2
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,8 +131,8 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6
 L=2
-W=320
-nf=32
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,7 +270,7 @@ C {lab_pin.sym} 680 600 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 630 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 600 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MST1
-L=0.5
+L=1
 W=1.5
 nf=1
 mult=1
@@ -288,8 +289,8 @@ C {lab_pin.sym} 920 570 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 600 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=MSP2
 L=2
-W=40
-nf=4
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,7 +360,7 @@ C {lab_pin.sym} 1680 600 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 630 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 600 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 600 0 0 {name=MST2
-L=0.5
+L=1
 W=1.5
 nf=1
 mult=1
@@ -396,8 +397,8 @@ C {lab_pin.sym} 120 770 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 800 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=MPS2
 L=2
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -486,8 +487,8 @@ C {lab_pin.sym} 120 970 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 1000 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MLA
 L=1
-W=20
-nf=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -504,8 +505,8 @@ C {lab_pin.sym} 320 1030 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1000 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 1000 0 0 {name=MNAT
 L=0.9
-W=0.55
-nf=1
+W=1.1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -522,8 +523,8 @@ C {lab_pin.sym} 520 1030 0 0 {name=l117 sig_type=std_logic lab=nlev}
 C {lab_pin.sym} 520 1000 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=MNLS
 L=2
-W=260
-nf=26
+W=320
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -576,8 +577,8 @@ C {lab_pin.sym} 1220 970 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1000 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MFP
 L=0.5
-W=40
-nf=4
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -594,8 +595,8 @@ C {lab_pin.sym} 1420 970 0 0 {name=l133 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 1420 1000 0 0 {name=l134 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MPLS
 L=2
-W=600
-nf=60
+W=300
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -648,8 +649,8 @@ C {lab_pin.sym} 320 1230 0 0 {name=l145 sig_type=std_logic lab=nlev}
 C {lab_pin.sym} 320 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MFBNC
 L=2
-W=30
-nf=3
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -666,8 +667,8 @@ C {lab_pin.sym} 520 1170 0 0 {name=l149 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 1200 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=MRBNC
 L=0.5
-W=1.5
-nf=1
+W=4.5
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -684,8 +685,8 @@ C {lab_pin.sym} 720 1230 0 0 {name=l153 sig_type=std_logic lab=nlev}
 C {lab_pin.sym} 720 1200 0 0 {name=l154 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MRPC
 L=0.5
-W=8
-nf=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -702,8 +703,8 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l157 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 1020 1200 0 0 {name=l158 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MSPC
 L=2
-W=190
-nf=19
+W=90
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -720,7 +721,7 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1200 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MRBPC
 L=0.5
-W=4
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -738,8 +739,8 @@ C {lab_pin.sym} 1420 1170 0 0 {name=l165 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 1420 1200 0 0 {name=l166 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MSBPC
 L=2
-W=110
-nf=11
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -756,8 +757,8 @@ C {lab_pin.sym} 1620 1230 0 0 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l170 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1400 0 0 {name=MRF
 L=2
-W=4.5
-nf=3
+W=10.5
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -774,8 +775,8 @@ C {lab_pin.sym} 120 1370 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 1400 0 0 {name=l174 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=MRFC
 L=0.5
-W=1.5
-nf=1
+W=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -792,8 +793,8 @@ C {lab_pin.sym} 320 1370 0 0 {name=l177 sig_type=std_logic lab=xf}
 C {lab_pin.sym} 320 1400 0 0 {name=l178 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MSF
 L=2
-W=70
-nf=7
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -864,8 +865,8 @@ C {lab_pin.sym} 1120 1430 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 1400 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1400 0 0 {name=MRNF
 L=1
-W=1.5
-nf=1
+W=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -882,8 +883,8 @@ C {lab_pin.sym} 1320 1430 0 0 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1400 0 0 {name=l198 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1400 0 0 {name=MRNFC
 L=0.5
-W=6
-nf=4
+W=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -900,8 +901,8 @@ C {lab_pin.sym} 1520 1430 0 0 {name=l201 sig_type=std_logic lab=xnf}
 C {lab_pin.sym} 1520 1400 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1400 0 0 {name=MFNF
 L=2
-W=70
-nf=7
+W=130
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

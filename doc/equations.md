@@ -334,7 +334,8 @@ D1).
 Both loops are solved with the mirrors that close them (`bias::core_currents`). The PTAT loop's
 pfet mirror hands M3 the current m3 I, where m3 is the mirror's output over its diode's current at
 the output's VDS, and M4's drain sits at vdd - VSG - I R1. The VGS/R loop's mirror
-hands M6 the current m6 I, and M6's drain sits at VGS6 plus the native follower's VGS. The sum takes
+hands M6 the current m6 I, where m6 is MP6's fingers over those of MP7's diode times the mirror's
+output over its diode's current, and M6's drain sits at VGS6 plus the follower's VGS. The sum takes
 each loop's pfet diode through its mirror's output at the sum's node. Against the bias_drift bench at
 tt these currents agree within 0.3 % at -40, 27 and 85 C, with and without the drift
 (`tests/bias.test`).

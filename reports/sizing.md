@@ -16,7 +16,7 @@ Every device of the chosen design is then simulated again by ngspice at its solv
 every corner, and the sizer's drain current, gm and gds are held to the fresh figures (section 7).
 
 - headroom: the seed fits at 11 corners
-- bias core: R1 width 0p35 length 14.328 series 1 parallel 1, R6 width 0p35 length 18.871 series 3 parallel 1, PTAT weight 0.2299 for a flat sum with the resistor's drift
+- bias core: R1 width 0p35 length 14.328 series 1 parallel 1, R6 width 0p35 length 18.871 series 3 parallel 1, PTAT weight 0.2217 for a flat sum with the resistor's drift
 - round 1 at ss_85, ff_85, fs_85
 - groups: 498 candidates tried in 3 passes
 - currents: none of 60 grid points meets every row; the nearest, 0.024 short, is taken
@@ -26,7 +26,7 @@ every corner, and the sizer's drain current, gm and gds are held to the fresh fi
 - groups: 498 candidates tried in 3 passes
 - currents: none of 60 grid points meets every row; the nearest, 0.006 short, is taken
 - groups: 80 candidates tried in 1 passes
-- bias cell drawn for the design found: 22.05 uA from vdd at tt_27, against the 15 uA that the search takes
+- bias cell drawn for the design found: 20.96 uA from vdd at tt_27, against the 15 uA that the search takes
 - round 2: every row met at 11 corners
 
 ## 2. Sizes
@@ -231,7 +231,7 @@ first, and its figure at every corner after.
 |---|---|---|---|---|---|---|
 | pair_w_half | input pair W halved | input_noise | ss_85 | 23.82 | at most 25 | no, predicted to survive |
 | degeneration_double | R1 and R2 doubled | gbw | ss_85 | 22.79 | at least 20 | no, predicted to survive |
-| native_bias_moved | MNAT's fingers times four | bias_cascode (line bias_ncas) | sf_m40 | +55.9 mV | within 20 mV | yes |
+| native_bias_moved | MNAT's fingers times four | bias_cascode (line bias_ncas) | sf_m40 | +52.0 mV | within 20 mV | yes |
 
 | corner | pair_w_half: noise (nV/rtHz) | degeneration_double: GBW (MHz) |
 |---|---|---|
@@ -291,24 +291,24 @@ The bias cell readout_bias sums a PTAT loop (M3, M4 on R1) and a VGS/R loop (M6 
 the sum is equal at -40 and 85 C at tt with the res_xhigh_po body's drift of the kit's model card
 restored (tcl/bias.tcl). R1 is 1 segment(s) of 0p35 of 14.328 um, R6 3 of
 18.871 um. The PTAT diode has 9 fingers and the sum takes 2 of them, a
-weight of 0.2222 against the flat weight 0.2299. The summed current at each corner as
+weight of 0.2222 against the flat weight 0.2217. The summed current at each corner as
 simulated (the kit resistor without its drift) and with the drift restored, the cell's current from
 vdd, and the amplifier's current scale (the summed current against tt_27, as simulated) are listed
 below.
 
 | corner | sum (uA) | sum with drift (uA) | cell from vdd (uA) | scale |
 |---|---|---|---|---|
-| tt_27 | 0.8911 | 0.8959 | 22.05 | 1.0000 |
-| tt_m40 | 1.0231 | 0.8651 | 23.61 | 1.1482 |
-| tt_85 | 0.7633 | 0.9027 | 19.92 | 0.8566 |
-| ss_m40 | 0.9083 | 0.7614 | 20.21 | 1.0193 |
-| ss_85 | 0.6884 | 0.8231 | 17.45 | 0.7725 |
-| ff_m40 | 1.1771 | 1.0040 | 28.14 | 1.3209 |
-| ff_85 | 0.8684 | 1.0161 | 23.36 | 0.9746 |
-| sf_m40 | 0.9315 | 0.7862 | 20.83 | 1.0453 |
-| sf_85 | 0.6628 | 0.7876 | 17.06 | 0.7438 |
-| fs_m40 | 1.1147 | 0.9441 | 26.57 | 1.2509 |
-| fs_85 | 0.8797 | 1.0334 | 23.60 | 0.9872 |
+| tt_27 | 0.9160 | 0.9209 | 20.96 | 1.0000 |
+| tt_m40 | 1.0431 | 0.8830 | 22.29 | 1.1387 |
+| tt_85 | 0.7886 | 0.9319 | 19.03 | 0.8609 |
+| ss_m40 | 0.9214 | 0.7732 | 19.04 | 1.0059 |
+| ss_85 | 0.7080 | 0.8459 | 16.63 | 0.7729 |
+| ff_m40 | 1.2056 | 1.0296 | 26.61 | 1.3161 |
+| ff_85 | 0.9040 | 1.0559 | 22.42 | 0.9869 |
+| sf_m40 | 0.9444 | 0.7980 | 19.69 | 1.0310 |
+| sf_85 | 0.6810 | 0.8088 | 16.31 | 0.7434 |
+| fs_m40 | 1.1432 | 0.9696 | 25.07 | 1.2480 |
+| fs_85 | 0.9249 | 1.0838 | 22.72 | 1.0096 |
 
 Each line's replica copies the VDS of the device that it biases. The current that each current
 line gives its device at the device's own VDS, against the design's current at that corner, and
@@ -316,51 +316,51 @@ the node that each cascode line holds, against its target, are listed below (err
 
 | corner | bias_tail | bias_fold | bp_tail | bp_fold | bn_tail | bn_fold | bias_pcas | bias_ncas | bp_cas | bn_cas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | -2.24 | -0.09 | -2.42 | -0.71 | -0.20 | +2.73 | -0.5 | -0.3 | -0.7 | +1.7 |
-| tt_m40 | +13.17 | -1.73 | +15.51 | +11.84 | +2.22 | +18.21 | +21.0 | +6.2 | +20.6 | +4.0 |
-| tt_85 | -16.53 | -7.58 | -17.86 | -13.38 | -8.37 | -11.88 | -8.9 | -6.8 | -8.8 | -0.7 |
-| ss_m40 | +16.16 | -5.05 | +17.78 | +15.37 | +1.04 | +25.38 | +33.2 | -19.2 | +32.4 | -22.9 |
-| ss_85 | -12.78 | -6.12 | -14.63 | -8.14 | -6.62 | -5.37 | +3.7 | -32.2 | +3.4 | -28.4 |
-| ff_m40 | +9.91 | +2.43 | +12.76 | +9.40 | +4.24 | +11.29 | +6.3 | +29.3 | +6.3 | +28.7 |
-| ff_85 | -19.54 | -7.55 | -20.45 | -16.43 | -9.82 | -17.22 | -23.9 | +17.9 | -23.4 | +25.6 |
-| sf_m40 | -3.51 | -19.09 | -2.01 | +6.07 | -8.54 | -4.66 | +36.3 | +37.1 | +35.4 | +33.6 |
-| sf_85 | -30.82 | -24.47 | -32.11 | -21.79 | -23.51 | -30.14 | +13.1 | +23.2 | +12.5 | +28.6 |
-| fs_m40 | +30.24 | +19.57 | +34.82 | +19.76 | +18.98 | +44.48 | +2.7 | -24.0 | +2.9 | -25.3 |
-| fs_85 | +2.22 | +17.69 | +1.31 | +2.59 | +10.02 | +13.12 | -35.6 | -30.9 | -35.1 | -24.9 |
+| tt_27 | +0.19 | +2.44 | +0.11 | +2.73 | +2.94 | -1.87 | -0.0 | +1.1 | -0.3 | -1.4 |
+| tt_m40 | +15.12 | -0.58 | +17.57 | +15.04 | +4.63 | +12.02 | +22.0 | +9.6 | +24.4 | +3.6 |
+| tt_85 | -14.03 | -4.47 | -15.31 | -10.07 | -5.03 | -15.39 | -8.9 | -8.6 | -10.6 | -7.6 |
+| ss_m40 | +17.63 | -6.42 | +19.34 | +17.79 | +2.93 | +15.43 | +33.7 | -11.4 | +34.2 | -20.8 |
+| ss_85 | -10.54 | -5.33 | -12.36 | -5.36 | -3.66 | -11.27 | +3.2 | -29.6 | -0.3 | -32.5 |
+| ff_m40 | +12.28 | +6.15 | +15.28 | +13.48 | +7.12 | +8.49 | +7.9 | +28.3 | +11.8 | +25.6 |
+| ff_85 | -16.57 | -1.88 | -17.42 | -12.36 | -5.75 | -18.44 | -24.0 | +12.0 | -24.4 | +16.4 |
+| sf_m40 | -2.30 | -21.59 | -0.74 | +8.01 | -7.75 | -6.42 | +36.2 | +28.8 | +36.1 | +24.4 |
+| sf_85 | -29.07 | -24.99 | -30.34 | -19.67 | -21.33 | -31.07 | +12.1 | +8.8 | +8.4 | +12.2 |
+| fs_m40 | +33.10 | +26.31 | +37.94 | +24.68 | +22.59 | +32.60 | +4.9 | -8.9 | +9.3 | -16.9 |
+| fs_85 | +6.77 | +27.87 | +6.16 | +8.87 | +16.42 | +6.88 | -35.9 | -19.5 | -37.7 | -21.4 |
 
 The search moves every current of the amplifier with the bias resistor's corner (design review
-V4) and takes 15 uA at tt_27 for the cell. The drawn cell draws 22.05 uA, and being
+V4) and takes 15 uA at tt_27 for the cell. The drawn cell draws 20.96 uA, and being
 flat with the resistor's drift, it moves the currents by its summed current as simulated, the
 scale above. The design's figures with that cell are listed below with the search's rules that
 they miss (design review D2).
 
 | corner | scale | current (uA) | GBW (MHz) | phase margin (deg) | noise (nV/rtHz) | least slack (mV) | misses |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 1.0000 | 113.05 | 33.71 | 67.53 | 17.68 | 26.8 | none |
-| tt_m40 | 1.1482 | 129.80 | 41.92 | 68.57 | 14.05 | 34.5 | none |
-| tt_85 | 0.8566 | 96.84 | 27.00 | 67.24 | 21.62 | 16.4 | none |
-| ss_m40 | 1.0193 | 115.24 | 36.59 | 69.24 | 14.88 | 25.4 | offset_3sigma 5.488 against 5.4 |
-| ss_85 | 0.7725 | 87.33 | 23.98 | 67.88 | 22.71 | 22.4 | noise_floor 22.71 against 22.5 |
-| ff_m40 | 1.3209 | 149.33 | 48.77 | 67.82 | 13.11 | 34.1 | current 149.3 against 135 |
-| ff_85 | 0.9746 | 110.18 | 30.97 | 66.58 | 20.35 | 8.4 | none |
-| sf_m40 | 1.0453 | 118.17 | 39.68 | 68.24 | 14.37 | 38.8 | none |
-| sf_85 | 0.7438 | 84.09 | 24.57 | 67.07 | 22.58 | 26.0 | noise_floor 22.58 against 22.5 |
-| fs_m40 | 1.2509 | 141.42 | 43.96 | 68.75 | 13.67 | 0.3 | current 141.4 against 135 |
-| fs_85 | 0.9872 | 111.60 | 29.45 | 67.45 | 20.66 | 3.8 | none |
+| tt_27 | 1.0000 | 111.96 | 33.71 | 67.53 | 17.68 | 26.8 | none |
+| tt_m40 | 1.1387 | 127.48 | 41.69 | 68.56 | 14.08 | 35.2 | none |
+| tt_85 | 0.8609 | 96.38 | 27.10 | 67.24 | 21.59 | 16.2 | none |
+| ss_m40 | 1.0059 | 112.61 | 36.27 | 69.21 | 14.93 | 26.6 | offset_3sigma 5.479 against 5.4 |
+| ss_85 | 0.7729 | 86.53 | 23.99 | 67.88 | 22.71 | 22.4 | noise_floor 22.71 against 22.5 |
+| ff_m40 | 1.3161 | 147.34 | 48.66 | 67.81 | 13.12 | 34.2 | current 147.3 against 135 |
+| ff_85 | 0.9869 | 110.49 | 31.25 | 66.58 | 20.27 | 8.0 | none |
+| sf_m40 | 1.0310 | 115.42 | 39.29 | 68.22 | 14.42 | 40.6 | none |
+| sf_85 | 0.7434 | 83.23 | 24.56 | 67.07 | 22.59 | 26.0 | noise_floor 22.59 against 22.5 |
+| fs_m40 | 1.2480 | 139.72 | 43.89 | 68.74 | 13.67 | 0.5 | current 139.7 against 135 |
+| fs_85 | 1.0096 | 113.04 | 29.90 | 67.47 | 20.53 | 2.9 | none |
 
 The planted fault native_bias_moved gives the native follower MNAT four times its fingers, which
 lowers its VGS and lifts nlev. The n-cascode lines move as listed below (mV).
 
 | corner | bias_ncas | bn_cas |
 |---|---|---|
-| tt_27 | +82.4 | +82.7 |
-| tt_m40 | +74.1 | +74.2 |
-| tt_85 | +87.1 | +87.5 |
-| ss_m40 | +82.3 | +82.2 |
-| ss_85 | +96.0 | +96.4 |
-| ff_m40 | +65.8 | +66.1 |
-| ff_85 | +78.6 | +79.0 |
-| sf_m40 | +55.9 | +56.1 |
-| sf_85 | +67.8 | +68.2 |
-| fs_m40 | +91.7 | +91.8 |
-| fs_85 | +105.0 | +105.5 |
+| tt_27 | +67.8 | +68.1 |
+| tt_m40 | +60.7 | +60.8 |
+| tt_85 | +72.1 | +72.3 |
+| ss_m40 | +65.4 | +65.3 |
+| ss_85 | +76.7 | +76.9 |
+| ff_m40 | +56.5 | +56.7 |
+| ff_85 | +67.4 | +67.8 |
+| sf_m40 | +52.0 | +52.1 |
+| sf_85 | +62.3 | +62.7 |
+| fs_m40 | +69.0 | +69.0 |
+| fs_85 | +80.3 | +80.7 |
