@@ -13,7 +13,9 @@ equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), th
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
-change (C9), the bias cell (D1 to D3) and the reading of the bias cell's change (C10). A finding found later gets its row here when it is found.
+change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10) and the
+stability of the bias cell's VGS/R loop (D4). A finding found later gets its row here when it is
+found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -923,3 +925,10 @@ The table below holds every finding in the order of the reviews.
        also needs each follower's current.
      - ``tests/doc.test``; ``.ci/run`` on a clean clone.
      - Answered for the document; the two duplications are reported only.
+   * - D4
+     - VGS/R loop: 1.0 deg of phase margin at ff_m40; 20 of 40 mismatch samples unsettled after
+       power-up.
+     - high
+     - MP7 four fingers to MP6's one, M6 eight: 81.47 deg or more.
+     - Rows bias_settle_margin, bias_settle.
+     - Answered on the schematic.

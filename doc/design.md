@@ -440,11 +440,14 @@ size is written by the sizer (tcl/bias.tcl, doc/sizer.md).
 The core follows the summed bias of "Evolution of High-Speed Operational Amplifier Architectures"
 (section X, eqs. 14 and 15) in CMOS. A PTAT loop of two nfets in weak inversion, M3 and M4 with eight
 times its width on R1, sets I1 = UT ln(A4 m3 / A3) / R1 through the pfet mirror MP1, MP2. A VGS/R
-loop sets I6 = VGS6 / R6, where M6 has 32 fingers of 10 um so that VGS6 sits in weak inversion and
-falls steeply with temperature, and the follower M7 puts M6's gate voltage across R6. The plate CC6
-(cap_mim_m3_1, 32 x 32 um) on M6's drain gives the VGS/R loop its dominant pole: without it the loop
-rings after a supply ramp and never settles (design review D3). The pfets MPS1 and MPS2 sum a fixed
-share of each loop into the nfet diode MNS. R1 and R6 are res_xhigh_po_0p35 segments.
+loop sets I6 = VGS6 / R6: the follower M7 puts M6's gate voltage across R6, and R6's current
+returns through the pfet diode MP7 and its mirror MP6 into M6's drain. MP7 has four fingers and
+MP6 one, so M6 carries a quarter of I6, on 8 fingers of 10 um that hold VGS6 in weak inversion,
+where it falls steeply with temperature (the reason for the split is given in section 8.6). The
+plate CC6 (cap_mim_m3_1, 32 x 32 um) on M6's drain gives the VGS/R loop its dominant pole: without
+it the loop rings after a supply ramp and never settles (design review D3). The pfets MPS1 and MPS2
+sum a fixed share of each loop into the nfet diode MNS, MPS2 with as many fingers as MP7. R1 and R6
+are res_xhigh_po_0p35 segments.
 
 The PTAT share is chosen so that the sum is equal at -40 and 85 C at tt with the resistor's drift of
 the kit's model card restored (design review D1). As ngspice simulates the cell, without that drift,
@@ -482,63 +485,70 @@ sense pfet pulls su1 or su2 to within 10 mV of vdd and the injecting pfet lets g
 carries 2 uA at sf_85 with its gate on vss, which held MST2 on and added 5 uA to the VGS/R loop in a
 first run. Three in series carry 0.4 uA there.
 
+The injecting pfets are lvt devices of L 1 um and W 1.5 um. With its gate on its source, an
+injecting pfet still leaks into its loop, and M6, on a quarter of I6, reads a leak into d6 as a
+rise of VGS6. At L 0.5 um the leak at fs_85 is enough to lift the summed current past the
+bias_current bound. A longer device leaks less, but its gate has to be pulled further down before
+it starts a dead loop, so it starts the cell later.
+
 ### 8.3 Summed current and its drift
 
 The bias_drift bench (benches/bias_drift.tcl, a command bench of signoff) runs the cell at -40, -15,
 10, 27, 60 and 85 C at the corner's process, once as ngspice simulates the kit resistor and once
 with the body of every res_xhigh_po of the cell drawn at the length whose body is the model card's
 factor at that temperature (design review D1). Its figures at each process are listed below
-(`signoff run` in `.ci/run` on a clean clone of 1552875, on the schematic; `signoff sim` on the tree of 241d697 gave the same figures). The spread is
+(`signoff run` in `.ci/run` on a clean clone of c9b8752, on the schematic). The spread is
 (largest - least) / I(27 C) over the six temperatures.
 
 | process | sum at -40 / 27 / 85 C with the drift (uA) | spread with the drift | sum at -40 / 27 / 85 C as simulated (uA) | spread as simulated |
 |---|---|---|---|---|
-| tt | 0.864 / 0.895 / 0.904 | 4.55 % | 1.021 / 0.890 / 0.765 | 28.78 % |
-| ss | 0.760 / 0.800 / 0.822 | 7.82 % | 0.906 / 0.796 / 0.688 | 27.46 % |
-| ff | 1.003 / 1.024 / 1.030 | 2.58 % | 1.176 / 1.019 / 0.883 | 28.75 % |
-| sf | 0.784 / 0.800 / 0.786 | 2.04 % | 0.929 / 0.796 / 0.662 | 33.55 % |
-| fs | 0.944 / 0.994 / 1.058 | 11.50 % | 1.115 / 0.989 / 0.904 | 21.28 % |
+| tt | 0.882 / 0.920 / 0.933 | 5.53 % | 1.041 / 0.915 / 0.790 | 27.53 % |
+| ss | 0.771 / 0.818 / 0.844 | 8.91 % | 0.919 / 0.814 / 0.706 | 26.10 % |
+| ff | 1.030 / 1.058 / 1.062 | 3.06 % | 1.205 / 1.052 / 0.911 | 28.02 % |
+| sf | 0.795 / 0.817 / 0.805 | 2.74 % | 0.940 / 0.812 / 0.678 | 32.29 % |
+| fs | 0.971 / 1.028 / 1.094 | 11.96 % | 1.144 / 1.023 / 0.935 | 20.52 % |
 
 The row bias_drift bounds the spread with the drift at 10 %. The reason is the amplifier's: its
 current, GBW and noise are sized with 10 % of margin, and a bias current that moves more than that
 over temperature in silicon would take the whole margin of one of them. The cell meets the bound at
-tt, ss, ff and sf and misses it at fs (11.50 %), where the VGS/R part tilts with the nfet's
+tt, ss, ff and sf and misses it at fs (11.96 %), where the VGS/R part tilts with the nfet's
 threshold slope while the PTAT weight is fixed at tt, so the row is printed as a stretch row and
-listed in signoff/pending. As simulated, without the drift, the summed current falls by 21 to 34 %
+listed in signoff/pending. As simulated, without the drift, the summed current falls by 20 to 33 %
 from -40 to 85 C, and every current of the amplifier with it (design review D2).
 
 The equation of the core (`bias::core_currents`) against the bench at tt is listed below
-(`tests/bias.test`, in `.ci/run` at 1552875).
+(`tests/bias.test`, in `.ci/run` on a clean clone of c9b8752).
 
 | temperature | with the drift, equation / bench (uA) | as simulated, equation / bench (uA) |
 |---|---|---|
-| -40 C | 0.8651 / 0.8637 | 1.0231 / 1.0214 |
-| 27 C | 0.8959 / 0.8950 | 0.8911 / 0.8903 |
-| 85 C | 0.9027 / 0.9044 | 0.7633 / 0.7652 |
+| -40 C | 0.8830 / 0.8817 | 1.0431 / 1.0414 |
+| 27 C | 0.9209 / 0.9200 | 0.9160 / 0.9151 |
+| 85 C | 0.9319 / 0.9325 | 0.7886 / 0.7895 |
 
-Both slopes have the bench's sign: +0.0376 against +0.0407 uA with the drift, -0.2599 against
--0.2562 uA as simulated.
+Both slopes have the bench's sign: +0.0489 against +0.0508 uA with the drift, -0.2545 against
+-0.2519 uA as simulated.
 
 ### 8.4 Lines and branch currents
 
 The bias bench holds the cell's summed current and lines against the sizer's prediction at each
-corner. The summed current lies within -0.32 to +2.76 % of it (the bias_current row, at most 5 %),
-and the cascode line farthest from it within -10.99 to +10.21 mV (the bias_cascode row, at most
+corner. The summed current lies within -0.46 to +1.05 % of it (the bias_current row, at most 5 %),
+and the cascode line farthest from it within -9.05 to +10.38 mV (the bias_cascode row, at most
 20 mV). Both rows are met at all 11 corners (the same run).
 
 The branches bench drives readout_ota from readout_bias in unity feedback and holds every branch
 current of the amplifier and its boosters against the sizer's design at the corner, the current
-that each line gives its device as the sizer predicts it (the same run). At tt_27 the farthest is 1.79 % off (the
-branches_tt row, at most 3 %, met). At the other corners the worst are listed below. Each lies in a
-booster's output branch, the difference of its folding and tail currents.
+that each line gives its device as the sizer predicts it (the same run). At tt_27 the farthest is 2.30 % off (the
+branches_tt row, at most 3 %, met). At the other corners the worst are listed below. Each lies in an
+output branch, the difference of its stage's folding and tail currents: a booster's, except at
+fs_m40, where it lies in the main stage's.
 
 | corner | worst error |
 |---|---|
-| tt_m40 / tt_85 | 5.42 / 2.15 % |
-| ss_m40 / ss_85 | 9.10 / 3.55 % |
-| ff_m40 / ff_85 | 4.91 / 7.54 % |
-| sf_m40 / sf_85 | 13.03 / 6.33 % |
-| fs_m40 / fs_85 | 5.73 / 11.28 % |
+| tt_m40 / tt_85 | 6.48 / 2.08 % |
+| ss_m40 / ss_85 | 9.97 / 3.37 % |
+| ff_m40 / ff_85 | 4.93 / 5.58 % |
+| sf_m40 / sf_85 | 12.00 / 5.47 % |
+| fs_m40 / fs_85 | 6.32 / 9.41 % |
 
 The branches row (at most 5 % at every corner) is missed at seven corners and is printed as a
 stretch row, listed in signoff/pending. The two sides of a booster differ by up to 6 % at one
@@ -548,17 +558,55 @@ corner, since its output side sits at the cascode gate it drives and not at its 
 
 The powerup bench ramps vdd from 0 V in 100 us and in 100 ns, every node at 0 V (uic), with no
 nodeset and no .ic, and takes the summed current over the last 20 us of a 200 us run. After both
-ramps the cell settles at every corner on the current of its operating point, within -0.32 to
-+2.76 % of the sizer's (rows powerup_slow and powerup_fast, at most 5 %, met at all 11 corners;
-worst at fs_85 for both ramps, the same run). Since the summed current after both ramps equals that of the
+ramps the cell settles at every corner on the current of its operating point, within 1.05 % of
+the sizer's (rows powerup_slow and powerup_fast, at most 5 %, met at all 11 corners; worst at
+fs_85 for both ramps, the same run). Since the summed current after both ramps equals that of the
 operating point at every corner, both start-up circuits let go. The current left in each is that of
 its three natives in series with their gates on vss, 37 nA at tt_27 and 0.4 uA at sf_85 (one-off
 runs of the three natives alone, not kept in the project); the sizer's supply figure leaves it out.
+In the cold the natives pull the injecting pfets' gates down slowly, so at fs_m40 the cell starts
+long after the fast ramp, though within the 180 us before the window that the rows judge.
 
-### 8.6 Planted fault
+### 8.6 Stability of the VGS/R loop
+
+The VGS/R loop is closed from d6 through the follower M7 to g6 and through M6 back to d6. CC6 gives
+it its dominant pole at d6 and puts its unity-gain frequency near gm6 / (2 pi CC6). Its second pole
+lies at g6, where M6's gate capacitance hangs on the source of M7, near gm7 / (2 pi Cgg6). In weak
+inversion both transconductances are proportional to current, so the second pole stands above the
+unity-gain frequency by about (I7 / I6) (CC6 / Cgg6). With MP7 four times MP6, M7 carries four
+times M6's current, and M6 needs a quarter of the fingers for the same VGS6, so the ratio is
+sixteen times that of a one-to-one mirror on a four-times-larger M6.
+
+The bias_loop bench (benches/bias_loop.tcl, a command bench of signoff) cuts the gate of the
+follower from d6 in a copy of the netlist and takes the loop gain there by double injection, with
+readout_ota on the cell's lines in unity feedback and 1 pF on out. Its figures are listed below
+(`signoff run` in `.ci/run` on a clean clone of c9b8752, on the schematic). The row
+bias_settle_margin asks for at least 60 deg at every corner.
+
+| corner | loop gain at 100 Hz | unity-gain frequency | phase margin |
+|---|---|---|---|
+| tt_27 | 32.6 dB | 0.253 MHz | 84.17 deg |
+| tt_m40 | 33.1 dB | 0.394 MHz | 82.78 deg |
+| tt_85 | 31.2 dB | 0.154 MHz | 85.78 deg |
+| ss_m40 | 32.7 dB | 0.312 MHz | 83.94 deg |
+| ss_85 | 31.3 dB | 0.128 MHz | 86.28 deg |
+| ff_m40 | 33.4 dB | 0.509 MHz | 81.47 deg |
+| ff_85 | 31.0 dB | 0.198 MHz | 85.13 deg |
+| sf_m40 | 33.1 dB | 0.345 MHz | 83.19 deg |
+| sf_85 | 30.3 dB | 0.118 MHz | 86.64 deg |
+| fs_m40 | 32.5 dB | 0.443 MHz | 82.56 deg |
+| fs_85 | 31.7 dB | 0.212 MHz | 84.82 deg |
+
+The settle bench (benches/settle.sch) ramps vdd from 0 V in 100 ns under readout_ota in unity
+feedback, with inp at 0.78 V through 1 kOhm and 1 pF on out, every node at 0 V (uic) and no
+nodeset or .ic, and takes the peak-to-peak of d6 from 100 to 120 us. The row bias_settle asks for at
+most 1 mV in each of 40 mismatch samples at ff_m40, where the loop's gain and unity-gain frequency
+are highest. The largest of the 40 is 1.1e-6 mV (the same run), so every sample has settled.
+
+### 8.7 Planted fault
 
 The fault native_bias_moved (tests/faults/native_bias_moved.patch) gives MNAT four times its
-fingers. The sizer predicts that the n-cascode lines rise by 55.9 to 105.5 mV over the corners
-(reports/sizing.md section 8). In signoff's copy the bias_cascode row reads 55.1 to 106.9 mV at the
+fingers. The sizer predicts that the n-cascode lines rise by 52.0 to 80.7 mV over the corners
+(reports/sizing.md section 8). In signoff's copy the bias_cascode row reads 51.5 to 81.9 mV at the
 11 corners against its bound of 20 mV, so the fault is caught by bias_cascode (signoff's faults
-check in `.ci/run` on a clean clone of 1552875).
+check in the same run).

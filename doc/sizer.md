@@ -220,7 +220,9 @@ when that cell is drawn.
 The bias group (`tcl/bias.tcl`) is sized in two steps. Before the search, the core: the segments
 of R1 and R6 that carry the seed's loop currents at tt_27 (0.66 and 0.70 uA), and the PTAT share of
 the sum that makes it equal at -40 and 85 C at tt with the resistor's drift of the model card
-restored, from both loops as their mirrors close them (doc/equations.md section 7). After the search,
+restored, from both loops as their mirrors close them (doc/equations.md section 7). The VGS/R
+mirror keeps the core's split (4): MP7 and the sum's MPS2 take that many fingers to MP6's one, so
+that R6 is sized with M6 on a quarter of its current (doc/design.md section 8.6). After the search,
 the cell for the design found: the unit of the feeders (0.1 uA a finger of MNS), the two levels,
 each cascode line's replica and feeder (the held node within 2 mV of its target at tt_27, on the
 least current), and each current line's replica, cascode and feeder (the device's current within
@@ -262,9 +264,11 @@ cores).
 The size command of the bias cell's change (the same search, then the bias cell sized for its
 design, its predictions at 11 corners, and the design's figures on the cell's currents) ran in
 638 s on one core, 635.4 s of it counted by the command, with 1407 MB of peak memory (GNU time, on
-the tree of 241d697), and in 664.1 s in `.ci/run` on a clean clone of 1552875 (8 cores); the search gave the same 5236 evaluations and the same design.
+the tree of 241d697), and in 865.9 s in `.ci/run` on a clean clone of c9b8752 (8 cores, a run whose
+table stage took 194.9 s against 163.2 s at 1552875 on unchanged table code); the search gave the
+same 5236 evaluations and the same design.
 The bias cell adds 177 sizes to those read back, 293 in all. The bias cell, drawn for this design,
-draws 22.05 uA from vdd at tt_27 against the 15 uA that the search assumes (reports/sizing.md
+draws 20.96 uA from vdd at tt_27 against the 15 uA that the search assumes (reports/sizing.md
 section 8).
 
 The kit's width term moved every group's gate voltage by at most 1.9 mV, and the search took
