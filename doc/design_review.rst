@@ -14,7 +14,7 @@ run (E19), the loop run of the sized schematic (E20), the reading of the sizer's
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
 change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10) and the
-stability of the bias cell's VGS/R loop (D4). A finding found later gets its row here when it is
+stability of the bias cell's VGS/R loop (D4) and the reading of its change (C11). A finding found later gets its row here when it is
 found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
@@ -932,3 +932,18 @@ The table below holds every finding in the order of the reviews.
      - MP7 four fingers to MP6's one, M6 eight: 81.47 deg or more.
      - Rows bias_settle_margin, bias_settle.
      - Answered on the schematic.
+   * - C11
+     - A reading of the change for D4 (the diffs of tcl/bias.tcl and benches/bias_drift.tcl
+       against 00a2b54) found the VGS/R mirror's split defaulted and checked in three places,
+       and MP6's fingers falling back to MP7's where the core's sum gave none, which would hide
+       a sum written without them. The command benches' test helpers that run a bench under
+       signoff's environment (tests/drift.test, tests/bias_loop.test) and the double-injection
+       control text of benches/bias_loop.tcl and tests/cases/readout_ota/readout_loop.sp are
+       alike.
+     - low
+     - ``bias::mirror_split`` gives the split, checked once; MP6's fingers are read from the
+       sum with no fallback, and a sum without them is refused. The test helpers and the two
+       probe texts stay: each probes a different loop, and each test file runs alone.
+     - ``tests/bias.test`` (split-refused, split-no-n6); ``.ci/run`` on a clean clone, whose
+       [[rebuilt]] check holds the sized schematics and report unchanged.
+     - Answered for the split; the alike helpers and probe texts are reported only.

@@ -80,9 +80,15 @@ proc bias::ptat_cell {core} {
 }
 proc bias::vgs_cell {core} {
     set vgs [dict get $core vgs]
-    set split [expr {[dict exists $core split] ? [dict get $core split] : 1}]
     return [dict create device [dict get $vgs device] l [dict get $vgs l] w [dict get $vgs w] \
-                a6 [dict get $vgs a6] vd6 [dict get $core vd6] res [dict get $core r6] m6 [expr {1.0 / $split}]]
+                a6 [dict get $vgs a6] vd6 [dict get $core vd6] res [dict get $core r6] m6 [expr {1.0 / [mirror_split $core]}]]
+}
+
+# fingers of MP7's diode to MP6's one: the core's split, 1 where it gives none
+proc bias::mirror_split {core} {
+    set split [expr {[dict exists $core split] ? [dict get $core split] : 1}]
+    if {![string is integer -strict $split] || $split < 1} { error "bias: the core's split '$split' is no whole number of fingers" }
+    return $split
 }
 
 # a pfet mirror's output over its diode's current, finger for finger, at the output's |VDS|
@@ -121,7 +127,7 @@ proc bias::core_solve {core corner drift} {
 
     # VGS/R loop with M6's drain at g6 plus the follower's VGS, fed by MP6, which has n6 of the
     # nv fingers of MP7's diode
-    set fingers6 [expr {[dict exists $sum n6] ? [dict get $sum n6] : [dict get $sum nv]}]
+    set fingers6 [dict get $sum n6]
     set m6 1.0
     for {set k 0} {$k < 4} {incr k} {
         set vgs [dict get [equations::vgs_r [dict replace $vgs_cell m6 $m6] $c] current]
@@ -171,8 +177,7 @@ proc bias::resistor_for {what target command} {
 # split fingers to MP6's one (1 unless the core gives split), and MPS2 as many as MP7.
 proc bias::size_core {core tt27} {
     set ptat [dict get $core ptat]
-    set split [expr {[dict exists $core split] ? [dict get $core split] : 1}]
-    if {![string is integer -strict $split] || $split < 1} { error "bias: the core's split '$split' is no whole number of fingers" }
+    set split [mirror_split $core]
     set mirror [dict create nv $split kv $split n6 1]
     set r1 [resistor_for PTAT [dict get $core iptat] [list apply {{core tt27 res} {
         dict set core r1 $res
@@ -797,7 +802,7 @@ proc bias::schematic_sizes {cell} {
     dict set devices MP2 [dict replace $p nf $np]
     dict set devices M3  [dict create device [dict get $ptat device] l [dict get $ptat l] w [dict get $ptat w] nf [dict get $ptat a3]]
     dict set devices M4  [dict create device [dict get $ptat device] l [dict get $ptat l] w [dict get $ptat w] nf [dict get $ptat a4]]
-    dict set devices MP6 [dict replace $p nf [expr {[dict exists $core sum n6] ? [dict get $core sum n6] : [dict get $core sum nv]}]]
+    dict set devices MP6 [dict replace $p nf [dict get $core sum n6]]
     dict set devices MP7 [dict replace $p nf [dict get $core sum nv]]
     dict set devices M6  [dict create device [dict get $vgs device] l [dict get $vgs l] w [dict get $vgs w] nf [dict get $vgs a6]]
     dict set devices M7  [dict get $core follower]

@@ -328,6 +328,10 @@ foreach {case split} {zero 0 negative -1 fraction 2.5 text x} {
     } -returnCodes error -result "bias: the core's split '$split' is no whole number of fingers"
 }
 
+test split-no-n6 {a sum without MP6's fingers is refused, not taken as MP7's} -body {
+    bias::core_currents [dict replace $core sum [dict remove [dict get $core sum] n6]] $tt27
+} -returnCodes error -result {key "n6" not known in dictionary}
+
 # M6 of 32 fingers with MP6 as wide as MP7 runs at the same current density as M6 of 8
 # fingers with a quarter of MP7's width, so both loops carry the same current through R6.
 test split-same-current {the split core's R6 current within 1 % of an unsplit core with four times M6's fingers, and M6's share a quarter of it within 3 %} -body {
