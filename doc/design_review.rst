@@ -13,9 +13,9 @@ equation (E10 to E13), the term-by-term checks of the equations (E14 to E18), th
 run (E19), the loop run of the sized schematic (E20), the reading of the sizer's write-back
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
-change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10) and the
-stability of the bias cell's VGS/R loop (D4) and the reading of its change (C11). A finding found later gets its row here when it is
-found.
+change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10), the
+stability of the bias cell's VGS/R loop (D4), the reading of its change (C11) and the documents'
+figures of the drawn cells (D5). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -947,3 +947,10 @@ The table below holds every finding in the order of the reviews.
      - ``tests/bias.test`` (split-refused, split-no-n6); ``.ci/run`` on a clean clone, whose
        [[rebuilt]] check holds the sized schematics and report unchanged.
      - Answered for the split; the alike helpers and probe texts are reported only.
+   * - D5
+     - reports/sizing.md section 8 did not say that its table leaves out the line errors;
+       doc/design.md sections 2.2 and 2.3 gave the earlier pair (W 80 um, 8 fingers).
+     - medium
+     - Both say what holds.
+     - signoff in ``.ci/run`` at fdfb7c9.
+     - Answered.

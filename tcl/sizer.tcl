@@ -516,9 +516,10 @@ proc bias_predictions {design corners} {
     return $list
 }
 
-# The design's figures with the drawn bias cell's current from vdd and every current following
-# the cell's summed current from corner to corner, as ngspice simulates the cell, and the
-# search's rules that they miss:
+# The equation layer's figures for the design with the drawn bias cell's current from vdd and
+# every current scaled by the cell's summed current from corner to corner, as ngspice simulates
+# the cell, and the search's rules that they miss. The lines' errors are left out, so these are
+# not the figures of readout_ota on readout_bias as drawn:
 # {corner {figures F short S}}
 proc follow_figures {design spec} {
     dict set design bias follow 1
@@ -595,11 +596,16 @@ proc bias_section {design result} {
         }
         append text "$row\n"
     }
+    # The phase-margin sentence restates what signoff/pending records of the cells as drawn; it is
+    # not computed here.
     append text "\nThe search moves every current of the amplifier with the bias resistor's corner (design review\n"
     append text "V4) and takes [format %.0f [expr {[dict get $cell current] * 1e6}]] uA at tt_27 for the cell. The drawn cell draws [format %.2f [expr {[dict get $cell supply] * 1e6}]] uA, and being\n"
     append text "flat with the resistor's drift, it moves the currents by its summed current as simulated, the\n"
-    append text "scale above. The design's figures with that cell are listed below with the search's rules that\n"
-    append text "they miss (design review D2).\n\n"
+    append text "scale above. The table below scales the equation layer by that summed current alone and lists\n"
+    append text "the search's rules that its figures miss (design review D2). It leaves out the line errors of the\n"
+    append text "table above, so its current, GBW, phase margin and slack are not the drawn cells' figures:\n"
+    append text "readout_ota on readout_bias as drawn misses the phase-margin row at ss_m40 and sf_m40\n"
+    append text "(signoff/pending, readout:spec:phase_margin).\n\n"
     append text "| corner | scale | current (uA) | GBW (MHz) | phase margin (deg) | noise (nV/rtHz) | least slack (mV) | misses |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
     dict for {name entry} [dict get $result follow] {

@@ -38,7 +38,7 @@ the sizer's report (Sizing of the read-out amplifier, section 2).
 
 | device | kit name | W (um) | L (um) | nf | connection |
 |---|---|---|---|---|---|
-| XM1, XM2 | sky130_fd_pr__nfet_01v8_lvt | 80 | 1 | 8 | pair, body on vss |
+| XM1, XM2 | sky130_fd_pr__nfet_01v8_lvt | 60 | 1 | 6 | pair, body on vss |
 | XMD1, XMD2 | sky130_fd_pr__nfet_01v8_lvt | 10 | 1 | 1 | dummies, every terminal on vss |
 | XR1a to XR1d | sky130_fd_pr__res_xhigh_po_5p73 | 5.73 | 5 | | R1, four segments in parallel from s1 to sm, body on vss |
 | XR2a to XR2d | sky130_fd_pr__res_xhigh_po_5p73 | 5.73 | 5 | | R2, four segments in parallel from sm to s2, body on vss |
@@ -54,16 +54,16 @@ segments stand upright in one stack right of the row, in the order XR1a XR2a XR2
 XR2d XR1d (A B B A twice), so R1 and R2 also share their centroid. A closed ring of p+ substrate
 tap around the row and the resistors is tied to vss.
 
-The sign-off figures of the cell are given below. They come from `signoff run
-signoff/readout.toml` (signoff 1.6c) in `.ci/run` on a clean clone of 029e8b8, with the four
-parallel segments a side. The pair's sizes and layout are the same at 2733258.
+The sign-off figures of the cell, with 6 fingers a device and four parallel segments a side, are
+given below. They come from `signoff run signoff/readout.toml` (signoff 1.6c) in `.ci/run` on a
+clean clone of fdfb7c9; the bounding box was read by Magic from the layout of that run.
 
 | check | result |
 |---|---|
-| area | 1001.90 um2 (Magic bounding box 78.330 x 12.500 um, with the psdm implant 0.125 um past the ring) |
+| area | 936.105 um2 (Magic bounding box 73.170 x 12.500 um, with the psdm implant 0.125 um past the ring) |
 | drc | no violation (KLayout deck and Magic full rules) |
 | lvs | 12 devices and 7 ports match (netgen) |
-| pex | 84.06 fF of wiring capacitance |
+| pex | 72.52 fF of wiring capacitance |
 | guard_ring_deleted | caught by `make check-ring`, "guard ring: FAIL" |
 
 ## 3. Headroom
@@ -514,7 +514,9 @@ over temperature in silicon would take the whole margin of one of them. The cell
 tt, ss, ff and sf and misses it at fs (11.96 %), where the VGS/R part tilts with the nfet's
 threshold slope while the PTAT weight is fixed at tt, so the row is printed as a stretch row and
 listed in signoff/pending. As simulated, without the drift, the summed current falls by 20 to 33 %
-from -40 to 85 C, and every current of the amplifier with it (design review D2).
+from -40 to 85 C, and every current of the amplifier with it (design review D2). With the drift
+restored the summed current no longer falls with temperature, so at 85 C the amplifier draws more
+than as simulated, and at fs_85 its supply passes the 150 uA of the supply_current row.
 
 The equation of the core (`bias::core_currents`) against the bench at tt is listed below
 (`tests/bias.test`, in `.ci/run` on a clean clone of c9b8752).

@@ -343,8 +343,8 @@ tt these currents agree within 0.3 % at -40, 27 and 85 C, with and without the d
 Every current of the amplifier is set by the bias cell against a res_xhigh_po. The search moves the
 currents at a corner by R(tt, 27 C) / R(corner), +18 % at ff with low resistors (design review V4).
 The drawn cell moves them instead by its summed current as simulated, which also falls with
-temperature by the card's drift; reports/sizing.md section 8 lists the design's figures on those
-currents (design review D2).
+temperature by the card's drift; reports/sizing.md section 8 lists the equation layer's figures on
+those currents, without the lines' errors (design review D2).
 
 ## 8. Offset
 

@@ -233,7 +233,8 @@ D2).
 The cell is then predicted at every corner (`bias::predict`): the summed current as simulated and
 with the drift restored, every line, the current that each current line gives its device at the
 device's own VDS, the node that each cascode line holds, and the cell's current from vdd. The report's
-section 8 lists them with the design's figures on the cell's currents, and sizing_corners.csv
+section 8 lists them, and the equation layer's figures scaled by the cell's summed current alone,
+which leave out the lines' errors and so are not the drawn cells' figures; sizing_corners.csv
 (committed as reports/sizing_corners.csv, held by [[rebuilt]]) gives the benches their design at
 each corner: the summed current, each line, and the current of each device group of the amplifier,
 the tail, the fold and the branch between them. The planted fault native_bias_moved (MNAT with four
@@ -300,10 +301,10 @@ rose with it.
 ## 7. Not built yet
 
 The search does not see the bias cell: it takes the seed's 15 uA and moves every current with the
-resistor's corner, and the design's figures on the drawn cell's currents miss the search's margins
-at three corners (reports/sizing.md section 8, design review D2, `sizer:size`). The integrator cell
-readout_int is not drawn yet, so the capacitor's plate is reported and not written into a
-schematic.
+resistor's corner, and the equation layer's figures scaled by the drawn cell's summed current miss
+the search's margins at three corners (reports/sizing.md section 8, design review D2,
+`sizer:size`). The integrator cell readout_int is not drawn yet, so the capacitor's plate is
+reported and not written into a schematic.
 
 ## 8. Tests
 

@@ -331,8 +331,11 @@ the node that each cascode line holds, against its target, are listed below (err
 The search moves every current of the amplifier with the bias resistor's corner (design review
 V4) and takes 15 uA at tt_27 for the cell. The drawn cell draws 20.96 uA, and being
 flat with the resistor's drift, it moves the currents by its summed current as simulated, the
-scale above. The design's figures with that cell are listed below with the search's rules that
-they miss (design review D2).
+scale above. The table below scales the equation layer by that summed current alone and lists
+the search's rules that its figures miss (design review D2). It leaves out the line errors of the
+table above, so its current, GBW, phase margin and slack are not the drawn cells' figures:
+readout_ota on readout_bias as drawn misses the phase-margin row at ss_m40 and sf_m40
+(signoff/pending, readout:spec:phase_margin).
 
 | corner | scale | current (uA) | GBW (MHz) | phase margin (deg) | noise (nV/rtHz) | least slack (mV) | misses |
 |---|---|---|---|---|---|---|---|
