@@ -14,8 +14,8 @@ run (E19), the loop run of the sized schematic (E20), the reading of the sizer's
 change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading of that
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
 change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10), the
-stability of the bias cell's VGS/R loop (D4), the reading of its change (C11) and the documents'
-figures of the drawn cells (D5). A finding found later gets its row here when it is found.
+stability of the bias cell's VGS/R loop (D4), the reading of its change (C11), the documents'
+figures of the drawn cells (D5) and the reading of both changes (C12). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -953,4 +953,19 @@ The table below holds every finding in the order of the reviews.
      - medium
      - Both say what holds.
      - signoff in ``.ci/run`` at fdfb7c9.
+     - Answered.
+   * - C12
+     - A reading of the changes for issues 35 and 36 (the diffs of tcl/bias.tcl,
+       design/readout/draw.tcl, design/readout/paper.tcl, tests/bias.test, signoff/pending,
+       signoff/readout.toml, the native_bias_moved patch and doc/design.md against 6530592)
+       found that ``bias::core_solve`` started M6's share at 1 and so passed over the cell's
+       own ratio, one over the split, which ``bias::vgs_cell`` gives it. After its four
+       fixed-count steps, the summed current differed from a start at the ratio by at most
+       1.1e-5 of its value (sf_85) at tt_27, ff_m40, sf_85 and fs_85, with and without the
+       drift (a one-off run of both starts on the sized core).
+     - low
+     - The iteration starts from the cell's ratio. The sizing moved only in the last printed
+       digits: three line errors of reports/sizing.md section 8 by 0.01 point, and
+       sizing_corners.csv in its sixth digit.
+     - ``.ci/run`` on a clean clone, whose [[rebuilt]] check holds the rewritten report.
      - Answered.

@@ -126,9 +126,9 @@ proc bias::core_solve {core corner drift} {
     }
 
     # VGS/R loop with M6's drain at g6 plus the follower's VGS, fed by MP6, which has n6 of the
-    # nv fingers of MP7's diode
+    # nv fingers of MP7's diode; M6's share starts from the cell's finger ratio
     set fingers6 [dict get $sum n6]
-    set m6 1.0
+    set m6 [dict get $vgs_cell m6]
     for {set k 0} {$k < 4} {incr k} {
         set vgs [dict get [equations::vgs_r [dict replace $vgs_cell m6 $m6] $c] current]
         set vsg_v [diode [dict replace $p nf [dict get $sum nv]] $vgs 0 $c]
