@@ -15,7 +15,8 @@ change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
 change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10), the
 stability of the bias cell's VGS/R loop (D4), the reading of its change (C11), the documents'
-figures of the drawn cells (D5) and the reading of both changes (C12). A finding found later gets its row here when it is found.
+figures of the drawn cells (D5), the reading of both changes (C12) and the start-up time
+at fs_m40 (D6). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -969,3 +970,10 @@ The table below holds every finding in the order of the reviews.
        sizing_corners.csv in its sixth digit.
      - ``.ci/run`` on a clean clone, whose [[rebuilt]] check holds the rewritten report.
      - Answered.
+   * - D6
+     - doc/design.md section 8.5 put the start at fs_m40 within 180 us with no condition,
+       but the powerup bench runs nominal devices only.
+     - low
+     - Narrowed to nominal devices.
+     - None (documents).
+     - Answered. No row bounds start-up time.

@@ -566,8 +566,9 @@ fs_85 for both ramps, the same run). Since the summed current after both ramps e
 operating point at every corner, both start-up circuits let go. The current left in each is that of
 its three natives in series with their gates on vss, 37 nA at tt_27 and 0.4 uA at sf_85 (one-off
 runs of the three natives alone, not kept in the project); the sizer's supply figure leaves it out.
-In the cold the natives pull the injecting pfets' gates down slowly, so at fs_m40 the cell starts
-long after the fast ramp, though within the 180 us before the window that the rows judge.
+In the cold the natives pull the injecting pfets' gates down slowly. With nominal devices at fs_m40
+the cell starts long after the fast ramp, though within the 180 us before the window that the rows
+judge. Mismatch can delay it much further, and no row bounds the start-up time.
 
 ### 8.6 Stability of the VGS/R loop
 
