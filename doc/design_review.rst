@@ -15,8 +15,8 @@ change (C1 to C4), the whole-band runs of the sized amplifier (E21), the reading
 change (C5 to C7), the limits reader's refusal of a cut file (C8), the reading of the width-term
 change (C9), the bias cell (D1 to D3), the reading of the bias cell's change (C10), the
 stability of the bias cell's VGS/R loop (D4), the reading of its change (C11), the documents'
-figures of the drawn cells (D5), the reading of both changes (C12) and the start-up time
-at fs_m40 (D6). A finding found later gets its row here when it is found.
+figures of the drawn cells (D5), the reading of both changes (C12), the start-up time
+at fs_m40 (D6) and the reading of the three changes (C13). A finding found later gets its row here when it is found.
 
 A row gives the case that fails, concrete to a corner, a node or a figure, its severity, the fix
 or the reason for none, and the test or run that covers it. The state says what is answered today
@@ -977,3 +977,11 @@ The table below holds every finding in the order of the reviews.
      - Narrowed to nominal devices.
      - None (documents).
      - Answered. No row bounds start-up time.
+   * - C13
+     - A reading of the diffs since fdfb7c9 of tcl/bias.tcl, tcl/sizer.tcl, signoff/pending,
+       doc/design.md, doc/sizer.md, doc/equations.md and reports/sizing.md found that doc/design.md section 8.3 said the supply passes 150 uA at
+       fs_85 without naming the runs that showed it.
+     - low
+     - The sentence names the one-off runs, which the project does not keep.
+     - ``tests/doc.test``; ``.ci/run`` on a clean clone.
+     - Answered. The supply with the drift has no bench or row.

@@ -516,7 +516,9 @@ threshold slope while the PTAT weight is fixed at tt, so the row is printed as a
 listed in signoff/pending. As simulated, without the drift, the summed current falls by 20 to 33 %
 from -40 to 85 C, and every current of the amplifier with it (design review D2). With the drift
 restored the summed current no longer falls with temperature, so at 85 C the amplifier draws more
-than as simulated, and at fs_85 its supply passes the 150 uA of the supply_current row.
+than as simulated, and at fs_85 its supply passes the 150 uA of the supply_current row (one-off
+runs of readout_ota on readout_bias in unity feedback with the bias_drift bench's resistor lengths,
+not kept in the project).
 
 The equation of the core (`bias::core_currents`) against the bench at tt is listed below
 (`tests/bias.test`, in `.ci/run` on a clean clone of c9b8752).
