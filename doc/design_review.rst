@@ -980,8 +980,12 @@ The table below holds every finding in the order of the reviews.
    * - C13
      - A reading of the diffs since fdfb7c9 of tcl/bias.tcl, tcl/sizer.tcl, signoff/pending,
        doc/design.md, doc/sizer.md, doc/equations.md and reports/sizing.md found that doc/design.md section 8.3 said the supply passes 150 uA at
-       fs_85 without naming the runs that showed it.
+       fs_85 without naming the runs that showed it. The same reading found that section 8's last
+       table is called the equation layer's in four places (the sizer's report and its comment,
+       doc/sizer.md and doc/equations.md).
      - low
-     - The sentence names the one-off runs, which the project does not keep.
+     - The sentence names the one-off runs, which the project does not keep. Each of the four is
+       a short clause where its reader looks, so they stay.
      - ``tests/doc.test``; ``.ci/run`` on a clean clone.
-     - Answered. The supply with the drift has no bench or row.
+     - Answered for the runs; the four clauses are reported only. The supply with the drift has
+       no bench or row.
